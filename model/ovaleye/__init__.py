@@ -1,0 +1,1 @@
+"""Ovaleye link model and measurements."""

@@ -1,0 +1,38 @@
+* Ovaleye receiver lane
+
+* Pads to word: d15 is the first bit of the oldest symbol of each word. The bit order
+* within the word follows from the load timing and is given in the datasheet.
+.subckt rx_lane inp inn vcm ibias clk0 clk180 rst cal calb
++ p0_lo6 p0_lo5 p0_lo4 p0_lo3 p0_lo2 p0_lo1 p0_lo0
++ p0_mid6 p0_mid5 p0_mid4 p0_mid3 p0_mid2 p0_mid1 p0_mid0
++ p0_hi6 p0_hi5 p0_hi4 p0_hi3 p0_hi2 p0_hi1 p0_hi0
++ p1_lo6 p1_lo5 p1_lo4 p1_lo3 p1_lo2 p1_lo1 p1_lo0
++ p1_mid6 p1_mid5 p1_mid4 p1_mid3 p1_mid2 p1_mid1 p1_mid0
++ p1_hi6 p1_hi5 p1_hi4 p1_hi3 p1_hi2 p1_hi1 p1_hi0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250 vdd vss
+
+* Pads and termination
+xpad_p inp core_p vdd vss pad_esd
+xpad_n inn core_n vdd vss pad_esd
+xterm core_p core_n vcm vss rx_term
+
+* Equalizer
+xctle core_p core_n eq_p eq_n ibias cal calb vdd vss ctle
+
+* Phase 0 samples on clk0
+xphase0 eq_p eq_n clk0 ibias
++ p0_lo6 p0_lo5 p0_lo4 p0_lo3 p0_lo2 p0_lo1 p0_lo0
++ p0_mid6 p0_mid5 p0_mid4 p0_mid3 p0_mid2 p0_mid1 p0_mid0
++ p0_hi6 p0_hi5 p0_hi4 p0_hi3 p0_hi2 p0_hi1 p0_hi0
++ load0 clk250 d15 d11 d7 d3 d14 d10 d6 d2 pclk0 vdd vss rx_phase
+
+* Phase 1 samples on clk180
+xphase1 eq_p eq_n clk180 ibias
++ p1_lo6 p1_lo5 p1_lo4 p1_lo3 p1_lo2 p1_lo1 p1_lo0
++ p1_mid6 p1_mid5 p1_mid4 p1_mid3 p1_mid2 p1_mid1 p1_mid0
++ p1_hi6 p1_hi5 p1_hi4 p1_hi3 p1_hi2 p1_hi1 p1_hi0
++ clk250 clk250 d13 d9 d5 d1 d12 d8 d4 d0 pclk1 vdd vss rx_phase
+
+* Word clock
+xdiv pclk0 pclk1 rst clk250 load0 vdd vss clkdiv4
+.ends rx_lane
