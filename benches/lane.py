@@ -24,6 +24,7 @@ VCM = 1.0
 IBIAS = 20e-6
 LEVEL_STEP = 0.4 / 3
 SETTLE = 10e-9
+LATENCY = 8e-9
 WORDS = 32
 SYMBOLS_PER_WORD = 8
 DAC_ZERO = 64
@@ -57,6 +58,8 @@ def progress(text):
 
 
 class Corner:
+    behavioural = False
+
     def __init__(self):
         try:
             self.name = os.environ["SIGNOFF_CORNER"]
@@ -69,6 +72,21 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise Failure(f"{path} does not exist")
+
+
+class BehaviouralCorner:
+    """Typical supply with the behavioural stand-ins and no device models."""
+
+    behavioural = True
+    name = "behavioural"
+    vdd = 1.2
+
+    def __init__(self):
+        self.folder = ROOT / "build/behavioural"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = self.folder / "header.spice"
+        self.header.write_text(f".param vdd={self.vdd}\n")
+        self.netlist = ROOT / "benches/behavioural/blocks.spice"
 
 
 def run_deck(corner, name, body, minutes=60):
@@ -172,26 +190,37 @@ def front_end(corner):
         "set num_threads=1",
         f"tran 5p {stair_start + 4 * hold + 1e-9:.6g}",
         "linearize",
-        "let eq = v(eq_p) - v(eq_n)",
+        "let ctle_out = v(eq_p) - v(eq_n)",
         "set wr_singlescale",
-        "wrdata front_end.txt eq",
+        "wrdata front_end.txt ctle_out",
         ".endc",
     ])
     folder = run_deck(corner, "front_end", body)
-    data = waveform.read_wrdata(folder / "front_end.txt", ["eq"], single_scale=True)
-    t, eq = data["time"], data["eq"]
-    baseline = np.mean(eq[(t > pulse_start - 1e-9) & (t < pulse_start)])
+    data = waveform.read_wrdata(folder / "front_end.txt", ["ctle_out"], single_scale=True)
+    t, out = data["time"], data["ctle_out"]
+    baseline = np.mean(out[(t > pulse_start - 1e-9) & (t < pulse_start)])
     window = (t >= pulse_start) & (t < pulse_start + 20e-9)
-    pulse_time = t[window] - pulse_start
-    pulse = eq[window] - baseline
+    pulse = link.Pulse(t[window] - pulse_start, out[window] - baseline)
+
+    # Compare each settled stair with its linear prediction, because the channel's long tail
+    # keeps the stairs from settling; the ratio is the CTLE's own compression.
+    symbols_per_stair = int(round(hold / UI))
+    sequence = np.repeat([-3, -1, 1, 3], symbols_per_stair)
+    launches = stair_start + np.arange(sequence.size) * UI
+    dc_gain = np.trapezoid(pulse.volts, pulse.time) / UI
     static = []
-    for index in range(4):
+    for index, level in enumerate([-3, -1, 1, 3]):
         end = stair_start + (index + 1) * hold
-        static.append(float(np.mean(eq[(t > end - 1e-9) & (t < end)])))
-    return pulse_time, pulse, np.array(static)
+        measured = np.mean(out[(t > end - 0.5e-9) & (t < end)]) - baseline
+        probes = np.linspace(end - 0.5e-9, end, 11)
+        predicted = np.mean([np.sum(sequence * pulse.at(probe - launches)) for probe in probes])
+        static.append(baseline + measured / predicted * level * dc_gain)
+    return pulse, np.array(static)
 
 
 def dac_transfer(corner):
+    if corner.behavioural:
+        return (np.arange(128) - DAC_ZERO) * 4e-3
     body = (ROOT / "benches/blocks/dac_transfer.sp").read_text()
     folder = run_deck(corner, "dac_transfer", body)
     table = np.loadtxt(folder / "dac_transfer.txt", ndmin=2)
@@ -201,6 +230,8 @@ def dac_transfer(corner):
 
 
 def clock_delay(corner):
+    if corner.behavioural:
+        return 100e-12
     body = (ROOT / "benches/blocks/clock_delay.sp").read_text()
     folder = run_deck(corner, "clock_delay", body)
     text = (folder / "clock_delay.log").read_text(errors="replace")
@@ -210,31 +241,42 @@ def clock_delay(corner):
 # Model
 
 def model(corner):
-    pulse_time, pulse, static = front_end(corner)
+    pulse, static = front_end(corner)
     transfer = dac_transfer(corner)
     delay = clock_delay(corner)
     progress(f"clock path delay {delay * 1e12:.1f} ps, DAC step {np.mean(np.diff(transfer)) * 1e3:.2f} mV")
-    response = link.FrontEnd(pulse_time, pulse, static)
-    instant = link.best_instant(response, UI, SKEW)
+    pattern = pam4.prbs7_levels(pam4.PERIOD)
+    instant = link.best_instant(pattern, pulse, SKEW, UI, static)
+
+    # Centre each phase's own thresholds
     phases = []
     for phase in (0, 1):
-        samples, levels = link.prbs_eye(response, instant + phase * SKEW, UI, phase)
-        codes = link.centre_codes(samples, levels, transfer)
-        phases.append({"samples": samples, "levels": levels, "codes": codes,
+        samples, levels = link.prbs_eye(pattern, pulse, instant + phase * SKEW, phase, UI, static)
+        thresholds = link.centre_codes(samples, transfer)
+        missing = [threshold.name for threshold in thresholds if threshold.code is None]
+        if missing:
+            raise Failure(f"phase {phase} found no code for {', '.join(missing)}")
+        phases.append({"samples": samples, "levels": levels, "thresholds": thresholds,
+                       "codes": [threshold.code for threshold in thresholds],
                        "eyes": link.sub_eyes(samples, levels)})
-    return {"instant": instant, "delay": delay, "transfer": transfer, "phases": phases, "response": response}
+    gain = link.per_phase_gain([(phase["samples"], phase["levels"]) for phase in phases], transfer)
+    return {"instant": instant, "delay": delay, "transfer": transfer, "phases": phases, "gain": gain,
+            "eye": min(height for phase in phases for height, _ in phase["eyes"])}
 
 
 def print_model(result):
-    heights = [height for phase in result["phases"] for height, _ in phase["eyes"]]
-    print(f"eye_height_mv = {min(heights) * 1e3:.3f}")
+    print(f"eye_height_mv = {result['eye'] * 1e3:.3f}")
+    print(f"per_phase_gain_mv = {result['gain'] * 1e3:.3f}")
     print(f"clock_delay_ps = {result['delay'] * 1e12:.2f}")
     print(f"sampling_instant_ps = {result['instant'] * 1e12:.2f}")
+    print(f"narrow_bands = {sum(threshold.narrow for phase in result['phases'] for threshold in phase['thresholds'])}")
+    print_codes(result)
+
+
+def print_codes(result):
     for index, phase in enumerate(result["phases"]):
-        lo, mid, hi = phase["codes"]
-        print(f"p{index}_lo_code = {lo}\np{index}_mid_code = {mid}\np{index}_hi_code = {hi}")
-    shared = link.shared_margin_loss(result["phases"], result["transfer"])
-    print(f"per_phase_gain_mv = {shared * 1e3:.3f}")
+        for threshold in phase["thresholds"]:
+            print(f"p{index}_{threshold.name}_code = {threshold.code}")
 
 
 # Transistor lane
@@ -269,16 +311,16 @@ def lane(corner, result):
         ".control",
         "set num_threads=1",
         f"tran 10p {stop:.6g}",
-        "let eq = v(xlane.eq_p) - v(xlane.eq_n)",
+        "let ctle_out = v(xlane.eq_p) - v(xlane.eq_n)",
         "let supply = -i(vsupply)",
         "set wr_singlescale",
-        f"wrdata lane.txt eq supply v(clk250) {' '.join(f'v(d{bit})' for bit in range(15, -1, -1))}",
+        f"wrdata lane.txt ctle_out supply v(clk250) {' '.join(f'v(d{bit})' for bit in range(15, -1, -1))}",
         ".endc",
     ])
     began = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder = run_deck(corner, "lane", body, minutes=80)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began + time.process_time()
-    names = ["eq", "supply", "clk250"] + [f"d{bit}" for bit in range(15, -1, -1)]
+    names = ["ctle_out", "supply", "clk250"] + [f"d{bit}" for bit in range(15, -1, -1)]
     data = waveform.read_wrdata(folder / "lane.txt", names, single_scale=True)
     return analyse(corner, result, data, levels, start, stop, cpu)
 
@@ -288,10 +330,11 @@ def analyse(corner, result, data, levels, start, stop, cpu):
 
     # Words on the falling edges of clk250
     falls = waveform.crossings(t, data["clk250"], corner.vdd / 2, "fall")
-    falls = falls[falls > SETTLE]
+    # Skip words that still hold symbols from before the settling time
+    falls = falls[falls > SETTLE + LATENCY]
     bits = {bit: waveform.digital_at(t, data[f"d{bit}"], falls, corner.vdd) for bit in range(16)}
     received = measure.symbols_from_words(bits, WORD_ORDER)
-    errors, compared, offset = measure.compare_levels(levels, received, least=254)
+    errors, compared, offset = measure.compare_levels(levels, received, least=254, step=1)
 
     # Eye at the effective sampling instants
     index = np.arange(len(levels))
@@ -300,16 +343,17 @@ def analyse(corner, result, data, levels, start, stop, cpu):
     heights, widths = [], []
     for phase in (0, 1):
         chosen = keep & (index % 2 == phase)
-        samples = waveform.sample_at(t, data["eq"], instants[chosen])
+        samples = waveform.sample_at(t, data["ctle_out"], instants[chosen])
         eyes = measure.sub_eye_heights(samples, levels[chosen])
         thresholds = [result["transfer"][code] for code in result["phases"][phase]["codes"]]
         smallest = int(np.argmin([height for height, _ in eyes]))
         heights.append(eyes[smallest][0])
-        widths.append(measure.eye_width_ui(t, data["eq"], instants[chosen] - result["instant"] - phase * SKEW,
-                                           levels[chosen], smallest, thresholds[smallest], UI))
+        widths.append(measure.eye_width_ui(t, data["ctle_out"], instants[chosen], levels[chosen], smallest,
+                                           thresholds[smallest], UI, instant=0.0))
     worst = int(np.argmin(heights))
-    energy = measure.energy_pj_per_bit(t, data["supply"], corner.vdd, SETTLE, stop)
-    model_eye = min(height for phase in result["phases"] for height, _ in phase["eyes"])
+    energy = measure.energy_pj_per_bit(t, data["supply"], corner.vdd, SETTLE, stop - UI)
+    model_eye = result["eye"]
+    print_codes(result)
     print(f"errors = {errors}")
     print(f"symbols = {compared}")
     print(f"word_offset = {offset}")
@@ -323,9 +367,10 @@ def analyse(corner, result, data, levels, start, stop, cpu):
 def main():
     parser = argparse.ArgumentParser(description="Ovaleye model and transistor lane")
     parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("--behavioural", action="store_true", help="use the stand-ins of benches/behavioural")
     arguments = parser.parse_args()
     try:
-        corner = Corner()
+        corner = BehaviouralCorner() if arguments.behavioural else Corner()
         progress(f"{arguments.bench} at {corner.name}")
         result = model(corner)
         if arguments.bench == "model":

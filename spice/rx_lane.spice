@@ -1,7 +1,7 @@
 * Ovaleye receiver lane
 
-* Pads to word: d15 is the first bit of the oldest symbol of each word. The bit order
-* within the word follows from the load timing and is given in the datasheet.
+* Pads to word: d15 and d14 hold the oldest symbol of each word, which phase 1 sampled,
+* because phase 1 loads on clk250 a whole phase-1 period before phase 0 loads on load0.
 .subckt rx_lane inp inn vcm ibias clk0 clk180 rst cal calb
 + p0_lo6 p0_lo5 p0_lo4 p0_lo3 p0_lo2 p0_lo1 p0_lo0
 + p0_mid6 p0_mid5 p0_mid4 p0_mid3 p0_mid2 p0_mid1 p0_mid0
@@ -24,14 +24,14 @@ xphase0 eq_p eq_n clk0 ibias
 + p0_lo6 p0_lo5 p0_lo4 p0_lo3 p0_lo2 p0_lo1 p0_lo0
 + p0_mid6 p0_mid5 p0_mid4 p0_mid3 p0_mid2 p0_mid1 p0_mid0
 + p0_hi6 p0_hi5 p0_hi4 p0_hi3 p0_hi2 p0_hi1 p0_hi0
-+ load0 clk250 d15 d11 d7 d3 d14 d10 d6 d2 pclk0 vdd vss rx_phase
++ load0 clk250 d13 d9 d5 d1 d12 d8 d4 d0 pclk0 vdd vss rx_phase
 
 * Phase 1 samples on clk180
 xphase1 eq_p eq_n clk180 ibias
 + p1_lo6 p1_lo5 p1_lo4 p1_lo3 p1_lo2 p1_lo1 p1_lo0
 + p1_mid6 p1_mid5 p1_mid4 p1_mid3 p1_mid2 p1_mid1 p1_mid0
 + p1_hi6 p1_hi5 p1_hi4 p1_hi3 p1_hi2 p1_hi1 p1_hi0
-+ clk250 clk250 d13 d9 d5 d1 d12 d8 d4 d0 pclk1 vdd vss rx_phase
++ clk250 clk250 d15 d11 d7 d3 d14 d10 d6 d2 pclk1 vdd vss rx_phase
 
 * Word clock
 xdiv pclk0 pclk1 rst clk250 load0 vdd vss clkdiv4

@@ -1,0 +1,60 @@
+Ovaleye CTLE peaking and PAM4 staircase
+
+* Supplies and bias
+vctle vddctle 0 {vdd}
+vslicer vdd 0 {vdd}
+vgnd vss 0 0
+iref vddctle ibias 20u
+vcal cal 0 0
+vcalb calb 0 {vdd}
+
+* Slicer references and held clocks, one phase evaluating and one precharging
+vref ref 0 1.0
+vclk0 clk0src 0 {vdd}
+vclk1 clk1src 0 0
+rclk0 clk0src clk0 50
+rclk1 clk1src clk1 50
+
+* Data through 50 ohm per side: AC drive, then a slow +-400 mV PAM4 staircase
+vdatap srcp 0 dc 1.0 ac 0.5 pwl(0 1.0 1n 1.0 1.06n 0.8 6n 0.8 6.06n 0.93333 11n 0.93333 11.06n 1.06667
++ 16n 1.06667 16.06n 1.2 21n 1.2 21.06n 0.8 26n 0.8)
+vdatan srcn 0 dc 1.0 ac 0.5 180 pwl(0 1.0 1n 1.0 1.06n 1.2 6n 1.2 6.06n 1.06667 11n 1.06667 11.06n 0.93333
++ 16n 0.93333 16.06n 0.8 21n 0.8 21.06n 1.2 26n 1.2)
+rdatap srcp inp 50
+rdatan srcn inn 50
+
+* CTLE and its six slicers
+xctle inp inn outp outn ibias cal calb vddctle vss ctle
+xslicer0 outp outn ref ref clk0 q0 qb0 vdd vss slicer
+xslicer1 outp outn ref ref clk0 q1 qb1 vdd vss slicer
+xslicer2 outp outn ref ref clk0 q2 qb2 vdd vss slicer
+xslicer3 outp outn ref ref clk1 q3 qb3 vdd vss slicer
+xslicer4 outp outn ref ref clk1 q4 qb4 vdd vss slicer
+xslicer5 outp outn ref ref clk1 q5 qb5 vdd vss slicer
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Working point
+op
+let ctle_power_mw = 1e3 * (-i(vctle) * v(vddctle) + 20e-6 * v(vddctle))
+let out_cm_v = (v(outp) + v(outn)) / 2
+let tail_v = v(xctle.tailp)
+print ctle_power_mw out_cm_v tail_v
+
+* Differential gain into the slicers
+ac dec 40 1e5 1e10
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata ctle_ac.txt gain
+
+* Staircase, source EMF as the level reference
+tran 5p 26n
+let vin = v(srcp) - v(srcn)
+let vout = v(outp) - v(outn)
+let tailp = v(xctle.tailp)
+let tailn = v(xctle.tailn)
+wrdata ctle_step.txt vin vout tailp tailn
+.endc
+.end

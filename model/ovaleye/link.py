@@ -1,0 +1,303 @@
+"""PAM4 link model"""
+
+from dataclasses import dataclass
+from typing import NamedTuple, Optional
+
+import numpy as np
+
+UI = 500e-12
+LEVELS = (-3, -1, 1, 3)
+WINDOW = 1016
+TARGETS = {"lo": 768, "mid": 512, "hi": 256}
+NARROWEST = 4
+DAC_CODES = 128
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """Front-end response to one 500 ps symbol of one transmitter level step, launched at time 0.
+
+    The response is taken as zero outside the record, so the record must start before the pulse
+    arrives and end after it has settled.
+    """
+
+    time: np.ndarray
+    volts: np.ndarray
+
+    def __post_init__(self):
+        time = np.asarray(self.time, dtype=float)
+        volts = np.asarray(self.volts, dtype=float)
+        if time.ndim != 1 or volts.shape != time.shape or time.size < 3:
+            raise ValueError(f"pulse needs equal time and volts arrays, got shapes {time.shape} and {volts.shape}")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+            raise ValueError("pulse holds values that are not finite")
+        if not np.all(np.diff(time) > 0):
+            raise ValueError("pulse time does not rise monotonically")
+        if volts.max() <= -volts.min():
+            raise ValueError("pulse peaks negative; inp and inn may be swapped")
+        object.__setattr__(self, "time", time)
+        object.__setattr__(self, "volts", volts)
+
+    def at(self, t):
+        return np.interp(t, self.time, self.volts, left=0.0, right=0.0)
+
+
+def _instant(pulse, t_sample):
+    if not np.isfinite(t_sample) or not pulse.time[0] <= t_sample <= pulse.time[-1]:
+        raise ValueError(f"sampling instant {t_sample!r} is outside the pulse record")
+
+
+def cursor_samples(pulse, t_sample, ui=UI):
+    """Offsets k and cursors h_k = pulse(t_sample + k*UI) over the record."""
+    _instant(pulse, t_sample)
+    first = int(np.ceil((pulse.time[0] - t_sample) / ui - 1e-9))
+    last = int(np.floor((pulse.time[-1] - t_sample) / ui + 1e-9))
+    offsets = np.arange(first, last + 1)
+    return offsets, pulse.at(t_sample + offsets * ui)
+
+
+def _pattern(levels):
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or levels.size == 0:
+        raise ValueError("the pattern needs at least one symbol")
+    if not np.all(np.isin(levels, LEVELS)):
+        raise ValueError(f"pattern levels must be among {LEVELS}")
+    return levels.astype(int)
+
+
+def _static_curve(static, dc_gain):
+    """Piecewise-linear map from the linear output to the measured one, through the four static points.
+
+    Outside the outer points it goes on along the outer segments.
+    """
+    if static is None:
+        return lambda linear: linear
+    measured = np.asarray(static, dtype=float)
+    if measured.shape != (4,) or not np.all(np.isfinite(measured)):
+        raise ValueError(f"static levels must be four numbers for inputs {LEVELS}")
+    if not np.all(np.diff(measured) > 0):
+        raise ValueError("static levels must rise from input -3 to +3")
+    if not dc_gain > 0:
+        raise ValueError("pulse has no positive DC gain to scale the static levels by")
+    linear = np.array(LEVELS, dtype=float) * dc_gain
+
+    def curve(value):
+        value = np.asarray(value, dtype=float)
+        segment = np.clip(np.searchsorted(linear, value) - 1, 0, 2)
+        slope = (measured[segment + 1] - measured[segment]) / (linear[segment + 1] - linear[segment])
+        return measured[segment] + slope * (value - linear[segment])
+
+    return curve
+
+
+def prbs_eye(levels, pulse, t_sample, phase, ui=UI, static=None):
+    """Samples and sent levels of the symbols of one phase, over two periods of the repeating pattern.
+
+    Symbol n is received as y_n = f(sum_k h_k * levels[n - k]), with f the static curve. Phase 0
+    takes the even symbols and phase 1 the odd ones, so an odd period shows each phase every
+    pattern position once.
+    """
+    levels = _pattern(levels)
+    if phase not in (0, 1):
+        raise ValueError(f"phase {phase!r} must be 0 or 1")
+    offsets, cursors = cursor_samples(pulse, t_sample, ui)
+    curve = _static_curve(static, cursors.sum())
+
+    # Sum the cursors over the repeating pattern
+    symbols = np.arange(phase, 2 * levels.size, 2)
+    sent = levels[symbols % levels.size]
+    linear = np.zeros(symbols.size)
+    for offset, cursor in zip(offsets, cursors):
+        linear += cursor * levels[(symbols - offset) % levels.size]
+    return curve(linear), sent
+
+
+def _samples_and_levels(samples, levels):
+    samples = np.asarray(samples, dtype=float)
+    levels = np.asarray(levels)
+    if samples.ndim != 1 or samples.shape != levels.shape:
+        raise ValueError(f"samples and levels differ in shape: {samples.shape} and {levels.shape}")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples hold values that are not finite")
+    if not np.all(np.isin(levels, LEVELS)):
+        raise ValueError(f"levels must be among {LEVELS}")
+    for level in LEVELS:
+        if not np.any(levels == level):
+            raise ValueError(f"no symbol at level {level}")
+    return samples, levels
+
+
+def sub_eyes(samples, levels):
+    """(height, centre) of the lo, mid and hi sub-eyes.
+
+    A height is the lowest sample of the upper level less the highest of the lower level.
+    """
+    samples, levels = _samples_and_levels(samples, levels)
+    eyes = []
+    for lower, upper in zip(LEVELS[:-1], LEVELS[1:]):
+        top = samples[levels == upper].min()
+        bottom = samples[levels == lower].max()
+        eyes.append((top - bottom, (top + bottom) / 2))
+    return eyes
+
+
+class Threshold(NamedTuple):
+    name: str
+    code: Optional[int]     # middle of the widest run, None if no code gives the target count
+    first: int
+    last: int
+    narrow: bool
+
+    @property
+    def width(self):
+        return 0 if self.code is None else self.last - self.first + 1
+
+
+def dac_volts(dac_transfer):
+    transfer = np.asarray(dac_transfer, dtype=float)
+    if transfer.shape != (DAC_CODES,) or not np.all(np.isfinite(transfer)):
+        raise ValueError(f"DAC transfer must give {DAC_CODES} finite voltages, got shape {transfer.shape}")
+    if transfer[-1] <= transfer[0]:
+        raise ValueError("DAC transfer falls from code 0 to code 127; refp and refn may be swapped")
+    return transfer
+
+
+def _widest_run(matches, codes):
+    """First and last code of the widest run of matches among codes, the lower run on a tie."""
+    best = None
+    start = None
+    for index, code in enumerate(codes):
+        if matches[index] and start is None:
+            start = code
+        if start is not None and (not matches[index] or index == len(codes) - 1):
+            end = code if matches[index] else codes[index - 1]
+            if best is None or end - start > best[1] - best[0]:
+                best = (start, end)
+            start = None
+    return best
+
+
+def centre_codes(samples, dac_transfer):
+    """lo, mid and hi thresholds of one phase by the count rule of the centring logic.
+
+    The count of symbols above each code's threshold is scaled from the samples (one pattern
+    period of the phase) to the 1016-symbol window. The widest run of codes at the target count
+    is the sub-eye, and its middle (rounded down) is the code. Mid is searched over every code,
+    then lo below it and hi above it, as the logic does to keep the thermometer valid.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size == 0 or not np.all(np.isfinite(samples)):
+        raise ValueError("centring needs a finite one-dimensional set of samples")
+    if WINDOW % samples.size:
+        raise ValueError(f"{samples.size} samples do not divide the {WINDOW}-symbol window")
+    transfer = dac_volts(dac_transfer)
+
+    # Count the symbols above every code's threshold
+    counts = (WINDOW // samples.size) * np.sum(samples[None, :] > transfer[:, None], axis=1)
+
+    def search(name, codes):
+        codes = list(codes)
+        run = _widest_run([counts[code] == TARGETS[name] for code in codes], codes) if codes else None
+        if run is None:
+            return Threshold(name, None, 0, -1, True)
+        first, last = run
+        return Threshold(name, (first + last) // 2, first, last, last - first + 1 < NARROWEST)
+
+    # Search mid first, then lo below it and hi above it
+    mid = search("mid", range(DAC_CODES))
+    split = DAC_CODES // 2 if mid.code is None else mid.code
+    lo = search("lo", range(split))
+    hi = search("hi", range(split + 1, DAC_CODES))
+    return [lo, mid, hi]
+
+
+def eye_width(levels, pulse, t_sample, phase, eye, threshold, ui=UI, static=None, step=1e-12):
+    """Open width of one sub-eye at a fixed threshold, in UI.
+
+    The sampling instant is swept by step over one UI either side of t_sample, and the width is
+    the run of instants around t_sample where every symbol of the upper level of the sub-eye lies
+    above the threshold and every one of the lower level below it. A sub-eye shut at t_sample
+    has width 0.
+    """
+    if eye not in (0, 1, 2):
+        raise ValueError(f"sub-eye {eye!r} must be 0 (lo), 1 (mid) or 2 (hi)")
+    if not np.isfinite(threshold):
+        raise ValueError(f"threshold {threshold!r} is not finite")
+    if not 0 < step <= ui / 20:
+        raise ValueError(f"sweep step {step!r} must be positive and at most UI/20")
+    lower, upper = LEVELS[eye], LEVELS[eye + 1]
+    _instant(pulse, t_sample)
+
+    def is_open(t):
+        samples, sent = prbs_eye(levels, pulse, t, phase, ui, static)
+        return samples[sent == upper].min() > threshold and samples[sent == lower].max() < threshold
+
+    # Walk out from t_sample in each direction until the sub-eye shuts
+    if not is_open(t_sample):
+        return 0.0
+    reach = int(round(ui / step))
+    steps = []
+    for direction in (-1, 1):
+        count = 0
+        while count < reach:
+            t = t_sample + direction * (count + 1) * step
+            if not pulse.time[0] <= t <= pulse.time[-1] or not is_open(t):
+                break
+            count += 1
+        steps.append(count)
+    return (steps[0] + steps[1] + 1) * step / ui
+
+
+def best_instant(levels, pulse, skew, ui=UI, static=None, step=2e-12):
+    """Sampling instant of phase 0 that opens the smallest sub-eye of both phases most.
+
+    Phase 1 samples skew later than phase 0 would. The search spans one UI centred on the
+    pulse's peak.
+    """
+    if not step > 0:
+        raise ValueError(f"search step {step!r} must be positive")
+    peak = pulse.time[np.argmax(pulse.volts)]
+    candidates = np.arange(peak - ui / 2, peak + ui / 2, step)
+    candidates = candidates[(candidates >= pulse.time[0]) & (candidates + skew <= pulse.time[-1])]
+    if candidates.size == 0:
+        raise ValueError("the pulse record is shorter than the instant search")
+
+    def smallest(t):
+        return min(height for phase in (0, 1)
+                   for height, _ in sub_eyes(*prbs_eye(levels, pulse, t + phase * skew, phase, ui, static)))
+
+    heights = np.array([smallest(t) for t in candidates])
+    return float(candidates[np.argmax(heights)])
+
+
+def threshold_margins(samples, levels, thresholds):
+    """Twice the distance from each of the lo, mid and hi thresholds to the nearer level's samples.
+
+    This is the sub-eye that a slicer at that threshold sees; it is negative where a sample of
+    the upper level lies below the threshold or one of the lower level above it.
+    """
+    samples, levels = _samples_and_levels(samples, levels)
+    margins = []
+    for (lower, upper), threshold in zip(zip(LEVELS[:-1], LEVELS[1:]), thresholds):
+        margins.append(2 * min(samples[levels == upper].min() - threshold, threshold - samples[levels == lower].max()))
+    return margins
+
+
+def per_phase_gain(phases, dac_transfer):
+    """Smallest threshold margin with each phase's own codes less that with one set for both.
+
+    phases holds (samples, levels) of phase 0 and phase 1. The shared set is centred by the same
+    count rule on both phases' symbols together.
+    """
+    transfer = dac_volts(dac_transfer)
+
+    def smallest(codes_of_phase):
+        return min(margin for (samples, levels), codes in zip(phases, codes_of_phase)
+                   for margin in threshold_margins(samples, levels, [transfer[code] for code in codes]))
+
+    own = [[threshold.code for threshold in centre_codes(samples, transfer)] for samples, _ in phases]
+    pooled = np.concatenate([samples for samples, _ in phases])
+    shared = [threshold.code for threshold in centre_codes(pooled, transfer)]
+    if any(code is None for codes in own + [shared] for code in codes):
+        raise ValueError("a threshold found no code with its target count")
+    return smallest(own) - smallest([shared, shared])
