@@ -2,6 +2,7 @@
 # Ovaleye lane bench
 
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -351,6 +352,10 @@ def analyse(corner, result, data, levels, start, stop, cpu):
         widths.append(measure.eye_width_ui(t, data["ctle_out"], instants[chosen], levels[chosen], smallest,
                                            thresholds[smallest], UI, instant=0.0))
     worst = int(np.argmin(heights))
+    summary = {"corner": corner.name, "start": start, "ui": UI, "skew": SKEW, "instant": result["instant"],
+               "thresholds": [[float(result["transfer"][code]) for code in phase["codes"]] for phase in result["phases"]],
+               "codes": [phase["codes"] for phase in result["phases"]], "settle": SETTLE, "stop": stop}
+    (corner.folder / "lane" / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     energy = measure.energy_pj_per_bit(t, data["supply"], corner.vdd, SETTLE, stop - UI)
     model_eye = result["eye"]
     print_codes(result)

@@ -28,25 +28,31 @@ class Netlist:
         self.lines.append(f"{name} {first} {second} {value(number)}")
         self.count += 1
 
+    def line(self, name, first, second, impedance, delay):
+        # Relax the breakpoints, because with the default ones every delayed edge adds time steps to the lane
+        self.lines.append(f"{name} {first} 0 {second} 0 z0={value(impedance)} td={value(delay)} rel=10")
+        self.count += 1
+
     def comment(self, text):
         self.lines.append(f"* {text}")
 
 
 def series_arm(netlist, side, index, start, end, fit):
-    """R0, then the skin cells (R and L in parallel), then the outer L."""
-    node = f"{side}{index}a"
-    netlist.element(f"r{side}{index}", start, node, fit.r_dc)
+    """Lossless line for the outer L and C, then R0, then the skin cells (R and L in parallel)."""
+    node = f"{side}{index}t"
+    netlist.line(f"t{side}{index}", start, node, *model.section_line(fit))
+    following = f"{side}{index}a"
+    netlist.element(f"r{side}{index}", node, following, fit.r_dc)
+    node = following
     for cell, (resistance, inductance) in enumerate(fit.skin, start=1):
-        following = f"{side}{index}s{cell}"
+        following = end if cell == len(fit.skin) else f"{side}{index}s{cell}"
         netlist.element(f"r{side}{index}s{cell}", node, following, resistance)
         netlist.element(f"l{side}{index}s{cell}", node, following, inductance)
         node = following
-    netlist.element(f"l{side}{index}", node, end, fit.inductance)
 
 
 def shunt_arm(netlist, side, index, node, fit, share):
-    """C and the dielectric branches (R and C in series), scaled by share."""
-    netlist.element(f"c{side}{index}", node, "0", fit.capacitance * share)
+    """Dielectric branches (R and C in series), scaled by share."""
     for branch, (resistance, capacitance) in enumerate(fit.dielectric, start=1):
         middle = f"{side}{index}d{branch}"
         netlist.element(f"r{side}{index}d{branch}", node, middle, resistance / share)
@@ -86,8 +92,8 @@ def deck(channel=model.CHANNEL):
     half(body, "n", "inn", "outn", fit, channel)
 
     # Summarize values, size and loss above the subcircuit
-    loss = model.loss_db([1e9, 2e9], channel)
-    ladder = model.s21_of_abcd(model.ladder_abcd([1e9, 2e9], channel, fit))
+    loss = model.loss_db([0.1e9, 1e9, 2e9], channel)
+    ladder = model.s21_of_abcd(model.ladder_abcd([0.1e9, 1e9, 2e9], channel, fit))
     ladder_loss = -20 * np.log10(np.abs(ladder))
     header = [
         "* Ovaleye channel ladder",
@@ -102,15 +108,17 @@ def deck(channel=model.CHANNEL):
         f"* L {channel.inductance * 1e9:g} nH/m, C {channel.capacitance * 1e12:g} pF/m at {channel.f_reference / 1e9:g} GHz,"
         f" tan delta {channel.tan_delta:g}",
         f"* Via stub at the far end: {channel.stub_impedance:g} ohm, {channel.stub_delay * 1e12:g} ps, open",
-        f"* Ladder: {channel.sections} sections a side, {channel.skin_cells} skin cells and"
-        f" {channel.dielectric_cells} dielectric branches each, {channel.stub_sections} stub sections,"
+        f"* Ladder: {channel.sections} sections a side, each a lossless line for the outer L and C with"
+        f" {channel.skin_cells} skin cells",
+        f"* and {channel.dielectric_cells} dielectric branches, {channel.stub_sections} stub sections,"
         f" {body.count} elements",
         f"* Worst fit error: skin {fit.skin_error * 100:.1f} % of the series arm from"
         f" {channel.skin_fit_low / 1e6:g} MHz, dielectric {fit.dielectric_error * 100:.1f} % of G and B from"
         f" {channel.fit_low / 1e6:g} MHz, both to {channel.fit_high / 1e9:g} GHz",
-        f"* S21dd loss with the pads excluded is {loss[0]:.2f} dB at 1 GHz and {loss[1]:.2f} dB at 2 GHz by the model"
-        " equations,",
-        f"* and {ladder_loss[0]:.2f} dB and {ladder_loss[1]:.2f} dB for this ladder by its ABCD matrices.",
+        f"* S21dd loss with the pads excluded is {loss[0]:.2f} dB at 0.1 GHz, {loss[1]:.2f} dB at 1 GHz and"
+        f" {loss[2]:.2f} dB at 2 GHz by the model equations,",
+        f"* and {ladder_loss[0]:.2f} dB, {ladder_loss[1]:.2f} dB and {ladder_loss[2]:.2f} dB for this ladder by its"
+        " ABCD matrices.",
         "",
         ".subckt channel inp inn outp outn",
     ]

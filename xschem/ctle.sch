@@ -51,14 +51,14 @@ C {sg13g2_pr/rppd.sym} 1550 -500 0 0 {name=R2 w=4e-6 l=2.3e-6 model=rppd body=vs
 C {lab_pin.sym} 1550 -530 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1550 -470 0 1 {name=l24 sig_type=std_logic lab=outp}
 T {Load, as R1} 1610 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2250 -200 0 0 {name=R3 w=2e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2250 -200 0 0 {name=R3 w=2e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2250 -230 0 1 {name=l25 sig_type=std_logic lab=tailp}
 C {lab_pin.sym} 2250 -170 0 1 {name=l26 sig_type=std_logic lab=tailn}
-T {Rs of about 370 ohm sets the DC gain near -4.4 dB} 2310 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2750 -200 0 0 {name=C1 model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
+T {Rs of about 295 ohm sets the DC gain near -3.1 dB at tt} 2310 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2750 -200 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2750 -230 0 1 {name=l27 sig_type=std_logic lab=tailp}
 C {lab_pin.sym} 2750 -170 0 1 {name=l28 sig_type=std_logic lab=tailn}
-T {Cs of about 1.7 pF puts the zero near 250 MHz for 8 dB of peaking at 1 GHz} 2810 -220 0 0 0.2 0.2 {}
+T {Cs of about 2.4 pF puts the zero near 225 MHz for 7.8 dB of peaking at 1 GHz at tt. More Cs over-equalizes the channel and adds to h2} 2810 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -600 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 -630 0 1 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2230 -600 0 0 {name=l30 sig_type=std_logic lab=cal}

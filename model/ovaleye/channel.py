@@ -15,22 +15,23 @@ class Channel:
     differential S-parameters at 100 ohm equal those of one half at 50 ohm.
     """
 
-    r_dc: float = 240.0               # ohm/m, 7.2 ohm a side, 0.6 dB at DC
-    r_skin: float = 0.1549            # ohm/m/sqrt(Hz), sets 8.0 dB at 1 GHz
+    # 25 um by 15 um copper stripline in FR-4 class laminate, rough foil
+    r_dc: float = 46.0                # ohm/m, 13.8 ohm a side, 1.1 dB at DC
+    r_skin: float = 7.27e-3           # ohm/m/sqrt(Hz), sets 8.0 dB at 1 GHz
     inductance: float = 333.3e-9      # H/m
     capacitance: float = 133.3e-12    # F/m at f_reference, 50 ohm and 6.67 ns/m
     tan_delta: float = 0.02
     f_reference: float = 1e9
-    length: float = 0.03              # m
+    length: float = 0.3               # m
     stub_impedance: float = 45.0      # ohm, open via stub at the far end
     stub_delay: float = 20e-12        # s, quarter-wave notch at 12.5 GHz
     pad_capacitance: float = 200e-15  # F per side at each end
 
     # ladder
-    sections: int = 16
+    sections: int = 24
     stub_sections: int = 3
     skin_cells: int = 6
-    dielectric_cells: int = 2
+    dielectric_cells: int = 3
     skin_fit_low: float = 1e6
     fit_low: float = 100e6
     fit_high: float = 10e9
@@ -239,8 +240,9 @@ def _fit_corners(f, target, basis_of, count, lower, scale):
 class LadderFit:
     """Elements of one ladder section.
 
-    Series: r_dc, inductance and skin cells (r, l in parallel), chained.
-    Shunt: capacitance and dielectric branches (r, c in series), side by side; the end nodes take half.
+    Series: r_dc and skin cells (r, l in parallel), chained.
+    Shunt: dielectric branches (r, c in series), side by side; the end nodes take half.
+    The outer inductance and capacitance are a lossless line ahead of the series arm.
     """
 
     r_dc: float
@@ -302,16 +304,40 @@ def ladder_shunt(f, fit):
     return y
 
 
+def delay_line_abcd(f, impedance, delay):
+    """Lossless line of the given impedance and delay."""
+    theta = 2 * np.pi * np.atleast_1d(np.asarray(f, dtype=float)) * delay
+    abcd = np.empty(theta.shape + (2, 2), dtype=complex)
+    abcd[..., 0, 0] = np.cos(theta)
+    abcd[..., 0, 1] = 1j * impedance * np.sin(theta)
+    abcd[..., 1, 0] = 1j * np.sin(theta) / impedance
+    abcd[..., 1, 1] = np.cos(theta)
+    return abcd
+
+
+def section_line(fit):
+    """Impedance and delay of the lossless line that carries a section's outer L and C."""
+    return np.sqrt(fit.inductance / fit.capacitance), np.sqrt(fit.inductance * fit.capacitance)
+
+
 def ladder_line_abcd(f, fit, sections):
-    """Pi sections, half the shunt at each end."""
+    """Sections of lossless line, series loss arm and shunt loss arm, half the shunt arm at each end.
+
+    The outer L and C of each section are a lossless line instead of lumped elements, so the ladder
+    keeps the line's delay exactly and stays accurate well past the cutoff of a lumped LC section.
+    """
     f = np.atleast_1d(np.asarray(f, dtype=float))
-    half = shunt_abcd(ladder_shunt(f, fit) / 2)
-    series = series_abcd(ladder_series(f, fit))
-    inner = cascade(shunt_abcd(ladder_shunt(f, fit)), series)
-    total = cascade(half, series)
+    s = 2j * np.pi * f
+    impedance, delay = section_line(fit)
+    loss_z = ladder_series(f, fit) - s * fit.inductance
+    loss_y = ladder_shunt(f, fit) - s * fit.capacitance
+    half = shunt_abcd(loss_y / 2)
+    piece = cascade(delay_line_abcd(f, impedance, delay), series_abcd(loss_z))
+    inner = cascade(piece, shunt_abcd(loss_y))
+    total = half
     for _ in range(sections - 1):
         total = total @ inner
-    return total @ half
+    return total @ piece @ half
 
 
 def stub_elements(channel=CHANNEL):

@@ -1,0 +1,49 @@
+* thr_dac transfer into a slicer reference pair
+
+* supplies, the slicer on its own source so that the DAC current reads alone
+vdd vdd 0 {vdd}
+vddslicer vddslicer 0 {vdd}
+vss vss 0 0
+
+* reference current as the ctle diode makes it
+vbias bias 0 1.4
+rbias bias ibias 50k
+xreference ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1
+
+* code bits at CMOS levels from one swept code value
+vcode code 0 0
+bcode6 code6 0 v = {vdd} * (floor(v(code) / 64 + 0.002) - 2 * floor(v(code) / 128 + 0.002))
+bcode5 code5 0 v = {vdd} * (floor(v(code) / 32 + 0.002) - 2 * floor(v(code) / 64 + 0.002))
+bcode4 code4 0 v = {vdd} * (floor(v(code) / 16 + 0.002) - 2 * floor(v(code) / 32 + 0.002))
+bcode3 code3 0 v = {vdd} * (floor(v(code) / 8 + 0.002) - 2 * floor(v(code) / 16 + 0.002))
+bcode2 code2 0 v = {vdd} * (floor(v(code) / 4 + 0.002) - 2 * floor(v(code) / 8 + 0.002))
+bcode1 code1 0 v = {vdd} * (floor(v(code) / 2 + 0.002) - 2 * floor(v(code) / 4 + 0.002))
+bcode0 code0 0 v = {vdd} * (floor(v(code) + 0.002) - 2 * floor(v(code) / 2 + 0.002))
+
+xdac code6 code5 code4 code3 code2 code1 code0 ibias refp refn vdd vss thr_dac
+
+* slicer load in precharge
+vclk clk 0 0
+vinp inp 0 1.0
+vinn inn 0 1.0
+xslicer inp inn refp refn clk q qb vddslicer vss slicer
+
+.control
+set num_threads=1
+
+* sweep every code
+dc vcode 0 127 1
+let threshold = v(refp) - v(refn)
+wrdata dac_transfer.txt threshold
+
+* summarize
+let lsb_mv = 1000 * (threshold[127] - threshold[0]) / 127
+let zero_mv = 1000 * threshold[64]
+let common_mode = (v(refp)[64] + v(refn)[64]) / 2
+let supply_current = -i(vdd)[64]
+let dac_power_uw = 1e6 * v(vdd)[64] * -i(vdd)[64]
+echo "dac_lsb_mv = $&lsb_mv"
+echo "dac_zero_mv = $&zero_mv"
+echo "dac_common_mode_v = $&common_mode"
+echo "dac_power_uw = $&dac_power_uw"
+.endc

@@ -1,0 +1,53 @@
+# Ovaleye
+
+Ovaleye is a 2 GBd (4 Gb/s) PAM4 receiver slice for the electrical port of a switch or
+retimer, as hard IP on IHP SG13G2 1.2 V CMOS. It takes one differential lane from its pads to
+a 16-bit word at 250 MHz (a 32-bit word at 125 MHz once the control logic is added). The
+input is terminated on chip by 100 ohm of rppd, equalized by one source-degenerated CTLE
+stage and sampled at half rate by two phases of three StrongARM slicers. Each slicer has its
+own 7-bit threshold DAC, and each phase keeps its own three thresholds, so the mismatch
+between the two interleaved paths is trained out instead of averaged (cyclic time-variant
+compensation, after Amirkhany et al., "A 24 Gb/s Software Programmable Analog Multi-Tone
+Transmitter", IEEE JSSC, April 2008, section V.B). Static CMOS turns each phase's
+thermometer code into two Gray bits, and transistor 1:4 demultiplexers bring the data to
+250 MHz.
+
+```
+ inp/inn - pad_esd - rx_term(vcm) - ctle --+-- phase 0: 3 x (thr_dac -> slicer) - therm2gray - 2 x demux4 --+
+                                           |            ^ clk0 - clkbuf                                    +-- d[15:0], clk250
+                                           +-- phase 1: 3 x (thr_dac -> slicer) - therm2gray - 2 x demux4 --+
+                                                        ^ clk180 - clkbuf           clkdiv4(clk0, clk180, rst)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` signs the design off. Until then,
+every row, cell and fault that is not met or not built is listed in `signoff/pending`, which
+CI prints.
+
+## Using it
+
+You need the machine's EDA tools: ngspice 45 with the kit's OSDI models, xschem, the IHP
+SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's
+benches against the specification. `.ci/run` installs the Python packages of
+`requirements.txt` and the Debian packages that the build uses.
+
+| Command | What it does |
+|---|---|
+| `make lane` | Netlists the schematics and runs the typical lane: block simulations, the model, and the whole transistor lane, printing its figures |
+| `make test` | Netlists the schematics, runs the unit tests and `signoff run` on each configuration in `signoff/` |
+| `python3 benches/lane.py lane --behavioural` | Runs the lane on the behavioural stand-ins of `benches/behavioural/` (a debugging aid, never signed off) |
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | one schematic and symbol for each leaf block, and the flip-flops they use |
+| `spice/` | `rx_phase` and `rx_lane`, and the channel ladder with its generator |
+| `benches/` | sign-off decks, the lane bench script and the block decks it runs |
+| `model/ovaleye/` | the link model, channel model and measurement code |
+| `tests/` | unit tests, with their hand-written inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review table and design-failure notes |

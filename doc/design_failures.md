@@ -1,0 +1,69 @@
+# Design failures
+
+Each note gives a failure met while the lane was brought up, its cause and its fix. The
+runs named are schematic runs unless a note says otherwise.
+
+## Front end
+
+**CTLE operating point would not converge.** The rppd bodies were left on the symbol's
+default `sub!`, which floats inside a subcircuit, so gmin stepping failed with a singular
+matrix. Every rppd and rsil body is now tied to vss.
+
+**Calibration gate left most of the signal.** A 4 um PMOS in the cal transmission gate left
+68 % of the differential output with cal asserted at ss_hot, where the NMOS is nearly off.
+The PMOS is now 40 um, which leaves 18 % and costs about 0.02 dB at 1 GHz.
+
+**Termination read 107 ohm at DC.** A 4 ohm rsil between pad and core sits in series with
+each 50 ohm leg. It is now about 2 ohm.
+
+**Eye only 0.11 to 0.24 UI wide.** The first channel was a 30 mm line whose loss was almost
+all skin effect, so it lost 4 dB at 100 MHz and left a slow tail that the CTLE's zero could
+not reach, and the CTLE over-peaked on it (h1 of -25 % of the cursor). The channel is now a
+0.3 m, 50 ohm stripline per side with copper and laminate values, built from T-line sections
+with lumped skin and dielectric branches, and the CTLE's Rs and Cs were moved (295 ohm and
+2.4 pF). The narrowest noiseless sub-eye at tt went from 0.11 UI to 0.72 UI in the model fed
+by the schematic front end. The study is in `doc/equalization.md`.
+
+**Channel transient took more time points than needed.** The T lines' default accuracy
+settings added about 60 % more time points. They now use `rel=10`.
+
+## Slicer and DAC
+
+**Slicer stuck at one decision.** The NAND SR latch had the StrongARM outputs on the top
+device of each stack, so its load depended on the held state and favoured keeping it, and a
+4 mV input never flipped it. The outputs now drive the bottom device.
+
+**DAC step spread over the corners.** A minimum-width unit mirror varied by -22 % to +44 %
+across corners from the narrow-width effect. The unit is now 0.6 um wide and long enough
+for its 0.33 uA. It was first eight 0.6u/1u devices in series, then one 0.6u/16u device,
+which simulates faster and gives 3.91 to 3.99 mV per code over tt, ss_hot and ff_cold
+(operating points of `benches/blocks/dac_transfer.sp`).
+
+**DAC floated in the lane.** The DAC's rppd bodies were on the symbol's default `sub!`,
+which floats inside the subcircuit. Its own bench converged, but the lane's operating point
+failed on a singular matrix at that node. The bodies are now tied to vss.
+
+**DAC output common mode too high.** Two loads alone drop only 128 mV at the full current,
+which leaves 1.07 V at tt. One shared 1.7 kohm rppd above the two loads sets 1.0 V at no
+extra current.
+
+**DAC transfer deck read code 127 wrong.** The rounding offset used to take the code's bits
+apart was too large for the top bit, and was cut from 0.01 to 0.002.
+
+## Lane
+
+**Vector named eq.** ngspice reads `eq` as the equality operator, so `let eq = ...` followed
+by `wrdata ... eq` wrote no file. The vector is now `ctle_out`.
+
+**Symbol order of d.** The first wiring put phase 0's oldest symbol in d15 and d14. Phase 1
+loads on clk250, a whole phase-1 period before phase 0 loads on load0, so phase 1 holds the
+oldest symbol of each word. Phase 1's outputs now go to d15 and d14 first.
+
+**First word held symbols from before the data.** Words decoded right after the settling
+time still held symbols sent before the pattern started, so the comparison found no offset.
+Words are now read from one latency (8 ns) after the settling time.
+
+**Static levels read compression that was not there.** The slow PAM4 staircase did not
+settle within 5 ns on the channel's tail, so the measured outer levels looked compressed.
+Each stair is now compared with the linear prediction of the same staircase from the pulse
+response, and only their ratio is taken as the CTLE's compression.
