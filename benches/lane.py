@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -26,6 +27,7 @@ IBIAS = 20e-6
 LEVEL_STEP = 0.4 / 3
 SETTLE = 10e-9
 LATENCY = 8e-9
+FRONT_END_SYMBOLS = 280
 WORDS = 32
 SYMBOLS_PER_WORD = 8
 DAC_ZERO = 64
@@ -60,6 +62,7 @@ def progress(text):
 
 class Corner:
     behavioural = False
+    init = None
 
     def __init__(self):
         try:
@@ -76,18 +79,33 @@ class Corner:
 
 
 class BehaviouralCorner:
-    """Typical supply with the behavioural stand-ins and no device models."""
+    """Typical supply with the behavioural stand-ins, and the kit's typical models for the
+    leaf blocks that are swapped for their transistor schematics."""
 
-    behavioural = True
     name = "behavioural"
     vdd = 1.2
 
-    def __init__(self):
-        self.folder = ROOT / "build/behavioural"
+    def __init__(self, transistors=()):
+        self.behavioural = not transistors
+        self.folder = ROOT / "build/behavioural" / ("_".join(transistors) or "all")
         self.folder.mkdir(parents=True, exist_ok=True)
+        kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
+        models = [f".lib {kit}/models/corner{library}" for library in (
+            "MOSlv.lib mos_tt", "MOShv.lib mos_tt", "RES.lib res_typ", "CAP.lib cap_typ", "HBT.lib hbt_typ", "DIO.lib dio_tt")]
         self.header = self.folder / "header.spice"
-        self.header.write_text(f".param vdd={self.vdd}\n")
-        self.netlist = ROOT / "benches/behavioural/blocks.spice"
+        self.header.write_text("\n".join([*(models if transistors else []), ".temp 27", f".param vdd={self.vdd}", ""]))
+
+        # Stand-ins less the swapped blocks, then their schematics
+        text = (ROOT / "benches/behavioural/blocks.spice").read_text()
+        for cell in transistors:
+            text, found = re.subn(rf"(?ims)^\.subckt {cell}\s.*?^\.ends\b[^\n]*\n", "", text)
+            netlist = ROOT / "build/xschem" / f"{cell}.spice"
+            if not found or not netlist.is_file():
+                raise Failure(f"{cell} has no stand-in or no netlist at {netlist}")
+            text += re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", netlist.read_text()).replace("\n.end\n", "\n")
+        self.netlist = self.folder / "cells.spice"
+        self.netlist.write_text(text)
+        self.init = kit / ".spiceinit" if transistors else None
 
 
 def run_deck(corner, name, body, minutes=60):
@@ -106,12 +124,16 @@ def run_deck(corner, name, body, minutes=60):
         ".end",
         "",
     ]))
+    environment = None
+    if corner.init:
+        (folder / ".spiceinit").write_text(corner.init.read_text())
+        environment = os.environ | {"PDK": "ihp-sg13g2"}
     log = folder / f"{name}.log"
     started = time.time()
     with open(log, "w") as stream:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=minutes * 60)
+                                  stdin=subprocess.DEVNULL, timeout=minutes * 60, env=environment)
         except subprocess.TimeoutExpired:
             raise Failure(f"ngspice {name} had not finished after {minutes} minutes; see {log}") from None
     text = log.read_text(errors="replace")
@@ -176,12 +198,16 @@ def slicer_load(clock):
 # Block simulations
 
 def front_end(corner):
-    """Pulse response and static levels of channel, pads, termination and CTLE."""
-    pulse_start, stair_start, hold = 2e-9, 24e-9, 5e-9
-    pulse_times, pulse_diff = symbol_waveform([1], pulse_start)
-    stair_times, stair_diff = symbol_waveform([-3, -1, 1, 3], stair_start, hold)
-    times = np.concatenate([pulse_times, stair_times[1:]])
-    diff = np.concatenate([pulse_diff, stair_diff[1:]])
+    """Pulse response and static levels of channel, pads, termination and CTLE.
+
+    A PRBS7 run at full amplitude gives the pulse by least squares, then a slow staircase of
+    the four levels gives the CTLE's static compression.
+    """
+    start, stair = 1e-9, 10
+    prbs = pam4.prbs7_levels(FRONT_END_SYMBOLS)
+    sequence = np.concatenate([prbs, np.repeat([-3, -1, 1, 3], stair)])
+    times, diff = symbol_waveform(sequence, start)
+    stop = start + sequence.size * UI
     body = "\n".join([
         SUPPLIES,
         transmitter(times, diff),
@@ -189,7 +215,7 @@ def front_end(corner):
         slicer_load("0"),
         ".control",
         "set num_threads=1",
-        f"tran 5p {stair_start + 4 * hold + 1e-9:.6g}",
+        f"tran 5p {stop:.6g}",
         "linearize",
         "let ctle_out = v(eq_p) - v(eq_n)",
         "set wr_singlescale",
@@ -199,23 +225,20 @@ def front_end(corner):
     folder = run_deck(corner, "front_end", body)
     data = waveform.read_wrdata(folder / "front_end.txt", ["ctle_out"], single_scale=True)
     t, out = data["time"], data["ctle_out"]
-    baseline = np.mean(out[(t > pulse_start - 1e-9) & (t < pulse_start)])
-    window = (t >= pulse_start) & (t < pulse_start + 20e-9)
-    pulse = link.Pulse(t[window] - pulse_start, out[window] - baseline)
+    keep = t < start + prbs.size * UI
+    pulse, offset = link.pulse_from_prbs(t[keep], out[keep], prbs, start)
 
     # Compare each settled stair with its linear prediction, because the channel's long tail
     # keeps the stairs from settling; the ratio is the CTLE's own compression.
-    symbols_per_stair = int(round(hold / UI))
-    sequence = np.repeat([-3, -1, 1, 3], symbols_per_stair)
-    launches = stair_start + np.arange(sequence.size) * UI
+    launches = start + np.arange(sequence.size) * UI
     dc_gain = np.trapezoid(pulse.volts, pulse.time) / UI
     static = []
     for index, level in enumerate([-3, -1, 1, 3]):
-        end = stair_start + (index + 1) * hold
-        measured = np.mean(out[(t > end - 0.5e-9) & (t < end)]) - baseline
-        probes = np.linspace(end - 0.5e-9, end, 11)
+        end = start + (prbs.size + (index + 1) * stair) * UI
+        probes = np.linspace(end - 0.5 * UI, end, 11)
+        measured = np.mean(np.interp(probes, t, out)) - offset
         predicted = np.mean([np.sum(sequence * pulse.at(probe - launches)) for probe in probes])
-        static.append(baseline + measured / predicted * level * dc_gain)
+        static.append(offset + measured / predicted * level * dc_gain)
     return pulse, np.array(static)
 
 
@@ -373,9 +396,11 @@ def main():
     parser = argparse.ArgumentParser(description="Ovaleye model and transistor lane")
     parser.add_argument("bench", choices=["model", "lane"])
     parser.add_argument("--behavioural", action="store_true", help="use the stand-ins of benches/behavioural")
+    parser.add_argument("--transistors", nargs="*", default=[], metavar="CELL",
+                        help="with --behavioural, swap these leaf blocks for their schematics at tt")
     arguments = parser.parse_args()
     try:
-        corner = BehaviouralCorner() if arguments.behavioural else Corner()
+        corner = BehaviouralCorner(arguments.transistors) if arguments.behavioural else Corner()
         progress(f"{arguments.bench} at {corner.name}")
         result = model(corner)
         if arguments.bench == "model":

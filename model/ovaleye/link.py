@@ -249,15 +249,17 @@ def eye_width(levels, pulse, t_sample, phase, eye, threshold, ui=UI, static=None
 
 
 def best_instant(levels, pulse, skew, ui=UI, static=None, step=2e-12):
-    """Sampling instant of phase 0 that opens the smallest sub-eye of both phases most.
+    """Sampling instant of phase 0 in the middle of the time window where the smallest sub-eye
+    of both phases is at least half its largest height.
 
-    Phase 1 samples skew later than phase 0 would. The search spans one UI centred on the
-    pulse's peak.
+    Phase 1 samples skew later than phase 0 would. The search spans one UI either side of the
+    pulse's peak. Centring in time, not on the tallest point, keeps the slicers' aperture away
+    from the steep side of an asymmetric eye.
     """
     if not step > 0:
         raise ValueError(f"search step {step!r} must be positive")
     peak = pulse.time[np.argmax(pulse.volts)]
-    candidates = np.arange(peak - ui / 2, peak + ui / 2, step)
+    candidates = np.arange(peak - ui, peak + ui, step)
     candidates = candidates[(candidates >= pulse.time[0]) & (candidates + skew <= pulse.time[-1])]
     if candidates.size == 0:
         raise ValueError("the pulse record is shorter than the instant search")
@@ -267,7 +269,17 @@ def best_instant(levels, pulse, skew, ui=UI, static=None, step=2e-12):
                    for height, _ in sub_eyes(*prbs_eye(levels, pulse, t + phase * skew, phase, ui, static)))
 
     heights = np.array([smallest(t) for t in candidates])
-    return float(candidates[np.argmax(heights)])
+    tallest = int(np.argmax(heights))
+    if heights[tallest] <= 0:
+        raise ValueError("every sub-eye is closed at every instant")
+
+    # Widen the run around the tallest instant while it holds half the height
+    first = last = tallest
+    while first > 0 and heights[first - 1] >= heights[tallest] / 2:
+        first -= 1
+    while last < heights.size - 1 and heights[last + 1] >= heights[tallest] / 2:
+        last += 1
+    return float(candidates[(first + last) // 2])
 
 
 def threshold_margins(samples, levels, thresholds):
@@ -301,3 +313,42 @@ def per_phase_gain(phases, dac_transfer):
     if any(code is None for codes in own + [shared] for code in codes):
         raise ValueError("a threshold found no code with its target count")
     return smallest(own) - smallest([shared, shared])
+
+
+def pulse_from_prbs(time, volts, levels, start, ui=UI, span=48, step=2e-12):
+    """Pulse response that best explains a record of a PAM4 pattern, and the output offset.
+
+    Symbol k of levels is launched at start + k*ui. At every offset tau of a grid over one UI,
+    the samples y(start + k*ui + tau) are fitted by least squares to sum_m h_m * levels[k - m]
+    plus a constant, over m = 0 .. span-1 and every k that sees span earlier symbols. The pulse
+    is then p(tau + m*ui) = h_m(tau). Fitted at the pattern's own amplitude, the pulse carries
+    the average large-signal gain that one small pulse would miss.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    levels = _pattern(levels)
+    if time.ndim != 1 or volts.shape != time.shape or time.size < 3:
+        raise ValueError(f"record needs equal time and volts arrays, got shapes {time.shape} and {volts.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))) or not np.all(np.diff(time) > 0):
+        raise ValueError("record time must rise and every value must be finite")
+    if not (span >= 1 and 0 < step <= ui / 10):
+        raise ValueError(f"span {span!r} must be at least 1 and step {step!r} positive and at most UI/10")
+
+    # Symbols that see span earlier ones and whose whole UI lies in the record
+    symbols = np.arange(span - 1, levels.size)
+    symbols = symbols[start + (symbols + 1) * ui <= time[-1]]
+    if symbols.size < 2 * (span + 1):
+        raise ValueError(f"{symbols.size} symbols can't fit {span + 1} unknowns; send a longer pattern")
+    design = np.column_stack([levels[symbols - m] for m in range(span)] + [np.ones(symbols.size)])
+
+    # Fit the taps at every offset within the UI
+    offsets = np.arange(int(round(ui / step))) * step
+    taps, constants = [], []
+    for offset in offsets:
+        samples = np.interp(start + symbols * ui + offset, time, volts)
+        solution = np.linalg.lstsq(design, samples, rcond=None)[0]
+        taps.append(solution[:-1])
+        constants.append(solution[-1])
+    taps = np.array(taps)
+    pulse_time = (np.arange(span)[:, None] * ui + offsets[None, :]).ravel()
+    return Pulse(pulse_time, taps.T.ravel()), float(np.mean(constants))

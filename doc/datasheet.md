@@ -1,0 +1,93 @@
+# Ovaleye datasheet
+
+Ovaleye receives 2 GBd PAM4 (4 Gb/s) on one differential lane and delivers a 16-bit word at
+250 MHz. The lane is terminated on chip, equalized by one CTLE stage and sampled at half rate
+by two phases of three StrongARM slicers, each with its own 7-bit threshold DAC. You set the
+six thresholds through the 42 code pins. Every figure below names the run that made it, and
+all of them come from the schematics (no layout is extracted yet).
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.2 V within 5 % |
+| Temperature | -40 to 125 C |
+| Symbol rate | 2 GBd PAM4, Gray-coded (00, 01, 11, 10 for -3, -1, +1, +3), first bit as msb |
+| Input common mode vcm | 1.0 V from the host, DC-coupled |
+| Bias ibias | 20 uA pushed into the pin |
+| Clocks clk0, clk180 | 1 GHz, CMOS levels, clk180 the inverse of clk0 |
+
+## Ports of rx_lane
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | pads, 100 ohm differential to vcm |
+| vcm | bias | input common mode |
+| ibias | bias | 20 uA reference, sunk by a diode-connected NMOS in the CTLE |
+| clk0, clk180 | input | phase 0 and phase 1 sampling clocks; a slicer samples on the rising edge |
+| rst | input | active high, holds clk250 low and restarts the divider |
+| cal, calb | input | short the CTLE outputs (offset calibration); hold cal low and calb high in operation |
+| p0_lo6 .. p0_lo0, p0_mid6 .., p0_hi6 .., p1_lo6 .., p1_mid6 .., p1_hi6 .. | input | threshold codes, msb first; code 64 is zero, a higher code a higher threshold |
+| d15 .. d0 | output | received word, see below |
+| clk250 | output | word clock; d changes after its rising edge, so take d on the falling edge |
+| vdd, vss | supply | |
+
+## Word format
+
+Each word holds eight symbols, two bits each. Phase 1 holds the oldest symbol, because it loads
+on clk250 a whole phase-1 period before phase 0 loads on load0.
+
+| Bits (msb, lsb) | Symbol, oldest first | Phase |
+|---|---|---|
+| d15, d14 | 0 | 1 |
+| d13, d12 | 1 | 0 |
+| d11, d10 | 2 | 1 |
+| d9, d8 | 3 | 0 |
+| d7, d6 | 4 | 1 |
+| d5, d4 | 5 | 0 |
+| d3, d2 | 6 | 1 |
+| d1, d0 | 7 | 0 |
+
+## Thresholds
+
+The DAC sets refp - refn of its slicer's reference pair. The step per code comes from the
+operating points of `benches/blocks/dac_transfer.sp` (128 codes, one DAC loaded by a slicer).
+
+| Corner | Step per code | Zero at code 64 |
+|---|---|---|
+| tt | 3.95 mV | -0.29 mV |
+| ss_hot | 3.99 mV | -0.29 mV |
+| ff_cold | 3.91 mV | -0.28 mV |
+
+## Clock path
+
+The slicer decides some time after the bench clock edge. `benches/blocks/clock_delay.sp`
+measures the delay from the bench edge's 50 % point to the instant at which a data step at
+the slicer input is sampled, through clkbuf with three slicers and two demux4 on its output.
+The lane places the bench edges that much ahead of the model's sampling instant.
+
+| Corner | Clock delay | Bench edge to q |
+|---|---|---|
+| tt | 149.6 ps | 453 ps |
+| ss_hot | 208.0 ps | 643 ps |
+| ff_cold | 110.6 ps | 333 ps |
+
+## Power
+
+LANE_POWER
+
+Power of each block alone, from its own bench at tt (schematic):
+
+| Block | Count in the lane | Power each | Bench |
+|---|---|---|---|
+| ctle | 1 | 3.03 mW | `benches/ctle.sp` operating point |
+| slicer | 6 | 0.145 mW at 1 GHz, decision changing every cycle | slicer transient at 1 GHz |
+| thr_dac | 6 | 0.05 mW | `benches/blocks/dac_transfer.sp` |
+| therm2gray | 2 | 0.011 mW | `benches/demux.sp` |
+| demux4 | 4 | 0.073 mW | `benches/demux.sp` |
+| clkbuf | 2 | 0.215 mW | `benches/demux.sp` |
+| clkdiv4 | 1 | 0.104 mW | `benches/demux.sp` |
+
+## Results
+
+RESULTS_TABLE
