@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists lane test pytest signoff clean
+.PHONY: all setup netlists lane test pytest signoff clean
 
 all: netlists
 
@@ -21,17 +21,21 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
 
+# Python packages of the model and benches
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
 # Typical lane
-lane: netlists
+lane: setup netlists
 	signoff sim signoff/ovaleye.toml lane --corner tt
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: setup netlists
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists pytest signoff
+test: setup netlists pytest signoff
 
 clean:
 	rm -rf build

@@ -21,7 +21,26 @@ thermometer code into two Gray bits, and transistor 1:4 demultiplexers bring the
 
 ## Results
 
-RESULTS_TABLE
+Figures of the transistor lane come from `signoff sim signoff/ovaleye.toml lane --corner
+CORNER`, on the schematics with their estimated wire loads (no layout is extracted yet). Each
+lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
+codes that the model's first-cut centring found at the same corner. A run this short shows no
+low error rate, and ngspice's devices are silent in transient.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | schematic lane |
+| Smallest sub-eye at the slicer input | at least 30 mV | 70.0 mV | 66.9 mV | 76.1 mV | schematic lane |
+| Its width at the trained threshold | at least 0.3 UI | 0.69 UI | 0.66 UI | 0.73 UI | schematic lane |
+| Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | schematic lane |
+| Model against lane, smallest sub-eye | at most 20 % | 1.4 % | 3.4 % | 1.1 % | model and schematic lane |
+| CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.40 dB | 8.02 dB | 6.78 dB | schematic, `benches/ctle.sp` |
+| Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 24.0 dB | 21.1 dB | 24.0 dB | schematic, `benches/input.sp` |
+| Slicer offset after trim | at most 10 mV | not built | | | |
+
+The lane bench costs about 2.1 CPU seconds per simulated bit (about 25 minutes for its
+150 ns transient). Its eye at the slicer input at tt is plotted in `doc/eye_tt.png`, and the
+channel's loss in `doc/channel_loss.png`.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` signs the design off. Until then,
 every row, cell and fault that is not met or not built is listed in `signoff/pending`, which

@@ -67,3 +67,36 @@ Words are now read from one latency (8 ns) after the settling time.
 settle within 5 ns on the channel's tail, so the measured outer levels looked compressed.
 Each stair is now compared with the linear prediction of the same staircase from the pulse
 response, and only their ratio is taken as the CTLE's compression.
+
+## Bring-up from the behavioural stand-ins
+
+The lane was first closed on the stand-ins of `benches/behavioural/` (0 errors in 264
+symbols), and the leaf blocks were then swapped for their schematics one at a time at tt
+(`python3 benches/lane.py lane --behavioural --transistors ...`, each run adding one block).
+Three swaps failed.
+
+**CTLE: model 22 % off the lane.** With the schematic CTLE the lane's eye was 77 mV where the
+model, fed a pulse response of one small symbol, read 94 mV. At the full PAM4 swing the CTLE
+gives less gain and more h1 than for one small symbol. The pulse response is now fitted by
+least squares to a 280-symbol PRBS7 run of the front end at full swing (`link.pulse_from_prbs`),
+and the model then read within 4.5 % of the lane.
+
+**DAC before the slicer: DAC transfer deck aborted.** With the schematic DAC and the
+behavioural slicer, the operating-point sweep of `benches/blocks/dac_transfer.sp` stopped on
+too many analog and event-driven alternations in the stand-in's XSPICE bridges. The slicer is
+swapped before the DAC.
+
+**Clock buffer: one error in 264 symbols.** A -3 symbol after a +3 read as -1 in phase 0 with
+the eye 71 mV open. The model had placed the instant at the tallest point of an asymmetric
+eye, 40 ps from its steep leading side, where the CTLE output was still falling through the
+lo threshold. The instant is now the middle of the window in which the smallest sub-eye holds
+half its height, and the same swap then gave 0 errors.
+
+| Blocks on transistors | Errors / symbols | Eye height | Eye width | Model error |
+|---|---|---|---|---|
+| none | 0 / 264 | 80.9 mV | 0.55 UI | 1.3 % |
+| pad_esd, rx_term, ctle | 0 / 264 | 92.0 mV | 0.56 UI | 4.5 % |
+| and slicer | 0 / 264 | 70.4 mV | 0.70 UI | 0.9 % |
+| and thr_dac | 0 / 264 | 70.4 mV | 0.69 UI | 0.9 % |
+| and clkbuf | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
+| and therm2gray | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
