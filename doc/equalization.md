@@ -125,4 +125,9 @@ Noiseless PRBS7 sub-eyes from the schematic transient, with the CTLE's measured 
 | ff_cold | 1 | 101.3, 98.4, 100.3 mV | 0.76, 0.80, 0.75 UI |
 
 The model gives at tt the same smallest width (0.72 UI) and a smallest height of 98.3 mV. The residual
-ISI is at the plan's 20 % or below, and h2 holds most of it. h-1 and h1 stay under 3 % of the cursor.
+ISI is at the voltage budget's 20 % or below, and h2 holds most of it. h-1 and h1 stay under 3 % of the cursor.
+
+These heights come from a pulse response of one small symbol, before the model fitted its
+pulse to a PRBS7 run at full swing. At full swing, and with the six slicers' real load and
+kickback, the transistor lane reads a smallest sub-eye of 70.0 mV and 0.69 UI at tt (see the
+results in the README).
