@@ -128,6 +128,6 @@ The model gives at tt the same smallest width (0.72 UI) and a smallest height of
 ISI is at the voltage budget's 20 % or below, and h2 holds most of it. h-1 and h1 stay under 3 % of the cursor.
 
 These heights come from a pulse response of one small symbol, before the model fitted its
-pulse to a PRBS7 run at full swing. At full swing, and with the six slicers' real load and
-kickback, the transistor lane reads a smallest sub-eye of 70.0 mV and 0.69 UI at tt (see the
+pulse to a PRBS7 run at full swing. At full swing, and with the six slicers' real load on the
+CTLE output, the transistor lane reads a smallest sub-eye of 70.0 mV and 0.69 UI at tt (see the
 results in the README).
