@@ -100,3 +100,5 @@ half its height, and the same swap then gave 0 errors.
 | and thr_dac | 0 / 264 | 70.4 mV | 0.69 UI | 0.9 % |
 | and clkbuf | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
 | and therm2gray | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
+| and demux4 | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
+| all nine, the sign-off lane at tt | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
