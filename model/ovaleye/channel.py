@@ -98,22 +98,21 @@ def propagation(f, channel=CHANNEL):
 
 # Two-port blocks as ABCD arrays of shape (n, 2, 2)
 
-def series_abcd(z):
-    z = np.asarray(z, dtype=complex)
-    abcd = np.zeros(z.shape + (2, 2), dtype=complex)
+def _unit_abcd(value, row, column):
+    value = np.asarray(value, dtype=complex)
+    abcd = np.zeros(value.shape + (2, 2), dtype=complex)
     abcd[..., 0, 0] = 1
-    abcd[..., 0, 1] = z
+    abcd[..., row, column] = value
     abcd[..., 1, 1] = 1
     return abcd
+
+
+def series_abcd(z):
+    return _unit_abcd(z, 0, 1)
 
 
 def shunt_abcd(y):
-    y = np.asarray(y, dtype=complex)
-    abcd = np.zeros(y.shape + (2, 2), dtype=complex)
-    abcd[..., 0, 0] = 1
-    abcd[..., 1, 0] = y
-    abcd[..., 1, 1] = 1
-    return abcd
+    return _unit_abcd(y, 1, 0)
 
 
 def cascade(*blocks):
