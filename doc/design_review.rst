@@ -87,7 +87,11 @@ yet* and stands in ``signoff/pending``.
      - The CPU budget left out settling, latency, block runs and faults.
      - major
      - Lane settles 10 ns, faults aimed at short benches.
-     - The first whole sign-off run, timed from its logs (see the datasheet's run table).
+     - The first whole sign-off run on a clean clone, timed from its per-run logs on 8 cores:
+       lane 1,496 to 1,556 s at each corner (the three side by side), model 329 to 339 s,
+       demux 175 to 201 s, ctle about 25 s and input about 1 s a run. The spec check took
+       1,556 s and the whole CI run about 27 minutes. A planted fault on a lane row would
+       rerun three lanes, so faults stay on the short benches.
 
 Cases from the second review
 ----------------------------

@@ -95,8 +95,9 @@ Power of each block alone, from its own bench at tt (schematic):
 
 ## Results
 
-Figures of the transistor lane come from `signoff sim signoff/ovaleye.toml lane --corner
-CORNER`, on the schematics with their estimated wire loads (no layout is extracted yet). Each
+Every figure below comes from one whole `signoff run signoff/ovaleye.toml` on a clean clone
+(verdict SIGNOFF OPEN), on the schematics with their estimated wire loads, since no layout is
+extracted yet. Each
 lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
 codes that the model's first-cut centring found at the same corner. A run this short shows no
 low error rate, and ngspice's devices are silent in transient.
@@ -109,9 +110,12 @@ low error rate, and ngspice's devices are silent in transient.
 | Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | schematic lane |
 | Model against lane, smallest sub-eye | at most 20 % | 1.4 % | 3.4 % | 1.1 % | model and schematic lane |
 | CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.40 dB | 8.02 dB | 6.78 dB | schematic, `benches/ctle.sp` |
-| Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 24.0 dB | 21.1 dB | 24.0 dB | schematic, `benches/input.sp` |
+| Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 24.0 dB | 21.1 dB | 25.2 dB | schematic, `benches/input.sp` |
+| Model's noiseless PRBS7 sub-eye | at least 30 mV | 71.0 mV | 69.2 mV | 76.9 mV | model fed by schematic block runs |
+| Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
 | Slicer offset after trim | at most 10 mV | not built | | | |
 
-The lane bench costs about 2.1 CPU seconds per simulated bit (about 25 minutes for its
-150 ns transient). Its eye at the slicer input at tt is plotted in `doc/eye_tt.png`, and the
+The lane bench costs about 2.1 CPU seconds per simulated bit, about 25 minutes at each corner
+for its 150 ns transient and 26 minutes with its block runs. The whole sign-off run took
+26 minutes on 8 cores, because the three lanes run side by side. Its eye at the slicer input at tt is plotted in `doc/eye_tt.png`, and the
 channel's loss in `doc/channel_loss.png`.
