@@ -23,8 +23,7 @@ thermometer code into two Gray bits, and transistor 1:4 demultiplexers bring the
 
 Every figure below comes from one whole `signoff run signoff/ovaleye.toml` on a clean clone
 (verdict SIGNOFF OPEN), on the schematics with their estimated wire loads, since no layout is
-extracted yet. Each
-lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
+extracted yet. Each lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
 codes that the model's first-cut centring found at the same corner. A run this short shows no
 low error rate, and ngspice's devices are silent in transient.
 
@@ -43,8 +42,8 @@ low error rate, and ngspice's devices are silent in transient.
 
 The lane bench costs about 2.1 CPU seconds per simulated bit, about 25 minutes at each corner
 for its 150 ns transient and 26 minutes with its block runs. The whole sign-off run took
-26 minutes on 8 cores, because the three lanes run side by side. Its eye at the slicer input at tt is plotted in `doc/eye_tt.png`, and the
-channel's loss in `doc/channel_loss.png`.
+26 minutes on 8 cores, with the three lanes side by side. The lane's eye at the slicer input
+at tt is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` signs the design off. Until then,
 every row, cell and fault that is not met or not built is listed in `signoff/pending`, which
@@ -54,8 +53,9 @@ CI prints.
 
 You need the machine's EDA tools: ngspice 45 with the kit's OSDI models, xschem, the IHP
 SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's
-benches against the specification. `.ci/run` installs the Python packages of
-`requirements.txt` and the Debian packages that the build uses.
+benches against the specification. `make lane` and `make test` first install the Python
+packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib and pytest). `.ci/run`
+installs make from Debian's packages and then calls `make test`.
 
 | Command | What it does |
 |---|---|

@@ -97,8 +97,7 @@ Power of each block alone, from its own bench at tt (schematic):
 
 Every figure below comes from one whole `signoff run signoff/ovaleye.toml` on a clean clone
 (verdict SIGNOFF OPEN), on the schematics with their estimated wire loads, since no layout is
-extracted yet. Each
-lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
+extracted yet. Each lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
 codes that the model's first-cut centring found at the same corner. A run this short shows no
 low error rate, and ngspice's devices are silent in transient.
 
@@ -117,5 +116,5 @@ low error rate, and ngspice's devices are silent in transient.
 
 The lane bench costs about 2.1 CPU seconds per simulated bit, about 25 minutes at each corner
 for its 150 ns transient and 26 minutes with its block runs. The whole sign-off run took
-26 minutes on 8 cores, because the three lanes run side by side. Its eye at the slicer input at tt is plotted in `doc/eye_tt.png`, and the
-channel's loss in `doc/channel_loss.png`.
+26 minutes on 8 cores, with the three lanes side by side. The lane's eye at the slicer input
+at tt is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
