@@ -42,13 +42,13 @@ xterm core_p core_n vcm vss rx_term
 xctle core_p core_n eq_p eq_n ibias cal calb vdd vss ctle
 """
 
-SUPPLIES = """
-vsupply vdd 0 {vdd}
+SUPPLIES = f"""
+vsupply vdd 0 {{vdd}}
 vground vss 0 0
-vcommon vcm 0 1.0
-ireference vdd ibias 20u
+vcommon vcm 0 {VCM}
+ireference vdd ibias {IBIAS}
 vcal cal 0 0
-vcalb calb 0 {vdd}
+vcalb calb 0 {{vdd}}
 """
 
 
