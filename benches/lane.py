@@ -280,8 +280,9 @@ def model(corner):
         missing = [threshold.name for threshold in thresholds if threshold.code is None]
         if missing:
             raise Failure(f"phase {phase} found no code for {', '.join(missing)}")
-        phases.append({"samples": samples, "levels": levels, "thresholds": thresholds,
-                       "codes": [threshold.code for threshold in thresholds],
+        codes = [threshold.code for threshold in thresholds]
+        phases.append({"samples": samples, "levels": levels, "thresholds": thresholds, "codes": codes,
+                       "volts": [float(transfer[code]) for code in codes],
                        "eyes": link.sub_eyes(samples, levels)})
     gain = link.per_phase_gain([(phase["samples"], phase["levels"]) for phase in phases], transfer)
     return {"instant": instant, "delay": delay, "transfer": transfer, "phases": phases, "gain": gain,
@@ -369,14 +370,14 @@ def analyse(corner, result, data, levels, start, stop, cpu):
         chosen = keep & (index % 2 == phase)
         samples = waveform.sample_at(t, data["ctle_out"], instants[chosen])
         eyes = measure.sub_eye_heights(samples, levels[chosen])
-        thresholds = [result["transfer"][code] for code in result["phases"][phase]["codes"]]
+        thresholds = result["phases"][phase]["volts"]
         smallest = int(np.argmin([height for height, _ in eyes]))
         heights.append(eyes[smallest][0])
         widths.append(measure.eye_width_ui(t, data["ctle_out"], instants[chosen], levels[chosen], smallest,
                                            thresholds[smallest], UI, instant=0.0))
     worst = int(np.argmin(heights))
     summary = {"corner": corner.name, "start": start, "ui": UI, "skew": SKEW, "instant": result["instant"],
-               "thresholds": [[float(result["transfer"][code]) for code in phase["codes"]] for phase in result["phases"]],
+               "thresholds": [phase["volts"] for phase in result["phases"]],
                "codes": [phase["codes"] for phase in result["phases"]], "settle": SETTLE, "stop": stop}
     (corner.folder / "lane" / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     energy = measure.energy_pj_per_bit(t, data["supply"], corner.vdd, SETTLE, stop - UI)

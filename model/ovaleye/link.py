@@ -13,6 +13,19 @@ NARROWEST = 4
 DAC_CODES = 128
 
 
+def _record(time, volts, what):
+    """time and volts as float arrays, once they are equal, finite, at least three long and time rises."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or volts.shape != time.shape or time.size < 3:
+        raise ValueError(f"{what} needs equal time and volts arrays, got shapes {time.shape} and {volts.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise ValueError(f"{what} holds values that are not finite")
+    if not np.all(np.diff(time) > 0):
+        raise ValueError(f"{what} time does not rise monotonically")
+    return time, volts
+
+
 @dataclass(frozen=True)
 class Pulse:
     """Front-end response to one 500 ps symbol of one transmitter level step, launched at time 0.
@@ -25,14 +38,7 @@ class Pulse:
     volts: np.ndarray
 
     def __post_init__(self):
-        time = np.asarray(self.time, dtype=float)
-        volts = np.asarray(self.volts, dtype=float)
-        if time.ndim != 1 or volts.shape != time.shape or time.size < 3:
-            raise ValueError(f"pulse needs equal time and volts arrays, got shapes {time.shape} and {volts.shape}")
-        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-            raise ValueError("pulse holds values that are not finite")
-        if not np.all(np.diff(time) > 0):
-            raise ValueError("pulse time does not rise monotonically")
+        time, volts = _record(self.time, self.volts, "pulse")
         if volts.max() <= -volts.min():
             raise ValueError("pulse peaks negative; inp and inn may be swapped")
         object.__setattr__(self, "time", time)
@@ -324,13 +330,8 @@ def pulse_from_prbs(time, volts, levels, start, ui=UI, span=48, step=2e-12):
     is then p(tau + m*ui) = h_m(tau). Fitted at the pattern's own amplitude, the pulse carries
     the average large-signal gain that one small pulse would miss.
     """
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
+    time, volts = _record(time, volts, "record")
     levels = _pattern(levels)
-    if time.ndim != 1 or volts.shape != time.shape or time.size < 3:
-        raise ValueError(f"record needs equal time and volts arrays, got shapes {time.shape} and {volts.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))) or not np.all(np.diff(time) > 0):
-        raise ValueError("record time must rise and every value must be finite")
     if not (span >= 1 and 0 < step <= ui / 10):
         raise ValueError(f"span {span!r} must be at least 1 and step {step!r} positive and at most UI/10")
 
