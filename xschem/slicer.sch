@@ -92,11 +92,11 @@ C {lab_pin.sym} -20 780 0 1 {name=l50 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 750 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {same as M11} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 780 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 780 0 0 {name=C1 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 750 0 0 {name=l53 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 700 810 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {15 fF wire load gives about 24 fF on the integrating node for near 1 mV rms input noise} 640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 780 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
+T {13 fF of MIM sets about 24 fF on the integrating node with the devices and wire, for near 1 mV rms input noise} 640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 780 0 0 {name=C2 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 750 0 0 {name=l55 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1400 810 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {same as C1} 1340 830 0 0 0.2 0.2 {}
@@ -184,3 +184,11 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1820 0 0 {name=C6 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1400 1790 0 0 {name=l111 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1400 1850 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {output wire} 1340 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 2080 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 700 2050 0 0 {name=l190 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 700 2110 0 0 {name=l191 sig_type=std_logic lab=vss}
+T {wire from the pair to the MIM} 640 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2080 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 2050 0 0 {name=l192 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1400 2110 0 0 {name=l193 sig_type=std_logic lab=vss}
+T {same as C7} 1340 2130 0 0 0.2 0.2 {}
