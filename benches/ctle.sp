@@ -5,8 +5,9 @@ vctle vddctle 0 {vdd}
 vslicer vdd 0 {vdd}
 vgnd vss 0 0
 iref vddctle ibias 20u
-vcal cal 0 0
-vcalb calb 0 {vdd}
+.param calon=0
+vcal cal 0 {calon * vdd}
+vcalb calb 0 {(1 - calon) * vdd}
 
 * Slicer references and held clocks, one phase evaluating and one precharging
 vref ref 0 1.0
@@ -56,5 +57,12 @@ let vout = v(outp) - v(outn)
 let tailp = v(xctle.tailp)
 let tailn = v(xctle.tailn)
 wrdata ctle_step.txt vin vout tailp tailn
+
+* Differential gain again with cal asserted
+alterparam calon = 1
+reset
+ac dec 40 1e5 1e10
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata ctle_cal.txt gain
 .endc
 .end

@@ -39,10 +39,13 @@ def staircase(levels, step_s=5e-9, points=200):
     return np.array(time), np.array(stimulus), np.array(response)
 
 
-def write_ctle(folder, levels=(-0.24, -0.08, 0.08, 0.24), zero_hz=250e6, pole_hz=1e9, tails=(0.30, 0.35)):
+def write_ctle(folder, levels=(-0.24, -0.08, 0.08, 0.24), zero_hz=250e6, pole_hz=1e9, tails=(0.30, 0.35),
+               cal_ratio=lambda frequency: np.full(frequency.shape, 0.2)):
     frequency = np.logspace(5, 10, 201)
     gain = zero_pole(frequency, zero_hz, pole_hz)
     write_table(folder / "ctle_ac.txt", ["frequency", "gain", "gain"], [frequency, gain.real, gain.imag])
+    cal = gain * cal_ratio(frequency) * np.exp(0.3j)
+    write_table(folder / "ctle_cal.txt", ["frequency", "gain", "gain"], [frequency, cal.real, cal.imag])
 
     time, stimulus, response = staircase(levels)
     tailp = tails[0] + 0.1 * np.cos(time * 1e9) ** 2
@@ -179,6 +182,73 @@ def test_ctle_post_picks_lower_tail(tmp_path, tails):
     write_ctle(tmp_path, tails=tails)
     values = figures(run_post("ctle", tmp_path).stdout)
     assert values["tail_min_v"] == pytest.approx(0.25, abs=1e-3)
+
+
+# Residual through the cal gate
+def test_ctle_post_prints_cal_residual(tmp_path):
+    print("cal gain a fifth of the open gain")
+    write_ctle(tmp_path)
+    result = run_post("ctle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["cal_residual_ratio"] == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["worst_low", "worst_high"])
+def test_cal_residual_takes_worst_in_band_only(order):
+    print(f"unequal ratios, {order}")
+    frequency = np.logspace(5, 10, 201)
+    gain = zero_pole(frequency, 250e6, 1e9)
+    ratio = np.full(frequency.shape, 0.1)
+    band = np.nonzero((frequency >= 1e7) & (frequency <= 1e9))[0]
+    worst, other = (band[0], band[-1]) if order == "worst_low" else (band[-1], band[0])
+    ratio[worst] = 0.3
+    ratio[other] = 0.25
+    ratio[frequency < 1e7] = 0.9
+    ratio[frequency > 1e9] = 0.8
+    result = frontend.cal_residual_ratio(frequency, gain, frequency, -gain * ratio)
+    assert result == pytest.approx(0.3, rel=1e-9)
+
+
+def test_swapped_cal_files_give_the_inverse(tmp_path):
+    print("open and cal sweeps exchanged")
+    write_ctle(tmp_path, cal_ratio=lambda frequency: 0.1 + 0.1 * (frequency > 1e8))
+    opened, cal = tmp_path / "ctle_ac.txt", tmp_path / "ctle_cal.txt"
+    text = opened.read_text()
+    opened.write_text(cal.read_text())
+    cal.write_text(text)
+    values = figures(run_post("ctle", tmp_path).stdout)
+    assert values["cal_residual_ratio"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_cal_residual_needs_one_grid_and_the_band():
+    print("cal sweep on another grid, and a sweep ending at 500 MHz")
+    frequency = np.logspace(5, 10, 201)
+    gain = zero_pole(frequency, 250e6, 1e9)
+    with pytest.raises(frontend.MeasurementError, match="different frequencies"):
+        frontend.cal_residual_ratio(frequency, gain, np.logspace(5, 10, 101), gain[::2])
+    short = np.logspace(5, 8.7, 31)
+    with pytest.raises(frontend.MeasurementError, match="does not cover"):
+        frontend.cal_residual_ratio(short, np.ones(31), short, np.ones(31))
+
+
+@pytest.mark.parametrize("damage", ["missing", "text", "header"])
+def test_missing_or_garbled_cal_file_fails(tmp_path, damage):
+    print(f"cal file {damage}")
+    write_ctle(tmp_path)
+    path = tmp_path / "ctle_cal.txt"
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    else:
+        if damage == "text":
+            lines[7] = " 1.0e+06 x 0.0"
+        else:
+            lines[0] = " frequency gain"
+        path.write_text("\n".join(lines) + "\n")
+    result = run_post("ctle", tmp_path)
+    assert result.returncode != 0
+    assert "ctle_cal.txt" in result.stderr
+    assert result.stdout == ""
 
 
 def test_input_post_prints_return_loss(tmp_path):

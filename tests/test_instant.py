@@ -58,3 +58,17 @@ def test_per_phase_gain_sees_offset_phases():
     assert gain == pytest.approx(0.024, abs=0.0081)
     same = link.per_phase_gain([(even, levels), (even, levels)], transfer)
     assert same == pytest.approx(0.0, abs=1e-12)
+
+
+def test_per_phase_gain_sees_slicer_offsets():
+    print("per-phase gain of equal phases whose slicers are offset by 12 mV either way")
+    transfer = (np.arange(128) - 64) * 4e-3
+    levels = PATTERN
+    samples = levels * 0.05
+    offsets = ((0.012, 0.012, 0.012), (-0.012, -0.012, -0.012))
+    gain = link.per_phase_gain([(samples, levels), (samples, levels)], transfer, offsets)
+    assert gain == pytest.approx(0.024, abs=0.0081)
+    swapped = link.per_phase_gain([(samples, levels), (samples, levels)], transfer, offsets[::-1])
+    assert swapped == pytest.approx(gain, abs=1e-12)
+    with pytest.raises(ValueError):
+        link.per_phase_gain([(samples, levels), (samples, levels)], transfer, ((0.0, 0.0), (0.0, 0.0)))

@@ -148,6 +148,19 @@ def test_centre_codes_follow_the_dac_sign_and_gain():
         link.centre_codes(samples, -linear_dac())
 
 
+def test_slicer_offset_moves_its_code_by_offset_over_step():
+    """A slicer that flips at +8 mV with its DAC at code 64 needs its DAC 8 mV lower to flip at 0."""
+    samples, _ = link.prbs_eye(PATTERN, tapped_pulse({0: H0}), START, 0)
+    for offsets, expected in (((0.0, 0.008, 0.0), [33, 62, 95]), ((-0.012, 0.0, 0.02), [36, 64, 90])):
+        found = link.centre_codes(samples, linear_dac(), offsets)
+        progress(f"offsets {offsets}: codes {[item.code for item in found]}")
+        assert [item.code for item in found] == expected
+    zero_shift = linear_dac() + 0.05
+    assert [item.code for item in link.centre_codes(samples, zero_shift)] == [33, 64, 95]
+    with pytest.raises(ValueError):
+        link.centre_codes(samples, linear_dac(), (0.0, np.nan, 0.0))
+
+
 def test_narrow_eye_is_flagged():
     samples, _ = link.prbs_eye(PATTERN, tapped_pulse({0: H0, 1: 0.019}), START, 1)
     found = link.centre_codes(samples, linear_dac())

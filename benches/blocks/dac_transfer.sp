@@ -11,7 +11,7 @@ rbias bias ibias 50k
 xreference ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1
 
 * code bits at CMOS levels from one swept code value
-vcode code 0 0
+vcode code 0 dc 0 pwl(0 64 2n 64 2.05n 127 102n 127 102.05n 64)
 bcode6 code6 0 v = {vdd} * (floor(v(code) / 64 + 0.002) - 2 * floor(v(code) / 128 + 0.002))
 bcode5 code5 0 v = {vdd} * (floor(v(code) / 32 + 0.002) - 2 * floor(v(code) / 64 + 0.002))
 bcode4 code4 0 v = {vdd} * (floor(v(code) / 16 + 0.002) - 2 * floor(v(code) / 32 + 0.002))
@@ -46,4 +46,20 @@ echo "dac_lsb_mv = $&lsb_mv"
 echo "dac_zero_mv = $&zero_mv"
 echo "dac_common_mode_v = $&common_mode"
 echo "dac_power_uw = $&dac_power_uw"
+
+* Step the code from 64 to 127 and back, and time each 63 % point from the middle of the code edge
+let rise_mark = threshold[64] + (1 - exp(-1)) * (threshold[127] - threshold[64])
+let fall_mark = threshold[127] - (1 - exp(-1)) * (threshold[127] - threshold[64])
+set rise_value = "$&rise_mark"
+set fall_value = "$&fall_mark"
+tran 200p 202n
+let step = v(refp) - v(refn)
+meas tran rise_time when step=$rise_value rise=1 td=2n
+meas tran fall_time when step=$fall_value fall=1 td=102n
+let tau_up_ps = 1e12 * (rise_time - 2.025e-9)
+let tau_down_ps = 1e12 * (fall_time - 102.025e-9)
+let tau_ps = max(tau_up_ps, tau_down_ps)
+echo "dac_tau_up_ps = $&tau_up_ps"
+echo "dac_tau_down_ps = $&tau_down_ps"
+echo "dac_tau_ps = $&tau_ps"
 .endc

@@ -8,6 +8,7 @@ import numpy as np
 
 NYQUIST_HZ = 1e9
 RETURN_LOSS_BAND_HZ = (10e6, 1e9)
+CAL_BAND_HZ = (10e6, 1e9)
 PORT_OHM = 100.0
 DC_LIMIT_HZ = 1e6
 
@@ -95,6 +96,25 @@ def return_loss(frequency, impedance, band=RETURN_LOSS_BAND_HZ, reference=PORT_O
     return float(np.min(loss))
 
 
+def cal_residual_ratio(frequency, gain, cal_frequency, cal_gain, band=CAL_BAND_HZ):
+    """Worst (largest) ratio of the differential gain with cal asserted to that without, inside the band.
+
+    Both sweeps must share one frequency grid.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    cal_frequency = np.asarray(cal_frequency, dtype=float)
+    if frequency.shape != cal_frequency.shape or not np.allclose(frequency, cal_frequency, rtol=1e-9, atol=0):
+        raise MeasurementError("the sweeps with and without cal have different frequencies")
+    low, high = band
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasurementError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    open_magnitude = np.abs(np.asarray(gain))[inside]
+    if np.any(open_magnitude <= 0):
+        raise MeasurementError("gain without cal has a zero magnitude")
+    return float(np.max(np.abs(np.asarray(cal_gain))[inside] / open_magnitude))
+
+
 def plateaus(time, stimulus, response, least_s=2e-9, flat_v=1e-4, tail=0.3):
     """Settled response on each flat stretch of the stimulus.
 
@@ -156,6 +176,10 @@ def ctle_figures(folder):
     figures["tailp_min_v"] = float(np.min(step["tailp"]))
     figures["tailn_min_v"] = float(np.min(step["tailn"]))
     figures["tail_min_v"] = min(figures["tailp_min_v"], figures["tailn_min_v"])
+
+    # Residual through the cal gate
+    cal = read_table(os.path.join(folder, "ctle_cal.txt"), ["frequency", "gain", "gain"])
+    figures["cal_residual_ratio"] = cal_residual_ratio(ac["frequency"], ac["gain"], cal["frequency"], cal["gain"])
     return figures
 
 

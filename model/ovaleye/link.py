@@ -11,6 +11,8 @@ WINDOW = 1016
 TARGETS = {"lo": 768, "mid": 512, "hi": 256}
 NARROWEST = 4
 DAC_CODES = 128
+DAC_ZERO = 64
+NAMES = ("lo", "mid", "hi")
 
 
 def _record(time, volts, what):
@@ -183,27 +185,38 @@ def _widest_run(matches, codes):
     return best
 
 
-def centre_codes(samples, dac_transfer):
-    """lo, mid and hi thresholds of one phase by the count rule of the centring logic.
+def slicer_thresholds(dac_transfer, offset=0.0):
+    """Input at which a slicer flips at each code: its DAC voltage less the DAC's zero-code value
+    plus the slicer's own offset (the input at which it flips at code 64)."""
+    transfer = dac_volts(dac_transfer)
+    if not np.isfinite(offset):
+        raise ValueError(f"slicer offset {offset!r} is not finite")
+    return transfer - transfer[DAC_ZERO] + offset
 
-    The count of symbols above each code's threshold is scaled from the samples (one pattern
-    period of the phase) to the 1016-symbol window. The widest run of codes at the target count
-    is the sub-eye, and its middle (rounded down) is the code. Mid is searched over every code,
-    then lo below it and hi above it, as the logic does to keep the thermometer valid.
-    """
+
+def _offsets(offsets):
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (3,) or not np.all(np.isfinite(offsets)):
+        raise ValueError(f"slicer offsets must be three finite numbers (lo, mid, hi), got {offsets!r}")
+    return offsets
+
+
+def window_counts(samples, thresholds):
+    """Symbols above each threshold, scaled from one pattern period of a phase to the 1016-symbol window."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size == 0 or not np.all(np.isfinite(samples)):
-        raise ValueError("centring needs a finite one-dimensional set of samples")
+        raise ValueError("counting needs a finite one-dimensional set of samples")
     if WINDOW % samples.size:
         raise ValueError(f"{samples.size} samples do not divide the {WINDOW}-symbol window")
-    transfer = dac_volts(dac_transfer)
+    return (WINDOW // samples.size) * np.sum(samples[None, :] > np.asarray(thresholds)[:, None], axis=1)
 
-    # Count the symbols above every code's threshold
-    counts = (WINDOW // samples.size) * np.sum(samples[None, :] > transfer[:, None], axis=1)
+
+def _centre(counts):
+    """lo, mid and hi of the widest runs of codes at their target counts, mid searched first."""
 
     def search(name, codes):
         codes = list(codes)
-        run = _widest_run([counts[code] == TARGETS[name] for code in codes], codes) if codes else None
+        run = _widest_run([counts[name][code] == TARGETS[name] for code in codes], codes) if codes else None
         if run is None:
             return Threshold(name, None, 0, -1, True)
         first, last = run
@@ -215,6 +228,20 @@ def centre_codes(samples, dac_transfer):
     lo = search("lo", range(split))
     hi = search("hi", range(split + 1, DAC_CODES))
     return [lo, mid, hi]
+
+
+def centre_codes(samples, dac_transfer, offsets=(0.0, 0.0, 0.0)):
+    """lo, mid and hi thresholds of one phase by the count rule of the centring logic.
+
+    Each slicer's count at a code is taken against its own threshold (slicer_thresholds), so a
+    slicer's offset moves its code. The widest run of codes at the target count is the sub-eye,
+    and its middle (rounded down) is the code. Mid is searched over every code, then lo below it
+    and hi above it, as the logic does to keep the thermometer valid.
+    """
+    transfer = dac_volts(dac_transfer)
+    counts = {name: window_counts(samples, slicer_thresholds(transfer, offset))
+              for name, offset in zip(NAMES, _offsets(offsets))}
+    return _centre(counts)
 
 
 def eye_width(levels, pulse, t_sample, phase, eye, threshold, ui=UI, static=None, step=1e-12):
@@ -301,21 +328,27 @@ def threshold_margins(samples, levels, thresholds):
     return margins
 
 
-def per_phase_gain(phases, dac_transfer):
+def per_phase_gain(phases, dac_transfer, offsets=((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))):
     """Smallest threshold margin with each phase's own codes less that with one set for both.
 
-    phases holds (samples, levels) of phase 0 and phase 1. The shared set is centred by the same
-    count rule on both phases' symbols together.
+    phases holds (samples, levels) of phase 0 and phase 1, and offsets each phase's slicer
+    offsets (lo, mid, hi). The shared set is centred by the same count rule on both phases'
+    symbols together, each counted against its own slicer's threshold.
     """
     transfer = dac_volts(dac_transfer)
+    if len(phases) != 2 or len(offsets) != 2:
+        raise ValueError("per-phase gain needs two phases and two sets of offsets")
+    thresholds = [[slicer_thresholds(transfer, offset) for offset in _offsets(own)] for own in offsets]
 
     def smallest(codes_of_phase):
-        return min(margin for (samples, levels), codes in zip(phases, codes_of_phase)
-                   for margin in threshold_margins(samples, levels, [transfer[code] for code in codes]))
+        return min(margin for (samples, levels), codes, own in zip(phases, codes_of_phase, thresholds)
+                   for margin in threshold_margins(samples, levels, [own[i][code] for i, code in enumerate(codes)]))
 
-    own = [[threshold.code for threshold in centre_codes(samples, transfer)] for samples, _ in phases]
-    pooled = np.concatenate([samples for samples, _ in phases])
-    shared = [threshold.code for threshold in centre_codes(pooled, transfer)]
+    own = [[threshold.code for threshold in centre_codes(samples, transfer, offset)]
+           for (samples, _), offset in zip(phases, offsets)]
+    pooled = {name: sum(window_counts(samples, thresholds[phase][index]) for phase, (samples, _) in enumerate(phases)) / 2
+              for index, name in enumerate(NAMES)}
+    shared = [threshold.code for threshold in _centre(pooled)]
     if any(code is None for codes in own + [shared] for code in codes):
         raise ValueError("a threshold found no code with its target count")
     return smallest(own) - smallest([shared, shared])
