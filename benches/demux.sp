@@ -95,6 +95,10 @@ tran 10p 27.5n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
+* Each crossing and sample starts at -1, so one that is not found is counted. ngspice keeps a
+* failed measure's old value, and a figure made from it would look valid.
+let missed = 0
+
 * Power of each block, averaged over four word periods
 meas tran i_clkbuf avg i(vvdd_clkbuf) from=9n to=25n
 let clkbuf_uw = -i_clkbuf * supply / 2 * 1e6
@@ -112,26 +116,38 @@ print therm2gray_uw
 * Clock edge at the slicers
 let low = 0.2 * supply
 let high = 0.8 * supply
+let t_low = -1
 meas tran t_low when v(pclk0)=$&low rise=1 td=9n
+let missed = missed + (t_low eq -1)
+let t_high = -1
 meas tran t_high when v(pclk0)=$&high rise=1 td=9n
+let missed = missed + (t_high eq -1)
 let clk_rise_ps = (t_high - t_low) * 1e12
-print clk_rise_ps
+if missed eq 0
+  print clk_rise_ps
+end
 
 * Shift changes around each load edge of both phases
 let before = 1
 let after = 1
 let r = 2
 while r <= 5
+  let t_load = -1
   meas tran t_load when v(load0)=$&half rise=$&r
+  let missed = missed + (t_load eq -1)
   let t_from = t_load - 1.5n
   let t_to = t_load + 1.5n
   foreach node xmsb0.s0 xmsb0.s1 xmsb0.s2 xmsb0.s3
+    let t_shift = -1
     meas tran t_shift when v($node)=$&half cross=last from=$&t_from to=$&t_load
+    let missed = missed + (t_shift eq -1)
     let candidate = t_load - t_shift
     if candidate lt before
       let before = candidate
     end
+    let t_shift = -1
     meas tran t_shift when v($node)=$&half cross=1 from=$&t_load to=$&t_to
+    let missed = missed + (t_shift eq -1)
     let candidate = t_shift - t_load
     if candidate lt after
       let after = candidate
@@ -141,16 +157,22 @@ while r <= 5
 end
 let r = 2
 while r <= 5
+  let t_load = -1
   meas tran t_load when v(clk250)=$&half rise=$&r
+  let missed = missed + (t_load eq -1)
   let t_from = t_load - 1.5n
   let t_to = t_load + 1.5n
   foreach node xmsb1.s0 xmsb1.s1 xmsb1.s2 xmsb1.s3
+    let t_shift = -1
     meas tran t_shift when v($node)=$&half cross=last from=$&t_from to=$&t_load
+    let missed = missed + (t_shift eq -1)
     let candidate = t_load - t_shift
     if candidate lt before
       let before = candidate
     end
+    let t_shift = -1
     meas tran t_shift when v($node)=$&half cross=1 from=$&t_load to=$&t_to
+    let missed = missed + (t_shift eq -1)
     let candidate = t_shift - t_load
     if candidate lt after
       let after = candidate
@@ -163,7 +185,9 @@ if after lt shift_to_load
   let shift_to_load = after
 end
 let shift_to_load_ps = shift_to_load * 1e12
-print shift_to_load_ps
+if missed eq 0
+  print shift_to_load_ps
+end
 
 * Parallel register to the clk250 output register
 let word_setup = 1
@@ -171,16 +195,24 @@ let word_hold = 1
 let same_edge_hold = 1
 let r = 2
 while r <= 5
+  let t_load = -1
   meas tran t_load when v(load0)=$&half rise=$&r
+  let missed = missed + (t_load eq -1)
   let t_to = t_load + 1n
+  let t_word = -1
   meas tran t_word when v(xlsb0.p0)=$&half cross=1 from=$&t_load to=$&t_to
+  let missed = missed + (t_word eq -1)
+  let t_next = -1
   meas tran t_next when v(clk250)=$&half rise=1 from=$&t_word
+  let missed = missed + (t_next eq -1)
   let candidate = t_next - t_word
   if candidate lt word_setup
     let word_setup = candidate
   end
   let t_from = t_word - 3.5n
+  let t_last = -1
   meas tran t_last when v(clk250)=$&half rise=last from=$&t_from to=$&t_word
+  let missed = missed + (t_last eq -1)
   let candidate = t_word - t_last
   if candidate lt word_hold
     let word_hold = candidate
@@ -189,10 +221,16 @@ while r <= 5
 end
 let r = 2
 while r <= 5
+  let t_load = -1
   meas tran t_load when v(clk250)=$&half rise=$&r
+  let missed = missed + (t_load eq -1)
   let t_to = t_load + 1n
+  let t_word = -1
   meas tran t_word when v(xlsb1.p0)=$&half cross=1 from=$&t_load to=$&t_to
+  let missed = missed + (t_word eq -1)
+  let t_next = -1
   meas tran t_next when v(clk250)=$&half rise=1 from=$&t_word
+  let missed = missed + (t_next eq -1)
   let candidate = t_next - t_word
   if candidate lt word_setup
     let word_setup = candidate
@@ -209,14 +247,20 @@ let retime_setup = 1
 let retime_hold = 1
 let c = 3
 while c <= 10
+  let t_count = -1
   meas tran t_count when v(xdiv.count1b)=$&half cross=$&c
+  let missed = missed + (t_count eq -1)
+  let t_edge = -1
   meas tran t_edge when v(pclk1)=$&half rise=1 from=$&t_count
+  let missed = missed + (t_edge eq -1)
   let candidate = t_edge - t_count
   if candidate lt retime_setup
     let retime_setup = candidate
   end
   let t_from = t_count - 1n
+  let t_edge = -1
   meas tran t_edge when v(pclk1)=$&half rise=last from=$&t_from to=$&t_count
+  let missed = missed + (t_edge eq -1)
   let candidate = t_count - t_edge
   if candidate lt retime_hold
     let retime_hold = candidate
@@ -240,7 +284,9 @@ end
 let setup_ps = setup * 1e12
 let hold_ps = hold * 1e12
 let same_edge_hold_ps = same_edge_hold * 1e12
-print setup_ps hold_ps same_edge_hold_ps
+if missed eq 0
+  print setup_ps hold_ps same_edge_hold_ps
+end
 
 * Words after clk250, against the pattern
 * The word shown after clk250 rise e was loaded at rise e - 2. Phase 1 loads on clk250, before
@@ -265,11 +311,15 @@ let word_errors = 0
 let word_bits = 0
 let e = 2
 while e <= 6
+  let t_word = -1
   meas tran t_word when v(clk250)=$&half rise=$&e
+  let missed = missed + (t_word eq -1)
   let t_sample = t_word + 2n
   let w = e - 2
   foreach node p0_msb0 p0_msb1 p0_msb2 p0_msb3 p0_lsb0 p0_lsb1 p0_lsb2 p0_lsb3 p1_msb0 p1_msb1 p1_msb2 p1_msb3 p1_lsb0 p1_lsb1 p1_lsb2 p1_lsb3
+    let bit = -1
     meas tran bit find v($node) at=$&t_sample
+    let missed = missed + (bit eq -1)
     let got = bit gt half
     let wanted = want_$node
     let word_errors = word_errors + abs(got - wanted[w])
@@ -277,7 +327,11 @@ while e <= 6
   end
   let e = e + 1
 end
-print word_bits word_errors
+if missed eq 0
+  print word_bits word_errors
+else
+  echo "demux: $&missed crossings or samples not found, so no figure after the first of them is printed"
+end
 .endc
 
 .end

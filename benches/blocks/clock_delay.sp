@@ -38,17 +38,20 @@ alterparam tstep = 2.3e-9
 reset
 tran 10p 3.5n
 meas tran decision find v(q0) at=3.45n
+let q_time = -1
 meas tran q_time when v(q0)=v(vdd)/2 rise=1 td=2.5n
+let buffer_time = -1
 meas tran buffer_time when v(clk)=v(vdd)/2 rise=3
 let half = v(vdd)[0] / 2
 let decided_high = decision gt half
+let timed = (q_time gt 0) and (buffer_time gt 0)
 let clk_to_q_ps = 1e12 * (q_time - bench_edge)
 let buffer_delay_ps = 1e12 * (buffer_time - bench_edge)
-if decided_high
+if decided_high and timed
   echo "clk_to_q_ps = $&clk_to_q_ps"
   echo "clock_buffer_delay_ps = $&buffer_delay_ps"
 else
-  echo "clock_delay: no high decision with the step 200 ps ahead of the edge"
+  echo "clock_delay: no high decision with the step 200 ps ahead of the edge, or q0 or clk did not rise after it"
 end
 
 * Bisect the step time between 100 ps ahead of and 400 ps after the edge.

@@ -1,0 +1,193 @@
+"""Deck measure tests"""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DEMUX = ROOT / "benches" / "demux.sp"
+CLOCK_DELAY = ROOT / "benches" / "blocks" / "clock_delay.sp"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+
+TIMING_FIGURES = ("clk_rise_ps", "shift_to_load_ps", "setup_ps", "hold_ps", "same_edge_hold_ps")
+WORD_FIGURES = ("word_bits", "word_errors")
+
+
+def progress(text):
+    print(f"test_deck_measures: {text}", flush=True)
+
+
+def run(folder, name, text):
+    """Run one deck and return its figures by name, and its log."""
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=120)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    assert done.returncode == 0, f"ngspice exit code {done.returncode}; see {folder / name}.log"
+    figures = {}
+    for match in filter(None, map(FIGURE.match, log.split("\n"))):
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        figures.setdefault(match[1].lower(), []).append(value)
+    return figures, log
+
+
+def control_section(path):
+    """The .control section of a bench deck, exactly as the bench runs it."""
+    text = path.read_text()
+    start, end = text.find("\n.control\n"), text.find("\n.endc\n")
+    assert 0 <= start < end, f"{path} has no .control section"
+    return text[start + 1:end + len("\n.endc")]
+
+
+def only(figures, name):
+    values = figures.get(name, [])
+    assert len(values) == 1, f"{name} printed {len(values)} times: {values}"
+    return values[0]
+
+
+def errors(log):
+    return [line for line in log.split("\n") if line.lower().startswith("error")]
+
+
+# Demultiplexer bench
+
+def demux(folder, name, drop=(), **values):
+    """The case circuit, less the elements in drop, with its parameters set and the bench's measures behind it."""
+    lines = [line for line in (CASES / "demux_measures.cir").read_text().split("\n") if line.split(" ")[0] not in drop]
+    lines += [f".param {key}={value}" for key, value in values.items()]
+    return run(folder, name, "\n".join(lines + [control_section(DEMUX), ".end", ""]))
+
+
+def test_demux_power_and_clock_edge(tmp_path):
+    figures, log = demux(tmp_path, "power")
+    progress(f"power {[only(figures, name) for name in ('clkbuf_uw', 'demux4_uw', 'clkdiv4_uw', 'therm2gray_uw')]} uW,"
+             f" clock edge {only(figures, 'clk_rise_ps')} ps")
+    assert not errors(log)
+
+    # 100, 300, 30 and 200 uA at 1.2 V, shared by 2, 4, 1 and 2 blocks
+    assert only(figures, "clkbuf_uw") == pytest.approx(60, abs=0.01)
+    assert only(figures, "demux4_uw") == pytest.approx(90, abs=0.01)
+    assert only(figures, "clkdiv4_uw") == pytest.approx(36, abs=0.01)
+    assert only(figures, "therm2gray_uw") == pytest.approx(120, abs=0.01)
+
+    # 20 % to 80 % of a linear edge
+    assert only(figures, "clk_rise_ps") == pytest.approx(12, abs=0.5)
+    figures, _ = demux(tmp_path, "slow_edge", clock_edge="50p")
+    assert only(figures, "clk_rise_ps") == pytest.approx(30, abs=0.5)
+
+
+# Each case moves one edge or delay so that a different change, node, edge or phase is the worst.
+# Phase 0 shifts 0.5 ns + n + shift0_k, load0 rises at 1.9 ns + 4n: before 400 ps - shift0_k, after 600 ps + shift0_k.
+# Phase 1 shifts 1 ns + n + shift1_k, clk250 rises at 1.4 ns + 4n: before 400 ps - shift1_k, after 600 ps + shift1_k.
+# Retiming: count1b toggles 0.5 ns + count_delay after a clk0 edge, pclk1 rises 0.5 ns after clk0.
+TIMING_CASES = {
+    "phase 0 node 3 ahead": ({}, (240, 240, 650, 300)),
+    "phase 0 node 0 ahead": ({"shift0_0": "160p", "shift0_1": "140p", "shift0_2": "120p", "shift0_3": "100p"},
+                             (240, 240, 650, 300)),
+    "phase 1 node 2 ahead": ({"shift1_2": "200p"}, (200, 200, 650, 300)),
+    "phase 0 node 0 after": ({"load_at": "2.3n"}, (300, 310, 300, 300)),
+    "load0 rise 2": ({"load_move2": "-60p"}, (180, 180, 650, 300)),
+    "load0 rise 5": ({"load_move5": "-60p"}, (180, 180, 650, 300)),
+    "clk250 rise 2": ({"clk250_move2": "-100p"}, (210, 210, 650, 300)),
+    "clk250 rise 5": ({"clk250_move5": "-100p"}, (210, 210, 650, 300)),
+    "retime setup": ({"count_delay": "300p", "word1_delay": "450p"}, (240, 200, 660, 450)),
+    "word setup": ({"shift0_0": "400p", "shift0_1": "420p", "shift0_2": "440p", "shift0_3": "460p",
+                    "shift1_0": "100p", "shift1_1": "120p", "shift1_2": "140p", "shift1_3": "160p",
+                    "load_at": "4.8n", "clk250_at": "1.8n", "word0_delay": "450p", "count_delay": "-100p"},
+                   (100, 550, 100, 300)),
+    "word hold": ({"shift1_0": "400p", "shift1_1": "420p", "shift1_2": "440p", "shift1_3": "460p",
+                   "clk250_at": "2n"}, (240, 240, 150, 300)),
+}
+
+
+@pytest.mark.parametrize("case", TIMING_CASES)
+def test_demux_timing(tmp_path, case):
+    values, (shift_to_load, setup, hold, same_edge_hold) = TIMING_CASES[case]
+    figures, log = demux(tmp_path, "timing", **values)
+    found = [only(figures, name) for name in ("shift_to_load_ps", "setup_ps", "hold_ps", "same_edge_hold_ps")]
+    progress(f"{case}: shift to load, setup, hold, same-edge hold {found} ps")
+    assert not errors(log)
+    assert found == pytest.approx([shift_to_load, setup, hold, same_edge_hold], abs=1)
+    assert only(figures, "word_bits") == 80
+    assert only(figures, "word_errors") == 0
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"wrong_msb": 1}, 5),
+    ({"wrong_lsb": 1}, 5),
+    ({"dropout": 1}, 1),
+    ({"wrong_msb": 1, "wrong_lsb": 1, "dropout": 1}, 11),
+])
+def test_demux_word_errors(tmp_path, values, expected):
+    figures, log = demux(tmp_path, "words", **values)
+    progress(f"{values}: {only(figures, 'word_errors')} word errors")
+    assert not errors(log)
+    assert only(figures, "word_bits") == 80
+    assert only(figures, "word_errors") == expected
+
+
+@pytest.mark.parametrize("values, drop, printed", [
+    ({"stuck_shift": 1}, (), ("clk_rise_ps",)),
+    ({"stuck_count": 1}, (), ("clk_rise_ps", "shift_to_load_ps")),
+    ({}, ("vp1_lsb2",), TIMING_FIGURES),
+    ({}, ("vpclk0",), ()),
+])
+def test_demux_missing_input_prints_no_figure(tmp_path, values, drop, printed):
+    figures, log = demux(tmp_path, "missing", drop, **values)
+    message = [line for line in log.split("\n") if line.startswith("demux:")]
+    progress(f"{values or drop}: printed {[name for name in TIMING_FIGURES + WORD_FIGURES if name in figures]};"
+             f" {message}")
+    assert only(figures, "clkbuf_uw") == pytest.approx(60, abs=0.01)
+    for name in TIMING_FIGURES + WORD_FIGURES:
+        assert (name in figures) == (name in printed), name
+    assert len(message) == 1 and "not found" in message[0]
+
+
+# Clock path delay
+
+def clock_delay(folder, name, **values):
+    """The stand-ins, with their parameters set, ahead of the whole bench deck, as benches/lane.py runs it."""
+    lines = [(CASES / "clock_delay_measures.cir").read_text()]
+    lines += [f".param {key}={value}" for key, value in values.items()]
+    return run(folder, name, "\n".join(lines + [CLOCK_DELAY.read_text(), ".end", ""]))
+
+
+@pytest.mark.parametrize("buffer_delay, aperture, output_delay", [(60, 40, 30), (20, 110, 10)])
+def test_clock_delay_known(tmp_path, buffer_delay, aperture, output_delay):
+    figures, log = clock_delay(tmp_path, "known", buffer_delay=f"{buffer_delay}p", aperture=f"{aperture}p",
+                               output_delay=f"{output_delay}p")
+    found = [only(figures, name) for name in ("clock_buffer_delay_ps", "clock_delay_ps", "clk_to_q_ps")]
+    progress(f"buffer {buffer_delay} ps, aperture {aperture} ps, output {output_delay} ps:"
+             f" buffer, sampling instant, clk to q {found} ps")
+    assert not errors(log)
+    assert found == pytest.approx([buffer_delay, buffer_delay + aperture, buffer_delay + aperture + output_delay],
+                                  abs=2)
+    assert 0 < only(figures, "clock_delay_resolution_ps") < 2.5
+
+
+@pytest.mark.parametrize("values, clk_to_q", [
+    ({"decides": 0}, None),
+    ({"offset": 0.1}, None),
+    ({"aperture": "450p"}, 540),
+])
+def test_clock_delay_without_flip_prints_no_delay(tmp_path, values, clk_to_q):
+    figures, log = clock_delay(tmp_path, "no_flip", **values)
+    messages = [line for line in log.split("\n") if line.startswith("clock_delay:")]
+    progress(f"{values}: {messages}")
+    assert "clock_delay_ps" not in figures and "clock_delay_resolution_ps" not in figures
+    assert any("did not flip" in line for line in messages)
+    if clk_to_q is None:
+        assert "clk_to_q_ps" not in figures and "clock_buffer_delay_ps" not in figures
+    else:
+        assert only(figures, "clk_to_q_ps") == pytest.approx(clk_to_q, abs=2)

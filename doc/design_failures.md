@@ -16,16 +16,17 @@ The PMOS is now 40 um, which leaves 18 % and costs about 0.02 dB at 1 GHz.
 **Termination read 107 ohm at DC.** A 4 ohm rsil between pad and core sits in series with
 each 50 ohm leg. It is now about 2 ohm.
 
-**Eye only 0.11 to 0.24 UI wide.** The first channel was a 30 mm line whose loss was almost
-all skin effect, so it lost 4 dB at 100 MHz and left a slow tail that the CTLE's zero could
-not reach, and the CTLE over-peaked on it (h1 of -25 % of the cursor). The channel is now a
-0.3 m, 50 ohm stripline per side with copper and laminate values, built from T-line sections
-with lumped skin and dielectric branches, and the CTLE's Rs and Cs were moved (295 ohm and
-2.4 pF). The narrowest noiseless sub-eye at tt went from 0.11 UI to 0.72 UI in the model fed
-by the schematic front end. The study is in `doc/equalization.md`.
+**Eye too narrow behind a short, skin-loss channel.** The first channel was a 30 mm line
+whose loss was almost all skin effect, so it lost 4 dB at 100 MHz and left a slow tail that
+the CTLE's zero could not reach, and the CTLE over-peaked on it. The channel is now a 0.3 m,
+50 ohm stripline per side with copper and laminate values, built from T-line sections with
+lumped skin and dielectric branches, and the CTLE's Rs and Cs were moved (295 ohm and
+2.4 pF). The figures of that study came from scripts that were not kept, so they are not
+quoted here. The sub-eye widths of the present design are those of the lane runs in the
+README.
 
 **Channel transient took more time points than needed.** The T lines' default accuracy
-settings added about 60 % more time points. They now use `rel=10`.
+settings add time points at every breakpoint. They now use `rel=10`.
 
 ## Slicer and DAC
 
