@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists lane test pytest signoff clean
+.PHONY: all setup netlists lane lane-exchanged training-table test pytest signoff clean
 
 all: netlists
 
@@ -29,8 +29,35 @@ setup:
 lane: setup netlists
 	signoff sim signoff/ovaleye.toml lane --corner tt
 
+# Blocks at the crossed corners, outside CI
+.PHONY: crossed
+crossed: setup netlists
+	$(PYTHON) benches/crossed.py
+
+# Typical lane with the two phases' trained codes exchanged, a study that is not signed off
+lane-exchanged: setup netlists
+	OVALEYE_LANE_CODES=exchanged signoff sim signoff/ovaleye.toml lane --corner tt --out build/lane-exchanged
+
+# Training table of the logic bench, written by the model bench at tt
+training-table: setup netlists
+	signoff sim signoff/ovaleye.toml model --corner tt
+	cp build/signoff/ovaleye.sim.model/spec/model/tt/training.txt tests/cases/training_tt.txt
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# Control logic: lint, synthesis, and its Icarus benches
+RTL := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: rtl logic
+
+rtl:
+	verilator --lint-only -Wall --top-module ovaleye_ctrl $(RTL)
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p 'read_slang $(RTL); synth -top ovaleye_ctrl; check -assert'
+
+logic: rtl
+	$(PYTHON) benches/logic.py
 
 signoff: setup netlists
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -2,6 +2,7 @@
 # Ovaleye lane bench
 
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -16,7 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from ovaleye import link, measure, pam4, waveform  # noqa: E402
+from ovaleye import channel, link, measure, pam4, waveform  # noqa: E402
+from ovaleye import noise as noise_model  # noqa: E402
 
 UI = 500e-12
 SKEW = 25e-12
@@ -31,6 +33,23 @@ FRONT_END_SYMBOLS = 280
 WORDS = 32
 SYMBOLS_PER_WORD = 8
 DAC_ZERO = 64
+LAUNCH = 3 * LEVEL_STEP
+JITTER_RMS = 1e-12
+JITTER_PEAK = 5e-12
+NAMES = ("lo", "mid", "hi")
+SLICERS = [(phase, name) for phase in (0, 1) for name in NAMES]
+TRAINING_CYCLE_LIMIT = 400000
+
+# Fixed slicer offsets: delvto of one input device (xm1 takes inp, xm2 inn), in volts. The
+# smallest sub-eye's slicers differ most between the phases, so trained codes differ by many steps.
+SLICER_SHIFTS = {
+    (0, "lo"): ("xm1", 0.008),
+    (0, "mid"): ("xm1", 0.022),
+    (0, "hi"): ("xm2", 0.006),
+    (1, "lo"): ("xm2", 0.010),
+    (1, "mid"): ("xm2", 0.022),
+    (1, "hi"): ("xm1", 0.005),
+}
 
 # Symbol order within d, oldest first: (msb bit, lsb bit)
 WORD_ORDER = [(15, 14), (13, 12), (11, 10), (9, 8), (7, 6), (5, 4), (3, 2), (1, 0)]
@@ -47,9 +66,10 @@ vsupply vdd 0 {{vdd}}
 vground vss 0 0
 vcommon vcm 0 {VCM}
 ireference vdd ibias {IBIAS}
-vcal cal 0 0
-vcalb calb 0 {{vdd}}
 """
+
+CAL_RELEASED = "vcal cal 0 0\nvcalb calb 0 {vdd}"
+CAL_ASSERTED = "vcal cal 0 {vdd}\nvcalb calb 0 0"
 
 
 class Failure(Exception):
@@ -197,19 +217,12 @@ def slicer_load(clock):
 
 # Block simulations
 
-def front_end(corner):
-    """Pulse response and static levels of channel, pads, termination and CTLE.
-
-    A PRBS7 run at full amplitude gives the pulse by least squares, then a slow staircase of
-    the four levels gives the CTLE's static compression.
-    """
-    start, stair = 1e-9, 10
-    prbs = pam4.prbs7_levels(FRONT_END_SYMBOLS)
-    sequence = np.concatenate([prbs, np.repeat([-3, -1, 1, 3], stair)])
+def front_end_deck(corner, name, sequence, start, cal):
     times, diff = symbol_waveform(sequence, start)
     stop = start + sequence.size * UI
     body = "\n".join([
         SUPPLIES,
+        CAL_ASSERTED if cal else CAL_RELEASED,
         transmitter(times, diff),
         FRONT_END,
         slicer_load("0"),
@@ -219,12 +232,24 @@ def front_end(corner):
         "linearize",
         "let ctle_out = v(eq_p) - v(eq_n)",
         "set wr_singlescale",
-        "wrdata front_end.txt ctle_out",
+        f"wrdata {name}.txt ctle_out",
         ".endc",
     ])
-    folder = run_deck(corner, "front_end", body)
-    data = waveform.read_wrdata(folder / "front_end.txt", ["ctle_out"], single_scale=True)
-    t, out = data["time"], data["ctle_out"]
+    folder = run_deck(corner, name, body)
+    data = waveform.read_wrdata(folder / f"{name}.txt", ["ctle_out"], single_scale=True)
+    return data["time"], data["ctle_out"]
+
+
+def front_end(corner):
+    """Pulse response and static levels of channel, pads, termination and CTLE.
+
+    A PRBS7 run at full amplitude gives the pulse by least squares, then a slow staircase of
+    the four levels gives the CTLE's static compression.
+    """
+    start, stair = 1e-9, 10
+    prbs = pam4.prbs7_levels(FRONT_END_SYMBOLS)
+    sequence = np.concatenate([prbs, np.repeat([-3, -1, 1, 3], stair)])
+    t, out = front_end_deck(corner, "front_end", sequence, start, cal=False)
     keep = t < start + prbs.size * UI
     pulse, offset = link.pulse_from_prbs(t[keep], out[keep], prbs, start)
 
@@ -242,15 +267,26 @@ def front_end(corner):
     return pulse, np.array(static)
 
 
+def cal_residual(corner):
+    """Pulse response and offset of what live data leaves at the slicers with cal asserted."""
+    if corner.behavioural:
+        return link.Pulse(np.array([0.0, UI, 2 * UI]), np.array([0.0, 1e-3, 0.0])), 0.0
+    start = 1e-9
+    prbs = pam4.prbs7_levels(FRONT_END_SYMBOLS)
+    t, out = front_end_deck(corner, "cal_residual", prbs, start, cal=True)
+    return link.pulse_from_prbs(t, out, prbs, start)
+
+
 def dac_transfer(corner):
     if corner.behavioural:
-        return (np.arange(128) - DAC_ZERO) * 4e-3
+        return (np.arange(128) - DAC_ZERO) * 4e-3, 10e-9
     body = (ROOT / "benches/blocks/dac_transfer.sp").read_text()
     folder = run_deck(corner, "dac_transfer", body)
     table = np.loadtxt(folder / "dac_transfer.txt", ndmin=2)
     if table.shape != (128, 2) or not np.all(np.diff(table[:, 0]) == 1):
         raise Failure(f"dac_transfer.txt holds {table.shape} values, not 128 codes in order")
-    return table[:, 1]
+    tau = figure((folder / "dac_transfer.log").read_text(errors="replace"), "dac_tau_ps") * 1e-12
+    return table[:, 1], tau
 
 
 def clock_delay(corner):
@@ -262,64 +298,275 @@ def clock_delay(corner):
     return figure(text, "clock_delay_ps") * 1e-12
 
 
+def shift_lines(prefix):
+    """alter lines that give the lane's slicers their fixed offsets, below the instance prefix."""
+    return [f"alter @n.{prefix}xphase{phase}.xslice_{name}.{device}.nsg13_lv_nmos[delvto] = {volts:g}"
+            for (phase, name), (device, volts) in SLICER_SHIFTS.items()]
+
+
+def slicer_offsets(corner):
+    """Each lane slicer's offset in V, measured in place with the lane's shifts, p0 lo .. p1 hi."""
+    if corner.behavioural:
+        return np.zeros(6)
+    body = (ROOT / "benches/blocks/slicer_offsets.sp").read_text()
+    marker = "* slicer shifts\n"
+    if body.count(marker) != 1:
+        raise Failure("benches/blocks/slicer_offsets.sp has no single '* slicer shifts' line")
+    body = body.replace(marker, marker + "\n".join(shift_lines("")) + "\n")
+    folder = run_deck(corner, "slicer_offsets", body)
+    text = (folder / "slicer_offsets.log").read_text(errors="replace")
+    return np.array([figure(text, f"offset_p{phase}_{name}_mv") * 1e-3 for phase, name in SLICERS])
+
+
+def noise(corner):
+    """CTLE output noise and slicer input noise at the decision, in V rms, and the slicer's aperture."""
+    if corner.behavioural:
+        return {"ctle": 0.0, "slicer": 0.0, "aperture": 50e-12}
+    logs = {}
+    for deck in ("ctle_noise", "slicer_noise"):
+        folder = run_deck(corner, deck, (ROOT / f"benches/blocks/{deck}.sp").read_text())
+        logs[deck] = (folder / f"{deck}.log").read_text(errors="replace")
+    slicer = logs["slicer_noise"]
+    slicer_uv = noise_model.slicer_noise_uv_rms(figure(slicer, "slicer_gm_time_ff"), figure(slicer, "slicer_excess_factor"),
+                                                figure(slicer, "slicer_temperature_c"))
+    return {"ctle": figure(logs["ctle_noise"], "ctle_noise_uv_rms") * 1e-6, "slicer": slicer_uv * 1e-6,
+            "aperture": figure(slicer, "slicer_integration_ps") * 1e-12}
+
+
+def block_runs(corner):
+    """Every block simulation of the model, side by side, one ngspice thread each."""
+    runs = {"front_end": front_end, "cal_residual": cal_residual, "dac": dac_transfer, "delay": clock_delay,
+            "offsets": slicer_offsets, "noise": noise}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(run, corner) for name, run in runs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# Training table and logic
+
+def write_table(path, corner, transfer, tau, offsets, data, cal, model_codes):
+    """Training table of the logic benches, values in microvolts and picoseconds."""
+    def microvolts(values):
+        return " ".join(str(int(round(value * 1e6))) for value in values)
+
+    lines = [f"# Ovaleye training table at {corner.name}, written by benches/lane.py (model bench)",
+             f"step_uv 1 {int(round(np.mean(np.diff(transfer)) * 1e6))}",
+             f"tau_ps 1 {int(round(tau * 1e12))}",
+             f"dac_uv 128 {microvolts(transfer)}",
+             f"offset_uv 6 {microvolts(offsets)}"]
+    for phase in (0, 1):
+        lines.append(f"data{phase}_uv 127 {microvolts(data[phase])}")
+    for phase in (0, 1):
+        lines.append(f"cal{phase}_uv 127 {microvolts(cal[phase])}")
+    lines.append("model_codes 6 " + " ".join(str(code) for code in model_codes))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def by_position(samples, phase):
+    """Reorder a phase's prbs_eye samples (symbols phase, phase + 2, ...) by pattern position."""
+    positions = np.arange(phase, 2 * pam4.PERIOD, 2) % pam4.PERIOD
+    ordered = np.empty(pam4.PERIOD)
+    ordered[positions] = samples
+    return ordered
+
+
+LOGIC_FIGURES = [f"p{phase}_{name}_{kind}" for kind in ("code", "zero") for phase, name in SLICERS] + [
+    "calibration_timeout", "centring_timeout", "check_timeout", "centring_flag", "check_flag", "flags",
+    "trained", "prbs_errors", "cycles"]
+
+
+def train(corner, table):
+    """Run the control logic in Icarus on a training table and return what it printed."""
+    folder = table.parent
+    binary = folder / "train.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise Failure("rtl/ holds no SystemVerilog")
+    commands = [
+        ["iverilog", "-g2012", "-s", "ovaleye_train", "-o", str(binary), *sources,
+         str(ROOT / "tb/emulator.sv"), str(ROOT / "tb/ovaleye_train.sv")],
+        ["vvp", "-n", str(binary), f"+table={table}", f"+trace={folder / 'training_trace.txt'}",
+         f"+limit={TRAINING_CYCLE_LIMIT}"],
+    ]
+    started = time.time()
+    log = folder / "train.log"
+    with open(log, "w") as stream:
+        for command in commands:
+            try:
+                done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                      stdin=subprocess.DEVNULL, timeout=15 * 60)
+            except FileNotFoundError:
+                raise Failure(f"{command[0]} is not installed") from None
+            except subprocess.TimeoutExpired:
+                raise Failure(f"{command[0]} had not finished after 15 minutes; see {log}") from None
+            if done.returncode != 0:
+                raise Failure(f"{command[0]} failed with exit code {done.returncode}; see {log}")
+    text = log.read_text(errors="replace")
+    if "train: done" not in text.split("\n"):
+        raise Failure(f"the training run did not finish; see {log}")
+    progress(f"training done in {time.time() - started:.0f} s")
+    return {name: int(figure(text, name)) for name in LOGIC_FIGURES}
+
+
 # Model
 
 def model(corner):
-    pulse, static = front_end(corner)
-    transfer = dac_transfer(corner)
-    delay = clock_delay(corner)
-    progress(f"clock path delay {delay * 1e12:.1f} ps, DAC step {np.mean(np.diff(transfer)) * 1e3:.2f} mV")
+    blocks = block_runs(corner)
+    pulse, static = blocks["front_end"]
+    cal_pulse, cal_offset = blocks["cal_residual"]
+    transfer, tau = blocks["dac"]
+    delay = blocks["delay"]
+    offsets = blocks["offsets"]
+    progress(f"clock path delay {delay * 1e12:.1f} ps, DAC step {np.mean(np.diff(transfer)) * 1e3:.2f} mV, "
+             f"DAC time constant {tau * 1e12:.0f} ps")
+    progress("slicer offsets " + ", ".join(f"p{phase} {name} {offset * 1e3:+.2f} mV"
+                                            for (phase, name), offset in zip(SLICERS, offsets)))
     pattern = pam4.prbs7_levels(pam4.PERIOD)
     instant = link.best_instant(pattern, pulse, SKEW, UI, static)
 
-    # Centre each phase's own thresholds
+    # Noiseless samples of each phase, with cal released and asserted
     phases = []
     for phase in (0, 1):
-        samples, levels = link.prbs_eye(pattern, pulse, instant + phase * SKEW, phase, UI, static)
-        thresholds = link.centre_codes(samples, transfer)
-        missing = [threshold.name for threshold in thresholds if threshold.code is None]
+        t_sample = instant + phase * SKEW
+        samples, levels = link.prbs_eye(pattern, pulse, t_sample, phase, UI, static)
+        residual, _ = link.prbs_eye(pattern, cal_pulse, t_sample, phase, UI)
+        own = offsets[3 * phase:3 * phase + 3]
+        centred = link.centre_codes(samples, transfer, own)
+        missing = [threshold.name for threshold in centred if threshold.code is None]
         if missing:
-            raise Failure(f"phase {phase} found no code for {', '.join(missing)}")
-        codes = [threshold.code for threshold in thresholds]
-        phases.append({"samples": samples, "levels": levels, "thresholds": thresholds, "codes": codes,
-                       "volts": [float(transfer[code]) for code in codes],
+            raise Failure(f"the model's centring of phase {phase} found no code for {', '.join(missing)}")
+        phases.append({"samples": samples, "levels": levels, "offsets": own, "cal": residual + cal_offset,
+                       "model_codes": [threshold.code for threshold in centred],
                        "eyes": link.sub_eyes(samples, levels)})
-    gain = link.per_phase_gain([(phase["samples"], phase["levels"]) for phase in phases], transfer)
-    return {"instant": instant, "delay": delay, "transfer": transfer, "phases": phases, "gain": gain,
-            "eye": min(height for phase in phases for height, _ in phase["eyes"])}
+
+    # Logic on the model
+    table = corner.folder / "training.txt"
+    write_table(table, corner, transfer, tau, offsets,
+                [by_position(phase["samples"], index) for index, phase in enumerate(phases)],
+                [by_position(phase["cal"], index) for index, phase in enumerate(phases)],
+                [code for phase in phases for code in phase["model_codes"]])
+    logic = train(corner, table)
+    for index, phase in enumerate(phases):
+        phase["codes"] = [logic[f"p{index}_{name}_code"] for name in NAMES]
+        phase["thresholds"] = [float(link.slicer_thresholds(transfer, offset)[code])
+                               for offset, code in zip(phase["offsets"], phase["codes"])]
+        phase["margins"] = link.threshold_margins(phase["samples"], phase["levels"], phase["thresholds"])
+
+    # Same codes with the phases exchanged
+    exchanged = []
+    for index, phase in enumerate(phases):
+        other = phases[1 - index]["codes"]
+        thresholds = [float(link.slicer_thresholds(transfer, offset)[code]) for offset, code in zip(phase["offsets"], other)]
+        exchanged += link.threshold_margins(phase["samples"], phase["levels"], thresholds)
+
+    gain = link.per_phase_gain([(phase["samples"], phase["levels"]) for phase in phases], transfer,
+                               [phase["offsets"] for phase in phases])
+
+    # Noise, peak distortion and error rate at the logic's thresholds
+    sigma = noise_model.total_noise(blocks["noise"]["ctle"], blocks["noise"]["slicer"])
+    for index, phase in enumerate(phases):
+        t_sample = instant + index * SKEW
+        phase["pda_noiseless"] = noise_model.pda_sub_eyes(pulse, t_sample, static)[0]
+        phase["pda"] = noise_model.pda_sub_eyes(pulse, t_sample, static, sigma, JITTER_RMS, JITTER_PEAK)[0]
+        phase["log10_ser"] = noise_model.log10_ser(pattern, pulse, t_sample, index, phase["thresholds"], sigma,
+                                                   JITTER_RMS, JITTER_PEAK, UI, static)
+    budgets = budget(pattern, pulse, static, instant, transfer, phases, sigma, blocks["noise"]["aperture"])
+    return {"instant": instant, "delay": delay, "transfer": transfer, "tau": tau, "offsets": offsets,
+            "phases": phases, "gain": gain, "logic": logic, "noise": blocks["noise"], "pulse": pulse,
+            "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
+            "eye_at_codes": min(margin for phase in phases for margin in phase["margins"]),
+            "exchanged": min(exchanged), "sigma": sigma, "budgets": budgets,
+            "pda": min(phase["pda"] for phase in phases), "log10_ser": max(phase["log10_ser"] for phase in phases)}
+
+
+def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture):
+    """Voltage and timing budgets of the smallest sub-eye of phase 0, the phase without skew."""
+    step = float(np.mean(np.diff(transfer)))
+
+    # Gain of channel, pads and CTLE at 1 GHz from the pulse, against one symbol at the line input
+    spectrum = np.abs(np.sum(pulse.volts * np.exp(-2j * np.pi * 1e9 * pulse.time)) * np.mean(np.diff(pulse.time)))
+    symbol = LEVEL_STEP * UI * abs(np.sinc(1e9 * UI))
+    loss = float(np.ravel(channel.loss_db(np.array([1e9]), pads=True))[0])
+    ctle_gain = 20 * np.log10(spectrum / symbol) + loss
+    voltage = noise_model.voltage_budget(pulse, instant, static, LAUNCH, loss, ctle_gain, 0.0, step, sigma,
+                                         JITTER_RMS, JITTER_PEAK)
+
+    # Width of phase 0's smallest sub-eye at its trained threshold
+    phase = phases[0]
+    eye = int(np.argmin([height for height, _ in phase["eyes"]]))
+    width = link.eye_width(pattern, pulse, instant, 0, eye, phase["thresholds"][eye], UI, static)
+    timing = noise_model.timing_budget(width, SKEW, aperture, JITTER_RMS, JITTER_PEAK, 0.0)
+    return voltage, timing
 
 
 def print_model(result):
+    logic = result["logic"]
+    print(f"timeouts = {logic['flags']}")
+    print(f"trained = {logic['trained']}")
+    print(f"training_cycles = {logic['cycles']}")
     print(f"eye_height_mv = {result['eye'] * 1e3:.3f}")
+    print(f"eye_at_codes_mv = {result['eye_at_codes'] * 1e3:.3f}")
+    print(f"exchanged_eye_mv = {result['exchanged'] * 1e3:.3f}")
     print(f"per_phase_gain_mv = {result['gain'] * 1e3:.3f}")
+    print(f"pda_eye_height_mv = {result['pda'] * 1e3:.3f}")
+    print(f"log10_ser = {result['log10_ser']:.2f}")
+    print(f"noise_uv_rms = {result['sigma'] * 1e6:.1f}")
+    print(f"ctle_noise_uv_rms = {result['noise']['ctle'] * 1e6:.1f}")
+    print(f"slicer_noise_uv_rms = {result['noise']['slicer'] * 1e6:.1f}")
+    print(f"jitter_rms_ps = {JITTER_RMS * 1e12:.1f}")
+    print(f"jitter_peak_ps = {JITTER_PEAK * 1e12:.1f}")
+    for index, phase in enumerate(result["phases"]):
+        print(f"p{index}_pda_noiseless_mv = {phase['pda_noiseless'] * 1e3:.3f}")
+        print(f"p{index}_pda_eye_mv = {phase['pda'] * 1e3:.3f}")
+        print(f"p{index}_log10_ser = {phase['log10_ser']:.2f}")
+    for title, items in zip(("voltage", "timing"), result["budgets"]):
+        for item in items:
+            print(f"budget, {title}: {item.name}: {item.value:.2f} {item.unit}")
     print(f"clock_delay_ps = {result['delay'] * 1e12:.2f}")
     print(f"sampling_instant_ps = {result['instant'] * 1e12:.2f}")
-    print(f"narrow_bands = {sum(threshold.narrow for phase in result['phases'] for threshold in phase['thresholds'])}")
+    print(f"dac_tau_ps = {result['tau'] * 1e12:.0f}")
+    for (phase, name), offset in zip(SLICERS, result["offsets"]):
+        print(f"offset_p{phase}_{name}_mv = {offset * 1e3:.3f}")
+    for index, phase in enumerate(result["phases"]):
+        for name, height, margin in zip(NAMES, phase["eyes"], phase["margins"]):
+            print(f"p{index}_{name}_eye_mv = {height[0] * 1e3:.3f}")
+            print(f"p{index}_{name}_margin_mv = {margin * 1e3:.3f}")
     print_codes(result)
+    codes = [phase["codes"] for phase in result["phases"]]
+    smallest = NAMES[int(np.argmin([min(result["phases"][p]["eyes"][i][0] for p in (0, 1)) for i in range(3)]))]
+    index = NAMES.index(smallest)
+    print(f"phase_code_difference = {abs(codes[0][index] - codes[1][index])}")
 
 
 def print_codes(result):
     for index, phase in enumerate(result["phases"]):
-        for threshold in phase["thresholds"]:
-            print(f"p{index}_{threshold.name}_code = {threshold.code}")
+        for name, code, model_code in zip(NAMES, phase["codes"], phase["model_codes"]):
+            print(f"p{index}_{name}_code = {code}")
+            print(f"p{index}_{name}_model_code = {model_code}")
 
 
 # Transistor lane
 
-def lane(corner, result):
+def lane(corner, result, exchange=False):
     symbols = WORDS * SYMBOLS_PER_WORD + 80
     levels = pam4.prbs7_levels(symbols)
     start = 1e-9
     # Place clk0's 50 % point so that its phase samples even symbols at the model's instant.
     edge = (start + result["instant"] - result["delay"]) % (2 * UI)
     stop = start + symbols * UI - 20e-9
+    phases = result["phases"]
+    lane_codes = [phases[1 - index if exchange else index]["codes"] for index in (0, 1)]
+    thresholds = [[float(link.slicer_thresholds(result["transfer"], offset)[code])
+                   for offset, code in zip(phase["offsets"], codes)] for phase, codes in zip(phases, lane_codes)]
+    if exchange:
+        progress("the two phases' codes are exchanged")
     codes = []
-    for phase, settings in enumerate(result["phases"]):
-        for name, code in zip(("lo", "mid", "hi"), settings["codes"]):
+    for phase, settings in enumerate(lane_codes):
+        for name, code in zip(NAMES, settings):
             for bit in range(6, -1, -1):
                 value = "{vdd}" if (code >> bit) & 1 else "0"
                 codes.append(f"vcode_p{phase}_{name}{bit} p{phase}_{name}{bit} 0 {value}")
-    code_nets = " ".join(f"p{phase}_{name}{bit}" for phase in (0, 1) for name in ("lo", "mid", "hi")
+    code_nets = " ".join(f"p{phase}_{name}{bit}" for phase in (0, 1) for name in NAMES
                          for bit in range(6, -1, -1))
     word_nets = " ".join(f"d{bit}" for bit in range(15, -1, -1))
     clock0 = edge - CLOCK_EDGE / 2
@@ -331,10 +578,12 @@ def lane(corner, result):
         f"vclk180 clk180_open 0 pulse(0 {{vdd}} {clock1:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:g} {2 * UI:g})",
         "rclk0 clk0_open clk0 50\nrclk180 clk180_open clk180 50",
         "vrst rst_open 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)\nrrst rst_open rst 50",
+        CAL_RELEASED,
         *codes,
         f"xlane rx_p rx_n vcm ibias clk0 clk180 rst cal calb {code_nets} {word_nets} clk250 vdd vss rx_lane",
         ".control",
         "set num_threads=1",
+        *shift_lines("xlane."),
         f"tran 10p {stop:.6g}",
         "let ctle_out = v(xlane.eq_p) - v(xlane.eq_n)",
         "let supply = -i(vsupply)",
@@ -347,10 +596,10 @@ def lane(corner, result):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began + time.process_time()
     names = ["ctle_out", "supply", "clk250"] + [f"d{bit}" for bit in range(15, -1, -1)]
     data = waveform.read_wrdata(folder / "lane.txt", names, single_scale=True)
-    return analyse(corner, result, data, levels, start, stop, cpu)
+    return analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds)
 
 
-def analyse(corner, result, data, levels, start, stop, cpu):
+def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds):
     t = data["time"]
 
     # Words on the falling edges of clk250
@@ -370,19 +619,24 @@ def analyse(corner, result, data, levels, start, stop, cpu):
         chosen = keep & (index % 2 == phase)
         samples = waveform.sample_at(t, data["ctle_out"], instants[chosen])
         eyes = measure.sub_eye_heights(samples, levels[chosen])
-        thresholds = result["phases"][phase]["volts"]
+        for name, (height, centre), (model_height, model_centre) in zip(NAMES, eyes, result["phases"][phase]["eyes"]):
+            print(f"p{phase}_{name}_eye_mv = {height * 1e3:.3f}")
+            print(f"p{phase}_{name}_centre_mv = {centre * 1e3:.3f}")
+            print(f"p{phase}_{name}_model_eye_mv = {model_height * 1e3:.3f}")
+            print(f"p{phase}_{name}_model_centre_mv = {model_centre * 1e3:.3f}")
         smallest = int(np.argmin([height for height, _ in eyes]))
         heights.append(eyes[smallest][0])
         widths.append(measure.eye_width_ui(t, data["ctle_out"], instants[chosen], levels[chosen], smallest,
-                                           thresholds[smallest], UI, instant=0.0))
+                                           thresholds[phase][smallest], UI, instant=0.0))
     worst = int(np.argmin(heights))
     summary = {"corner": corner.name, "start": start, "ui": UI, "skew": SKEW, "instant": result["instant"],
-               "thresholds": [phase["volts"] for phase in result["phases"]],
-               "codes": [phase["codes"] for phase in result["phases"]], "settle": SETTLE, "stop": stop}
+               "thresholds": thresholds, "codes": lane_codes, "offsets": result["offsets"].tolist(),
+               "settle": SETTLE, "stop": stop}
     (corner.folder / "lane" / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     energy = measure.energy_pj_per_bit(t, data["supply"], corner.vdd, SETTLE, stop - UI)
     model_eye = result["eye"]
     print_codes(result)
+    print(f"timeouts = {result['logic']['flags']}")
     print(f"errors = {errors}")
     print(f"symbols = {compared}")
     print(f"word_offset = {offset}")
@@ -407,7 +661,7 @@ def main():
         if arguments.bench == "model":
             print_model(result)
         else:
-            lane(corner, result)
+            lane(corner, result, exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged")
     except (Failure, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

@@ -63,13 +63,36 @@ def lane_eye(folder, output):
     print(f"plots: wrote {output}")
 
 
+def training_trace(trace, output):
+    """Codes of the six DACs against time through one bring-up of the logic on the model."""
+    rows = np.loadtxt(trace, ndmin=2)
+    if rows.ndim != 2 or rows.shape[1] < 7 or rows.shape[0] < 2:
+        raise SystemExit(f"plots: {trace} does not hold rows of cycle and six codes")
+    microseconds = rows[:, 0] * 4e-3
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    for column, (phase, name) in enumerate((phase, name) for phase in (0, 1) for name in ("lo", "mid", "hi")):
+        axes.step(microseconds, rows[:, 1 + column], where="post", linewidth=0.8,
+                  linestyle="-" if phase == 0 else "--", label=f"p{phase} {name}")
+    axes.set_xlabel("time (us at 250 MHz)")
+    axes.set_ylabel("DAC code")
+    axes.set_title("Bring-up on the model at tt")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Make the datasheet plots")
     parser.add_argument("--lane", type=Path, help="run folder of a transistor lane (holds lane.txt and summary.json)")
+    parser.add_argument("--trace", type=Path, help="training trace written by the model bench's logic run")
     arguments = parser.parse_args()
     channel_loss(ROOT / "doc/channel_loss.png")
     if arguments.lane:
         lane_eye(arguments.lane, ROOT / "doc/eye_tt.png")
+    if arguments.trace:
+        training_trace(arguments.trace, ROOT / "doc/training_tt.png")
 
 
 if __name__ == "__main__":

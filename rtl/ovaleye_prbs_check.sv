@@ -1,0 +1,92 @@
+// PRBS7 word checker
+
+module ovaleye_prbs_check (
+    input  logic        clk,
+    input  logic        reset,
+    input  logic        enable,
+    input  logic        clear,
+    input  logic [31:0] word,
+    input  logic        word_valid,
+    output logic        locked,
+    output logic [15:0] errors,
+    output logic [15:0] words
+);
+
+    localparam logic [3:0] LOCK_WORDS = 4'd15;
+
+    logic [6:0]  state;
+    logic        seeded;
+    logic [3:0]  good;
+    logic [31:0] mismatch;
+    logic        compared;
+    logic [31:0] expected;
+    logic [5:0]  wrong;
+
+    // Predict 32 bits from the last seven, oldest bit in word[31]
+    logic [38:0] chain;
+
+    assign chain[38:32] = state;
+    for (genvar i = 0; i < 32; i++) begin : prbs7
+        assign chain[i] = chain[i + 7] ^ chain[i + 6];
+    end
+    assign expected = chain[31:0];
+    assign wrong = 6'($countones(mismatch));
+
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            state <= '0;
+            seeded <= 1'b0;
+            good <= '0;
+            mismatch <= '0;
+            compared <= 1'b0;
+            locked <= 1'b0;
+            errors <= '0;
+            words <= '0;
+        end else if (!enable) begin
+            seeded <= 1'b0;
+            good <= '0;
+            compared <= 1'b0;
+            locked <= 1'b0;
+            if (clear) begin
+                errors <= '0;
+                words <= '0;
+            end
+        end else begin
+            compared <= 1'b0;
+
+            // Compare each new word with the prediction
+            if (word_valid) begin
+                seeded <= 1'b1;
+                if (seeded) begin
+                    mismatch <= expected ^ word;
+                    compared <= 1'b1;
+                end
+
+                // Run free once locked, so one wrong bit is counted once
+                state <= (seeded && locked) ? expected[6:0] : word[6:0];
+            end
+
+            // Count wrong bits, or lock after sixteen clean words
+            if (compared) begin
+                if (locked) begin
+                    if (errors <= 16'hffff - {10'b0, wrong})
+                        errors <= errors + {10'b0, wrong};
+                    else
+                        errors <= 16'hffff;
+                    if (words != 16'hffff)
+                        words <= words + 16'd1;
+                end else if (wrong == '0) begin
+                    good <= good + 4'd1;
+                    if (good == LOCK_WORDS) begin
+                        locked <= 1'b1;
+                        errors <= '0;
+                        words <= '0;
+                    end
+                end else begin
+                    good <= '0;
+                end
+            end
+        end
+    end
+
+endmodule

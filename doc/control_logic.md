@@ -1,0 +1,217 @@
+# Ovaleye control logic
+
+ovaleye_ctrl is the SystemVerilog block beside rx_lane. It takes the lane's 16-bit word at
+250 MHz, joins two of them into a 32-bit word at 125 MHz, and trains the six threshold DACs. At
+reset it calibrates the zero of every slicer with the CTLE outputs shorted, centres each
+phase's three thresholds on its own sub-eyes by counting symbols, and checks the received
+PRBS7. The whole block runs on clk250 alone, and every output comes from a register. The
+sources are `rtl/ovaleye_ctrl.sv` (top, gearbox and registers), `rtl/ovaleye_sequencer.sv`
+and `rtl/ovaleye_prbs_check.sv`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk250 | input | word clock from rx_lane |
+| rst | input | the lane's rst pin, active high; asserts the logic's reset at once and is released two clk250 edges after it falls |
+| d[15:0] | input | the lane's word, taken on the falling edge of clk250 because d changes after the rising edge |
+| p0_lo[6:0] .. p1_hi[6:0] | output | the six DAC codes to rx_lane |
+| cal, calb | output | CTLE short for offset calibration, and its complement |
+| word[31:0] | output | 16 symbols, see below |
+| word_clk | output | 125 MHz word clock from a register |
+| reg_addr[4:0], reg_wdata[15:0], reg_write | input | register port, taken at the rising edge of clk250 |
+| reg_rdata[15:0] | output | the register addressed in the previous cycle |
+| trained | output | bring-up finished with no flag |
+| fault | output | at least one flag raised |
+
+clkdiv4 holds clk250 still while rst is high, so every flip-flop of the logic, the gearbox
+included, is reset asynchronously. Only the release goes through the two-stage synchronizer.
+You must not drive rst from the logic itself, since that would stop its own clock.
+
+## Word format
+
+The gearbox joins two lane words, the older in the upper half, so word[31:30] holds the oldest
+symbol and word[1:0] the newest. Each pair is (msb, lsb) of a Gray-coded symbol (00, 01, 11, 10
+for -3, -1, +1, +3). Phase 1 decided the symbols in word[31:30], word[27:26] and every fourth
+pair down to word[3:2], and phase 0 the others. word_clk toggles on every rising edge of clk250
+from a register, so it is a 125 MHz clock. word changes with the falling edge of word_clk and
+holds for two clk250 cycles, so you take it on the rising edge of word_clk. Which two lane words
+are paired is fixed by the release of reset.
+
+## Registers
+
+Every register is 16 bits wide. A write takes effect at the rising edge on which reg_write is
+high, and reg_rdata shows the register at the previous cycle's address.
+
+| Address | Register | Access | Reset |
+|---|---|---|---|
+| 0x00 | control: bit 0 restart, bit 1 continue (both self-clearing, read as 0), bit 2 hold, bit 3 code override | read, write | 0 |
+| 0x01 | status, see below | read | 0 |
+| 0x02 to 0x07 | zero of each DAC, p0 lo, mid, hi, p1 lo, mid, hi | read | 64 |
+| 0x08 to 0x0D | code on each DAC's pins, in the same order | read, write with override | 64 |
+| 0x0E | PRBS7 bit errors since lock, saturating | read | 0 |
+| 0x0F | words checked since lock, saturating | read | 0 |
+| 0x10 | calibration time-out, units of 1024 cycles | read, write | 110 |
+| 0x11 | centring time-out of each phase, units of 1024 cycles | read, write | 144 |
+| 0x12 | check time-out, units of 1024 cycles | read, write | 5 |
+| 0x13 | settling wait after a code change, cycles | read, write | 32 |
+| 0x14 | calibration window: bits 6:0 bottom code, bits 14:8 top code | read, write | 32 and 96 |
+| 0x15 | check window, words | read, write | 1024 |
+
+| Status bit | Meaning |
+|---|---|
+| 2:0 | step: 0 none, 1 calibration, 2 centring phase 0, 3 centring phase 1, 4 check |
+| 3 | held after a step, waiting for continue |
+| 4 | trained |
+| 5 | calibration time-out flag |
+| 6 | centring time-out flag |
+| 7 | check time-out flag |
+| 8 | centring flag (narrow band) |
+| 9 | check flag (PRBS errors) |
+| 10 | PRBS checker locked |
+
+A write to the control register that sets neither restart nor continue starts nothing. Setting
+override first copies the codes on the pins into the code registers, so the pins do not move
+until you write a code. While override is set, the code registers drive the pins and the
+sequence goes on unchanged behind them. Clearing override returns the pins to the sequence's
+codes. A code write without override is ignored.
+
+## Bring-up
+
+The sequence starts by itself when reset is released, and again on every restart. Restart
+clears the flags and trained. With hold set, the sequence stops after calibration and after
+each phase's centring, with cal released, until you write continue. Each step has its own
+time-out, counted from the start of the step. A time-out raises its flag, releases cal and
+stops the sequence, so you see a stopped sequence as step 0 with a flag.
+
+Every measurement is the same: the codes are set, the settling wait passes, and then 254 lane
+words are counted. 254 words hold 1016 symbols of each phase, exactly eight pattern periods, so
+a count is the same wherever the pattern starts. One code costs 256 cycles plus the settling
+wait (288 cycles by default). The default wait of 32 cycles (128 ns) is more than eight DAC
+time constants of 11 ns. Raise it if the DAC is slower.
+
+| Step | What it does | Normal length (default wait) | Default time-out |
+|---|---|---|---|
+| 1 calibration | cal asserted; each level's slicers of both phases swept through the window | at most 3 x 65 codes, 56,200 cycles | 110 x 1024 = 112,640 cycles |
+| 2, 3 centring of phase 0, then phase 1 | cal released; mid, then lo, then hi swept | at most 255 codes, 73,400 cycles each | 144 x 1024 = 147,456 cycles each |
+| 4 check | settling wait, checker lock, then the check window | about 2,120 cycles | 5 x 1024 = 5,120 cycles |
+
+Calibration and centring end their sweeps early, once both edges of a band are found, so a
+bring-up takes well under the sum of the normal lengths. The lane bench prints the cycle count
+of its own training run as training_cycles.
+
+### Offset calibration
+
+cal shorts the CTLE outputs, so each slicer sees only the residual of live data through the cal
+gate. The lo slicers of both phases are calibrated together, then the mid slicers, then the hi
+slicers, each phase against its own count. The slicer under test is swept upwards from the
+bottom of the window while the others are parked where the residual never reaches them:
+
+| Under test | lo | mid | hi |
+|---|---|---|---|
+| lo | swept | 127 | 127 |
+| mid | 0 | swept | 127 |
+| hi | 0 | 0 | swept |
+
+The zero is midway (rounded down) between the last code at which all 1016 symbols are above
+the slicer and the first code at which none is. The residual spreads the count evenly about the
+offset, so the midway point holds under data. A sweep that reaches the top of the window without
+both edges starts again from the bottom, so a stuck slicer always ends in the calibration
+time-out. When all six zeros are found, every DAC is set at its zero.
+
+### Centring
+
+Each phase is centred on its own symbols, phase 0 first. Mid is swept over all 128 codes with
+lo at 0 and hi at 127. Lo is then swept from code 0 with mid held and hi at 127, and hi is swept
+up to 127 with lo and mid held. The codes are taken relative to each DAC's zero: lo's sweep ends
+at zero_lo + (mid - zero_mid) - 1 and hi's starts at zero_hi + (mid - zero_mid) + 1. Lo and hi
+therefore stay below and above mid in threshold, whatever the offsets of the three slicers,
+and the thermometer code stays valid at every step. A zero also gives the effective threshold
+of its slicer at any code, (code - zero) times the DAC step.
+
+A symbol is counted on its decoded level, never on one Gray bit:
+
+| Count | Rule | Target in the window |
+|---|---|---|
+| above lo | msb or lsb | 768 |
+| above mid | msb | 512 |
+| above hi | msb and not lsb | 256 |
+
+With live data the outer levels reach beyond the ends of the DAC range, so a hi slicer parked at
+127 still fires on some +3 symbols. Those symbols still decode as above lo, and the ordered
+sweeps keep them so.
+
+A run is a set of consecutive codes whose count equals the target exactly. The widest run is the
+sub-eye, the lower one on a tie, and the threshold is set at its middle, rounded down. A sweep
+stops once its count has stayed below the target for 4 consecutive codes, or at its last code,
+so one miscount inside a band splits the band but does not end the search. A widest run
+narrower than 4 codes raises the centring flag and the sequence goes on. A sweep with no run
+leaves mid at its zero, lo at 0 and hi at 127.
+
+### PRBS7 check
+
+After the settling wait the checker seeds itself from the last seven bits of a word and predicts
+the next 32 bits (x^7 + x^6 + 1). It locks after 16 words in a row with no wrong bit, clears its
+counters, and from then on runs free, counting wrong bits and words. Once the check window is
+counted, any wrong bit raises the check flag, and trained is set if no flag was raised in the
+whole bring-up.
+
+Note that on noiseless data a closed sub-eye errs in every pattern period, and 16 words (512
+bits) hold two periods. Such a lane never locks, so it ends in the check time-out rather than the
+check flag. The check flag is raised by errors after lock that do not recur in every period.
+Either flag keeps a closed sub-eye, which the count rule can
+accept, from reading as trained.
+
+## Flags
+
+| Flag | Raised when | Stops the sequence |
+|---|---|---|
+| calibration time-out | calibration has not found the zeros of all six slicers in its time-out (a stuck or out-of-window slicer) | yes |
+| centring time-out | one phase's centring has not ended in its time-out | yes |
+| check time-out | the checker has not locked and counted its window in the time-out (a closed sub-eye, a wrong word order) | yes |
+| centring flag | a sweep's widest run is narrower than 4 codes, or a sweep has no codes between mid and the end of the range | no |
+| check flag | the checker counted a wrong bit after lock | no, it is set at the end |
+
+fault is the OR of the five flags, and trained is set only when the check ends with none.
+
+## Verification
+
+`make rtl` runs `verilator --lint-only -Wall` on the three sources, which gives no warning, and
+synthesises them with `yosys` (read_slang, then `synth -top ovaleye_ctrl` and `check -assert`).
+Yosys prints one note from ABC, that the network it maps is combinational, which it prints for
+every design because the flip-flops stay out of ABC.
+
+`python3 benches/logic.py` (the logic bench of `signoff/ovaleye.toml`, also `make logic`)
+compiles the benches of `tb/` with Icarus (`iverilog -g2012`) and runs them on the training table
+`tests/cases/training_tt.txt` that the model bench wrote at tt. `tb/emulator.sv` reads the table
+and emulates the six slicers symbol by symbol, with first-order DAC settling, each slicer's
+offset and the cal samples while cal is asserted. It prints `failures`, `cases` and
+`reset_unknown`. The self-checking bench `tb/ovaleye_tb.sv` compares every result with its own
+count-rule reference on the same table, and runs these cases:
+
+| Case | Checks |
+|---|---|
+| nominal | trains with no flag and no PRBS error, codes equal to the reference and within one code of the table's model_codes, and words taken on the rising edge of word_clk continue the PRBS7 |
+| cal_under_data | each zero equals the reference and lies within one code of where its slicer flips at zero input, with the table's cal samples |
+| word_offsets | the pattern started 1, 37 and 126 symbols later trains the same codes |
+| stuck_slicer | a p1 mid slicer stuck high ends in the calibration time-out, with cal released |
+| closed_mid | ISI scaled about each level's mean until the mid sub-eye is shut by 25 mV ends with the centring or a check flag, not trained |
+| miscount | one symbol dropped at the sixth code of the p0 mid band leaves the threshold in the middle of the wider part |
+| outer_samples | +3 and -3 samples pushed beyond codes 127 and 0 still train to the reference |
+| offset_sign | 12 mV added to p0 mid's offset moves its code down by 12 mV over the step, within one code, and no other code |
+| slow_dac | a DAC four times slower, with the wait raised to eight time constants, trains the same codes and takes longer |
+| control | hold and continue, a control write with neither bit, continue after a time-out, restart, override during calibration and after training, and each of the three time-outs with cal released |
+
+`tb/ovaleye_reset_tb.sv` asserts rst with clk250 still, releases it, starts the clock and fails
+on any unknown output, then resets again in the middle of calibration. `tb/ovaleye_train.sv` is
+the single bring-up that the model bench runs:
+
+```
+iverilog -g2012 -s ovaleye_train -o train.vvp rtl/*.sv tb/emulator.sv tb/ovaleye_train.sv
+vvp -n train.vvp +table=PATH [+trace=PATH] [+start=SYMBOLS] [+limit=CYCLES]
+```
+
+It prints the six codes and zeros read through the register port, each flag, the number of
+flags, trained, prbs_errors and cycles as `name = integer`, then `train: done`. A bring-up that
+has not stopped by the cycle limit (default 1,000,000) still prints them. The trace holds one
+row of cycle, the six codes, cal and step at every code change.
