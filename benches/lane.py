@@ -434,7 +434,7 @@ def model(corner):
         centred = link.centre_codes(samples, transfer, own)
         missing = [threshold.name for threshold in centred if threshold.code is None]
         if missing:
-            raise Failure(f"the model's centring of phase {phase} found no code for {', '.join(missing)}")
+            progress(f"the model's centring of phase {phase} found no code for {', '.join(missing)}")
         phases.append({"samples": samples, "levels": levels, "offsets": own, "cal": residual + cal_offset,
                        "model_codes": [threshold.code for threshold in centred],
                        "eyes": link.sub_eyes(samples, levels)})
@@ -444,7 +444,7 @@ def model(corner):
     write_table(table, corner, transfer, tau, offsets,
                 [by_position(phase["samples"], index) for index, phase in enumerate(phases)],
                 [by_position(phase["cal"], index) for index, phase in enumerate(phases)],
-                [code for phase in phases for code in phase["model_codes"]])
+                [-1 if code is None else code for phase in phases for code in phase["model_codes"]])
     logic = train(corner, table)
     for index, phase in enumerate(phases):
         phase["codes"] = [logic[f"p{index}_{name}_code"] for name in NAMES]
@@ -459,8 +459,12 @@ def model(corner):
         thresholds = [float(link.slicer_thresholds(transfer, offset)[code]) for offset, code in zip(phase["offsets"], other)]
         exchanged += link.threshold_margins(phase["samples"], phase["levels"], thresholds)
 
-    gain = link.per_phase_gain([(phase["samples"], phase["levels"]) for phase in phases], transfer,
-                               [phase["offsets"] for phase in phases])
+    try:
+        gain = link.per_phase_gain([(phase["samples"], phase["levels"]) for phase in phases], transfer,
+                                   [phase["offsets"] for phase in phases])
+    except ValueError as error:
+        progress(f"no per-phase gain: {error}")
+        gain = None
 
     # Noise, peak distortion and error rate at the logic's thresholds
     sigma = noise_model.total_noise(blocks["noise"]["ctle"], blocks["noise"]["slicer"])
@@ -468,15 +472,21 @@ def model(corner):
         t_sample = instant + index * SKEW
         phase["pda_noiseless"] = noise_model.pda_sub_eyes(pulse, t_sample, static)[0]
         phase["pda"] = noise_model.pda_sub_eyes(pulse, t_sample, static, sigma, JITTER_RMS, JITTER_PEAK)[0]
-        phase["log10_ser"] = noise_model.log10_ser(pattern, pulse, t_sample, index, phase["thresholds"], sigma,
-                                                   JITTER_RMS, JITTER_PEAK, UI, static)
+        try:
+            phase["log10_ser"] = noise_model.log10_ser(pattern, pulse, t_sample, index, phase["thresholds"], sigma,
+                                                       JITTER_RMS, JITTER_PEAK, UI, static)
+        except ValueError as error:
+            progress(f"no error rate for phase {index}: {error}")
+            phase["log10_ser"] = None
     budgets = budget(pattern, pulse, static, instant, transfer, phases, sigma, blocks["noise"]["aperture"])
     return {"instant": instant, "delay": delay, "transfer": transfer, "tau": tau, "offsets": offsets,
             "phases": phases, "gain": gain, "logic": logic, "noise": blocks["noise"], "pulse": pulse,
             "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
             "eye_at_codes": min(margin for phase in phases for margin in phase["margins"]),
             "exchanged": min(exchanged), "sigma": sigma, "budgets": budgets,
-            "pda": min(phase["pda"] for phase in phases), "log10_ser": max(phase["log10_ser"] for phase in phases)}
+            "pda": min(phase["pda"] for phase in phases),
+            "log10_ser": None if any(phase["log10_ser"] is None for phase in phases)
+            else max(phase["log10_ser"] for phase in phases)}
 
 
 def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture):
@@ -507,9 +517,12 @@ def print_model(result):
     print(f"eye_height_mv = {result['eye'] * 1e3:.3f}")
     print(f"eye_at_codes_mv = {result['eye_at_codes'] * 1e3:.3f}")
     print(f"exchanged_eye_mv = {result['exchanged'] * 1e3:.3f}")
-    print(f"per_phase_gain_mv = {result['gain'] * 1e3:.3f}")
+    # Leave out a figure that could not be found, so that its row fails as not measured
+    if result["gain"] is not None:
+        print(f"per_phase_gain_mv = {result['gain'] * 1e3:.3f}")
     print(f"pda_eye_height_mv = {result['pda'] * 1e3:.3f}")
-    print(f"log10_ser = {result['log10_ser']:.2f}")
+    if result["log10_ser"] is not None:
+        print(f"log10_ser = {result['log10_ser']:.2f}")
     print(f"noise_uv_rms = {result['sigma'] * 1e6:.1f}")
     print(f"ctle_noise_uv_rms = {result['noise']['ctle'] * 1e6:.1f}")
     print(f"slicer_noise_uv_rms = {result['noise']['slicer'] * 1e6:.1f}")
@@ -518,7 +531,8 @@ def print_model(result):
     for index, phase in enumerate(result["phases"]):
         print(f"p{index}_pda_noiseless_mv = {phase['pda_noiseless'] * 1e3:.3f}")
         print(f"p{index}_pda_eye_mv = {phase['pda'] * 1e3:.3f}")
-        print(f"p{index}_log10_ser = {phase['log10_ser']:.2f}")
+        if phase["log10_ser"] is not None:
+            print(f"p{index}_log10_ser = {phase['log10_ser']:.2f}")
     for title, items in zip(("voltage", "timing"), result["budgets"]):
         for item in items:
             print(f"budget, {title}: {item.name}: {item.value:.2f} {item.unit}")
@@ -542,7 +556,8 @@ def print_codes(result):
     for index, phase in enumerate(result["phases"]):
         for name, code, model_code in zip(NAMES, phase["codes"], phase["model_codes"]):
             print(f"p{index}_{name}_code = {code}")
-            print(f"p{index}_{name}_model_code = {model_code}")
+            if model_code is not None:
+                print(f"p{index}_{name}_model_code = {model_code}")
 
 
 # Transistor lane

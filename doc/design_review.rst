@@ -31,23 +31,26 @@ yet* and stands in ``signoff/pending``.
      - The clock path delay is measured at each corner and taken out when the bench edges
        are placed.
      - Block deck ``benches/blocks/clock_delay.sp``, run by the model and lane benches at
-       every corner, printing ``clock_delay_ps``. The timing margin scan (edges moved by
+       every corner, printing ``clock_delay_ps``, with its measures tested on stand-ins of
+       known delay (``tests/test_deck_measures.py``). The timing margin scan (edges moved by
        60 ps either way) is *not covered yet*.
    * - 3
      - An open sub-eye counts exactly 96, 64 and 32 per PRBS7 period in one phase, not 3/4,
        1/2 and 1/4 of 127, and a 16-word window repeats one position.
      - major
      - Count over 127 words (1016 symbols) against 768, 512 and 256.
-     - The model's centring in ``model/ovaleye/link.py`` and its tests. The logic bench case
-       is *not covered yet* (no logic).
+     - The model's centring in ``model/ovaleye/link.py`` and its tests, logic bench case
+       ``word_offsets`` (pattern started at symbols 1, 37 and 126, every code within one step
+       of the model's centring), and row ``training`` at every corner.
    * - 4
      - A compressing CTLE closes the outer sub-eyes on transistors where a linear model
        does not, so model and lane disagree and lo and hi are trained off centre.
      - serious
      - The model applies the CTLE's static level compression from a slow PAM4 staircase.
      - The model bench measures the staircase at every corner; bench ``ctle`` prints
-       ``level_ratio`` at every corner and temperature. The per-sub-eye comparison of model
-       and lane is *not covered yet*.
+       ``level_ratio`` at every corner and temperature. The lane bench prints the height and
+       centre of all three sub-eyes of both phases, lane and model side by side
+       (``lane.p0_lo_eye_mv``, ``lane.p0_lo_model_eye_mv`` and so on).
    * - 5
      - With 0.3 V of load drop the CTLE tails run out of headroom on a run of outer symbols
        at ss_hot.
@@ -60,24 +63,31 @@ yet* and stands in ``signoff/pending``.
      - serious
      - Noiseless PRBS7 eye on both sides of the agreement row; noise and jitter go to the
        peak-distortion and error-rate rows.
-     - Row ``model_eye`` on the noiseless eye. The peak-distortion eye and error-rate
-       estimate are *not covered yet*.
+     - Row ``model_eye`` on the noiseless eye. The model bench prints each phase's
+       peak-distortion eye with and without noise (``model.p0_pda_noiseless_mv``,
+       ``model.p0_pda_eye_mv``), the error-rate estimate and the voltage budget with the
+       h-1, h1 and remaining cursor sums, at every corner.
    * - 7
      - The logic's clock stops while rst is asserted, so a synchronous reset is never seen.
      - major
      - Asynchronous reset of the logic, released synchronously after rst falls.
-     - *Not covered yet* (no logic).
+     - Icarus reset test ``tb/ovaleye_reset_tb.sv`` (row ``logic_reset``), with clk250
+       held still while rst is high.
    * - 8
      - Centring accepts a one-code band in a closed sub-eye.
      - minor
      - Widest run at the target, flagged under 4 codes.
-     - The model's centring flags a narrow run (tests of ``link.py``). The logic bench case
-       is *not covered yet*.
+     - The model's centring flags a narrow run (tests of ``link.py``). Logic bench cases
+       ``closed_mid`` (ISI scaled up until the mid sub-eye closes, ending in the centring
+       flag, the check flag or the check time-out) and ``miscount``.
    * - 9
      - Large DAC steps are counted before they settle.
      - minor
      - Wait eight time constants after each code change.
-     - *Not covered yet* (no logic; DAC settling bench not built).
+     - The logic waits 32 cycles after every code change, and logic bench case
+       ``slow_dac`` gives the emulated DAC a time constant longer than that wait. The model
+       bench measures the DAC's time constant at every corner (``dac_tau_ps``, 7.8 ns at
+       tt). The full-scale settling run to 1 mV at ss_hot is *not covered yet*.
    * - 10
      - One phase's slicer reset kicks the shared CTLE output while the other samples.
      - minor
@@ -127,3 +137,71 @@ Cases from the second review
      - Each zero is set midway between the codes where the count leaves all ones and reaches
        none, and the offset bench runs through the CTLE and its gate with live data.
      - *Not covered yet*: calibration and the offset bench are not built.
+
+Training loop and logic
+-----------------------
+
+The plan of the training loop, the logic and the offset bench was reviewed again before it
+was designed. The findings and the tests that cover them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - Parked slicers fire on live data: the +3 samples reach past code 127, so a hi slicer
+       parked there fires, and lo counted on lsb alone trains into the -3 level.
+     - serious
+     - Counts are taken on the decoded level, and the sweeps run mid, then lo below it,
+       then hi above it, so lo < mid < hi at every step. Parking at 0 and 127 only during
+       calibration.
+     - Logic bench case ``outer_samples`` (outer samples beyond the DAC range, training
+       within one code of the model's centring), and the planted fault
+       ``logic_lo_on_lsb``, which the logic bench catches.
+   * - 13
+     - With the offset taken with the wrong sign, the logic sets a code 40 mV off a 20 mV
+       offset.
+     - major
+     - A slicer's offset is its flip input at code 64, and it decides high when the sample
+       exceeds DAC(code) - DAC(64) + offset. A positive offset therefore moves the trained
+       code down by offset over step.
+     - Logic bench case ``offset_sign`` (+12 mV moved a code by -3, against -3.04
+       predicted) and ``tests/test_link.py`` (the model's centring with offsets).
+   * - 14
+     - Every control write restarted the sequence, so hold and override could never work.
+     - major
+     - Self-clearing restart and continue bits, override that neither starts nor stops
+       anything, and cal released at every time-out.
+     - Logic bench case ``control``.
+   * - 15
+     - Offsets a few steps apart leave a lane with the phases' codes exchanged still
+       error-free.
+     - major
+     - The mid slicers, whose sub-eye is the smallest, carry +22 mV and -22 mV, so their
+       trained codes differ by 11 steps.
+     - The model bench prints ``model.exchanged_eye_mv`` and
+       ``model.phase_code_difference`` at every corner, and ``make lane-exchanged`` runs
+       the tt lane with the codes exchanged (results in ``doc/per_phase_thresholds.md``).
+   * - 16
+     - A sweep stopped at the first edge sets the threshold off centre after one miscount.
+     - minor
+     - A sweep stops after four codes below the target and takes the widest run.
+     - Logic bench case ``miscount``.
+   * - 17
+     - The lane's eye width was taken at the DAC voltage, off the slicer's real threshold.
+     - minor
+     - Every eye measure takes the threshold as DAC(code) - DAC(64) plus that slicer's
+       offset.
+     - ``benches/lane.py`` (lane width and the model's margins at the logic's codes), with
+       the lane's fixed offsets.
+   * - 18
+     - The lane bench grows past 30 minutes with training and the offset run.
+     - minor
+     - The in-place offset run starts beside the other block runs, and training in Icarus
+       takes about 6 s.
+     - The whole sign-off run timed on 8 cores from its logs (README, Results).

@@ -1,0 +1,126 @@
+# Crossed corners
+
+The locked corners pair slow transistors with the low supply, heat and slow passives (ss_hot),
+and fast transistors with the high supply, cold and fast passives (ff_cold). The
+specification's ranges (1.14 to 1.26 V, -40 to 125 C) also allow the other pairings, so each
+block's shortest bench is run once at those crossings before the corners count as closed. The
+sweep is longer than CI allows and is not part of it. Every figure below comes from the
+schematics with their estimated wire loads, in one run of `make crossed`.
+
+## Crossings
+
+| Crossing | Transistors | Supply | Temperature | res and cap | hbt |
+|---|---|---|---|---|---|
+| ss_hot at -40 C | ss | 1.14 V | -40 C | wcs | wcs |
+| ff_cold at 125 C, 1.14 V | ff | 1.14 V | 125 C | bcs | bcs |
+| ss, res and cap bcs | ss | 1.14 V | -40 and 125 C | bcs | wcs |
+| ff, res and cap wcs | ff | 1.26 V | -40 and 125 C | wcs | bcs |
+
+The first two are locked corners moved by `signoff sim --at` for the sign-off decks (input,
+ctle, demux, offset). Give each parameter its own `--at` (`--at temp=125 --at vdd=1.14`),
+because a comma makes a sweep of one parameter and `--at temp=125,vdd=1.14` is refused. Note
+that ss_hot at -40 C is already a point of the rows ctle_peaking, return_loss and
+demux_crossing, so those three cases only repeat them.
+
+A signoff corner can't swap the passives against the transistors, and the block decks of
+benches/blocks are not signoff benches, so `benches/crossed.py` writes its own header for the
+last two rows and for the block decks at every crossing. It holds the lines that signoff writes
+(the kit's corner libraries, the bondpad model, the seed, `.temp` and `.param vdd`) with the
+res and cap libraries swapped, and the nine netlists of build/xschem with their top `.subckt`
+lines restored. A sign-off deck is run as signoff runs it, and a deck of benches/blocks as
+`run_deck` in benches/lane.py runs it, one ngspice thread each. Two checks hold the header to
+signoff's own. At the first two crossings every header that signoff wrote must equal the
+generated one card for card, and the input and ctle decks are run once more at ss_hot and -40 C
+through the generated header, where they must repeat signoff's figures within 0.2 %.
+
+## Running the sweep
+
+`make crossed` runs all 36 cases, three at a time, and writes the table to
+build/crossed/results.md. `python3 benches/crossed.py --list` prints every case with its
+command, and `--case BENCH@CROSSING` runs one. The script exits non-zero when a case can't run
+or misses its limit. The whole sweep took 55.8 CPU minutes (19.0 minutes on three cores).
+
+| Bench | Blocks | Limit at a crossing |
+|---|---|---|
+| input | pad_esd, rx_term | return loss at least 10 dB |
+| ctle | ctle | peaking at least 6 dB, with tail_min_v and level_ratio reported |
+| demux | demux4, clkdiv4, therm2gray, clkbuf | shift to load at least 200 ps, no word error in 80 bits |
+| dac_transfer | thr_dac | mean step 3.6 to 4.5 mV a code, every step positive |
+| clock_delay | slicer, clkbuf | a high decision, and a clock delay found in its window |
+| offset | slicer, thr_dac, clkbuf | trimmed offset at most 10 mV, worst of three mismatch samples |
+
+The offset bench runs three samples (seeds 1 to 3, the kit's mismatch libraries, as signoff's
+samples draw them) at the first two crossings, and at the passive crossings at their corner's
+own temperature (125 C for ss, -40 C for ff).
+
+## Results
+
+| Bench | Crossing | Figures | Result | Command |
+|---|---|---|---|---|
+| offset | ss_hot at -40 C | trimmed_mv = 3.75, untrimmed_mv = 18.75 | met | `signoff sim signoff/ovaleye.toml offset --corner ss_hot --at temp=-40 --samples 3` |
+| offset | ff_cold at 125 C, 1.14 V | trimmed_mv = 5.75, untrimmed_mv = 33.75 | met | `signoff sim signoff/ovaleye.toml offset --corner ff_cold --at temp=125 --at vdd=1.14 --samples 3` |
+| offset | ss, res and cap bcs, 125 C | trimmed_mv = 3.75, untrimmed_mv = 28.25 | met | `python3 benches/crossed.py --case offset@ss_rc_bcs_hot` |
+| offset | ff, res and cap wcs, -40 C | trimmed_mv = 6.75, untrimmed_mv = 19.25 | met | `python3 benches/crossed.py --case offset@ff_rc_wcs_cold` |
+| demux | ss_hot at -40 C | shift_to_load_ps = 237.1, word_errors = 0, setup_ps = 250.5, hold_ps = 237.1 | met | `signoff sim signoff/ovaleye.toml demux --corner ss_hot --at temp=-40` |
+| demux | ff_cold at 125 C, 1.14 V | shift_to_load_ps = 333, word_errors = 0, setup_ps = 360.8, hold_ps = 333 | met | `signoff sim signoff/ovaleye.toml demux --corner ff_cold --at temp=125 --at vdd=1.14` |
+| demux | ss, res and cap bcs, -40 C | shift_to_load_ps = 242.3, word_errors = 0, setup_ps = 252, hold_ps = 242.3 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_cold` |
+| demux | ss, res and cap bcs, 125 C | shift_to_load_ps = 235.3, word_errors = 0, setup_ps = 261, hold_ps = 235.3 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_hot` |
+| demux | ff, res and cap wcs, -40 C | shift_to_load_ps = 363.1, word_errors = 0, setup_ps = 388.8, hold_ps = 363.1 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_cold` |
+| demux | ff, res and cap wcs, 125 C | shift_to_load_ps = 355.8, word_errors = 0, setup_ps = 385.5, hold_ps = 355.8 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_hot` |
+| ctle | ss_hot at -40 C | peaking_db = 8.655, dc_gain_db = -2.45, tail_min_v = 0.2344, level_ratio = 0.9841 | met | `signoff sim signoff/ovaleye.toml ctle --corner ss_hot --at temp=-40` |
+| ctle | ff_cold at 125 C, 1.14 V | peaking_db = 6.78, dc_gain_db = -3.971, tail_min_v = 0.4123, level_ratio = 0.9821 | met | `signoff sim signoff/ovaleye.toml ctle --corner ff_cold --at temp=125 --at vdd=1.14` |
+| ctle | ss, res and cap bcs, -40 C | peaking_db = 7.228, dc_gain_db = -2.971, tail_min_v = 0.2442, level_ratio = 0.9779 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_cold` |
+| ctle | ss, res and cap bcs, 125 C | peaking_db = 6.724, dc_gain_db = -3.866, tail_min_v = 0.3214, level_ratio = 0.9846 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_hot` |
+| ctle | ff, res and cap wcs, -40 C | peaking_db = 8.69, dc_gain_db = -2.512, tail_min_v = 0.3252, level_ratio = 0.9872 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_cold` |
+| ctle | ff, res and cap wcs, 125 C | peaking_db = 8.076, dc_gain_db = -3.388, tail_min_v = 0.4098, level_ratio = 0.9901 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_hot` |
+| input | ss_hot at -40 C | return_loss_db = 21.08 | met | `signoff sim signoff/ovaleye.toml input --corner ss_hot --at temp=-40` |
+| input | ff_cold at 125 C, 1.14 V | return_loss_db = 25.52 | met | `signoff sim signoff/ovaleye.toml input --corner ff_cold --at temp=125 --at vdd=1.14` |
+| input | ss, res and cap bcs, -40 C | return_loss_db = 25.35 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_cold` |
+| input | ss, res and cap bcs, 125 C | return_loss_db = 25.73 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
+| input | ff, res and cap wcs, -40 C | return_loss_db = 20.96 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
+| input | ff, res and cap wcs, 125 C | return_loss_db = 21.04 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
+| dac_transfer | ss_hot at -40 C | dac_step_mv = 4.733, dac_step_min_mv = 3.954, dac_step_max_mv = 4.823, dac_low_mv = -302.5, dac_high_mv = 298.5 | not met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
+| dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.334, dac_step_min_mv = 2.952, dac_step_max_mv = 3.38, dac_low_mv = -213.2, dac_high_mv = 210.2 | not met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
+| dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.894, dac_step_min_mv = 3.256, dac_step_max_mv = 3.968, dac_low_mv = -248.9, dac_high_mv = 245.6 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
+| dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.279, dac_step_min_mv = 2.848, dac_step_max_mv = 3.33, dac_low_mv = -209.6, dac_high_mv = 206.8 | not met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
+| dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.75, dac_step_min_mv = 4.131, dac_step_max_mv = 4.823, dac_low_mv = -303.7, dac_high_mv = 299.5 | not met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
+| dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 4.095, dac_step_min_mv = 3.676, dac_step_max_mv = 4.145, dac_low_mv = -261.8, dac_high_mv = 258.2 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
+| clock_delay | ss_hot at -40 C | clock_delay_ps = 200.3, clock_delay_resolution_ps = 1.96, clk_to_q_ps = 634.7, clock_buffer_delay_ps = 110.6 | met | `python3 benches/crossed.py --case clock_delay@slow_cold` |
+| clock_delay | ff_cold at 125 C, 1.14 V | clock_delay_ps = 137.9, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 420.9, clock_buffer_delay_ps = 79.9 | met | `python3 benches/crossed.py --case clock_delay@fast_hot_low` |
+| clock_delay | ss, res and cap bcs, -40 C | clock_delay_ps = 190.5, clock_delay_resolution_ps = 1.95, clk_to_q_ps = 617.2, clock_buffer_delay_ps = 107.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_cold` |
+| clock_delay | ss, res and cap bcs, 125 C | clock_delay_ps = 200.2, clock_delay_resolution_ps = 1.97, clk_to_q_ps = 624, clock_buffer_delay_ps = 112.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_hot` |
+| clock_delay | ff, res and cap wcs, -40 C | clock_delay_ps = 116.5, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 344.1, clock_buffer_delay_ps = 67.12 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_cold` |
+| clock_delay | ff, res and cap wcs, 125 C | clock_delay_ps = 122.3, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 370.1, clock_buffer_delay_ps = 71.99 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_hot` |
+| input | ss_hot at -40 C | return_loss_db = 21.08 | same as signoff | `python3 benches/crossed.py --case input@slow_cold+header` |
+| ctle | ss_hot at -40 C | peaking_db = 8.655, dc_gain_db = -2.45, tail_min_v = 0.2344, level_ratio = 0.9841 | same as signoff | `python3 benches/crossed.py --case ctle@slow_cold+header` |
+
+The CTLE keeps at least 6.72 dB of peaking (ss with bcs passives at 125 C), its tails keep at
+least 0.234 V and its level ratio at least 0.978. The lowest return loss is 20.96 dB and the
+shortest shift-to-load time 235.3 ps. Every slicer still decides, and the clock delay runs from
+116.5 ps (ff, wcs passives, -40 C) to 200.3 ps (ss_hot at -40 C).
+
+## What failed
+
+The threshold DAC's step leaves 3.6 to 4.5 mV a code at four crossings: 4.73 mV at ss_hot and
+-40 C, 4.75 mV at ff with wcs passives and -40 C, 3.33 mV at ff_cold with 125 C and 1.14 V, and
+3.28 mV at ss with bcs passives and 125 C. The transfer stays monotonic everywhere. The step is
+the unit current times the rppd load. The units (0.6u/16u) are mirrored from the CTLE's 4u/1u
+bias diode, and the ratio between the two geometries falls as the temperature rises. With the
+bias held at 20 uA, one unit carries 388 nA at -40 C and 307 nA at 125 C at ss, and 354 nA and
+288 nA at ff (operating points of the diode and one unit at 0.5 V, run by hand with the kit's
+devices). The rppd sheet moves the load by 10 % each way (234, 260 and 286 ohm per square at
+bcs, typ and wcs). The locked corners pair wcs rppd with heat and bcs rppd with cold, so the
+two terms cancel there (3.99 mV at ss_hot, 3.91 mV at ff_cold, from dac_transfer.sp run by
+hand through the generated header at the locked corners), and the crossings add them.
+
+The DAC is not changed here, because the lane, the offset bench and the trained codes all rest
+on its present transfer, so the failure stays listed. At 3.28 mV a code the DAC still reaches
+about ±207 mV from code 64, past the outer thresholds near ±170 mV at tt, but with less room
+for slicer offsets. The model and the lane were not run at the crossings. A fix needs a unit
+current that follows 1/R of rppd and not the temperature, for example a DAC reference set
+across an rppd resistor, or at least a bias diode of the unit's own geometry, which removes the
+temperature term.
+
+No schematic was changed, so no row is added to signoff/ovaleye.toml. The passive crossings
+can't be rows, because the corners are locked and `--at` moves only the supply, the
+temperature and parameters.
