@@ -44,10 +44,10 @@ TRAINING_CYCLE_LIMIT = 400000
 # smallest sub-eye's slicers differ most between the phases, so trained codes differ by many steps.
 SLICER_SHIFTS = {
     (0, "lo"): ("xm1", 0.008),
-    (0, "mid"): ("xm1", 0.022),
+    (0, "mid"): ("xm1", 0.023),
     (0, "hi"): ("xm2", 0.006),
     (1, "lo"): ("xm2", 0.010),
-    (1, "mid"): ("xm2", 0.022),
+    (1, "mid"): ("xm2", 0.021),
     (1, "hi"): ("xm1", 0.005),
 }
 
@@ -364,6 +364,8 @@ def write_table(path, corner, transfer, tau, offsets, data, cal, model_codes):
 
 def by_position(samples, phase):
     """Reorder a phase's prbs_eye samples (symbols phase, phase + 2, ...) by pattern position."""
+    if np.shape(samples) != (pam4.PERIOD,):
+        raise ValueError(f"a phase needs {pam4.PERIOD} samples, got shape {np.shape(samples)}")
     positions = np.arange(phase, 2 * pam4.PERIOD, 2) % pam4.PERIOD
     ordered = np.empty(pam4.PERIOD)
     ordered[positions] = samples
@@ -401,10 +403,14 @@ def train(corner, table):
                 raise Failure(f"{command[0]} had not finished after 15 minutes; see {log}") from None
             if done.returncode != 0:
                 raise Failure(f"{command[0]} failed with exit code {done.returncode}; see {log}")
-    text = log.read_text(errors="replace")
-    if "train: done" not in text.split("\n"):
-        raise Failure(f"the training run did not finish; see {log}")
     progress(f"training done in {time.time() - started:.0f} s")
+    return logic_figures(log.read_text(errors="replace"))
+
+
+def logic_figures(text):
+    """Codes, zeros and flags printed by a finished training run."""
+    if "train: done" not in text.split("\n"):
+        raise Failure("the training run did not finish")
     return {name: int(figure(text, name)) for name in LOGIC_FIGURES}
 
 

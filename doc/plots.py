@@ -69,15 +69,16 @@ def training_trace(trace, output):
     if rows.ndim != 2 or rows.shape[1] < 7 or rows.shape[0] < 2:
         raise SystemExit(f"plots: {trace} does not hold rows of cycle and six codes")
     microseconds = rows[:, 0] * 4e-3
-    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.5, 3.2), dpi=100)
+    colours = {"lo": "tab:blue", "mid": "tab:orange", "hi": "tab:green"}
     for column, (phase, name) in enumerate((phase, name) for phase in (0, 1) for name in ("lo", "mid", "hi")):
-        axes.step(microseconds, rows[:, 1 + column], where="post", linewidth=0.8,
+        axes.step(microseconds, rows[:, 1 + column], where="post", linewidth=0.8, color=colours[name],
                   linestyle="-" if phase == 0 else "--", label=f"p{phase} {name}")
     axes.set_xlabel("time (us at 250 MHz)")
     axes.set_ylabel("DAC code")
     axes.set_title("Bring-up on the model at tt")
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")
