@@ -85,3 +85,10 @@ def test_thresholds_take_the_offset_with_its_sign():
     transfer = (np.arange(128) - 64) * 4e-3
     assert link.slicer_thresholds(transfer, 0.02)[64] == pytest.approx(0.02)
     assert link.slicer_thresholds(transfer - 0.001, -0.02)[69] == pytest.approx(0.0)
+
+
+def test_empty_or_garbled_figures_fail():
+    assert lane.figure("clock_delay_ps = 149.6\nclock_delay_ps = 150.1\n", "clock_delay_ps") == 150.1
+    for text in ("clock_delay_ps = \n", "clock_delay_ps = x\n", "clock_delay = 150\n", ""):
+        with pytest.raises(lane.Failure):
+            lane.figure(text, "clock_delay_ps")

@@ -59,10 +59,11 @@ meas tran node_charge integ node_current from=$&clock_time to=$&trip_time
 meas tran node_start find v(xslicer0.xa) at=$&clock_time
 meas tran node_end find v(xslicer0.xa) at=$&trip_time
 
-* Report, with gamma chosen so that 4kT*gamma*gm over the window gives the model's own drain noise
-let kelvin = $temp + 273.15
+* Report, with gamma chosen so that 4kT*gamma*gm over the window gives the model's own drain noise.
+* Do not name the temperature kelvin: ngspice's constant kelvin (-273.15) would stand in if the let failed.
+let temperature_k = $temp + 273.15
 let gm_time = (gm_time_p + gm_time_n) / 2
-let excess = noise_time / (16 * 1.380649e-23 * kelvin * gm_time)
+let excess = noise_time / (16 * 1.380649e-23 * temperature_k * gm_time)
 let integration_ps = 1e12 * (trip_time - clock_time)
 let node_ff = 1e15 * node_charge / (node_start - node_end)
 let gm_ms = 1e3 * gm_time / (trip_time - clock_time)
