@@ -167,7 +167,7 @@ def run_deck(corner, name, body, minutes=60):
 
 def figure(text, name):
     """The last value printed as 'name = number' in an ngspice log."""
-    found = [line.split("=", 1)[1].split()[0] for line in text.split("\n")
+    found = [(line.split("=", 1)[1].split() or [""])[0] for line in text.split("\n")
              if line.split("=", 1)[0].strip().lower() == name.lower() and "=" in line]
     if not found:
         raise Failure(f"the log printed no {name}")
