@@ -62,7 +62,7 @@ logic: rtl
 signoff: setup netlists
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: setup netlists pytest signoff
+test: setup netlists rtl pytest signoff
 
 clean:
 	rm -rf build

@@ -231,29 +231,39 @@ end
 let untrimmed = (low_lower + low_upper + high_lower + high_upper) / 4
 let untrimmed_found = (low_upper lt window) * (low_lower gt -window) * (high_upper lt window) * (high_lower gt -window)
 
-* report each pair, then the worst of six
+* report each pair that flipped inside the window, then the worst of six
 let pair = 0
 let trimmed_mv = 0
 let untrimmed_mv = 0
-let found = 1
+let trimmed_all = 1
+let untrimmed_all = 1
 foreach name p0_lo p0_mid p0_hi p1_lo p1_mid p1_hi
   let after = 1e3 * trimmed[pair]
   let before = 1e3 * untrimmed[pair]
   let band = 1e3 * memory[pair]
   let zero = code[pair]
-  echo "{$name}_trimmed_mv = $&after"
-  echo "{$name}_untrimmed_mv = $&before"
-  echo "{$name}_memory_mv = $&band"
-  echo "{$name}_zero_code = $&zero"
+  if trimmed_found[pair]
+    echo "{$name}_trimmed_mv = $&after"
+    echo "{$name}_memory_mv = $&band"
+    echo "{$name}_zero_code = $&zero"
+  else
+    echo "offset: $name did not flip inside the +-64 mV window at code $&zero"
+  end
+  if untrimmed_found[pair]
+    echo "{$name}_untrimmed_mv = $&before"
+  else
+    echo "offset: $name did not flip inside the +-64 mV window at code 64"
+  end
   let trimmed_mv = max(trimmed_mv, abs(after))
   let untrimmed_mv = max(untrimmed_mv, abs(before))
-  let found = found * trimmed_found[pair] * untrimmed_found[pair]
+  let trimmed_all = trimmed_all * trimmed_found[pair]
+  let untrimmed_all = untrimmed_all * untrimmed_found[pair]
   let pair = pair + 1
 end
-if found
+if trimmed_all
   echo "trimmed_mv = $&trimmed_mv"
+end
+if untrimmed_all
   echo "untrimmed_mv = $&untrimmed_mv"
-else
-  echo "offset: a slicer did not flip inside the +-64 mV window"
 end
 .endc

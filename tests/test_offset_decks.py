@@ -1,0 +1,255 @@
+"""Offset deck measure tests"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+OFFSET = ROOT / "benches" / "offset.sp"
+SLICER_OFFSETS = ROOT / "benches" / "blocks" / "slicer_offsets.sp"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+NAMES = ("p0_lo", "p0_mid", "p0_hi", "p1_lo", "p1_mid", "p1_hi")
+INSTANCES = [f"xphase{phase}.xslice_{name}" for phase in (0, 1) for name in ("lo", "mid", "hi")]
+
+# Bisection of +-64 mV in 8 steps leaves each threshold within 0.25 mV
+BISECTION_MV = 0.25
+
+
+def progress(text):
+    print(f"test_offset_decks: {text}", flush=True)
+
+
+def run(folder, name, text):
+    """Run one deck with its own start-up file and return its figures by name, and its log."""
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=120, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    assert done.returncode == 0, f"ngspice exit code {done.returncode}; see {folder / name}.log"
+    figures = {}
+    for match in filter(None, map(FIGURE.match, log.split("\n"))):
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        figures.setdefault(match[1].lower(), []).append(value)
+    return figures, log
+
+
+def only(figures, name):
+    values = figures.get(name, [])
+    assert len(values) == 1, f"{name} printed {len(values)} times: {values}"
+    return values[0]
+
+
+def errors(log):
+    return [line for line in log.split("\n") if line.lower().startswith(("error", "fatal"))]
+
+
+def messages(log, prefix):
+    return [line for line in log.split("\n") if line.startswith(prefix)]
+
+
+# Offset bench: trim search and bisection
+
+def offset_bench(folder, name, offsets_mv, memory_mv, **values):
+    """The bench deck as signoff runs it, less its title, on the stand-ins, each slicer with its offset and memory."""
+    lines = OFFSET.read_text().split("\n")[1:]
+    slicers = [index for index, line in enumerate(lines) if re.match(r"xslice\d ", line)]
+    assert len(slicers) == 6, f"{OFFSET} has {len(slicers)} slicer lines"
+    for index in slicers:
+        pair = int(lines[index][6])
+        lines[index] += f" offset={offsets_mv[pair]}m memory={memory_mv[pair]}m"
+    text = "\n".join([(CASES / "offset_measures.cir").read_text(),
+                      *[f".param {key}={value}" for key, value in values.items()], *lines, ".end", ""])
+    return run(folder, name, text)
+
+
+def offset_expected(offset_mv, memory_mv, step_mv, zero_mv):
+    """Zero code, residual at it and offset at code 64 of one stand-in pair.
+
+    With a positive memory the search keeps the highest code at which zero input still decides
+    high after a low decision, so the residual lies between memory / 2 - step and memory / 2.
+    """
+    untrimmed = zero_mv + offset_mv
+    codes = [code for code in range(128) if step_mv * (code - 64) + untrimmed - memory_mv / 2 < 0]
+    code = max(codes) if codes else 0
+    return code, step_mv * (code - 64) + untrimmed, untrimmed
+
+
+# Case A has its worst residual (negative) first and its worst untrimmed offset last, case B the reverse
+OFFSET_CASES = {
+    "worst trimmed first": (4, 0.3, [4.63, -22.43, -27.37, -9.39, 2.08, 32.11], [1.5, 2.4, 3.0, 2.0, 1.1, 3.4]),
+    "worst trimmed last": (3, -0.4, [-30.22, 28.27, -9.43, 12.76, -0.51, 19.83], [1.1, 2.0, 2.5, 1.6, 1.0, 3.0]),
+}
+
+
+@pytest.mark.parametrize("case", OFFSET_CASES)
+def test_offset_known(tmp_path, case):
+    step, zero, offsets, memory = OFFSET_CASES[case]
+    figures, log = offset_bench(tmp_path, "known", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    assert not errors(log)
+    assert not messages(log, "offset:")
+    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
+    for name, band, (code, residual, untrimmed) in zip(NAMES, memory, expected):
+        found = [only(figures, f"{name}_{figure}") for figure in ("zero_code", "trimmed_mv", "untrimmed_mv", "memory_mv")]
+        progress(f"{case}: {name} code, residual, untrimmed, memory {found},"
+                 f" expected {code} {residual:.2f} {untrimmed:.2f} {band}")
+        assert found[0] == code
+        assert found[1] == pytest.approx(residual, abs=BISECTION_MV + 0.01)
+        assert found[2] == pytest.approx(untrimmed, abs=BISECTION_MV + 0.01)
+        assert found[3] == pytest.approx(band, abs=2 * BISECTION_MV + 0.01)
+
+    # Worst of six by magnitude, from the pair the case puts first or last
+    worst_trimmed = max((abs(residual), pair) for pair, (_, residual, _) in enumerate(expected))
+    worst_untrimmed = max((abs(untrimmed), pair) for pair, (_, _, untrimmed) in enumerate(expected))
+    progress(f"{case}: trimmed {only(figures, 'trimmed_mv')} mV, expected {worst_trimmed[0]:.2f} from"
+             f" {NAMES[worst_trimmed[1]]}; untrimmed {only(figures, 'untrimmed_mv')} mV, expected"
+             f" {worst_untrimmed[0]:.2f} from {NAMES[worst_untrimmed[1]]}")
+    assert {worst_trimmed[1], worst_untrimmed[1]} == {0, 5}
+    assert only(figures, "trimmed_mv") == pytest.approx(worst_trimmed[0], abs=BISECTION_MV + 0.01)
+    assert only(figures, "untrimmed_mv") == pytest.approx(worst_untrimmed[0], abs=BISECTION_MV + 0.01)
+    assert only(figures, "trimmed_mv") == max(abs(only(figures, f"{name}_trimmed_mv")) for name in NAMES)
+    assert only(figures, "untrimmed_mv") == max(abs(only(figures, f"{name}_untrimmed_mv")) for name in NAMES)
+
+
+def test_offset_without_flip_prints_no_worst(tmp_path):
+    # p0_hi never decides high and p1_mid never low, at any code
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    offsets = offsets[:2] + [500] + offsets[3:4] + [-500] + offsets[5:]
+    figures, log = offset_bench(tmp_path, "no_flip", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    progress(f"p0_hi and p1_mid stuck: printed {sorted(figures)}; {messages(log, 'offset:')}")
+    assert not errors(log)
+    assert "trimmed_mv" not in figures and "untrimmed_mv" not in figures
+    for pair, name in enumerate(NAMES):
+        stuck = name in ("p0_hi", "p1_mid")
+        for figure in ("zero_code", "trimmed_mv", "untrimmed_mv", "memory_mv"):
+            assert (f"{name}_{figure}" in figures) != stuck, f"{name}_{figure}"
+        if not stuck:
+            code, residual, _ = offset_expected(offsets[pair], memory[pair], step, zero)
+            assert only(figures, f"{name}_zero_code") == code
+            assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=BISECTION_MV + 0.01)
+        assert any(name in line for line in messages(log, "offset:")) == stuck
+
+
+def test_offset_beyond_window_at_code_64_prints_no_untrimmed(tmp_path):
+    # p0_lo and p1_hi trim, but at code 64 they flip outside +-64 mV
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed last"]
+    offsets = [100.3] + offsets[1:5] + [-100.7]
+    figures, log = offset_bench(tmp_path, "beyond_window", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    progress(f"p0_lo and p1_hi beyond +-64 mV at code 64: printed {sorted(figures)}; {messages(log, 'offset:')}")
+    assert not errors(log)
+    assert "untrimmed_mv" not in figures
+    assert "p0_lo_untrimmed_mv" not in figures and "p1_hi_untrimmed_mv" not in figures
+    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
+    for name, (code, residual, _) in zip(NAMES, expected):
+        assert only(figures, f"{name}_zero_code") == code
+        assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=BISECTION_MV + 0.01)
+    assert only(figures, "trimmed_mv") == pytest.approx(max(abs(residual) for _, residual, _ in expected),
+                                                        abs=BISECTION_MV + 0.01)
+    assert len(messages(log, "offset:")) == 2
+
+
+# In-place slicer offsets on a ramp
+
+def slicer_offsets(folder, name, offsets_mv, memory_mv, **values):
+    """The stand-ins and rx_phase ahead of the block deck, with shift lines inserted as benches/lane.py does."""
+    body = SLICER_OFFSETS.read_text()
+    marker = "* slicer shifts\n"
+    assert body.count(marker) == 1
+    shifts = [f"alter @v.{instance}.voffset[dc] = {offset * 1e-3:g}" for instance, offset in zip(INSTANCES, offsets_mv)]
+    shifts += [f"alter @v.{instance}.vmemory[dc] = {band * 1e-3:g}" for instance, band in zip(INSTANCES, memory_mv)]
+    body = body.replace(marker, marker + "\n".join(shifts) + "\n")
+    text = "\n".join(["* Ovaleye slicer_offsets on stand-ins", (CASES / "offset_measures.cir").read_text(),
+                      f'.include "{ROOT}/spice/rx_phase.spice"',
+                      *[f".param {key}={value}" for key, value in values.items()], body, ".end", ""])
+    return run(folder, name, text)
+
+
+def ramp_mv(times):
+    """The deck's differential bench input in mV, times in ns."""
+    return np.clip(-48 + 3 * (np.asarray(times) - 1), -48, 48)
+
+
+def ramp_expected(offset_mv, memory_mv, phase, gain, ctle_offset_mv, zero_mv, delay_ns=0.15):
+    """Offset and memory figures for one stand-in slicer, or None where it does not flip, and its
+    smallest distance from a threshold.
+
+    The stand-in samples delay_ns after each bench clock edge, which is the middle of the deck's
+    averaging window, so each level is the pin voltage at its own sample.
+    """
+    pins = gain * ramp_mv(np.arange(1361) * 0.025) + ctle_offset_mv
+    first_edge, first_index = ((0.5, 60), (1.025, 81))[phase]
+    high, decisions, margin = False, [], math.inf
+    for edge in range(33):
+        level = gain * ramp_mv(first_edge + edge + delay_ns) + ctle_offset_mv
+        threshold = zero_mv + offset_mv + (memory_mv / 2 if high else -memory_mv / 2)
+        margin = min(margin, abs(level - threshold))
+        high = level > threshold
+        decisions.append(high)
+    levels = [pins[first_index + 40 * sample - 14:first_index + 40 * sample + 27].mean() for sample in range(32)]
+    lows = [level for level, high in zip(levels, decisions[1:]) if not high]
+    highs = [level for level, high in zip(levels, decisions[1:]) if high]
+    if not lows or not highs or min(highs) <= levels[0] or max(lows) >= levels[-1]:
+        return None, margin
+    return ((max(lows) + min(highs)) / 2, max(lows) - min(highs)), margin
+
+
+# The lane's offsets with no memory, then unequal memory bands through a lower gain and an offset CTLE
+RAMP_CASES = {
+    "lane offsets": (0.7, 5, 0.3, [7.3, 22.1, -7.2, -10.3, -22.8, 4.4], [0] * 6),
+    "memory bands": (0.5, -3, -0.4, [-15.2, 3.1, 11.7, 16.6, -4.9, -12.3], [2.4, 6.0, 0.8, 4.5, 1.6, 3.2]),
+}
+
+
+@pytest.mark.parametrize("case", RAMP_CASES)
+def test_slicer_offsets_known(tmp_path, case):
+    gain, ctle_offset, zero, offsets, memory = RAMP_CASES[case]
+    figures, log = slicer_offsets(tmp_path, "known", offsets, memory, gain=gain, ctle_offset=f"{ctle_offset}m",
+                                  zero=f"{zero}m")
+    assert not errors(log)
+    assert not messages(log, "slicer_offsets:")
+
+    # One ramp step at the pins per clock of a phase
+    step = 3 * gain
+    for slicer, (name, offset, band) in enumerate(zip(NAMES, offsets, memory)):
+        found = [only(figures, f"{kind}_{name}_mv") for kind in ("offset", "memory")]
+        expected, margin = ramp_expected(offset, band, slicer // 3, gain, ctle_offset, zero)
+        resolution = min(step, (step + band) / 2)
+        progress(f"{case}: {name} offset, memory {found} mV, expected {expected[0]:.3f} {expected[1]:.3f},"
+                 f" true offset {offset + zero:.2f} within {resolution:.2f}")
+        assert margin > 0.05
+        assert found == pytest.approx(expected, abs=0.01)
+        assert abs(found[0] - (offset + zero)) <= resolution + 0.01
+        if band >= 2 * step:
+            assert found[1] > 0
+
+
+def test_slicer_offsets_without_flip_prints_no_figure(tmp_path):
+    # p0_mid never decides high and p1_lo never low inside the ramp
+    gain, ctle_offset, zero = 0.7, 0, 0.3
+    offsets, memory = [6.8, 40, -7.9, -40, -22.1, 5.2], [0.4] * 6
+    figures, log = slicer_offsets(tmp_path, "no_flip", offsets, memory, gain=gain, ctle_offset=ctle_offset,
+                                  zero=f"{zero}m")
+    progress(f"p0_mid and p1_lo stuck: printed {sorted(figures)}; {messages(log, 'slicer_offsets:')}")
+    assert not errors(log)
+    for slicer, (name, offset, band) in enumerate(zip(NAMES, offsets, memory)):
+        stuck = name in ("p0_mid", "p1_lo")
+        expected, _ = ramp_expected(offset, band, slicer // 3, gain, ctle_offset, zero)
+        assert (expected is None) == stuck
+        for kind in ("offset", "memory"):
+            assert (f"{kind}_{name}_mv" in figures) != stuck, f"{kind}_{name}_mv"
+        if not stuck:
+            assert only(figures, f"offset_{name}_mv") == pytest.approx(expected[0], abs=0.01)
+        assert any(name in line and "did not flip" in line for line in messages(log, "slicer_offsets:")) == stuck
