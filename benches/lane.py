@@ -36,6 +36,13 @@ DAC_ZERO = 64
 LAUNCH = 3 * LEVEL_STEP
 JITTER_RMS = 1e-12
 JITTER_PEAK = 5e-12
+
+# Far-code run of the in-place offset deck: about -170 mV of DAC, the CTLE input ramped about
+# the flip that a gain of 1.15 and a CTLE gain of 0.68 predict, 110 mV either side
+FAR_THRESHOLD = -0.17
+SLICER_GAIN_GUESS = 1.15
+CTLE_GAIN_GUESS = 0.68
+FAR_SPAN = 0.11
 NAMES = ("lo", "mid", "hi")
 SLICERS = [(phase, name) for phase in (0, 1) for name in NAMES]
 TRAINING_CYCLE_LIMIT = 400000
@@ -44,10 +51,10 @@ TRAINING_CYCLE_LIMIT = 400000
 # smallest sub-eye's slicers differ most between the phases, so trained codes differ by many steps.
 SLICER_SHIFTS = {
     (0, "lo"): ("xm1", 0.008),
-    (0, "mid"): ("xm1", 0.023),
+    (0, "mid"): ("xm1", 0.027),
     (0, "hi"): ("xm2", 0.006),
     (1, "lo"): ("xm2", 0.010),
-    (1, "mid"): ("xm2", 0.021),
+    (1, "mid"): ("xm2", 0.024),
     (1, "hi"): ("xm1", 0.005),
 }
 
@@ -304,18 +311,46 @@ def shift_lines(prefix):
             for (phase, name), (device, volts) in SLICER_SHIFTS.items()]
 
 
+def slicer_flips(corner, name, centre=0.0, span=0.048, code=DAC_ZERO):
+    """Input at the slicer pins, in V, at which each lane slicer flips with every DAC at one code,
+    measured in place with the lane's shifts while the CTLE input ramps over centre +- span."""
+    body = (ROOT / "benches/blocks/slicer_offsets.sp").read_text()
+    marker, settings = "* slicer shifts\n", ".param centre=0 span=0.048 code=64\n"
+    if body.count(marker) != 1 or body.count(settings) != 1:
+        raise Failure("benches/blocks/slicer_offsets.sp lacks its single shift marker or settings line")
+    body = body.replace(marker, marker + "\n".join(shift_lines("")) + "\n")
+    body = body.replace(settings, f".param centre={centre:.6g} span={span:.6g} code={code}\n")
+    folder = run_deck(corner, name, body)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    return np.array([figure(text, f"offset_p{phase}_{name}_mv") * 1e-3 for phase, name in SLICERS])
+
+
 def slicer_offsets(corner):
-    """Each lane slicer's offset in V, measured in place with the lane's shifts, p0 lo .. p1 hi."""
+    """Each lane slicer's offset in V, its flip input at code 64, p0 lo .. p1 hi."""
     if corner.behavioural:
         return np.zeros(6)
-    body = (ROOT / "benches/blocks/slicer_offsets.sp").read_text()
-    marker = "* slicer shifts\n"
-    if body.count(marker) != 1:
-        raise Failure("benches/blocks/slicer_offsets.sp has no single '* slicer shifts' line")
-    body = body.replace(marker, marker + "\n".join(shift_lines("")) + "\n")
-    folder = run_deck(corner, "slicer_offsets", body)
-    text = (folder / "slicer_offsets.log").read_text(errors="replace")
-    return np.array([figure(text, f"offset_p{phase}_{name}_mv") * 1e-3 for phase, name in SLICERS])
+    return slicer_flips(corner, "slicer_offsets")
+
+
+def slicer_far(corner, dac):
+    """Code near the outer thresholds and each slicer's flip input there, for the slicers' gain.
+
+    The slicer weighs its reference pair against its signal pair, so where the DAC's common mode
+    differs from the CTLE's, a code moves the flip input by more or less than the DAC voltage.
+    """
+    transfer, _ = dac
+    code = int(np.clip(DAC_ZERO + round(FAR_THRESHOLD / np.mean(np.diff(transfer))), 0, DAC_ZERO))
+    if corner.behavioural:
+        return code, transfer[code] - transfer[DAC_ZERO] + np.zeros(6)
+    expected = SLICER_GAIN_GUESS * (transfer[code] - transfer[DAC_ZERO])
+    try:
+        flips = slicer_flips(corner, "slicer_far", centre=expected / CTLE_GAIN_GUESS, span=FAR_SPAN, code=code)
+    except Failure as error:
+        # Widen the ramp once where a slicer did not flip inside it, at half the resolution
+        progress(f"far-code run again over twice the span: {error}")
+        flips = slicer_flips(corner, "slicer_far_wide", centre=expected / CTLE_GAIN_GUESS, span=2 * FAR_SPAN,
+                             code=code)
+    return code, flips
 
 
 def noise(corner):
@@ -337,9 +372,20 @@ def block_runs(corner):
     """Every block simulation of the model, side by side, one ngspice thread each."""
     runs = {"front_end": front_end, "cal_residual": cal_residual, "dac": dac_transfer, "delay": clock_delay,
             "offsets": slicer_offsets, "noise": noise}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
         futures = {name: pool.submit(run, corner) for name, run in runs.items()}
+        # Start the far-code run once the DAC transfer gives its code
+        futures["far"] = pool.submit(lambda: slicer_far(corner, futures["dac"].result()))
         return {name: future.result() for name, future in futures.items()}
+
+
+def slicer_gain(transfer, offsets, far):
+    """Each slicer's flip input per volt of DAC, from its offset and its flip at the far code."""
+    code, flips = far
+    swing = transfer[code] - transfer[DAC_ZERO]
+    if not swing < 0:
+        raise Failure(f"the far code {code} sets no negative threshold")
+    return (np.asarray(flips) - np.asarray(offsets)) / swing
 
 
 # Training table and logic
@@ -420,11 +466,15 @@ def model(corner):
     blocks = block_runs(corner)
     pulse, static = blocks["front_end"]
     cal_pulse, cal_offset = blocks["cal_residual"]
-    transfer, tau = blocks["dac"]
+    dac, tau = blocks["dac"]
     delay = blocks["delay"]
     offsets = blocks["offsets"]
-    progress(f"clock path delay {delay * 1e12:.1f} ps, DAC step {np.mean(np.diff(transfer)) * 1e3:.2f} mV, "
-             f"DAC time constant {tau * 1e12:.0f} ps")
+    gains = slicer_gain(dac, offsets, blocks["far"])
+    mean_gain = float(np.mean(gains))
+    # Take each code's threshold as the slicers' mean gain times the DAC voltage
+    transfer = dac[DAC_ZERO] + mean_gain * (dac - dac[DAC_ZERO])
+    progress(f"clock path delay {delay * 1e12:.1f} ps, DAC step {np.mean(np.diff(dac)) * 1e3:.2f} mV, "
+             f"DAC time constant {tau * 1e12:.0f} ps, slicer gain {mean_gain:.3f}")
     progress("slicer offsets " + ", ".join(f"p{phase} {name} {offset * 1e3:+.2f} mV"
                                             for (phase, name), offset in zip(SLICERS, offsets)))
     pattern = pam4.prbs7_levels(pam4.PERIOD)
@@ -486,6 +536,7 @@ def model(corner):
             phase["log10_ser"] = None
     budgets = budget(pattern, pulse, static, instant, transfer, phases, sigma, blocks["noise"]["aperture"])
     return {"instant": instant, "delay": delay, "transfer": transfer, "tau": tau, "offsets": offsets,
+            "dac": dac, "gains": gains, "far_code": blocks["far"][0],
             "phases": phases, "gain": gain, "logic": logic, "noise": blocks["noise"], "pulse": pulse,
             "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
             "eye_at_codes": min(margin for phase in phases for margin in phase["margins"]),
@@ -545,6 +596,11 @@ def print_model(result):
     print(f"clock_delay_ps = {result['delay'] * 1e12:.2f}")
     print(f"sampling_instant_ps = {result['instant'] * 1e12:.2f}")
     print(f"dac_tau_ps = {result['tau'] * 1e12:.0f}")
+    print(f"dac_step_mv = {np.mean(np.diff(result['dac'])) * 1e3:.4f}")
+    print(f"threshold_step_mv = {np.mean(np.diff(result['transfer'])) * 1e3:.4f}")
+    print(f"slicer_far_code = {result['far_code']}")
+    for (phase, name), value in zip(SLICERS, result["gains"]):
+        print(f"gain_p{phase}_{name} = {value:.4f}")
     for (phase, name), offset in zip(SLICERS, result["offsets"]):
         print(f"offset_p{phase}_{name}_mv = {offset * 1e3:.3f}")
     for index, phase in enumerate(result["phases"]):

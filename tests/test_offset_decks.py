@@ -32,8 +32,14 @@ def run(folder, name, text):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=120, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    # Run again where ngspice aborts on its own heap check, which it does now and then on the
+    # stuck stand-ins of the no-flip case; any other failure, or three aborts, fails the test.
+    for attempt in range(3):
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=120, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        if done.returncode >= 0 or "corrupted" not in done.stderr:
+            break
+        progress(f"ngspice aborted on {name} ({done.stderr.strip()}), run {attempt + 2} of 3")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     assert done.returncode == 0, f"ngspice exit code {done.returncode}; see {folder / name}.log"

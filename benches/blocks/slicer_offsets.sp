@@ -1,4 +1,4 @@
-* slicer offsets in place at code 64
+* slicer offsets in place
 
 * supplies, CTLE bias and cal released
 vsupply vdd 0 {vdd}
@@ -7,9 +7,12 @@ ireference vdd ibias 20u
 vcal cal 0 0
 vcalb calb 0 {vdd}
 
-* differential input about 1.0 V through 50 ohm per side, ramped from -48 to +48 mV
-vinp inp_source 0 pulse(0.976 1.024 1n 32n 1n 1n 100n)
-vinn inn_source 0 pulse(1.024 0.976 1n 32n 1n 1n 100n)
+* ramp centre and half span of the differential input, and the code of every DAC
+.param centre=0 span=0.048 code=64
+
+* differential input about 1.0 V through 50 ohm per side, ramped over centre +- span
+vinp inp_source 0 pulse({1 + centre / 2 - span / 2} {1 + centre / 2 + span / 2} 1n 32n 1n 1n 100n)
+vinn inn_source 0 pulse({1 - centre / 2 + span / 2} {1 - centre / 2 - span / 2} 1n 32n 1n 1n 100n)
 rinp inp_source inp 50
 rinn inn_source inn 50
 xctle inp inn eq_p eq_n ibias cal calb vdd vss ctle
@@ -22,16 +25,21 @@ rclk180 clk180_source clk180 50
 vreset reset_source 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
 rreset reset_source rst 50
 
-* codes at 64 from CMOS levels
-vone one 0 {vdd}
-vzero zero 0 0
+* code bits at CMOS levels
+vbit6 bit6 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
+vbit5 bit5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vbit4 bit4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vbit3 bit3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vbit2 bit2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vbit1 bit1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * both phases and the word clock divider as in rx_lane
 xphase0 eq_p eq_n clk0 ibias
-+ one zero zero zero zero zero zero one zero zero zero zero zero zero one zero zero zero zero zero zero
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + load0 clk250 p0_msb0 p0_msb1 p0_msb2 p0_msb3 p0_lsb0 p0_lsb1 p0_lsb2 p0_lsb3 pclk0 vdd vss rx_phase
 xphase1 eq_p eq_n clk180 ibias
-+ one zero zero zero zero zero zero one zero zero zero zero zero zero one zero zero zero zero zero zero
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + clk250 clk250 p1_msb0 p1_msb1 p1_msb2 p1_msb3 p1_lsb0 p1_lsb1 p1_lsb2 p1_lsb3 pclk1 vdd vss rx_phase
 xdiv pclk0 pclk1 rst clk250 load0 vdd vss clkdiv4
 

@@ -2,21 +2,23 @@
 
 Ovaleye is a 2 GBd (4 Gb/s) PAM4 receiver slice for the electrical port of a switch or
 retimer, as hard IP on IHP SG13G2 1.2 V CMOS. It takes one differential lane from its pads to
-a 16-bit word at 250 MHz (a 32-bit word at 125 MHz once the control logic is added). The
-input is terminated on chip by 100 ohm of rppd, equalized by one source-degenerated CTLE
-stage and sampled at half rate by two phases of three StrongARM slicers. Each slicer has its
-own 7-bit threshold DAC, and each phase keeps its own three thresholds, so the mismatch
-between the two interleaved paths is trained out instead of averaged (cyclic time-variant
-compensation, after Amirkhany et al., "A 24 Gb/s Software Programmable Analog Multi-Tone
-Transmitter", IEEE JSSC, April 2008, section V.B). Static CMOS turns each phase's
-thermometer code into two Gray bits, and transistor 1:4 demultiplexers bring the data to
-250 MHz.
+a 32-bit word at 125 MHz. The input is terminated on chip by 100 ohm of rppd, equalized by one
+source-degenerated CTLE stage and sampled at half rate by two phases of three StrongARM
+slicers. Each slicer has its own 7-bit threshold DAC, and each phase keeps and trains its own
+three thresholds, so the mismatch between the two interleaved paths is trained out instead of
+averaged (cyclic time-variant compensation, after Amirkhany et al., "A 24 Gb/s Software
+Programmable Analog Multi-Tone Transmitter", IEEE JSSC, April 2008, section V.B). Static CMOS
+turns each phase's thermometer code into two Gray bits, and transistor 1:4 demultiplexers bring
+the data to a 16-bit word at 250 MHz. The control logic, ovaleye_ctrl in SystemVerilog, joins
+two such words into the 32-bit word, calibrates every slicer's zero with the CTLE outputs
+shorted, centres each phase's thresholds by counting symbols, and checks the PRBS7.
 
 ```
  inp/inn - pad_esd - rx_term(vcm) - ctle --+-- phase 0: 3 x (thr_dac -> slicer) - therm2gray - 2 x demux4 --+
                                            |            ^ clk0 - clkbuf                                    +-- d[15:0], clk250
                                            +-- phase 1: 3 x (thr_dac -> slicer) - therm2gray - 2 x demux4 --+
                                                         ^ clk180 - clkbuf           clkdiv4(clk0, clk180, rst)
+ d[15:0], clk250 - ovaleye_ctrl - word[31:0], word_clk;  42 code bits, cal, calb back to the lane
 ```
 
 ## Results
@@ -51,16 +53,23 @@ CI prints.
 
 ## Using it
 
-You need the machine's EDA tools: ngspice 45 with the kit's OSDI models, xschem, the IHP
-SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's
-benches against the specification. `make lane` and `make test` first install the Python
-packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib and pytest). `.ci/run`
-installs make from Debian's packages and then calls `make test`.
+You need the machine's EDA tools: ngspice 45 with the kit's OSDI models, xschem, Icarus
+Verilog (iverilog, vvp), Verilator, Yosys with read_slang, OpenVAF, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's benches against the
+specification. Only a `signoff run` whose last line is `SIGNOFF PASS` signs the design off.
+`make lane` and `make test` first install the Python packages of `requirements.txt` (numpy,
+scipy, scikit-rf, matplotlib and pytest). `.ci/run` installs make from Debian's packages,
+checks the tools and then calls `make test`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Netlists the schematics and runs the typical lane: block simulations, the model, and the whole transistor lane, printing its figures |
-| `make test` | Netlists the schematics, runs the unit tests and `signoff run` on each configuration in `signoff/` |
+| `make lane` | Netlists the schematics and runs the typical lane: block simulations, the model, the logic trained on the model, and the whole transistor lane with the logic's codes, printing its figures |
+| `make test` | Netlists the schematics, lints and synthesises the logic, runs the unit tests and `signoff run` on each configuration in `signoff/` |
+| `make rtl` | Lints ovaleye_ctrl with Verilator and synthesises it with Yosys |
+| `make logic` | Runs the logic bench and the reset test in Icarus on `tests/cases/training_tt.txt` |
+| `make training-table` | Runs the model bench at tt and copies the training table it wrote to `tests/cases/training_tt.txt` |
+| `make lane-exchanged` | Runs the tt lane with the two phases' trained codes exchanged (a study, results in `doc/per_phase_thresholds.md`) |
+| `make crossed` | Runs each block's shortest bench at the crossed corners (results in `doc/crossed_corners.md`) |
 | `python3 benches/lane.py lane --behavioural` | Runs the lane on the behavioural stand-ins of `benches/behavioural/` (a debugging aid, never signed off) |
 
 ## Layout
@@ -69,8 +78,9 @@ installs make from Debian's packages and then calls `make test`.
 |---|---|
 | `xschem/` | one schematic and symbol for each leaf block, and the flip-flops they use |
 | `spice/` | `rx_phase` and `rx_lane`, and the channel ladder with its generator |
-| `benches/` | sign-off decks, the lane bench script and the block decks it runs |
-| `model/ovaleye/` | the link model, channel model and measurement code |
-| `tests/` | unit tests, with their hand-written inputs in `tests/cases/` |
+| `rtl/`, `tb/` | ovaleye_ctrl in SystemVerilog, its Icarus benches and the slicer emulator |
+| `benches/` | sign-off decks, the lane and logic bench scripts and the block decks they run |
+| `model/ovaleye/` | the link model, channel model, noise and budgets, and measurement code |
+| `tests/` | unit tests, with their hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review table and design-failure notes |
+| `doc/` | datasheet, control logic, design review table, design-failure notes and studies |

@@ -8,23 +8,10 @@ PRBS7. The whole block runs on clk250 alone, and every output comes from a regis
 sources are `rtl/ovaleye_ctrl.sv` (top, gearbox and registers), `rtl/ovaleye_sequencer.sv`
 and `rtl/ovaleye_prbs_check.sv`.
 
-## Ports
+## Ports and registers
 
-| Port | Direction | Description |
-|---|---|---|
-| clk250 | input | word clock from rx_lane |
-| rst | input | the lane's rst pin, active high; asserts the logic's reset at once and is released two clk250 edges after it falls |
-| d[15:0] | input | the lane's word, taken on the falling edge of clk250 because d changes after the rising edge |
-| p0_lo[6:0] .. p1_hi[6:0] | output | the six DAC codes to rx_lane |
-| cal, calb | output | CTLE short for offset calibration, and its complement |
-| word[31:0] | output | 16 symbols, see below |
-| word_clk | output | 125 MHz word clock from a register |
-| reg_addr[4:0], reg_wdata[15:0], reg_write | input | register port, taken at the rising edge of clk250 |
-| reg_rdata[15:0] | output | the register addressed in the previous cycle |
-| trained | output | bring-up finished with no flag |
-| fault | output | at least one flag raised |
-
-clkdiv4 holds clk250 still while rst is high, so every flip-flop of the logic, the gearbox
+The ports, the word format and the register map are tabled in the datasheet (section Control
+logic). clkdiv4 holds clk250 still while rst is high, so every flip-flop of the logic, the gearbox
 included, is reset asynchronously. Only the release goes through the two-stage synchronizer.
 You must not drive rst from the logic itself, since that would stop its own clock.
 
@@ -41,37 +28,9 @@ are paired is fixed by the release of reset.
 ## Registers
 
 Every register is 16 bits wide. A write takes effect at the rising edge on which reg_write is
-high, and reg_rdata shows the register at the previous cycle's address.
-
-| Address | Register | Access | Reset |
-|---|---|---|---|
-| 0x00 | control: bit 0 restart, bit 1 continue (both self-clearing, read as 0), bit 2 hold, bit 3 code override | read, write | 0 |
-| 0x01 | status, see below | read | 0 |
-| 0x02 to 0x07 | zero of each DAC, p0 lo, mid, hi, p1 lo, mid, hi | read | 64 |
-| 0x08 to 0x0D | code on each DAC's pins, in the same order | read, write with override | 64 |
-| 0x0E | PRBS7 bit errors since lock, saturating | read | 0 |
-| 0x0F | words checked since lock, saturating | read | 0 |
-| 0x10 | calibration time-out, units of 1024 cycles | read, write | 110 |
-| 0x11 | centring time-out of each phase, units of 1024 cycles | read, write | 144 |
-| 0x12 | check time-out, units of 1024 cycles | read, write | 5 |
-| 0x13 | settling wait after a code change, cycles | read, write | 32 |
-| 0x14 | calibration window: bits 6:0 bottom code, bits 14:8 top code | read, write | 32 and 96 |
-| 0x15 | check window, words | read, write | 1024 |
-
-| Status bit | Meaning |
-|---|---|
-| 2:0 | step: 0 none, 1 calibration, 2 centring phase 0, 3 centring phase 1, 4 check |
-| 3 | held after a step, waiting for continue |
-| 4 | trained |
-| 5 | calibration time-out flag |
-| 6 | centring time-out flag |
-| 7 | check time-out flag |
-| 8 | centring flag (narrow band) |
-| 9 | check flag (PRBS errors) |
-| 10 | PRBS checker locked |
-
-A write to the control register that sets neither restart nor continue starts nothing. Setting
-override first copies the codes on the pins into the code registers, so the pins do not move
+high, and reg_rdata shows the register at the previous cycle's address. A write to the
+control register that sets neither restart nor continue starts nothing. Setting override first
+copies the codes on the pins into the code registers, so the pins do not move
 until you write a code. While override is set, the code registers drive the pins and the
 sequence goes on unchanged behind them. Clearing override returns the pins to the sequence's
 codes. A code write without override is ignored.
@@ -88,7 +47,8 @@ Every measurement is the same: the codes are set, the settling wait passes, and 
 words are counted. 254 words hold 1016 symbols of each phase, exactly eight pattern periods, so
 a count is the same wherever the pattern starts. One code costs 256 cycles plus the settling
 wait (288 cycles by default). The default wait of 32 cycles (128 ns) is more than eight DAC
-time constants of 11 ns. Raise it if the DAC is slower.
+time constants at every corner (9.5 ns at ss_hot, `dac_tau_ps` of the model bench). Raise it if
+the DAC is slower.
 
 | Step | What it does | Normal length (default wait) | Default time-out |
 |---|---|---|---|

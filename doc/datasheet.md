@@ -1,10 +1,12 @@
 # Ovaleye datasheet
 
-Ovaleye receives 2 GBd PAM4 (4 Gb/s) on one differential lane and delivers a 16-bit word at
-250 MHz. The lane is terminated on chip, equalized by one CTLE stage and sampled at half rate
-by two phases of three StrongARM slicers, each with its own 7-bit threshold DAC. You set the
-six thresholds through the 42 code pins. Every figure below names the run that made it, and
-all of them come from the schematics (no layout is extracted yet).
+Ovaleye receives 2 GBd PAM4 (4 Gb/s) on one differential lane. The analog lane, rx_lane, is
+terminated on chip, equalized by one CTLE stage and sampled at half rate by two phases of three
+StrongARM slicers, each with its own 7-bit threshold DAC, and it delivers a 16-bit word at
+250 MHz. The control logic, ovaleye_ctrl, joins two lane words into a 32-bit word at 125 MHz,
+calibrates each slicer's zero and centres each phase's own three thresholds. Every figure below
+names the run that made it, and all of them come from the schematics or from the model fed by
+schematic block runs (no layout is extracted yet).
 
 ## Operating conditions
 
@@ -51,13 +53,65 @@ on clk250 a whole phase-1 period before phase 0 loads on load0.
 ## Thresholds
 
 The DAC sets refp - refn of its slicer's reference pair. The step per code comes from the
-operating points of `benches/blocks/dac_transfer.sp` (128 codes, one DAC loaded by a slicer).
+operating points of `benches/blocks/dac_transfer.sp` (128 codes, one DAC loaded by a slicer),
+and the time constant from a step of the code from 64 to 127 and back, as the model bench runs
+it at each corner.
 
-| Corner | Step per code | Zero at code 64 |
+| Corner | Step per code | Zero at code 64 | Time constant |
+|---|---|---|---|
+| tt | 3.95 mV | -0.29 mV | 7.8 ns |
+| ss_hot | 3.99 mV | -0.29 mV | 9.5 ns |
+| ff_cold | 3.91 mV | -0.28 mV | 6.3 ns |
+
+A slicer decides high when its input exceeds DAC(code) - DAC(64) plus its own offset, so a
+slicer with a positive offset trains to a lower code. The step leaves 3.6 to 4.5 mV at the
+locked corners but spreads from 3.28 to 4.75 mV at the crossed corners (`doc/crossed_corners.md`).
+
+## Control logic
+
+ovaleye_ctrl runs on clk250 alone. Its reset is asserted with rst and released two clk250 edges
+after rst falls, because clkdiv4 holds clk250 still while rst is high. The sequence, the counting
+rule and the benches are described in `doc/control_logic.md`.
+
+| Port | Direction | Description |
 |---|---|---|
-| tt | 3.95 mV | -0.29 mV |
-| ss_hot | 3.99 mV | -0.29 mV |
-| ff_cold | 3.91 mV | -0.28 mV |
+| clk250 | input | word clock from rx_lane |
+| rst | input | the lane's rst pin, active high |
+| d[15:0] | input | the lane's word, taken on the falling edge of clk250 |
+| p0_lo[6:0] .. p1_hi[6:0] | output | the six DAC codes to rx_lane |
+| cal, calb | output | CTLE short for offset calibration, and its complement |
+| word[31:0], word_clk | output | 16 symbols at 125 MHz, oldest in word[31:30]; take word on the rising edge of word_clk |
+| reg_addr[4:0], reg_wdata[15:0], reg_write | input | register port, taken at the rising edge of clk250 |
+| reg_rdata[15:0] | output | the register addressed in the previous cycle |
+| trained | output | bring-up finished with no flag |
+| fault | output | at least one flag raised |
+
+word[31:16] is the older lane word and word[15:0] the newer, each in the order of d below, so
+phase 1 decided the symbols in word[31:30], word[27:26] and every fourth pair down to word[3:2].
+
+| Address | Register | Access | Reset |
+|---|---|---|---|
+| 0x00 | control: bit 0 restart, bit 1 continue (both self-clearing), bit 2 hold, bit 3 code override | read, write | 0 |
+| 0x01 | status: bits 2:0 step, 3 held, 4 trained, 5 calibration time-out, 6 centring time-out, 7 check time-out, 8 centring flag, 9 check flag, 10 checker locked | read | 0 |
+| 0x02 to 0x07 | zero of each DAC, p0 lo, mid, hi, p1 lo, mid, hi | read | 64 |
+| 0x08 to 0x0D | code of each DAC, same order | read, write with override | 64 |
+| 0x0E, 0x0F | PRBS7 bit errors and words checked since lock, saturating | read | 0 |
+| 0x10, 0x11, 0x12 | calibration, centring (each phase) and check time-outs, units of 1024 cycles | read, write | 110, 144, 5 |
+| 0x13 | settling wait after a code change, cycles | read, write | 32 |
+| 0x14 | calibration window, bits 6:0 bottom and 14:8 top code | read, write | 32, 96 |
+| 0x15 | check window, words | read, write | 1024 |
+
+The bring-up starts when reset is released, or on a restart:
+
+| Step | What it does | Default time-out |
+|---|---|---|
+| 1 calibration | cal asserted, each slicer's code swept through the window with the others parked, zero midway between the last code counting all ones and the first counting none | 112,640 cycles |
+| 2, 3 centring of phase 0, then phase 1 | cal released, mid swept, then lo below it and hi above it, each threshold at the middle of the widest run of codes whose count over 254 words equals 768, 512 or 256 | 147,456 cycles each |
+| 4 check | PRBS7 checker locks after 16 clean words and counts 1024 words | 5,120 cycles |
+
+A time-out raises its flag, releases cal and stops the sequence. A bring-up on the model takes
+about 141,000 to 147,000 cycles (0.56 to 0.59 ms) at the three corners (`training_cycles` of
+the model bench). `doc/training_tt.png` plots the six codes through one bring-up at tt.
 
 ## Clock path
 

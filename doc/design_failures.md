@@ -103,3 +103,27 @@ half its height, and the same swap then gave 0 errors.
 | and therm2gray | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
 | and demux4 | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
 | all nine, the sign-off lane at tt | 0 / 264 | 70.0 mV | 0.69 UI | 1.4 % |
+
+## Training loop
+
+**Thresholds placed by the DAC voltage alone.** With the slicers' fixed offsets in the lane, the
+ss_hot lane read one -3 symbol as -1 in 264, with the lo sub-eye 67.8 mV open. The model had
+taken each code's threshold as its DAC voltage, so it set p0's lo slicer at -180 mV. A run of
+the in-place offset deck with that slicer at its trained code showed it flipping at -216 mV,
+on the worst -3 sample. The slicer weighs its reference pair against its signal pair, and the
+two pairs do not see the same common mode or the same source impedance against kickback, so a
+code moves the flip input by about 1.2 times its DAC voltage at ss_hot (1.16 to 1.25 over the
+six slicers). The model bench now runs the in-place deck a second time with every DAC at a code
+near the outer thresholds, takes each slicer's gain from its two flips, and gives the logic and
+the eye measures each code's threshold as the mean gain times the DAC voltage. The remaining
+spread of the gains leaves up to about 6 mV of threshold error on the outer slicers, and is
+listed in `signoff/pending`.
+
+**Offset sign.** The plan expected a positive offset to move its trained code up. A slicer that
+flips at +20 mV with its DAC at code 64 needs its DAC 20 mV lower to flip at zero input, so the
+code moves down by offset over step. The logic bench's `offset_sign` case and the model's tests
+check the downward move.
+
+**Unsigned compare in the logic bench.** The calibration case compared a 16-bit register value with
+an integer, so a zero one code below its flip code wrapped to a large unsigned difference and
+failed. The value is now copied to an integer first.
