@@ -122,21 +122,30 @@ Cases from the second review
      - serious
      - The zero is found and the residual measured with clocked 1 GHz transients read at the
        SR latch, keeping one mismatch draw through the search.
-     - *Not covered yet*: the offset bench is not built.
+     - Bench ``offset`` (rows ``offset_trimmed`` and ``offset_untrimmed``, 10 mismatch
+       samples at each corner): a 7-bit binary search of each code and a bisection of each
+       slicer's input, each step a 5 ns clocked transient read at the SR latch, one mismatch
+       draw kept through the search. Its searches are tested on stand-ins of known offset
+       (``tests/test_offset_decks.py``). Worst residual 3.0 mV over 10 samples at tt.
    * - R2
      - With no slicer mismatch in the lane, swapped or shared phase thresholds still pass,
        because 25 ps of skew moves a threshold by about one code.
      - major
      - The six lane slicers get fixed, unequal offsets that the model also takes, so the
        trained codes of the two phases differ by many steps.
-     - *Not covered yet*: the lane's slicers have no offsets yet.
+     - The lane's six slicers carry delvto shifts of 5 to 27 mV, measured in place by the
+       model bench (``model.offset_p0_mid_mv`` and so on), and the two phases' mid codes
+       differ by 10 to 12 steps (``doc/per_phase_thresholds.md``).
    * - R3
      - Under live PAM4 data the calibration gate leaves about 18 mV across the slicer
        inputs at ss_hot, so each stored zero is wrong by more than the 10 mV limit.
      - serious
      - Each zero is set midway between the codes where the count leaves all ones and reaches
        none, and the offset bench runs through the CTLE and its gate with live data.
-     - *Not covered yet*: calibration and the offset bench are not built.
+     - Logic bench case ``cal_under_data`` on the training table's cal samples, which the
+       model bench takes from a front-end run with cal asserted at each corner; bench
+       ``ctle`` prints ``cal_residual_ratio`` at every corner and temperature (0.19 at tt,
+       0.24 at ss_hot, at 27 C).
 
 Training loop and logic
 -----------------------
@@ -182,8 +191,8 @@ was designed. The findings and the tests that cover them follow.
      - Offsets a few steps apart leave a lane with the phases' codes exchanged still
        error-free.
      - major
-     - The mid slicers, whose sub-eye is the smallest, carry +22 mV and -22 mV, so their
-       trained codes differ by 11 steps.
+     - The mid slicers, whose sub-eye is the smallest, carry about +26 mV and -24 mV, so their
+       trained codes differ by 10 to 12 steps at the three corners.
      - The model bench prints ``model.exchanged_eye_mv`` and
        ``model.phase_code_difference`` at every corner, and ``make lane-exchanged`` runs
        the tt lane with the codes exchanged (results in ``doc/per_phase_thresholds.md``).

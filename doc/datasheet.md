@@ -63,8 +63,21 @@ it at each corner.
 | ss_hot | 3.99 mV | -0.29 mV | 9.5 ns |
 | ff_cold | 3.91 mV | -0.28 mV | 6.3 ns |
 
-A slicer decides high when its input exceeds DAC(code) - DAC(64) plus its own offset, so a
-slicer with a positive offset trains to a lower code. The step leaves 3.6 to 4.5 mV at the
+A slicer decides high when its input exceeds g (DAC(code) - DAC(64)) plus its own offset, so a
+slicer with a positive offset trains to a lower code. Its gain g is above 1 because the slicer
+weighs its reference pair against its signal pair, and the two pairs differ in common mode and
+in the source impedance that meets their kickback. The model bench measures each lane slicer's
+offset at code 64 and its flip at code 21 in place (`benches/blocks/slicer_offsets.sp`), and
+takes the mean gain for every code.
+
+| Corner | Slicer gain, six slicers | Mean | Threshold step per code |
+|---|---|---|---|
+| tt | 1.05 to 1.17 | 1.10 | 4.35 mV |
+| ss_hot | 1.16 to 1.24 | 1.20 | 4.77 mV |
+| ff_cold | 0.98 to 1.12 | 1.05 | 4.10 mV |
+
+The lane's slicers carry fixed offsets from delvto shifts in the lane deck, and the codes that
+the logic trains around them are tabled in `doc/per_phase_thresholds.md`. The step leaves 3.6 to 4.5 mV at the
 locked corners but spreads from 3.28 to 4.75 mV at the crossed corners (`doc/crossed_corners.md`).
 
 ## Control logic
@@ -149,26 +162,49 @@ Power of each block alone, from its own bench at tt (schematic):
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ovaleye.toml` on a clean clone
-(verdict SIGNOFF OPEN), on the schematics with their estimated wire loads, since no layout is
-extracted yet. Each lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
-codes that the model's first-cut centring found at the same corner. A run this short shows no
-low error rate, and ngspice's devices are silent in transient.
+The lane figures below come from `signoff sim signoff/ovaleye.toml lane --corner CORNER` at each
+corner, the model figures from `signoff sim ... model --corner CORNER`, and the offset figures
+from `signoff sim ... offset`, all on the schematics with their estimated wire loads, since no
+layout is extracted yet. CI runs the same benches in one whole `signoff run` on a clean clone.
+Each lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the
+six codes that the control logic found when it trained on the model of the same corner. A run
+this short shows no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | schematic lane |
 | Smallest sub-eye at the slicer input | at least 30 mV | 70.0 mV | 66.9 mV | 76.1 mV | schematic lane |
-| Its width at the trained threshold | at least 0.3 UI | 0.69 UI | 0.66 UI | 0.73 UI | schematic lane |
-| Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | schematic lane |
+| Its width at the trained threshold | at least 0.3 UI | 0.69 UI | 0.67 UI | 0.73 UI | schematic lane |
+| Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.31 pJ/bit | schematic lane |
 | Model against lane, smallest sub-eye | at most 20 % | 1.4 % | 3.4 % | 1.1 % | model and schematic lane |
+| Time-out flags when the logic trains on the model | 0 | 0 | 0 | 0 | RTL in Icarus on the model |
+| Model's noiseless PRBS7 sub-eye | at least 30 mV | 71.0 mV | 69.2 mV | 76.9 mV | model fed by schematic block runs |
+| Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.6 mV | 23.6 mV | 32.7 mV | model |
+| log10 of the symbol error rate, same noise and jitter | reported | -419 | -272 | -558 | model estimate |
+| Per-phase thresholds against one shared set | reported | 51.5 mV | 46.8 mV | 49.6 mV | model |
+| Slicer offset after trim, worst of six | at most 10 mV | 3.0 mV (10 samples) | 3.5 mV (2 samples) | 2.25 mV (2 samples) | schematic, `benches/offset.sp` |
+| Slicer offset before trim, worst of six | reported | 36.5 mV (10 samples) | 19.5 mV (2 samples) | 20.75 mV (2 samples) | schematic, `benches/offset.sp` |
 | CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.40 dB | 8.02 dB | 6.78 dB | schematic, `benches/ctle.sp` |
 | Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 24.0 dB | 21.1 dB | 25.2 dB | schematic, `benches/input.sp` |
-| Model's noiseless PRBS7 sub-eye | at least 30 mV | 71.0 mV | 69.2 mV | 76.9 mV | model fed by schematic block runs |
 | Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
-| Slicer offset after trim | at most 10 mV | not built | | | |
+| Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 10, 0 | | | RTL in Icarus, `benches/logic.py` |
 
-The lane bench costs about 2.1 CPU seconds per simulated bit, about 25 minutes at each corner
-for its 150 ns transient and 26 minutes with its block runs. The whole sign-off run took
-26 minutes on 8 cores, with the three lanes side by side. The lane's eye at the slicer input
-at tt is plotted in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
+The noise is the CTLE's output noise from a `.noise` run (324, 369 and 283 uV rms) and the
+slicer's input noise during integration (731, 810 and 699 uV rms), added in power. The jitter is
+an assumption, because the bench clocks carry none. The offset bench at ss_hot and ff_cold was
+run with two of its ten samples while designing; CI runs all ten at every corner.
+
+Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
+mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
+codes exchanged between the phases, the model shows the smallest sub-eye closed at every corner
+and the tt lane makes 8 errors in 264 symbols (`doc/per_phase_thresholds.md`). The lane bench
+costs about 2.1 CPU seconds per simulated bit, about 25 minutes at each corner for its 150 ns
+transient and 5 to 7 more for its block runs, the logic's training (about 141,000 clk250
+cycles, 6 s in Icarus) and the model. The lane's eye at the slicer input at tt is plotted in
+`doc/eye_tt.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
+`doc/training_tt.png`.
+
+Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
+prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where
+only the DAC step leaves its planned range.
+

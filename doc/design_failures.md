@@ -116,8 +116,11 @@ code moves the flip input by about 1.2 times its DAC voltage at ss_hot (1.16 to 
 six slicers). The model bench now runs the in-place deck a second time with every DAC at a code
 near the outer thresholds, takes each slicer's gain from its two flips, and gives the logic and
 the eye measures each code's threshold as the mean gain times the DAC voltage. The remaining
-spread of the gains leaves up to about 6 mV of threshold error on the outer slicers, and is
-listed in `signoff/pending`.
+spread of the gains leaves up to about 11 mV of threshold error on the outer slicers at
+ff_cold, and is listed in `signoff/pending`. With this change the lane carried its 264 symbols
+with no error at tt, ss_hot and ff_cold. Because a code now moves the threshold by 4.77 mV at
+ss_hot, the mid slicers' shifts were raised to +27 and +24 mV of delvto, so that the two
+phases' mid codes still differ by 10 steps there.
 
 **Offset sign.** The plan expected a positive offset to move its trained code up. A slicer that
 flips at +20 mV with its DAC at code 64 needs its DAC 20 mV lower to flip at zero input, so the
@@ -127,3 +130,9 @@ check the downward move.
 **Unsigned compare in the logic bench.** The calibration case compared a 16-bit register value with
 an integer, so a zero one code below its flip code wrapped to a large unsigned difference and
 failed. The value is now copied to an integer first.
+
+**ngspice aborts on stuck stand-ins.** The test of the offset bench with two stand-in slicers
+that never flip made ngspice abort now and then on its own heap check ("corrupted size vs.
+prev_size"), in about one run of five, with the same deck and inputs. The product deck has not
+aborted in any run so far. The test runs such a deck again, at most three times, only when
+ngspice aborts with that message, and prints each retry.
