@@ -213,4 +213,7 @@ was designed. The findings and the tests that cover them follow.
      - minor
      - The in-place offset run starts beside the other block runs, and training in Icarus
        takes about 6 s.
-     - The whole sign-off run timed on 8 cores from its logs (README, Results).
+     - The whole CI run on a clean clone, timed from its logs on 8 cores: spec check
+       2,182 s (the lanes are its critical path, block runs and training included), planted
+       faults 516 s, 48 minutes in all, over the 30-minute aim. The overrun stands in
+       ``signoff/pending`` as ``ci_time``.

@@ -43,8 +43,8 @@ this short shows no low error rate, and ngspice's devices are silent in transien
 | Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.6 mV | 23.6 mV | 32.7 mV | model |
 | log10 of the symbol error rate, same noise and jitter | reported | -419 | -272 | -558 | model estimate |
 | Per-phase thresholds against one shared set | reported | 51.5 mV | 46.8 mV | 49.6 mV | model |
-| Slicer offset after trim, worst of six | at most 10 mV | 3.0 mV (10 samples) | 3.5 mV (2 samples) | 2.25 mV (2 samples) | schematic, `benches/offset.sp` |
-| Slicer offset before trim, worst of six | reported | 36.5 mV (10 samples) | 19.5 mV (2 samples) | 20.75 mV (2 samples) | schematic, `benches/offset.sp` |
+| Slicer offset after trim, worst of six and of 10 samples | at most 10 mV | 3.0 mV | 4.25 mV | 2.5 mV | schematic, `benches/offset.sp` |
+| Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.75 mV | 42.75 mV | schematic, `benches/offset.sp` |
 | CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.40 dB | 8.02 dB | 6.78 dB | schematic, `benches/ctle.sp` |
 | Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 24.0 dB | 21.1 dB | 25.2 dB | schematic, `benches/input.sp` |
 | Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
@@ -52,8 +52,8 @@ this short shows no low error rate, and ngspice's devices are silent in transien
 
 The noise is the CTLE's output noise from a `.noise` run (324, 369 and 283 uV rms) and the
 slicer's input noise during integration (731, 810 and 699 uV rms), added in power. The jitter is
-an assumption, because the bench clocks carry none. The offset bench at ss_hot and ff_cold was
-run with two of its ten samples while designing; CI runs all ten at every corner.
+an assumption, because the bench clocks carry none. The offset figures come from the whole
+`signoff run` of CI, ten fixed-seed mismatch samples at each corner.
 
 Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
 mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
@@ -61,7 +61,10 @@ codes exchanged between the phases, the model shows the smallest sub-eye closed 
 and the tt lane makes 8 errors in 264 symbols (`doc/per_phase_thresholds.md`). The lane bench
 costs about 2.1 CPU seconds per simulated bit, about 25 minutes at each corner for its 150 ns
 transient and 5 to 7 more for its block runs, the logic's training (about 141,000 clk250
-cycles, 6 s in Icarus) and the model. The lane's eye at the slicer input at tt is plotted in
+cycles, 6 s in Icarus) and the model. The whole CI run on a clean clone took 48 minutes on 8 cores (spec check
+2,182 s with the three lanes side by side, planted faults 516 s), verdict SIGNOFF OPEN with 17
+of 20 spec items and 3 of 3 faults passed, so it overruns the 30-minute aim. The lane's eye at
+the slicer input at tt is plotted in
 `doc/eye_tt.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
 `doc/training_tt.png`.
 
