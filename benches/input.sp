@@ -28,6 +28,9 @@ xpadp padp corep vddctle vss pad_esd
 xpadn padn coren vddctle vss pad_esd
 xterm corep coren vcm vss rx_term
 xctle corep coren outp outn ibias cal calb vddctle vss ctle
+* Route from the CTLE to its six slicers, outside the drawn CTLE: estimated 30 fF a side
+xroutep outp vss cparasitic C=30f
+xrouten outn vss cparasitic C=30f
 xslicer0 outp outn ref ref clk0 q0 qb0 vdd vss slicer
 xslicer1 outp outn ref ref clk0 q1 qb1 vdd vss slicer
 xslicer2 outp outn ref ref clk0 q2 qb2 vdd vss slicer

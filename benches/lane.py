@@ -66,6 +66,9 @@ xpad_p rx_p core_p vdd vss pad_esd
 xpad_n rx_n core_n vdd vss pad_esd
 xterm core_p core_n vcm vss rx_term
 xctle core_p core_n eq_p eq_n ibias cal calb vdd vss ctle
+* route to the six slicers, outside the drawn CTLE, as rx_lane carries it
+xroute_p eq_p vss cparasitic C=30f
+xroute_n eq_n vss cparasitic C=30f
 """
 
 SUPPLIES = f"""
@@ -388,6 +391,11 @@ def slicer_gain(transfer, offsets, far):
     return (np.asarray(flips) - np.asarray(offsets)) / swing
 
 
+def trained_thresholds(transfer, offsets, codes):
+    """Each slicer's threshold at its code and offset, in volts."""
+    return [float(link.slicer_thresholds(transfer, offset)[code]) for offset, code in zip(offsets, codes)]
+
+
 # Training table and logic
 
 def write_table(path, corner, transfer, tau, offsets, data, cal, model_codes):
@@ -504,15 +512,14 @@ def model(corner):
     logic = train(corner, table)
     for index, phase in enumerate(phases):
         phase["codes"] = [logic[f"p{index}_{name}_code"] for name in NAMES]
-        phase["thresholds"] = [float(link.slicer_thresholds(transfer, offset)[code])
-                               for offset, code in zip(phase["offsets"], phase["codes"])]
+        phase["thresholds"] = trained_thresholds(transfer, phase["offsets"], phase["codes"])
         phase["margins"] = link.threshold_margins(phase["samples"], phase["levels"], phase["thresholds"])
 
     # Same codes with the phases exchanged
     exchanged = []
     for index, phase in enumerate(phases):
         other = phases[1 - index]["codes"]
-        thresholds = [float(link.slicer_thresholds(transfer, offset)[code]) for offset, code in zip(phase["offsets"], other)]
+        thresholds = trained_thresholds(transfer, phase["offsets"], other)
         exchanged += link.threshold_margins(phase["samples"], phase["levels"], thresholds)
 
     try:
@@ -633,8 +640,8 @@ def lane(corner, result, exchange=False):
     stop = start + symbols * UI - 20e-9
     phases = result["phases"]
     lane_codes = [phases[1 - index if exchange else index]["codes"] for index in (0, 1)]
-    thresholds = [[float(link.slicer_thresholds(result["transfer"], offset)[code])
-                   for offset, code in zip(phase["offsets"], codes)] for phase, codes in zip(phases, lane_codes)]
+    thresholds = [trained_thresholds(result["transfer"], phase["offsets"], codes)
+                  for phase, codes in zip(phases, lane_codes)]
     if exchange:
         progress("the two phases' codes are exchanged")
     codes = []

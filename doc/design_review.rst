@@ -47,8 +47,9 @@ yet* and stands in ``signoff/pending``.
        does not, so model and lane disagree and lo and hi are trained off centre.
      - serious
      - The model applies the CTLE's static level compression from a slow PAM4 staircase.
-     - The model bench measures the staircase at every corner; bench ``ctle`` prints
-       ``level_ratio`` at every corner and temperature. The lane bench prints the height and
+     - The model bench measures the staircase at every corner on the extracted CTLE; bench
+       ``ctle`` prints ``level_ratio`` at every corner and temperature (0.983 to 0.989 on the
+       extracted layout in ``signoff sim signoff/ctle.toml ctle``). The lane bench prints the height and
        centre of all three sub-eyes of both phases, lane and model side by side
        (``lane.p0_lo_eye_mv``, ``lane.p0_lo_model_eye_mv`` and so on).
    * - 5
@@ -57,7 +58,10 @@ yet* and stands in ``signoff/pending``.
      - serious
      - vcm 1.0 V, 0.2 V load drop, input pair near gm/Id of 12.
      - Bench ``ctle`` runs a +-400 mV PAM4 staircase at every corner and at -40, 27 and
-       125 C, printing ``tail_min_v`` and ``level_ratio`` beside ``peaking_db``.
+       125 C, printing ``tail_min_v`` and ``level_ratio`` beside ``peaking_db``, on the
+       extracted layout of the drawn CTLE in both configurations. In
+       ``signoff sim signoff/ctle.toml ctle`` the lowest tail drain was 0.236 V (ss_hot,
+       -40 C) and 0.312 V at ss_hot and 125 C, against 0.234 and 0.310 V on the schematic.
    * - 6
      - The model eye row had no margin once noise was subtracted.
      - serious

@@ -18,6 +18,9 @@ xterm core_p core_n vcm vss rx_term
 
 * Equalizer
 xctle core_p core_n eq_p eq_n ibias cal calb vdd vss ctle
+* Route from the CTLE to the six slicers of both phases, outside the drawn CTLE: estimated 30 fF a side
+xroute_p eq_p vss cparasitic C=30f
+xroute_n eq_n vss cparasitic C=30f
 
 * Phase 0 samples on clk0
 xphase0 eq_p eq_n clk0 ibias

@@ -1,18 +1,15 @@
 """Deck measure tests"""
 
-import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_runner import only, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DEMUX = ROOT / "benches" / "demux.sp"
 CLOCK_DELAY = ROOT / "benches" / "blocks" / "clock_delay.sp"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 
 TIMING_FIGURES = ("clk_rise_ps", "shift_to_load_ps", "setup_ps", "hold_ps", "same_edge_hold_ps")
 WORD_FIGURES = ("word_bits", "word_errors")
@@ -22,38 +19,12 @@ def progress(text):
     print(f"test_deck_measures: {text}", flush=True)
 
 
-def run(folder, name, text):
-    """Run one deck and return its figures by name, and its log."""
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=120)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    assert done.returncode == 0, f"ngspice exit code {done.returncode}; see {folder / name}.log"
-    figures = {}
-    for match in filter(None, map(FIGURE.match, log.split("\n"))):
-        try:
-            value = float(match[2])
-        except ValueError:
-            value = math.nan
-        figures.setdefault(match[1].lower(), []).append(value)
-    return figures, log
-
-
 def control_section(path):
     """The .control section of a bench deck, exactly as the bench runs it."""
     text = path.read_text()
     start, end = text.find("\n.control\n"), text.find("\n.endc\n")
     assert 0 <= start < end, f"{path} has no .control section"
     return text[start + 1:end + len("\n.endc")]
-
-
-def only(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name} printed {len(values)} times: {values}"
-    return values[0]
 
 
 def errors(log):

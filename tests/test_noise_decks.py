@@ -1,8 +1,6 @@
 """Noise and DAC deck measure tests"""
 
 import math
-import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ngspice_runner import only, run
 from ovaleye import noise as noise_model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,10 +16,11 @@ CASES = ROOT / "tests" / "cases"
 CTLE_NOISE = ROOT / "benches" / "blocks" / "ctle_noise.sp"
 SLICER_NOISE = ROOT / "benches" / "blocks" / "slicer_noise.sp"
 DAC_TRANSFER = ROOT / "benches" / "blocks" / "dac_transfer.sp"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 SOURCE_OHMS = 50
+# Route from the CTLE to its slicers, which the bench puts on each output
+ROUTE_F = 30e-15
 VDD = 1.2
 
 CTLE_FIGURES = ("ctle_noise_20ghz_uv_rms", "ctle_noise_uv_rms", "ctle_noise_1ghz_nv")
@@ -31,36 +31,6 @@ TAU_FIGURES = ("dac_tau_up_ps", "dac_tau_down_ps", "dac_tau_ps")
 
 def progress(text):
     print(f"test_noise_decks: {text}", flush=True)
-
-
-def run(folder, name, text, init=(), fails=False):
-    """Run one deck with its own start-up file and return its figures by name, and its log.
-
-    ngspice exits 1 when no analysis ran, which a deck that is meant to fail may do.
-    """
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init, ""]))
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=120, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    assert done.returncode in ((0, 1) if fails else (0,)), f"ngspice exit code {done.returncode}; see {folder / name}.log"
-    figures = {}
-    for match in filter(None, map(FIGURE.match, log.split("\n"))):
-        try:
-            value = float(match[2])
-        except ValueError:
-            value = math.nan
-        figures.setdefault(match[1].lower(), []).append(value)
-    return figures, log
-
-
-def only(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name} printed {len(values)} times: {values}"
-    return values[0]
 
 
 def numbers(figures):
@@ -88,13 +58,15 @@ def deck(cases, parameters, body):
 # CTLE output noise
 
 def ctle_noise(folder, name, body=None, fails=False, **values):
-    return run(folder, name, deck("ctle_noise_measures.cir", values, body or CTLE_NOISE.read_text()), fails=fails)
+    # Accept exit code 1 on a deck meant to fail, which ngspice gives when no analysis ran
+    text = deck("ctle_noise_measures.cir", values, body or CTLE_NOISE.read_text())
+    return run(folder, name, text, init=(), exits=(0, 1) if fails else (0,))
 
 
 def ctle_expected(gain, rout, cout):
     """Differential output noise of the stand-in: 20 GHz and 10 GHz bands in uV rms, 1 GHz density in nV/rtHz."""
     density = 2 * 4 * BOLTZMANN * (27 + KELVIN) * (rout + gain ** 2 * SOURCE_OHMS)
-    pole = 1 / (2 * math.pi * rout * cout)
+    pole = 1 / (2 * math.pi * rout * (cout + ROUTE_F))
 
     def band(stop):
         return 1e6 * math.sqrt(density * pole * (math.atan(stop / pole) - math.atan(1e6 / pole)))
@@ -210,7 +182,7 @@ def test_slicer_noise_without_temperature_prints_no_excess(tmp_path, pair_device
 # DAC transfer and time constant
 
 def dac_transfer(folder, name, **values):
-    figures, log = run(folder, name, deck("dac_transfer_measures.cir", values, DAC_TRANSFER.read_text()))
+    figures, log = run(folder, name, deck("dac_transfer_measures.cir", values, DAC_TRANSFER.read_text()), init=())
     return figures, log, np.loadtxt(folder / "dac_transfer.txt", ndmin=2)
 
 

@@ -1,20 +1,18 @@
 """Offset deck measure tests"""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ngspice_runner import only, run
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 OFFSET = ROOT / "benches" / "offset.sp"
 SLICER_OFFSETS = ROOT / "benches" / "blocks" / "slicer_offsets.sp"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 NAMES = ("p0_lo", "p0_mid", "p0_hi", "p1_lo", "p1_mid", "p1_hi")
 INSTANCES = [f"xphase{phase}.xslice_{name}" for phase in (0, 1) for name in ("lo", "mid", "hi")]
 
@@ -26,37 +24,10 @@ def progress(text):
     print(f"test_offset_decks: {text}", flush=True)
 
 
-def run(folder, name, text):
-    """Run one deck with its own start-up file and return its figures by name, and its log."""
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+def deck_run(folder, name, text):
     # Run again where ngspice aborts on its own heap check, which it does now and then on the
     # stuck stand-ins of the no-flip case; any other failure, or three aborts, fails the test.
-    for attempt in range(3):
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=120, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-        if done.returncode >= 0 or "corrupted" not in done.stderr:
-            break
-        progress(f"ngspice aborted on {name} ({done.stderr.strip()}), run {attempt + 2} of 3")
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    assert done.returncode == 0, f"ngspice exit code {done.returncode}; see {folder / name}.log"
-    figures = {}
-    for match in filter(None, map(FIGURE.match, log.split("\n"))):
-        try:
-            value = float(match[2])
-        except ValueError:
-            value = math.nan
-        figures.setdefault(match[1].lower(), []).append(value)
-    return figures, log
-
-
-def only(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name} printed {len(values)} times: {values}"
-    return values[0]
+    return run(folder, name, text, init=(), runs=3, progress=progress)
 
 
 def errors(log):
@@ -79,7 +50,7 @@ def offset_bench(folder, name, offsets_mv, memory_mv, **values):
         lines[index] += f" offset={offsets_mv[pair]}m memory={memory_mv[pair]}m"
     text = "\n".join([(CASES / "offset_measures.cir").read_text(),
                       *[f".param {key}={value}" for key, value in values.items()], *lines, ".end", ""])
-    return run(folder, name, text)
+    return deck_run(folder, name, text)
 
 
 def offset_expected(offset_mv, memory_mv, step_mv, zero_mv):
@@ -180,7 +151,7 @@ def slicer_offsets(folder, name, offsets_mv, memory_mv, **values):
     text = "\n".join(["* Ovaleye slicer_offsets on stand-ins", (CASES / "offset_measures.cir").read_text(),
                       f'.include "{ROOT}/spice/rx_phase.spice"',
                       *[f".param {key}={value}" for key, value in values.items()], body, ".end", ""])
-    return run(folder, name, text)
+    return deck_run(folder, name, text)
 
 
 def ramp_mv(times):

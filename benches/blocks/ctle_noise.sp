@@ -22,6 +22,9 @@ xpad_p pad_p core_p vdd vss pad_esd
 xpad_n pad_n core_n vdd vss pad_esd
 xterm core_p core_n vcm vss rx_term
 xctle core_p core_n outp outn ibias cal calb vdd vss ctle
+* route to the six slicers, outside the drawn CTLE, as rx_lane carries it
+xroute_p outp vss cparasitic C=30f
+xroute_n outn vss cparasitic C=30f
 
 * six slicers in precharge, references at the output common mode
 vreference reference 0 {vdd - 0.2}

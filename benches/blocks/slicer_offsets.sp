@@ -16,6 +16,9 @@ vinn inn_source 0 pulse({1 - centre / 2 + span / 2} {1 - centre / 2 - span / 2} 
 rinp inp_source inp 50
 rinn inn_source inn 50
 xctle inp inn eq_p eq_n ibias cal calb vdd vss ctle
+* route to the six slicers, outside the drawn CTLE, as rx_lane carries it
+xroute_p eq_p vss cparasitic C=30f
+xroute_n eq_n vss cparasitic C=30f
 
 * bench clocks from 50 ohm, phase 1 lagging by half a period and 25 ps
 vclk0 clk0_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)

@@ -1,7 +1,8 @@
 * Ovaleye CTLE noise measures on a stand-in of known noise
 * benches/blocks/ctle_noise.sp follows this circuit, added by tests/test_noise_decks.py.
 * Each output is an RC low pass driven by gain times its input, which sees the bench's own
-* 50 ohm source, so the output noise is that of rout plus gain^2 times 50 ohm through the pole.
+* 50 ohm source, so the output noise is that of rout plus gain^2 times 50 ohm through the pole
+* of rout with cout and the bench's 30 fF route estimate.
 
 .temp 27
 .param vdd=1.2
@@ -27,3 +28,8 @@ rbias ibias vss 10k
 
 .subckt slicer inp inn refp refn clk q qb vdd vss
 .ends slicer
+
+* Wire load as a plain capacitor, so the bench's route estimate adds to cout
+.subckt cparasitic plus minus params: c=0
+cwire plus minus {c}
+.ends cparasitic

@@ -31,6 +31,11 @@ brefn refn vss V = 1.0 - ({step} * (v(code, vss) - 64) + {zero}) / 2
 .ends thr_dac
 
 * Offset and memory are the dc values of voffset and vmemory, which a deck may alter
+* Wire load as a plain capacitor
+.subckt cparasitic plus minus params: c=0
+cwire plus minus {c}
+.ends cparasitic
+
 .subckt slicer inp inn refp refn clk q qb vdd vss params: offset=0 memory=0
 voffset shift vss {offset}
 vmemory band vss {memory}

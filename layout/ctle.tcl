@@ -1,0 +1,349 @@
+# Ovaleye CTLE layout
+
+# Open the top cell, in um with x = 0 on the axis of symmetry
+set out build/layout/ctle.gds
+
+cellname create ctle
+load ctle
+box 0 0 0 0
+
+# ---- helpers
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    paint $layer
+}
+
+# Place a generated device centred at x y, turned by rot degrees
+proc dev {inst gen x y rot args} {
+    set g [magic::gencell_makecell sg13g2::$gen {*}$args]
+    load ctle
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$rot == 0} {
+        getcell $g child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $g $rot child 0 0 parent ${x}um ${y}um
+    }
+    identify $inst
+    select clear
+}
+
+# Drop one cut from metal n+1 to metal n at x y
+# The landing pads reach 0.05 um past the cut along the axis given (h or v) and 0.005 um
+# across it, so a pad fits on a 0.21 um gate bar or column.
+set metal {0 metal1 metal2 metal3 metal4 metal5}
+proc via {n x y {lo v} {hi v}} {
+    global metal
+    set h 0.1
+    foreach {layer dir} [list [lindex $metal $n] $lo [lindex $metal [expr {$n + 1}]] $hi] {
+        if {$dir eq "h"} {
+            rect $layer [expr {$x - $h - 0.05}] [expr {$y - $h - 0.005}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.005}]
+        } else {
+            rect $layer [expr {$x - $h - 0.005}] [expr {$y - $h - 0.05}] [expr {$x + $h + 0.005}] [expr {$y + $h + 0.05}]
+        }
+    }
+    rect via$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Stack cuts from metal a up to metal b at x y
+# The metals between two cuts get upright pads of 0.21 by 0.7 um to meet their minimum area.
+proc stack {a b x y} {
+    global metal
+    for {set n $a} {$n < $b} {incr n} {
+        via $n $x $y
+        if {$n > $a} {
+            rect [lindex $metal $n] [expr {$x - 0.105}] [expr {$y - 0.35}] [expr {$x + 0.105}] [expr {$y + 0.35}]
+        }
+    }
+}
+
+# Label a port on a shape already painted
+set portindex 0
+proc pin {name layer x y} {
+    global portindex
+    incr portindex
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $portindex
+}
+
+# Find the columns and gates of a generated MOS
+# Its nf fingers lie at a pitch of l + 0.38 um. Even columns are drains, odd ones sources.
+proc col {xc nf l k} { expr {$xc + ($k - $nf / 2.0) * ($l + 0.38)} }
+proc gate {xc nf l j} { expr {$xc + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)} }
+
+# Cut every column of one parity up to a metal3 strap
+proc strap_cuts {xc nf l parity y} {
+    for {set k $parity} {$k <= $nf} {incr k 2} { via 2 [col $xc $nf $l $k] $y }
+}
+
+# ---- devices
+
+# Place the tails and the bias reference as a cross-quad
+# Each tail is two halves of 31 fingers of the reference's 4 um by 1 um. The reference sits in
+# the middle of the upper row, so both tails share one centroid on the axis.
+set yT2 20.5
+set yT1 27.7
+set xq 24.1
+dev xm2a sg13_lv_nmos [expr {-$xq}] $yT1 0 w 4 l 1 nf 31 guard 1 conn_gates 1 viagate 0
+dev xm1  sg13_lv_nmos 0             $yT1 0 w 4 l 1 nf 1  guard 1 viagate 0
+dev xm3a sg13_lv_nmos $xq           $yT1 0 w 4 l 1 nf 31 guard 1 conn_gates 1 viagate 0
+dev xm3b sg13_lv_nmos [expr {-$xq}] $yT2 0 w 4 l 1 nf 31 guard 1 conn_gates 1 viagate 0
+dev xm2b sg13_lv_nmos $xq           $yT2 0 w 4 l 1 nf 31 guard 1 conn_gates 1 viagate 0
+
+# Place Rs turned so its ends lie under the two tail risers
+set yR3 33.4
+dev xr3 rppd 0 $yR3 90 w 2 l 2 bar 0 guard 1
+
+# Place the input pair in ABBA order
+# Each side is two halves of ten 5 um fingers, so both sides share one centroid and see both
+# ends of the row.
+set yin 41.0
+set xa 10.68
+set xb 3.56
+dev xm4a sg13_lv_nmos [expr {-$xa}] $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+dev xm5a sg13_lv_nmos [expr {-$xb}] $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+dev xm5b sg13_lv_nmos $xb           $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+dev xm4b sg13_lv_nmos $xa           $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+
+# Place a dummy at each end of the row
+# Both outer halves then see a device beyond them, as the inner halves do. Every terminal is
+# tied to vss, so LVS drops them.
+set xdum [expr {$xa + 3.06 + 1.0 + 1.02}]
+dev xdum1 sg13_lv_nmos [expr {-$xdum}] $yin 0 w 5 l 0.13 nf 2 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+dev xdum2 sg13_lv_nmos $xdum         $yin 0 w 5 l 0.13 nf 2 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+
+# Place the loads over their output risers and the cal gate between them
+set yL 50.6
+set xr 16.5
+dev xr1 rppd [expr {-$xr}] $yL 0 w 4 l 2.3 bar 0 guard 1
+dev xr2 rppd $xr           $yL 0 w 4 l 2.3 bar 0 guard 1
+# Size the cal gate's PMOS half
+set x7 -4.5
+set x6 4.0
+set n7 8
+set w7 5
+dev xm7 sg13_lv_pmos $x7 $yL 0 w $w7 l 0.13 nf $n7 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
+dev xm6 sg13_lv_nmos $x6 $yL 0 w 2 l 0.13 nf 2 guard 1 conn_gates 1 viagate 0 viasrc 70 viadrn 70
+
+# Place Cs as four MIM units in a row under the tails
+# The generator draws each unit's bottom plate 0.6 um past its MIM, the units 21.6 um apart.
+set yC 0.0
+set cw 20
+set cl 20
+dev xc1 cap_cmim 0 $yC 0 w $cw l $cl nx 4 ny 1
+set yplate [expr {$cl / 2.0 + 0.6}]
+
+puts "ctle: devices placed"
+
+# ---- tails
+
+# Run tailp, tailn and vss straps over each tail row
+set xend 46.0
+foreach {y row} [list $yT1 1 $yT2 2] {
+    rect metal3 [expr {-$xend}] [expr {$y + 0.7}] $xend [expr {$y + 1.5}]
+    rect metal3 [expr {-$xend}] [expr {$y - 0.4}] $xend [expr {$y + 0.4}]
+    rect metal3 [expr {-$xend}] [expr {$y - 1.5}] $xend [expr {$y - 0.7}]
+}
+# Cut the drains to their tail and the sources to vss
+strap_cuts [expr {-$xq}] 31 1 0 [expr {$yT1 + 1.1}]
+strap_cuts $xq           31 1 0 $yT1
+strap_cuts [expr {-$xq}] 31 1 0 $yT2
+strap_cuts $xq           31 1 0 [expr {$yT2 + 1.1}]
+foreach {xc y} [list [expr {-$xq}] $yT1 $xq $yT1 [expr {-$xq}] $yT2 $xq $yT2] {
+    strap_cuts $xc 31 1 1 [expr {$y - 1.1}]
+}
+# Cut the reference's source to vss
+via 2 [col 0 1 1 1] [expr {$yT1 - 1.1}]
+
+# Drop the gates and the reference's drain onto the bias bus
+set yb [expr {($yT1 + $yT2) / 2.0}]
+rect metal2 -47.5 [expr {$yb - 0.25}] $xend [expr {$yb + 0.25}]
+foreach xc [list [expr {-$xq}] $xq] {
+    foreach j {3 15 27} {
+        set xg [gate $xc 31 1 $j]
+        via 1 $xg [expr {$yT1 - 2.22}] h v
+        rect metal2 [expr {$xg - 0.105}] $yb [expr {$xg + 0.105}] [expr {$yT1 - 2.22}]
+        via 1 $xg [expr {$yT2 + 2.22}] h v
+        rect metal2 [expr {$xg - 0.105}] $yb [expr {$xg + 0.105}] [expr {$yT2 + 2.22}]
+    }
+}
+via 1 0 [expr {$yT1 - 2.22}] h v
+rect metal2 -0.105 $yb 0.105 [expr {$yT1 - 2.22}]
+set xd [col 0 1 1 0]
+rect metal2 [expr {$xd - 0.105}] $yb [expr {$xd + 0.105}] [expr {$yT1 - 1.8}]
+
+# Run the tail risers from Cs to the input row
+# Both lie 1.28 um off the axis and are equal in length.
+set xtp -1.28
+set xtn 1.28
+set ytop [expr {$yin - 0.2}]
+rect metal4 [expr {$xtp - 0.3}] 12.9 [expr {$xtp + 0.3}] $ytop
+rect metal4 [expr {$xtn - 0.3}] 12.9 [expr {$xtn + 0.3}] [expr {$yin - 1.2}]
+via 3 $xtp [expr {$yT1 + 1.1}]
+via 3 $xtn $yT1
+via 3 $xtp $yT2
+via 3 $xtn [expr {$yT2 + 1.1}]
+
+# ---- Rs
+
+# Connect the ends of Rs to the tail risers
+foreach x [list $xtp $xtn] {
+    stack 2 4 $x $yR3
+}
+
+# ---- input pair
+
+# Run outn, outp, tailp and tailn straps over the row
+set xo 16.5
+rect metal3 [expr {-$xo - 0.3}] [expr {$yin + 1.25}] [expr {$xo + 0.3}] [expr {$yin + 2.05}]
+rect metal3 [expr {-$xo - 0.3}] [expr {$yin + 0.15}] [expr {$xo + 0.3}] [expr {$yin + 0.95}]
+rect metal3 -13.8 [expr {$yin - 0.95}] 13.8 [expr {$yin - 0.15}]
+rect metal3 -13.8 [expr {$yin - 2.05}] 13.8 [expr {$yin - 1.25}]
+foreach xc [list [expr {-$xa}] $xa] {
+    strap_cuts $xc 10 0.13 0 [expr {$yin + 1.65}]
+    strap_cuts $xc 10 0.13 1 [expr {$yin - 0.55}]
+}
+foreach xc [list [expr {-$xb}] $xb] {
+    strap_cuts $xc 10 0.13 0 [expr {$yin + 0.55}]
+    strap_cuts $xc 10 0.13 1 [expr {$yin - 1.65}]
+}
+via 3 $xtp [expr {$yin - 0.55}]
+via 3 $xtn [expr {$yin - 1.65}]
+
+# Drop the gates onto the inp and inn buses
+set yinp [expr {$yin - 4.3}]
+set yinn [expr {$yin - 5.1}]
+rect metal3 -47.5 [expr {$yinp - 0.25}] 14.0 [expr {$yinp + 0.25}]
+rect metal3 -47.5 [expr {$yinn - 0.25}] 14.0 [expr {$yinn + 0.25}]
+foreach {xc ybus} [list [expr {-$xa}] $yinp $xa $yinp [expr {-$xb}] $yinn $xb $yinn] {
+    foreach j {2 7} {
+        set xg [gate $xc 10 0.13 $j]
+        via 1 $xg [expr {$yin - 2.72}] h v
+        rect metal2 [expr {$xg - 0.105}] $ybus [expr {$xg + 0.105}] [expr {$yin - 2.72}]
+        via 2 $xg $ybus
+    }
+}
+
+# ---- outputs, loads and cal gate
+
+# Run the output risers to the top edge
+set ytopedge 57.0
+rect metal4 [expr {-$xo - 0.4}] [expr {$yin + 0.1}] [expr {-$xo + 0.4}] $ytopedge
+rect metal4 [expr {$xo - 0.4}] [expr {$yin + 0.1}] [expr {$xo + 0.4}] $ytopedge
+via 3 [expr {-$xo}] [expr {$yin + 1.65}]
+via 3 $xo [expr {$yin + 0.55}]
+
+# Connect the loads to their risers and to vdd
+set yvdd [expr {$yL + 4.3}]
+rect metal3 -47.5 [expr {$yvdd - 0.4}] 20.0 [expr {$yvdd + 0.4}]
+foreach x [list [expr {-$xr}] $xr] {
+    stack 2 4 $x [expr {$yL - 1.43}]
+    rect metal2 [expr {$x - 0.15}] [expr {$yL + 1.43}] [expr {$x + 0.15}] $yvdd
+    via 2 $x $yvdd
+}
+
+# Run the cal gate's outn and outp straps
+rect metal3 [expr {-$xo - 0.3}] [expr {$yL + 0.15}] [expr {$x6 + 1.0}] [expr {$yL + 0.65}]
+rect metal3 [expr {$x7 - 2.6}] [expr {$yL - 0.65}] [expr {$xo + 0.3}] [expr {$yL - 0.15}]
+strap_cuts $x7 $n7 0.13 0 [expr {$yL + 0.4}]
+strap_cuts $x7 $n7 0.13 1 [expr {$yL - 0.4}]
+strap_cuts $x6 2 0.13 0 [expr {$yL + 0.4}]
+strap_cuts $x6 2 0.13 1 [expr {$yL - 0.4}]
+via 3 [expr {-$xo}] [expr {$yL + 0.4}]
+via 3 $xo [expr {$yL - 0.4}]
+
+# Drop the cal gates onto the calb and cal buses
+set ycalb [expr {$yL - 4.1}]
+set ycal [expr {$yL - 4.9}]
+rect metal2 -47.5 [expr {$ycalb - 0.25}] [expr {$x7 + 0.5}] [expr {$ycalb + 0.25}]
+rect metal3 -47.5 [expr {$ycal - 0.25}] [expr {$x6 + 0.5}] [expr {$ycal + 0.25}]
+set xg [gate $x7 $n7 0.13 [expr {$n7 / 2 - 1}]]
+via 1 $xg [expr {$yL - $w7 / 2.0 - 0.22}] h v
+rect metal2 [expr {$xg - 0.105}] $ycalb [expr {$xg + 0.105}] [expr {$yL - $w7 / 2.0 - 0.22}]
+set xg [gate $x6 2 0.13 0]
+via 1 $xg [expr {$yL - 1.22}] h v
+rect metal2 [expr {$xg - 0.105}] $ycal [expr {$xg + 0.105}] [expr {$yL - 1.22}]
+via 2 $xg $ycal
+
+# Tie the PMOS half's n-well ring to vdd
+# The tap leaves the ring's left side to keep clear of the gate bar.
+set xw [expr {$x7 - $n7 * 0.51 / 2 - 0.51}]
+via 1 $xw [expr {$yL + $w7 / 2.0 - 0.5}]
+rect metal2 [expr {$xw - 0.105}] [expr {$yL + $w7 / 2.0 - 0.5}] [expr {$xw + 0.105}] $yvdd
+via 2 $xw $yvdd
+
+# ---- Cs
+
+# Join the bottom plates and take them to tailn
+foreach x {-21.8 0.0 21.8} {
+    rect metal5 [expr {$x - 0.4}] [expr {$yC - $yplate}] [expr {$x + 0.4}] [expr {$yC + $yplate}]
+}
+rect metal5 [expr {$xtn - 0.5}] [expr {$yC + $yplate - 0.6}] [expr {$xtn + 0.5}] 13.6
+via 4 $xtn 13.3
+# Join the top plates and take them to tailp
+# The TopMetal1 sheet comes down to metal5 through TopVia1 on a landing clear of the bottom plates.
+rect metal6 -42.7 [expr {$yC - $yplate + 0.8}] 42.7 [expr {$yC + $yplate - 0.8}]
+rect metal6 [expr {$xtp - 1.6}] [expr {$yC + $yplate - 0.8}] [expr {$xtp + 0.3}] 16.0
+rect metal5 [expr {$xtp - 1.1}] 13.0 [expr {$xtp + 0.3}] 15.6
+rect via5 [expr {$xtp - 0.71}] 14.29 [expr {$xtp - 0.09}] 14.91
+via 4 $xtp 13.3
+rect metal4 [expr {$xtp - 0.3}] 12.9 [expr {$xtp + 0.3}] 15.0
+
+# ---- guard rings and vss
+
+# Run the vss spines down both sides
+rect metal1 -47.5 12.0 -45.9 $yL
+rect metal1 45.9 12.0 47.5 $yL
+# Join the rings across the gaps in the tail rows
+foreach y [list $yT1 $yT2] {
+    rect metal1 -2.3 [expr {$y - 2.0}] -1.1 [expr {$y + 2.0}]
+    rect metal1 1.1 [expr {$y - 2.0}] 2.3 [expr {$y + 2.0}]
+}
+# Take the vss straps down to the rings
+foreach y [list $yT1 $yT2] {
+    stack 1 3 -46.0 [expr {$y - 1.1}]
+    stack 1 3 46.0 [expr {$y - 1.1}]
+}
+# Join the other rings to the spines
+rect metal1 -47.5 [expr {$yR3 - 0.2}] -1.95 [expr {$yR3 + 0.2}]
+foreach x {-7.1 0.0 7.1} {
+    rect metal1 [expr {$x - 0.6}] [expr {$yin - 2.5}] [expr {$x + 0.6}] [expr {$yin + 2.5}]
+}
+rect metal1 -47.5 [expr {$yin - 0.2}] -13.6 [expr {$yin + 0.2}]
+rect metal1 13.6 [expr {$yin - 0.2}] 47.5 [expr {$yin + 0.2}]
+
+# Tie the dummies' gates to their rings; the link above already runs through their columns
+foreach x [list [expr {-$xdum}] $xdum] {
+    rect metal1 [expr {$x - 0.15}] [expr {$yin - 3.1}] [expr {$x + 0.15}] [expr {$yin - 2.7}]
+}
+rect metal1 -47.5 [expr {$yL - 0.2}] -18.9 [expr {$yL + 0.2}]
+rect metal1 18.9 [expr {$yL - 0.2}] 47.5 [expr {$yL + 0.2}]
+rect metal1 [expr {$x6 + 0.9}] [expr {$yL - 0.2}] 14.1 [expr {$yL + 0.2}]
+
+puts "ctle: wired"
+
+# ---- ports
+
+pin inp metal3 -47.3 $yinp
+pin inn metal3 -47.3 $yinn
+pin outp metal4 $xo [expr {$ytopedge - 0.3}]
+pin outn metal4 [expr {-$xo}] [expr {$ytopedge - 0.3}]
+pin ibias metal2 -47.3 $yb
+pin cal metal3 -47.3 $ycal
+pin calb metal2 -47.3 $ycalb
+pin vdd metal3 -47.3 $yvdd
+pin vss metal1 -46.7 30.0
+
+select top cell
+# Print Magic's own rule check and write the GDS
+# The kit's KLayout deck is the judge; this check is a first look.
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "magic drc: [llength $boxes] x $why at [lindex $boxes 0]"
+}
+file mkdir [file dirname $out]
+calma write $out
+puts "ctle: wrote $out"
+quit -noprompt

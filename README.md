@@ -68,15 +68,23 @@ the slicer input at tt is plotted in
 `doc/eye_tt.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
 `doc/training_tt.png`.
 
+The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
+figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in
+`signoff run signoff/ctle.toml`, which signs it off whole (SIGNOFF PASS), and every bench of
+`signoff/ovaleye.toml` simulates its extracted netlist. It covers 6,422 um2 (93 by 69 um) and
+carries 533.1 fF of wiring capacitance, and extraction costs it at most 0.1 dB of peaking.
+
+![CTLE layout](doc/ctle_layout.png)
+
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where
 only the DAC step leaves its planned range.
 
 ## Using it
 
-You need the machine's EDA tools: ngspice 45 with the kit's OSDI models, xschem, Icarus
-Verilog (iverilog, vvp), Verilator, Yosys with read_slang, OpenVAF, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's benches against the
+You need the machine's EDA tools: ngspice 45 with the kit's OSDI models, xschem, Magic, the
+KLayout Python module of `$PYTHON_EXE`, Icarus Verilog (iverilog, vvp), Verilator, Yosys with
+read_slang, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's benches against the
 specification. Only a `signoff run` whose last line is `SIGNOFF PASS` signs the design off.
 `make lane` and `make test` first install the Python packages of `requirements.txt` (numpy,
 scipy, scikit-rf, matplotlib and pytest). `.ci/run` installs make from Debian's packages,
@@ -84,8 +92,10 @@ checks the tools and then calls `make test`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Netlists the schematics and runs the typical lane: block simulations, the model, the logic trained on the model, and the whole transistor lane with the logic's codes, printing its figures |
-| `make test` | Netlists the schematics, lints and synthesises the logic, runs the unit tests and `signoff run` on each configuration in `signoff/` |
+| `make layout` | Draws the CTLE in Magic from `layout/ctle.tcl` into `build/layout/ctle.gds` |
+| `make lane` | Netlists the schematics, draws the CTLE and runs the typical lane: block simulations, the model, the logic trained on the model, and the whole transistor lane with the logic's codes, printing its figures |
+| `make test` | Netlists the schematics, draws the CTLE, lints and synthesises the logic, runs the unit tests and `signoff run` on each configuration in `signoff/` (`ctle.toml`: DRC, LVS and peaking of the drawn CTLE; `ovaleye.toml`: every other row) |
+| `make doc/ctle_layout.png` | Draws the CTLE's layout plot from its GDS |
 | `make rtl` | Lints ovaleye_ctrl with Verilator and synthesises it with Yosys |
 | `make logic` | Runs the logic bench and the reset test in Icarus on `tests/cases/training_tt.txt` |
 | `make training-table` | Runs the model bench at tt and copies the training table it wrote to `tests/cases/training_tt.txt` |
@@ -99,9 +109,10 @@ checks the tools and then calls `make test`.
 |---|---|
 | `xschem/` | one schematic and symbol for each leaf block, and the flip-flops they use |
 | `spice/` | `rx_phase` and `rx_lane`, and the channel ladder with its generator |
+| `layout/` | the CTLE's Magic Tcl script, the EXTBlock step for Magic's rppd and the plot generator |
 | `rtl/`, `tb/` | ovaleye_ctrl in SystemVerilog, its Icarus benches and the slicer emulator |
 | `benches/` | sign-off decks, the lane and logic bench scripts and the block decks they run |
 | `model/ovaleye/` | the link model, channel model, noise and budgets, and measurement code |
 | `tests/` | unit tests, with their hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`ovaleye.toml`, and `ctle.toml` for the drawn CTLE), the locked limits and the pending list |
 | `doc/` | datasheet, control logic, design review table, design-failure notes and studies |

@@ -142,17 +142,73 @@ The lane places the bench edges that much ahead of the model's sampling instant.
 The delays come from the lane bench's own runs of the deck at each corner; the times from
 edge to q come from the slicer's block runs.
 
+## CTLE layout
+
+![CTLE layout](ctle_layout.png)
+
+The CTLE is the one drawn block. You draw it with `make layout`, which runs
+`layout/ctle.tcl` in Magic to place the kit's devices with Magic's own sg13g2 generators and
+wire and label them, then adds the EXTBlock layer that Magic leaves out of its rppd bodies
+(`layout/extblock.py`). The GDS is written to `build/layout/ctle.gds` and is not committed.
+`make doc/ctle_layout.png` draws the plot above from it with the kit's layer colours.
+
+The rows of the layout, from the bottom:
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| Cs | four 20 by 20 um MIM units, 2.46 pF | one TopMetal1 sheet joins the top plates (tailp), metal5 joins the bottom plates (tailn) |
+| Tails | two halves of 31 fingers (4 um by 1 um) for each tail, and the 4 um bias reference | cross-quad with the reference in the middle of the upper row, so both tails share one centroid on the axis |
+| Rs | one rppd bar, 2 by 2 um | turned so that its ends lie under the two tail risers |
+| Input pair | two halves of ten 5 um fingers for each side | ABBA, with a dummy at each end of the row |
+| Loads and cal gate | two rppd loads and the cal gate's NMOS and PMOS halves | each load above its own output riser, the cal gate between them at the outputs |
+
+Every device has its own substrate or n-well ring, and metal1 spines join the substrate rings
+to vss at both sides. The tail risers run on metal4 at 1.28 um either side of the axis, equal
+in length, from Cs through both tail rows and Rs to the input pair's source straps. The ports
+are labelled on metal in the top cell (inp, inn, ibias, cal, calb and vdd at the left edge,
+outp and outn at the top, vss on the left spine). The route from the CTLE to its six slicers
+lies outside this layout, and rx_lane and the ctle and input benches carry it as 30 fF a side.
+
+| Figure | Value | Source |
+|---|---|---|
+| Area (ctle.area_um2) | 6,422 um2 (93 by 69 um) | `signoff run signoff/ctle.toml` |
+| Wiring capacitance (ctle.wiring_fF) | 533.1 fF | same run, Magic's extraction, capacitance only |
+| of which ibias to vss | 171 fF | extracted netlist; the bias bus runs the width of the tail rows |
+| outp to tailn, outn to tailp | 31.8 fF each | extracted netlist; mostly the input pair's drain and source columns side by side in each device |
+| outp to outn | 21.9 fF | extracted netlist |
+| DRC (kit KLayout deck), LVS (Magic and netgen) | 0 errors, match | `signoff run signoff/ctle.toml`, verdict SIGNOFF PASS |
+
+Peaking at 1 GHz over DC gain, and each tail's lowest drain voltage on the +-400 mV PAM4
+staircase, loaded by the six slicer schematics and the 30 fF route estimate
+(`signoff sim signoff/ctle.toml ctle` with and without `--schematic`):
+
+| Corner | Temperature | Peaking, schematic | Peaking, extracted | Lowest tail, extracted |
+|---|---|---|---|---|
+| tt | -40 C | 7.93 dB | 7.91 dB | 0.284 V |
+| tt | 27 C | 7.75 dB | 7.72 dB | 0.317 V |
+| tt | 125 C | 7.40 dB | 7.35 dB | 0.367 V |
+| ss_hot | -40 C | 8.65 dB | 8.58 dB | 0.236 V |
+| ss_hot | 27 C | 8.44 dB | 8.36 dB | 0.265 V |
+| ss_hot | 125 C | 8.02 dB | 7.92 dB | 0.312 V |
+| ff_cold | -40 C | 7.25 dB | 7.27 dB | 0.336 V |
+| ff_cold | 27 C | 7.09 dB | 7.10 dB | 0.370 V |
+| ff_cold | 125 C | 6.77 dB | 6.77 dB | 0.421 V |
+
+Extraction costs at most 0.1 dB of peaking (ss_hot): the outputs gain about 30 fF a side of
+wiring, most of it to the opposite tail, against the six slicers' input pairs and the route.
+The worst case stays at ff_cold and 125 C, 0.77 dB above the limit.
+
 ## Power
 
 The whole lane draws 1.20 pJ/bit at tt (4.8 mW at 4 Gb/s), 1.11 pJ/bit at ss_hot and
 1.30 pJ/bit at ff_cold, from the mean supply current of the transistor lane over its compared
 window, with the 20 uA bias and both clock buffers included (schematic lane runs).
 
-Power of each block alone, from its own bench at tt (schematic):
+Power of each block alone, from its own bench at tt (schematic, the CTLE extracted):
 
 | Block | Count in the lane | Power each | Bench |
 |---|---|---|---|
-| ctle | 1 | 3.03 mW | `benches/ctle.sp` operating point |
+| ctle | 1 | 3.04 mW | `benches/ctle.sp` operating point, extracted layout |
 | slicer | 6 | 0.145 mW at 1 GHz, decision changing every cycle | slicer transient at 1 GHz |
 | thr_dac | 6 | 0.05 mW | `benches/blocks/dac_transfer.sp` |
 | therm2gray | 2 | 0.011 mW | `benches/demux.sp` |

@@ -136,3 +136,34 @@ that never flip made ngspice abort now and then on its own heap check ("corrupte
 prev_size"), in about one run of five, with the same deck and inputs. The product deck has not
 aborted in any run so far. The test runs such a deck again, at most three times, only when
 ngspice aborts with that message, and prints each retry.
+
+## CTLE layout
+
+These come from the runs of `layout/ctle.tcl` while it was drawn: Magic's own rule check,
+which the script prints, then `signoff run signoff/ctle.toml --only drc,lvs`.
+
+**The tails' generated gate contacts broke metal2 spacing.** Magic's generator puts a via and
+a metal2 pad on every gate contact; at 1 um length those pads sit 0.2 um or less from the
+source and drain columns' metal2, 324 errors in one 31-finger tail. Every device is now drawn
+with `viagate 0`, and the script drops its own via onto the gate bar only where a gate leaves
+the device.
+
+**Gate vias too close to the column vias.** At 0.13 um length a gate via on the bar lies
+0.207 um, corner to corner, from the last via of the neighbouring columns, under the 0.21 um
+of Via1 spacing that Magic checks. The short devices now stop their column vias short of the
+ends (90 % of the width, 70 % for the 2 um fingers of the cal gate's NMOS half), which keeps
+room for the strap cuts.
+
+**Notches and small pads.** A 0.2 um wire meeting a 0.21 um via pad left 5 nm notches that
+Magic reports as metal2 spacing, and the pads between two cuts of a stack were under the
+0.144 um2 minimum area of their metal. Wires are now as wide as the pads they meet, and every
+metal between two cuts of a stack gets an upright pad of 0.21 by 0.7 um.
+
+**LVS found no Rs and no loads.** Magic writes rppd without EXTBlock, so the resistor bodies
+are no devices for the extraction. The first `layout/extblock.py` put EXTBlock over the gate
+poly that touches each body, which covered the two heads but not the body between them, and
+LVS still refused the three resistors. It now covers body and heads together, grown by
+0.2 um, and LVS matches.
+
+None of these reached a simulation; the first GDS that passed DRC and LVS is the one the
+benches use, and its peaking is within 0.1 dB of the schematic at every corner and temperature.
