@@ -3,6 +3,7 @@
 # Open the top cell, in um with x = 0 on the axis of symmetry
 set out build/layout/ctle.gds
 
+set xedge -49.0
 cellname create ctle
 load ctle
 box 0 0 0 0
@@ -158,7 +159,7 @@ via 2 [col 0 1 1 1] [expr {$yT1 - 1.1}]
 
 # Drop the gates and the reference's drain onto the bias bus
 set yb [expr {($yT1 + $yT2) / 2.0}]
-rect metal2 -47.5 [expr {$yb - 0.25}] $xend [expr {$yb + 0.25}]
+rect metal2 $xedge [expr {$yb - 0.25}] $xend [expr {$yb + 0.25}]
 foreach xc [list [expr {-$xq}] $xq] {
     foreach j {3 15 27} {
         set xg [gate $xc 31 1 $j]
@@ -214,8 +215,8 @@ via 3 $xtn [expr {$yin - 1.65}]
 # Drop the gates onto the inp and inn buses
 set yinp [expr {$yin - 4.3}]
 set yinn [expr {$yin - 5.1}]
-rect metal3 -47.5 [expr {$yinp - 0.25}] 14.0 [expr {$yinp + 0.25}]
-rect metal3 -47.5 [expr {$yinn - 0.25}] 14.0 [expr {$yinn + 0.25}]
+rect metal3 $xedge [expr {$yinp - 0.25}] 14.0 [expr {$yinp + 0.25}]
+rect metal3 $xedge [expr {$yinn - 0.25}] 14.0 [expr {$yinn + 0.25}]
 foreach {xc ybus} [list [expr {-$xa}] $yinp $xa $yinp [expr {-$xb}] $yinn $xb $yinn] {
     foreach j {2 7} {
         set xg [gate $xc 10 0.13 $j]
@@ -228,7 +229,7 @@ foreach {xc ybus} [list [expr {-$xa}] $yinp $xa $yinp [expr {-$xb}] $yinn $xb $y
 # ---- outputs, loads and cal gate
 
 # Run the output risers to the top edge
-set ytopedge 57.0
+set ytopedge 57.6
 rect metal4 [expr {-$xo - 0.4}] [expr {$yin + 0.1}] [expr {-$xo + 0.4}] $ytopedge
 rect metal4 [expr {$xo - 0.4}] [expr {$yin + 0.1}] [expr {$xo + 0.4}] $ytopedge
 via 3 [expr {-$xo}] [expr {$yin + 1.65}]
@@ -236,7 +237,7 @@ via 3 $xo [expr {$yin + 0.55}]
 
 # Connect the loads to their risers and to vdd
 set yvdd [expr {$yL + 4.3}]
-rect metal3 -47.5 [expr {$yvdd - 0.4}] 20.0 [expr {$yvdd + 0.4}]
+rect metal3 $xedge [expr {$yvdd - 0.4}] 20.0 [expr {$yvdd + 0.4}]
 foreach x [list [expr {-$xr}] $xr] {
     stack 2 4 $x [expr {$yL - 1.43}]
     rect metal2 [expr {$x - 0.15}] [expr {$yL + 1.43}] [expr {$x + 0.15}] $yvdd
@@ -256,8 +257,8 @@ via 3 $xo [expr {$yL - 0.4}]
 # Drop the cal gates onto the calb and cal buses
 set ycalb [expr {$yL - 4.1}]
 set ycal [expr {$yL - 4.9}]
-rect metal2 -47.5 [expr {$ycalb - 0.25}] [expr {$x7 + 0.5}] [expr {$ycalb + 0.25}]
-rect metal3 -47.5 [expr {$ycal - 0.25}] [expr {$x6 + 0.5}] [expr {$ycal + 0.25}]
+rect metal2 $xedge [expr {$ycalb - 0.25}] [expr {$x7 + 0.5}] [expr {$ycalb + 0.25}]
+rect metal3 $xedge [expr {$ycal - 0.25}] [expr {$x6 + 0.5}] [expr {$ycal + 0.25}]
 set xg [gate $x7 $n7 0.13 [expr {$n7 / 2 - 1}]]
 via 1 $xg [expr {$yL - $w7 / 2.0 - 0.22}] h v
 rect metal2 [expr {$xg - 0.105}] $ycalb [expr {$xg + 0.105}] [expr {$yL - $w7 / 2.0 - 0.22}]
@@ -323,17 +324,30 @@ rect metal1 [expr {$x6 + 0.9}] [expr {$yL - 0.2}] 14.1 [expr {$yL + 0.2}]
 
 puts "ctle: wired"
 
+# Surround the block with a substrate ring joined to both spines
+set xring 48.3
+set yring0 -11.6
+set yring1 56.3
+foreach {x1 y1 x2 y2} [list -$xring $yring0 $xring $yring0 -$xring $yring1 $xring $yring1 \
+                           -$xring $yring0 -$xring $yring1 $xring $yring0 $xring $yring1] {
+    rect psubdiff [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+    rect psubdiffcont [expr {$x1 - 0.13}] [expr {$y1 - 0.13}] [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
+    rect metal1 [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+}
+rect metal1 -$xring 12.0 -47.5 $yL
+rect metal1 47.5 12.0 $xring $yL
+
 # ---- ports
 
-pin inp metal3 -47.3 $yinp
-pin inn metal3 -47.3 $yinn
+pin inp metal3 [expr {$xedge + 0.2}] $yinp
+pin inn metal3 [expr {$xedge + 0.2}] $yinn
 pin outp metal4 $xo [expr {$ytopedge - 0.3}]
 pin outn metal4 [expr {-$xo}] [expr {$ytopedge - 0.3}]
-pin ibias metal2 -47.3 $yb
-pin cal metal3 -47.3 $ycal
-pin calb metal2 -47.3 $ycalb
-pin vdd metal3 -47.3 $yvdd
-pin vss metal1 -46.7 30.0
+pin ibias metal2 [expr {$xedge + 0.2}] $yb
+pin cal metal3 [expr {$xedge + 0.2}] $ycal
+pin calb metal2 [expr {$xedge + 0.2}] $ycalb
+pin vdd metal3 [expr {$xedge + 0.2}] $yvdd
+pin vss metal1 -$xring 30.0
 
 select top cell
 # Print Magic's own rule check and write the GDS

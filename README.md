@@ -71,8 +71,8 @@ the slicer input at tt is plotted in
 The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in
 `signoff run signoff/ctle.toml`, which signs it off whole (SIGNOFF PASS), and every bench of
-`signoff/ovaleye.toml` simulates its extracted netlist. It covers 6,422 um2 (93 by 69 um) and
-carries 533.1 fF of wiring capacitance, and extraction costs it at most 0.1 dB of peaking.
+`signoff/ovaleye.toml` simulates its extracted netlist. It covers 6,788 um2 (98 by 70 um) and
+carries 535.2 fF of wiring capacitance, and extraction costs it at most 0.1 dB of peaking.
 
 ![CTLE layout](doc/ctle_layout.png)
 

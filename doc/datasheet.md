@@ -162,17 +162,17 @@ The rows of the layout, from the bottom:
 | Input pair | two halves of ten 5 um fingers for each side | ABBA, with a dummy at each end of the row |
 | Loads and cal gate | two rppd loads and the cal gate's NMOS and PMOS halves | each load above its own output riser, the cal gate between them at the outputs |
 
-Every device has its own substrate or n-well ring, and metal1 spines join the substrate rings
-to vss at both sides. The tail risers run on metal4 at 1.28 um either side of the axis, equal
+Every device has its own substrate or n-well ring, a substrate ring surrounds the whole block,
+and metal1 spines join the substrate rings to vss at both sides. The tail risers run on metal4 at 1.28 um either side of the axis, equal
 in length, from Cs through both tail rows and Rs to the input pair's source straps. The ports
 are labelled on metal in the top cell (inp, inn, ibias, cal, calb and vdd at the left edge,
-outp and outn at the top, vss on the left spine). The route from the CTLE to its six slicers
+outp and outn at the top, vss on the outer ring). The route from the CTLE to its six slicers
 lies outside this layout, and rx_lane and the ctle and input benches carry it as 30 fF a side.
 
 | Figure | Value | Source |
 |---|---|---|
-| Area (ctle.area_um2) | 6,422 um2 (93 by 69 um) | `signoff run signoff/ctle.toml` |
-| Wiring capacitance (ctle.wiring_fF) | 533.1 fF | same run, Magic's extraction, capacitance only |
+| Area (ctle.area_um2) | 6,788 um2 (98 by 70 um) | `signoff run signoff/ctle.toml` |
+| Wiring capacitance (ctle.wiring_fF) | 535.2 fF | same run, Magic's extraction, capacitance only |
 | of which ibias to vss | 171 fF | extracted netlist; the bias bus runs the width of the tail rows |
 | outp to tailn, outn to tailp | 31.8 fF each | extracted netlist; mostly the input pair's drain and source columns side by side in each device |
 | outp to outn | 21.9 fF | extracted netlist |
