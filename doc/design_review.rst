@@ -217,7 +217,9 @@ was designed. The findings and the tests that cover them follow.
      - minor
      - The in-place offset run starts beside the other block runs, and training in Icarus
        takes about 6 s.
-     - The whole CI run on a clean clone, timed from its logs on 8 cores: spec check
-       2,182 s (the lanes are its critical path, block runs and training included), planted
-       faults 516 s, 48 minutes in all, over the 30-minute aim. The overrun stands in
-       ``signoff/pending`` as ``ci_time``.
+     - The whole CI run on a clean clone, timed from its logs on 8 cores. With the schematic
+       CTLE the spec check took 2,182 s (the lanes are its critical path, block runs and
+       training included) and the planted faults 516 s, 48 minutes in all. With the extracted
+       CTLE (186 devices where the schematic has nine) the spec check took 3,439 s, the
+       faults 1,017 s and the whole run 77 minutes, at 2.9 to 3.2 CPU s per lane bit. The
+       overrun of the 30-minute aim stands in ``signoff/pending`` as ``ci_time``.

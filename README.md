@@ -23,48 +23,52 @@ shorted, centres each phase's thresholds by counting symbols, and checks the PRB
 
 ## Results
 
-The lane figures below come from `signoff sim signoff/ovaleye.toml lane --corner CORNER` at each
-corner, the model figures from `signoff sim ... model --corner CORNER`, and the offset figures
-from `signoff sim ... offset`, all on the schematics with their estimated wire loads, since no
-layout is extracted yet. CI runs the same benches in one whole `signoff run` on a clean clone.
-Each lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the
-six codes that the control logic found when it trained on the model of the same corner. A run
-this short shows no low error rate, and ngspice's devices are silent in transient.
+All figures below come from the CI run of commit 7b80115, `.ci/run` on a clean clone with an
+empty HOME, which runs `signoff run signoff/ctle.toml` and `signoff run signoff/ovaleye.toml`
+whole. Every bench of the second simulates the CTLE's extracted layout (capacitance only) and
+the other blocks' schematics with their estimated wire loads. You get the same figures one
+corner at a time from `signoff sim signoff/ovaleye.toml lane --corner CORNER` (and `model`,
+`offset`, `ctle`, `input`, `demux`). Each lane run compares 264 symbols of PRBS7 PAM4 sent
+through the channel and pads, with the six codes that the control logic found when it trained
+on the model of the same corner. A run this short shows no low error rate, and ngspice's
+devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | schematic lane |
-| Smallest sub-eye at the slicer input | at least 30 mV | 70.0 mV | 66.9 mV | 76.1 mV | schematic lane |
-| Its width at the trained threshold | at least 0.3 UI | 0.69 UI | 0.67 UI | 0.73 UI | schematic lane |
-| Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.31 pJ/bit | schematic lane |
-| Model against lane, smallest sub-eye | at most 20 % | 1.4 % | 3.4 % | 1.1 % | model and schematic lane |
+| Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | transistor lane, CTLE extracted |
+| Smallest sub-eye at the slicer input | at least 30 mV | 70.0 mV | 67.4 mV | 76.7 mV | transistor lane, CTLE extracted |
+| Its width at the trained threshold | at least 0.3 UI | 0.66 UI | 0.64 UI | 0.70 UI | transistor lane, CTLE extracted |
+| Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | transistor lane, CTLE extracted |
+| Model against lane, smallest sub-eye | at most 20 % | 1.4 % | 2.3 % | 1.1 % | model and transistor lane |
 | Time-out flags when the logic trains on the model | 0 | 0 | 0 | 0 | RTL in Icarus on the model |
-| Model's noiseless PRBS7 sub-eye | at least 30 mV | 71.0 mV | 69.2 mV | 76.9 mV | model fed by schematic block runs |
-| Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.6 mV | 23.6 mV | 32.7 mV | model |
-| log10 of the symbol error rate, same noise and jitter | reported | -419 | -272 | -558 | model estimate |
-| Per-phase thresholds against one shared set | reported | 51.5 mV | 46.8 mV | 49.6 mV | model |
+| Model's noiseless PRBS7 sub-eye | at least 30 mV | 71.0 mV | 69.0 mV | 75.8 mV | model fed by block runs, CTLE extracted |
+| Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 29.1 mV | 23.7 mV | 31.7 mV | model |
+| log10 of the symbol error rate, same noise and jitter | reported | -357 | -286 | -540 | model estimate |
+| Per-phase thresholds against one shared set | reported | 44.2 mV | 47.2 mV | 48.3 mV | model |
 | Slicer offset after trim, worst of six and of 10 samples | at most 10 mV | 3.0 mV | 4.25 mV | 2.5 mV | schematic, `benches/offset.sp` |
 | Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.75 mV | 42.75 mV | schematic, `benches/offset.sp` |
-| CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.40 dB | 8.02 dB | 6.78 dB | schematic, `benches/ctle.sp` |
-| Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 24.0 dB | 21.1 dB | 25.2 dB | schematic, `benches/input.sp` |
+| CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.35 dB | 7.92 dB | 6.77 dB | extracted layout, `benches/ctle.sp` |
+| Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 23.1 dB | 20.6 dB | 24.2 dB | CTLE extracted, `benches/input.sp` |
 | Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 10, 0 | | | RTL in Icarus, `benches/logic.py` |
 
-The noise is the CTLE's output noise from a `.noise` run (324, 369 and 283 uV rms) and the
-slicer's input noise during integration (731, 810 and 699 uV rms), added in power. The jitter is
-an assumption, because the bench clocks carry none. The offset figures come from the whole
-`signoff run` of CI, ten fixed-seed mismatch samples at each corner.
+The noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316 and
+247 uV rms) and the slicer's input noise during integration (731, 810 and 699 uV rms), added in
+power. The jitter is an assumption, because the bench clocks carry none. The offset figures are
+ten fixed-seed mismatch samples at each corner.
 
 Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
 mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
 codes exchanged between the phases, the model shows the smallest sub-eye closed at every corner
-and the tt lane makes 8 errors in 264 symbols (`doc/per_phase_thresholds.md`). The lane bench
-costs about 2.1 CPU seconds per simulated bit, about 25 minutes at each corner for its 150 ns
-transient and 5 to 7 more for its block runs, the logic's training (about 141,000 clk250
-cycles, 6 s in Icarus) and the model. The whole CI run on a clean clone took 48 minutes on 8 cores (spec check
-2,182 s with the three lanes side by side, planted faults 516 s), verdict SIGNOFF OPEN with 17
-of 20 spec items and 3 of 3 faults passed, so it overruns the 30-minute aim. The lane's eye at
-the slicer input at tt is plotted in
+(-32.7, -33.0 and -22.8 mV in the CI run), and the tt lane made 8 errors in 264 symbols on the
+schematic CTLE (`doc/per_phase_thresholds.md`). The extracted CTLE holds 186 devices, since
+Magic extracts it finger by finger, where its schematic holds nine. With it the lane bench cost
+2.9 to 3.2 CPU seconds per simulated bit in this CI run, against 2.1 with the schematic CTLE in
+the previous one. The whole CI run took
+77 minutes on 8 cores (`signoff/ctle.toml` about 2.5 minutes, verdict SIGNOFF PASS; the spec
+check of `signoff/ovaleye.toml` 3,439 s with the three lanes side by side and its planted faults
+1,017 s, verdict SIGNOFF OPEN with 17 of 20 spec items and 3 of 3 faults passed), so it overruns
+the 30-minute aim. The lane's eye at the slicer input at tt (this CI run) is plotted in
 `doc/eye_tt.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
 `doc/training_tt.png`.
 
