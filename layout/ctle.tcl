@@ -68,10 +68,14 @@ proc pin {name layer x y} {
     port make $portindex
 }
 
-# Find the columns and gates of a generated MOS
-# Its nf fingers lie at a pitch of l + 0.38 um. Even columns are drains, odd ones sources.
+# Find the columns, gates, gate bars and ring of a generated MOS
+# Its nf fingers lie at a pitch of l + 0.38 um. Even columns are drains, odd ones sources. The
+# gate bars lie 0.22 um beyond the fingers' ends, and the ring's centre line 0.51 um beyond the
+# outer columns.
 proc col {xc nf l k} { expr {$xc + ($k - $nf / 2.0) * ($l + 0.38)} }
 proc gate {xc nf l j} { expr {$xc + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)} }
+proc bar {w} { expr {$w / 2.0 + 0.22} }
+proc half {nf l} { expr {$nf * ($l + 0.38) / 2.0 + 0.51} }
 
 # Cut every column of one parity up to a metal3 strap
 proc strap_cuts {xc nf l parity y} {
@@ -82,10 +86,11 @@ proc strap_cuts {xc nf l parity y} {
 
 # Place the tails and the bias reference as a cross-quad
 # Each tail is two halves of 31 fingers of the reference's 4 um by 1 um. The reference sits in
-# the middle of the upper row, so both tails share one centroid on the axis.
+# the middle of the upper row, so both tails share one centroid on the axis. Rings in a row
+# stand 1 um apart.
 set yT2 20.5
 set yT1 27.7
-set xq 24.1
+set xq [expr {[half 1 1] + 1.0 + [half 31 1]}]
 dev xm2a sg13_lv_nmos [expr {-$xq}] $yT1 0 w 4 l 1 nf 31 guard 1 conn_gates 1 viagate 0
 dev xm1  sg13_lv_nmos 0             $yT1 0 w 4 l 1 nf 1  guard 1 viagate 0
 dev xm3a sg13_lv_nmos $xq           $yT1 0 w 4 l 1 nf 31 guard 1 conn_gates 1 viagate 0
@@ -100,8 +105,8 @@ dev xr3 rppd 0 $yR3 90 w 2 l 2 bar 0 guard 1
 # Each side is two halves of ten 5 um fingers, so both sides share one centroid and see both
 # ends of the row.
 set yin 41.0
-set xa 10.68
-set xb 3.56
+set xb [expr {0.5 + [half 10 0.13]}]
+set xa [expr {$xb + 2 * [half 10 0.13] + 1.0}]
 dev xm4a sg13_lv_nmos [expr {-$xa}] $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
 dev xm5a sg13_lv_nmos [expr {-$xb}] $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
 dev xm5b sg13_lv_nmos $xb           $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
@@ -110,7 +115,7 @@ dev xm4b sg13_lv_nmos $xa           $yin 0 w 5 l 0.13 nf 10 guard 1 conn_gates 1
 # Place a dummy at each end of the row
 # Both outer halves then see a device beyond them, as the inner halves do. Every terminal is
 # tied to vss, so LVS drops them.
-set xdum [expr {$xa + 3.06 + 1.0 + 1.02}]
+set xdum [expr {$xa + [half 10 0.13] + 1.0 + [half 2 0.13]}]
 dev xdum1 sg13_lv_nmos [expr {-$xdum}] $yin 0 w 5 l 0.13 nf 2 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
 dev xdum2 sg13_lv_nmos $xdum         $yin 0 w 5 l 0.13 nf 2 guard 1 conn_gates 1 viagate 0 viasrc 90 viadrn 90
 
@@ -141,7 +146,7 @@ puts "ctle: devices placed"
 
 # Run tailp, tailn and vss straps over each tail row
 set xend 46.0
-foreach {y row} [list $yT1 1 $yT2 2] {
+foreach y [list $yT1 $yT2] {
     rect metal3 [expr {-$xend}] [expr {$y + 0.7}] $xend [expr {$y + 1.5}]
     rect metal3 [expr {-$xend}] [expr {$y - 0.4}] $xend [expr {$y + 0.4}]
     rect metal3 [expr {-$xend}] [expr {$y - 1.5}] $xend [expr {$y - 0.7}]
@@ -163,14 +168,14 @@ rect metal2 $xedge [expr {$yb - 0.25}] $xend [expr {$yb + 0.25}]
 foreach xc [list [expr {-$xq}] $xq] {
     foreach j {3 15 27} {
         set xg [gate $xc 31 1 $j]
-        via 1 $xg [expr {$yT1 - 2.22}] h v
-        rect metal2 [expr {$xg - 0.105}] $yb [expr {$xg + 0.105}] [expr {$yT1 - 2.22}]
-        via 1 $xg [expr {$yT2 + 2.22}] h v
-        rect metal2 [expr {$xg - 0.105}] $yb [expr {$xg + 0.105}] [expr {$yT2 + 2.22}]
+        via 1 $xg [expr {$yT1 - [bar 4]}] h v
+        rect metal2 [expr {$xg - 0.105}] $yb [expr {$xg + 0.105}] [expr {$yT1 - [bar 4]}]
+        via 1 $xg [expr {$yT2 + [bar 4]}] h v
+        rect metal2 [expr {$xg - 0.105}] $yb [expr {$xg + 0.105}] [expr {$yT2 + [bar 4]}]
     }
 }
-via 1 0 [expr {$yT1 - 2.22}] h v
-rect metal2 -0.105 $yb 0.105 [expr {$yT1 - 2.22}]
+via 1 0 [expr {$yT1 - [bar 4]}] h v
+rect metal2 -0.105 $yb 0.105 [expr {$yT1 - [bar 4]}]
 set xd [col 0 1 1 0]
 rect metal2 [expr {$xd - 0.105}] $yb [expr {$xd + 0.105}] [expr {$yT1 - 1.8}]
 
@@ -220,8 +225,8 @@ rect metal3 $xedge [expr {$yinn - 0.25}] 14.0 [expr {$yinn + 0.25}]
 foreach {xc ybus} [list [expr {-$xa}] $yinp $xa $yinp [expr {-$xb}] $yinn $xb $yinn] {
     foreach j {2 7} {
         set xg [gate $xc 10 0.13 $j]
-        via 1 $xg [expr {$yin - 2.72}] h v
-        rect metal2 [expr {$xg - 0.105}] $ybus [expr {$xg + 0.105}] [expr {$yin - 2.72}]
+        via 1 $xg [expr {$yin - [bar 5]}] h v
+        rect metal2 [expr {$xg - 0.105}] $ybus [expr {$xg + 0.105}] [expr {$yin - [bar 5]}]
         via 2 $xg $ybus
     }
 }
@@ -260,16 +265,16 @@ set ycal [expr {$yL - 4.9}]
 rect metal2 $xedge [expr {$ycalb - 0.25}] [expr {$x7 + 0.5}] [expr {$ycalb + 0.25}]
 rect metal3 $xedge [expr {$ycal - 0.25}] [expr {$x6 + 0.5}] [expr {$ycal + 0.25}]
 set xg [gate $x7 $n7 0.13 [expr {$n7 / 2 - 1}]]
-via 1 $xg [expr {$yL - $w7 / 2.0 - 0.22}] h v
-rect metal2 [expr {$xg - 0.105}] $ycalb [expr {$xg + 0.105}] [expr {$yL - $w7 / 2.0 - 0.22}]
+via 1 $xg [expr {$yL - [bar $w7]}] h v
+rect metal2 [expr {$xg - 0.105}] $ycalb [expr {$xg + 0.105}] [expr {$yL - [bar $w7]}]
 set xg [gate $x6 2 0.13 0]
-via 1 $xg [expr {$yL - 1.22}] h v
-rect metal2 [expr {$xg - 0.105}] $ycal [expr {$xg + 0.105}] [expr {$yL - 1.22}]
+via 1 $xg [expr {$yL - [bar 2]}] h v
+rect metal2 [expr {$xg - 0.105}] $ycal [expr {$xg + 0.105}] [expr {$yL - [bar 2]}]
 via 2 $xg $ycal
 
 # Tie the PMOS half's n-well ring to vdd
 # The tap leaves the ring's left side to keep clear of the gate bar.
-set xw [expr {$x7 - $n7 * 0.51 / 2 - 0.51}]
+set xw [expr {$x7 - [half $n7 0.13]}]
 via 1 $xw [expr {$yL + $w7 / 2.0 - 0.5}]
 rect metal2 [expr {$xw - 0.105}] [expr {$yL + $w7 / 2.0 - 0.5}] [expr {$xw + 0.105}] $yvdd
 via 2 $xw $yvdd
@@ -313,14 +318,15 @@ foreach x {-7.1 0.0 7.1} {
 }
 rect metal1 -47.5 [expr {$yin - 0.2}] -13.6 [expr {$yin + 0.2}]
 rect metal1 13.6 [expr {$yin - 0.2}] 47.5 [expr {$yin + 0.2}]
-
-# Tie the dummies' gates to their rings; the link above already runs through their columns
-foreach x [list [expr {-$xdum}] $xdum] {
-    rect metal1 [expr {$x - 0.15}] [expr {$yin - 3.1}] [expr {$x + 0.15}] [expr {$yin - 2.7}]
-}
 rect metal1 -47.5 [expr {$yL - 0.2}] -18.9 [expr {$yL + 0.2}]
 rect metal1 18.9 [expr {$yL - 0.2}] 47.5 [expr {$yL + 0.2}]
 rect metal1 [expr {$x6 + 0.9}] [expr {$yL - 0.2}] 14.1 [expr {$yL + 0.2}]
+
+# Tie the dummies' gates to their rings
+# The link to the spine at the row's height already runs through their columns.
+foreach x [list [expr {-$xdum}] $xdum] {
+    rect metal1 [expr {$x - 0.15}] [expr {$yin - 3.1}] [expr {$x + 0.15}] [expr {$yin - 2.7}]
+}
 
 puts "ctle: wired"
 

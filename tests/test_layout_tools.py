@@ -50,9 +50,7 @@ import sys, klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 layer = layout.find_layer(int(sys.argv[2]), int(sys.argv[3]))
-for cell in layout.each_cell():
-    if layer is None:
-        continue
+for cell in layout.each_cell() if layer is not None else []:
     for shape in cell.shapes(layer).each():
         b = shape.dbox
         print(cell.name, round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
