@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 
 # The drawn CTLE: Magic's generators place the kit's devices and the script wires them. Magic
 # leaves EXTBlock out of its rppd bodies; extblock.py adds it. The log keeps Magic's own rule check.
-layout: build/layout/ctle.gds
+layout: build/layout/ctle.gds build/layout/ctle_merged.spice
 
 build/layout/ctle.gds: layout/ctle.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -39,6 +39,26 @@ build/layout/ctle.gds: layout/ctle.tcl layout/extblock.py
 	@test -s $@ && ! grep -q "^Error" build/layout/magic.log || { tail -20 build/layout/magic.log; echo "Magic stopped before writing $@"; rm -f $@; exit 1; }
 	@grep 'magic drc' build/layout/magic.log || true
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# The CTLE as the benches of signoff/ovaleye.toml simulate it: Magic's extraction of the flattened
+# layout, capacitance only and every coupling kept, with the parallel fingers of each device merged
+# into one instance of m fingers. Each net keeps the junction area and perimeter that the fingers
+# give it, shorted dummies are dropped, the tail nets get the schematic's names and metal that only
+# couples gets a DC path, as in signoff's own extraction.
+build/layout/ctle_merged.spice: build/layout/ctle.gds layout/merge_fingers.awk
+	@mkdir -p build/layout/merged
+	printf '%s\n' 'crashbackups stop' 'drc off' 'gds read ../ctle.gds' 'load ctle' 'flatten ctle_flat' \
+		'load ctle_flat' 'extract do local' 'extract no resistance' 'extract do aliases' 'extract all' \
+		'ext2spice lvs' 'ext2spice hierarchy off' 'ext2spice cthresh 0' 'ext2spice merge none' \
+		'ext2spice -o ctle_flat.spice' 'puts "extraction finished"' 'quit -noprompt' > build/layout/merged/extract.tcl
+	cd build/layout/merged && rm -f ctle_flat.spice && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl \
+		< /dev/null > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@grep -q '^extraction finished' build/layout/merged/extract.log && test -s build/layout/merged/ctle_flat.spice || \
+		{ tail -20 build/layout/merged/extract.log; echo "Magic wrote no extraction of the CTLE"; exit 1; }
+	sort -k 2 build/layout/merged/ctle_flat.spice | awk -f layout/merge_fingers.awk > $@.new
+	@test $$(grep -c '^XM' $@.new) -ge 7 && grep -q '^Cw' $@.new || { echo "no merged devices in $@.new"; exit 1; }
+	mv $@.new $@
+
 
 # Picture of the drawn CTLE for the datasheet
 doc/ctle_layout.png: build/layout/ctle.gds layout/png.py
@@ -61,6 +81,31 @@ crossed: setup netlists layout
 lane-exchanged: setup netlists layout
 	OVALEYE_LANE_CODES=exchanged signoff sim signoff/ovaleye.toml lane --corner tt --out build/lane-exchanged
 
+# Typical lane with both bench clock edges moved, outside CI. Each shift is a whole lane run,
+# so the runs go two at a time through the per-shift targets.
+MARGIN_SHIFTS := -60 -30 0 30 60
+MARGIN_RUNS := $(patsubst %,build/margin-scan/%/done,$(MARGIN_SHIFTS))
+
+.PHONY: margin-scan margin-plot
+
+margin-scan: setup netlists layout
+	rm -rf build/margin-scan
+	$(MAKE) -j2 $(MARGIN_RUNS)
+	$(MAKE) margin-plot
+
+margin-plot:
+	$(PYTHON) benches/margin_scan.py $(patsubst %,build/margin-scan/%,$(MARGIN_SHIFTS)) --png doc/margin_scan.png
+
+# signoff sim exits 1 when a figure misses the specification's limit, which a moved edge can
+# do, so a run counts as finished by the bench's own last line instead.
+build/margin-scan/%/done:
+	@mkdir -p build/margin-scan
+	OVALEYE_EDGE_SHIFT_PS=$* signoff sim signoff/ovaleye.toml lane --corner tt --out build/margin-scan/$* \
+		> build/margin-scan/$*.txt 2>&1; test $$? -le 1 || { tail -20 build/margin-scan/$*.txt; exit 1; }
+	@grep -q '^edge_shift_ps = ' build/margin-scan/$*/spec/lane/tt/command.log || \
+		{ tail -20 build/margin-scan/$*.txt; echo "the lane at $* ps did not finish"; exit 1; }
+	touch $@
+
 # Training table of the logic bench, written by the model bench at tt
 training-table: setup netlists layout
 	signoff sim signoff/ovaleye.toml model --corner tt
@@ -81,6 +126,12 @@ rtl:
 
 logic: rtl
 	$(PYTHON) benches/logic.py
+
+# Control logic through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/flow.py
 
 signoff: setup netlists layout
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

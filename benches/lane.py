@@ -58,6 +58,12 @@ SLICER_SHIFTS = {
     (1, "hi"): ("xm1", 0.005),
 }
 
+# Slicer memory band from the offset bench and kickback between the phases from the kickback
+# bench, in volts, for the link budget. At ff_cold the kickback is the larger of the bench's fine
+# read (0.52 mV) and a read by hand on a fine ramp placed 1.9 mV higher (1.05 mV).
+MEMORY_BAND = {"tt": 2.5e-3, "ss_hot": 1.0e-3, "ff_cold": 4.5e-3}
+PHASE_KICKBACK = {"tt": 0.017e-3, "ss_hot": 0.010e-3, "ff_cold": 1.05e-3}
+
 # Symbol order within d, oldest first: (msb bit, lsb bit)
 WORD_ORDER = [(15, 14), (13, 12), (11, 10), (9, 8), (7, 6), (5, 4), (3, 2), (1, 0)]
 
@@ -77,6 +83,14 @@ vground vss 0 0
 vcommon vcm 0 {VCM}
 ireference vdd ibias {IBIAS}
 """
+
+# Feed each block type of the lane from its own source, the bias reference from the CTLE's
+BLOCKS = ("ctle", "dac", "slicer", "gray", "demux", "clkbuf", "divider", "esd")
+LANE_SUPPLIES = "\n".join([*(f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in BLOCKS), "vground vss 0 0",
+                           f"vcommon vcm 0 {VCM}", f"ireference vdd_ctle ibias {IBIAS}"])
+
+# Columns of the lane's wrdata file after its time
+LANE_COLUMNS = ["ctle_out", *(f"supply_{block}" for block in BLOCKS), "clk250", *(f"d{bit}" for bit in range(15, -1, -1))]
 
 CAL_RELEASED = "vcal cal 0 0\nvcalb calb 0 {vdd}"
 CAL_ASSERTED = "vcal cal 0 {vdd}\nvcalb calb 0 0"
@@ -133,6 +147,10 @@ class BehaviouralCorner:
             if not found or not netlist.is_file():
                 raise Failure(f"{cell} has no stand-in or no netlist at {netlist}")
             text += re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", netlist.read_text()).replace("\n.end\n", "\n")
+
+        # Stand in for the kit's wire load where no kit library is read
+        if not transistors:
+            text += ".subckt cparasitic plus minus params: c=0\ncwire plus minus {c}\n.ends cparasitic\n"
         self.netlist = self.folder / "cells.spice"
         self.netlist.write_text(text)
         self.init = kit / ".spiceinit" if transistors else None
@@ -250,16 +268,27 @@ def front_end_deck(corner, name, sequence, start, cal):
     return data["time"], data["ctle_out"]
 
 
-def front_end(corner):
-    """Pulse response and static levels of channel, pads, termination and CTLE.
+FRONT_END_STAIR = 10
 
-    A PRBS7 run at full amplitude gives the pulse by least squares, then a slow staircase of
-    the four levels gives the CTLE's static compression.
-    """
-    start, stair = 1e-9, 10
-    prbs = pam4.prbs7_levels(FRONT_END_SYMBOLS)
-    sequence = np.concatenate([prbs, np.repeat([-3, -1, 1, 3], stair)])
+
+def front_end(corner):
+    """Pulse response and static levels of channel, pads, termination and CTLE."""
+    start, sequence = front_end_sequence()
     t, out = front_end_deck(corner, "front_end", sequence, start, cal=False)
+    return front_end_response(t, out)
+
+
+def front_end_sequence():
+    """Start and levels of the front-end run: PRBS7 at full amplitude, then a slow staircase."""
+    prbs = pam4.prbs7_levels(FRONT_END_SYMBOLS)
+    return 1e-9, np.concatenate([prbs, np.repeat([-3, -1, 1, 3], FRONT_END_STAIR)])
+
+
+def front_end_response(t, out):
+    """Pulse by least squares from the PRBS7 part of the front-end run's CTLE output, and the
+    CTLE's static compression from its staircase."""
+    start, sequence = front_end_sequence()
+    prbs, stair = sequence[:FRONT_END_SYMBOLS], FRONT_END_STAIR
     keep = t < start + prbs.size * UI
     pulse, offset = link.pulse_from_prbs(t[keep], out[keep], prbs, start)
 
@@ -280,7 +309,7 @@ def front_end(corner):
 def cal_residual(corner):
     """Pulse response and offset of what live data leaves at the slicers with cal asserted."""
     if corner.behavioural:
-        return link.Pulse(np.array([0.0, UI, 2 * UI]), np.array([0.0, 1e-3, 0.0])), 0.0
+        return link.Pulse(np.array([0.0, UI, 2 * UI, 48 * UI]), np.array([0.0, 1e-3, 0.0, 0.0])), 0.0
     start = 1e-9
     prbs = pam4.prbs7_levels(FRONT_END_SYMBOLS)
     t, out = front_end_deck(corner, "cal_residual", prbs, start, cal=True)
@@ -314,18 +343,24 @@ def shift_lines(prefix):
             for (phase, name), (device, volts) in SLICER_SHIFTS.items()]
 
 
-def slicer_flips(corner, name, centre=0.0, span=0.048, code=DAC_ZERO):
+def slicer_flips(corner, name, centre=0.0, span=0.048, code=DAC_ZERO, stopped=None, slicers=SLICERS):
     """Input at the slicer pins, in V, at which each lane slicer flips with every DAC at one code,
-    measured in place with the lane's shifts while the CTLE input ramps over centre +- span."""
+    measured in place with the lane's shifts while the CTLE input ramps over centre +- span.
+    With stopped set to a phase, that phase's clock is held low and its slicers read nan, as do
+    slicers left out of slicers."""
     body = (ROOT / "benches/blocks/slicer_offsets.sp").read_text()
     marker, settings = "* slicer shifts\n", ".param centre=0 span=0.048 code=64\n"
-    if body.count(marker) != 1 or body.count(settings) != 1:
-        raise Failure("benches/blocks/slicer_offsets.sp lacks its single shift marker or settings line")
+    clocks = ".param clock0=1 clock180=1\n"
+    if body.count(marker) != 1 or body.count(settings) != 1 or body.count(clocks) != 1:
+        raise Failure("benches/blocks/slicer_offsets.sp lacks its single shift marker, settings or clock line")
     body = body.replace(marker, marker + "\n".join(shift_lines("")) + "\n")
     body = body.replace(settings, f".param centre={centre:.6g} span={span:.6g} code={code}\n")
+    if stopped is not None:
+        body = body.replace(clocks, f".param clock0={int(stopped != 0)} clock180={int(stopped != 1)}\n")
     folder = run_deck(corner, name, body)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    return np.array([figure(text, f"offset_p{phase}_{name}_mv") * 1e-3 for phase, name in SLICERS])
+    return np.array([np.nan if phase == stopped or (phase, level) not in slicers
+                     else figure(text, f"offset_p{phase}_{level}_mv") * 1e-3 for phase, level in SLICERS])
 
 
 def slicer_offsets(corner):
@@ -553,24 +588,65 @@ def model(corner):
             else max(phase["log10_ser"] for phase in phases)}
 
 
-def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture):
-    """Voltage and timing budgets of the smallest sub-eye of phase 0, the phase without skew."""
+def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, kickback=None, clock_path=None):
+    """Voltage and timing budgets of phase 0's smallest worst-case sub-eye, the phase without skew.
+
+    kickback is the largest shift of a slicer's threshold between the other phase running and
+    stopped (V), and clock_path what is left of the clock path delay once the bench edges are
+    placed (s). Without them the budget takes the stated figures below.
+    """
     step = float(np.mean(np.diff(transfer)))
+
+    # Main cursor of one level step through channel and pads into 100 ohm
+    dt = 1e-12
+    time_axis = np.arange(int(round(40e-9 / dt))) * dt
+    symbol = LEVEL_STEP * np.interp(time_axis, [0, EDGE, UI, UI + EDGE], [0, 1, 1, 0])
+    channel_cursor = float(np.max(channel.through(symbol, dt, lambda f: channel.s21(f, pads=True))))
 
     # Gain of channel, pads and CTLE at 1 GHz from the pulse, against one symbol at the line input
     spectrum = np.abs(np.sum(pulse.volts * np.exp(-2j * np.pi * 1e9 * pulse.time)) * np.mean(np.diff(pulse.time)))
-    symbol = LEVEL_STEP * UI * abs(np.sinc(1e9 * UI))
+    symbol_spectrum = LEVEL_STEP * UI * abs(np.sinc(1e9 * UI))
     loss = float(np.ravel(channel.loss_db(np.array([1e9]), pads=True))[0])
-    ctle_gain = 20 * np.log10(spectrum / symbol) + loss
-    voltage = noise_model.voltage_budget(pulse, instant, static, LAUNCH, loss, ctle_gain, 0.0, step, sigma,
-                                         JITTER_RMS, JITTER_PEAK)
+    ctle_gain = 20 * np.log10(spectrum / symbol_spectrum) + loss
 
-    # Width of phase 0's smallest sub-eye at its trained threshold
-    phase = phases[0]
-    eye = int(np.argmin([height for height, _ in phase["eyes"]]))
-    width = link.eye_width(pattern, pulse, instant, 0, eye, phase["thresholds"][eye], UI, static)
-    timing = noise_model.timing_budget(width, SKEW, aperture, JITTER_RMS, JITTER_PEAK, 0.0)
-    return voltage, timing
+    # Threshold error of slicer memory and kickback, unless given: half the offset bench's widest
+    # memory band (threshold after a high decision less after a low one, six slicers and ten
+    # samples, CI run of c644dae) and the kickback bench's largest change between the other phase
+    # clocked and stopped, at each corner
+    kickback_name = "Kickback, running less stopped"
+    if kickback is None:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        memory = MEMORY_BAND.get(corner, max(MEMORY_BAND.values()))
+        kickback = memory / 2 + PHASE_KICKBACK.get(corner, max(PHASE_KICKBACK.values()))
+        kickback_name = "Slicer memory and kickback"
+
+    # Clock path residual: the clock-delay deck bisects the data step's time, so the delay that
+    # places the bench edges is good to half its last interval
+    if clock_path is None:
+        deck = (ROOT / "benches/blocks/clock_delay.sp").read_text()
+        found = [re.search(pattern_text, deck) for pattern_text in
+                 (r"(?m)^set early = (\S+)$", r"(?m)^set late = (\S+)$", r"(?m)^repeat (\d+)$")]
+        if not all(found):
+            raise Failure("benches/blocks/clock_delay.sp lacks its bisection window or count")
+        early, late, count = (float(match.group(1)) for match in found)
+        clock_path = (late - early) / 2 ** count / 2
+
+    # Smallest sub-eye of phase 0 by peak distortion with noise and jitter
+    heights = noise_model.pda_sub_eyes(pulse, instant, static, sigma, JITTER_RMS, JITTER_PEAK)[1]
+    eye = int(np.argmin(heights))
+    voltage = noise_model.voltage_budget(pulse, instant, static, LAUNCH, channel_cursor, 0.0, step, kickback, sigma,
+                                         JITTER_RMS, JITTER_PEAK, eye=eye, kickback_name=kickback_name)
+
+    # Width of that sub-eye at its trained threshold
+    width = link.eye_width(pattern, pulse, instant, 0, eye, phases[0]["thresholds"][eye], UI, static)
+    timing = noise_model.timing_budget(width, SKEW, aperture, JITTER_RMS, JITTER_PEAK, clock_path,
+                                       eye_name=NAMES[eye])
+    levels = np.asarray(static, dtype=float)
+    figures = {"budget_channel_loss_db": loss, "budget_ctle_gain_db": ctle_gain,
+               "budget_channel_cursor_mv": channel_cursor * 1e3,
+               "budget_level_ratio": 3 * float(np.min(np.diff(levels))) / float(levels[3] - levels[0]),
+               "budget_width_ui": width}
+    return {"voltage": voltage, "timing": timing, "figures": figures}
 
 
 def print_model(result):
@@ -597,9 +673,11 @@ def print_model(result):
         print(f"p{index}_pda_eye_mv = {phase['pda'] * 1e3:.3f}")
         if phase["log10_ser"] is not None:
             print(f"p{index}_log10_ser = {phase['log10_ser']:.2f}")
-    for title, items in zip(("voltage", "timing"), result["budgets"]):
-        for item in items:
+    for title in ("voltage", "timing"):
+        for item in result["budgets"][title]:
             print(f"budget, {title}: {item.name}: {item.value:.2f} {item.unit}")
+    for name, value in result["budgets"]["figures"].items():
+        print(f"{name} = {value:.4f}")
     print(f"clock_delay_ps = {result['delay'] * 1e12:.2f}")
     print(f"sampling_instant_ps = {result['instant'] * 1e12:.2f}")
     print(f"dac_tau_ps = {result['tau'] * 1e12:.0f}")
@@ -631,12 +709,12 @@ def print_codes(result):
 
 # Transistor lane
 
-def lane(corner, result, exchange=False):
+def lane(corner, result, exchange=False, shift=None):
     symbols = WORDS * SYMBOLS_PER_WORD + 80
     levels = pam4.prbs7_levels(symbols)
     start = 1e-9
     # Place clk0's 50 % point so that its phase samples even symbols at the model's instant.
-    edge = (start + result["instant"] - result["delay"]) % (2 * UI)
+    edge = (start + result["instant"] + (shift or 0.0) - result["delay"]) % (2 * UI)
     stop = start + symbols * UI - 20e-9
     phases = result["phases"]
     lane_codes = [phases[1 - index if exchange else index]["codes"] for index in (0, 1)]
@@ -644,6 +722,8 @@ def lane(corner, result, exchange=False):
                   for phase, codes in zip(phases, lane_codes)]
     if exchange:
         progress("the two phases' codes are exchanged")
+    if shift is not None:
+        progress(f"both bench clock edges moved by {shift * 1e12:+.1f} ps")
     codes = []
     for phase, settings in enumerate(lane_codes):
         for name, code in zip(NAMES, settings):
@@ -656,7 +736,7 @@ def lane(corner, result, exchange=False):
     clock0 = edge - CLOCK_EDGE / 2
     clock1 = clock0 + UI + SKEW
     body = "\n".join([
-        SUPPLIES,
+        LANE_SUPPLIES,
         transmitter(*symbol_waveform(levels, start)),
         f"vclk0 clk0_open 0 pulse(0 {{vdd}} {clock0:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:g} {2 * UI:g})",
         f"vclk180 clk180_open 0 pulse(0 {{vdd}} {clock1:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:g} {2 * UI:g})",
@@ -664,26 +744,30 @@ def lane(corner, result, exchange=False):
         "vrst rst_open 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)\nrrst rst_open rst 50",
         CAL_RELEASED,
         *codes,
-        f"xlane rx_p rx_n vcm ibias clk0 clk180 rst cal calb {code_nets} {word_nets} clk250 vdd vss rx_lane",
+        f"xlane rx_p rx_n vcm ibias clk0 clk180 rst cal calb {code_nets} {word_nets} clk250 "
+        f"{' '.join(f'vdd_{block}' for block in BLOCKS)} vss rx_lane",
         ".control",
         "set num_threads=1",
-        *shift_lines("xlane."),
+        *([] if corner.behavioural else shift_lines("xlane.")),
+        # Solve with KLU, which changes no figure. A step bound above 10 ps moved the eye width
+        # by over 1 % (doc/lane_cost.md).
+        "option klu",
         f"tran 10p {stop:.6g}",
         "let ctle_out = v(xlane.eq_p) - v(xlane.eq_n)",
-        "let supply = -i(vsupply)",
+        *(f"let supply_{block} = -i(vsupply_{block})" for block in BLOCKS),
         "set wr_singlescale",
-        f"wrdata lane.txt ctle_out supply v(clk250) {' '.join(f'v(d{bit})' for bit in range(15, -1, -1))}",
+        f"wrdata lane.txt ctle_out {' '.join(f'supply_{block}' for block in BLOCKS)} v(clk250) "
+        f"{' '.join(f'v(d{bit})' for bit in range(15, -1, -1))}",
         ".endc",
     ])
     began = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder = run_deck(corner, "lane", body, minutes=80)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began + time.process_time()
-    names = ["ctle_out", "supply", "clk250"] + [f"d{bit}" for bit in range(15, -1, -1)]
-    data = waveform.read_wrdata(folder / "lane.txt", names, single_scale=True)
-    return analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds)
+    data = waveform.read_wrdata(folder / "lane.txt", LANE_COLUMNS, single_scale=True)
+    return analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, shift)
 
 
-def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds):
+def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, shift=None):
     t = data["time"]
 
     # Words on the falling edges of clk250
@@ -696,7 +780,7 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
 
     # Eye at the effective sampling instants
     index = np.arange(len(levels))
-    instants = start + index * UI + result["instant"] + (index % 2) * SKEW
+    instants = start + index * UI + result["instant"] + (shift or 0.0) + (index % 2) * SKEW
     keep = (instants > SETTLE) & (instants < stop - UI)
     heights, widths = [], []
     for phase in (0, 1):
@@ -717,7 +801,9 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
                "thresholds": thresholds, "codes": lane_codes, "offsets": result["offsets"].tolist(),
                "settle": SETTLE, "stop": stop}
     (corner.folder / "lane" / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
-    energy = measure.energy_pj_per_bit(t, data["supply"], corner.vdd, SETTLE, stop - UI)
+    currents = {block: data[f"supply_{block}"] for block in BLOCKS}
+    powers = measure.block_power_mw(t, currents, corner.vdd, SETTLE, stop - UI, BLOCKS)
+    energy = measure.energy_pj_per_bit(t, sum(currents.values()), corner.vdd, SETTLE, stop - UI)
     model_eye = result["eye"]
     print_codes(result)
     print(f"timeouts = {result['logic']['flags']}")
@@ -726,9 +812,28 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
     print(f"word_offset = {offset}")
     print(f"eye_height_mv = {heights[worst] * 1e3:.3f}")
     print(f"eye_width_ui = {widths[worst]:.4f}")
+    for block, power in powers.items():
+        print(f"power_{block}_mw = {power:.5g}")
+    print(f"power_total_mw = {sum(powers.values()):.5g}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"model_error_pct = {abs(model_eye - heights[worst]) / heights[worst] * 100:.2f}")
     print(f"cpu_seconds_per_bit = {cpu / ((stop) * 4e9):.3f}")
+    if shift is not None:
+        print(f"edge_shift_ps = {shift * 1e12:.1f}")
+
+
+def edge_shift():
+    """Shift of both bench clock edges in s from OVALEYE_EDGE_SHIFT_PS, None when it is not set."""
+    text = os.environ.get("OVALEYE_EDGE_SHIFT_PS")
+    if text is None:
+        return None
+    try:
+        picoseconds = float(text)
+    except ValueError:
+        raise Failure(f"OVALEYE_EDGE_SHIFT_PS is not a number of ps: {text!r}") from None
+    if not abs(picoseconds) <= UI * 1e12:
+        raise Failure(f"OVALEYE_EDGE_SHIFT_PS must lie within one UI either way, not {text}")
+    return picoseconds * 1e-12
 
 
 def main():
@@ -740,12 +845,13 @@ def main():
     arguments = parser.parse_args()
     try:
         corner = BehaviouralCorner(arguments.transistors) if arguments.behavioural else Corner()
+        shift = edge_shift()
         progress(f"{arguments.bench} at {corner.name}")
         result = model(corner)
         if arguments.bench == "model":
             print_model(result)
         else:
-            lane(corner, result, exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged")
+            lane(corner, result, exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift)
     except (Failure, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

@@ -32,8 +32,30 @@ yet* and stands in ``signoff/pending``.
        are placed.
      - Block deck ``benches/blocks/clock_delay.sp``, run by the model and lane benches at
        every corner, printing ``clock_delay_ps``, with its measures tested on stand-ins of
-       known delay (``tests/test_deck_measures.py``). The timing margin scan (edges moved by
-       60 ps either way) is *not covered yet*.
+       known delay (``tests/test_deck_measures.py``).
+
+       ``make margin-scan`` runs the lane bench at tt with both bench clock edges moved by
+       -60, -30, 0, +30 and +60 ps (``OVALEYE_EDGE_SHIFT_PS``), measures the eye at the
+       moved sampling instants and draws ``doc/margin_scan.png``. The trained codes are those
+       of the unmoved instant in every run. The scan was run once, at tt, before the lane
+       took the merged CTLE netlist and KLU (signoff's own CTLE extraction, the sparse
+       solver, the same 10 ps step bound), which change no lane figure
+       (``doc/lane_cost.md``). It gave:
+
+       ========== ====== ================ ======== ==================
+       Shift (ps) Errors Smallest sub-eye Width    Model, noiseless
+       ========== ====== ================ ======== ==================
+       -60        0      74.06 mV (p1 hi) 0.664 UI 75.90 mV
+       -30        0      70.93 mV (p1 hi) 0.664 UI 72.40 mV
+       0          0      70.02 mV (p1 hi) 0.665 UI 70.97 mV
+       +30        0      69.54 mV (p0 hi) 0.662 UI 70.85 mV
+       +60        0      70.26 mV (p0 hi) 0.663 UI 70.96 mV
+       ========== ====== ================ ======== ==================
+
+       Errors are counted over 264 symbols and the width is that of the smallest sub-eye at
+       its trained threshold. The model column is the noiseless smallest sub-eye of both
+       phases at the same offset. The model holds the specification's 30 mV from -158 to
+       +161 ps, so the scanned 60 ps leaves about 100 ps on either side.
    * - 3
      - An open sub-eye counts exactly 96, 64 and 32 per PRBS7 period in one phase, not 3/4,
        1/2 and 1/4 of 127, and a 16-word window repeats one position.
@@ -88,15 +110,47 @@ yet* and stands in ``signoff/pending``.
      - Large DAC steps are counted before they settle.
      - minor
      - Wait eight time constants after each code change.
-     - The logic waits 32 cycles after every code change, and logic bench case
-       ``slow_dac`` gives the emulated DAC a time constant longer than that wait. The model
-       bench measures the DAC's time constant at every corner (``dac_tau_ps``, 7.8 ns at
-       tt). The full-scale settling run to 1 mV at ss_hot is *not covered yet*.
+     - The logic waits 32 cycles of clk250 after every code change. With its pin register and
+       the shift, load and output registers between a slicer and d, the oldest decision that
+       it counts is made about 119 ns (30 cycles less one phase clock period) after the codes
+       change at the pins. Bench ``dac_settling`` (``benches/dac_settling.sp``, schematic
+       thr_dac, slicer and clkbuf) steps one DAC from code 127 to 0, 0 to 127 and 127 to 64
+       through 50 ohm with 50 ps edges. It times each step until the DAC's differential
+       output, loaded by its clocked slicer and sampled once a clock period, stays within
+       1 mV of its final value. Row ``dac_settling`` holds the worst step under 116 ns
+       (29 cycles). In ``signoff sim signoff/ovaleye.toml dac_settling`` the worst step
+       settled in 59.4 ns at ss_hot, 48.2 ns at tt and 38.7 ns at ff_cold. The steps of 127
+       to 0 and 0 to 127 settle within 0.05 ns of each other, and 127 to 64 4 to 7 ns
+       sooner. In runs by hand at ss_hot, five more DACs stepping on the same bias moved the
+       worst step by 0.1 ns, as did the slicer's clock held low. The deck's measures
+       are tested on a first-order stand-in with unequal time constants up and down
+       (``tests/test_deck_measures.py``). Logic bench case ``slow_dac`` gives the emulated
+       DAC a time constant longer than the wait, and the model bench measures the DAC's
+       time constant at every corner (``dac_tau_ps``, 7.8 ns at tt).
    * - 10
      - One phase's slicer reset kicks the shared CTLE output while the other samples.
      - minor
      - Each slicer's threshold is measured in place with the other phase running.
-     - *Not covered yet*.
+     - Bench ``kickback`` (``benches/kickback.py``) runs the in-place offset deck
+       ``benches/blocks/slicer_offsets.sp`` three times at each corner, with both phases
+       clocked and with each phase's clock held low through its 50 ohm source. The deck holds
+       the extracted CTLE and the schematic slicers, DACs, clkbuf and clkdiv4 with the lane's
+       fixed offsets. Its ramp moves the slicer pins by about 2.1 mV a step, so a slicer whose
+       threshold moved by 0.5 mV or more is read again on a ramp four times finer about its
+       own flip, with the other phase running and stopped. The bench prints each slicer's
+       threshold at code 64 running less stopped (``kickback.kickback_p0_lo_mv`` and so on)
+       and the largest magnitude (``kickback.kickback_mv``), which row ``kickback`` holds
+       under 2 mV. It runs on its own, once per corner, because in the model bench it would
+       also run in the lane bench, twice per corner and on the lane's critical path. In
+       ``signoff sim signoff/ovaleye.toml kickback`` no decision changed at tt or ss_hot
+       (largest difference 0.017 and 0.010 mV, so under one step). At ff_cold p1 mid moved by
+       one coarse step and read 0.52 mV on the fine ramp, and 1.05 mV on a fine ramp placed
+       1.9 mV higher at the CTLE input in a run by hand, so phase 0 moves it by 0.5 to 1 mV.
+       A study run by hand at tt, which is not signed off, removed the lane's offsets so that
+       all six flips fit a ramp with a step of 0.53 mV. There the middle of each threshold
+       moved by at most 0.012 mV, and phase 0's band between its thresholds after a high and
+       after a low decision widened from 1.5 to 2.6 mV with phase 1 stopped. Thresholds at
+       the outer codes were not run with a phase stopped.
    * - 11
      - The CPU budget left out settling, latency, block runs and faults.
      - major

@@ -15,9 +15,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from ovaleye import channel, waveform  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
 
-LANE_NAMES = ["ctle_out", "supply", "clk250"] + [f"d{bit}" for bit in range(15, -1, -1)]
+from ovaleye import channel, waveform  # noqa: E402
+from lane import LANE_COLUMNS  # noqa: E402
 
 
 def channel_loss(output):
@@ -37,27 +38,35 @@ def channel_loss(output):
     print(f"plots: wrote {output}")
 
 
-def lane_eye(folder, output):
-    """Eye at the slicer input from a transistor lane run, folded on the sampling instants."""
-    summary = json.loads((folder / "summary.json").read_text())
-    data = waveform.read_wrdata(folder / "lane.txt", LANE_NAMES, single_scale=True)
-    t, out = data["time"], data["ctle_out"]
-    ui = summary["ui"]
-    keep = (t > summary["settle"]) & (t < summary["stop"] - ui)
-    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=True)
-    for phase, axes_of_phase in enumerate(axes):
-        origin = summary["start"] + summary["instant"] + phase * (ui + summary["skew"])
-        folded = np.mod(t[keep] - origin + ui, 2 * ui) - ui
-        order = np.argsort(t[keep])
-        breaks = np.where(np.diff(folded[order]) < 0)[0] + 1
-        for trace_t, trace_v in zip(np.split(folded[order], breaks), np.split(out[keep][order], breaks)):
-            axes_of_phase.plot(trace_t * 1e12, trace_v * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
-        for threshold in summary["thresholds"][phase]:
-            axes_of_phase.axhline(threshold * 1e3, color="tab:red", linewidth=0.6)
-        axes_of_phase.axvline(0, color="grey", linewidth=0.6)
-        axes_of_phase.set_title(f"phase {phase}, {summary['corner']}")
-        axes_of_phase.set_xlabel("time from sampling instant (ps)")
-    axes[0].set_ylabel("CTLE output, differential (mV)")
+def lane_eyes(folders, output):
+    """Eyes at the slicer input from transistor lane runs, one row a corner, folded on each phase's
+    sampling instants and drawn as a density of the CTLE output."""
+    figure, axes = plt.subplots(len(folders), 2, figsize=(7, 2.3 * len(folders)), dpi=90, sharex=True,
+                                sharey=True, squeeze=False)
+    for row, folder in zip(axes, folders):
+        summary = json.loads((folder / "summary.json").read_text())
+        data = waveform.read_wrdata(folder / "lane.txt", LANE_COLUMNS, single_scale=True)
+        ui = summary["ui"]
+
+        # Resample evenly, since the simulator's time points crowd at the clock edges
+        t = np.arange(summary["settle"], summary["stop"] - ui, 2e-12)
+        out = np.interp(t, data["time"], data["ctle_out"])
+        for phase, panel in enumerate(row):
+            origin = summary["start"] + summary["instant"] + phase * (ui + summary["skew"])
+            folded = np.mod(t - origin + ui, 2 * ui) - ui
+            density, _, _ = np.histogram2d(folded * 1e12, out * 1e3, bins=(200, 165),
+                                           range=((-ui * 1e12, ui * 1e12), (-330, 330)))
+            # Quantise the density to a few shades, which keeps the PNG small
+            shade = np.ceil(4 * np.log1p(density.T) / np.log1p(density.max()))
+            panel.imshow(shade, origin="lower", aspect="auto", cmap=plt.get_cmap("Blues", 5), vmin=0, vmax=4,
+                         interpolation="nearest", extent=(-ui * 1e12, ui * 1e12, -330, 330))
+            for threshold in summary["thresholds"][phase]:
+                panel.axhline(threshold * 1e3, color="tab:red", linewidth=0.6)
+            panel.axvline(0, color="grey", linewidth=0.6)
+            panel.set_title(f"phase {phase}, {summary['corner']}", fontsize=9)
+        row[0].set_ylabel("CTLE output (mV)")
+    for panel in axes[-1]:
+        panel.set_xlabel("time from sampling instant (ps)")
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")
@@ -86,12 +95,13 @@ def training_trace(trace, output):
 
 def main():
     parser = argparse.ArgumentParser(description="Make the datasheet plots")
-    parser.add_argument("--lane", type=Path, help="run folder of a transistor lane (holds lane.txt and summary.json)")
+    parser.add_argument("--lanes", type=Path, nargs="+",
+                        help="run folders of transistor lanes, one a corner (each holds lane.txt and summary.json)")
     parser.add_argument("--trace", type=Path, help="training trace written by the model bench's logic run")
     arguments = parser.parse_args()
     channel_loss(ROOT / "doc/channel_loss.png")
-    if arguments.lane:
-        lane_eye(arguments.lane, ROOT / "doc/eye_tt.png")
+    if arguments.lanes:
+        lane_eyes(arguments.lanes, ROOT / "doc/eyes.png")
     if arguments.trace:
         training_trace(arguments.trace, ROOT / "doc/training_tt.png")
 

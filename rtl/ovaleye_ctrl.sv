@@ -67,6 +67,16 @@ module ovaleye_ctrl (
             d_fall <= d;
     end
 
+    // Retime d to the rising edge before the sequencer counts on it, to give the counters a whole cycle
+    logic [15:0] d_rise;
+
+    always_ff @(posedge clk250 or posedge reset) begin
+        if (reset)
+            d_rise <= '0;
+        else
+            d_rise <= d_fall;
+    end
+
     // Join two words of d, the older in the upper half
     logic        second;
     logic [15:0] older;
@@ -166,7 +176,7 @@ module ovaleye_ctrl (
     ovaleye_sequencer sequencer (
         .clk(clk250),
         .reset(reset),
-        .d(d_fall),
+        .d(d_rise),
         .word(word),
         .word_valid(word_valid),
         .restart(restart),

@@ -20,7 +20,12 @@ module ovaleye_prbs_check (
     logic [31:0] mismatch;
     logic        compared;
     logic [31:0] expected;
+    logic [4:0]  wrong_upper;
+    logic [4:0]  wrong_lower;
+    logic        halved;
     logic [5:0]  wrong;
+    logic        counted;
+    logic [16:0] sum;
 
     // Predict 32 bits from the last seven, oldest bit in word[31]
     logic [38:0] chain;
@@ -30,7 +35,7 @@ module ovaleye_prbs_check (
         assign chain[i] = chain[i + 7] ^ chain[i + 6];
     end
     assign expected = chain[31:0];
-    assign wrong = 6'($countones(mismatch));
+    assign sum = {1'b0, errors} + {11'b0, wrong};
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
@@ -39,6 +44,11 @@ module ovaleye_prbs_check (
             good <= '0;
             mismatch <= '0;
             compared <= 1'b0;
+            wrong_upper <= '0;
+            wrong_lower <= '0;
+            halved <= 1'b0;
+            wrong <= '0;
+            counted <= 1'b0;
             locked <= 1'b0;
             errors <= '0;
             words <= '0;
@@ -46,6 +56,8 @@ module ovaleye_prbs_check (
             seeded <= 1'b0;
             good <= '0;
             compared <= 1'b0;
+            halved <= 1'b0;
+            counted <= 1'b0;
             locked <= 1'b0;
             if (clear) begin
                 errors <= '0;
@@ -53,6 +65,8 @@ module ovaleye_prbs_check (
             end
         end else begin
             compared <= 1'b0;
+            halved <= 1'b0;
+            counted <= 1'b0;
 
             // Compare each new word with the prediction
             if (word_valid) begin
@@ -66,16 +80,13 @@ module ovaleye_prbs_check (
                 state <= (seeded && locked) ? expected[6:0] : word[6:0];
             end
 
-            // Count wrong bits, or lock after sixteen clean words
+            // Count a locked word's wrong bits by halves, or lock after sixteen clean words
             if (compared) begin
                 if (locked) begin
-                    if (errors <= 16'hffff - {10'b0, wrong})
-                        errors <= errors + {10'b0, wrong};
-                    else
-                        errors <= 16'hffff;
-                    if (words != 16'hffff)
-                        words <= words + 16'd1;
-                end else if (wrong == '0) begin
+                    wrong_upper <= 5'($countones(mismatch[31:16]));
+                    wrong_lower <= 5'($countones(mismatch[15:0]));
+                    halved <= 1'b1;
+                end else if (mismatch == '0) begin
                     good <= good + 4'd1;
                     if (good == LOCK_WORDS) begin
                         locked <= 1'b1;
@@ -85,6 +96,19 @@ module ovaleye_prbs_check (
                 end else begin
                     good <= '0;
                 end
+            end
+
+            // Join the halves
+            if (halved) begin
+                wrong <= {1'b0, wrong_upper} + {1'b0, wrong_lower};
+                counted <= 1'b1;
+            end
+
+            // Add them up, both counts stopping at full scale
+            if (counted) begin
+                errors <= sum[16] ? 16'hffff : sum[15:0];
+                if (words != 16'hffff)
+                    words <= words + 16'd1;
             end
         end
     end

@@ -48,11 +48,15 @@ module ovaleye_sequencer (
     localparam logic [1:0] HI = 2'd2;
 
     // Measurement states
-    localparam logic [2:0] PREPARE = 3'd0;
-    localparam logic [2:0] SETTLE = 3'd1;
-    localparam logic [2:0] COUNT = 3'd2;
-    localparam logic [2:0] EVALUATE = 3'd3;
-    localparam logic [2:0] VERIFY = 3'd4;
+    localparam logic [3:0] PREPARE = 4'd0;
+    localparam logic [3:0] LIMIT = 4'd1;
+    localparam logic [3:0] START = 4'd2;
+    localparam logic [3:0] SETTLE = 4'd3;
+    localparam logic [3:0] COUNT = 4'd4;
+    localparam logic [3:0] JUDGE = 4'd5;
+    localparam logic [3:0] EVALUATE = 4'd6;
+    localparam logic [3:0] PLACE = 4'd7;
+    localparam logic [3:0] VERIFY = 4'd8;
 
     localparam logic [15:0] WINDOW_LAST = 16'd253;
     localparam logic [9:0] ALL_ONES = 10'd1016;
@@ -65,7 +69,7 @@ module ovaleye_sequencer (
     logic             boot;
     logic [2:0]       next_step;
     logic [1:0]       level;
-    logic [2:0]       measure;
+    logic [3:0]       measure;
     logic [15:0]      timer;
     logic [26:0]      step_cycles;
     logic [1:0][9:0]  count;
@@ -89,6 +93,16 @@ module ovaleye_sequencer (
     logic [6:0]       best_first;
     logic [7:0]       best_length;
     logic [2:0]       below;
+
+    // Compares of the last count, taken in JUDGE
+    logic             at_target;
+    logic             under;
+    logic             last_code;
+    logic             longer;
+    logic             not_shorter;
+    logic [1:0]       empty;
+    logic [1:0]       full;
+    logic [1:0]       at_top;
 
     // Index of a slicer in p0_lo .. p1_hi order
     function automatic logic [2:0] slicer(input logic phase_of, input logic [1:0] which);
@@ -114,8 +128,6 @@ module ovaleye_sequencer (
     logic             phase;
     logic [9:0]       target;
     logic [9:0]       total;
-    logic             at_target;
-    logic             under;
     logic [6:0]       next_first;
     logic [7:0]       next_length;
     logic [6:0]       kept_first;
@@ -136,17 +148,15 @@ module ovaleye_sequencer (
     end
 
     // Track the runs of codes at the target, keeping the widest and the lower on a tie
-    assign at_target = (total == target);
-    assign under = (total < target);
     assign next_first = (at_target && run_length == '0) ? code : run_first;
     assign next_length = at_target ? run_length + 8'd1 : '0;
-    assign sweep_done = (under && below == STOP_AFTER - 3'd1) || code == sweep_end;
+    assign sweep_done = (under && below == STOP_AFTER - 3'd1) || last_code;
 
     always_comb begin
-        if (!at_target && run_length > best_length) begin
+        if (!at_target && longer) begin
             kept_first = run_first;
             kept_length = run_length;
-        end else if (sweep_done && at_target && next_length > best_length) begin
+        end else if (sweep_done && at_target && not_shorter) begin
             kept_first = next_first;
             kept_length = next_length;
         end else begin
@@ -154,26 +164,27 @@ module ovaleye_sequencer (
             kept_length = best_length;
         end
     end
-    assign centre = kept_first + 7'((kept_length - 8'd1) >> 1);
+    assign centre = best_first + 7'((best_length - 8'd1) >> 1);
 
     // Find the calibration edges of both phases
     for (genvar p = 0; p < 2; p++) begin : edges
-        assign edge_found[p] = !found[p] && count[p] == '0 && seen_all[p];
+        assign edge_found[p] = !found[p] && empty[p] && seen_all[p];
         assign zero_found[p] = 7'(({1'b0, last_all[p]} + {1'b0, probe[p]}) >> 1);
     end
 
     // Place lo's sweep below mid and hi's above it, each from its own zero
     logic [6:0]       mid_code;
+    logic [8:0]       lo_offset;
+    logic [8:0]       hi_offset;
     logic [8:0]       lo_last;
     logic [8:0]       hi_first;
     logic [6:0]       hi_start;
 
     assign mid_code = codes[slicer(phase, MID)];
-    assign lo_last = {2'b0, zeros[slicer(phase, LO)]} + {2'b0, mid_code} - {2'b0, zeros[slicer(phase, MID)]} - 9'd1;
-    assign hi_first = {2'b0, zeros[slicer(phase, HI)]} + {2'b0, mid_code} - {2'b0, zeros[slicer(phase, MID)]} + 9'd1;
     assign hi_start = hi_first[8] ? BOTTOM : hi_first[6:0];
 
     // Compare the time in this step with its time-out, in units of 1024 cycles
+    // The compare is registered, so a time-out stops the step one cycle late.
     logic [15:0]      timeout;
     logic             timed_out;
 
@@ -184,7 +195,6 @@ module ovaleye_sequencer (
             default: timeout = check_timeout;
         endcase
     end
-    assign timed_out = step_cycles[26:10] >= {1'b0, timeout};
 
     always_comb begin
         case (step)
@@ -230,6 +240,19 @@ module ovaleye_sequencer (
             best_first <= '0;
             best_length <= '0;
             below <= '0;
+            lo_offset <= '0;
+            hi_offset <= '0;
+            lo_last <= '0;
+            hi_first <= '0;
+            at_target <= 1'b0;
+            under <= 1'b0;
+            last_code <= 1'b0;
+            longer <= 1'b0;
+            not_shorter <= 1'b0;
+            empty <= '0;
+            full <= '0;
+            at_top <= '0;
+            timed_out <= 1'b0;
             codes <= {6{MIDSCALE}};
             zeros <= {6{MIDSCALE}};
             cal <= 1'b0;
@@ -238,6 +261,7 @@ module ovaleye_sequencer (
         end else begin
             boot <= 1'b0;
             check_clear <= 1'b0;
+            timed_out <= step_cycles[26:10] >= {1'b0, timeout};
 
             // Start from calibration after reset or on restart
             if (boot || restart) begin
@@ -245,6 +269,7 @@ module ovaleye_sequencer (
                 level <= LO;
                 measure <= PREPARE;
                 step_cycles <= '0;
+                timed_out <= 1'b0;
                 waiting <= 1'b0;
                 flags <= '0;
                 trained <= 1'b0;
@@ -258,6 +283,7 @@ module ovaleye_sequencer (
                     level <= (next_step == CHECK) ? LO : MID;
                     measure <= PREPARE;
                     step_cycles <= '0;
+                    timed_out <= 1'b0;
                     waiting <= 1'b0;
                 end
 
@@ -278,8 +304,20 @@ module ovaleye_sequencer (
                 end else begin
                     case (measure)
 
-                        // Set the codes for a new sweep
+                        // Find the ends of lo's and hi's sweeps in two steps
                         PREPARE: begin
+                            measure <= LIMIT;
+                            lo_offset <= {2'b0, mid_code} - {2'b0, zeros[slicer(phase, MID)]} - 9'd1;
+                            hi_offset <= {2'b0, mid_code} - {2'b0, zeros[slicer(phase, MID)]} + 9'd1;
+                        end
+                        LIMIT: begin
+                            measure <= START;
+                            lo_last <= {2'b0, zeros[slicer(phase, LO)]} + lo_offset;
+                            hi_first <= {2'b0, zeros[slicer(phase, HI)]} + hi_offset;
+                        end
+
+                        // Set the codes for a new sweep
+                        START: begin
                             measure <= SETTLE;
                             timer <= settle_wait;
                             run_first <= '0;
@@ -361,9 +399,24 @@ module ovaleye_sequencer (
                             count[0] <= count[0] + {7'b0, hits0};
                             count[1] <= count[1] + {7'b0, hits1};
                             if (timer == '0)
-                                measure <= EVALUATE;
+                                measure <= JUDGE;
                             else
                                 timer <= timer - 16'd1;
+                        end
+
+                        // Register the compares on the count
+                        JUDGE: begin
+                            measure <= EVALUATE;
+                            at_target <= (total == target);
+                            under <= (total < target);
+                            last_code <= (code == sweep_end);
+                            longer <= (run_length > best_length);
+                            not_shorter <= (run_length >= best_length);
+                            for (int p = 0; p < 2; p++) begin
+                                empty[p] <= (count[p] == '0);
+                                full[p] <= (count[p] == ALL_ONES);
+                                at_top[p] <= (probe[p] >= window_top);
+                            end
                         end
 
                         EVALUATE: begin
@@ -377,11 +430,11 @@ module ovaleye_sequencer (
                                         found[p] <= 1'b1;
                                         zeros[slicer(p[0], level)] <= zero_found[p];
                                     end else if (!found[p]) begin
-                                        if (count[p] == ALL_ONES) begin
+                                        if (full[p]) begin
                                             seen_all[p] <= 1'b1;
                                             last_all[p] <= probe[p];
                                         end
-                                        if (probe[p] >= window_top) begin
+                                        if (at_top[p]) begin
                                             probe[p] <= window_bottom;
                                             seen_all[p] <= 1'b0;
                                             codes[slicer(p[0], level)] <= window_bottom;
@@ -417,29 +470,32 @@ module ovaleye_sequencer (
                                     code <= code + 7'd1;
                                     codes[slicer(phase, level)] <= code + 7'd1;
                                 end else begin
-
-                                    // Set the slicer at the middle of the widest run
-                                    if (kept_length < NARROWEST)
-                                        flags[NARROW_BAND] <= 1'b1;
-                                    case (level)
-                                        MID: begin
-                                            codes[slicer(phase, MID)] <= (kept_length == '0)
-                                                                         ? zeros[slicer(phase, MID)] : centre;
-                                            level <= LO;
-                                            measure <= PREPARE;
-                                        end
-                                        LO: begin
-                                            codes[slicer(phase, LO)] <= (kept_length == '0) ? BOTTOM : centre;
-                                            level <= HI;
-                                            measure <= PREPARE;
-                                        end
-                                        default: begin
-                                            codes[slicer(phase, HI)] <= (kept_length == '0) ? TOP : centre;
-                                            step_end();
-                                        end
-                                    endcase
+                                    measure <= PLACE;
                                 end
                             end
+                        end
+
+                        // Set the slicer at the middle of the widest run
+                        PLACE: begin
+                            if (best_length < NARROWEST)
+                                flags[NARROW_BAND] <= 1'b1;
+                            case (level)
+                                MID: begin
+                                    codes[slicer(phase, MID)] <= (best_length == '0)
+                                                                 ? zeros[slicer(phase, MID)] : centre;
+                                    level <= LO;
+                                    measure <= PREPARE;
+                                end
+                                LO: begin
+                                    codes[slicer(phase, LO)] <= (best_length == '0) ? BOTTOM : centre;
+                                    level <= HI;
+                                    measure <= PREPARE;
+                                end
+                                default: begin
+                                    codes[slicer(phase, HI)] <= (best_length == '0) ? TOP : centre;
+                                    step_end();
+                                end
+                            endcase
                         end
 
                         // Check until the window of words is done
@@ -462,6 +518,7 @@ module ovaleye_sequencer (
     task automatic step_end();
         cal <= 1'b0;
         step_cycles <= '0;
+        timed_out <= 1'b0;
         if (hold) begin
             step <= IDLE;
             waiting <= 1'b1;

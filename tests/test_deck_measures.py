@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ngspice_runner import only, run
@@ -162,3 +163,51 @@ def test_clock_delay_without_flip_prints_no_delay(tmp_path, values, clk_to_q):
         assert "clk_to_q_ps" not in figures and "clock_buffer_delay_ps" not in figures
     else:
         assert only(figures, "clk_to_q_ps") == pytest.approx(clk_to_q, abs=2)
+
+
+# DAC settling
+
+DAC_SETTLING = ROOT / "benches" / "dac_settling.sp"
+SETTLING_FIGURES = ("settle_down_ns", "settle_up_ns", "settle_centre_ns", "settle_ns")
+
+
+def dac_settling(folder, name, **values):
+    """The stand-ins, with their parameters set, ahead of the whole bench deck."""
+    lines = [(CASES / "dac_settling_measures.cir").read_text()]
+    lines += [f".param {key}={value}" for key, value in values.items()]
+    return run(folder, name, "\n".join(lines + [DAC_SETTLING.read_text(), ".end", ""]))
+
+
+def first_order(tau_ns, step_mv):
+    """Time for a first-order step to come within 1 mV of its end."""
+    return tau_ns * np.log(step_mv)
+
+
+@pytest.mark.parametrize("tau_up, tau_down, kick", [(8, 5, 1), (5, 8, 1), (8, 5, 0)])
+def test_dac_settling_known(tmp_path, tau_up, tau_down, kick):
+    figures, log = dac_settling(tmp_path, "known", tau_up=f"{tau_up}n", tau_down=f"{tau_down}n", kick=kick)
+    found = [only(figures, name) for name in SETTLING_FIGURES]
+    progress(f"tau up {tau_up} ns, down {tau_down} ns, kick {kick}: down, up, centre, worst {found} ns")
+    assert not errors(log)
+
+    # 127 steps of 4 mV each way, then 63 steps down
+    assert only(figures, "settle_down_step_mv") == pytest.approx(-508, abs=0.5)
+    assert only(figures, "settle_up_step_mv") == pytest.approx(508, abs=0.5)
+    assert only(figures, "settle_centre_step_mv") == pytest.approx(-252, abs=0.5)
+    expected = [first_order(tau_down, 508), first_order(tau_up, 508), first_order(tau_down, 252)]
+    assert found[:3] == pytest.approx(expected, abs=0.3)
+    assert found[3] == pytest.approx(max(expected), abs=0.3)
+
+
+@pytest.mark.parametrize("values, printed", [
+    ({"tau_down": "40n"}, ("settle_up_ns",)),
+    ({"tau_up": "40n"}, ("settle_down_ns", "settle_centre_ns")),
+    ({"stuck": 1}, ()),
+])
+def test_dac_settling_without_settling_prints_no_worst(tmp_path, values, printed):
+    figures, log = dac_settling(tmp_path, "unsettled", **values)
+    messages = [line for line in log.split("\n") if line.startswith("dac_settling:")]
+    progress(f"{values}: printed {[name for name in SETTLING_FIGURES if name in figures]}; {messages}")
+    for name in SETTLING_FIGURES:
+        assert (name in figures) == (name in printed), name
+    assert len(messages) == 3 - len(printed)

@@ -260,30 +260,96 @@ def test_error_rate_rejects_garbled_input(arguments):
 
 
 # Budgets
+BUDGET_TAPS = {-2: 0.001, -1: 0.004, 0: H0, 1: -0.01, 2: 0.003, 3: 0.002}
+
+
 def budget_arguments(**changes):
-    arguments = {"static": None, "launch_v": 0.2, "loss_db": -9.0, "ctle_gain_db": 4.6, "offset_v": 1e-3,
-                 "dac_step_v": 4e-3, "noise_rms": 0.8e-3, "jitter_rms": 0.0, "jitter_peak": 0.0}
+    arguments = {"static": None, "launch_v": 0.4, "channel_cursor_v": 0.07, "offset_v": 1e-3, "dac_step_v": 4e-3,
+                 "kickback_v": 0.5e-3, "noise_rms": 0.8e-3, "jitter_rms": 0.0, "jitter_peak": 0.0}
     arguments.update(changes)
     return arguments
 
 
-def test_voltage_budget_adds_up_to_the_pda_eye():
-    progress("voltage budget of known cursors")
-    pulse = flat_pulse(TAPS)
-    items = noise.voltage_budget(pulse, START, **budget_arguments(kickback_v=0.5e-3))
-    values = {item.name: item.value for item in items}
-    assert values["ISI of h-1, worst case"] == pytest.approx(-60.0)
-    assert values["ISI of h1, worst case"] == pytest.approx(-90.0)
-    assert values["ISI of the other cursors, worst case"] == pytest.approx(-30.0)
-    assert values["Noise, 14 x rms"] == pytest.approx(-11.2)
-    assert values["Kickback"] == pytest.approx(-1.0)
+def test_voltage_budget_of_known_cursors():
+    progress("launch 400 mV, channel cursor 70 mV, h0 100 mV, h-2 1, h-1 4, h1 -10, h2 3, h3 2 mV, mid sub-eye")
+    items = noise.voltage_budget(flat_pulse(BUDGET_TAPS), START, **budget_arguments(), eye=1)
+    expected = [
+        ("Launch amplitude, outer level", 400.0),
+        ("PAM4 sub-eye, two of three level steps", -400.0 / 3),
+        ("Channel and pad loss, main cursor", 140.0 - 800.0 / 3),
+        ("CTLE gain, main cursor", 60.0),
+        ("CTLE compression", 0.0),
+        ("ISI of h-1, worst case", -24.0),
+        ("ISI of h1, worst case", -60.0),
+        ("ISI of h2, worst case", -18.0),
+        ("ISI of the other cursors, worst case", -18.0),
+        ("Residual offset after trim", -2.0),
+        ("DAC step, half a step", -4.0),
+        ("Kickback", -1.0),
+        ("Noise, 14 x rms", -11.2),
+        ("Jitter", 0.0),
+        ("Sub-eye left, mid", 200.0 - 120.0 - 2.0 - 4.0 - 1.0 - 11.2),
+    ]
+    assert [item.name for item in items] == [name for name, _ in expected]
+    assert [item.value for item in items] == pytest.approx([value for _, value in expected], abs=1e-9)
+    assert all(item.unit == "mV" for item in items)
 
-    # Check that the millivolt items add up to the sub-eye left
-    millivolts = [item for item in items if item.unit == "mV"][1:]
-    assert millivolts[-1].name.startswith("Sub-eye left")
-    assert sum(item.value for item in millivolts[:-1]) == pytest.approx(millivolts[-1].value)
-    smallest, _ = noise.pda_sub_eyes(pulse, START, noise_rms=0.8e-3)
-    assert millivolts[-1].value == pytest.approx(1e3 * smallest - 2 - 4 - 1)
+    # Check the left line against the peak-distortion eye less the threshold errors
+    smallest, _ = noise.pda_sub_eyes(flat_pulse(BUDGET_TAPS), START, noise_rms=0.8e-3)
+    assert items[-1].value == pytest.approx(1e3 * smallest - 2.0 - 4.0 - 1.0, abs=1e-9)
+
+
+def known_budget(kind):
+    if kind == "voltage":
+        return noise.voltage_budget(flat_pulse(BUDGET_TAPS), START, **budget_arguments(), eye=1)
+    return noise.timing_budget(0.66, 25e-12, 40e-12, 1e-12, 3e-12, 10e-12)
+
+
+BUDGET_ITEMS = [("voltage", name) for name in (
+    "PAM4 sub-eye, two of three level steps", "Channel and pad loss, main cursor", "CTLE gain, main cursor",
+    "ISI of h-1, worst case", "ISI of h1, worst case", "ISI of h2, worst case", "ISI of the other cursors, worst case",
+    "Residual offset after trim", "DAC step, half a step", "Kickback", "Noise, 14 x rms")] + [("timing", name) for name in (
+    "ISI closing of the width", "Skew between the phases", "Slicer aperture", "Jitter, 14 x rms plus twice the peak",
+    "Clock path residual")]
+
+
+@pytest.mark.parametrize("kind, name", BUDGET_ITEMS)
+def test_missing_item_is_caught(kind, name):
+    progress(f"{kind} budget without {name}")
+    items = known_budget(kind)
+    index = [item.name for item in items].index(name)
+    assert noise.balanced(items[:-1], items[-1]) == items
+    with pytest.raises(ValueError, match="does not add up"):
+        noise.balanced(items[:index] + items[index + 1:-1], items[-1])
+
+
+@pytest.mark.parametrize("kind, name", BUDGET_ITEMS)
+def test_swapped_sign_is_caught(kind, name):
+    progress(f"{kind} budget with the sign of {name} swapped")
+    items = known_budget(kind)
+    index = [item.name for item in items].index(name)
+    swapped = items[index]._replace(value=-items[index].value)
+    with pytest.raises(ValueError, match="does not add up"):
+        noise.balanced(items[:index] + [swapped] + items[index + 1:-1], items[-1])
+
+
+def test_budget_of_mixed_units_is_refused():
+    progress("a dB line among millivolts")
+    items = noise.voltage_budget(flat_pulse(BUDGET_TAPS), START, **budget_arguments())
+    with pytest.raises(ValueError, match="items in mV"):
+        noise.balanced(items[:2] + [noise.Item("Loss", -8.0, "dB")] + items[2:-1], items[-1])
+
+
+def test_voltage_budget_compression_of_the_outer_sub_eye():
+    progress("outer levels compressed to 0.27 V, hi sub-eye")
+    static = [-0.27, -0.1, 0.1, 0.27]
+    items = noise.voltage_budget(flat_pulse(TAPS), START, **budget_arguments(static=static), eye=2)
+    values = {item.name: item.value for item in items}
+
+    # The outer segment's slope of 0.85 takes 15 % of the linear 20 mV
+    assert values["CTLE compression"] == pytest.approx(-3.0, abs=1e-9)
+    assert items[-1].name == "Sub-eye left, hi"
+    assert items[-1].value == pytest.approx(17.0 - 2.0 - 4.0 - 1.0 - 11.2, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["lo_worst", "hi_worst"])
@@ -292,34 +358,45 @@ def test_voltage_budget_takes_the_smallest_sub_eye(order):
     static = [-0.25, -0.1, 0.1, 0.28] if order == "lo_worst" else [-0.28, -0.1, 0.1, 0.25]
     pulse = flat_pulse(TAPS)
     items = noise.voltage_budget(pulse, START, **budget_arguments(static=static))
-    smallest, heights = noise.pda_sub_eyes(pulse, START, static=static, noise_rms=0.8e-3)
+    smallest, _ = noise.pda_sub_eyes(pulse, START, static=static, noise_rms=0.8e-3)
     assert items[-1].name == f"Sub-eye left, {'lo' if order == 'lo_worst' else 'hi'}"
-    assert items[-1].value == pytest.approx(1e3 * smallest - 6)
+    assert items[-1].value == pytest.approx(1e3 * smallest - 7.0)
 
 
-def test_voltage_budget_names_a_missing_kickback():
-    progress("no kickback figure")
-    items = noise.voltage_budget(flat_pulse(TAPS), START, **budget_arguments())
-    assert ("Kickback (not measured)", 0.0, "mV") in [tuple(item) for item in items]
+def test_voltage_budget_jitter_through_the_slope():
+    progress("main cursor sloped 0.5 mV/ps, 1 ps rms and 2 ps peak, mid sub-eye")
+    pulse = flat_pulse({0: H0}, {0: 0.5e-3 / 1e-12})
+    items = noise.voltage_budget(pulse, START, **budget_arguments(jitter_rms=1e-12, jitter_peak=2e-12), eye=1)
+    values = {item.name: item.value for item in items}
+    assert values["Jitter"] == pytest.approx(-2 * 9 * 0.5, abs=1e-6)
 
 
-@pytest.mark.parametrize("change", [{"offset_v": -1e-3}, {"noise_rms": float("nan")}, {"dac_step_v": -4e-3}])
+def test_voltage_budget_names_its_kickback():
+    progress("kickback named as stated")
+    items = noise.voltage_budget(flat_pulse(TAPS), START, **budget_arguments(), kickback_name="Kickback, stated")
+    assert ("Kickback, stated", -1.0, "mV") in [tuple(item) for item in items]
+
+
+@pytest.mark.parametrize("change", [{"offset_v": -1e-3}, {"noise_rms": float("nan")}, {"dac_step_v": -4e-3},
+                                    {"launch_v": 0.0}, {"channel_cursor_v": -0.07}, {"kickback_v": None},
+                                    {"eye": 3}])
 def test_voltage_budget_rejects_garbled_input(change):
     progress(f"voltage budget with {change}")
-    with pytest.raises(ValueError):
+    with pytest.raises((ValueError, TypeError)):
         noise.voltage_budget(flat_pulse(TAPS), START, **budget_arguments(**change))
 
 
 def test_timing_budget_known_answer():
     progress("0.66 UI open, 25 ps skew, 40 ps aperture, 1 ps rms, 3 ps peak, 10 ps clock path")
-    items = noise.timing_budget(0.66, 25e-12, 40e-12, 1e-12, 3e-12, 10e-12)
-    values = [item.value for item in items]
-    assert values == pytest.approx([500.0, -170.0, -25.0, -40.0, -20.0, -10.0, 235.0])
+    items = noise.timing_budget(0.66, 25e-12, 40e-12, 1e-12, 3e-12, 10e-12, eye_name="mid")
+    assert [item.value for item in items] == pytest.approx([500.0, -170.0, -25.0, -40.0, -20.0, -10.0, 235.0])
+    assert items[-1].name == "Width left, mid"
     assert all(item.unit == "ps" for item in items)
 
 
 @pytest.mark.parametrize("arguments", [(1.2, 25e-12, 40e-12, 1e-12, 3e-12, 10e-12),
-                                       (0.6, -25e-12, 40e-12, 1e-12, 0, 0), (0.6, 25e-12, float("nan"), 0, 0, 0)])
+                                       (0.6, -25e-12, 40e-12, 1e-12, 0, 0), (0.6, 25e-12, float("nan"), 0, 0, 0),
+                                       (0.6, 25e-12, 40e-12, 0, 0, -1e-12)])
 def test_timing_budget_rejects_garbled_input(arguments):
     progress(f"timing budget of {arguments}")
     with pytest.raises(ValueError):

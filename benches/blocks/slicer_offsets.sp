@@ -20,9 +20,10 @@ xctle inp inn eq_p eq_n ibias cal calb vdd vss ctle
 xroute_p eq_p vss cparasitic C=30f
 xroute_n eq_n vss cparasitic C=30f
 
-* bench clocks from 50 ohm, phase 1 lagging by half a period and 25 ps
-vclk0 clk0_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
-vclk180 clk180_source 0 pulse(0 {vdd} 1.0n 50p 50p 450p 1n)
+* bench clocks from 50 ohm, phase 1 lagging by half a period and 25 ps, each held low when set to 0
+.param clock0=1 clock180=1
+vclk0 clk0_source 0 pulse(0 {vdd * clock0} 0.475n 50p 50p 450p 1n)
+vclk180 clk180_source 0 pulse(0 {vdd * clock180} 1.0n 50p 50p 450p 1n)
 rclk0 clk0_source clk0 50
 rclk180 clk180_source clk180 50
 vreset reset_source 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
@@ -40,10 +41,12 @@ vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
 * both phases and the word clock divider as in rx_lane
 xphase0 eq_p eq_n clk0 ibias
 + bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0
-+ load0 clk250 p0_msb0 p0_msb1 p0_msb2 p0_msb3 p0_lsb0 p0_lsb1 p0_lsb2 p0_lsb3 pclk0 vdd vss rx_phase
++ load0 clk250 p0_msb0 p0_msb1 p0_msb2 p0_msb3 p0_lsb0 p0_lsb1 p0_lsb2 p0_lsb3 pclk0
++ vdd vdd vdd vdd vdd vss rx_phase
 xphase1 eq_p eq_n clk180 ibias
 + bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0
-+ clk250 clk250 p1_msb0 p1_msb1 p1_msb2 p1_msb3 p1_lsb0 p1_lsb1 p1_lsb2 p1_lsb3 pclk1 vdd vss rx_phase
++ clk250 clk250 p1_msb0 p1_msb1 p1_msb2 p1_msb3 p1_lsb0 p1_lsb1 p1_lsb2 p1_lsb3 pclk1
++ vdd vdd vdd vdd vdd vss rx_phase
 xdiv pclk0 pclk1 rst clk250 load0 vdd vss clkdiv4
 
 .control

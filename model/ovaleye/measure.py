@@ -222,6 +222,29 @@ def eye_width_ui(t, v_diff, symbol_start_times, levels, eye, threshold, ui, inst
     return (late - early) / ui
 
 
+def _mean_power(t, supply_current, vdd, t_start, t_stop, what="supply"):
+    """Mean drawn power (W) over t_start .. t_stop, the window ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(supply_current, dtype=float)
+    voltage = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape)
+    if t.ndim != 1 or current.shape != t.shape:
+        raise MeasureError(f"time and {what} current must be 1-D of equal length, got {t.shape} and {current.shape}")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise MeasureError(f"{what} current or voltage holds a non-finite value")
+    if not t_start < t_stop:
+        raise MeasureError(f"empty window {t_start} .. {t_stop} s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window {t_start:.6e} .. {t_stop:.6e} s reaches outside the trace "
+                           f"{t[0]:.6e} .. {t[-1]:.6e} s")
+
+    # integrate drawn power
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    power = sample_at(t, voltage * current, times)
+    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(times))
+    return energy / (t_stop - t_start)
+
+
 def energy_pj_per_bit(t, supply_current, vdd, t_start, t_stop, bit_rate=4e9):
     """Supply energy per bit (pJ) over t_start .. t_stop.
 
@@ -231,26 +254,40 @@ def energy_pj_per_bit(t, supply_current, vdd, t_start, t_stop, bit_rate=4e9):
     power, so pass -i(vdd). vdd is the supply voltage, a number or a trace on t.
     A mean power that is not positive raises, because it means the sign is wrong.
     """
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(supply_current, dtype=float)
-    voltage = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape)
-    if t.ndim != 1 or current.shape != t.shape:
-        raise MeasureError(f"time and current must be 1-D of equal length, got {t.shape} and {current.shape}")
-    if not t_start < t_stop:
-        raise MeasureError(f"empty window {t_start} .. {t_stop} s")
     if not bit_rate > 0:
         raise MeasureError(f"bit rate must be positive, got {bit_rate}")
-    if t_start < t[0] or t_stop > t[-1]:
-        raise MeasureError(f"window {t_start:.6e} .. {t_stop:.6e} s reaches outside the trace "
-                           f"{t[0]:.6e} .. {t[-1]:.6e} s")
-
-    # integrate drawn power, with the window ends interpolated
-    inside = (t > t_start) & (t < t_stop)
-    times = np.concatenate(([t_start], t[inside], [t_stop]))
-    power = sample_at(t, voltage * current, times)
-    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(times))
-    mean_power = energy / (t_stop - t_start)
+    mean_power = _mean_power(t, supply_current, vdd, t_start, t_stop)
     if mean_power <= 0:
         raise MeasureError(f"mean supply power {mean_power:.4e} W is not positive, so the current has the wrong "
                            f"sign (pass the drawn current, which is -i(vdd) in ngspice)")
     return mean_power / bit_rate * 1e12
+
+
+# A leakage-only rail can average a little below zero, because the pad swing couples into it
+# through the diodes' junction capacitance. Anything more negative is a reversed current.
+REVERSED_FLOOR_W = 1e-6
+
+
+def block_power_mw(t, currents, vdd, t_start, t_stop, blocks, floor=REVERSED_FLOOR_W):
+    """Mean power (mW) of each block's own supply over t_start .. t_stop, in the order of blocks.
+
+    currents maps each block to the current drawn from its own source, -i(v) in ngspice,
+    and must hold exactly the blocks named. A block whose mean power lies below -floor (W)
+    raises, because its current has the wrong sign.
+    """
+    blocks = list(blocks)
+    if not blocks or len(set(blocks)) != len(blocks):
+        raise MeasureError(f"blocks must be distinct and at least one, got {blocks}")
+    missing = [block for block in blocks if block not in currents]
+    extra = [block for block in currents if block not in blocks]
+    if missing or extra:
+        raise MeasureError(f"supply currents of {missing or 'no block'} are missing and of {extra or 'no block'} "
+                           f"are not expected")
+    powers = {}
+    for block in blocks:
+        mean = _mean_power(t, currents[block], vdd, t_start, t_stop, what=block)
+        if mean < -floor:
+            raise MeasureError(f"{block} draws a mean {mean:.4e} W, so its current has the wrong sign "
+                               f"(pass the drawn current, which is -i(v) in ngspice)")
+        powers[block] = mean * 1e3
+    return powers

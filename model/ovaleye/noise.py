@@ -153,79 +153,110 @@ def log10_ser(levels, pulse, t_sample, phase, thresholds, noise_rms, jitter_rms=
     return float((logsumexp(log_errors) - math.log(log_errors.size)) / math.log(10))
 
 
-def voltage_budget(pulse, t_sample, static, launch_v, loss_db, ctle_gain_db, offset_v, dac_step_v, noise_rms,
-                   jitter_rms, jitter_peak, kickback_v=None, multiple=NOISE_MULTIPLE, ui=link.UI):
-    """Budget of the smallest worst-case sub-eye at one sampling instant, as Item(name, value, unit).
+def balanced(items, left):
+    """items followed by left, once the first item (the start) plus the signed others equals left.
 
-    The launch amplitude (outer level, volts), the channel and pad loss and the CTLE gain at 1 GHz
-    (dB) set the scene. The millivolt items from the level spacing on add up to the sub-eye left.
-    A threshold error (residual offset after trim, half a DAC step, kickback) closes the height
-    by twice its size. A kickback of None is entered as 0 and named as not measured.
+    Every budget states its left line from its own equation, so a dropped item or a swapped sign
+    shows here as a budget that does not add up.
     """
+    if not items or any(item.unit != left.unit for item in items):
+        raise ValueError(f"a budget needs a start and items in {left.unit}")
+    total = sum(item.value for item in items)
+    if not math.isclose(total, left.value, rel_tol=1e-9, abs_tol=1e-9):
+        raise ValueError(f"budget does not add up: {items[0].name} and its items give {total:.6g} {left.unit}, "
+                         f"{left.name} is {left.value:.6g} {left.unit}")
+    return list(items) + [left]
+
+
+def voltage_budget(pulse, t_sample, static, launch_v, channel_cursor_v, offset_v, dac_step_v, kickback_v, noise_rms,
+                   jitter_rms, jitter_peak, eye=None, kickback_name="Kickback", multiple=NOISE_MULTIPLE, ui=link.UI):
+    """Budget of one worst-case sub-eye from the transmitter to the slicer, as Item(name, value, unit) in mV.
+
+    launch_v is the outer level at the transmitter into a matched load, so one level step is
+    launch_v / 3 and a sub-eye two of them. channel_cursor_v is the main cursor of one level step
+    through channel and pads, and the pulse's h0 that of the whole front end at t_sample. The
+    ISI of cursor k takes 6 |h_k| (three level steps on either side), a threshold error e
+    (residual offset after trim, half a DAC step, kickback) takes 2 e, and the noise its
+    multiple of the rms. The sub-eye left is the peak-distortion eye with noise and jitter
+    (pda_sub_eyes) less the threshold errors. eye picks lo, mid or hi (0, 1, 2), and None takes
+    the smallest.
+    """
+    launch = _positive(launch_v, "launch amplitude", zero=False)
+    cursor = _positive(channel_cursor_v, "channel main cursor", zero=False)
     offset = _positive(offset_v, "offset after trim")
-    step = _positive(dac_step_v, "DAC step")
-    kickback = 0.0 if kickback_v is None else _positive(kickback_v, "kickback")
+    quantisation = _positive(dac_step_v, "DAC step") / 2
+    kickback = _positive(kickback_v, "kickback")
     noise = _positive(noise_rms, "noise")
     offsets, cursors = link.cursor_samples(pulse, t_sample, ui)
     if not np.any(offsets == 0):
         raise ValueError("the pulse record holds no main cursor at the sampling instant")
-    h0 = float(cursors[offsets == 0][0])
-    precursor = float(np.sum(np.abs(cursors[offsets == -1])))
-    postcursor = float(np.sum(np.abs(cursors[offsets == 1])))
-    rest = float(np.sum(np.abs(cursors[np.abs(offsets) > 1])))
 
-    # Pick the smallest sub-eye with noise and jitter
+    def isi(selected):
+        return 6 * float(np.sum(np.abs(cursors[selected])))
+
+    h0 = float(cursors[offsets == 0][0])
+    rest = (np.abs(offsets) > 2) | (offsets == -2)
+
+    # Worst-case samples, linear, compressed, and compressed with jitter
     linear = _worst_samples(pulse, t_sample, ui, None, 0.0)
     noiseless = _worst_samples(pulse, t_sample, ui, static, 0.0)
     jittered = _worst_samples(pulse, t_sample, ui, static, _jitter(jitter_rms, jitter_peak, multiple))
     heights = [top - bottom for top, bottom in zip(*jittered)]
-    eye = int(np.argmin(heights))
-    name = EYE_NAMES[eye]
+    if eye is None:
+        eye = int(np.argmin(heights))
+    if eye not in (0, 1, 2):
+        raise ValueError(f"sub-eye {eye!r} must be 0 (lo), 1 (mid) or 2 (hi)")
     linear_height = linear[0][eye] - linear[1][eye]
     noiseless_height = noiseless[0][eye] - noiseless[1][eye]
 
-    # List the items in mV from the level spacing on
-    millivolt = [
-        (f"Level spacing 2 h0, {name} sub-eye", 2 * h0),
-        ("ISI of h-1, worst case", -6 * precursor),
-        ("ISI of h1, worst case", -6 * postcursor),
-        ("ISI of the other cursors, worst case", -6 * rest),
-        ("CTLE static compression", noiseless_height - linear_height),
+    # Items from the launch amplitude to the slicer
+    volts = [
+        ("Launch amplitude, outer level", launch),
+        ("PAM4 sub-eye, two of three level steps", -launch / 3),
+        ("Channel and pad loss, main cursor", 2 * cursor - 2 * launch / 3),
+        ("CTLE gain, main cursor", 2 * h0 - 2 * cursor),
+        ("CTLE compression", noiseless_height - linear_height),
+        ("ISI of h-1, worst case", -isi(offsets == -1)),
+        ("ISI of h1, worst case", -isi(offsets == 1)),
+        ("ISI of h2, worst case", -isi(offsets == 2)),
+        ("ISI of the other cursors, worst case", -isi(rest)),
         ("Residual offset after trim", -2 * offset),
-        ("DAC step", -step),
-        ("Kickback" if kickback_v is not None else "Kickback (not measured)", -2 * kickback),
+        ("DAC step, half a step", -2 * quantisation),
+        (kickback_name, -2 * kickback),
         (f"Noise, {multiple:g} x rms", -multiple * noise),
         ("Jitter", heights[eye] - noiseless_height),
     ]
-    left = sum(value for _, value in millivolt)
-    items = [Item("Launch amplitude, outer level", 1e3 * float(launch_v), "mV"),
-             Item("Channel and pad loss at 1 GHz", float(loss_db), "dB"),
-             Item("CTLE gain at 1 GHz", float(ctle_gain_db), "dB")]
-    items += [Item(label, 1e3 * value, "mV") for label, value in millivolt]
-    items.append(Item(f"Sub-eye left, {name}", 1e3 * left, "mV"))
-    return items
+    left = heights[eye] - multiple * noise - 2 * (offset + quantisation + kickback)
+    items = [Item(name, 1e3 * value, "mV") for name, value in volts]
+    return balanced(items, Item(f"Sub-eye left, {EYE_NAMES[eye]}", 1e3 * left, "mV"))
 
 
-def timing_budget(noiseless_width_ui, skew, aperture, jitter_rms, jitter_peak, clock_path, multiple=NOISE_MULTIPLE,
-                  ui=link.UI):
-    """Budget of the sub-eye width, as Item(name, value, unit) in ps, adding up to the width left.
+def timing_budget(noiseless_width_ui, skew, aperture, jitter_rms, jitter_peak, clock_path, eye_name="",
+                  multiple=NOISE_MULTIPLE, ui=link.UI):
+    """Budget of a sub-eye's width at its threshold, as Item(name, value, unit) in ps.
 
-    The noiseless width is the open width at the threshold in UI (link.eye_width). Skew, aperture
-    and clock_path, the part of the clock path delay that is not taken out when the bench edges
-    are placed (seconds), close the width by their full size. Jitter closes it by
-    multiple * jitter_rms plus twice jitter_peak, one share at each edge.
+    The noiseless width is the open width at the threshold in UI (link.eye_width), so ISI closes
+    the rest of the UI. Skew, aperture and clock_path (what is left of the clock path delay once
+    the bench edges are placed), all in seconds, close the width by their full size. Jitter
+    closes it by multiple * jitter_rms plus twice jitter_peak, one share at each edge.
     """
     width = _positive(noiseless_width_ui, "noiseless width")
     if width > 1:
         raise ValueError(f"noiseless width {width!r} UI exceeds one UI")
-    items = [
-        Item("Unit interval", 1e12 * ui, "ps"),
-        Item("ISI closing of the width", -1e12 * (1 - width) * ui, "ps"),
-        Item("Skew between phases", -1e12 * _positive(skew, "skew"), "ps"),
-        Item("Slicer aperture", -1e12 * _positive(aperture, "aperture"), "ps"),
-        Item(f"Jitter, {multiple:g} x rms and twice the peak",
-             -1e12 * 2 * _jitter(jitter_rms, jitter_peak, _positive(multiple, "noise multiple")), "ps"),
-        Item("Clock path", -1e12 * _positive(clock_path, "clock path uncertainty"), "ps"),
+    skew = _positive(skew, "skew")
+    aperture = _positive(aperture, "aperture")
+    jitter = 2 * _jitter(jitter_rms, jitter_peak, _positive(multiple, "noise multiple"))
+    clock_path = _positive(clock_path, "clock path residual")
+
+    seconds = [
+        ("Unit interval", ui),
+        ("ISI closing of the width", -(1 - width) * ui),
+        ("Skew between the phases", -skew),
+        ("Slicer aperture", -aperture),
+        (f"Jitter, {multiple:g} x rms plus twice the peak", -jitter),
+        ("Clock path residual", -clock_path),
     ]
-    items.append(Item("Width left", sum(item.value for item in items), "ps"))
-    return items
+    left = width * ui - skew - aperture - jitter - clock_path
+    name = f"Width left, {eye_name}" if eye_name else "Width left"
+    items = [Item(label, 1e12 * value, "ps") for label, value in seconds]
+    return balanced(items, Item(name, 1e12 * left, "ps"))

@@ -45,15 +45,15 @@ stops the sequence, so you see a stopped sequence as step 0 with a flag.
 
 Every measurement is the same: the codes are set, the settling wait passes, and then 254 lane
 words are counted. 254 words hold 1016 symbols of each phase, exactly eight pattern periods, so
-a count is the same wherever the pattern starts. One code costs 256 cycles plus the settling
-wait (288 cycles by default). The default wait of 32 cycles (128 ns) is more than eight DAC
+a count is the same wherever the pattern starts. One code costs 257 cycles plus the settling
+wait (289 cycles by default). The default wait of 32 cycles (128 ns) is more than eight DAC
 time constants at every corner (9.5 ns at ss_hot, `dac_tau_ps` of the model bench). Raise it if
 the DAC is slower.
 
 | Step | What it does | Normal length (default wait) | Default time-out |
 |---|---|---|---|
-| 1 calibration | cal asserted; each level's slicers of both phases swept through the window | at most 3 x 65 codes, 56,200 cycles | 110 x 1024 = 112,640 cycles |
-| 2, 3 centring of phase 0, then phase 1 | cal released; mid, then lo, then hi swept | at most 255 codes, 73,400 cycles each | 144 x 1024 = 147,456 cycles each |
+| 1 calibration | cal asserted; each level's slicers of both phases swept through the window | at most 3 x 65 codes, 56,400 cycles | 110 x 1024 = 112,640 cycles |
+| 2, 3 centring of phase 0, then phase 1 | cal released; mid, then lo, then hi swept | at most 255 codes, 73,700 cycles each | 144 x 1024 = 147,456 cycles each |
 | 4 check | settling wait, checker lock, then the check window | about 2,120 cycles | 5 x 1024 = 5,120 cycles |
 
 Calibration and centring end their sweeps early, once both edges of a band are found, so a
@@ -133,6 +133,20 @@ accept, from reading as trained.
 | check flag | the checker counted a wrong bit after lock | no, it is set at the end |
 
 fault is the OR of the five flags, and trained is set only when the check ends with none.
+
+## Timing
+
+The logic meets its 4 ns clock at the slow corner (1.08 V, 125 C, 5 % derate) because no cycle
+holds more than one add or compare. d is taken on the falling edge and retimed to the rising
+edge before the sequencer counts it. The compares on a finished count, the ends of lo's and hi's
+sweeps and the time-out compare each have a register of their own, and the PRBS checker counts a
+word's wrong bits by halves over three cycles. These registers add one cycle to every code and
+two to every sweep (three in centring), and a time-out stops its step one cycle after the step reaches it.
+
+`python3 flow/flow.py` (also `make flow`) runs the block through the kit's stock OpenROAD flow
+with `flow/constraint.sdc`. Its run on these sources routed with a setup slack of +0.21 ns at the
+slow corner (a host write into an override code register), a hold slack of +0.07 ns at the fast
+corner and no DRC, antenna or unrouted-net violations.
 
 ## Verification
 

@@ -5,8 +5,9 @@ terminated on chip, equalized by one CTLE stage and sampled at half rate by two 
 StrongARM slicers, each with its own 7-bit threshold DAC, and it delivers a 16-bit word at
 250 MHz. The control logic, ovaleye_ctrl, joins two lane words into a 32-bit word at 125 MHz,
 calibrates each slicer's zero and centres each phase's own three thresholds. Every figure below
-names the run that made it, and all of them come from the schematics or from the model fed by
-schematic block runs (no layout is extracted yet).
+names the run that made it. The CTLE is drawn, and every lane and block figure simulates its
+extracted layout (capacitance only) with the other blocks' schematics. The control logic is
+placed and routed by the kit's stock OpenROAD flow.
 
 ## Operating conditions
 
@@ -32,7 +33,18 @@ schematic block runs (no layout is extracted yet).
 | p0_lo6 .. p0_lo0, p0_mid6 .., p0_hi6 .., p1_lo6 .., p1_mid6 .., p1_hi6 .. | input | threshold codes, msb first; code 64 is zero, a higher code a higher threshold |
 | d15 .. d0 | output | received word, see below |
 | clk250 | output | word clock; d changes after its rising edge, so take d on the falling edge |
-| vdd, vss | supply | |
+| vdd_ctle | supply | CTLE, 1.2 V; the 20 uA ibias reference is counted here in the benches |
+| vdd_dac | supply | the six threshold DACs |
+| vdd_slicer | supply | the six slicers |
+| vdd_gray | supply | the two thermometer-to-Gray blocks |
+| vdd_demux | supply | the four 1:4 demultiplexers |
+| vdd_clkbuf | supply | the two phase clock buffers |
+| vdd_divider | supply | clkdiv4 |
+| vdd_esd | supply | the pads' ESD diode rail, leakage only |
+| vss | supply | common ground |
+
+The supplies are split per block type so that each can be measured, and are joined on the
+chip's 1.2 V grid.
 
 ## Word format
 
@@ -123,8 +135,25 @@ The bring-up starts when reset is released, or on a restart:
 | 4 check | PRBS7 checker locks after 16 clean words and counts 1024 words | 5,120 cycles |
 
 A time-out raises its flag, releases cal and stops the sequence. A bring-up on the model takes
-about 141,000 to 147,000 cycles (0.56 to 0.59 ms) at the three corners (`training_cycles` of
-the model bench). `doc/training_tt.png` plots the six codes through one bring-up at tt.
+140,034, 142,082 and 142,338 cycles (0.56 to 0.57 ms) at ff_cold, tt and ss_hot
+(`training_cycles` of the model bench).
+
+`make flow` takes ovaleye_ctrl through the kit's stock OpenROAD flow (`flow/flow.py`,
+`flow/config.mk`, `flow/constraint.sdc`), timed at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with a 5 % derate. d is constrained from the lane's demux output
+register (0.05 to 0.30 ns after clk250 rises, from the lane's waveforms), the codes and cal to
+the lane with 2 ns of output delay, and the host ports with 1.5 ns. One run of `python3
+flow/flow.py` on these sources gave:
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow corner | +0.21 ns (a host write into a code override register) |
+| Hold slack, fast corner | +0.07 ns |
+| Detailed-route DRC, antenna violations, unrouted nets | 0, 0, 0 |
+| Cells (without fill) | 5,671 |
+| Cell area | 88,476 um2 |
+| Core area | 173,838 um2 |
+| Run time | 1,078 s wall, 2,758 s CPU, 4 threads | `doc/training_tt.png` plots the six codes through one bring-up at tt.
 
 ## Clock path
 
@@ -201,31 +230,42 @@ The worst case stays at ff_cold and 125 C, 0.77 dB above the limit.
 
 ## Power
 
-The whole lane draws 1.20 pJ/bit at tt (4.8 mW at 4 Gb/s), 1.11 pJ/bit at ss_hot and
-1.30 pJ/bit at ff_cold, from the mean supply current of the transistor lane over its compared
-window, with the 20 uA bias and both clock buffers included (lane runs of the CI run, CTLE
-extracted).
+Power of each block type comes from the transistor lane itself. The lane bench feeds each of
+rx_lane's supplies from a source of its own at the corner's vdd and averages each source's
+power over the compared window (10 ns to the end less one UI), which `lane.power_ctle_mw` and
+its siblings print (`model/ovaleye/measure.py`, `block_power_mw`). The figures below come from
+`signoff sim signoff/ovaleye.toml lane --corner CORNER` on the released sources (CTLE
+extracted, every other block schematic, the logic's trained codes, PRBS7 PAM4 through channel
+and pads). The sum of the sources equals the single-source energy of the earlier runs to within
+0.00003 %.
 
-Power of each block alone, from its own bench at tt (schematic, the CTLE extracted):
+| Block (supply) | Count | tt | ss_hot | ff_cold | Each at tt |
+|---|---|---|---|---|---|
+| ctle, with the 20 uA bias (vdd_ctle) | 1 | 3.021 mW | 2.839 mW | 3.237 mW | 3.021 mW |
+| thr_dac (vdd_dac) | 6 | 0.282 mW | 0.248 mW | 0.319 mW | 0.047 mW |
+| slicer (vdd_slicer) | 6 | 0.714 mW | 0.654 mW | 0.779 mW | 0.119 mW |
+| therm2gray (vdd_gray) | 2 | 0.0141 mW | 0.0135 mW | 0.0149 mW | 0.007 mW |
+| demux4 (vdd_demux) | 4 | 0.234 mW | 0.209 mW | 0.262 mW | 0.058 mW |
+| clkbuf (vdd_clkbuf) | 2 | 0.431 mW | 0.385 mW | 0.481 mW | 0.215 mW |
+| clkdiv4 (vdd_divider) | 1 | 0.103 mW | 0.094 mW | 0.114 mW | 0.103 mW |
+| pad_esd rail (vdd_esd) | 2 | under 0.1 uW | under 0.1 uW | under 0.1 uW | |
+| Whole lane | | 4.80 mW | 4.44 mW | 5.21 mW | |
+| Energy per bit at 4 Gb/s | | 1.20 pJ | 1.11 pJ | 1.30 pJ | |
 
-| Block | Count in the lane | Power each | Bench |
-|---|---|---|---|
-| ctle | 1 | 3.04 mW | `benches/ctle.sp` operating point, extracted layout |
-| slicer | 6 | 0.145 mW at 1 GHz, decision changing every cycle | slicer transient at 1 GHz |
-| thr_dac | 6 | 0.05 mW | `benches/blocks/dac_transfer.sp` |
-| therm2gray | 2 | 0.011 mW | `benches/demux.sp` |
-| demux4 | 4 | 0.073 mW | `benches/demux.sp` |
-| clkbuf | 2 | 0.215 mW | `benches/demux.sp` |
-| clkdiv4 | 1 | 0.104 mW | `benches/demux.sp` |
+The CTLE takes 63 % of the lane at tt. The clock buffers, which drive three slicers, two
+demultiplexers and the divider each, take 9 %. rx_term draws nothing from the supply,
+and the ESD rail carries only diode leakage and the displacement current of the pad swing.
 
 ## Results
 
-All figures below come from the CI run of commit 7b80115, `.ci/run` on a clean clone with an
-empty HOME, which runs `signoff run signoff/ctle.toml` and `signoff run signoff/ovaleye.toml`
-whole. Every bench of the second simulates the CTLE's extracted layout (capacitance only) and
-the other blocks' schematics with their estimated wire loads. You get the same figures one
-corner at a time from `signoff sim signoff/ovaleye.toml lane --corner CORNER` (and `model`,
-`offset`, `ctle`, `input`, `demux`). Each lane run compares 264 symbols of PRBS7 PAM4 sent
+The lane, model and logic figures below come from `signoff sim signoff/ovaleye.toml lane`,
+`model` and `logic` on the released sources at each corner, and they equal those of the CI run
+of commit 7b80115 to the digits shown. The offset, CTLE, input and demux figures come from that
+CI run (`.ci/run` on a clean clone with an empty HOME), and the DAC settling and kickback
+figures from `signoff sim signoff/ovaleye.toml dac_settling` and `kickback`. Every bench
+simulates the CTLE's extracted layout (capacitance only) and the other blocks' schematics with
+their estimated wire loads. `.ci/run` runs `signoff run signoff/ctle.toml` and `signoff run
+signoff/ovaleye.toml` whole. Each lane run compares 264 symbols of PRBS7 PAM4 sent
 through the channel and pads, with the six codes that the control logic found when it trained
 on the model of the same corner. A run this short shows no low error rate, and ngspice's
 devices are silent in transient.
@@ -248,6 +288,11 @@ devices are silent in transient.
 | Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 23.1 dB | 20.6 dB | 24.2 dB | CTLE extracted, `benches/input.sp` |
 | Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 10, 0 | | | RTL in Icarus, `benches/logic.py` |
+| DAC settling to 1 mV after a full-scale code step | at most 116 ns (own row) | 48.2 ns | 59.4 ns | 38.7 ns | schematic, `benches/dac_settling.sp` |
+| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.017 mV | 0.010 mV | 0.52 mV | CTLE extracted, `benches/kickback.py` |
+| Logic setup slack, slow corner, 5 % derate | at least 0 | +0.21 ns | | | stock OpenROAD flow, `flow/flow.py` |
+| Logic hold slack, fast corner, 5 % derate | at least 0 | +0.07 ns | | | same run |
+| Routed logic: DRC, antenna and unrouted-net violations | 0 | 0 | | | same run |
 
 The noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316 and
 247 uV rms) and the slicer's input noise during integration (731, 810 and 699 uV rms), added in
@@ -258,16 +303,34 @@ Each phase trains its own thresholds, and the lane's slicers carry fixed, unequa
 mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
 codes exchanged between the phases, the model shows the smallest sub-eye closed at every corner
 (-32.7, -33.0 and -22.8 mV in the CI run), and the tt lane made 8 errors in 264 symbols on the
-schematic CTLE (`doc/per_phase_thresholds.md`). The extracted CTLE holds 186 devices, since
-Magic extracts it finger by finger, where its schematic holds nine. With it the lane bench cost
-2.9 to 3.2 CPU seconds per simulated bit in this CI run, against 2.1 with the schematic CTLE in
-the previous one. The whole CI run took
-77 minutes on 8 cores (`signoff/ctle.toml` about 2.5 minutes, verdict SIGNOFF PASS; the spec
-check of `signoff/ovaleye.toml` 3,439 s with the three lanes side by side and its planted faults
-1,017 s, verdict SIGNOFF OPEN with 17 of 20 spec items and 3 of 3 faults passed), so it overruns
-the 30-minute aim. The lane's eye at the slicer input at tt (this CI run) is plotted in
-`doc/eye_tt.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
-`doc/training_tt.png`.
+schematic CTLE (`doc/per_phase_thresholds.md`).
+
+![Eyes at the slicer input](eyes.png)
+
+The eyes above are the CTLE output of the three lane runs, folded on each phase's sampling
+instant, with the phase's trained thresholds in red (`python3 doc/plots.py --lanes FOLDER...`).
+The link budget from the transmitter to the slicer, item by item, is in `doc/link_budget.md`.
+
+## Timing margin
+
+![Timing margin scan](margin_scan.png)
+
+`make margin-scan` runs the tt lane with both bench clock edges moved by -60, -30, 0, +30 and
++60 ps and measures each eye at the moved instant. Every run decoded its 264 symbols without
+error, and the smallest sub-eye stayed between 69.5 and 74.1 mV. The model's noiseless sub-eye
+holds the specification's 30 mV from -158 to +161 ps (the curve above). The scan was run once,
+with signoff's own CTLE extraction and the sparse solver, which give the same lane figures as
+the released settings (`doc/design_review.rst`, row 2).
+
+## Simulation cost
+
+The lane bench simulates 149 ns of the whole lane on one thread. Merging the extracted CTLE's
+parallel fingers (`layout/merge_fingers.awk`, 7 devices where Magic's netlist holds 186) and
+solving with KLU brought it from 2.9 to 3.2 CPU seconds per simulated bit in the CI run of
+commit 7b80115 to 2.16 to 2.19 at tt and ff_cold and 1.98 at ss_hot in the runs above, without
+changing a figure. A larger time step bound was tried and left out, because it moved the eye
+width by over 1 % (`doc/lane_cost.md`). The CI run of commit 7b80115 took 77 minutes on 8
+cores, against the 30-minute aim.
 
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where
