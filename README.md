@@ -23,12 +23,11 @@ shorted, centres each phase's thresholds by counting symbols, and checks the PRB
 
 ## Results
 
-The lane, model and logic figures below come from `signoff sim signoff/ovaleye.toml lane`,
-`model` and `logic` on these sources at each corner, and they equal those of the CI run of
-commit 7b80115 to the digits shown. The offset, CTLE, input and demux figures come from that CI
-run (`.ci/run` on a clean clone with an empty HOME), the DAC settling and kickback figures from
-`signoff sim signoff/ovaleye.toml dac_settling` and `kickback`, and the logic's slacks from one
-run of its flow script. Every bench simulates the CTLE's extracted layout (capacitance only)
+All figures below come from the CI run of commit dd344b0 (`.ci/run` on a clean clone with an
+empty HOME), which runs `signoff run signoff/ctle.toml` and `signoff run signoff/ovaleye.toml`
+whole, and both ended SIGNOFF PASS. You get the same figures one corner at a time from `signoff
+sim signoff/ovaleye.toml lane --corner CORNER` (and `model`, `logic`, `flow`, `offset`, `ctle`,
+`input`, `demux`, `dac_settling`, `kickback`). Every bench simulates the CTLE's extracted layout (capacitance only)
 and the other blocks' schematics with their estimated wire loads. Each lane run compares 264 symbols of PRBS7 PAM4 sent
 through the channel and pads, with the six codes that the control logic found when it trained
 on the model of the same corner. A run this short shows no low error rate, and ngspice's
@@ -79,8 +78,9 @@ decodes without error with its clock edges moved by up to 60 ps either way
 
 The lane bench costs 2.0 to 2.2 CPU seconds per simulated bit, down from 2.9 to 3.2, since the
 extracted CTLE's parallel fingers are merged and the lane is solved with KLU
-(`doc/lane_cost.md`). The CI run of commit 7b80115 took 77 minutes on 8 cores against the
-30-minute aim.
+(`doc/lane_cost.md`). The CI run of commit dd344b0 took 58 minutes on 8 cores (the spec check
+2,768 s with the lanes, the flow and the other benches side by side, the planted faults 445 s),
+against the 30-minute aim.
 
 The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in

@@ -258,11 +258,9 @@ and the ESD rail carries only diode leakage and the displacement current of the 
 
 ## Results
 
-The lane, model and logic figures below come from `signoff sim signoff/ovaleye.toml lane`,
-`model` and `logic` on the released sources at each corner, and they equal those of the CI run
-of commit 7b80115 to the digits shown. The offset, CTLE, input and demux figures come from that
-CI run (`.ci/run` on a clean clone with an empty HOME), and the DAC settling and kickback
-figures from `signoff sim signoff/ovaleye.toml dac_settling` and `kickback`. Every bench
+All figures below come from the CI run of commit dd344b0 (`.ci/run` on a clean clone with an
+empty HOME), in which both configurations ended SIGNOFF PASS. The lane, model and logic figures
+also equal those of `signoff sim` runs of the same sources at each corner. Every bench
 simulates the CTLE's extracted layout (capacitance only) and the other blocks' schematics with
 their estimated wire loads. `.ci/run` runs `signoff run signoff/ctle.toml` and `signoff run
 signoff/ovaleye.toml` whole. Each lane run compares 264 symbols of PRBS7 PAM4 sent
@@ -329,8 +327,8 @@ parallel fingers (`layout/merge_fingers.awk`, 7 devices where Magic's netlist ho
 solving with KLU brought it from 2.9 to 3.2 CPU seconds per simulated bit in the CI run of
 commit 7b80115 to 2.16 to 2.19 at tt and ff_cold and 1.98 at ss_hot in the runs above, without
 changing a figure. A larger time step bound was tried and left out, because it moved the eye
-width by over 1 % (`doc/lane_cost.md`). The CI run of commit 7b80115 took 77 minutes on 8
-cores, against the 30-minute aim.
+width by over 1 % (`doc/lane_cost.md`). The CI run of commit dd344b0 took 58 minutes on 8
+cores (the spec check 2,768 s, the planted faults 445 s), against the 30-minute aim.
 
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where
