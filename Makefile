@@ -60,6 +60,12 @@ build/layout/ctle_merged.spice: build/layout/ctle.gds layout/merge_fingers.awk
 	mv $@.new $@
 
 
+# Peaking of the drawn CTLE at ff 125 C with every branch's cut and strap resistance at its
+# maximum beside the capacitance-only extraction, outside CI
+.PHONY: via-resistance
+via-resistance: setup netlists layout
+	$(PYTHON) benches/via_resistance.py
+
 # Picture of the drawn CTLE for the datasheet
 doc/ctle_layout.png: build/layout/ctle.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@ 900

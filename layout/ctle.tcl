@@ -58,6 +58,26 @@ proc stack {a b x y} {
     }
 }
 
+# Fill a box with cuts from metal n+1 to metal n
+# Magic squares the via area into cuts of 0.19 um at 0.41 um, or 0.48 um in arrays over
+# 1.42 um both ways. Both metals reach 0.05 um past the area, the end cap rule.
+proc cuts {n x1 y1 x2 y2} {
+    global metal
+    foreach layer [list [lindex $metal $n] [lindex $metal [expr {$n + 1}]]] {
+        rect $layer [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    }
+    rect via$n $x1 $y1 $x2 $y2
+}
+
+# Cut one device column of 0.21 um up from metal n between y1 and y2
+proc colcuts {n x y1 y2} {
+    global metal
+    foreach layer [list [lindex $metal $n] [lindex $metal [expr {$n + 1}]]] {
+        rect $layer [expr {$x - 0.105}] [expr {$y1 - 0.05}] [expr {$x + 0.105}] [expr {$y2 + 0.05}]
+    }
+    rect via$n [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
 # Label a port on a shape already painted
 set portindex 0
 proc pin {name layer x y} {
@@ -98,8 +118,9 @@ dev xm3b sg13_lv_nmos [expr {-$xq}] $yT2 0 w 4 l 1 nf 31 guard 1 conn_gates 1 vi
 dev xm2b sg13_lv_nmos $xq           $yT2 0 w 4 l 1 nf 31 guard 1 conn_gates 1 viagate 0
 
 # Place Rs turned so its ends lie under the two tail risers
-set yR3 33.4
-dev xr3 rppd 0 $yR3 90 w 2 l 2 bar 0 guard 1
+# It is 4 um wide for the eleven contacts a head that the degeneration current needs.
+set yR3 33.6
+dev xr3 rppd 0 $yR3 90 w 4 l 4.27 bar 0 guard 1
 
 # Place the input pair in ABBA order
 # Each side is two halves of ten 5 um fingers, so both sides share one centroid and see both
@@ -145,17 +166,22 @@ puts "ctle: devices placed"
 # ---- tails
 
 # Run tailp, tailn and vss straps over each tail row
+# A vss strap carries both halves of its row, so it is 2.2 um wide, over the gate drops, and
+# runs on to the vss riser at the left edge.
 set xend 46.0
+set xvss -48.9
 foreach y [list $yT1 $yT2] {
     rect metal3 [expr {-$xend}] [expr {$y + 0.7}] $xend [expr {$y + 1.5}]
     rect metal3 [expr {-$xend}] [expr {$y - 0.4}] $xend [expr {$y + 0.4}]
-    rect metal3 [expr {-$xend}] [expr {$y - 1.5}] $xend [expr {$y - 0.7}]
+    rect metal3 $xvss [expr {$y - 2.9}] $xend [expr {$y - 0.7}]
 }
 # Cut the drains to their tail and the sources to vss
+# The upper strap is tailp in the upper row and tailn in the lower one, so each tail takes one
+# half on each diagonal.
 strap_cuts [expr {-$xq}] 31 1 0 [expr {$yT1 + 1.1}]
 strap_cuts $xq           31 1 0 $yT1
-strap_cuts [expr {-$xq}] 31 1 0 $yT2
-strap_cuts $xq           31 1 0 [expr {$yT2 + 1.1}]
+strap_cuts [expr {-$xq}] 31 1 0 [expr {$yT2 + 1.1}]
+strap_cuts $xq           31 1 0 $yT2
 foreach {xc y} [list [expr {-$xq}] $yT1 $xq $yT1 [expr {-$xq}] $yT2 $xq $yT2] {
     strap_cuts $xc 31 1 1 [expr {$y - 1.1}]
 }
@@ -180,42 +206,60 @@ set xd [col 0 1 1 0]
 rect metal2 [expr {$xd - 0.105}] $yb [expr {$xd + 0.105}] [expr {$yT1 - 1.8}]
 
 # Run the tail risers from Cs to the input row
-# Both lie 1.28 um off the axis and are equal in length.
-set xtp -1.28
-set xtn 1.28
-set ytop [expr {$yin - 0.2}]
-rect metal4 [expr {$xtp - 0.3}] 12.9 [expr {$xtp + 0.3}] $ytop
-rect metal4 [expr {$xtn - 0.3}] 12.9 [expr {$xtn + 0.3}] [expr {$yin - 1.2}]
-via 3 $xtp [expr {$yT1 + 1.1}]
-via 3 $xtn $yT1
-via 3 $xtp $yT2
-via 3 $xtn [expr {$yT2 + 1.1}]
+# Each carries its whole tail, so it is 2.4 um wide, over the ends of Rs.
+set xtp1 -2.9
+set xtp2 -0.5
+set xtn1 0.5
+set xtn2 2.9
+rect metal4 $xtp1 12.05 $xtp2 [expr {$yin - 0.1}]
+rect metal4 $xtn1 12.05 $xtn2 [expr {$yin - 1.2}]
+proc riser_cuts {x1 x2 y} { cuts 3 [expr {$x1 + 0.05}] [expr {$y - 0.35}] [expr {$x2 - 0.05}] [expr {$y + 0.35}] }
+riser_cuts $xtp1 $xtp2 [expr {$yT1 + 1.1}]
+riser_cuts $xtn1 $xtn2 $yT1
+riser_cuts $xtp1 $xtp2 $yT2
+riser_cuts $xtn1 $xtn2 [expr {$yT2 + 1.1}]
+
+# Join both rows' vss straps at the left edge
+set xvss2 -45.9
+rect metal4 $xvss [expr {$yT2 - 2.9}] $xvss2 [expr {$yT1 - 0.7}]
+foreach y [list $yT1 $yT2] {
+    cuts 3 [expr {$xvss + 0.05}] [expr {$y - 2.85}] [expr {$xvss2 - 0.05}] [expr {$y - 0.75}]
+}
 
 # ---- Rs
 
 # Connect the ends of Rs to the tail risers
-foreach x [list $xtp $xtn] {
-    stack 2 4 $x $yR3
+foreach {xh x1 x2} [list -2.375 $xtp1 $xtp2 2.375 $xtn1 $xtn2] {
+    cuts 2 [expr {$xh - 0.11}] [expr {$yR3 - 1.6}] [expr {$xh + 0.11}] [expr {$yR3 + 1.6}]
+    rect metal3 $x1 [expr {$yR3 - 1.7}] $x2 [expr {$yR3 + 1.7}]
+    cuts 3 [expr {$x1 + 0.05}] [expr {$yR3 - 1.6}] [expr {$x2 - 0.05}] [expr {$yR3 + 1.6}]
 }
 
 # ---- input pair
 
 # Run outn, outp, tailp and tailn straps over the row
+# Each output strap carries its whole side to its riser, so outp takes the upper half of the row
+# and outn runs above it, reached by the outer halves' drain columns raised on metal2.
 set xo 16.5
-rect metal3 [expr {-$xo - 0.3}] [expr {$yin + 1.25}] [expr {$xo + 0.3}] [expr {$yin + 2.05}]
-rect metal3 [expr {-$xo - 0.3}] [expr {$yin + 0.15}] [expr {$xo + 0.3}] [expr {$yin + 0.95}]
+set wo 1.5
+rect metal3 [expr {-$xo - $wo}] [expr {$yin + 2.55}] [expr {$xa + 3.2}] [expr {$yin + 4.2}]
+rect metal3 [expr {-$xb - 3.2}] [expr {$yin + 0.15}] [expr {$xo + $wo}] [expr {$yin + 2.2}]
 rect metal3 -13.8 [expr {$yin - 0.95}] 13.8 [expr {$yin - 0.15}]
-rect metal3 -13.8 [expr {$yin - 2.05}] 13.8 [expr {$yin - 1.25}]
+rect metal3 -13.8 [expr {$yin - 2.7}] 13.8 [expr {$yin - 1.25}]
 foreach xc [list [expr {-$xa}] $xa] {
-    strap_cuts $xc 10 0.13 0 [expr {$yin + 1.65}]
-    strap_cuts $xc 10 0.13 1 [expr {$yin - 0.55}]
+    for {set k 0} {$k <= 10} {incr k 2} {
+        set x [col $xc 10 0.13 $k]
+        rect metal2 [expr {$x - 0.105}] [expr {$yin + 2.0}] [expr {$x + 0.105}] [expr {$yin + 4.15}]
+        colcuts 2 $x [expr {$yin + 2.6}] [expr {$yin + 4.1}]
+    }
+    for {set k 1} {$k <= 10} {incr k 2} { colcuts 2 [col $xc 10 0.13 $k] [expr {$yin - 0.9}] [expr {$yin - 0.2}] }
 }
 foreach xc [list [expr {-$xb}] $xb] {
-    strap_cuts $xc 10 0.13 0 [expr {$yin + 0.55}]
-    strap_cuts $xc 10 0.13 1 [expr {$yin - 1.65}]
+    for {set k 0} {$k <= 10} {incr k 2} { colcuts 2 [col $xc 10 0.13 $k] [expr {$yin + 0.3}] [expr {$yin + 2.05}] }
+    for {set k 1} {$k <= 10} {incr k 2} { colcuts 2 [col $xc 10 0.13 $k] [expr {$yin - 2.13}] [expr {$yin - 1.3}] }
 }
-via 3 $xtp [expr {$yin - 0.55}]
-via 3 $xtn [expr {$yin - 1.65}]
+cuts 3 [expr {$xtp1 + 0.05}] [expr {$yin - 0.9}] [expr {$xtp2 - 0.05}] [expr {$yin - 0.2}]
+cuts 3 [expr {$xtn1 + 0.05}] [expr {$yin - 2.65}] [expr {$xtn2 - 0.05}] [expr {$yin - 1.3}]
 
 # Drop the gates onto the inp and inn buses
 set yinp [expr {$yin - 4.3}]
@@ -235,18 +279,20 @@ foreach {xc ybus} [list [expr {-$xa}] $yinp $xa $yinp [expr {-$xb}] $yinn $xb $y
 
 # Run the output risers to the top edge
 set ytopedge 57.6
-rect metal4 [expr {-$xo - 0.4}] [expr {$yin + 0.1}] [expr {-$xo + 0.4}] $ytopedge
-rect metal4 [expr {$xo - 0.4}] [expr {$yin + 0.1}] [expr {$xo + 0.4}] $ytopedge
-via 3 [expr {-$xo}] [expr {$yin + 1.65}]
-via 3 $xo [expr {$yin + 0.55}]
+rect metal4 [expr {-$xo - $wo}] [expr {$yin + 2.5}] [expr {-$xo + $wo}] $ytopedge
+rect metal4 [expr {$xo - $wo}] [expr {$yin + 0.1}] [expr {$xo + $wo}] $ytopedge
+cuts 3 [expr {-$xo - $wo + 0.05}] [expr {$yin + 2.6}] [expr {-$xo + $wo - 0.05}] [expr {$yin + 4.15}]
+cuts 3 [expr {$xo - $wo + 0.05}] [expr {$yin + 0.25}] [expr {$xo + $wo - 0.05}] [expr {$yin + 2.1}]
 
 # Connect the loads to their risers and to vdd
-set yvdd [expr {$yL + 4.3}]
-rect metal3 $xedge [expr {$yvdd - 0.4}] 20.0 [expr {$yvdd + 0.4}]
+# Both heads of each load are cut along their whole width, and the vdd bus carries both loads.
+set yvdd [expr {$yL + 3.0}]
+rect metal3 $xedge [expr {$yvdd - 2.0}] 20.0 [expr {$yvdd + 2.0}]
 foreach x [list [expr {-$xr}] $xr] {
-    stack 2 4 $x [expr {$yL - 1.43}]
-    rect metal2 [expr {$x - 0.15}] [expr {$yL + 1.43}] [expr {$x + 0.15}] $yvdd
-    via 2 $x $yvdd
+    cuts 2 [expr {$x - 1.88}] [expr {$yL - 1.58}] [expr {$x + 1.88}] [expr {$yL - 1.255}]
+    rect metal3 [expr {$x - 2.0}] [expr {$yL - 1.9}] [expr {$x + 2.0}] [expr {$yL - 1.0}]
+    cuts 3 [expr {$x - $wo + 0.05}] [expr {$yL - 1.85}] [expr {$x + $wo - 0.05}] [expr {$yL - 1.05}]
+    cuts 2 [expr {$x - 1.88}] [expr {$yL + 1.255}] [expr {$x + 1.88}] [expr {$yL + 1.53}]
 }
 
 # Run the cal gate's outn and outp straps
@@ -285,16 +331,15 @@ via 2 $xw $yvdd
 foreach x {-21.8 0.0 21.8} {
     rect metal5 [expr {$x - 0.4}] [expr {$yC - $yplate}] [expr {$x + 0.4}] [expr {$yC + $yplate}]
 }
-rect metal5 [expr {$xtn - 0.5}] [expr {$yC + $yplate - 0.6}] [expr {$xtn + 0.5}] 13.6
-via 4 $xtn 13.3
+rect metal5 $xtn1 [expr {$yC + $yplate - 0.6}] $xtn2 14.0
+cuts 4 [expr {$xtn1 + 0.05}] 12.1 [expr {$xtn2 - 0.05}] 13.95
 # Join the top plates and take them to tailp
 # The TopMetal1 sheet comes down to metal5 through TopVia1 on a landing clear of the bottom plates.
 rect metal6 -42.7 [expr {$yC - $yplate + 0.8}] 42.7 [expr {$yC + $yplate - 0.8}]
-rect metal6 [expr {$xtp - 1.6}] [expr {$yC + $yplate - 0.8}] [expr {$xtp + 0.3}] 16.0
-rect metal5 [expr {$xtp - 1.1}] 13.0 [expr {$xtp + 0.3}] 15.6
-rect via5 [expr {$xtp - 0.71}] 14.29 [expr {$xtp - 0.09}] 14.91
-via 4 $xtp 13.3
-rect metal4 [expr {$xtp - 0.3}] 12.9 [expr {$xtp + 0.3}] 15.0
+rect metal6 [expr {$xtp1 - 0.5}] [expr {$yC + $yplate - 0.8}] [expr {$xtp2 + 0.5}] 16.8
+rect metal5 $xtp1 12.05 $xtp2 16.2
+rect via5 [expr {$xtp1 + 0.3}] 13.3 [expr {$xtp2 - 0.3}] 15.9
+cuts 4 [expr {$xtp1 + 0.05}] 12.1 [expr {$xtp2 - 0.05}] 12.9
 
 # ---- guard rings and vss
 
@@ -312,7 +357,7 @@ foreach y [list $yT1 $yT2] {
     stack 1 3 46.0 [expr {$y - 1.1}]
 }
 # Join the other rings to the spines
-rect metal1 -47.5 [expr {$yR3 - 0.2}] -1.95 [expr {$yR3 + 0.2}]
+rect metal1 -47.5 [expr {$yR3 - 0.2}] -3.0 [expr {$yR3 + 0.2}]
 foreach x {-7.1 0.0 7.1} {
     rect metal1 [expr {$x - 0.6}] [expr {$yin - 2.5}] [expr {$x + 0.6}] [expr {$yin + 2.5}]
 }
@@ -353,7 +398,7 @@ pin ibias metal2 [expr {$xedge + 0.2}] $yb
 pin cal metal3 [expr {$xedge + 0.2}] $ycal
 pin calb metal2 [expr {$xedge + 0.2}] $ycalb
 pin vdd metal3 [expr {$xedge + 0.2}] $yvdd
-pin vss metal1 -$xring 30.0
+pin vss metal4 [expr {$xvss + 0.2}] $yb
 
 select top cell
 # Print Magic's own rule check and write the GDS

@@ -7,6 +7,16 @@ function si(text,   unit, scale) {
     return scale ? substr(text, 1, length(text) - 1) * scale : text + 0
 }
 function net(name) { return name in rename ? rename[name] : name }
+function port(name) { return name ~ /^(inp|inn|outp|outn|ibias|cal|calb|vdd|vss)$/ }
+# Name the source net of an input-pair finger after its tail; only an internal net is renamed
+function tail(output, name,   other) {
+    if ($2 != output && $4 != output) fail("finger " $1 " on " $3 " has no terminal on " output)
+    other = $2 == output ? $4 : $2
+    if (port(other)) fail("finger " $1 " on " $3 " joins " output " to port " other)
+    if (other in rename && rename[other] != name) fail("net " other " is both " rename[other] " and " name)
+    rename[other] = name
+}
+function fail(text) { print "merge_fingers: " text > "/dev/stderr"; failed = 1 }
 /^\.subckt / || /^\.ends/ || /^\*/ || NF == 0 { next }
 { gsub(/#/, "_") }
 # Group the fingers by model, gate, body, the pair of diffusion nets, w and l
@@ -20,8 +30,8 @@ function net(name) { return name in rename ? rename[name] : name }
     count[key]++
     area[key, $2] += si(value["ad"]); perimeter[key, $2] += si(value["pd"])
     area[key, $4] += si(value["as"]); perimeter[key, $4] += si(value["ps"])
-    if ($3 == "inp") rename[$2 == "outn" ? $4 : $2] = "tailp"
-    if ($3 == "inn") rename[$2 == "outp" ? $4 : $2] = "tailn"
+    if ($3 == "inp") tail("outn", "tailp")
+    if ($3 == "inn") tail("outp", "tailn")
     wired[$2]; wired[$3]; wired[$4]; wired[$5]
     next
 }
@@ -29,6 +39,9 @@ function net(name) { return name in rename ? rename[name] : name }
 /^C/ { kept[++lines] = $0; next }
 { print "unexpected line in the extraction: " $0 > "/dev/stderr"; failed = 1 }
 END {
+    for (name in wired) reached[net(name)]
+    split("inp inn outp outn ibias cal calb vdd vss", ports, " ")
+    for (n in ports) if (!(ports[n] in reached)) fail("port " ports[n] " has no device")
     if (failed || !groups) exit 1
     print "* ctle, extracted by Magic from build/layout/ctle.gds with parallel fingers merged (make layout)"
     print ".subckt ctle inp inn outp outn ibias cal calb vdd vss"

@@ -67,12 +67,13 @@ def test_fingers_merged_with_their_junctions(program):
     assert sorted(key[3] for key in tails) == [4, 8]
     assert all(key[2] == {"tailp", "vss"} for key in tails)
     assert devices[("sg13_lv_pmos", "calb", frozenset(("outn", "outp")), 5)]["m"] == 1
+    assert devices[("sg13_lv_nmos", "cal", frozenset(("outn", "outp")), 2)]["m"] == 1
 
 
 def test_dummies_dropped_and_wires_kept(program):
     progress("checking dummies, capacitors and floating metal")
     devices, capacitors, others = parse(merge(program, CASE.read_text()).stdout)
-    assert len(devices) == 5
+    assert len(devices) == 6
     assert set(capacitors) == {("outn", "tailp"), ("a_9_9_", "outp")}
     assert float(capacitors[("outn", "tailp")]) == pytest.approx(33.2676e-15)
     assert float(capacitors[("a_9_9_", "outp")]) == pytest.approx(0.31503e-15)
@@ -87,3 +88,19 @@ def test_dummies_dropped_and_wires_kept(program):
 def test_garbled_extraction_fails(program, text):
     progress("feeding a garbled extraction")
     assert merge(program, text).returncode != 0
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("X3 outp inn a_3_4#", "X3 outn inn a_3_4#", "has no terminal on outp"),
+    ("X1 outn inp a_1_2#", "X1 outp inp a_1_2#", "has no terminal on outn"),
+    ("X2 a_1_2# inp outn", "X2 outp inp outn", "joins outn to port outp"),
+    ("X3 outp inn a_3_4#", "X3 outp inn a_1_2#", "is both tailp and tailn"),
+    ("X10 outn cal outp", "X10 outn outp outp", "port cal has no device"),
+])
+def test_wrong_pair_terminal_or_lost_port_fails(program, old, new, reason):
+    progress(f"planting '{new}' in the case")
+    text = CASE.read_text()
+    assert old in text
+    done = merge(program, text.replace(old, new))
+    assert done.returncode != 0
+    assert reason in done.stderr

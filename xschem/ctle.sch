@@ -51,10 +51,10 @@ C {sg13g2_pr/rppd.sym} 1550 -500 0 0 {name=R2 w=4e-6 l=2.3e-6 model=rppd body=vs
 C {lab_pin.sym} 1550 -530 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1550 -470 0 1 {name=l24 sig_type=std_logic lab=outp}
 T {Load, as R1} 1610 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2250 -200 0 0 {name=R3 w=2e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2250 -200 0 0 {name=R3 w=4e-6 l=4.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2250 -230 0 1 {name=l25 sig_type=std_logic lab=tailp}
 C {lab_pin.sym} 2250 -170 0 1 {name=l26 sig_type=std_logic lab=tailn}
-T {Rs of about 295 ohm sets the DC gain near -3.1 dB at tt} 2310 -220 0 0 0.2 0.2 {}
+T {Rs of about 295 ohm sets the DC gain near -3.1 dB at tt. It is 4 um wide so that each head has the eleven contacts that the degeneration current needs, and 4.27 um long for the same resistance} 2310 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2750 -200 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2750 -230 0 1 {name=l27 sig_type=std_logic lab=tailp}
 C {lab_pin.sym} 2750 -170 0 1 {name=l28 sig_type=std_logic lab=tailn}

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Ovaleye CTLE branch currents and their density in the drawn layout"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/layout/ctle.gds"
+CHECK = ROOT / "layout/current_density.py"
+REFERENCE_MA = 0.02
+LEVEL_V = 0.4
+
+DECK = """* Ovaleye CTLE operating point for its branch currents
+.include "{header}"
+.include "{netlist}"
+.param level=0
+vctle vdd 0 {{vdd}}
+vgnd vss 0 0
+iref vdd ibias {reference}m
+vcal cal 0 0
+vcalb calb 0 {{vdd}}
+vdatap srcp 0 {{1.0 + level / 2}}
+vdatan srcn 0 {{1.0 - level / 2}}
+rdatap srcp inp 50
+rdatan srcn inn 50
+xctle inp inn outp outn ibias cal calb vdd vss ctle
+
+.control
+set num_threads=1
+op
+let supply_ma = -1e3 * i(vctle)
+let out_p_v = v(outp)
+let out_n_v = v(outn)
+print supply_ma out_p_v out_n_v
+alterparam level = {level}
+reset
+op
+let step_p_v = v(outp)
+let step_n_v = v(outn)
+print step_p_v step_n_v
+.endc
+.end
+"""
+
+
+class Failure(Exception):
+    pass
+
+
+def progress(text):
+    print(f"ctle_current: {text}", file=sys.stderr, flush=True)
+
+
+def value(text, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise Failure(f"ngspice printed {name} {len(found)} times")
+    return float(found[0])
+
+
+def branch_currents(text, vdd):
+    """Currents in mA from the two operating points: balanced, then at the staircase's top level.
+
+    The loads and tails each carry half of what the CTLE draws less its reference. Rs carries
+    the difference of the load currents at the top level over two, read through the loads'
+    resistance at balance.
+    """
+    supply = value(text, "supply_ma")
+    out_p, out_n = value(text, "out_p_v"), value(text, "out_n_v")
+    step_p, step_n = value(text, "step_p_v"), value(text, "step_n_v")
+    if abs(out_p - out_n) > 1e-3:
+        raise Failure(f"outputs differ by {1e3 * (out_p - out_n):.2f} mV at balance")
+    branch = (supply - REFERENCE_MA) / 2
+    if branch <= 0:
+        raise Failure(f"the CTLE draws {supply:.4f} mA")
+    load_ohm = (vdd - out_p) / branch * 1e3
+    degeneration = abs(step_p - step_n) / 2 / load_ohm * 1e3
+    return {"load": branch, "tail": branch, "degeneration": degeneration, "vdd": 2 * branch,
+            "vss": supply}
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        python = os.environ["PYTHON_EXE"]
+    except KeyError as missing:
+        sys.exit(f"ctle_current: {missing.args[0]} is not set; run this bench through signoff")
+
+    # Operating points
+    deck = folder / "ctle_current.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, reference=REFERENCE_MA, level=LEVEL_V))
+    progress(f"operating points at {os.environ.get('SIGNOFF_CORNER', '?')} {os.environ.get('SIGNOFF_TEMP', '?')} C")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=300)
+    (folder / "ctle_current.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)", done.stdout + done.stderr):
+        sys.exit(f"ctle_current: ngspice failed; see {folder / 'ctle_current.log'}")
+    try:
+        currents = branch_currents(done.stdout, vdd)
+    except Failure as error:
+        sys.exit(f"ctle_current: {error}")
+    table = folder / "currents.txt"
+    table.write_text("".join(f"{name} {current:.6f}\n" for name, current in currents.items()))
+    for name, current in currents.items():
+        print(f"{name}_ma = {current:.4f}")
+
+    # Density of every branch in the drawn layout
+    progress(f"reading {GDS}")
+    checked = subprocess.run([python, str(CHECK), str(GDS), str(table)], capture_output=True, text=True, timeout=300)
+    print(checked.stdout, end="")
+    if checked.returncode != 0 or "worst_ratio = " not in checked.stdout:
+        sys.exit(f"ctle_current: the layout check failed: {checked.stderr.strip()}")
+
+
+if __name__ == "__main__":
+    main()

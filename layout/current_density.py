@@ -1,0 +1,226 @@
+"""Current density of the drawn CTLE's branches"""
+import argparse
+import sys
+from dataclasses import dataclass
+
+import klayout.db as db
+
+# GDS layers of SG13G2
+LAYERS = {
+    "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+         "topvia1", "topmetal1"]
+LABEL_DATATYPE = 25
+
+# SG13G2 Process Specification, section 2.15, 11 years at 105 C, in mA per cut
+CUT_LIMIT_MA = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4}
+
+# Black's equation with n = 2 and 0.9 eV keeps the 11 years at 125 C with half the current
+DERATING = 0.5
+
+
+def wire_limit_ma(layer, width_um):
+    """Current that a wire of this width may carry at 105 C, from section 2.15."""
+    if width_um <= 0:
+        return 0.0
+    if layer == "metal1":
+        return 0.36 if width_um <= 0.36 else 1.0 * width_um
+    if layer in ("metal2", "metal3", "metal4", "metal5"):
+        if width_um < 0.2:
+            return 0.0
+        return 0.6 if width_um <= 0.3 else 2.0 * width_um
+    if layer == "topmetal1":
+        return 15.0 * width_um
+    raise ValueError(f"no current limit for layer {layer}")
+
+
+@dataclass
+class Probe:
+    """One place on a branch's path: its cuts in a box, or the narrowest cross-section of a wire.
+
+    seed is a point on the branch's metal, on layer (a metal) for a wire and on the lower metal
+    of the cut for cuts. flow is the direction of the current through a wire, x or y.
+    """
+    branch: str
+    net: str
+    what: str
+    layer: str
+    box: tuple
+    seed: tuple
+    current: str
+    share: float = 1.0
+    flow: str = ""
+
+
+class LayoutError(Exception):
+    pass
+
+
+def lower_metal(cut):
+    return "metal1" if cut == "cont" else STACK[STACK.index(cut) - 1]
+
+
+class Layout:
+    """The GDS with its metals joined into nets through the cuts, as in the layout's wiring."""
+
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(path)
+        self.top = self.layout.top_cell()
+        if self.top is None:
+            raise LayoutError(f"{path} holds no top cell")
+        self.dbu = self.layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        self.regions = {}
+        for name, (layer, datatype) in LAYERS.items():
+            index = self.layout.find_layer(layer, datatype)
+            if index is None:
+                index = self.layout.layer(layer, datatype)
+            self.regions[name] = self.l2n.make_layer(index, name)
+        for name in STACK:
+            self.l2n.connect(self.regions[name])
+        for lower, upper in zip(STACK, STACK[1:]):
+            self.l2n.connect(self.regions[lower], self.regions[upper])
+        self.l2n.connect(self.regions["cont"])
+        self.l2n.connect(self.regions["cont"], self.regions["metal1"])
+        self.l2n.extract_netlist()
+        self.names = self._port_names()
+
+    def _port_names(self):
+        names = {}
+        for name in STACK:
+            if name.startswith("via") or name == "topvia1":
+                continue
+            layer, _ = LAYERS[name]
+            index = self.layout.find_layer(layer, LABEL_DATATYPE)
+            if index is None:
+                continue
+            for shape in self.top.shapes(index).each():
+                if not shape.is_text():
+                    continue
+                point = shape.text.trans.disp
+                net = self.l2n.probe_net(self.regions[name], db.DPoint(point.x * self.dbu, point.y * self.dbu))
+                if net is not None:
+                    names.setdefault(net.cluster_id, shape.text.string)
+        return names
+
+    def net_at(self, layer, point):
+        net = self.l2n.probe_net(self.regions[layer], db.DPoint(*point))
+        if net is None:
+            raise LayoutError(f"no {layer} at {point}")
+        return net
+
+    def shapes(self, net, layer, box):
+        window = db.Region(db.DBox(*box).to_itype(self.dbu))
+        return self.l2n.shapes_of_net(net, self.regions[layer], True) & window
+
+    def cuts(self, net, layer, box):
+        return self.shapes(net, layer, box).count()
+
+    def narrowest(self, net, layer, box, flow):
+        """Least cross-section of the net's metal across the flow, along the whole box, in um."""
+        metal = self.shapes(net, layer, box)
+        if metal.is_empty():
+            return 0.0
+        x1, y1, x2, y2 = [round(v / self.dbu) for v in box]
+        low, high = (y1, y2) if flow == "y" else (x1, x2)
+        stops = {low, high}
+        for polygon in metal.each():
+            for point in polygon.each_point_hull():
+                stops.add(min(max(point.y if flow == "y" else point.x, low), high))
+        stops = sorted(stops)
+        least = None
+        for a, b in zip(stops, stops[1:]):
+            if b - a < 2:
+                continue
+            middle = (a + b) // 2
+            line = db.Box(x1, middle, x2, middle + 1) if flow == "y" else db.Box(middle, y1, middle + 1, y2)
+            width = (metal & db.Region(line)).area() * self.dbu
+            least = width if least is None else min(least, width)
+        return 0.0 if least is None else least
+
+
+def check(layout, probes, currents, derating=DERATING):
+    """Each probe's current, capacity and ratio, and the nets its seeds fell on.
+
+    A seed on the wrong net, two branches' seeds of one named net on different metal, or an
+    unknown current is an error, never a pass.
+    """
+    rows = []
+    seen = {}
+    for probe in probes:
+        if probe.current not in currents:
+            raise LayoutError(f"{probe.branch}: no current {probe.current}")
+        seed_layer = probe.layer if probe.what == "wire" else lower_metal(probe.layer)
+        net = layout.net_at(seed_layer, probe.seed)
+        name = layout.names.get(net.cluster_id)
+        if probe.net in seen and seen[probe.net] != net.cluster_id:
+            raise LayoutError(f"{probe.branch}: {probe.what} {probe.layer} seed at {probe.seed} "
+                              f"is not on the same metal as the other {probe.net} seeds")
+        seen[probe.net] = net.cluster_id
+        if name is not None and name != probe.net:
+            raise LayoutError(f"{probe.branch}: seed at {probe.seed} is on port {name}, not {probe.net}")
+        if name is None and probe.net in layout.names.values():
+            raise LayoutError(f"{probe.branch}: seed at {probe.seed} is not on port {probe.net}")
+        current = currents[probe.current] * probe.share
+        if probe.what == "cuts":
+            count = layout.cuts(net, probe.layer, probe.box)
+            capacity = count * CUT_LIMIT_MA[probe.layer] * derating
+            size = f"{count} cuts"
+        elif probe.what == "wire":
+            width = layout.narrowest(net, probe.layer, probe.box, probe.flow)
+            capacity = wire_limit_ma(probe.layer, width) * derating
+            size = f"{width:.2f} um"
+        else:
+            raise LayoutError(f"{probe.branch}: unknown probe kind {probe.what}")
+        ratio = current / capacity if capacity > 0 else float("inf")
+        rows.append((probe, current, size, capacity, ratio))
+    names = set(seen)
+    for left in names:
+        for right in names:
+            if left < right and seen[left] == seen[right]:
+                raise LayoutError(f"nets {left} and {right} are one piece of metal")
+    return rows
+
+
+def read_currents(path):
+    currents = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip() or line.startswith("#"):
+                continue
+            parts = line.split()
+            if len(parts) != 2:
+                raise LayoutError(f"{path}: unreadable line: {line.rstrip()}")
+            currents[parts[0]] = float(parts[1])
+    return currents
+
+
+def report(rows):
+    print(f"{'branch':34} {'layer':9} {'current':>9} {'drawn':>9} {'limit':>9} {'ratio':>6}")
+    for probe, current, size, capacity, ratio in rows:
+        print(f"{probe.branch:34} {probe.layer:9} {current:7.3f}mA {size:>9} {capacity:7.3f}mA {ratio:6.2f}")
+    return max(row[4] for row in rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("currents", help="branch currents in mA, one 'name value' a line")
+    args = parser.parse_args()
+    sys.path.insert(0, sys.path[0])
+    from ctle_branches import PROBES
+    try:
+        rows = check(Layout(args.gds), PROBES, read_currents(args.currents))
+    except (LayoutError, OSError, ValueError, RuntimeError) as error:
+        sys.exit(f"current_density.py: {error}")
+    worst = report(rows)
+    print(f"worst_ratio = {worst:.4f}")
+    print(f"over_limit = {sum(1 for row in rows if row[4] > 1)}")
+
+
+if __name__ == "__main__":
+    main()
