@@ -115,7 +115,8 @@ build/margin-scan/%/done:
 # Training table of the logic bench, written by the model bench at tt
 training-table: setup netlists layout
 	signoff sim signoff/ovaleye.toml model --corner tt
-	cp build/signoff/ovaleye.sim.model/spec/model/tt/training.txt tests/cases/training_tt.txt
+	sed '1s/$$/; copied by make training-table from signoff sim signoff\/ovaleye.toml model --corner tt, CTLE extracted/' \
+		build/signoff/ovaleye.sim.model/spec/model/tt/training.txt > tests/cases/training_tt.txt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -17,9 +17,9 @@ TIME_LIMIT = 15 * 60
 
 # Runs of the self-checking bench, side by side; slow_dac compares with the nominal run before it
 RUNS = [
-    ("nominal", "slow_dac", "offset_sign", "miscount"),
-    ("word_offsets", "stuck_slicer"),
-    ("control", "closed_mid", "outer_samples"),
+    ("nominal", "slow_dac", "offset_sign", "miscount", "timeout_zero", "short_wait"),
+    ("word_offsets", "stuck_slicer", "stuck_low"),
+    ("control", "closed_mid", "outer_samples", "prbs_errors", "dead_input"),
 ]
 REPORTS = {"nominal": ("nominal", "cal_under_data")}
 

@@ -18,6 +18,7 @@ module ovaleye_prbs_check (
     logic        seeded;
     logic [3:0]  good;
     logic [31:0] mismatch;
+    logic        dead;
     logic        compared;
     logic [31:0] expected;
     logic [4:0]  wrong_upper;
@@ -43,6 +44,7 @@ module ovaleye_prbs_check (
             seeded <= 1'b0;
             good <= '0;
             mismatch <= '0;
+            dead <= 1'b0;
             compared <= 1'b0;
             wrong_upper <= '0;
             wrong_lower <= '0;
@@ -73,6 +75,7 @@ module ovaleye_prbs_check (
                 seeded <= 1'b1;
                 if (seeded) begin
                     mismatch <= expected ^ word;
+                    dead <= (state == '0);
                     compared <= 1'b1;
                 end
 
@@ -81,12 +84,14 @@ module ovaleye_prbs_check (
             end
 
             // Count a locked word's wrong bits by halves, or lock after sixteen clean words
+            // A word predicted from an all-zero seed never counts as clean, because that seed predicts zeros
+            // for ever and a dead input would lock. PRBS7 never holds seven zeros in a row.
             if (compared) begin
                 if (locked) begin
                     wrong_upper <= 5'($countones(mismatch[31:16]));
                     wrong_lower <= 5'($countones(mismatch[15:0]));
                     halved <= 1'b1;
-                end else if (mismatch == '0) begin
+                end else if (mismatch == '0 && !dead) begin
                     good <= good + 4'd1;
                     if (good == LOCK_WORDS) begin
                         locked <= 1'b1;

@@ -65,6 +65,7 @@ module ovaleye_sequencer (
     localparam logic [6:0] BOTTOM = 7'd0;
     localparam logic [6:0] TOP = 7'd127;
     localparam logic [6:0] MIDSCALE = 7'd64;
+    localparam logic [15:0] SHORTEST_WAIT = 16'd3;
 
     logic             boot;
     logic [2:0]       next_step;
@@ -183,8 +184,16 @@ module ovaleye_sequencer (
     assign mid_code = codes[slicer(phase, MID)];
     assign hi_start = hi_first[8] ? BOTTOM : hi_first[6:0];
 
+    // Wait at least 3 cycles after a code change
+    // The pins change a cycle after the code, and the lane word loaded at the next edge still holds
+    // symbols decided before that, so a shorter wait counts stale words.
+    logic [15:0]      wait_cycles;
+
+    assign wait_cycles = (settle_wait < SHORTEST_WAIT) ? SHORTEST_WAIT : settle_wait;
+
     // Compare the time in this step with its time-out, in units of 1024 cycles
-    // The compare is registered, so a time-out stops the step one cycle late.
+    // The compare is registered, so a time-out stops the step one cycle late. No step times out in its
+    // first 1024 cycles, so a time-out of 0 acts as 1.
     logic [15:0]      timeout;
     logic             timed_out;
 
@@ -261,7 +270,7 @@ module ovaleye_sequencer (
         end else begin
             boot <= 1'b0;
             check_clear <= 1'b0;
-            timed_out <= step_cycles[26:10] >= {1'b0, timeout};
+            timed_out <= (step_cycles[26:10] >= {1'b0, timeout}) && (step_cycles[26:10] != '0);
 
             // Start from calibration after reset or on restart
             if (boot || restart) begin
@@ -319,7 +328,7 @@ module ovaleye_sequencer (
                         // Set the codes for a new sweep
                         START: begin
                             measure <= SETTLE;
-                            timer <= settle_wait;
+                            timer <= wait_cycles;
                             run_first <= '0;
                             run_length <= '0;
                             best_first <= '0;
@@ -421,7 +430,7 @@ module ovaleye_sequencer (
 
                         EVALUATE: begin
                             measure <= SETTLE;
-                            timer <= settle_wait;
+                            timer <= wait_cycles;
                             if (step == CALIBRATE) begin
 
                                 // Step each phase's slicer up, back to the bottom after the top

@@ -14,6 +14,7 @@ module ovaleye_tb;
     logic        reg_write;
     logic [15:0] reg_rdata;
     logic        trained, fault;
+    logic [15:0] lane_d;
 
     ovaleye_ctrl dut (.*);
 
@@ -22,8 +23,31 @@ module ovaleye_tb;
         .p0_lo(p0_lo), .p0_mid(p0_mid), .p0_hi(p0_hi),
         .p1_lo(p1_lo), .p1_mid(p1_mid), .p1_hi(p1_hi),
         .cal(cal),
-        .d(d)
+        .d(lane_d)
     );
+
+    // Faults on the lane's word: a dead input, or one symbol's lsb flipped every flip_every lane words
+    bit          dead_input;
+    bit          flipping;
+    integer      flip_every;
+    integer      flip_timer;
+    integer      flips;
+    logic [15:0] flip_mask;
+
+    always @(posedge clk250) begin
+        flip_mask <= '0;
+        if (flipping) begin
+            if (flip_timer == 0) begin
+                flip_mask <= 16'h4000 >> (2 * (flips % 8));
+                flips <= flips + 1;
+                flip_timer <= flip_every - 1;
+            end else begin
+                flip_timer <= flip_timer - 1;
+            end
+        end
+    end
+
+    assign d = dead_input ? '0 : lane_d ^ flip_mask;
 
     // Registers
     localparam logic [4:0] CONTROL = 5'h00;
@@ -36,6 +60,7 @@ module ovaleye_tb;
     localparam logic [4:0] CENTRING_TIMEOUT = 5'h11;
     localparam logic [4:0] CHECK_TIMEOUT = 5'h12;
     localparam logic [4:0] SETTLE_WAIT = 5'h13;
+    localparam logic [4:0] CHECK_WINDOW = 5'h15;
 
     // Control bits
     localparam logic [15:0] RESTART = 16'h1;
@@ -51,6 +76,7 @@ module ovaleye_tb;
     localparam int CHECK_TIMEOUT_FLAG = 7;
     localparam int CENTRING_FLAG = 8;
     localparam int CHECK_FLAG = 9;
+    localparam int LOCKED = 10;
 
     localparam int PERIOD = 127;
     localparam int LIMIT = 400000;
@@ -72,6 +98,41 @@ module ovaleye_tb;
 
     always @(posedge clk250)
         cycles <= cycles + 1;
+
+    // Cycles between two steps of one code up in a row on a pin, which is the cost of one code in a sweep
+    logic [6:0] pin_code [0:5];
+    integer     pin_changed [0:5];
+    bit         pin_stepped [0:5];
+    integer     step_shortest;
+    integer     step_longest;
+    integer     steps;
+
+    // Count only steps that follow a step made after this
+    task automatic clear_steps();
+        step_shortest = 1 << 30;
+        step_longest = 0;
+        steps = 0;
+        for (int i = 0; i < 6; i++)
+            pin_stepped[i] = 0;
+    endtask
+
+    always @(posedge clk250) begin
+        logic [6:0] now [0:5];
+        now = '{p0_lo, p0_mid, p0_hi, p1_lo, p1_mid, p1_hi};
+        for (int i = 0; i < 6; i++)
+            if (now[i] != pin_code[i]) begin
+                if (now[i] == pin_code[i] + 8'd1 && pin_stepped[i]) begin
+                    steps++;
+                    if (cycles - pin_changed[i] < step_shortest)
+                        step_shortest = cycles - pin_changed[i];
+                    if (cycles - pin_changed[i] > step_longest)
+                        step_longest = cycles - pin_changed[i];
+                end
+                pin_stepped[i] = (now[i] == pin_code[i] + 8'd1);
+                pin_code[i] = now[i];
+                pin_changed[i] = cycles;
+            end
+    end
 
     // Register port
     task automatic write_register(input logic [4:0] address, input logic [15:0] value);
@@ -112,6 +173,8 @@ module ovaleye_tb;
         for (int i = 0; i < 6; i++)
             emulator.stuck[i] = 0;
         emulator.refresh();
+        dead_input = 0;
+        flipping = 0;
         reg_addr = STATUS;
         reg_write = 0;
         reg_wdata = '0;
@@ -143,6 +206,47 @@ module ovaleye_tb;
     task automatic run_to_end(output logic [15:0] status, output bit reached);
         repeat (8) @(posedge clk250);
         wait_status(16'h000f, 16'h0000, LIMIT, status, reached);
+    endtask
+
+    // Bring up with hold, and stay held after the centring of phase 1
+    task automatic hold_before_check(output bit reached);
+        logic [15:0] status;
+        write_register(CONTROL, HOLD | RESTART);
+        for (int held = 2; held <= 4; held++) begin
+            repeat (8) @(posedge clk250);
+            wait_status(16'h000f, 16'h0008, LIMIT, status, reached);
+            if (!reached)
+                return;
+            if (held < 4)
+                write_register(CONTROL, HOLD | CONTINUE);
+        end
+    endtask
+
+    // Poll the status every cycle until the checker locks
+    task automatic wait_locked(input integer limit, output bit reached);
+        logic [15:0] status;
+        reached = 0;
+        repeat (limit) begin
+            read_register(STATUS, status);
+            if (status[LOCKED]) begin
+                reached = 1;
+                return;
+            end
+        end
+    endtask
+
+    // Run the check to its end, noting whether the checker ever locked
+    task automatic watch_check(output logic [15:0] status, output bit reached, output bit seen_locked);
+        integer stop;
+        stop = cycles + LIMIT;
+        reached = 0;
+        seen_locked = 0;
+        repeat (8) @(posedge clk250);
+        while (cycles < stop && !reached) begin
+            read_register(STATUS, status);
+            seen_locked |= status[LOCKED];
+            reached = (status[3:0] == 0);
+        end
     endtask
 
     task automatic report(input string name, input string reason);
@@ -771,6 +875,198 @@ module ovaleye_tb;
         report("control", reason);
     endtask
 
+    // Flipped symbols after lock are counted, read back and raise the check flag
+    task automatic case_prbs_errors();
+        localparam int EVERY = 129;
+        logic [15:0] status, errors, words;
+        bit reached;
+        integer expected;
+        string reason;
+        reason = "";
+        reset_all();
+        hold_before_check(reached);
+        if (!reached) begin
+            report("prbs_errors", " no hold before the check;");
+            return;
+        end
+
+        // Flip one lsb every 129 lane words once locked, so the flips fall in both halves of a word
+        write_register(CONTROL, CONTINUE);
+        wait_locked(4000, reached);
+        if (!reached)
+            reason = " the checker did not lock;";
+        flip_every = EVERY;
+        flip_timer = 0;
+        flips = 0;
+        flipping = 1;
+        run_to_end(status, reached);
+        flipping = 0;
+        read_register(PRBS_ERRORS, errors);
+        read_register(PRBS_WORDS, words);
+
+        // Expect one wrong bit for each flip inside the check window
+        expected = 2 * words / EVERY;
+        if (!reached)
+            reason = {reason, " no end of the check;"};
+        else if (!status[CHECK_FLAG] || status[TRAINED] || status[CHECK_TIMEOUT_FLAG] || !fault || trained)
+            reason = {reason, " ", flag_text(status), ";"};
+        if (words < 1024)
+            reason = {reason, $sformatf(" %0d words checked;", words)};
+        if (errors == 0 || errors + 1 < expected || errors > expected + 1 || errors > flips)
+            reason = {reason, $sformatf(" %0d errors read back for %0d flips, %0d expected in %0d words;", errors,
+                      flips, expected, words)};
+        if (cal || !calb)
+            reason = {reason, " cal still asserted;"};
+        if (reason == "")
+            $display("prbs_errors: %0d errors in %0d words, %0d flips, %0s", errors, words, flips, flag_text(status));
+        report("prbs_errors", reason);
+    endtask
+
+    // An input that dies after centring must not lock, and ends in the check time-out
+    task automatic case_dead_input();
+        logic [15:0] status, errors;
+        bit reached, seen_locked;
+        integer started;
+        string reason;
+        reason = "";
+        reset_all();
+        hold_before_check(reached);
+        if (!reached) begin
+            report("dead_input", " no hold before the check;");
+            return;
+        end
+        dead_input = 1;
+        started = cycles;
+        write_register(CONTROL, CONTINUE);
+        watch_check(status, reached, seen_locked);
+        read_register(PRBS_ERRORS, errors);
+        if (!reached)
+            reason = " no end of the check;";
+        else if (!status[CHECK_TIMEOUT_FLAG] || status[TRAINED] || !fault || trained)
+            reason = {" ", flag_text(status), ";"};
+        if (seen_locked)
+            reason = {reason, $sformatf(" the checker locked on an all-zero input, %0d errors;", errors)};
+        if (cycles - started < 5 * 1024)
+            reason = {reason, $sformatf(" the check ended after %0d cycles, before its time-out;", cycles - started)};
+        if (cal || !calb)
+            reason = {reason, " cal still asserted;"};
+        if (reason == "")
+            $display("dead_input: no lock, %0s after %0d cycles", flag_text(status), cycles - started);
+        report("dead_input", reason);
+    endtask
+
+    // A slicer stuck low: before the check it stops the lock, after lock its wrong bits are counted
+    task automatic case_stuck_low();
+        logic [15:0] status, errors, words;
+        bit reached, seen_locked;
+        integer plus3, expected;
+        string reason;
+        reason = "";
+
+        // p1 hi stuck low after centring reads every +3 of phase 1 as +1
+        reset_all();
+        hold_before_check(reached);
+        emulator.stuck[5] = 1;
+        emulator.refresh();
+        write_register(CONTROL, CONTINUE);
+        watch_check(status, reached, seen_locked);
+        if (!reached || !status[CHECK_TIMEOUT_FLAG] || status[TRAINED] || seen_locked || !fault || trained)
+            reason = {" p1 hi stuck before the check: ", flag_text(status),
+                      seen_locked ? ", locked;" : ";"};
+
+        // p0 hi stuck low after lock: one wrong bit for every +3 of phase 0
+        reset_all();
+        hold_before_check(reached);
+        write_register(CONTROL, CONTINUE);
+        wait_locked(4000, reached);
+        if (!reached)
+            reason = {reason, " the checker did not lock before p0 hi stuck;"};
+        emulator.stuck[2] = 1;
+        emulator.refresh();
+        run_to_end(status, reached);
+        read_register(PRBS_ERRORS, errors);
+        read_register(PRBS_WORDS, words);
+        plus3 = 0;
+        for (int k = 0; k < PERIOD; k++)
+            plus3 += (emulator.level_of(k) == 3);
+        expected = 8 * words * plus3 / PERIOD;
+        if (!reached || !status[CHECK_FLAG] || status[TRAINED] || status[CHECK_TIMEOUT_FLAG] || !fault || trained)
+            reason = {reason, " p0 hi stuck after lock: ", flag_text(status), ";"};
+        if (errors + plus3 < expected || errors > expected + plus3)
+            reason = {reason, $sformatf(" %0d errors in %0d words, about %0d expected;", errors, words, expected)};
+        if (cal || !calb)
+            reason = {reason, " cal still asserted;"};
+        if (reason == "")
+            $display("stuck_low: stuck before the check, no lock; stuck after lock, %0d errors in %0d words (%0d expected)",
+                     errors, words, expected);
+        report("stuck_low", reason);
+    endtask
+
+    // Time-outs of 0 act as 1: calibration runs 1024 cycles, and a short check window still trains
+    task automatic case_timeout_zero();
+        logic [15:0] status, words;
+        bit reached;
+        integer started, calibration_cycles;
+        string reason;
+        reason = "";
+        reset_all();
+        reference_all();
+
+        // Calibration with a time-out of 0
+        write_register(CALIBRATION_TIMEOUT, 16'd0);
+        write_register(CONTROL, RESTART);
+        started = cycles;
+        repeat (600) @(posedge clk250);
+        read_register(STATUS, status);
+        if (status[2:0] != 1 || status[9:5] != 0 || !cal)
+            reason = {" calibration with a time-out of 0 after 600 cycles: ", flag_text(status), ";"};
+        run_to_end(status, reached);
+        calibration_cycles = cycles - started;
+        if (!reached || !status[CALIBRATION_FLAG] || calibration_cycles < 1024)
+            reason = {reason, $sformatf(" calibration time-out after %0d cycles: %0s;", calibration_cycles,
+                      flag_text(status))};
+
+        // Check with a time-out of 0 and a window of 256 words
+        write_register(CALIBRATION_TIMEOUT, 16'd110);
+        write_register(CHECK_TIMEOUT, 16'd0);
+        write_register(CHECK_WINDOW, 16'd256);
+        write_register(CONTROL, RESTART);
+        run_to_end(status, reached);
+        check_trained(status, reached, reason);
+        read_register(PRBS_WORDS, words);
+        if (words < 256)
+            reason = {reason, $sformatf(" %0d words checked;", words)};
+        if (reason == "")
+            $display("timeout_zero: calibration timed out after %0d cycles, check of %0d words trained",
+                     calibration_cycles, words);
+        report("timeout_zero", reason);
+    endtask
+
+    // A settling wait of 0 acts as 3: every code costs 260 cycles, and a fast DAC trains the reference codes
+    task automatic case_short_wait();
+        logic [15:0] status;
+        bit reached;
+        string reason;
+        reason = "";
+        reset_all();
+        emulator.set_tau(100);
+        emulator.refresh();
+        reference_all();
+        write_register(SETTLE_WAIT, 16'd0);
+        write_register(CONTROL, RESTART);
+        repeat (2) @(posedge clk250);
+        clear_steps();
+        run_to_end(status, reached);
+        check_trained(status, reached, reason);
+        if (steps < 100 || step_shortest != 260 || step_longest != 260)
+            reason = {reason, $sformatf(" %0d steps of one code took %0d to %0d cycles, not 260;", steps, step_shortest,
+                      step_longest)};
+        if (reason == "")
+            $display("short_wait: wait 0 with a 100 ps DAC trained codes %0s, %0d steps of one code each of 260 cycles",
+                     got_text(), steps);
+        report("short_wait", reason);
+    endtask
+
     // Whether a case is in the +cases list
     function automatic bit chosen(input string name);
         integer from;
@@ -797,6 +1093,11 @@ module ovaleye_tb;
         reg_addr = STATUS;
         reg_wdata = '0;
         reg_write = 0;
+        for (int i = 0; i < 6; i++) begin
+            pin_code[i] = 7'd64;
+            pin_changed[i] = 0;
+        end
+        clear_steps();
         if (!$value$plusargs("table=%s", table_path))
             $fatal(1, "ovaleye_tb: no +table=PATH given");
         if (!$value$plusargs("cases=%s", selected))
@@ -811,6 +1112,11 @@ module ovaleye_tb;
         if (chosen("offset_sign")) case_offset_sign();
         if (chosen("slow_dac")) case_slow_dac();
         if (chosen("control")) case_control();
+        if (chosen("prbs_errors")) case_prbs_errors();
+        if (chosen("dead_input")) case_dead_input();
+        if (chosen("stuck_low")) case_stuck_low();
+        if (chosen("timeout_zero")) case_timeout_zero();
+        if (chosen("short_wait")) case_short_wait();
         $display("ovaleye_tb: %0d cases, %0d failed", cases, failures);
         $finish;
     end

@@ -1,5 +1,6 @@
 """Logic bench result parsing and slicer emulator tests"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -68,6 +69,19 @@ def test_reset_figure():
     assert logic.parse_reset("reset: clock started after release\n")[0] is None
     assert logic.parse_reset("reset_unknown = 0\nreset_unknown = 0\n")[0] is None
     assert logic.parse_reset("reset_unknown = x\n")[0] is None
+    lost = "reset: FAIL register 0x13 reads 0x0077 after the second reset, not 0x0020"
+    assert logic.parse_reset(f"{lost}\nreset_unknown = 0\n") == (0, [lost])
+
+
+def test_runs_hold_every_case_once():
+    testbench = (ROOT / "tb/ovaleye_tb.sv").read_text()
+    chosen = re.findall(r'chosen\("(\w+)"\)', testbench)
+    reported = set(re.findall(r'report\("(\w+)"', testbench))
+    listed = [case for run in logic.RUNS for case in run]
+    assert len(listed) == len(set(listed))
+    assert sorted(listed) == sorted(chosen)
+    assert reported == {name for run in logic.RUNS for name in logic.expected_cases(run)}
+    progress(f"{len(logic.RUNS)} runs hold each of the {len(listed)} cases of the testbench once")
 
 
 # Emulator on a table of ideal slicers: levels at +-100 and +-300 mV, DAC steps of 3.95 mV

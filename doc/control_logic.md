@@ -35,6 +35,18 @@ until you write a code. While override is set, the code registers drive the pins
 sequence goes on unchanged behind them. Clearing override returns the pins to the sequence's
 codes. A code write without override is ignored.
 
+Reset returns every register to its reset value, whatever was written before or during it.
+Writes are taken from the third rising edge of clk250 after rst falls, because the internal
+reset is released two edges after rst. A write in those two cycles is lost.
+
+The time-outs and the settling wait have a smallest value that the sequencer uses. Each
+register reads back what you wrote, and a smaller value acts as the bound:
+
+| Register | Values in use | Reason |
+|---|---|---|
+| calibration, centring and check time-outs (0x10 to 0x12) | 1 to 65,535 units of 1024 cycles, 0 acts as 1 | a time-out of 0 would stop its step before the step did anything |
+| settling wait (0x13) | 3 to 65,535 cycles, 0 to 2 act as 3 | the pins change one cycle after the code, and the lane word loaded at the next edge still holds symbols decided before that, so a shorter wait counts stale words |
+
 ## Bring-up
 
 The sequence starts by itself when reset is released, and again on every restart. Restart
@@ -46,9 +58,9 @@ stops the sequence, so you see a stopped sequence as step 0 with a flag.
 Every measurement is the same: the codes are set, the settling wait passes, and then 254 lane
 words are counted. 254 words hold 1016 symbols of each phase, exactly eight pattern periods, so
 a count is the same wherever the pattern starts. One code costs 257 cycles plus the settling
-wait (289 cycles by default). The default wait of 32 cycles (128 ns) is more than eight DAC
-time constants at every corner (9.5 ns at ss_hot, `dac_tau_ps` of the model bench). Raise it if
-the DAC is slower.
+wait (289 cycles by default, 260 at the shortest wait). The default wait of 32 cycles (128 ns) is
+more than eight DAC time constants at every corner (9.5 ns at ss_hot, `dac_tau_ps` of the model
+bench). Raise it if the DAC is slower.
 
 | Step | What it does | Normal length (default wait) | Default time-out |
 |---|---|---|---|
@@ -116,6 +128,11 @@ counters, and from then on runs free, counting wrong bits and words. Once the ch
 counted, any wrong bit raises the check flag, and trained is set if no flag was raised in the
 whole bring-up.
 
+A word predicted from a seed of seven zeros never counts towards lock, because that seed predicts
+zeros for ever and an all-zero input would pass. PRBS7 never holds seven zeros in a row, so live
+data is not affected. A lane that dies before lock therefore ends in the check time-out. After
+lock the checker runs free, so a lane that dies then counts wrong bits and raises the check flag.
+
 Note that on noiseless data a closed sub-eye errs in every pattern period, and 16 words (512
 bits) hold two periods. Such a lane never locks, so it ends in the check time-out rather than the
 check flag. The check flag is raised by errors after lock that do not recur in every period.
@@ -128,7 +145,7 @@ accept, from reading as trained.
 |---|---|---|
 | calibration time-out | calibration has not found the zeros of all six slicers in its time-out (a stuck or out-of-window slicer) | yes |
 | centring time-out | one phase's centring has not ended in its time-out | yes |
-| check time-out | the checker has not locked and counted its window in the time-out (a closed sub-eye, a wrong word order) | yes |
+| check time-out | the checker has not locked and counted its window in the time-out (a closed sub-eye, a wrong word order, a dead input) | yes |
 | centring flag | a sweep's widest run is narrower than 4 codes, or a sweep has no codes between mid and the end of the range | no |
 | check flag | the checker counted a wrong bit after lock | no, it is set at the end |
 
@@ -175,10 +192,21 @@ count-rule reference on the same table, and runs these cases:
 | offset_sign | 12 mV added to p0 mid's offset moves its code down by 12 mV over the step, within one code, and no other code |
 | slow_dac | a DAC four times slower, with the wait raised to eight time constants, trains the same codes and takes longer |
 | control | hold and continue, a control write with neither bit, continue after a time-out, restart, override during calibration and after training, and each of the three time-outs with cal released |
+| prbs_errors | one lsb flipped every 129 lane words after lock (so the flips fall in both halves of a word) reads back as one wrong bit a flip, within one, and ends with the check flag and trained low |
+| dead_input | an all-zero input from the hold after centring never locks and ends in the check time-out, not trained |
+| stuck_low | p1 hi stuck low from the hold after centring never locks and ends in the check time-out. p0 hi stuck low after lock reads back one wrong bit for each +3 of phase 0, within the +3 symbols of one period, and ends with the check flag and trained low |
+| timeout_zero | a calibration time-out of 0 runs 1024 cycles before it fires, and a check time-out of 0 with a window of 256 words trains the reference codes |
+| short_wait | a settling wait of 0 with a 100 ps DAC makes every step of one code take 260 cycles and trains the reference codes |
 
 `tb/ovaleye_reset_tb.sv` asserts rst with clk250 still, releases it, starts the clock and fails
-on any unknown output, then resets again in the middle of calibration. `tb/ovaleye_train.sv` is
-the single bring-up that the model bench runs:
+on any unknown output, then resets again in the middle of calibration. Before that second reset
+it writes the control register (hold and override), an override code, the check time-out, the
+settling wait and both windows, and reads each back. It holds a write of the settling wait from
+before rst rises to the second edge after it falls, with the clock running for two cycles in
+reset, and fails unless every register then reads its reset value, the codes are 64 in reset, and
+a write after the release is taken.
+
+`tb/ovaleye_train.sv` is the single bring-up that the model bench runs:
 
 ```
 iverilog -g2012 -s ovaleye_train -o train.vvp rtl/*.sv tb/emulator.sv tb/ovaleye_train.sv
