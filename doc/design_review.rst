@@ -277,3 +277,105 @@ was designed. The findings and the tests that cover them follow.
        CTLE (186 devices where the schematic has nine) the spec check took 3,439 s, the
        faults 1,017 s and the whole run 77 minutes, at 2.9 to 3.2 CPU s per lane bit. The
        overrun of the 30-minute aim stands in ``signoff/pending`` as ``ci_time``.
+
+The built lane
+--------------
+
+The built lane, its drawn CTLE, the logic and the flow were read again after they had landed.
+The findings and the tests or runs that cover them follow. Rows marked *not built yet* stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The CTLE's tails were drawn side by side: both left halves were cut to tailp and both
+       right halves to tailn, so the tails' centroids lay 48 um apart and a gradient gave an
+       offset that calibration never sees.
+     - serious
+     - The lower row's halves are cut to the other strap, so each tail takes one half on each
+       diagonal.
+     - ``tests/test_ctle_layout.py`` reads Magic's extraction and checks that each tail's 62
+       fingers have their centroid within one finger pitch of the axis. On the earlier layout
+       it reads -24.6 and +23.6 um and fails.
+   * - 20
+     - Single via cuts in the 1.24 mA branches hid resistance that cost up to 1.36 dB of
+       peaking, which the capacitance-only extraction could not see.
+     - serious
+     - Every branch that carries DC or signal current has an array of cuts at each step.
+     - ``make via-resistance`` runs the ctle bench at ff_cold and 125 C on the merged
+       extraction with each branch's cut and strap resistance at its maximum
+       (``layout/branch_resistance.py``): 6.62 dB, against 6.79 dB capacitance only.
+   * - 21
+     - The CTLE's wiring exceeded the kit's current densities: single cuts carried 1.24 mA,
+       a 0.3 um metal2 strap 1.24 mA and the 0.8 um vdd bus 2.48 mA.
+     - serious
+     - Cut arrays and widths are sized from each branch's current at ff with half of the
+       Process Specification's 105 C figures for 125 C.
+     - Row ``ctle_current_density`` of ``signoff/ctle.toml`` (bench ``current``: the
+       operating point at ff_cold at -40, 27 and 125 C and ``layout/current_density.py`` on
+       the GDS), the planted fault ``ctle_load_single_cut`` and
+       ``tests/test_current_density.py``.
+   * - 22
+     - FLOW_ROW_PLACEHOLDER
+   * - 23
+     - The lane's eye figure cannot see its trained thresholds.
+     - serious
+     - Each slicer's margin at its trained threshold, measured on the transistors.
+     - *not built yet*
+   * - 24
+     - The per-phase gain is measured against a baseline that calibration already beats.
+     - major
+     - Per-phase centring compared with each slicer's calibrated zero plus one shared
+       offset per level.
+     - *not built yet*
+   * - 25
+     - The DAC and offset benches bias the DAC unlike the lane.
+     - major
+     - Bias every DAC deck as the lane does.
+     - *not built yet*
+   * - 26
+     - The lane never runs at the other temperature end of each process corner.
+     - major
+     - Run the lane and model at ss -40 C and ff 125 C.
+     - *not built yet*
+   * - 27
+     - The receiver's input common mode is an ideal source with no stated range.
+     - major
+     - State the input common-mode range and run the front end at both ends of it.
+     - *not built yet*
+   * - 28
+     - The PRBS checker locked on a dead input, because an all-zero word predicts zeros under
+       x^7 + x^6 + 1, and no logic case failed with its error count cut.
+     - major
+     - A word predicted from an all-zero seed never counts towards lock, so a dead input ends
+       in the check time-out. The time-out registers act as 1 at 0, and the settling wait as
+       3 below 3.
+     - Logic bench cases ``prbs_errors`` (one lsb flipped every 129 words after lock: check
+       flag, the count read back, trained low), ``dead_input``, ``stuck_low``,
+       ``timeout_zero`` and ``short_wait``, the reset test's register writes, and the planted
+       fault ``logic_prbs_errors_cut``, which fails ``prbs_errors`` and ``stuck_low``. On the
+       earlier checker ``dead_input`` fails, and on the earlier sequencer ``timeout_zero`` and
+       ``short_wait``.
+   * - 29
+     - The finger merge renamed nets by guesswork: with the crossed-drains fault it renamed
+       outp to tailp and left no device on outp, and the netlist was still written.
+     - medium
+     - Only internal nets are renamed; a pair finger whose other terminal is not the expected
+       output, a net given two tail names or a port left with no device stops the merge.
+     - ``tests/test_ctle_merge.py`` (each of those cases planted in a hand-written
+       extraction) and ``tests/test_ctle_layout.py``, which draws and extracts the
+       crossed-drains fault and expects the merge to fail.
+   * - 30
+     - Figures disagree between the documents, and the logic bench read a training table
+       written before the CTLE was drawn.
+     - minor
+     - The training table is renewed from the model on the extracted CTLE; results tables
+       written by a committed generator from the sign-off reports.
+     - Training table: ``make training-table``. Generator: *not built yet*.

@@ -98,7 +98,22 @@ def rs_end(net, x, riser):
     ]
 
 
-PROBES = (
+def column(name, net, x, y_centre, half_height, current, share):
+    """One inner finger column of a device: two fingers' current through its contacts and via1."""
+    box = (x - 0.2, y_centre - half_height, x + 0.2, y_centre + half_height)
+    return [Probe(name, net, "cuts", layer, box, (x, y_centre), current, share) for layer in ("cont", "via1")]
+
+
+FINGER_COLUMNS = (
+    column("pair drain column", "outn", pair_column(-X_PAIR_OUTER, 2), Y_IN, 2.45, "load", 2 / 20)
+    + column("pair source column", "tailp", pair_column(-X_PAIR_OUTER, 1), Y_IN, 2.45, "tail", 2 / 20)
+    + column("pair drain column", "outp", pair_column(X_PAIR_INNER, 2), Y_IN, 2.45, "load", 2 / 20)
+    + column("pair source column", "tailn", pair_column(X_PAIR_INNER, 1), Y_IN, 2.45, "tail", 2 / 20)
+    + column("tail drain column", "tailp", tail_column(-X_TAIL, 2), Y_TAIL[0], 1.95, "tail", 2 / 62)
+    + column("tail source column", "vss", tail_column(-X_TAIL, 1), Y_TAIL[0], 1.95, "tail", 2 / 62)
+)
+
+PROBES = FINGER_COLUMNS + (
     load("n", -X_LOAD, "outn") + load("p", X_LOAD, "outp")
     + [Probe("vdd bus", "vdd", "wire", "metal3", (-49.0, Y_LOAD + 0.6, 20.0, Y_LOAD + 5.4), (-40.0, Y_LOAD + 3.0),
              "vdd", flow="x")]

@@ -86,7 +86,12 @@ The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floor
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in
 `signoff run signoff/ctle.toml`, which signs it off whole (SIGNOFF PASS), and every bench of
 `signoff/ovaleye.toml` simulates its extracted netlist. It covers 6,788 um2 (98 by 70 um) and
-carries 535.2 fF of wiring capacitance, and extraction costs it at most 0.1 dB of peaking.
+carries 563.2 fF of wiring capacitance, and extraction costs it at most 0.09 dB of peaking. Its
+tails are drawn as a cross-quad, and every branch that carries DC or signal current runs on cut
+arrays and metal sized for its current at ff within the kit's current densities at half their
+105 C figures, which the project's own row `ctle_current_density` checks on the drawn layout
+(largest ratio 0.88, `doc/datasheet.md`). With every cut and strap at its maximum resistance
+peaking at ff_cold and 125 C falls from 6.79 to 6.62 dB (`make via-resistance`).
 
 ![CTLE layout](doc/ctle_layout.png)
 
@@ -111,6 +116,7 @@ checks the tools and then calls `make test`.
 | `make lane` | Netlists the schematics, draws the CTLE and runs the typical lane: block simulations, the model, the logic trained on the model, and the whole transistor lane with the logic's codes, printing its figures |
 | `make test` | Netlists the schematics, draws the CTLE, lints and synthesises the logic, runs the unit tests and `signoff run` on each configuration in `signoff/` (`ctle.toml`: DRC, LVS and peaking of the drawn CTLE; `ovaleye.toml`: every other row) |
 | `make doc/ctle_layout.png` | Draws the CTLE's layout plot from its GDS |
+| `make via-resistance` | Runs the ctle bench at ff_cold and 125 C on the extracted CTLE with every branch's cut and strap resistance at its maximum, beside the capacitance-only extraction |
 | `make rtl` | Lints ovaleye_ctrl with Verilator and synthesises it with Yosys |
 | `make logic` | Runs the logic bench and the reset test in Icarus on `tests/cases/training_tt.txt` |
 | `make flow` | Takes ovaleye_ctrl through the kit's stock OpenROAD flow into `build/flow` and prints its slacks, violations and area |
@@ -126,7 +132,7 @@ checks the tools and then calls `make test`.
 |---|---|
 | `xschem/` | one schematic and symbol for each leaf block, and the flip-flops they use |
 | `spice/` | `rx_phase` and `rx_lane`, and the channel ladder with its generator |
-| `layout/` | the CTLE's Magic Tcl script, the EXTBlock step for Magic's rppd, the finger merge of its extraction and the plot generator |
+| `layout/` | the CTLE's Magic Tcl script, the EXTBlock step for Magic's rppd, the finger merge of its extraction, the current-density check and branch table, the branch-resistance annotation and the plot generator |
 | `rtl/`, `tb/` | ovaleye_ctrl in SystemVerilog, its Icarus benches and the slicer emulator |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for ovaleye_ctrl |
 | `benches/` | sign-off decks, the lane and logic bench scripts and the block decks they run |

@@ -121,8 +121,8 @@ phase 1 decided the symbols in word[31:30], word[27:26] and every fourth pair do
 | 0x02 to 0x07 | zero of each DAC, p0 lo, mid, hi, p1 lo, mid, hi | read | 64 |
 | 0x08 to 0x0D | code of each DAC, same order | read, write with override | 64 |
 | 0x0E, 0x0F | PRBS7 bit errors and words checked since lock, saturating | read | 0 |
-| 0x10, 0x11, 0x12 | calibration, centring (each phase) and check time-outs, units of 1024 cycles | read, write | 110, 144, 5 |
-| 0x13 | settling wait after a code change, cycles | read, write | 32 |
+| 0x10, 0x11, 0x12 | calibration, centring (each phase) and check time-outs, units of 1024 cycles; 0 acts as 1 | read, write | 110, 144, 5 |
+| 0x13 | settling wait after a code change, cycles; 0 to 2 act as 3 | read, write | 32 |
 | 0x14 | calibration window, bits 6:0 bottom and 14:8 top code | read, write | 32, 96 |
 | 0x15 | check window, words | read, write | 1024 |
 
@@ -186,25 +186,29 @@ The rows of the layout, from the bottom:
 | Row | Devices | Arrangement |
 |---|---|---|
 | Cs | four 20 by 20 um MIM units, 2.46 pF | one TopMetal1 sheet joins the top plates (tailp), metal5 joins the bottom plates (tailn) |
-| Tails | two halves of 31 fingers (4 um by 1 um) for each tail, and the 4 um bias reference | cross-quad with the reference in the middle of the upper row, so both tails share one centroid on the axis |
-| Rs | one rppd bar, 2 by 2 um | turned so that its ends lie under the two tail risers |
+| Tails | two halves of 31 fingers (4 um by 1 um) for each tail, and the 4 um bias reference | cross-quad: tailp takes the upper left and lower right halves, tailn the upper right and lower left, with the reference in the middle of the upper row, so both tails share one centroid on the axis |
+| Rs | one rppd bar, 4 um wide and 4.27 um long | turned so that its ends lie under the two tail risers |
 | Input pair | two halves of ten 5 um fingers for each side | ABBA, with a dummy at each end of the row |
 | Loads and cal gate | two rppd loads and the cal gate's NMOS and PMOS halves | each load above its own output riser, the cal gate between them at the outputs |
 
 Every device has its own substrate or n-well ring, a substrate ring surrounds the whole block,
-and metal1 spines join the substrate rings to vss at both sides. The tail risers run on metal4 at 1.28 um either side of the axis, equal
-in length, from Cs through both tail rows and Rs to the input pair's source straps. The ports
-are labelled on metal in the top cell (inp, inn, ibias, cal, calb and vdd at the left edge,
-outp and outn at the top, vss on the outer ring). The route from the CTLE to its six slicers
+and metal1 spines join the substrate rings to vss at both sides. The tail risers run on metal4,
+2.4 um wide and 0.5 um either side of the axis, from Cs through both tail rows and Rs to the
+input pair's source straps. Each tail row has a tailp, a tailn and a vss strap on metal3, and
+the vss straps of both rows join a 3 um metal4 riser at the left edge. The input pair's outp
+strap lies over the upper half of the row, and the outer halves' drain columns are raised on
+metal2 to an outn strap above the row. The ports are labelled on metal in the top cell (inp,
+inn, ibias, cal, calb and vdd at the left edge, vss on the metal4 riser at the left edge,
+outp and outn at the top). The route from the CTLE to its six slicers
 lies outside this layout, and rx_lane and the ctle and input benches carry it as 30 fF a side.
 
 | Figure | Value | Source |
 |---|---|---|
 | Area (ctle.area_um2) | 6,788 um2 (98 by 70 um) | `signoff run signoff/ctle.toml` |
-| Wiring capacitance (ctle.wiring_fF) | 535.2 fF | same run, Magic's extraction, capacitance only |
-| of which ibias to vss | 171 fF | extracted netlist; the bias bus runs the width of the tail rows |
-| outp to tailn, outn to tailp | 31.8 fF each | extracted netlist; mostly the input pair's drain and source columns side by side in each device |
-| outp to outn | 21.9 fF | extracted netlist |
+| Wiring capacitance (ctle.wiring_fF) | 563.2 fF | same run, Magic's extraction, capacitance only |
+| of which ibias to vss | 176 fF | extracted netlist; the bias bus runs the width of the tail rows under the widened vss straps |
+| outp to tailn, outn to tailp | 32.5 and 31.7 fF | extracted netlist; mostly the input pair's drain and source columns side by side in each device |
+| outp to outn | 19.1 fF | extracted netlist |
 | DRC (kit KLayout deck), LVS (Magic and netgen) | 0 errors, match | `signoff run signoff/ctle.toml`, verdict SIGNOFF PASS |
 
 Peaking at 1 GHz over DC gain, and each tail's lowest drain voltage on the +-400 mV PAM4
@@ -214,19 +218,85 @@ staircase, loaded by the six slicer schematics and the 30 fF route estimate
 
 | Corner | Temperature | Peaking, schematic | Peaking, extracted | Lowest tail, extracted |
 |---|---|---|---|---|
-| tt | -40 C | 7.93 dB | 7.91 dB | 0.284 V |
-| tt | 27 C | 7.75 dB | 7.72 dB | 0.317 V |
-| tt | 125 C | 7.40 dB | 7.35 dB | 0.367 V |
-| ss_hot | -40 C | 8.65 dB | 8.58 dB | 0.236 V |
-| ss_hot | 27 C | 8.44 dB | 8.36 dB | 0.265 V |
-| ss_hot | 125 C | 8.02 dB | 7.92 dB | 0.312 V |
-| ff_cold | -40 C | 7.25 dB | 7.27 dB | 0.336 V |
-| ff_cold | 27 C | 7.09 dB | 7.10 dB | 0.370 V |
-| ff_cold | 125 C | 6.77 dB | 6.77 dB | 0.421 V |
+| tt | -40 C | 7.92 dB | 7.91 dB | 0.285 V |
+| tt | 27 C | 7.77 dB | 7.74 dB | 0.317 V |
+| tt | 125 C | 7.45 dB | 7.41 dB | 0.367 V |
+| ss_hot | -40 C | 8.67 dB | 8.61 dB | 0.235 V |
+| ss_hot | 27 C | 8.49 dB | 8.42 dB | 0.265 V |
+| ss_hot | 125 C | 8.10 dB | 8.01 dB | 0.311 V |
+| ff_cold | -40 C | 7.20 dB | 7.23 dB | 0.337 V |
+| ff_cold | 27 C | 7.06 dB | 7.08 dB | 0.370 V |
+| ff_cold | 125 C | 6.79 dB | 6.79 dB | 0.421 V |
 
-Extraction costs at most 0.1 dB of peaking (ss_hot): the outputs gain about 30 fF a side of
+Extraction costs at most 0.09 dB of peaking (ss_hot): the outputs gain about 30 fF a side of
 wiring, most of it to the opposite tail, against the six slicers' input pairs and the route.
-The worst case stays at ff_cold and 125 C, 0.77 dB above the limit.
+The worst case stays at ff_cold and 125 C, 0.79 dB above the limit with capacitance only and
+0.62 dB above it with every cut and strap at its maximum resistance (below).
+
+### Current density
+
+Every branch that carries DC or signal current is drawn for its current at ff, the corner
+with the most, within the SG13G2 Process Specification, section 2.15 (11 years at 105 C:
+0.3 mA a contact, 0.4 mA a via1 to via4 cut, 1.4 mA a TopVia1, 2 mA/um of metal2 to metal5
+above 0.3 um and 0.6 mA at 0.2 to 0.3 um, 1 mA/um of metal1 above 0.36 um and 0.36 mA below,
+15 mA/um of TopMetal1). Because the specification reaches 125 C, every figure is taken at
+half its value. Black's equation with a current exponent of 2 and an activation energy of
+0.9 eV gives that factor for the same 11 years at 125 C; the Process Specification gives no
+activation energy.
+
+The bench `current` of `signoff/ctle.toml` runs two operating points of the extracted CTLE at
+ff_cold at -40, 27 and 125 C (`benches/ctle_current.py`). The loads and tails each carry half
+of what the CTLE draws less its 20 uA reference, and Rs carries what the ctle bench's
++400 mV input level drives through it. Cs carries only the fast part of the degeneration
+current, which at an edge can reach a whole tail, so its paths are held to the tail current.
+`layout/current_density.py` then reads `build/layout/ctle.gds` in KLayout, joins its metals
+through their cuts, and for each place on a branch's path (`layout/ctle_branches.py`) counts
+the branch's own cuts, or finds the narrowest cross-section of its own metal across the
+current's direction. Each place must lie on the net its branch names, a port's label
+included. The row `ctle_current_density` holds the largest ratio of current to limit at 1.
+A contact's current is shared equally among its group, and the device generators' own
+finger columns are not probed.
+
+The figures at ff_cold and 125 C, where the ratio is highest (`signoff sim signoff/ctle.toml
+current --corner ff_cold`, drawn layout; each line stands for both sides where the layout is
+symmetric):
+
+| Branch | Current | Cuts | Narrowest metal | Limit at 125 C | Ratio |
+|---|---|---|---|---|---|
+| Load, lower head to output riser | 1.31 mA | 11 contacts, 9 via1, 9 via2, 14 via3 | | 1.65 mA (contacts) | 0.80 |
+| Load, upper head to vdd | 1.31 mA | 11 contacts, 9 via1, 9 via2 | | 1.65 mA (contacts) | 0.80 |
+| Output riser, load to input row | 1.31 mA | | 3.00 um metal4 | 3.00 mA | 0.44 |
+| vdd bus and port | 2.63 mA | | 4.00 um metal3 | 4.00 mA | 0.66 |
+| outn strap, drains and riser | 1.31 mA | 48 via2, 18 via3 | 1.65 um metal3 | 1.65 mA | 0.80 |
+| outp strap, drains and riser | 1.31 mA | 48 via2, 24 via3 | 2.05 um metal3 | 2.05 mA | 0.64 |
+| tailp strap, pair sources | 1.31 mA, 0.66 mA each way on the strap | 20 via2, 12 via3 | 0.80 um metal3 | 0.80 mA | 0.82 |
+| tailn strap, pair sources | 1.31 mA, 0.66 mA each way on the strap | 20 via2, 18 via3 | 1.45 um metal3 | 1.45 mA | 0.45 |
+| Tail risers | 1.31 mA | | 2.40 um metal4 | 2.40 mA | 0.55 |
+| Each tail half, drains to riser | 0.66 mA | 16 via2, 12 via3 | 0.80 um metal3 | 0.80 mA | 0.82 |
+| vss strap of each tail row | 1.31 mA | 32 via2, 24 via3 | 2.20 um metal3 | 2.20 mA | 0.60 |
+| vss riser and port | 2.65 mA | | 3.00 um metal4 | 3.00 mA | 0.88 |
+| Rs, each end | 0.81 mA (0.90 mA at -40 C) | 11 contacts, 9 via1, 8 via2, 35 via3 | | 1.60 mA (via2) | 0.51 (0.56 at -40 C) |
+| Cs lower plates to tailn | 1.31 mA | 20 via4 | 2.40 um metal5 | 2.40 mA | 0.55 |
+| Cs upper plates to tailp | 1.31 mA | 6 TopVia1, 12 via4 | 2.40 um metal5, 3.40 um TopMetal1 | 2.40 mA | 0.55 |
+
+The largest ratio is 0.88 at 125 C (the vss riser), 0.87 at 27 C and 0.86 at -40 C. The
+planted fault `ctle_load_single_cut` leaves one via2 under each load's lower head and must
+fail the row.
+
+### Via and strap resistance
+
+The sign-off extracts capacitance only, so the branches' resistance is added by a run of the
+project's own. `make via-resistance` takes the merged extraction, puts in series with each
+device terminal the resistance of its branch's cuts at the maximum of section 2.14 (20 ohm a
+via1 to via4 cut, 4 ohm a TopVia1) and of its straps at the maximum sheet resistance over
+their whole length (`layout/branch_resistance.py`, 2.2 to 7.1 ohm a terminal), and runs the
+ctle bench on it and on the capacitance-only netlist at ff_cold and 125 C, the worst point
+for peaking. Contact resistance is left to the device models.
+
+| Netlist (extracted layout, ff_cold, 125 C) | Peaking at 1 GHz |
+|---|---|
+| Capacitance only | 6.79 dB |
+| Every branch's cuts and straps at their maximum resistance | 6.62 dB |
 
 ## Power
 

@@ -167,3 +167,45 @@ LVS still refused the three resistors. It now covers body and heads together, gr
 
 None of these reached a simulation; the first GDS that passed DRC and LVS is the one the
 benches use, and its peaking is within 0.1 dB of the schematic at every corner and temperature.
+
+**Tails side by side.** The script placed the tail halves on the diagonals by name, but the
+lower row's drain cuts went to the same straps as the upper row's, so both left halves fed
+tailp and both right halves tailn. The four halves are equal devices, so LVS matched, and the
+tails' centroids lay 48 um apart. The lower row's halves are now cut to the other strap, and
+`tests/test_ctle_layout.py` checks each tail's centroid on the extraction.
+
+**Single cuts in milliamp branches.** The loads, the pair's source straps, the tail risers and
+Cs were each joined through one via per layer, and the vdd bus, the load straps and the tail
+risers were 0.3 to 0.8 um wide. At up to 1.31 mA a branch that is over three times the kit's
+current per cut, and the cuts' resistance cost up to 1.36 dB of peaking, which a
+capacitance-only extraction does not show. Every such branch now has cut arrays and metal
+sized from its current at ff with half of the 105 C figures, the vss current leaves on metal3
+and metal4 instead of the metal1 spines, and the bench `current` of `signoff/ctle.toml`
+checks the drawn layout against an operating point.
+
+**Rs heads too small for the degeneration current.** At the ctle bench's +400 mV level Rs
+carries 0.90 mA at ff_cold and -40 C, and the 2 um wide rppd had six contacts and four via2
+cuts a head, 0.90 and 0.80 mA at half the 105 C figures. Rs is now 4 um wide with eleven
+contacts and eight via2 cuts a head, and 4.27 um long for the same 295 ohm. Its wider ring
+would have met the metal1 strap that joins it to the left spine over its tailp head, so that
+strap now stops at the ring.
+
+**Finger merge by guesswork.** The merge named the non-output terminal of each input finger
+after its tail without checking it, so on the crossed-drains fault it renamed outp to tailp
+and wrote a netlist with no device on outp. It now renames only internal nets and stops on a
+pair finger without its expected output, a net with two tail names or a port with no device.
+
+## Control logic
+
+**PRBS checker locked on a dead input.** The checker seeds itself from the last seven bits of
+each word, and seven zeros predict zeros for ever under x^7 + x^6 + 1. An input that died
+after centring therefore locked with no errors, and the lane read as trained. A word
+predicted from an all-zero seed no longer counts towards lock, which live PRBS7 never meets,
+so a dead input ends in the check time-out. Bench cases now cover a dead input, flipped
+symbols and a slicer stuck low after lock, and the planted fault `logic_prbs_errors_cut`
+shows that the error count is checked.
+
+**Register values that broke the sequence.** A time-out of 0 fired in the first cycle of a
+step, and a settling wait below 3 cycles counted words decided before the new code reached
+the slicers. No step now times out in its first 1024 cycles, and the wait is at least 3
+cycles; the registers still read back what was written.
