@@ -107,7 +107,7 @@ read_slang, OpenVAF, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's benches against
 the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` signs the design off.
 `make lane` and `make test` first install the Python packages of `requirements.txt` (numpy,
-scipy, scikit-rf, matplotlib and pytest). `.ci/run` installs make from Debian's packages,
+scipy, scikit-rf, matplotlib and pytest). `.ci/run` installs make and patch from Debian's packages,
 checks the tools and then calls `make test`.
 
 | Command | What it does |

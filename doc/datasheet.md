@@ -293,6 +293,9 @@ their whole length (`layout/branch_resistance.py`, 2.2 to 7.1 ohm a terminal), a
 ctle bench on it and on the capacitance-only netlist at ff_cold and 125 C, the worst point
 for peaking. Contact resistance is left to the device models.
 
+The figures below come from one run of `make via-resistance` on the layout of commit
+fc10808, outside CI.
+
 | Netlist (extracted layout, ff_cold, 125 C) | Peaking at 1 GHz |
 |---|---|
 | Capacitance only | 6.79 dB |
