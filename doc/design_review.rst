@@ -323,7 +323,19 @@ in ``signoff/pending``.
        the GDS), the planted fault ``ctle_load_single_cut`` and
        ``tests/test_current_density.py``.
    * - 22
-     - FLOW_ROW_PLACEHOLDER
+     - The flow bench kept setup paths at the slow corner and hold paths at the fast one, and
+       the report prints one path a group at whichever corner is worst for it, so a hold
+       violation at slow was dropped. The project's own fixture held a -0.43 ns hold path at
+       slow and its test expected +0.07 ns.
+     - serious
+     - The flow writes each corner's paths and worst slack after its final report, and
+       ``flow/flow.py`` takes the worst over every path group at both corners, checked
+       against the finish report's worst path and worst-slack line and the flow's metrics;
+       a disagreement or a missing section fails. Slew, capacitance and fanout violators are
+       counted and held at 0 by the row ``electrical_violators``.
+     - ``tests/test_flow_reports.py`` (the fixture's -0.43 ns hold slack, corners exchanged,
+       every section missing, each disagreement, the violator counts) and one flow run on
+       the sources of commit d60c694: +0.19 ns setup and +0.06 ns hold, no violator.
    * - 23
      - The lane's eye figure cannot see its trained thresholds.
      - serious

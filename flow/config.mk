@@ -24,6 +24,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
 
+# Report each corner's paths after the final report
+export POST_FINAL_REPORT_TCL = $(OVALEYE_ROOT)/flow/corner_report.tcl
+
 # Floorplan and placement
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.60

@@ -17,12 +17,20 @@ WORK = ROOT / "build/flow"
 STAGE_FOLDERS = ("logs", "objects", "reports", "results")
 DESIGN_PATH = Path("ihp-sg13g2/ovaleye_ctrl/base")
 TIME_LIMIT = 150 * 60
+CORNERS = ("slow", "fast")
+CHECKS = {"setup": "max", "hold": "min"}
+VIOLATORS = {"slew": "slew", "capacitance": "cap", "fanout": "fanout"}
+
+# Paths print slack to 0.01 ns and the corner sections to 0.0001 ns
+ROUNDING_NS = 0.0051
 
 SECTION_RULE = re.compile(r"^={20,}$")
 DASH_RULE = re.compile(r"^-{20,}$")
 START_LINE = re.compile(r"^Startpoint: ")
 CORNER_LINE = re.compile(r"^Corner: (\S+)$")
 SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)$")
+STATED_LINE = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)$")
+COUNT_LINE = re.compile(r"^max (slew|cap|fanout) violation count (\d+)$")
 DRC_COUNT_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 ANTENNA_LINE = re.compile(r"\[INFO ANT-000([12])\] Found (\d+) (pin|net) violations\.?$")
 
@@ -87,19 +95,104 @@ def path_slacks(body):
     return paths
 
 
-def worst_slack(text, title, corner):
-    """Least slack among the paths of one corner in the named report_checks section.
-
-    The section holds the worst path of each path group, each at its own corner.
-    """
-    found = sections(text)
+def section(found, title):
     if title not in found:
         raise ReportError(f"no section '{title}'")
-    paths = path_slacks(found[title])
-    slacks = [slack for name, slack in paths if name == corner]
-    if not slacks:
-        raise ReportError(f"section '{title}' has no path at corner {corner}")
-    return min(slacks)
+    return found[title]
+
+
+def worst_path(found, title, corner=None):
+    """Least slack over the paths of a report_checks section, one path per group.
+
+    A section of one corner must hold paths of that corner alone.
+    """
+    paths = path_slacks(section(found, title))
+    if not paths:
+        raise ReportError(f"section '{title}' holds no path")
+    if corner is not None:
+        others = sorted({name for name, _ in paths if name != corner})
+        if others:
+            raise ReportError(f"section '{title}' holds paths at {', '.join(others)}")
+    return min(slack for _, slack in paths)
+
+
+def stated_slacks(body, title):
+    """The 'worst slack max' and 'worst slack min' lines of a section."""
+    stated = {}
+    for line in body.splitlines():
+        if not line.strip():
+            continue
+        match = STATED_LINE.match(line.strip())
+        if match is None:
+            raise ReportError(f"unreadable line in '{title}': {line.strip()}")
+        if match.group(1) in stated:
+            raise ReportError(f"section '{title}' states worst slack {match.group(1)} twice")
+        stated[match.group(1)] = float(match.group(2))
+    return stated
+
+
+def agree(name, value, other, source):
+    if abs(value - other) > ROUNDING_NS:
+        raise ReportError(f"{name} {value:g} ns disagrees with {other:g} ns from {source}")
+
+
+def timing(finish, corner_report, metrics):
+    """Worst setup and hold slack at each corner and over both, every source agreeing.
+
+    The finish report prints one path per group at whichever corner is worst for it, so a
+    corner's own paths come from the corner report, and the finish report gives the worst of all.
+    """
+    finish_sections = sections(finish)
+    corner_sections = sections(corner_report)
+    values = {}
+    for check, path_delay in CHECKS.items():
+        per_corner = {}
+        for corner in CORNERS:
+            slack = worst_path(corner_sections, f"finish {corner} report_checks -path_delay {path_delay}", corner)
+            title = f"finish {corner} worst slack"
+            stated = stated_slacks(section(corner_sections, title), title)
+            if path_delay not in stated:
+                raise ReportError(f"section '{title}' lacks its {path_delay} line")
+            agree(f"{check} slack at {corner}", slack, stated[path_delay], f"'{title}'")
+            per_corner[corner] = slack
+        worst = min(per_corner.values())
+
+        # Cross-check with the finish report's paths, its stated slack and the metrics
+        title = f"finish report_checks -path_delay {path_delay}"
+        overall = worst_path(finish_sections, title)
+        if overall != worst:
+            raise ReportError(f"{check} slack {worst:g} ns over the corners differs from {overall:g} ns in '{title}'")
+        title = "finish report_worst_slack"
+        stated = stated_slacks(section(finish_sections, title), title)
+        if "max" not in stated:
+            raise ReportError(f"section '{title}' lacks its max line")
+        if path_delay in stated:
+            agree(f"{check} slack", worst, stated[path_delay], f"'{title}'")
+        agree(f"{check} slack", worst, metric(metrics, f"finish__timing__{check}__ws"), "the metrics")
+
+        for corner in CORNERS:
+            values[f"{check}_slack_{corner}_ns"] = per_corner[corner]
+        values[f"{check}_slack_ns"] = worst
+    return values
+
+
+def violators(finish, metrics):
+    """Slew, capacitance and fanout violators, the report's counts checked against the metrics."""
+    found = sections(finish)
+    values = {}
+    for name, key in VIOLATORS.items():
+        title = f"finish max_{key}_violation_count"
+        lines = [line.strip() for line in section(found, title).splitlines() if line.strip()]
+        match = COUNT_LINE.match(lines[0]) if len(lines) == 1 else None
+        if match is None or match.group(1) != key:
+            raise ReportError(f"section '{title}' holds no single count")
+        count = int(match.group(2))
+        recorded = metric(metrics, f"finish__timing__drv__max_{key}")
+        if recorded != count:
+            raise ReportError(f"{name} violators {count} in the report differ from {recorded} in the metrics")
+        values[f"{name}_violators"] = count
+    values["electrical_violators"] = sum(values.values())
+    return values
 
 
 def route_violations(route_log):
@@ -151,6 +244,7 @@ def figures(work):
     reports = work / "reports" / DESIGN_PATH
     logs = work / "logs" / DESIGN_PATH
     finish = read(reports / "6_finish.rpt")
+    corner_report = read(reports / "6_corners.rpt")
     route_log = read(logs / "5_2_route.log")
     metrics = json.loads(read(logs / "6_report.json"))
     route_metrics = json.loads(read(logs / "5_2_route.json"))
@@ -164,8 +258,8 @@ def figures(work):
     if recorded != (drc, nets, pins):
         raise ReportError(f"route log counts {(drc, nets, pins)} differ from its metrics {recorded}")
     return {
-        "setup_slack_ns": worst_slack(finish, "finish report_checks -path_delay max", "slow"),
-        "hold_slack_ns": worst_slack(finish, "finish report_checks -path_delay min", "fast"),
+        **timing(finish, corner_report, metrics),
+        **violators(finish, metrics),
         "drc_violations": drc,
         "antenna_net_violations": nets,
         "antenna_pin_violations": pins,

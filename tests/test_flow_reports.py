@@ -1,6 +1,7 @@
 """Flow report parsing tests"""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -13,9 +14,12 @@ sys.path.insert(0, str(ROOT / "flow"))
 import flow  # noqa: E402
 
 FINISH = (CASES / "flow_finish.rpt").read_text()
+CORNERS = (CASES / "flow_corners.rpt").read_text()
+METRICS = json.loads((CASES / "flow_report.json").read_text())
 ROUTE_LOG = (CASES / "flow_route.log").read_text()
 SETUP = "finish report_checks -path_delay max"
 HOLD = "finish report_checks -path_delay min"
+STATED = "finish report_worst_slack"
 
 
 def progress(text):
@@ -33,31 +37,68 @@ def swap_paths(text, title):
     return f"{head}\n{title}\n{rule}\n" + "Startpoint: ".join(chunks) + tail
 
 
+def exchange_corners(text):
+    """The report with the slow and fast labels exchanged."""
+    return re.sub(r"\b(slow|fast)\b", lambda match: {"slow": "fast", "fast": "slow"}[match.group(1)], text)
+
+
+def with_metric(key, value):
+    metrics = dict(METRICS)
+    if value is None:
+        del metrics[key]
+    else:
+        metrics[key] = value
+    return metrics
+
+
 def test_sections_found():
     titles = set(flow.sections(FINISH))
-    assert {SETUP, HOLD, "finish report_worst_slack"} <= titles
-    progress("every section title read")
+    assert {SETUP, HOLD, STATED, "finish max_slew_violation_count"} <= titles
+    titles = set(flow.sections(CORNERS))
+    for corner in ("slow", "fast"):
+        assert {f"finish {corner} worst slack", f"finish {corner} report_checks -path_delay max",
+                f"finish {corner} report_checks -path_delay min"} <= titles
+    progress("every section title read in the finish and corner reports")
 
 
-def test_setup_picks_worst_of_slow_corner():
-    assert flow.worst_slack(FINISH, SETUP, "slow") == -0.31
-    progress("setup: -0.31 ns picked from 0.15 and -0.31 at slow, the fast -1.31 left out")
+def test_slack_over_both_corners():
+    values = flow.timing(FINISH, CORNERS, METRICS)
+    assert values == {
+        "setup_slack_slow_ns": -0.31, "setup_slack_fast_ns": -1.31, "setup_slack_ns": -1.31,
+        "hold_slack_slow_ns": -0.43, "hold_slack_fast_ns": 0.07, "hold_slack_ns": -0.43,
+    }
+    progress("setup -0.31 ns at slow and -1.31 at fast, worst -1.31; hold -0.43 at slow and 0.07 at fast, worst -0.43")
 
 
-def test_hold_picks_worst_of_fast_corner():
-    assert flow.worst_slack(FINISH, HOLD, "fast") == 0.07
-    progress("hold: 0.07 ns picked from 0.27 and 0.07 at fast, the slow -0.43 left out")
+def test_hold_keeps_slow_path():
+    found = flow.sections(FINISH)
+    assert flow.worst_path(found, HOLD) == -0.43
+    assert flow.worst_path(found, SETUP) == -1.31
+    progress("finish report: hold -0.43 ns from an input port at slow, setup -1.31 ns at fast")
+
+
+def test_worse_corner_either_way():
+    values = flow.timing(exchange_corners(FINISH), exchange_corners(CORNERS), METRICS)
+    assert values["setup_slack_slow_ns"] == -1.31 and values["setup_slack_fast_ns"] == -0.31
+    assert values["hold_slack_slow_ns"] == 0.07 and values["hold_slack_fast_ns"] == -0.43
+    assert values["setup_slack_ns"] == -1.31 and values["hold_slack_ns"] == -0.43
+    progress("corners exchanged: setup worse at slow and hold worse at fast, the same worst figures")
 
 
 def test_both_orders():
-    for title, corner, worst in ((SETUP, "slow", -0.31), (HOLD, "fast", 0.07)):
+    for title in (SETUP, HOLD):
         swapped = swap_paths(FINISH, title)
         assert swapped != FINISH
         first = [slack for _, slack in flow.path_slacks(flow.sections(FINISH)[title])]
         second = [slack for _, slack in flow.path_slacks(flow.sections(swapped)[title])]
         assert first[:2] == second[1::-1] and first[0] != first[1]
-        assert flow.worst_slack(swapped, title, corner) == worst
-    progress("the same worst slack with the paths in either order")
+        assert flow.timing(swapped, CORNERS, METRICS) == flow.timing(FINISH, CORNERS, METRICS)
+    for corner in ("slow", "fast"):
+        for path_delay in ("min", "max"):
+            swapped = swap_paths(CORNERS, f"finish {corner} report_checks -path_delay {path_delay}")
+            assert swapped != CORNERS
+            assert flow.timing(FINISH, swapped, METRICS) == flow.timing(FINISH, CORNERS, METRICS)
+    progress("the same slacks with the paths of every section in either order")
 
 
 def test_negative_slack_stays_negative():
@@ -67,37 +108,121 @@ def test_negative_slack_stays_negative():
 
 
 def test_missing_section_fails():
-    text = FINISH.replace(SETUP, "finish report_checks -path_delay maximum")
-    with pytest.raises(flow.ReportError, match="no section"):
-        flow.worst_slack(text, SETUP, "slow")
-    progress("a missing section fails")
+    titles = [SETUP, HOLD, STATED]
+    corner_titles = [f"finish {corner} {kind}" for corner in ("slow", "fast")
+                     for kind in ("worst slack", "report_checks -path_delay max", "report_checks -path_delay min")]
+    for title in titles:
+        with pytest.raises(flow.ReportError, match="no section"):
+            flow.timing(FINISH.replace(f"\n{title}\n", f"\n{title} cut\n"), CORNERS, METRICS)
+    for title in corner_titles:
+        with pytest.raises(flow.ReportError, match="no section"):
+            flow.timing(FINISH, CORNERS.replace(f"\n{title}\n", f"\n{title} cut\n"), METRICS)
+    progress(f"each of {len(titles) + len(corner_titles)} slack sections missing fails")
 
 
-def test_missing_corner_fails():
-    with pytest.raises(flow.ReportError, match="no path at corner"):
-        flow.worst_slack(FINISH, SETUP, "typical")
-    progress("a corner with no path fails")
+def test_missing_line_or_metric_fails():
+    with pytest.raises(flow.ReportError, match="lacks its max line"):
+        flow.timing(FINISH.replace("worst slack max -1.31\n", ""), CORNERS, METRICS)
+    with pytest.raises(flow.ReportError, match="lacks its min line"):
+        flow.timing(FINISH, CORNERS.replace("worst slack min 0.0688\n", ""), METRICS)
+    with pytest.raises(flow.ReportError, match="holds no path"):
+        empty = CORNERS.split("\nStartpoint: reg_write")[0] + "\n"
+        flow.worst_path(flow.sections(empty), "finish slow report_checks -path_delay min", "slow")
+    for key in ("finish__timing__setup__ws", "finish__timing__hold__ws"):
+        with pytest.raises(flow.ReportError, match=f"no {key}"):
+            flow.timing(FINISH, CORNERS, with_metric(key, None))
+    progress("a missing worst-slack line, an empty section or a missing slack metric fails")
+
+
+def test_disagreement_fails():
+    with pytest.raises(flow.ReportError, match="disagrees with .* the metrics"):
+        flow.timing(FINISH, CORNERS, with_metric("finish__timing__hold__ws", 0.0688))
+    with pytest.raises(flow.ReportError, match="disagrees with .* the metrics"):
+        flow.timing(FINISH, CORNERS, with_metric("finish__timing__setup__ws", -1.2))
+    with pytest.raises(flow.ReportError, match="disagrees with .* 'finish report_worst_slack'"):
+        flow.timing(FINISH.replace("worst slack max -1.31", "worst slack max -0.31"), CORNERS, METRICS)
+    with pytest.raises(flow.ReportError, match="disagrees with .* 'finish slow worst slack'"):
+        flow.timing(FINISH, CORNERS.replace("worst slack min -0.4312", "worst slack min 0.5200"), METRICS)
+    progress("the metrics, the finish report's worst slack or a corner's worst slack disagreeing fails")
+
+
+def test_corner_and_finish_paths_disagree_fails():
+    # Hide the slow hold path from the corner report: slow then reads 0.52 ns
+    hidden = CORNERS.replace("-0.43   slack (VIOLATED)", "0.60   slack (MET)")
+    hidden = hidden.replace("worst slack min -0.4312", "worst slack min 0.5200")
+    with pytest.raises(flow.ReportError, match="over the corners differs from -0.43 ns"):
+        flow.timing(FINISH, hidden, with_metric("finish__timing__hold__ws", 0.0688))
+    progress("a worst path that the corner report does not hold fails")
+
+
+def test_path_at_other_corner_fails():
+    title = "finish slow report_checks -path_delay max"
+    head, rest = CORNERS.split(f"\n{title}\n", 1)
+    moved = f"{head}\n{title}\n" + rest.replace("Corner: slow", "Corner: fast", 1)
+    with pytest.raises(flow.ReportError, match="holds paths at fast"):
+        flow.timing(FINISH, moved, METRICS)
+    progress("a corner section holding another corner's path fails")
 
 
 def test_garbled_slack_fails():
     text = FINISH.replace("0.15   slack (MET)", "0.l5   slack (MET)")
     with pytest.raises(flow.ReportError, match="unreadable slack"):
-        flow.worst_slack(text, SETUP, "slow")
-    progress("a garbled slack line fails")
+        flow.timing(text, CORNERS, METRICS)
+    text = FINISH.replace("worst slack max -1.31", "worst slack max -1.3l")
+    with pytest.raises(flow.ReportError, match="unreadable line"):
+        flow.timing(text, CORNERS, METRICS)
+    text = CORNERS.replace("worst slack min 0.0688", "worst slack min 0.0688 ns")
+    with pytest.raises(flow.ReportError, match="unreadable line"):
+        flow.timing(FINISH, text, METRICS)
+    text = CORNERS.replace("worst slack max -0.3104\n", "worst slack max -0.3104\nworst slack max -0.3104\n")
+    with pytest.raises(flow.ReportError, match="twice"):
+        flow.timing(FINISH, text, METRICS)
+    progress("a garbled slack line or a garbled or repeated worst-slack line fails")
 
 
 def test_slack_without_sign_fails():
     text = FINISH.replace("-0.31   slack (VIOLATED)", "0.31   slack (VIOLATED)")
     with pytest.raises(flow.ReportError, match="disagree"):
-        flow.worst_slack(text, SETUP, "slow")
+        flow.timing(text, CORNERS, METRICS)
     progress("a violated slack that lost its sign fails")
 
 
 def test_path_without_slack_fails():
     text = FINISH.replace("                                  0.27   slack (MET)\n", "")
     with pytest.raises(flow.ReportError, match="0 slack lines"):
-        flow.worst_slack(text, HOLD, "fast")
+        flow.timing(text, CORNERS, METRICS)
     progress("a path cut short fails")
+
+
+def test_violator_counts():
+    assert flow.violators(FINISH, METRICS) == {
+        "slew_violators": 2, "capacitance_violators": 1, "fanout_violators": 0, "electrical_violators": 3,
+    }
+    progress("violators: 2 slew, 1 capacitance, 0 fanout, 3 in all")
+
+
+def test_violator_faults_fail():
+    with pytest.raises(flow.ReportError, match="slew violators 2 in the report differ from 0"):
+        flow.violators(FINISH, with_metric("finish__timing__drv__max_slew", 0))
+    with pytest.raises(flow.ReportError, match="no finish__timing__drv__max_fanout"):
+        flow.violators(FINISH, with_metric("finish__timing__drv__max_fanout", None))
+    with pytest.raises(flow.ReportError, match="no section 'finish max_cap_violation_count'"):
+        flow.violators(FINISH.replace("finish max_cap_violation_count", "finish max_cap_violations"), METRICS)
+    with pytest.raises(flow.ReportError, match="no single count"):
+        flow.violators(FINISH.replace("max fanout violation count 0", "max fanout violation count O"), METRICS)
+    with pytest.raises(flow.ReportError, match="no single count"):
+        flow.violators(FINISH.replace("max slew violation count 2", "max cap violation count 2"), METRICS)
+    progress("a count that disagrees with its metric, is missing or is garbled fails")
+
+
+def test_config_writes_corner_report():
+    config = (ROOT / "flow/config.mk").read_text()
+    corners = re.search(r"(?m)^export CORNERS = (.+)$", config).group(1).split()
+    assert tuple(corners) == flow.CORNERS
+    hook = re.search(r"(?m)^export POST_FINAL_REPORT_TCL = \$\(OVALEYE_ROOT\)/(\S+)$", config).group(1)
+    script = (ROOT / hook).read_text()
+    assert "6_corners.rpt" in script and "-scenes $corner" in script
+    progress(f"config.mk times {' and '.join(corners)} and writes the corner report with {hook}")
 
 
 def test_route_counts():

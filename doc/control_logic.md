@@ -161,9 +161,10 @@ word's wrong bits by halves over three cycles. These registers add one cycle to 
 two to every sweep (three in centring), and a time-out stops its step one cycle after the step reaches it.
 
 `python3 flow/flow.py` (also `make flow`) runs the block through the kit's stock OpenROAD flow
-with `flow/constraint.sdc`. Its run on these sources routed with a setup slack of +0.21 ns at the
-slow corner (a host write into an override code register), a hold slack of +0.07 ns at the fast
-corner and no DRC, antenna or unrouted-net violations.
+with `flow/constraint.sdc`. Its run on these sources routed with a worst setup slack of +0.19 ns
+(slow corner, a host read of the register file) and a worst hold slack of +0.06 ns (fast corner,
+cal to calb), each over every path group at both corners, with no slew, capacitance or fanout
+violator and no DRC, antenna or unrouted-net violations.
 
 ## Verification
 

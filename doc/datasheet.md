@@ -142,18 +142,25 @@ A time-out raises its flag, releases cal and stops the sequence. A bring-up on t
 `flow/config.mk`, `flow/constraint.sdc`), timed at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty corners with a 5 % derate. d is constrained from the lane's demux output
 register (0.05 to 0.30 ns after clk250 rises, from the lane's waveforms), the codes and cal to
-the lane with 2 ns of output delay, and the host ports with 1.5 ns. One run of `python3
-flow/flow.py` on these sources gave:
+the lane with 2 ns of output delay, and the host ports with 1.5 ns. After its final report the
+flow reports each corner's paths and worst slack on its own (`flow/corner_report.tcl`), and
+`flow/flow.py` takes each slack as the worst over every path group at both corners, which
+must agree with the finish report and the flow's metrics. One run of `signoff sim
+signoff/ovaleye.toml flow` on the sources of commit d60c694 gave:
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| Setup slack | +0.19 ns (a host read of the register file) | +1.2 ns |
+| Hold slack | +0.27 ns (a host write into a centring time-out register) | +0.06 ns (cal to calb) |
+| Slew, capacitance and fanout violators | 0, 0, 0 | 0, 0, 0 |
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow corner | +0.21 ns (a host write into a code override register) |
-| Hold slack, fast corner | +0.07 ns |
 | Detailed-route DRC, antenna violations, unrouted nets | 0, 0, 0 |
-| Cells (without fill) | 5,671 |
-| Cell area | 88,476 um2 |
-| Core area | 173,838 um2 |
-| Run time | 1,078 s wall, 2,758 s CPU, 4 threads | `doc/training_tt.png` plots the six codes through one bring-up at tt.
+| Cells (without fill) | 5,643 |
+| Cell area | 87,670 um2 |
+| Core area | 171,270 um2 |
+| Run time | 750 s wall, 2,139 s CPU, 4 threads | `doc/training_tt.png` plots the six codes through one bring-up at tt.
 
 ## Clock path
 

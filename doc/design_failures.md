@@ -209,3 +209,11 @@ shows that the error count is checked.
 step, and a settling wait below 3 cycles counted words decided before the new code reached
 the slicers. No step now times out in its first 1024 cycles, and the wait is at least 3
 cycles; the registers still read back what was written.
+
+**The flow bench read each slack at one corner.** `flow/flow.py` took setup only from
+slow-corner paths and hold only from fast-corner paths. The finish report prints one path per
+group at whichever corner is worst, so a hold miss at slow, such as a host input with 0.20 ns
+of minimum input delay against 0.62 ns of clock tree, would have been dropped. The flow now
+writes each corner's paths and worst slack after its final report, and the bench takes the
+worst of both corners and fails unless the finish report, its worst-slack line and the
+metrics all agree.
