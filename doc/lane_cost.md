@@ -22,8 +22,10 @@ body, diffusion nets, width and length become one instance with `m` set to the f
 each net keeps the summed junction area and perimeter of its fingers. Shorted dummies are
 dropped, couplings between one pair of nets are summed, the tail nets are given the schematic's
 names (`tailp`, `tailn`) so that benches can still probe them, and metal that only couples is tied
-to ground through 1e15 ohm. The result holds seven transistor instances where signoff's own
-netlist holds 179, and the same 535.2 fF of wiring. Signoff accepts it as the cell's extraction
+to ground through 1e15 ohm. Only internal nets are renamed, and the merge stops where an input
+finger lacks its expected output or a port is left with no device. The result holds seven
+transistor instances where signoff's own netlist holds 179, and the same wiring (563.2 fF on the
+layout with cut arrays, 535.2 fF on the earlier one that the measurements below used). Signoff accepts it as the cell's extraction
 (it matches the schematic), and `signoff/ctle.toml` still signs the CTLE off on signoff's own
 extraction. The merging is tested in `tests/test_ctle_merge.py`.
 
