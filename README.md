@@ -23,7 +23,7 @@ shorted, centres each phase's thresholds by counting symbols, and checks the PRB
 
 ## Results
 
-All figures below come from the CI run of commit dd344b0 (`.ci/run` on a clean clone with an
+All figures below come from the CI run of commit 0c3624b (`.ci/run` on a clean clone with an
 empty HOME), which runs `signoff run signoff/ctle.toml` and `signoff run signoff/ovaleye.toml`
 whole, and both ended SIGNOFF PASS. You get the same figures one corner at a time from `signoff
 sim signoff/ovaleye.toml lane --corner CORNER` (and `model`, `logic`, `flow`, `offset`, `ctle`,
@@ -36,26 +36,28 @@ devices are silent in transient.
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | transistor lane, CTLE extracted |
-| Smallest sub-eye at the slicer input | at least 30 mV | 70.0 mV | 67.4 mV | 76.7 mV | transistor lane, CTLE extracted |
-| Its width at the trained threshold | at least 0.3 UI | 0.66 UI | 0.64 UI | 0.70 UI | transistor lane, CTLE extracted |
+| Smallest sub-eye at the slicer input | at least 30 mV | 69.4 mV | 64.9 mV | 77.8 mV | transistor lane, CTLE extracted |
+| Its width at the trained threshold | at least 0.3 UI | 0.66 UI | 0.63 UI | 0.70 UI | transistor lane, CTLE extracted |
 | Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | transistor lane, CTLE extracted |
-| Model against lane, smallest sub-eye | at most 20 % | 1.4 % | 2.3 % | 1.1 % | model and transistor lane |
+| Model against lane, smallest sub-eye | at most 20 % | 1.5 % | 1.7 % | 0.8 % | model and transistor lane |
 | Time-out flags when the logic trains on the model | 0 | 0 | 0 | 0 | RTL in Icarus on the model |
-| Model's noiseless PRBS7 sub-eye | at least 30 mV | 71.0 mV | 69.0 mV | 75.8 mV | model fed by block runs, CTLE extracted |
-| Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 29.1 mV | 23.7 mV | 31.7 mV | model |
-| log10 of the symbol error rate, same noise and jitter | reported | -357 | -286 | -540 | model estimate |
-| Per-phase thresholds against one shared set | reported | 44.2 mV | 47.2 mV | 48.3 mV | model |
+| Model's noiseless PRBS7 sub-eye | at least 30 mV | 70.5 mV | 66.0 mV | 77.2 mV | model fed by block runs, CTLE extracted |
+| Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.5 mV | 21.2 mV | 32.7 mV | model |
+| log10 of the symbol error rate, same noise and jitter | reported | -355 | -265 | -565 | model estimate |
+| Per-phase thresholds against one shared set | reported | 44.3 mV | 47.5 mV | 49.1 mV | model |
 | Slicer offset after trim, worst of six and of 10 samples | at most 10 mV | 3.0 mV | 4.25 mV | 2.5 mV | schematic, `benches/offset.sp` |
 | Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.75 mV | 42.75 mV | schematic, `benches/offset.sp` |
-| CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.35 dB | 7.92 dB | 6.77 dB | extracted layout, `benches/ctle.sp` |
+| CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.41 dB | 8.01 dB | 6.79 dB | extracted layout, `benches/ctle.sp` |
+| CTLE current over its limit, worst branch, ff at -40, 27, 125 C | at most 1 (own row) | | | 0.88 | drawn layout and extracted operating point, `benches/ctle_current.py` |
 | Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 23.1 dB | 20.6 dB | 24.2 dB | CTLE extracted, `benches/input.sp` |
 | Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
-| Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 10, 0 | | | RTL in Icarus, `benches/logic.py` |
+| Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 15, 0 | | | RTL in Icarus, `benches/logic.py` |
 | DAC settling to 1 mV after a full-scale code step | at most 116 ns (own row) | 48.2 ns | 59.4 ns | 38.7 ns | schematic, `benches/dac_settling.sp` |
-| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.017 mV | 0.010 mV | 0.52 mV | CTLE extracted, `benches/kickback.py` |
-| Logic setup slack, slow corner, 5 % derate | at least 0 | +0.21 ns | | | stock OpenROAD flow, `flow/flow.py` |
-| Logic hold slack, fast corner, 5 % derate | at least 0 | +0.07 ns | | | same run |
+| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.020 mV | 0.010 mV | 0.031 mV | CTLE extracted, `benches/kickback.py` |
+| Logic setup slack, worst over every path group at the slow and fast corners, 5 % derate | at least 0 | +0.19 ns (slow; +1.2 ns at fast) | | | stock OpenROAD flow, `flow/flow.py` |
+| Logic hold slack, same | at least 0 | +0.06 ns (fast; +0.27 ns at slow) | | | same run |
 | Routed logic: DRC, antenna and unrouted-net violations | 0 | 0 | | | same run |
+| Routed logic: slew, capacitance and fanout violators at either corner | 0 (own row) | 0 | | | same run |
 
 The noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316 and
 247 uV rms) and the slicer's input noise during integration (731, 810 and 699 uV rms), added in
@@ -65,7 +67,7 @@ ten fixed-seed mismatch samples at each corner.
 Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
 mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
 codes exchanged between the phases, the model shows the smallest sub-eye closed at every corner
-(-32.7, -33.0 and -22.8 mV in the CI run), and the tt lane made 8 errors in 264 symbols on the
+(-33.2, -35.9 and -21.6 mV in the CI run), and the tt lane made 8 errors in 264 symbols on the
 schematic CTLE (`doc/per_phase_thresholds.md`).
 
 The lane draws 4.80, 4.44 and 5.21 mW at tt, ss_hot and ff_cold, of which the CTLE takes 3.02,
@@ -76,11 +78,13 @@ decodes without error with its clock edges moved by up to 60 ps either way
 `doc/eyes.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
 `doc/training_tt.png`.
 
-The lane bench costs 2.0 to 2.2 CPU seconds per simulated bit, down from 2.9 to 3.2, since the
-extracted CTLE's parallel fingers are merged and the lane is solved with KLU
-(`doc/lane_cost.md`). The CI run of commit dd344b0 took 58 minutes on 8 cores (the spec check
-2,768 s with the lanes, the flow and the other benches side by side, the planted faults 445 s),
-against the 30-minute aim.
+The lane bench costs 1.9 to 2.0 CPU seconds per simulated bit in that run, down from 2.9 to
+3.2, since the extracted CTLE's parallel fingers are merged and the lane is solved with KLU
+(`doc/lane_cost.md`). The CI run of commit 0c3624b took 57.6 minutes on 8 cores and 24,420 CPU
+seconds (6.8 CPU-hours, from `/usr/bin/time` around `.ci/run`): the unit tests 63 s, the
+drawn CTLE's sign-off 2.5 minutes, the spec check of `signoff/ovaleye.toml` 2,806 s with the
+lanes, the flow and the other benches side by side, and its planted faults 449 s. That is
+against the 30-minute aim, and over the 3 CPU-hours that a 2-core machine allows.
 
 The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in

@@ -217,3 +217,11 @@ of minimum input delay against 0.62 ns of clock tree, would have been dropped. T
 writes each corner's paths and worst slack after its final report, and the bench takes the
 worst of both corners and fails unless the finish report, its worst-slack line and the
 metrics all agree.
+
+## Sign-off configuration
+
+**Kickback figure taken for an unscaled one.** With the redrawn CTLE the kickback bench read
+0.010 to 0.031 mV at the three corners, all below its 0.5 mV fine step, against the 2 mV
+limit. signoff judged a figure that far below its limit to lack its unit's prefix and failed
+the row in the first CI run of the redrawn CTLE. The bench prints the figure in mV by
+construction (`benches/kickback.py`), so the kickback bench now names it in `as_printed`.
