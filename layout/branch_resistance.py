@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from current_density import Layout, LayoutError, lower_metal
+from current_density import Layout, LayoutError, measure
 from ctle_branches import PROBES
 
 # SG13G2 Process Specification, sections 2.13 and 2.14, maximum figures
@@ -31,16 +31,14 @@ TERMINALS = {
 
 
 def probe_ohm(layout, probe):
-    seed_layer = probe.layer if probe.what == "wire" else lower_metal(probe.layer)
-    net = layout.net_at(seed_layer, probe.seed)
+    if probe.what == "cuts" and probe.layer not in CUT_OHM:
+        return 0.0
+    _, size = measure(layout, probe)
     if probe.what == "cuts":
-        if probe.layer not in CUT_OHM:
-            return 0.0
-        count = layout.cuts(net, probe.layer, probe.box)
-        if count == 0:
+        if size == 0:
             raise LayoutError(f"{probe.branch}: no {probe.layer} cuts")
-        return CUT_OHM[probe.layer] / count
-    width = layout.narrowest(net, probe.layer, probe.box, probe.flow)
+        return CUT_OHM[probe.layer] / size
+    width = size
     if width <= 0:
         raise LayoutError(f"{probe.branch}: no {probe.layer}")
     x1, y1, x2, y2 = probe.box
@@ -79,24 +77,21 @@ def terminal_kind(fields):
         nodes.append(field)
     model = nodes.pop()
     kinds = [None] * len(nodes)
-    if model == "rppd":
-        if set(nodes[:2]) == {"tailp", "tailn"}:
-            kinds[:2] = ["rs", "rs"]
-        elif "vdd" in nodes[:2]:
-            out = [node for node in nodes[:2] if node != "vdd"][0]
-            kinds[:2] = [("load_vdd", out) if node == "vdd" else ("load", out) for node in nodes[:2]]
-            return name, nodes, model, kinds
+    if model == "rppd" and set(nodes[:2]) == {"tailp", "tailn"}:
+        kinds[:2] = [("rs", node) for node in nodes[:2]]
+    elif model == "rppd" and "vdd" in nodes[:2]:
+        out = [node for node in nodes[:2] if node != "vdd"][0]
+        kinds[:2] = [("load_vdd", out) if node == "vdd" else ("load", out) for node in nodes[:2]]
     elif model == "cap_cmim":
-        kinds[:2] = ["cs", "cs"]
+        kinds[:2] = [("cs", node) for node in nodes[:2]]
     elif model == "sg13_lv_nmos" and nodes[1] in ("inp", "inn"):
-        kinds[0], kinds[2] = "drain", "source"
-        for index in (0, 2):
+        for index, kind in ((0, "drain"), (2, "source")):
             if nodes[index] not in ("outp", "outn", "tailp", "tailn"):
                 raise LayoutError(f"{name}: terminal {nodes[index]} is not an output or a tail")
-    elif model == "sg13_lv_nmos" and nodes[1] == "ibias" and {"tailp", "tailn"} & set(nodes):
-        kinds = ["tail" if node in ("tailp", "tailn") else None for node in nodes]
-    return name, nodes, model, [(kind, nodes[index]) if isinstance(kind, str) else kind
-                                for index, kind in enumerate(kinds)]
+            kinds[index] = (kind, nodes[index])
+    elif model == "sg13_lv_nmos" and nodes[1] == "ibias":
+        kinds = [("tail", node) if node in ("tailp", "tailn") else None for node in nodes]
+    return name, nodes, model, kinds
 
 
 def annotate(text, ohm):

@@ -143,6 +143,17 @@ class Layout:
         return 0.0 if least is None else least
 
 
+def measure(layout, probe):
+    """The net under a probe's seed, and its cut count or narrowest width in um there."""
+    seed_layer = probe.layer if probe.what == "wire" else lower_metal(probe.layer)
+    net = layout.net_at(seed_layer, probe.seed)
+    if probe.what == "cuts":
+        return net, layout.cuts(net, probe.layer, probe.box)
+    if probe.what == "wire":
+        return net, layout.narrowest(net, probe.layer, probe.box, probe.flow)
+    raise LayoutError(f"{probe.branch}: unknown probe kind {probe.what}")
+
+
 def check(layout, probes, currents, derating=DERATING):
     """Each probe's current, capacity and ratio, and the nets its seeds fell on.
 
@@ -154,8 +165,7 @@ def check(layout, probes, currents, derating=DERATING):
     for probe in probes:
         if probe.current not in currents:
             raise LayoutError(f"{probe.branch}: no current {probe.current}")
-        seed_layer = probe.layer if probe.what == "wire" else lower_metal(probe.layer)
-        net = layout.net_at(seed_layer, probe.seed)
+        net, size = measure(layout, probe)
         name = layout.names.get(net.cluster_id)
         if probe.net in seen and seen[probe.net] != net.cluster_id:
             raise LayoutError(f"{probe.branch}: {probe.what} {probe.layer} seed at {probe.seed} "
@@ -167,17 +177,13 @@ def check(layout, probes, currents, derating=DERATING):
             raise LayoutError(f"{probe.branch}: seed at {probe.seed} is not on port {probe.net}")
         current = currents[probe.current] * probe.share
         if probe.what == "cuts":
-            count = layout.cuts(net, probe.layer, probe.box)
-            capacity = count * CUT_LIMIT_MA[probe.layer] * derating
-            size = f"{count} cuts"
-        elif probe.what == "wire":
-            width = layout.narrowest(net, probe.layer, probe.box, probe.flow)
-            capacity = wire_limit_ma(probe.layer, width) * derating
-            size = f"{width:.2f} um"
+            capacity = size * CUT_LIMIT_MA[probe.layer] * derating
+            drawn = f"{size} cuts"
         else:
-            raise LayoutError(f"{probe.branch}: unknown probe kind {probe.what}")
+            capacity = wire_limit_ma(probe.layer, size) * derating
+            drawn = f"{size:.2f} um"
         ratio = current / capacity if capacity > 0 else float("inf")
-        rows.append((probe, current, size, capacity, ratio))
+        rows.append((probe, current, drawn, capacity, ratio))
     names = set(seen)
     for left in names:
         for right in names:
@@ -211,7 +217,6 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("currents", help="branch currents in mA, one 'name value' a line")
     args = parser.parse_args()
-    sys.path.insert(0, sys.path[0])
     from ctle_branches import PROBES
     try:
         rows = check(Layout(args.gds), PROBES, read_currents(args.currents))

@@ -39,13 +39,12 @@ function fail(text) { print "merge_fingers: " text > "/dev/stderr"; failed = 1 }
 /^C/ { kept[++lines] = $0; next }
 { print "unexpected line in the extraction: " $0 > "/dev/stderr"; failed = 1 }
 END {
-    for (name in wired) reached[net(name)]
+    for (name in wired) joined[net(name)]
     split("inp inn outp outn ibias cal calb vdd vss", ports, " ")
-    for (n in ports) if (!(ports[n] in reached)) fail("port " ports[n] " has no device")
+    for (n in ports) if (!(ports[n] in joined)) fail("port " ports[n] " has no device")
     if (failed || !groups) exit 1
     print "* ctle, extracted by Magic from build/layout/ctle.gds with parallel fingers merged (make layout)"
     print ".subckt ctle inp inn outp outn ibias cal calb vdd vss"
-    for (name in wired) joined[net(name)]
     for (n = 1; n <= groups; n++) {
         split(order[n], part, " "); key = order[n]; m = count[key]
         name = "XM_" net(part[2]) "_" net(part[4]) "_" net(part[5])
@@ -75,7 +74,7 @@ END {
         printf "Cw_%s_%s %s %s %.6g\n", node[1], node[2], node[1], node[2], farads[both] | "sort"
     }
     for (name in loose)
-        if (name !~ /^(0|inp|inn|outp|outn|ibias|cal|calb|vdd|vss)$/) printf "Rfloat_%s %s 0 1e15\n", name, name | "sort"
+        if (name != "0" && !port(name)) printf "Rfloat_%s %s 0 1e15\n", name, name | "sort"
     close("sort")
     print ".ends ctle"
 }
