@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+import runs
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/crossed"
 CONFIG = "signoff/ovaleye.toml"
@@ -282,21 +284,10 @@ def dac_figures(path):
 
 def run(command, folder, log, environment=None, minutes=MINUTES):
     """Run one process to its end and return its exit code and CPU seconds, its children included."""
-    with open(log, "w") as stream:
-        process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, env=environment)
-        deadline = time.time() + minutes * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.time() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise Failure(f"{command[0]} had not finished after {minutes} minutes; see {log}")
-            time.sleep(0.2)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    try:
+        return runs.run(command, folder, log, environment, minutes)
+    except runs.TimeOut as error:
+        raise Failure(str(error)) from None
 
 
 def run_signoff(case):

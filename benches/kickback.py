@@ -65,6 +65,7 @@ def main():
         print(f"kickback_p{phase}_{name}_mv = {change * 1e3:.3f}")
         print(f"kickback_p{phase}_{name}_fine = {int(index in moved)}")
     print(f"kickback_mv = {np.max(np.abs(difference)) * 1e3:.3f}")
+    lane.print_cpu()
     return 0
 
 

@@ -6,7 +6,6 @@ import concurrent.futures
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -19,6 +18,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from ovaleye import channel, link, measure, pam4, waveform  # noqa: E402
 from ovaleye import noise as noise_model  # noqa: E402
+
+import runs  # noqa: E402
 
 UI = 500e-12
 SKEW = 25e-12
@@ -100,6 +101,16 @@ class Failure(Exception):
     pass
 
 
+# CPU seconds of each ngspice run of this process, by deck name
+CPU_SECONDS = {}
+
+
+def print_cpu():
+    """Each ngspice run's CPU seconds, as the lane_cost table reads them."""
+    for name, seconds in sorted(CPU_SECONDS.items()):
+        print(f"cpu_{name}_s = {seconds:.1f}")
+
+
 def progress(text):
     print(f"lane: {text}", file=sys.stderr, flush=True)
 
@@ -178,18 +189,17 @@ def run_deck(corner, name, body, minutes=60):
         environment = os.environ | {"PDK": "ihp-sg13g2"}
     log = folder / f"{name}.log"
     started = time.time()
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=minutes * 60, env=environment)
-        except subprocess.TimeoutExpired:
-            raise Failure(f"ngspice {name} had not finished after {minutes} minutes; see {log}") from None
+    try:
+        code, cpu = runs.run(["ngspice", "-b", deck.name], folder, log, environment, minutes)
+    except runs.TimeOut:
+        raise Failure(f"ngspice {name} had not finished after {minutes} minutes; see {log}") from None
+    CPU_SECONDS[name] = cpu
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if line.lstrip().lower().startswith(("error", "fatal"))
            or "simulation(s) aborted" in line or "Timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise Failure(f"ngspice {name} failed ({bad[0].strip() if bad else f'exit code {done.returncode}'}); see {log}")
-    progress(f"{name} done in {time.time() - started:.0f} s")
+    if code != 0 or bad:
+        raise Failure(f"ngspice {name} failed ({bad[0].strip() if bad else f'exit code {code}'}); see {log}")
+    progress(f"{name} done in {time.time() - started:.0f} s, {cpu:.0f} CPU s")
     return folder
 
 
@@ -760,9 +770,8 @@ def lane(corner, result, exchange=False, shift=None):
         f"{' '.join(f'v(d{bit})' for bit in range(15, -1, -1))}",
         ".endc",
     ])
-    began = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     folder = run_deck(corner, "lane", body, minutes=80)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began + time.process_time()
+    cpu = CPU_SECONDS["lane"]
     data = waveform.read_wrdata(folder / "lane.txt", LANE_COLUMNS, single_scale=True)
     return analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, shift)
 
@@ -852,6 +861,7 @@ def main():
             print_model(result)
         else:
             lane(corner, result, exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift)
+        print_cpu()
     except (Failure, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
