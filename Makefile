@@ -112,6 +112,22 @@ build/margin-scan/%/done:
 		{ tail -20 build/margin-scan/$*.txt; echo "the lane at $* ps did not finish"; exit 1; }
 	touch $@
 
+# Lanes at tt and ss_hot with the transient's step bound at 10 ps and at a larger one, outside CI.
+# Each is a whole lane bench, and the four run at once.
+STEP_RUNS := $(foreach corner,tt ss_hot,$(foreach step,10 50,build/lane-step/$(corner)-$(step)/done))
+
+.PHONY: lane-step
+lane-step: setup netlists layout
+	rm -rf build/lane-step
+	$(MAKE) -j4 $(STEP_RUNS)
+
+build/lane-step/%/done:
+	@mkdir -p build/lane-step
+	OVALEYE_LANE_STEP_PS=$(lastword $(subst -, ,$*)) signoff sim -j 4 signoff/ovaleye.toml lane \
+		--corner $(firstword $(subst -, ,$*)) --out build/lane-step/$* > build/lane-step/$*.txt 2>&1 || \
+		{ tail -20 build/lane-step/$*.txt; exit 1; }
+	touch $@
+
 # Training table of the logic bench, written by the model bench at tt
 training-table: setup netlists layout
 	signoff sim signoff/ovaleye.toml model --corner tt

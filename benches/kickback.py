@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 import lane
+import runs
 
 RUNS = {None: "kickback_running", 0: "kickback_p0_stopped", 1: "kickback_p1_stopped"}
 SPAN = 0.048
@@ -18,9 +19,10 @@ FINE_SPAN = SPAN / 4
 MOVED = 0.5e-3
 
 
-def kickback(corner, workers=2):
+def kickback(corner, workers=None):
     """Each lane slicer's threshold in V with both phases clocked and with the other phase's clock
     held low, p0 lo .. p1 hi, and the slicers read again on the fine ramp."""
+    workers = workers or min(len(RUNS), runs.cores())
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {stopped: pool.submit(lane.slicer_flips, corner, name, span=SPAN, stopped=stopped)
                    for stopped, name in RUNS.items()}

@@ -38,6 +38,9 @@ LAUNCH = 3 * LEVEL_STEP
 JITTER_RMS = 1e-12
 JITTER_PEAK = 5e-12
 
+# Time-step bound of the transistor lane
+LANE_STEP = 10e-12
+
 # Far-code run of the in-place offset deck: about -170 mV of DAC, the CTLE input ramped about
 # the flip that a gain of 1.15 and a CTLE gain of 0.68 predict, 110 mV either side
 FAR_THRESHOLD = -0.17
@@ -417,11 +420,12 @@ def noise(corner):
 
 
 def block_runs(corner):
-    """Every block simulation of the model, side by side, one ngspice thread each."""
-    runs = {"front_end": front_end, "cal_residual": cal_residual, "dac": dac_transfer, "delay": clock_delay,
-            "offsets": slicer_offsets, "noise": noise}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
-        futures = {name: pool.submit(run, corner) for name, run in runs.items()}
+    """Every block simulation of the model, one ngspice thread each, as many at once as there are cores."""
+    blocks = {"front_end": front_end, "cal_residual": cal_residual, "dac": dac_transfer, "delay": clock_delay,
+              "offsets": slicer_offsets, "noise": noise}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs.cores()) as pool:
+        # The far-code run waits for the DAC run, which is submitted ahead of it, so no pool size deadlocks
+        futures = {name: pool.submit(run, corner) for name, run in blocks.items()}
         # Start the far-code run once the DAC transfer gives its code
         futures["far"] = pool.submit(lambda: slicer_far(corner, futures["dac"].result()))
         return {name: future.result() for name, future in futures.items()}
@@ -719,7 +723,7 @@ def print_codes(result):
 
 # Transistor lane
 
-def lane(corner, result, exchange=False, shift=None):
+def lane(corner, result, exchange=False, shift=None, step=LANE_STEP):
     symbols = WORDS * SYMBOLS_PER_WORD + 80
     levels = pam4.prbs7_levels(symbols)
     start = 1e-9
@@ -759,10 +763,9 @@ def lane(corner, result, exchange=False, shift=None):
         ".control",
         "set num_threads=1",
         *([] if corner.behavioural else shift_lines("xlane.")),
-        # Solve with KLU, which changes no figure. A step bound above 10 ps moved the eye width
-        # by over 1 % (doc/lane_cost.md).
+        # Solve with KLU, which changes no figure (doc/lane_cost.md)
         "option klu",
-        f"tran 10p {stop:.6g}",
+        f"tran {step * 1e12:g}p {stop:.6g}",
         "let ctle_out = v(xlane.eq_p) - v(xlane.eq_n)",
         *(f"let supply_{block} = -i(vsupply_{block})" for block in BLOCKS),
         "set wr_singlescale",
@@ -773,11 +776,14 @@ def lane(corner, result, exchange=False, shift=None):
     folder = run_deck(corner, "lane", body, minutes=80)
     cpu = CPU_SECONDS["lane"]
     data = waveform.read_wrdata(folder / "lane.txt", LANE_COLUMNS, single_scale=True)
+    if step != LANE_STEP:
+        print(f"lane_step_ps = {step * 1e12:g}")
     return analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, shift)
 
 
 def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, shift=None):
     t = data["time"]
+    ctle_out = waveform.smooth_trace(t, data["ctle_out"])
 
     # Words on the falling edges of clk250
     falls = waveform.crossings(t, data["clk250"], corner.vdd / 2, "fall")
@@ -794,7 +800,7 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
     heights, widths = [], []
     for phase in (0, 1):
         chosen = keep & (index % 2 == phase)
-        samples = waveform.sample_at(t, data["ctle_out"], instants[chosen])
+        samples = ctle_out(instants[chosen])
         eyes = measure.sub_eye_heights(samples, levels[chosen])
         for name, (height, centre), (model_height, model_centre) in zip(NAMES, eyes, result["phases"][phase]["eyes"]):
             print(f"p{phase}_{name}_eye_mv = {height * 1e3:.3f}")
@@ -804,7 +810,7 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
         smallest = int(np.argmin([height for height, _ in eyes]))
         heights.append(eyes[smallest][0])
         widths.append(measure.eye_width_ui(t, data["ctle_out"], instants[chosen], levels[chosen], smallest,
-                                           thresholds[phase][smallest], UI, instant=0.0))
+                                           thresholds[phase][smallest], UI, instant=0.0, smooth=True))
     worst = int(np.argmin(heights))
     summary = {"corner": corner.name, "start": start, "ui": UI, "skew": SKEW, "instant": result["instant"],
                "thresholds": thresholds, "codes": lane_codes, "offsets": result["offsets"].tolist(),
@@ -831,6 +837,20 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
         print(f"edge_shift_ps = {shift * 1e12:.1f}")
 
 
+def lane_step():
+    """Time-step bound of the lane's transient in s, from OVALEYE_LANE_STEP_PS where it is set."""
+    text = os.environ.get("OVALEYE_LANE_STEP_PS")
+    if text is None:
+        return LANE_STEP
+    try:
+        picoseconds = float(text)
+    except ValueError:
+        raise Failure(f"OVALEYE_LANE_STEP_PS is not a number of ps: {text!r}") from None
+    if not 1 <= picoseconds <= 100:
+        raise Failure(f"OVALEYE_LANE_STEP_PS must lie from 1 to 100 ps, not {text}")
+    return picoseconds * 1e-12
+
+
 def edge_shift():
     """Shift of both bench clock edges in s from OVALEYE_EDGE_SHIFT_PS, None when it is not set."""
     text = os.environ.get("OVALEYE_EDGE_SHIFT_PS")
@@ -855,12 +875,13 @@ def main():
     try:
         corner = BehaviouralCorner(arguments.transistors) if arguments.behavioural else Corner()
         shift = edge_shift()
+        step = lane_step()
         progress(f"{arguments.bench} at {corner.name}")
         result = model(corner)
         if arguments.bench == "model":
             print_model(result)
         else:
-            lane(corner, result, exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift)
+            lane(corner, result, exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift, step=step)
         print_cpu()
     except (Failure, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)

@@ -92,3 +92,15 @@ def test_empty_or_garbled_figures_fail():
     for text in ("clock_delay_ps = \n", "clock_delay_ps = x\n", "clock_delay = 150\n", ""):
         with pytest.raises(lane.Failure):
             lane.figure(text, "clock_delay_ps")
+
+
+def test_lane_step_is_read_in_picoseconds(monkeypatch):
+    monkeypatch.delenv("OVALEYE_LANE_STEP_PS", raising=False)
+    assert lane.lane_step() == lane.LANE_STEP
+    monkeypatch.setenv("OVALEYE_LANE_STEP_PS", "50")
+    assert lane.lane_step() == pytest.approx(50e-12)
+    for text in ("50p", "0.5", "500", ""):
+        monkeypatch.setenv("OVALEYE_LANE_STEP_PS", text)
+        progress(f"step {text!r} must fail")
+        with pytest.raises(lane.Failure):
+            lane.lane_step()

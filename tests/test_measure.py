@@ -236,6 +236,42 @@ def test_eye_width_of_linear_edges():
     assert width == pytest.approx(0.60, abs=0.002)
 
 
+def raised_cosine_trace(levels, rise, times, step_volts=0.04):
+    # raised-cosine edge over rise from each symbol start, read at the given times
+    voltage = step_volts * np.asarray(levels, dtype=float)
+    symbol = np.clip((times // UI).astype(int), 0, levels.size - 1)
+    before = np.where(symbol > 0, voltage[symbol - 1], voltage[0])
+    into = np.clip((times - symbol * UI) / rise, 0.0, 1.0)
+    return before + (voltage[symbol] - before) * (1 - np.cos(np.pi * into)) / 2
+
+
+def test_smooth_eye_width_does_not_follow_the_points():
+    levels = random_levels(200, seed=12)
+    starts = np.arange(levels.size) * UI
+    inner = slice(2, -2)
+    rise = 300e-12
+
+    # mid eye at +20 mV: open from rise*acos(-0.75)/pi after a start to UI + rise*acos(0.75)/pi
+    expected = (UI + rise * (np.arccos(0.75) - np.arccos(-0.75)) / np.pi) / UI
+    widths = {}
+    for seed in (1, 2):
+        rng = np.random.default_rng(seed)
+        t = np.concatenate([[0.0], np.cumsum(rng.uniform(30e-12, 70e-12, int(levels.size * UI / 50e-12)))])
+        t = t[t < levels.size * UI]
+        v = raised_cosine_trace(levels, rise, t)
+        widths[seed] = (eye_width_ui(t, v, starts[inner], levels[inner], 1, 0.020, UI, smooth=True),
+                        eye_width_ui(t, v, starts[inner], levels[inner], 1, 0.020, UI))
+    print(f"expected {expected:.4f} UI, spline and straight lines on two point sets: {widths}")
+    for smooth, straight in widths.values():
+        assert smooth == pytest.approx(expected, abs=0.002)
+    assert max(abs(straight - expected) for _, straight in widths.values()) > 0.004
+
+    # a threshold of the wrong sign shuts the mid eye at +-100 mV
+    t = np.linspace(0, levels.size * UI, levels.size * 25)
+    v = raised_cosine_trace(levels, rise, t)
+    assert eye_width_ui(t[:-1], v[:-1], starts[inner], levels[inner], 1, 0.100, UI, smooth=True) == 0.0
+
+
 def test_eye_width_closed_at_instant_and_bad_input():
     levels = random_levels(100, seed=6)
     t, v, starts = pam4_trace(levels, rise=300e-12)

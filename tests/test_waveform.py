@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ovaleye.waveform import WaveformError, crossings, digital_at, read_wrdata, sample_at
+from ovaleye.waveform import WaveformError, crossings, digital_at, read_wrdata, sample_at, smooth_trace
 
 CASES = Path(__file__).parent / "cases"
 PAIRS = CASES / "wrdata_load_pairs.txt"
@@ -120,6 +120,33 @@ def test_sample_at_interpolates_inside_only():
         sample_at(t, v, [-1e-12])
     with pytest.raises(WaveformError, match="equal length"):
         sample_at(t, v[:2], [1e-9])
+
+
+def test_smooth_trace_reads_between_coarse_points():
+    # a 1 GHz sine written at irregular points 30 to 70 ps apart
+    rng = np.random.default_rng(4)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(30e-12, 70e-12, 200))])
+    v = np.sin(2 * np.pi * 1e9 * t)
+    probes = np.linspace(t[2], t[-3], 997)
+    exact = np.sin(2 * np.pi * 1e9 * probes)
+    smooth = smooth_trace(t, v)(probes)
+    straight = sample_at(t, v, probes)
+    print(f"largest error: spline {np.max(np.abs(smooth - exact)):.2e}, straight lines {np.max(np.abs(straight - exact)):.2e}")
+    assert np.max(np.abs(smooth - exact)) < 2e-4
+    assert np.max(np.abs(straight - exact)) > 5e-3
+
+    # a repeated time keeps its last value, and the spline still passes through every point
+    repeated_t = np.insert(t, 10, t[10])
+    repeated_v = np.insert(v, 10, v[10] + 1.0)
+    assert smooth_trace(repeated_t, repeated_v)(t[10]) == pytest.approx(v[10], abs=1e-12)
+
+    # times outside, too few points and unequal lengths fail
+    with pytest.raises(WaveformError, match="outside"):
+        smooth_trace(t, v)([t[-1] + 1e-12])
+    with pytest.raises(WaveformError, match="4 distinct"):
+        smooth_trace(t[:3], v[:3])
+    with pytest.raises(WaveformError, match="equal length"):
+        smooth_trace(t, v[:-1])
 
 
 def test_digital_at_thresholds():

@@ -4,7 +4,7 @@ from collections.abc import Mapping
 
 import numpy as np
 
-from ovaleye.waveform import digital_at, sample_at
+from ovaleye.waveform import digital_at, sample_at, smooth_trace
 
 LEVELS = (-3, -1, 1, 3)
 
@@ -155,7 +155,7 @@ def worst_sub_eye(phases):
     return float(table[phase, eye, 0]), float(table[phase, eye, 1]), int(phase), int(eye)
 
 
-def _margin_function(t, v_diff, symbol_start_times, levels, eye, threshold):
+def _margin_function(t, v_diff, symbol_start_times, levels, eye, threshold, smooth=False):
     if eye not in (0, 1, 2):
         raise MeasureError(f"eye must be 0 (lo), 1 (mid) or 2 (hi), got {eye!r}")
     starts = np.asarray(symbol_start_times, dtype=float)
@@ -169,14 +169,16 @@ def _margin_function(t, v_diff, symbol_start_times, levels, eye, threshold):
         raise MeasureError(f"no symbol at level {lower if not below.any() else upper}")
 
     # worst distance to the threshold on the right side, negative once a sample is on the wrong one
+    trace = smooth_trace(t, v_diff) if smooth else (lambda times: sample_at(t, v_diff, times))
+
     def margin(offset):
-        values = sample_at(t, v_diff, starts + offset)
+        values = trace(starts + offset)
         return min((values[above] - threshold).min(), (threshold - values[below]).min())
 
     return margin
 
 
-def eye_window(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instant=None, step=2e-12):
+def eye_window(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instant=None, step=2e-12, smooth=False):
     """Open window (early, late) of one sub-eye, as offsets in s from the symbol starts.
 
     The sub-eye is open at an offset when every sample of its upper level lies
@@ -185,11 +187,12 @@ def eye_window(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instan
     each way, and each edge is interpolated linearly on the worst margin between
     the last open and the first closed step. Without instant it grows from the
     offset of largest margin in a scan of one UI. A sub-eye closed at its
-    starting offset gives (offset, offset).
+    starting offset gives (offset, offset). With smooth, the trace is read through a
+    cubic spline of its points (waveform.smooth_trace) in place of straight lines.
     """
     if not (ui > 0 and 0 < step <= ui / 4):
         raise MeasureError(f"need ui > 0 and 0 < step <= ui/4, got ui {ui} and step {step}")
-    margin = _margin_function(t, v_diff, symbol_start_times, levels, eye, threshold)
+    margin = _margin_function(t, v_diff, symbol_start_times, levels, eye, threshold, smooth)
 
     # find the most open offset when no instant is given
     if instant is None:
@@ -216,9 +219,9 @@ def eye_window(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instan
     return edges[0], edges[1]
 
 
-def eye_width_ui(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instant=None, step=2e-12):
+def eye_width_ui(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instant=None, step=2e-12, smooth=False):
     """Width of eye_window in UI."""
-    early, late = eye_window(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instant, step)
+    early, late = eye_window(t, v_diff, symbol_start_times, levels, eye, threshold, ui, instant, step, smooth)
     return (late - early) / ui
 
 

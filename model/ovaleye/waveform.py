@@ -3,6 +3,7 @@
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class WaveformError(ValueError):
@@ -121,9 +122,7 @@ def crossings(t, v, level, edge="both"):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def sample_at(t, v, times):
-    """Linearly interpolated values of v at times, which must lie inside the trace."""
-    t, v = _check_trace(t, v)
+def _inside(t, times):
     times = np.asarray(times, dtype=float)
     if times.size == 0:
         raise WaveformError("no sampling times given")
@@ -131,7 +130,31 @@ def sample_at(t, v, times):
         raise WaveformError(
             f"sampling times {times.min():.6e} to {times.max():.6e} s reach outside the trace "
             f"{t[0]:.6e} to {t[-1]:.6e} s")
-    return np.interp(times, t, v)
+    return times
+
+
+def sample_at(t, v, times):
+    """Linearly interpolated values of v at times, which must lie inside the trace."""
+    t, v = _check_trace(t, v)
+    return np.interp(_inside(t, times), t, v)
+
+
+def smooth_trace(t, v):
+    """Cubic spline through the points of a trace, as a function of times inside the trace.
+
+    A level or crossing read from it moves far less with where the simulator placed its points
+    than one read from straight lines between them. A repeated time keeps its last value.
+    """
+    t, v = _check_trace(t, v)
+    keep = np.append(np.diff(t) > 0, True)
+    if np.count_nonzero(keep) < 4:
+        raise WaveformError("a cubic spline needs at least 4 distinct times")
+    spline = CubicSpline(t[keep], v[keep])
+
+    def at(times):
+        return spline(_inside(t, times))
+
+    return at
 
 
 def digital_at(t, v, times, vdd):
