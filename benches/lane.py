@@ -419,15 +419,21 @@ def noise(corner):
             "aperture": figure(slicer, "slicer_integration_ps") * 1e-12}
 
 
-def block_runs(corner):
-    """Every block simulation of the model, one ngspice thread each, as many at once as there are cores."""
+BLOCKS_OF_MODEL = ("front_end", "cal_residual", "dac", "delay", "offsets", "noise", "far")
+
+
+def block_runs(corner, wanted=BLOCKS_OF_MODEL):
+    """Block simulations of the model, one ngspice thread each, as many at once as there are cores."""
     blocks = {"front_end": front_end, "cal_residual": cal_residual, "dac": dac_transfer, "delay": clock_delay,
               "offsets": slicer_offsets, "noise": noise}
+    if "far" in wanted and "dac" not in wanted:
+        raise Failure("the far-code run needs the DAC run")
     with concurrent.futures.ThreadPoolExecutor(max_workers=runs.cores()) as pool:
-        # The far-code run waits for the DAC run, which is submitted ahead of it, so no pool size deadlocks
-        futures = {name: pool.submit(run, corner) for name, run in blocks.items()}
-        # Start the far-code run once the DAC transfer gives its code
-        futures["far"] = pool.submit(lambda: slicer_far(corner, futures["dac"].result()))
+        futures = {name: pool.submit(run, corner) for name, run in blocks.items() if name in wanted}
+        # Start the far-code run once the DAC transfer gives its code. The DAC run is submitted
+        # ahead of it, so no pool size deadlocks.
+        if "far" in wanted:
+            futures["far"] = pool.submit(lambda: slicer_far(corner, futures["dac"].result()))
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -480,8 +486,9 @@ LOGIC_FIGURES = [f"p{phase}_{name}_{kind}" for kind in ("code", "zero") for phas
     "trained", "prbs_errors", "cycles"]
 
 
-def train(corner, table):
-    """Run the control logic in Icarus on a training table and return what it printed."""
+def train(corner, table, calibration_only=False):
+    """Run the control logic in Icarus on a training table and return what it printed, stopping
+    once offset calibration ends where calibration_only is set."""
     folder = table.parent
     binary = folder / "train.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -491,7 +498,7 @@ def train(corner, table):
         ["iverilog", "-g2012", "-s", "ovaleye_train", "-o", str(binary), *sources,
          str(ROOT / "tb/emulator.sv"), str(ROOT / "tb/ovaleye_train.sv")],
         ["vvp", "-n", str(binary), f"+table={table}", f"+trace={folder / 'training_trace.txt'}",
-         f"+limit={TRAINING_CYCLE_LIMIT}"],
+         f"+limit={TRAINING_CYCLE_LIMIT}", *(["+calibration_only"] if calibration_only else [])],
     ]
     started = time.time()
     log = folder / "train.log"
@@ -515,6 +522,41 @@ def logic_figures(text):
     if "train: done" not in text.split("\n"):
         raise Failure("the training run did not finish")
     return {name: int(figure(text, name)) for name in LOGIC_FIGURES}
+
+
+# Calibration alone
+
+def calibration(corner):
+    """Offset calibration of the logic on the model's cal residual, DAC transfer and slicer offsets.
+
+    No front-end run is made, so the residual is sampled at the instant in the UI where it is
+    largest, a harder case than the data's own instant, and the table's data rows are zero. The
+    logic is stopped once calibration ends.
+    """
+    blocks = block_runs(corner, ("cal_residual", "dac", "offsets", "far"))
+    cal_pulse, cal_offset = blocks["cal_residual"]
+    dac, tau = blocks["dac"]
+    offsets = blocks["offsets"]
+    transfer = dac[DAC_ZERO] + float(np.mean(slicer_gain(dac, offsets, blocks["far"]))) * (dac - dac[DAC_ZERO])
+    pattern = pam4.prbs7_levels(pam4.PERIOD)
+
+    # Take the instant of the largest residual over one UI in 2 ps steps
+    def residuals(instant):
+        return [link.prbs_eye(pattern, cal_pulse, instant + phase * SKEW, phase, UI)[0] + cal_offset
+                for phase in (0, 1)]
+    instants = np.arange(0.0, UI, 2e-12)
+    instant = float(instants[int(np.argmax([max(np.max(np.abs(r)) for r in residuals(t)) for t in instants]))])
+    cal = residuals(instant)
+
+    table = corner.folder / "training.txt"
+    write_table(table, corner, transfer, tau, offsets, [np.zeros(pam4.PERIOD)] * 2,
+                [by_position(samples, phase) for phase, samples in enumerate(cal)], [-1] * 6)
+    logic = train(corner, table, calibration_only=True)
+    print(f"residual_instant_ps = {instant * 1e12:.0f}")
+    print(f"residual_peak_mv = {max(np.max(np.abs(samples)) for samples in cal) * 1e3:.3f}")
+    for phase, name in SLICERS:
+        print(f"p{phase}_{name}_zero = {logic[f'p{phase}_{name}_zero']}")
+    print(f"calibration_timeout = {logic['calibration_timeout']}")
 
 
 # Model
@@ -867,7 +909,7 @@ def edge_shift():
 
 def main():
     parser = argparse.ArgumentParser(description="Ovaleye model and transistor lane")
-    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("bench", choices=["model", "lane", "calibration"])
     parser.add_argument("--behavioural", action="store_true", help="use the stand-ins of benches/behavioural")
     parser.add_argument("--transistors", nargs="*", default=[], metavar="CELL",
                         help="with --behavioural, swap these leaf blocks for their schematics at tt")
@@ -877,6 +919,10 @@ def main():
         shift = edge_shift()
         step = lane_step()
         progress(f"{arguments.bench} at {corner.name}")
+        if arguments.bench == "calibration":
+            calibration(corner)
+            print_cpu()
+            return 0
         result = model(corner)
         if arguments.bench == "model":
             print_model(result)

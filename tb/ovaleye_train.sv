@@ -99,11 +99,11 @@ module ovaleye_train;
         #10 rst = 0;
         #10 running = 1;
 
-        // Run until the sequence stops
+        // Run until the sequence stops, or until calibration ends with +calibration_only
         status = '0;
         while (cycles < limit) begin
             read(STATUS, status);
-            if (cycles > 8 && status[2:0] == 3'd0)
+            if (cycles > 8 && (status[2:0] == 3'd0 || ($test$plusargs("calibration_only") && status[2:0] != 3'd1)))
                 break;
             repeat (63) @(posedge clk250);
         end

@@ -104,3 +104,22 @@ def test_lane_step_is_read_in_picoseconds(monkeypatch):
         progress(f"step {text!r} must fail")
         with pytest.raises(lane.Failure):
             lane.lane_step()
+
+
+def test_calibration_only_stops_after_calibration(tmp_path):
+    # train the committed table twice, whole and stopped after calibration
+    table = ROOT / "tests" / "cases" / "training_tt.txt"
+    figures = {}
+    for calibration_only in (False, True):
+        folder = tmp_path / ("calibration" if calibration_only else "whole")
+        folder.mkdir()
+        copy = folder / "training.txt"
+        copy.write_text(table.read_text())
+        figures[calibration_only] = lane.train(TableCorner(), copy, calibration_only=calibration_only)
+        progress(f"calibration only {calibration_only}: {figures[calibration_only]['cycles']} cycles")
+    whole, calibration = figures[False], figures[True]
+    zeros = [f"p{phase}_{name}_zero" for phase, name in lane.SLICERS]
+    assert whole["trained"] == 1 and calibration["trained"] == 0
+    assert calibration["calibration_timeout"] == 0 and calibration["centring_timeout"] == 0
+    assert [calibration[name] for name in zeros] == [whole[name] for name in zeros]
+    assert 1000 < calibration["cycles"] < whole["cycles"] / 2
