@@ -154,7 +154,7 @@ def test_a_stopped_phase_that_still_prints_nothing_for_the_other_fails(tmp_path,
 # The offset deck on the stand-ins of tests/test_offset_decks.py, one clock held low
 
 def stopped_deck(folder, name, stopped, offsets_mv, memory_mv, **values):
-    from test_offset_decks import CASES, INSTANCES, SLICER_OFFSETS, deck_run
+    from test_offset_decks import INSTANCES, SLICER_OFFSETS, deck_run, phase_stand_ins
 
     body = SLICER_OFFSETS.read_text()
     clocks = ".param clock0=1 clock180=1\n"
@@ -163,8 +163,7 @@ def stopped_deck(folder, name, stopped, offsets_mv, memory_mv, **values):
     shifts = [f"alter @v.{instance}.voffset[dc] = {offset * 1e-3:g}" for instance, offset in zip(INSTANCES, offsets_mv)]
     shifts += [f"alter @v.{instance}.vmemory[dc] = {band * 1e-3:g}" for instance, band in zip(INSTANCES, memory_mv)]
     body = body.replace("* slicer shifts\n", "* slicer shifts\n" + "\n".join(shifts) + "\n")
-    text = "\n".join(["* Ovaleye slicer_offsets on stand-ins", (CASES / "offset_measures.cir").read_text(),
-                      f'.include "{ROOT}/spice/rx_phase.spice"',
+    text = "\n".join(["* Ovaleye slicer_offsets on stand-ins", phase_stand_ins(),
                       *[f".param {key}={value}" for key, value in values.items()], body, ".end", ""])
     return deck_run(folder, name, text)
 

@@ -140,16 +140,25 @@ def test_offset_beyond_window_at_code_64_prints_no_untrimmed(tmp_path):
 
 # In-place slicer offsets on a ramp
 
+def phase_stand_ins():
+    """The stand-ins without demux4 and clkdiv4, which the in-place deck leaves out, so a deck that
+    still instantiates them fails."""
+    text = (CASES / "offset_measures.cir").read_text()
+    for cell in ("demux4", "clkdiv4"):
+        text, found = re.subn(rf"(?ms)^\.subckt {cell}\s.*?^\.ends {cell}\n", "", text)
+        assert found == 1, f"offset_measures.cir has no stand-in {cell}"
+    return text
+
+
 def slicer_offsets(folder, name, offsets_mv, memory_mv, **values):
-    """The stand-ins and rx_phase ahead of the block deck, with shift lines inserted as benches/lane.py does."""
+    """The stand-ins ahead of the block deck, with shift lines inserted as benches/lane.py does."""
     body = SLICER_OFFSETS.read_text()
     marker = "* slicer shifts\n"
     assert body.count(marker) == 1
     shifts = [f"alter @v.{instance}.voffset[dc] = {offset * 1e-3:g}" for instance, offset in zip(INSTANCES, offsets_mv)]
     shifts += [f"alter @v.{instance}.vmemory[dc] = {band * 1e-3:g}" for instance, band in zip(INSTANCES, memory_mv)]
     body = body.replace(marker, marker + "\n".join(shifts) + "\n")
-    text = "\n".join(["* Ovaleye slicer_offsets on stand-ins", (CASES / "offset_measures.cir").read_text(),
-                      f'.include "{ROOT}/spice/rx_phase.spice"',
+    text = "\n".join(["* Ovaleye slicer_offsets on stand-ins", phase_stand_ins(),
                       *[f".param {key}={value}" for key, value in values.items()], body, ".end", ""])
     return deck_run(folder, name, text)
 

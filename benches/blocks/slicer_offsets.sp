@@ -26,8 +26,6 @@ vclk0 clk0_source 0 pulse(0 {vdd * clock0} 0.475n 50p 50p 450p 1n)
 vclk180 clk180_source 0 pulse(0 {vdd * clock180} 1.0n 50p 50p 450p 1n)
 rclk0 clk0_source clk0 50
 rclk180 clk180_source clk180 50
-vreset reset_source 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
-rreset reset_source rst 50
 
 * code bits at CMOS levels
 vbit6 bit6 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
@@ -38,16 +36,28 @@ vbit2 bit2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vbit1 bit1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
 
-* both phases and the word clock divider as in rx_lane
-xphase0 eq_p eq_n clk0 ibias
-+ bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0
-+ load0 clk250 p0_msb0 p0_msb1 p0_msb2 p0_msb3 p0_lsb0 p0_lsb1 p0_lsb2 p0_lsb3 pclk0
-+ vdd vdd vdd vdd vdd vss rx_phase
-xphase1 eq_p eq_n clk180 ibias
-+ bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bit6 bit5 bit4 bit3 bit2 bit1 bit0
-+ clk250 clk250 p1_msb0 p1_msb1 p1_msb2 p1_msb3 p1_lsb0 p1_lsb1 p1_lsb2 p1_lsb3 pclk1
-+ vdd vdd vdd vdd vdd vss rx_phase
-xdiv pclk0 pclk1 rst clk250 load0 vdd vss clkdiv4
+* Each phase as rx_phase places its clock buffer, DACs, slicers and thermometer-to-Gray logic.
+* The demultiplexers and the word clock divider are left out, because they only register
+* decisions that are read here at the slicers and would hold most of the deck's devices.
+* Their clock pins stay as a capacitor on the phase clock: without it the faster edge moves
+* the far-code flips by a ramp step. The values are the charge that two demux4 and clkdiv4
+* draw per edge at tt (35.5 fF on phase 0, which also clocks the divider's counter, and
+* 27.2 fF on phase 1).
+.subckt phase_slicers inp inn clk ibias code6 code5 code4 code3 code2 code1 code0 vdd vss params: clock_load=0
+xbuf clk pclk vdd vss clkbuf
+cclock_load pclk vss {clock_load}
+xdac_lo code6 code5 code4 code3 code2 code1 code0 ibias ref_lo_p ref_lo_n vdd vss thr_dac
+xdac_mid code6 code5 code4 code3 code2 code1 code0 ibias ref_mid_p ref_mid_n vdd vss thr_dac
+xdac_hi code6 code5 code4 code3 code2 code1 code0 ibias ref_hi_p ref_hi_n vdd vss thr_dac
+xslice_lo inp inn ref_lo_p ref_lo_n pclk q_lo qb_lo vdd vss slicer
+xslice_mid inp inn ref_mid_p ref_mid_n pclk q_mid qb_mid vdd vss slicer
+xslice_hi inp inn ref_hi_p ref_hi_n pclk q_hi qb_hi vdd vss slicer
+xgray q_lo qb_lo q_mid qb_mid q_hi qb_hi gray_msb gray_lsb vdd vss therm2gray
+.ends phase_slicers
+
+* both phases under the lane's instance names, which the slicer shifts address
+xphase0 eq_p eq_n clk0 ibias bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd vss phase_slicers clock_load=35.5f
+xphase1 eq_p eq_n clk180 ibias bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd vss phase_slicers clock_load=27.2f
 
 .control
 set num_threads=1
