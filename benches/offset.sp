@@ -86,7 +86,7 @@ vcode50 code5b0 0 0
 
 * Phase 0: DACs and slicers as in rx_phase, loaded by the thermometer-to-Gray gates. The
 * demultiplexers and divider on the phase clocks are left out, because they would triple
-* the cost of the 23 transients.
+* the cost of the 18 transients.
 xdac0 code0b6 code0b5 code0b4 code0b3 code0b2 code0b1 code0b0 ibias ref0p ref0n vdd vss thr_dac
 xdac1 code1b6 code1b5 code1b4 code1b3 code1b2 code1b1 code1b0 ibias ref1p ref1n vdd vss thr_dac
 xdac2 code2b6 code2b5 code2b4 code2b3 code2b2 code2b1 code2b0 ibias ref2p ref2n vdd vss thr_dac
@@ -113,29 +113,47 @@ save q0 q1 q2 q3 q4 q5
 * cycles from the operating point of its codes: a decision forced low, a test, a decision
 * forced high and a second test. The two tests give the threshold after a low and after a
 * high decision, and the offset is their mean. Steps 0 to 6 search the code of each zero at
-* zero input, steps 7 to 14 bisect both thresholds at the trimmed code and steps 15 to 22
+* zero input, steps 7 to 11 bisect both thresholds at the trimmed code and steps 12 to 17
 * at code 64. Each DAC has settled at the operating point, and the mismatch draw is kept.
+*
+* Neither bisection repeats its first test at zero input. The search step that kept the last
+* code bit ran exactly that test at the trimmed code, and step 0 ran it at code 64, so their
+* decisions start the windows. The trimmed thresholds lie within one DAC step and the memory
+* band of zero, so a window of 16 mV in 5 steps leaves each within 0.25 mV, the residual
+* within 0.25 mV and the memory band within 0.5 mV. At code 64 a window of 64 mV in 6 steps
+* leaves each threshold and the offset within 0.5 mV. A threshold is found only where a test
+* on each side of it decided, or at zero where the search did.
 let supply = @vsupply[dc]
 let common = supply - 0.2
-let window = 64e-3
+let trim_window = 16e-3
+let wide_window = 64e-3
 let force = 40e-3
 let code = vector(6) * 0
 let frozen = vector(6) * 0
+let tested = vector(6) * 0
 let trial = vector(6) * 0
 let after_low = vector(6) * 0
 let after_high = vector(6) * 0
-let low_lower = vector(6) * 0 - window
-let low_upper = vector(6) * 0 + window
-let high_lower = vector(6) * 0 - window
-let high_upper = vector(6) * 0 + window
+let low_lower = vector(6) * 0
+let low_upper = vector(6) * 0
+let high_lower = vector(6) * 0
+let high_upper = vector(6) * 0
+let low_below = vector(6) * 0
+let low_above = vector(6) * 0
+let high_below = vector(6) * 0
+let high_above = vector(6) * 0
 let first = vector(6) * 0
 let second = vector(6) * 0
+let origin_first = vector(6) * 0
+let origin_second = vector(6) * 0
+let zero_first = vector(6) * 0 + 1
+let zero_second = vector(6) * 0 + 1
 let trimmed = vector(6) * 0
 let memory = vector(6) * 0
 let trimmed_found = vector(6) * 0
 let step = 0
 
-while step lt 23
+while step lt 18
   * choose the trial codes and test inputs
   let bit = 2 ^ (6 - step)
   if step lt 7
@@ -145,7 +163,7 @@ while step lt 23
   else
     let after_low = (low_lower + low_upper) / 2
     let after_high = (high_lower + high_upper) / 2
-    if step lt 15
+    if step lt 12
       let trial = code
     else
       let trial = vector(6) * 0 + 64
@@ -157,7 +175,7 @@ while step lt 23
   while pair lt 6
     let bit = 6
     while bit ge 0
-      let level = supply * (floor(trial[pair] / 2 ^ bit + 0.01) - 2 * floor(trial[pair] / 2 ^ (bit + 1) + 0.01))
+      let level = supply * (floor((trial[pair] + 0.5) / 2 ^ bit) - 2 * floor((trial[pair] + 0.5) / 2 ^ (bit + 1)))
       alter vcode$&pair$&bit dc = $&level
       let bit = bit - 1
     end
@@ -203,33 +221,64 @@ while step lt 23
   let second[4] = v(q4)[199] gt half
   let second[5] = v(q5)[199] gt half
 
+  * keep the decisions at code 64 for its bisection
+  if step eq 0
+    let origin_first = first
+    let origin_second = second
+  end
+
   * keep a code bit while either test is above the threshold, and hold a code that splits them
   if step lt 7
     let bit = 2 ^ (6 - step)
-    let code = code + bit * ((first + second) gt 0) * (1 - frozen)
+    let kept = ((first + second) gt 0) * (1 - frozen)
+    let code = code + bit * kept
+    let zero_first = kept * first + (1 - kept) * zero_first
+    let zero_second = kept * second + (1 - kept) * zero_second
+    let tested = (tested + kept) gt 0
     let frozen = (frozen + (first ne second)) gt 0
   else
     let low_upper = first * after_low + (1 - first) * low_upper
     let low_lower = (1 - first) * after_low + first * low_lower
     let high_upper = second * after_high + (1 - second) * high_upper
     let high_lower = (1 - second) * after_high + second * high_lower
+    let low_above = (low_above + first) gt 0
+    let low_below = (low_below + (1 - first)) gt 0
+    let high_above = (high_above + second) gt 0
+    let high_below = (high_below + (1 - second)) gt 0
   end
 
-  * store the residual and restart both windows for code 64
-  if step eq 14
+  * start both windows at the trimmed code from its test at zero input. Code 0 is never a
+  * trial, so there a high decision is assumed and has to be seen again to count.
+  if step eq 6
+    let low_upper = (1 - zero_first) * trim_window
+    let low_lower = 0 - zero_first * trim_window
+    let high_upper = (1 - zero_second) * trim_window
+    let high_lower = 0 - zero_second * trim_window
+    let low_above = zero_first * tested
+    let low_below = 1 - zero_first
+    let high_above = zero_second * tested
+    let high_below = 1 - zero_second
+  end
+
+  * store the residual and start both windows at code 64 from step 0
+  if step eq 11
     let trimmed = (low_lower + low_upper + high_lower + high_upper) / 4
     let memory = (high_lower + high_upper - low_lower - low_upper) / 2
-    let trimmed_found = (low_upper lt window) * (low_lower gt -window) * (high_upper lt window) * (high_lower gt -window)
-    let low_lower = vector(6) * 0 - window
-    let low_upper = vector(6) * 0 + window
-    let high_lower = vector(6) * 0 - window
-    let high_upper = vector(6) * 0 + window
+    let trimmed_found = low_above * low_below * high_above * high_below
+    let low_upper = (1 - origin_first) * wide_window
+    let low_lower = 0 - origin_first * wide_window
+    let high_upper = (1 - origin_second) * wide_window
+    let high_lower = 0 - origin_second * wide_window
+    let low_above = origin_first
+    let low_below = 1 - origin_first
+    let high_above = origin_second
+    let high_below = 1 - origin_second
   end
   destroy all
   let step = step + 1
 end
 let untrimmed = (low_lower + low_upper + high_lower + high_upper) / 4
-let untrimmed_found = (low_upper lt window) * (low_lower gt -window) * (high_upper lt window) * (high_lower gt -window)
+let untrimmed_found = low_above * low_below * high_above * high_below
 
 * report each pair that flipped inside the window, then the worst of six
 let pair = 0
@@ -247,7 +296,7 @@ foreach name p0_lo p0_mid p0_hi p1_lo p1_mid p1_hi
     echo "{$name}_memory_mv = $&band"
     echo "{$name}_zero_code = $&zero"
   else
-    echo "offset: $name did not flip inside the +-64 mV window at code $&zero"
+    echo "offset: $name did not flip inside the +-16 mV window at code $&zero"
   end
   if untrimmed_found[pair]
     echo "{$name}_untrimmed_mv = $&before"

@@ -16,8 +16,10 @@ SLICER_OFFSETS = ROOT / "benches" / "blocks" / "slicer_offsets.sp"
 NAMES = ("p0_lo", "p0_mid", "p0_hi", "p1_lo", "p1_mid", "p1_hi")
 INSTANCES = [f"xphase{phase}.xslice_{name}" for phase in (0, 1) for name in ("lo", "mid", "hi")]
 
-# Bisection of +-64 mV in 8 steps leaves each threshold within 0.25 mV
-BISECTION_MV = 0.25
+# Bisection of 16 mV in 5 steps at the trimmed code leaves each threshold within 0.25 mV, and of
+# 64 mV in 6 steps at code 64 within 0.5 mV
+TRIMMED_MV = 0.25
+UNTRIMMED_MV = 0.5
 
 
 def progress(text):
@@ -56,19 +58,21 @@ def offset_bench(folder, name, offsets_mv, memory_mv, **values):
 def offset_expected(offset_mv, memory_mv, step_mv, zero_mv):
     """Zero code, residual at it and offset at code 64 of one stand-in pair.
 
-    With a positive memory the search keeps the highest code at which zero input still decides
-    high after a low decision, so the residual lies between memory / 2 - step and memory / 2.
+    The search keeps the highest code at which zero input still decides high after the decision
+    of the lower threshold (low for a positive memory, high for a negative one), so the residual
+    lies between |memory| / 2 - step and |memory| / 2.
     """
     untrimmed = zero_mv + offset_mv
-    codes = [code for code in range(128) if step_mv * (code - 64) + untrimmed - memory_mv / 2 < 0]
+    codes = [code for code in range(128) if step_mv * (code - 64) + untrimmed - abs(memory_mv) / 2 < 0]
     code = max(codes) if codes else 0
     return code, step_mv * (code - 64) + untrimmed, untrimmed
 
 
-# Case A has its worst residual (negative) first and its worst untrimmed offset last, case B the reverse
+# Case A has its worst residual (negative) first and its worst untrimmed offset last, case B the
+# reverse and two slicers whose threshold after a high decision is the lower one
 OFFSET_CASES = {
     "worst trimmed first": (4, 0.3, [4.63, -22.43, -27.37, -9.39, 2.08, 32.11], [1.5, 2.4, 3.0, 2.0, 1.1, 3.4]),
-    "worst trimmed last": (3, -0.4, [-30.22, 28.27, -9.43, 12.76, -0.51, 19.83], [1.1, 2.0, 2.5, 1.6, 1.0, 3.0]),
+    "worst trimmed last": (3, -0.4, [-30.22, 28.27, -9.43, 12.76, -0.51, 19.83], [1.1, -2.0, 2.5, -5.0, 1.0, 3.0]),
 }
 
 
@@ -84,9 +88,9 @@ def test_offset_known(tmp_path, case):
         progress(f"{case}: {name} code, residual, untrimmed, memory {found},"
                  f" expected {code} {residual:.2f} {untrimmed:.2f} {band}")
         assert found[0] == code
-        assert found[1] == pytest.approx(residual, abs=BISECTION_MV + 0.01)
-        assert found[2] == pytest.approx(untrimmed, abs=BISECTION_MV + 0.01)
-        assert found[3] == pytest.approx(band, abs=2 * BISECTION_MV + 0.01)
+        assert found[1] == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
+        assert found[2] == pytest.approx(untrimmed, abs=UNTRIMMED_MV + 0.01)
+        assert found[3] == pytest.approx(band, abs=2 * TRIMMED_MV + 0.01)
 
     # Worst of six by magnitude, from the pair the case puts first or last
     worst_trimmed = max((abs(residual), pair) for pair, (_, residual, _) in enumerate(expected))
@@ -95,8 +99,8 @@ def test_offset_known(tmp_path, case):
              f" {NAMES[worst_trimmed[1]]}; untrimmed {only(figures, 'untrimmed_mv')} mV, expected"
              f" {worst_untrimmed[0]:.2f} from {NAMES[worst_untrimmed[1]]}")
     assert {worst_trimmed[1], worst_untrimmed[1]} == {0, 5}
-    assert only(figures, "trimmed_mv") == pytest.approx(worst_trimmed[0], abs=BISECTION_MV + 0.01)
-    assert only(figures, "untrimmed_mv") == pytest.approx(worst_untrimmed[0], abs=BISECTION_MV + 0.01)
+    assert only(figures, "trimmed_mv") == pytest.approx(worst_trimmed[0], abs=TRIMMED_MV + 0.01)
+    assert only(figures, "untrimmed_mv") == pytest.approx(worst_untrimmed[0], abs=UNTRIMMED_MV + 0.01)
     assert only(figures, "trimmed_mv") == max(abs(only(figures, f"{name}_trimmed_mv")) for name in NAMES)
     assert only(figures, "untrimmed_mv") == max(abs(only(figures, f"{name}_untrimmed_mv")) for name in NAMES)
 
@@ -116,7 +120,7 @@ def test_offset_without_flip_prints_no_worst(tmp_path):
         if not stuck:
             code, residual, _ = offset_expected(offsets[pair], memory[pair], step, zero)
             assert only(figures, f"{name}_zero_code") == code
-            assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=BISECTION_MV + 0.01)
+            assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
         assert any(name in line for line in messages(log, "offset:")) == stuck
 
 
@@ -132,9 +136,52 @@ def test_offset_beyond_window_at_code_64_prints_no_untrimmed(tmp_path):
     expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
     for name, (code, residual, _) in zip(NAMES, expected):
         assert only(figures, f"{name}_zero_code") == code
-        assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=BISECTION_MV + 0.01)
+        assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
     assert only(figures, "trimmed_mv") == pytest.approx(max(abs(residual) for _, residual, _ in expected),
-                                                        abs=BISECTION_MV + 0.01)
+                                                        abs=TRIMMED_MV + 0.01)
+    assert len(messages(log, "offset:")) == 2
+
+
+def test_offset_beyond_window_at_trimmed_code_prints_no_trimmed(tmp_path):
+    # p0_mid's threshold after a high decision and p1_lo's after a low one lie 30 mV above the
+    # other, outside the 16 mV window at the trimmed code but inside +-64 mV at code 64
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    memory = memory[:1] + [30] + memory[2:3] + [-30] + memory[4:]
+    figures, log = offset_bench(tmp_path, "beyond_trim_window", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    progress(f"p0_mid and p1_lo beyond 16 mV at the trimmed code: printed {sorted(figures)};"
+             f" {messages(log, 'offset:')}")
+    assert not errors(log)
+    assert "trimmed_mv" not in figures
+    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
+    for name, (code, residual, untrimmed) in zip(NAMES, expected):
+        wide = name in ("p0_mid", "p1_lo")
+        for figure in ("zero_code", "trimmed_mv", "memory_mv"):
+            assert (f"{name}_{figure}" in figures) != wide, f"{name}_{figure}"
+        if not wide:
+            assert only(figures, f"{name}_zero_code") == code
+            assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
+        assert only(figures, f"{name}_untrimmed_mv") == pytest.approx(untrimmed, abs=UNTRIMMED_MV + 0.01)
+        assert any(name in line and "+-16 mV" in line for line in messages(log, "offset:")) == wide
+    assert only(figures, "untrimmed_mv") == pytest.approx(max(abs(untrimmed) for _, _, untrimmed in expected),
+                                                          abs=UNTRIMMED_MV + 0.01)
+
+
+def test_offset_trims_at_both_ends_of_the_code_range(tmp_path):
+    # p0_lo trims at code 0, which the search never runs, and p1_hi at code 127; both lie far
+    # outside +-64 mV at code 64
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    offsets = [254.0] + offsets[1:5] + [-252.3]
+    figures, log = offset_bench(tmp_path, "code_range", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    progress(f"p0_lo and p1_hi at the ends of the code range: printed {sorted(figures)}; {messages(log, 'offset:')}")
+    assert not errors(log)
+    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
+    assert (expected[0][0], expected[5][0]) == (0, 127)
+    for name, band, (code, residual, _) in zip(NAMES, memory, expected):
+        assert only(figures, f"{name}_zero_code") == code
+        assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
+        assert only(figures, f"{name}_memory_mv") == pytest.approx(band, abs=2 * TRIMMED_MV + 0.01)
+    assert "p0_lo_untrimmed_mv" not in figures and "p1_hi_untrimmed_mv" not in figures
+    assert "untrimmed_mv" not in figures
     assert len(messages(log, "offset:")) == 2
 
 
