@@ -8,6 +8,9 @@ import subprocess
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 
+# glibc's heap-check messages, with which it aborts a process
+HEAP_CHECK = re.compile(r"corrupted|malloc\(\)|free\(\)|double free")
+
 
 def run(folder, name, text, init=None, exits=(0,), runs=1, progress=print):
     """Run one deck in batch mode and return its figures by name, and its log.
@@ -28,7 +31,7 @@ def run(folder, name, text, init=None, exits=(0,), runs=1, progress=print):
     for attempt in range(runs):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL, timeout=120, env=env)
-        if done.returncode >= 0 or "corrupted" not in done.stderr:
+        if done.returncode >= 0 or not HEAP_CHECK.search(done.stderr):
             break
         if attempt + 1 < runs:
             progress(f"ngspice aborted on {name} ({done.stderr.strip()}), run {attempt + 2} of {runs}")
