@@ -250,10 +250,11 @@ def transmitter(times, diff):
 
 def slicer_load(clock):
     """Six slicers on the CTLE output, references at the output common mode."""
-    lines = ["vref ref 0 {vdd - 0.2}", f"vclk slicer_clk 0 {clock}"]
-    for index in range(6):
-        lines.append(f"xload{index} eq_p eq_n ref ref slicer_clk load_q{index} load_qb{index} vdd vss slicer")
-    return "\n".join(lines)
+    # Place the six as one instance with m=6, because they share every net and a corner run has no
+    # mismatch. The multiplier reaches the kit's MOS devices: at tran 5p the CTLE output differs
+    # from six instances by at most 5 uV, and the run costs a quarter.
+    return "\n".join(["vref ref 0 {vdd - 0.2}", f"vclk slicer_clk 0 {clock}",
+                      "xload eq_p eq_n ref ref slicer_clk load_q load_qb vdd vss slicer m=6"])
 
 
 # Block simulations
@@ -269,6 +270,8 @@ def front_end_deck(corner, name, sequence, start, cal):
         slicer_load("0"),
         ".control",
         "set num_threads=1",
+        # Keep the step at 5 ps: at 7 to 10 ps a phase's peak-distortion eye at ss_hot moves by
+        # 0.08 to 0.19 mV, over 1 % of its margin
         f"tran 5p {stop:.6g}",
         "linearize",
         "let ctle_out = v(eq_p) - v(eq_n)",
@@ -281,6 +284,8 @@ def front_end_deck(corner, name, sequence, start, cal):
     return data["time"], data["ctle_out"]
 
 
+# Keep 280 PRBS7 symbols and stairs of 10: fitted on its first 240 symbols the pulse moves the
+# peak-distortion eye by 4 mV, and stairs of 6 move the CTLE compression by 0.5 mV
 FRONT_END_STAIR = 10
 
 
