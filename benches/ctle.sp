@@ -54,7 +54,9 @@ let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata ctle_ac.txt gain
 
 * Staircase, source EMF as the level reference
-tran 5p 26n
+* A 10 ps step bound leaves the levels within 1 uV. The tail minima read up to 1 mV high because
+* the step misses the bottom of each dip (tail_min_v 0.2 mV at tt, and 0.9 mV at 20 ps).
+tran 10p 26n
 let vin = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 let tailp = v(xctle.tailp)

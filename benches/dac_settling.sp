@@ -48,12 +48,12 @@ set num_threads=1
 save refp refn
 let first_edge = 2e-9
 let period = 1e-9
-let grid = 25e-12
+let grid = 50e-12
 let tolerance = 1e-3
 let drift_limit = 0.1e-3
 
 let stop_time = first_edge + 3 * hold
-tran 25p $&stop_time
+tran $&grid $&stop_time
 linearize
 let step = v(refp) - v(refn)
 

@@ -25,15 +25,14 @@ xbuf1 clk180 pclk1 vdd_clkbuf vss clkbuf
 xdiv pclk0 pclk1 rst clk250 load0 vdd_div vss clkdiv4
 
 * Slicers as clock loads, inputs held apart so that they decide cleanly
+* Each phase's three slicers see the same nets, so one instance with m=3 stands for them. The
+* kit's PSP and MIM devices take the multiplier, but the slicer's own 2 fF wire loads (cparasitic,
+* no m= on their lines) stay single, which moves shift_to_load_ps by about 0.02 ps.
 vinp inp 0 1.02
 vinn inn 0 0.98
 vref ref 0 1.0
-xslice0_lo inp inn ref ref pclk0 slice0_lo slice0_lo_b vdd_slicer vss slicer
-xslice0_mid inp inn ref ref pclk0 slice0_mid slice0_mid_b vdd_slicer vss slicer
-xslice0_hi inp inn ref ref pclk0 slice0_hi slice0_hi_b vdd_slicer vss slicer
-xslice1_lo inp inn ref ref pclk1 slice1_lo slice1_lo_b vdd_slicer vss slicer
-xslice1_mid inp inn ref ref pclk1 slice1_mid slice1_mid_b vdd_slicer vss slicer
-xslice1_hi inp inn ref ref pclk1 slice1_hi slice1_hi_b vdd_slicer vss slicer
+xslice0 inp inn ref ref pclk0 slice0 slice0_b vdd_slicer vss slicer m=3
+xslice1 inp inn ref ref pclk1 slice1 slice1_b vdd_slicer vss slicer m=3
 
 * Thermometer patterns of both phases, 330 ps after each bench edge
 * The msb alternates, so every shift stage toggles on every edge. The lsb repeats every
@@ -91,6 +90,7 @@ xwire_p1_lsb3 p1_lsb3 vss cparasitic C=10f
 
 .control
 set num_threads=1
+* A 20 ps step bound moved shift_to_load_ps by 0.4 ps and clk_rise_ps by 2 ps
 tran 10p 27.5n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

@@ -199,6 +199,16 @@ def test_dac_settling_known(tmp_path, tau_up, tau_down, kick):
     assert found[3] == pytest.approx(max(expected), abs=0.3)
 
 
+def test_dac_settling_reaches_100_ns(tmp_path):
+    figures, log = dac_settling(tmp_path, "slow", tau_up="16n", tau_down="5n")
+    progress(f"tau up 16 ns: up {figures.get('settle_up_ns')} ns, worst {figures.get('settle_ns')} ns")
+    assert not errors(log)
+
+    # A 16 ns time constant settles at 100 ns and drifts less than 0.1 mV over the window's last 20 ns
+    assert only(figures, "settle_up_ns") == pytest.approx(first_order(16, 508), abs=0.5)
+    assert only(figures, "settle_ns") == pytest.approx(first_order(16, 508), abs=0.5)
+
+
 @pytest.mark.parametrize("values, printed", [
     ({"tau_down": "40n"}, ("settle_up_ns",)),
     ({"tau_up": "40n"}, ("settle_down_ns", "settle_centre_ns")),
