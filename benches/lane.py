@@ -251,8 +251,9 @@ def transmitter(times, diff):
 def slicer_load(clock):
     """Six slicers on the CTLE output, references at the output common mode."""
     # Place the six as one instance with m=6, because they share every net and a corner run has no
-    # mismatch. The multiplier reaches the kit's MOS devices: at tran 5p the CTLE output differs
-    # from six instances by at most 5 uV, and the run costs a quarter.
+    # mismatch. The multiplier reaches the kit's MOS devices but not the slicer's own wire loads,
+    # which sit on its inner nodes: at tran 5p the CTLE output differs from six instances by at
+    # most 5 uV, and the run costs a quarter.
     return "\n".join(["vref ref 0 {vdd - 0.2}", f"vclk slicer_clk 0 {clock}",
                       "xload eq_p eq_n ref ref slicer_clk load_q load_qb vdd vss slicer m=6"])
 
