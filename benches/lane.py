@@ -536,14 +536,15 @@ def calibration(corner):
     """Offset calibration of the logic on the model's cal residual, DAC transfer and slicer offsets.
 
     No front-end run is made, so the residual is sampled at the instant in the UI where it is
-    largest, a harder case than the data's own instant, and the table's data rows are zero. The
-    logic is stopped once calibration ends.
+    largest, a harder case than the data's own instant, and the table's data rows are zero. No
+    far-code run is made either, so each code's threshold is the DAC's own voltage; the slicers'
+    gain of about 1.1 moves a zero near code 64 by under one code. The logic is stopped once
+    calibration ends.
     """
-    blocks = block_runs(corner, ("cal_residual", "dac", "offsets", "far"))
+    blocks = block_runs(corner, ("cal_residual", "dac", "offsets"))
     cal_pulse, cal_offset = blocks["cal_residual"]
-    dac, tau = blocks["dac"]
+    transfer, tau = blocks["dac"]
     offsets = blocks["offsets"]
-    transfer = dac[DAC_ZERO] + float(np.mean(slicer_gain(dac, offsets, blocks["far"]))) * (dac - dac[DAC_ZERO])
     pattern = pam4.prbs7_levels(pam4.PERIOD)
 
     # Take the instant of the largest residual over one UI in 2 ps steps
