@@ -112,7 +112,7 @@ build/margin-scan/%/done:
 		{ tail -20 build/margin-scan/$*.txt; echo "the lane at $* ps did not finish"; exit 1; }
 	touch $@
 
-# Lanes at tt and ss_hot with the transient's step bound at 10 ps and at a larger one, outside CI.
+# Lanes at tt and ss_hot with the transient's step bound at 10 ps and at the lane's own 50 ps, outside CI.
 # Each is a whole lane bench, and the four run at once.
 STEP_RUNS := $(foreach corner,tt ss_hot,$(foreach step,10 50,build/lane-step/$(corner)-$(step)/done))
 
