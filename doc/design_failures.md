@@ -225,3 +225,32 @@ metrics all agree.
 limit. signoff judged a figure that far below its limit to lack its unit's prefix and failed
 the row in the first CI run of the redrawn CTLE. The bench prints the figure in mV by
 construction (`benches/kickback.py`), so the kickback bench now names it in `as_printed`.
+
+## CI cost
+
+**Offset samples timed out on a loaded machine.** Run alone at tt on the 8-core machine while
+about 29 other processes ran, 2 of the 10 offset samples passed the bench's 10-minute limit,
+although each needs about 140 CPU seconds. The offset search is now 18 transients in place of
+23, and the bench allows 15 minutes, at least three times the CPU time of a sample.
+
+**Offset deck set code 127 as 63.** The rounding offset that took a code's bits apart in
+`benches/offset.sp` set the top bit to -1.2 V at code 127, which the DAC read as low. No sample
+trimmed near 127, so no figure was wrong. Half a code is now added before each division, and a
+test trims stand-ins at codes 0 and 127.
+
+**Slicer deck without its clock loads moved the far-code flips.** With the demultiplexers and
+divider taken out of the in-place slicer deck, three of the six far-code flips moved by one ramp
+step (4.6 mV), because the phase clock's edge got faster without their clock pins. Each phase
+clock now carries a capacitor of the charge those pins draw per edge at tt, and every flip
+agrees with the whole deck within 0.004 mV.
+
+**Eye width followed ngspice's time points.** Read from straight lines between the written
+points, the lane's eye width moved by 1.3 to 1.4 % when the step bound went from 10 to 50 ps,
+about as much as the sampled heights on the curved edges were off. The heights and widths are
+now read through a cubic spline of the points, and the width moves by 0.6 to 0.8 %.
+
+**Test runner retried only some heap-check aborts.** ngspice 45 now and then aborts on glibc's
+heap check in the offset deck's stand-in tests, with "corrupted size vs. prev_size" or with
+"malloc(): mismatching next->prev_size". The runner retried only the first kind, so the second
+failed a test. It now retries any of glibc's heap-check messages, three times at most. The
+offset bench itself has no retry, so such an abort in CI fails the run.

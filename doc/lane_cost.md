@@ -1,12 +1,111 @@
-# Lane simulation cost
+# CI and lane simulation cost
 
-The transistor lane bench (`signoff sim signoff/ovaleye.toml lane --corner CORNER`) runs one
-ngspice transient of the whole lane, pads to words, on one thread. Its cost is printed as
-`lane.cpu_seconds_per_bit`, the CPU time of that transient divided by the bits it simulates
-(149 ns at 4 Gb/s). The lane holds about 1,400 transistor instances (1,260 with the merged
-CTLE), and almost all of the time goes into evaluating them, once for every Newton iteration of
-every time point. A lane run therefore gets cheaper with fewer device instances, fewer time
-points or a cheaper linear solve.
+CI (`.ci/run`) builds the design and runs the unit tests, `signoff run signoff/ctle.toml` and
+`signoff run signoff/ovaleye.toml` whole. Its last line gives its wall time and the CPU time of
+itself and every process it waited for, user and system, from bash's `times`. A CI run must
+finish inside 120 minutes on a machine with 2 cores, so its CPU time must stay under 3 hours.
+The model, lane, calibration and kickback scripts print the CPU seconds of each of their ngspice
+runs as `cpu_DECK_s` (read from the child's resource usage), and the lane bench prints
+`lane.cpu_seconds_per_bit`, the CPU time of its transient divided by the 596 bits it simulates.
+
+## Where the time went
+
+The CI run of commit 2f14b24 (clean clone, empty HOME, 8 cores) took 55.9 minutes and 23,892
+CPU seconds (6.6 CPU-hours). Its logs give each ngspice run's wall time, which on a machine
+loaded with up to 30 runs at once is two to four times its CPU time, and the lane's and the
+flow's CPU time. The CPU column below comes from running each bench alone at tt with `signoff
+sim` on that tree, with the CPU timing above added (commit 3d5132b), on the same machine while
+other simulations ran, so it scatters by about 20 %.
+
+| Bench | Runs in CI | CPU s at tt, each corner or sample | CI wall s, tt / ss_hot / ff_cold | CI CPU s, estimate |
+|---|---|---|---|---|
+| model: front_end | 3 | 203 | 834 / 835 / 831 | 610 |
+| model: cal_residual | 3 | 175 | 769 / 775 / 781 | 525 |
+| model: slicer_offsets | 3 | 169 | 711 / 678 / 726 | 505 |
+| model: slicer_far | 3 | 171 | 694 / 645 / 706 | 510 |
+| model: clock_delay | 3 | 89 | 413 / 411 / 378 | 265 |
+| model: slicer_noise, dac_transfer, ctle_noise, training | 3 | 36 | 146 / 148 / 146 | 110 |
+| lane: the same block runs | 3 | 843 | about 0.6 of the model's | 2,530 |
+| lane: transient, 10 ps bound | 3 | 1,172 / 1,152 / 1,216 (CI, `cpu_seconds_per_bit`) | 1,887 / 1,805 / 1,826 | 3,540 |
+| kickback: three in-place slicer runs | 3 | 482 | 1,462 / 655 / 719, and two fine runs at ss_hot | 1,600 |
+| offset: 23 clocked transients | 30 samples | 140 | 176 to 446 each | 4,200 |
+| flow | 1 | 2,706 (its own log) | 1,023 | 2,706 |
+| demux | 4 | 183 | | 730 |
+| dac_settling | 3 | 70 | | 210 |
+| ctle (three temperatures) | 3 | 79 | | 240 |
+| input (three temperatures) | 3 | 8 | | 25 |
+| fault cal_gate_pmos_small: the model bench | 3 | 850 | | 2,550 |
+| fault ctle_degeneration_cap_tenth: the ctle bench | 3 | 79 | | 240 |
+| unit tests, the CTLE's sign-off, builds, logic, other faults | | | | about 2,800, by difference |
+
+The block runs of the model bench, which the lane bench repeats and the cal gate's fault ran a
+third time, made up about 7,600 CPU seconds, the offset samples 4,200, the three lane transients
+3,540 and the flow 2,700.
+
+## Block runs
+
+Each block run now holds only what its figure needs. The CPU times below are each run's own
+`cpu_DECK_s` or `/usr/bin/time` at tt, before and after, mostly from runs side by side on the
+shared machine. The last column gives the largest move of any figure that the run feeds, at tt
+unless it says otherwise.
+
+| Run | Change | CPU s at tt, before and after | Largest move of a figure it feeds |
+|---|---|---|---|
+| front_end | The six slicers that load the CTLE, clock held low, are one instance with `m=6` | 179 and 51 | CTLE output 5 uV of 298 mV; pulse 0.7 uV; model figures one count in the last digit at tt, ss_hot and ff_cold |
+| cal_residual | The same | 146 and 48 | cal residual 1.6 uV |
+| slicer_offsets, slicer_far | The phases' clock buffers, DACs, slicers and thermometer-to-Gray logic only; the demultiplexers' and divider's clock pins are a capacitor of the same charge per edge at tt on each phase clock (35.5 and 27.2 fF) | 124 and 35 | offsets 0.004 mV, far-code flips 0.002 mV, gains 0.00002 |
+| clock_delay | Step bound 25 ps in place of 10 ps | 60 and 44 | 0.015 ps, against a 1.97 ps bisection interval |
+| kickback, three runs | The slicer deck above | 482 and 99 | 0.004 mV, and `kickback_mv` 0.020 mV before and after |
+| offset, each sample | 18 transients in place of 23: each bisection starts from the code search's own tests at zero input, the trimmed thresholds in a 16 mV window to 0.25 mV, code 64 in 64 mV to 0.5 mV | 126 and 101 | six samples: trimmed, memory and zero code unchanged; untrimmed 0.25 mV, within its 0.5 mV resolution |
+| demux, two temperatures | Each phase's three slicer clock loads are one instance with `m=3` | 367 and 274 | `shift_to_load_ps` 0.022 ps at ss_hot 125 C, against 1 % of its margin, 0.30 ps |
+| dac_settling | Step bound and sampling grid 50 ps in place of 25 ps | 70 and 54 | `settle_ns` 0.0034 ns |
+| ctle, three temperatures | Staircase step bound 10 ps in place of 5 ps | 79 and 41 | peaking unchanged (AC sweep); tail minima 0.17 mV |
+
+The multiplier of a merged instance reaches the kit's MOS and MIM devices, which carry `m` on
+their own lines, but not the slicer's 2 fF wire loads on its inner nodes, which is why the front
+end moves by microvolts and the demultiplexer by 0.02 ps. Options that were tried and left out:
+a 7 to 20 ps step for the front end (the peak-distortion eye at ss_hot moved 0.08 to 1.25 mV,
+over 1 % of its 6.2 mV margin), fitting the pulse on fewer PRBS7 symbols (up to 7 mV and a
+changed code), stairs of 6 symbols (0.5 mV of compression and a changed code), a 100 ps step
+for the slicer deck or the offset deck (no saving), a ramp of fewer samples (a coarser read of
+each flip), four demultiplexed words in place of five (`benches/crossed.py` reads 80 bits), and
+KLU for the front end or the offset deck (2 to 4 % faster).
+
+The model bench at tt with every change above (`signoff sim signoff/ovaleye.toml model --corner
+tt`) moved 16 of its 76 figures against the reference run, none by more than 1 % of a row's
+margin or its block's resolution, and no code or training cycle count:
+
+| Figure | Before | After |
+|---|---|---|
+| p1_lo_margin_mv | 72.281 | 72.289 |
+| offset_p1_lo_mv | -10.270 | -10.266 |
+| p1_hi_margin_mv | 78.432 | 78.429 |
+| eye_at_codes_mv, p1_mid_margin_mv | 63.005 | 63.007 |
+| exchanged_eye_mv | -33.190 | -33.188 |
+| offset_p1_mid_mv | -24.922 | -24.921 |
+| pda_eye_height_mv, p0_pda_eye_mv | 28.519 | 28.518 |
+| p1_pda_eye_mv | 29.132 | 29.131 |
+| p0_mid_margin_mv | 70.669 | 70.668 |
+| log10_ser, p1_log10_ser | -354.53 | -354.55 |
+| p0_log10_ser | -441.27 | -441.26 |
+| clock_delay_ps | 149.59 | 149.58 |
+| gain_p1_hi | 1.0509 | 1.0508 |
+
+Its block runs took 259 CPU seconds against 837.
+
+## Faults
+
+The cal gate's fault (`cal_gate_pmos_small`) used to rerun the whole model bench at every
+corner. It now aims at the calibration bench (`python3 benches/lane.py calibration`), which runs
+only the cal residual, the DAC transfer and the in-place slicer offsets, samples the residual where
+it is largest in the UI, and stops the logic once offset calibration ends (42,818 cycles against
+141,762 for the whole bring-up). Its row `calibration` holds the calibration time-out flag at 0.
+Without the fault the flag is 0 at tt, ss_hot and ff_cold, with a largest residual of 57.5,
+79.5 and 39.1 mV; with it the residual reaches 212.6 mV at tt and calibration times out. The run costs
+about 100 CPU seconds a corner. The other faults already aim at short benches: the CTLE's
+degeneration capacitor at the ctle bench, the logic's two at the logic bench, and the layout's
+two at the CTLE's LVS and current-density runs.
+
 
 ## How the lane is run
 
@@ -14,7 +113,7 @@ points or a cheaper linear solve.
 |---|---|---|
 | CTLE netlist | `[[cell]] ctle` in `signoff/ovaleye.toml`, written by `make layout` | `build/layout/ctle_merged.spice`: Magic's extraction with each device's parallel fingers merged |
 | Linear solver | lane deck, `benches/lane.py` | KLU (`option klu`) |
-| Largest time step | lane deck, `benches/lane.py` | 10 ps (`tran 10p STOP`), as before |
+| Largest time step | `LANE_STEP` in `benches/lane.py` | 50 ps (`tran 50p STOP`), since the study below; 10 ps before |
 
 The merged CTLE netlist comes from the same flattened extraction that signoff makes of
 `build/layout/ctle.gds` (capacitance only, no threshold). Parallel fingers with the same gate,
@@ -96,11 +195,37 @@ The 50 ps bound halved the cost of the committed tree's lane at a similar load (
 then run again at tt and ss_hot with the lane's supplies split per block type, which changes the
 order of the circuit matrix but not the circuit. The eye width moved to 0.6555 UI at tt and
 0.632 UI at ss_hot, 1.4 % and 1.3 % below the 10 ps runs (0.6647 and 0.64 UI), and the eye height
-by 0.4 and 0.6 %. A bound above 10 ps therefore moves a lane figure by more than 1 %, and the
-width, which is read from crossings between the written time points, is the figure that shows
-it. The lane keeps the 10 ps bound, with the merged CTLE and KLU, which change no figure. The
-short runs above give that setting 69 % of the CPU time of the committed tree (own against base).
-The cost of the whole lane with it is printed by every lane run as `lane.cpu_seconds_per_bit`.
+by 0.4 and 0.6 %. With the width read from straight lines between the written points, a bound
+above 10 ps moved it by over 1 %, and the lane kept the 10 ps bound until the study below.
+
+## Time step
+
+The lane's eye heights and widths are now read through a cubic spline of the written points
+(`waveform.smooth_trace`), so a crossing between two points hardly depends on where ngspice put
+them. On a test trace of raised-cosine edges written at irregular points 30 to 70 ps apart, the
+spline gives the known width within 0.0005 UI on two different point sets, where straight lines
+are 0.023 to 0.024 UI off (`tests/test_measure.py`). `make lane-step` runs the lane bench at tt and
+ss_hot with the bound at 10 ps and at 50 ps (`OVALEYE_LANE_STEP_PS`), each from the same tree
+(commit 2bfca65, with the block runs of the reference run), four at once on the shared machine:
+
+| Figure | tt, 10 ps | tt, 50 ps | ss_hot, 10 ps | ss_hot, 50 ps |
+|---|---|---|---|---|
+| errors, of 264 symbols | 0 | 0 | 0 | 0 |
+| eye_height_mv | 69.422 | 69.014 (-0.59 %) | 64.912 | 64.331 (-0.90 %) |
+| eye_width_ui | 0.6636 | 0.6586 (-0.75 %) | 0.6342 | 0.6302 (-0.63 %) |
+| largest change of a sub-eye | | -0.72 % (p0 lo) | | -1.44 % (p0 mid) |
+| largest move of a sub-eye centre | | 0.29 mV | | 0.40 mV |
+| energy_pj_per_bit | 1.1993 | 1.1996 (+0.03 %) | 1.1106 | 1.1108 (+0.02 %) |
+| power of each block | | within 0.4 % | | within 0.3 % |
+| model_error_pct | 1.49 | 2.09 | 1.67 | 2.59 |
+| time points written | 20,256 | 12,267 | 19,962 | 11,055 |
+| transient CPU s | 1,010 | 747 | 977 | 650 |
+| cpu_seconds_per_bit | 1.694 | 1.254 | 1.639 | 1.090 |
+
+Every decoded word is the same, every lane figure stays within 1.5 % of the 10 ps run, and the
+model's agreement moves by what the eye height moves (its row allows 20 %). The ESD rail's power,
+a leakage of 1e-7 mW, is left out of the comparison. The lane therefore runs at 50 ps, which
+costs about 0.7 of the 10 ps run.
 
 ## Channel
 
