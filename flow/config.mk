@@ -39,7 +39,8 @@ export CTS_BUF_DISTANCE = 100
 
 # Routing on the cells' grid
 # The platform's tracks miss the cells' pin grid, so tracks are remade at 0.48 um across
-# and 0.42 um up on Metal1 to Metal5, with a lighter layer adjustment.
+# and 0.42 um up on Metal1 to Metal5. Global routing derates Metal2 and Metal3 more than the
+# layers above (see fastroute.tcl).
 export MAKE_TRACKS = $(OVALEYE_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(OVALEYE_ROOT)/flow/fastroute.tcl
 
