@@ -11,6 +11,8 @@ import threading
 import time
 from pathlib import Path
 
+import runs
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests/cases/training_tt.txt"
 TIME_LIMIT = 15 * 60
@@ -153,9 +155,9 @@ def main():
         compile_bench("ovaleye_reset_tb", [*rtl, ROOT / "tb/ovaleye_reset_tb.sv"], folder / "reset.vvp",
                       folder / "compile_reset.log")
 
-        # Run the cases three at a time, then the reset test
+        # Run the case groups side by side, as many as there are cores, then the reset test
         jobs = {}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(RUNS), runs.cores())) as pool:
             for index, cases in enumerate(RUNS):
                 command = ["vvp", "-n", str(folder / "tb.vvp"), f"+table={table}", f"+cases={','.join(cases)}"]
                 jobs[pool.submit(run, command, folder / f"cases_{index}.log", f"run {index}")] = cases

@@ -125,6 +125,7 @@ checks the tools and then calls `make test`.
 | `make logic` | Runs the logic bench and the reset test in Icarus on `tests/cases/training_tt.txt` |
 | `make flow` | Takes ovaleye_ctrl through the kit's stock OpenROAD flow into `build/flow` and prints its slacks, violations and area |
 | `make margin-scan` | Runs the tt lane with both bench clock edges moved by -60, -30, 0, +30 and +60 ps, two at a time, and draws `doc/margin_scan.png` |
+| `make lane-step` | Runs the lane at tt and ss_hot with its time-step bound at 10 ps and at its own 50 ps, four at once (results in `doc/lane_cost.md`) |
 | `make training-table` | Runs the model bench at tt and copies the training table it wrote to `tests/cases/training_tt.txt` |
 | `make lane-exchanged` | Runs the tt lane with the two phases' trained codes exchanged (a study, results in `doc/per_phase_thresholds.md`) |
 | `make crossed` | Runs each block's shortest bench at the crossed corners (results in `doc/crossed_corners.md`) |
