@@ -276,7 +276,9 @@ was designed. The findings and the tests that cover them follow.
        training included) and the planted faults 516 s, 48 minutes in all. With the extracted
        CTLE (186 devices where the schematic has nine) the spec check took 3,439 s, the
        faults 1,017 s and the whole run 77 minutes, at 2.9 to 3.2 CPU s per lane bit. The
-       overrun of the 30-minute aim stands in ``signoff/pending`` as ``ci_time``.
+       overrun of the 30-minute aim stands in ``signoff/pending`` as ``ci_time``. With shorter
+       block runs, a 50 ps lane step and the cal gate's fault on the calibration bench, the CI
+       run of commit 9467641 took 32.1 minutes and 3.33 CPU-hours (``doc/lane_cost.md``).
 
 The built lane
 --------------

@@ -23,11 +23,11 @@ shorted, centres each phase's thresholds by counting symbols, and checks the PRB
 
 ## Results
 
-All figures below come from the CI run of commit 0c3624b (`.ci/run` on a clean clone with an
+All figures below come from the CI run of commit 9467641 (`.ci/run` on a clean clone with an
 empty HOME), which runs `signoff run signoff/ctle.toml` and `signoff run signoff/ovaleye.toml`
 whole, and both ended SIGNOFF PASS. You get the same figures one corner at a time from `signoff
 sim signoff/ovaleye.toml lane --corner CORNER` (and `model`, `logic`, `flow`, `offset`, `ctle`,
-`input`, `demux`, `dac_settling`, `kickback`). Every bench simulates the CTLE's extracted layout (capacitance only)
+`input`, `demux`, `dac_settling`, `kickback`, `calibration`). Every bench simulates the CTLE's extracted layout (capacitance only)
 and the other blocks' schematics with their estimated wire loads. Each lane run compares 264 symbols of PRBS7 PAM4 sent
 through the channel and pads, with the six codes that the control logic found when it trained
 on the model of the same corner. A run this short shows no low error rate, and ngspice's
@@ -36,33 +36,37 @@ devices are silent in transient.
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | transistor lane, CTLE extracted |
-| Smallest sub-eye at the slicer input | at least 30 mV | 69.4 mV | 64.9 mV | 77.8 mV | transistor lane, CTLE extracted |
-| Its width at the trained threshold | at least 0.3 UI | 0.66 UI | 0.63 UI | 0.70 UI | transistor lane, CTLE extracted |
+| Smallest sub-eye at the slicer input | at least 30 mV | 69.0 mV | 64.3 mV | 77.5 mV | transistor lane, CTLE extracted |
+| Its width at the trained threshold | at least 0.3 UI | 0.67 UI | 0.63 UI | 0.70 UI | transistor lane, CTLE extracted |
 | Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | transistor lane, CTLE extracted |
-| Model against lane, smallest sub-eye | at most 20 % | 1.5 % | 1.7 % | 0.8 % | model and transistor lane |
+| Model against lane, smallest sub-eye | at most 20 % | 2.1 % | 2.6 % | 0.5 % | model and transistor lane |
 | Time-out flags when the logic trains on the model | 0 | 0 | 0 | 0 | RTL in Icarus on the model |
+| Calibration time-out flag, cal residual taken where it is largest | 0 (own row) | 0 | 0 | 0 | RTL in Icarus on the model, `benches/lane.py calibration` |
 | Model's noiseless PRBS7 sub-eye | at least 30 mV | 70.5 mV | 66.0 mV | 77.2 mV | model fed by block runs, CTLE extracted |
 | Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.5 mV | 21.2 mV | 32.7 mV | model |
 | log10 of the symbol error rate, same noise and jitter | reported | -355 | -265 | -565 | model estimate |
 | Per-phase thresholds against one shared set | reported | 44.3 mV | 47.5 mV | 49.1 mV | model |
 | Slicer offset after trim, worst of six and of 10 samples | at most 10 mV | 3.0 mV | 4.25 mV | 2.5 mV | schematic, `benches/offset.sp` |
-| Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.75 mV | 42.75 mV | schematic, `benches/offset.sp` |
+| Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.5 mV | 42.5 mV | schematic, `benches/offset.sp` |
 | CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.41 dB | 8.01 dB | 6.79 dB | extracted layout, `benches/ctle.sp` |
 | CTLE current over its limit, worst branch, ff at -40, 27, 125 C | at most 1 (own row) | | | 0.88 | drawn layout and extracted operating point, `benches/ctle_current.py` |
 | Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 23.1 dB | 20.6 dB | 24.2 dB | CTLE extracted, `benches/input.sp` |
 | Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 15, 0 | | | RTL in Icarus, `benches/logic.py` |
 | DAC settling to 1 mV after a full-scale code step | at most 116 ns (own row) | 48.2 ns | 59.4 ns | 38.7 ns | schematic, `benches/dac_settling.sp` |
-| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.020 mV | 0.010 mV | 0.031 mV | CTLE extracted, `benches/kickback.py` |
-| Logic setup slack, worst over every path group at the slow and fast corners, 5 % derate | at least 0 | +0.19 ns (slow; +1.2 ns at fast) | | | stock OpenROAD flow, `flow/flow.py` |
-| Logic hold slack, same | at least 0 | +0.06 ns (fast; +0.27 ns at slow) | | | same run |
+| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.020 mV | 0.009 mV | 0.52 mV | CTLE extracted, `benches/kickback.py` |
+| Logic setup slack, worst over every path group at the slow and fast corners, 5 % derate | at least 0 | +0.23 ns (slow; +1.19 ns at fast) | | | stock OpenROAD flow, `flow/flow.py` |
+| Logic hold slack, same | at least 0 | +0.05 ns (fast; +0.28 ns at slow) | | | same run |
 | Routed logic: DRC, antenna and unrouted-net violations | 0 | 0 | | | same run |
 | Routed logic: slew, capacitance and fanout violators at either corner | 0 (own row) | 0 | | | same run |
 
 The noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316 and
 247 uV rms) and the slicer's input noise during integration (731, 810 and 699 uV rms), added in
 power. The jitter is an assumption, because the bench clocks carry none. The offset figures are
-ten fixed-seed mismatch samples at each corner.
+ten fixed-seed mismatch samples at each corner. The kickback bench reads each threshold on a
+ramp of about 2 mV a step and reads a slicer again on a 0.5 mV ramp only where it moved. At
+ff_cold p1 mid moved in this run and read 0.52 mV on the fine ramp, where the earlier CI runs saw
+no move on the coarse ramp (0.031 mV), so that figure is good to the coarse step.
 
 Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
 mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
@@ -78,13 +82,17 @@ decodes without error with its clock edges moved by up to 60 ps either way
 `doc/eyes.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
 `doc/training_tt.png`.
 
-The lane bench costs 1.9 to 2.0 CPU seconds per simulated bit in that run, down from 2.9 to
-3.2, since the extracted CTLE's parallel fingers are merged and the lane is solved with KLU
-(`doc/lane_cost.md`). The CI run of commit 0c3624b took 57.6 minutes on 8 cores and 24,420 CPU
-seconds (6.8 CPU-hours, from `/usr/bin/time` around `.ci/run`): the unit tests 63 s, the
-drawn CTLE's sign-off 2.5 minutes, the spec check of `signoff/ovaleye.toml` 2,806 s with the
-lanes, the flow and the other benches side by side, and its planted faults 449 s. That is
-against the 30-minute aim, and over the 3 CPU-hours that a 2-core machine allows.
+The lane bench costs 1.0 to 1.6 CPU seconds per simulated bit in that run, with its time step
+bounded at 50 ps and its eyes read through a cubic spline of the written points, against 1.9 to
+2.0 with a 10 ps bound, and its eyes, widths and energy stay within 1.5 % of a 10 ps run at tt
+and ss_hot (`make lane-step`, `doc/lane_cost.md`). The CI run of commit 9467641 took 32.1 minutes on 8
+cores and 11,972 CPU seconds (3.33 CPU-hours, printed by `.ci/run` at its end), against 55.9
+minutes and 6.6 CPU-hours before the block runs, the offset search, the faults, the flow and the
+lane's step were cut: the unit tests 54 s, the drawn CTLE's sign-off about a minute, the spec
+check of `signoff/ovaleye.toml` 1,669 s and its planted faults 131 s. That is still over the 3
+CPU-hours that a 2-core machine allows in 120 minutes, so `ci_time` stays in `signoff/pending`.
+The 30 offset samples, the three lanes, the flow and the block runs that the model and lane
+benches each make take most of it.
 
 The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in
@@ -112,7 +120,7 @@ under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's
 the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` signs the design off.
 `make lane` and `make test` first install the Python packages of `requirements.txt` (numpy,
 scipy, scikit-rf, matplotlib and pytest). `.ci/run` installs make and patch from Debian's packages,
-checks the tools and then calls `make test`.
+checks the tools, calls `make test` and prints its own wall and CPU time at the end.
 
 | Command | What it does |
 |---|---|

@@ -135,7 +135,7 @@ The bring-up starts when reset is released, or on a restart:
 | 4 check | PRBS7 checker locks after 16 clean words and counts 1024 words | 5,120 cycles |
 
 A time-out raises its flag, releases cal and stops the sequence. A bring-up on the model takes
-140,034, 142,082 and 142,338 cycles (0.56 to 0.57 ms) at ff_cold, tt and ss_hot
+140,354, 141,762 and 141,762 cycles (0.56 to 0.57 ms) at ff_cold, tt and ss_hot
 (`training_cycles` of the model bench).
 
 `make flow` takes ovaleye_ctrl through the kit's stock OpenROAD flow (`flow/flow.py`,
@@ -145,22 +145,26 @@ register (0.05 to 0.30 ns after clk250 rises, from the lane's waveforms), the co
 the lane with 2 ns of output delay, and the host ports with 1.5 ns. After its final report the
 flow reports each corner's paths and worst slack on its own (`flow/corner_report.tcl`), and
 `flow/flow.py` takes each slack as the worst over every path group at both corners, which
-must agree with the finish report and the flow's metrics. One run of `signoff sim
-signoff/ovaleye.toml flow` on the sources of commit d60c694 gave:
+must agree with the finish report and the flow's metrics. Global routing derates Metal2 by 0.75
+and Metal3 by 0.5, so vertical wires go to Metal4 and leave Metal2 to the pins' Via1 landings,
+which halves detailed routing's first-pass violations and its CPU time. The flow of the CI run of
+commit 9467641 gave:
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack | +0.19 ns (a host read of the register file) | +1.2 ns |
-| Hold slack | +0.27 ns (a host write into a centring time-out register) | +0.06 ns (cal to calb) |
+| Setup slack | +0.23 ns | +1.19 ns |
+| Hold slack | +0.28 ns | +0.05 ns |
 | Slew, capacitance and fanout violators | 0, 0, 0 | 0, 0, 0 |
 
 | Figure | Value |
 |---|---|
 | Detailed-route DRC, antenna violations, unrouted nets | 0, 0, 0 |
-| Cells (without fill) | 5,643 |
-| Cell area | 87,670 um2 |
+| Cells (without fill) | 5,640 |
+| Cell area | 87,650 um2 |
 | Core area | 171,270 um2 |
-| Run time | 750 s wall, 2,139 s CPU, 4 threads | `doc/training_tt.png` plots the six codes through one bring-up at tt.
+| Run time | 933 s wall, 1,635 s CPU, 2 threads, beside the other benches |
+
+`doc/training_tt.png` plots the six codes through one bring-up at tt.
 
 ## Clock path
 
@@ -338,9 +342,9 @@ and the ESD rail carries only diode leakage and the displacement current of the 
 
 ## Results
 
-All figures below come from the CI run of commit 0c3624b (`.ci/run` on a clean clone with an
-empty HOME), in which both configurations ended SIGNOFF PASS. The lane, model and logic figures
-also equal those of `signoff sim` runs of the same sources at each corner. Every bench
+All figures below come from the CI run of commit 9467641 (`.ci/run` on a clean clone with an
+empty HOME), in which both configurations ended SIGNOFF PASS. The lane and model figures at tt
+also equal those of `signoff sim` runs of the same sources. Every bench
 simulates the CTLE's extracted layout (capacitance only) and the other blocks' schematics with
 their estimated wire loads. `.ci/run` runs `signoff run signoff/ctle.toml` and `signoff run
 signoff/ovaleye.toml` whole. Each lane run compares 264 symbols of PRBS7 PAM4 sent
@@ -351,33 +355,37 @@ devices are silent in transient.
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | transistor lane, CTLE extracted |
-| Smallest sub-eye at the slicer input | at least 30 mV | 69.4 mV | 64.9 mV | 77.8 mV | transistor lane, CTLE extracted |
-| Its width at the trained threshold | at least 0.3 UI | 0.66 UI | 0.63 UI | 0.70 UI | transistor lane, CTLE extracted |
+| Smallest sub-eye at the slicer input | at least 30 mV | 69.0 mV | 64.3 mV | 77.5 mV | transistor lane, CTLE extracted |
+| Its width at the trained threshold | at least 0.3 UI | 0.67 UI | 0.63 UI | 0.70 UI | transistor lane, CTLE extracted |
 | Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | transistor lane, CTLE extracted |
-| Model against lane, smallest sub-eye | at most 20 % | 1.5 % | 1.7 % | 0.8 % | model and transistor lane |
+| Model against lane, smallest sub-eye | at most 20 % | 2.1 % | 2.6 % | 0.5 % | model and transistor lane |
 | Time-out flags when the logic trains on the model | 0 | 0 | 0 | 0 | RTL in Icarus on the model |
+| Calibration time-out flag, cal residual taken where it is largest | 0 (own row) | 0 | 0 | 0 | RTL in Icarus on the model, `benches/lane.py calibration` |
 | Model's noiseless PRBS7 sub-eye | at least 30 mV | 70.5 mV | 66.0 mV | 77.2 mV | model fed by block runs, CTLE extracted |
 | Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.5 mV | 21.2 mV | 32.7 mV | model |
 | log10 of the symbol error rate, same noise and jitter | reported | -355 | -265 | -565 | model estimate |
 | Per-phase thresholds against one shared set | reported | 44.3 mV | 47.5 mV | 49.1 mV | model |
 | Slicer offset after trim, worst of six and of 10 samples | at most 10 mV | 3.0 mV | 4.25 mV | 2.5 mV | schematic, `benches/offset.sp` |
-| Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.75 mV | 42.75 mV | schematic, `benches/offset.sp` |
+| Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.5 mV | 42.5 mV | schematic, `benches/offset.sp` |
 | CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.41 dB | 8.01 dB | 6.79 dB | extracted layout, `benches/ctle.sp` |
 | CTLE current over its limit, worst branch, ff at -40, 27, 125 C | at most 1 (own row) | | | 0.88 | drawn layout and extracted operating point, `benches/ctle_current.py` |
 | Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 23.1 dB | 20.6 dB | 24.2 dB | CTLE extracted, `benches/input.sp` |
 | Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 15, 0 | | | RTL in Icarus, `benches/logic.py` |
 | DAC settling to 1 mV after a full-scale code step | at most 116 ns (own row) | 48.2 ns | 59.4 ns | 38.7 ns | schematic, `benches/dac_settling.sp` |
-| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.020 mV | 0.010 mV | 0.031 mV | CTLE extracted, `benches/kickback.py` |
-| Logic setup slack, worst over every path group at the slow and fast corners, 5 % derate | at least 0 | +0.19 ns (slow; +1.2 ns at fast) | | | stock OpenROAD flow, `flow/flow.py` |
-| Logic hold slack, same | at least 0 | +0.06 ns (fast; +0.27 ns at slow) | | | same run |
+| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.020 mV | 0.009 mV | 0.52 mV | CTLE extracted, `benches/kickback.py` |
+| Logic setup slack, worst over every path group at the slow and fast corners, 5 % derate | at least 0 | +0.23 ns (slow; +1.19 ns at fast) | | | stock OpenROAD flow, `flow/flow.py` |
+| Logic hold slack, same | at least 0 | +0.05 ns (fast; +0.28 ns at slow) | | | same run |
 | Routed logic: DRC, antenna and unrouted-net violations | 0 | 0 | | | same run |
 | Routed logic: slew, capacitance and fanout violators at either corner | 0 (own row) | 0 | | | same run |
 
 The noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316 and
 247 uV rms) and the slicer's input noise during integration (731, 810 and 699 uV rms), added in
 power. The jitter is an assumption, because the bench clocks carry none. The offset figures are
-ten fixed-seed mismatch samples at each corner.
+ten fixed-seed mismatch samples at each corner. The kickback bench reads each threshold on a
+ramp of about 2 mV a step and reads a slicer again on a 0.5 mV ramp only where it moved. At
+ff_cold p1 mid moved in this run and read 0.52 mV on the fine ramp, where the earlier CI runs saw
+no move on the coarse ramp (0.031 mV), so that figure is good to the coarse step.
 
 Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
 mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
@@ -406,11 +414,16 @@ the released settings (`doc/design_review.rst`, row 2).
 
 The lane bench simulates 149 ns of the whole lane on one thread. Merging the extracted CTLE's
 parallel fingers (`layout/merge_fingers.awk`, 7 devices where Magic's netlist holds 186) and
-solving with KLU brought it from 2.9 to 3.2 CPU seconds per simulated bit in the CI run of
-commit 7b80115 to 1.9 to 2.0 in the runs above, without changing a figure. A larger time step
-bound was tried and left out, because it moved the eye width by over 1 % (`doc/lane_cost.md`).
-The CI run of commit 0c3624b took 57.6 minutes on 8 cores and 6.8 CPU-hours (the spec check
-2,806 s, the planted faults 449 s), against the 30-minute aim.
+solving with KLU brought it from 2.9 to 3.2 CPU seconds per simulated bit to 1.9 to 2.0, without
+changing a figure. A 50 ps bound on its time step, with the eyes read through a cubic spline of
+the written points, brought it to 1.0 to 1.6 in the runs above, and keeps the eyes, widths and
+energy within 1.5 % of a 10 ps run at tt and ss_hot (`make lane-step`, `doc/lane_cost.md`).
+The block runs hold only what their figures need (one slicer load of m=6 on the front end, the
+in-place slicer deck without the demultiplexers, an offset search of 18 transients), the cal
+gate's fault aims at the short calibration bench, and the flow routes in half the CPU time. The
+CI run of commit 9467641 took 32.1 minutes on 8 cores and 3.33 CPU-hours (the spec check
+1,669 s, the planted faults 131 s), against 55.9 minutes and 6.6 CPU-hours before, and still
+over the 3 CPU-hours that a 2-core machine allows in 120 minutes.
 
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where

@@ -107,6 +107,56 @@ degeneration capacitor at the ctle bench, the logic's two at the logic bench, an
 two at the CTLE's LVS and current-density runs.
 
 
+## Budget
+
+The CI run of commit 9467641 (clean clone, empty HOME, 8 cores) took 32.1 minutes and 11,972
+CPU seconds (3.33 CPU-hours), against 55.9 minutes and 23,892 seconds before. Both
+configurations ended SIGNOFF PASS, the lanes' symbol counts are unchanged, and every row was
+met. The CPU of the model, lane, calibration and kickback runs comes from their `cpu_DECK_s`
+lines, the flow's from its own log, and that of the plain decks from their runs' wall times,
+which at the run's load of about 8 on 8 cores stand for their CPU time. The rows add up to a
+little more than the total, because those wall times run somewhat above the CPU time.
+
+| Bench | tt | ss_hot | ff_cold | CI CPU s |
+|---|---|---|---|---|
+| offset, 10 samples a corner | | | | 3,557 of wall time |
+| lane: block runs and transient | 958 (transient 1.21 s a bit) | 835 (1.00) | 1,222 (1.62) | 3,015 |
+| flow | | | | 1,635 |
+| model | 314 | 311 | 323 | 948 |
+| demux, two temperatures | | 440 | 427 | 867 |
+| kickback | 134 | 212, with two fine runs | 241, with two fine runs | 587 |
+| calibration | 113 | 107 | 113 | 333 |
+| dac_settling, ctle, input | | | | about 400 |
+| faults: calibration at three corners, ctle, logic | | | | about 450 |
+| unit tests, the CTLE's sign-off, builds | | | | about 400 |
+
+The run is about 1,200 s over the 3 CPU-hours (10,800 s) that a 2-core machine gives in 120
+minutes. The offset bench's 10 samples at three corners are locked, and each sample's 18
+transients are what its bisections need at its resolution. The three lanes keep their 264
+symbols, and a bound above 50 ps buys nothing more. The model and lane benches each make the
+block runs, about 300 CPU seconds a corner, because benches share no results. Each run also
+takes more CPU time on a loaded machine: one offset sample took 95 s at a load of 2 and 117 to
+124 s at a load of 16 or more. No CI run was made on a 2-core machine. The overrun stays
+in `signoff/pending` as `ci_time`.
+
+## Pools and time limits
+
+The model, lane and calibration scripts run their block simulations as many at once as there are
+cores (`nproc`, from the process's CPU affinity), the kickback bench at most three, and the logic
+bench its three case groups likewise. Each bench's `minutes` in `signoff/ovaleye.toml` is at least
+three times the CPU time of its longest run at any corner in the CI run above, so a run that gets
+a third of a core on a 2-core machine still finishes:
+
+| Bench | Longest run, CPU s | minutes |
+|---|---|---|
+| lane | 1,222 (ff_cold) | 90, and 80 for the transient inside it |
+| model | 323 | 30 |
+| kickback | 241 | 20 |
+| calibration | 113 | 20 |
+| offset | about 120 a sample | 15 |
+| flow | 1,635 | 160, and 150 inside `flow/flow.py` |
+| demux, dac_settling, ctle, input | about 220 | signoff's default of 30 |
+
 ## How the lane is run
 
 | Setting | Where | Value |
