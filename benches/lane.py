@@ -38,9 +38,9 @@ LAUNCH = 3 * LEVEL_STEP
 JITTER_RMS = 1e-12
 JITTER_PEAK = 5e-12
 
-# Time-step bound of the transistor lane. At 50 ps every figure stays within 1.5 % of a 10 ps
-# run at tt and ss_hot, no decision changes, and the run costs about 0.7 of one at 10 ps
-# (make lane-step, doc/lane_cost.md).
+# Time-step bound of the transistor lane. At 50 ps every eye, width and energy figure stays
+# within 1.5 % of a 10 ps run at tt and ss_hot, no decision changes, and the run costs about 0.7
+# of one at 10 ps (make lane-step, doc/lane_cost.md).
 LANE_STEP = 50e-12
 
 # Far-code run of the in-place offset deck: about -170 mV of DAC, the CTLE input ramped about
