@@ -888,32 +888,30 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
         print(f"edge_shift_ps = {shift * 1e12:.1f}")
 
 
-def lane_step():
-    """Time-step bound of the lane's transient in s, from OVALEYE_LANE_STEP_PS where it is set."""
-    text = os.environ.get("OVALEYE_LANE_STEP_PS")
+def picoseconds_setting(name, default, inside, span):
+    """A time in s from the environment variable name, given in ps, or default where it is not set.
+    inside says whether a number of ps is allowed, and span words the allowed range."""
+    text = os.environ.get(name)
     if text is None:
-        return LANE_STEP
+        return default
     try:
         picoseconds = float(text)
     except ValueError:
-        raise Failure(f"OVALEYE_LANE_STEP_PS is not a number of ps: {text!r}") from None
-    if not 1 <= picoseconds <= 100:
-        raise Failure(f"OVALEYE_LANE_STEP_PS must lie from 1 to 100 ps, not {text}")
+        raise Failure(f"{name} is not a number of ps: {text!r}") from None
+    if not inside(picoseconds):
+        raise Failure(f"{name} must lie {span}, not {text}")
     return picoseconds * 1e-12
+
+
+def lane_step():
+    """Time-step bound of the lane's transient in s, from OVALEYE_LANE_STEP_PS where it is set."""
+    return picoseconds_setting("OVALEYE_LANE_STEP_PS", LANE_STEP, lambda value: 1 <= value <= 100, "from 1 to 100 ps")
 
 
 def edge_shift():
     """Shift of both bench clock edges in s from OVALEYE_EDGE_SHIFT_PS, None when it is not set."""
-    text = os.environ.get("OVALEYE_EDGE_SHIFT_PS")
-    if text is None:
-        return None
-    try:
-        picoseconds = float(text)
-    except ValueError:
-        raise Failure(f"OVALEYE_EDGE_SHIFT_PS is not a number of ps: {text!r}") from None
-    if not abs(picoseconds) <= UI * 1e12:
-        raise Failure(f"OVALEYE_EDGE_SHIFT_PS must lie within one UI either way, not {text}")
-    return picoseconds * 1e-12
+    return picoseconds_setting("OVALEYE_EDGE_SHIFT_PS", None, lambda value: abs(value) <= UI * 1e12,
+                               "within one UI either way")
 
 
 def main():
@@ -930,13 +928,11 @@ def main():
         progress(f"{arguments.bench} at {corner.name}")
         if arguments.bench == "calibration":
             calibration(corner)
-            print_cpu()
-            return 0
-        result = model(corner)
-        if arguments.bench == "model":
-            print_model(result)
+        elif arguments.bench == "model":
+            print_model(model(corner))
         else:
-            lane(corner, result, exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift, step=step)
+            lane(corner, model(corner), exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift,
+                 step=step)
         print_cpu()
     except (Failure, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)

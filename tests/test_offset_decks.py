@@ -68,6 +68,12 @@ def offset_expected(offset_mv, memory_mv, step_mv, zero_mv):
     return code, step_mv * (code - 64) + untrimmed, untrimmed
 
 
+def case_bench(folder, name, step, zero, offsets, memory):
+    """The bench on the stand-ins of one case, and each pair's expected zero code, residual and untrimmed offset."""
+    figures, log = offset_bench(folder, name, offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    return figures, log, [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
+
+
 # Case A has its worst residual (negative) first and its worst untrimmed offset last, case B the
 # reverse and two slicers whose threshold after a high decision is the lower one
 OFFSET_CASES = {
@@ -79,10 +85,9 @@ OFFSET_CASES = {
 @pytest.mark.parametrize("case", OFFSET_CASES)
 def test_offset_known(tmp_path, case):
     step, zero, offsets, memory = OFFSET_CASES[case]
-    figures, log = offset_bench(tmp_path, "known", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    figures, log, expected = case_bench(tmp_path, "known", step, zero, offsets, memory)
     assert not errors(log)
     assert not messages(log, "offset:")
-    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
     for name, band, (code, residual, untrimmed) in zip(NAMES, memory, expected):
         found = [only(figures, f"{name}_{figure}") for figure in ("zero_code", "trimmed_mv", "untrimmed_mv", "memory_mv")]
         progress(f"{case}: {name} code, residual, untrimmed, memory {found},"
@@ -109,7 +114,7 @@ def test_offset_without_flip_prints_no_worst(tmp_path):
     # p0_hi never decides high and p1_mid never low, at any code
     step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
     offsets = offsets[:2] + [500] + offsets[3:4] + [-500] + offsets[5:]
-    figures, log = offset_bench(tmp_path, "no_flip", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    figures, log, expected = case_bench(tmp_path, "no_flip", step, zero, offsets, memory)
     progress(f"p0_hi and p1_mid stuck: printed {sorted(figures)}; {messages(log, 'offset:')}")
     assert not errors(log)
     assert "trimmed_mv" not in figures and "untrimmed_mv" not in figures
@@ -118,7 +123,7 @@ def test_offset_without_flip_prints_no_worst(tmp_path):
         for figure in ("zero_code", "trimmed_mv", "untrimmed_mv", "memory_mv"):
             assert (f"{name}_{figure}" in figures) != stuck, f"{name}_{figure}"
         if not stuck:
-            code, residual, _ = offset_expected(offsets[pair], memory[pair], step, zero)
+            code, residual, _ = expected[pair]
             assert only(figures, f"{name}_zero_code") == code
             assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
         assert any(name in line for line in messages(log, "offset:")) == stuck
@@ -128,12 +133,11 @@ def test_offset_beyond_window_at_code_64_prints_no_untrimmed(tmp_path):
     # p0_lo and p1_hi trim, but at code 64 they flip outside +-64 mV
     step, zero, offsets, memory = OFFSET_CASES["worst trimmed last"]
     offsets = [100.3] + offsets[1:5] + [-100.7]
-    figures, log = offset_bench(tmp_path, "beyond_window", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    figures, log, expected = case_bench(tmp_path, "beyond_window", step, zero, offsets, memory)
     progress(f"p0_lo and p1_hi beyond +-64 mV at code 64: printed {sorted(figures)}; {messages(log, 'offset:')}")
     assert not errors(log)
     assert "untrimmed_mv" not in figures
     assert "p0_lo_untrimmed_mv" not in figures and "p1_hi_untrimmed_mv" not in figures
-    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
     for name, (code, residual, _) in zip(NAMES, expected):
         assert only(figures, f"{name}_zero_code") == code
         assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
@@ -147,12 +151,11 @@ def test_offset_beyond_window_at_trimmed_code_prints_no_trimmed(tmp_path):
     # other, outside the 16 mV window at the trimmed code but inside +-64 mV at code 64
     step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
     memory = memory[:1] + [30] + memory[2:3] + [-30] + memory[4:]
-    figures, log = offset_bench(tmp_path, "beyond_trim_window", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    figures, log, expected = case_bench(tmp_path, "beyond_trim_window", step, zero, offsets, memory)
     progress(f"p0_mid and p1_lo beyond 16 mV at the trimmed code: printed {sorted(figures)};"
              f" {messages(log, 'offset:')}")
     assert not errors(log)
     assert "trimmed_mv" not in figures
-    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
     for name, (code, residual, untrimmed) in zip(NAMES, expected):
         wide = name in ("p0_mid", "p1_lo")
         for figure in ("zero_code", "trimmed_mv", "memory_mv"):
@@ -171,10 +174,9 @@ def test_offset_trims_at_both_ends_of_the_code_range(tmp_path):
     # outside +-64 mV at code 64
     step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
     offsets = [254.0] + offsets[1:5] + [-252.3]
-    figures, log = offset_bench(tmp_path, "code_range", offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    figures, log, expected = case_bench(tmp_path, "code_range", step, zero, offsets, memory)
     progress(f"p0_lo and p1_hi at the ends of the code range: printed {sorted(figures)}; {messages(log, 'offset:')}")
     assert not errors(log)
-    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
     assert (expected[0][0], expected[5][0]) == (0, 127)
     for name, band, (code, residual, _) in zip(NAMES, memory, expected):
         assert only(figures, f"{name}_zero_code") == code

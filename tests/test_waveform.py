@@ -131,7 +131,8 @@ def test_smooth_trace_reads_between_coarse_points():
     exact = np.sin(2 * np.pi * 1e9 * probes)
     smooth = smooth_trace(t, v)(probes)
     straight = sample_at(t, v, probes)
-    print(f"largest error: spline {np.max(np.abs(smooth - exact)):.2e}, straight lines {np.max(np.abs(straight - exact)):.2e}")
+    print(f"largest error: spline {np.max(np.abs(smooth - exact)):.2e},"
+          f" straight lines {np.max(np.abs(straight - exact)):.2e}")
     assert np.max(np.abs(smooth - exact)) < 2e-4
     assert np.max(np.abs(straight - exact)) > 5e-3
 
