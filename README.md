@@ -93,6 +93,10 @@ check of `signoff/ovaleye.toml` 1,669 s and its planted faults 131 s. That is st
 CPU-hours that a 2-core machine allows in 120 minutes, so `ci_time` stays in `signoff/pending`.
 The 30 offset samples, the three lanes, the flow and the block runs that the model and lane
 benches each make take most of it.
+A second CI run, of commit becbac1, which changes no bench's simulations, gave the same figures
+in 39.0 minutes and 14,259 CPU seconds (3.96 CPU-hours), with the lanes at 1.25 to 1.87 CPU s
+per bit and the flow at 1,814 CPU s, so the CPU time of a run on this shared machine varies by
+about a fifth.
 
 The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in

@@ -136,8 +136,10 @@ transients are what its bisections need at its resolution. The three lanes keep 
 symbols, and a bound above 50 ps buys nothing more. The model and lane benches each make the
 block runs, about 300 CPU seconds a corner, because benches share no results. Each run also
 takes more CPU time on a loaded machine: one offset sample took 95 s at a load of 2 and 117 to
-124 s at a load of 16 or more. No CI run was made on a 2-core machine. The overrun stays
-in `signoff/pending` as `ci_time`.
+124 s at a load of 16 or more. A second CI run, of commit becbac1, which changes no
+bench's simulations, gave the same figures in 39.0 minutes and 14,259 CPU seconds (3.96
+CPU-hours), with the lanes at 1.25 to 1.87 CPU s per bit and the flow at 1,814 CPU s. No CI run
+was made on a 2-core machine. The overrun stays in `signoff/pending` as `ci_time`.
 
 ## Pools and time limits
 
