@@ -112,6 +112,27 @@ build/margin-scan/%/done:
 		{ tail -20 build/margin-scan/$*.txt; echo "the lane at $* ps did not finish"; exit 1; }
 	touch $@
 
+# Model and lane at the other temperature end of each process corner, ss at -40 C and ff at 125 C,
+# outside CI, recorded in doc/temperature_ends.md. A missed row is recorded like a met one, so a run
+# counts as finished by its CPU lines, which the script prints last, and a crash stops the target.
+TEMPERATURE_RUNS := $(foreach bench,model lane,build/temperature-ends/$(bench)-ss_hot-m40/done \
+	build/temperature-ends/$(bench)-ff_cold-125/done)
+
+.PHONY: temperature-ends
+temperature-ends: setup netlists layout
+	rm -rf build/temperature-ends
+	$(MAKE) -j4 $(TEMPERATURE_RUNS)
+	$(PYTHON) doc/temperature_ends.py build/temperature-ends
+
+build/temperature-ends/%/done:
+	@mkdir -p build/temperature-ends
+	signoff sim signoff/ovaleye.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+		--at temp=$(subst m,-,$(word 3,$(subst -, ,$*))) --out build/temperature-ends/$* \
+		> build/temperature-ends/$*.txt 2>&1; test $$? -le 1 || { tail -20 build/temperature-ends/$*.txt; exit 1; }
+	@grep -q '^cpu_' build/temperature-ends/$*/spec/$(word 1,$(subst -, ,$*))/*/command.log || \
+		{ tail -20 build/temperature-ends/$*.txt; echo "the run $* did not finish"; exit 1; }
+	touch $@
+
 # Lanes at tt and ss_hot with the transient's step bound at 10 ps and at the lane's own 50 ps, outside CI.
 # Each is a whole lane bench, and the four run at once.
 STEP_RUNS := $(foreach corner,tt ss_hot,$(foreach step,10 50,build/lane-step/$(corner)-$(step)/done))
