@@ -155,6 +155,15 @@ training-table: setup netlists layout
 	sed '1s/$$/; copied by make training-table from signoff sim signoff\/ovaleye.toml model --corner tt, CTLE extracted/' \
 		build/signoff/ovaleye.sim.model/spec/model/tt/training.txt > tests/cases/training_tt.txt
 
+# Results tables of README.md and doc/datasheet.md from a sign-off run folder, by default this
+# tree's own (make results RUN=FOLDER LABEL='the CI run of commit ...')
+RUN ?= build/signoff
+LABEL ?=
+
+.PHONY: results
+results:
+	$(PYTHON) doc/results.py $(RUN) $(if $(LABEL),--label "$(LABEL)")
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 

@@ -54,8 +54,8 @@ yet* and stands in ``signoff/pending``.
 
        Errors are counted over 264 symbols and the width is that of the smallest sub-eye at
        its trained threshold. The model column is the noiseless smallest sub-eye of both
-       phases at the same offset. The model holds the specification's 30 mV from -158 to
-       +161 ps, so the scanned 60 ps leaves about 100 ps on either side.
+       phases at the same offset. The datasheet (Timing margin) gives the span over which the
+       model holds the specification's 30 mV.
    * - 3
      - An open sub-eye counts exactly 96, 64 and 32 per PRBS7 period in one phase, not 3/4,
        1/2 and 1/4 of 127, and a 16-word window repeats one position.
@@ -71,8 +71,8 @@ yet* and stands in ``signoff/pending``.
      - The model applies the CTLE's static level compression from a slow PAM4 staircase.
      - The model bench measures the staircase at every corner on the extracted CTLE; bench
        ``ctle`` prints ``level_ratio`` at every corner and temperature (0.983 to 0.989 on the
-       extracted layout in ``signoff sim signoff/ctle.toml ctle``). The lane bench prints the height and
-       centre of all three sub-eyes of both phases, lane and model side by side
+       extracted layout in the CI run of commit becbac1). The lane bench prints the height
+       and centre of all three sub-eyes of both phases, lane and model side by side
        (``lane.p0_lo_eye_mv``, ``lane.p0_lo_model_eye_mv`` and so on).
    * - 5
      - With 0.3 V of load drop the CTLE tails run out of headroom on a run of outer symbols
@@ -81,9 +81,9 @@ yet* and stands in ``signoff/pending``.
      - vcm 1.0 V, 0.2 V load drop, input pair near gm/Id of 12.
      - Bench ``ctle`` runs a +-400 mV PAM4 staircase at every corner and at -40, 27 and
        125 C, printing ``tail_min_v`` and ``level_ratio`` beside ``peaking_db``, on the
-       extracted layout of the drawn CTLE in both configurations. In
-       ``signoff sim signoff/ctle.toml ctle`` the lowest tail drain was 0.236 V (ss_hot,
-       -40 C) and 0.312 V at ss_hot and 125 C, against 0.234 and 0.310 V on the schematic.
+       extracted layout of the drawn CTLE in both configurations. The datasheet (CTLE layout)
+       tables the lowest tail drain on the extracted layout at every point, against 0.234 V at
+       ss_hot and -40 C and 0.310 V at ss_hot and 125 C on the schematic.
    * - 6
      - The model eye row had no margin once noise was subtracted.
      - serious
@@ -118,15 +118,14 @@ yet* and stands in ``signoff/pending``.
        through 50 ohm with 50 ps edges. It times each step until the DAC's differential
        output, loaded by its clocked slicer and sampled once a clock period, stays within
        1 mV of its final value. Row ``dac_settling`` holds the worst step under 116 ns
-       (29 cycles). In ``signoff sim signoff/ovaleye.toml dac_settling`` the worst step
-       settled in 59.4 ns at ss_hot, 48.2 ns at tt and 38.7 ns at ff_cold. The steps of 127
+       (29 cycles), and the results tables give the worst step at each corner. The steps of 127
        to 0 and 0 to 127 settle within 0.05 ns of each other, and 127 to 64 4 to 7 ns
        sooner. In runs by hand at ss_hot, five more DACs stepping on the same bias moved the
        worst step by 0.1 ns, as did the slicer's clock held low. The deck's measures
        are tested on a first-order stand-in with unequal time constants up and down
        (``tests/test_deck_measures.py``). Logic bench case ``slow_dac`` gives the emulated
        DAC a time constant longer than the wait, and the model bench measures the DAC's
-       time constant at every corner (``dac_tau_ps``, 7.8 ns at tt).
+       time constant at every corner (``dac_tau_ps``, tabled in the datasheet).
    * - 10
      - One phase's slicer reset kicks the shared CTLE output while the other samples.
      - minor
@@ -141,11 +140,12 @@ yet* and stands in ``signoff/pending``.
        threshold at code 64 running less stopped (``kickback.kickback_p0_lo_mv`` and so on)
        and the largest magnitude (``kickback.kickback_mv``), which row ``kickback`` holds
        under 2 mV. It runs on its own, once per corner, because in the model bench it would
-       also run in the lane bench, twice per corner and on the lane's critical path. In
-       ``signoff sim signoff/ovaleye.toml kickback`` no decision changed at tt or ss_hot
-       (largest difference 0.017 and 0.010 mV, so under one step). At ff_cold p1 mid moved by
-       one coarse step and read 0.52 mV on the fine ramp, and 1.05 mV on a fine ramp placed
-       1.9 mV higher at the CTLE input in a run by hand, so phase 0 moves it by 0.5 to 1 mV.
+       also run in the lane bench, twice per corner and on the lane's critical path. In the
+       CI run of commit becbac1 no decision changed at tt, and at ss_hot and ff_cold one
+       slicer each (p0 mid and p1 mid) moved by one coarse step and was read again on the fine
+       ramp. The row gives the largest change at each corner. At ff_cold p1 mid also read
+       1.05 mV on a fine ramp placed 1.9 mV higher at the CTLE input in a run by hand, so
+       phase 0 moves it by 0.5 to 1 mV.
        A study run by hand at tt, which is not signed off, removed the lane's offsets so that
        all six flips fit a ramp with a step of 0.53 mV. There the middle of each threshold
        moved by at most 0.012 mV, and phase 0's band between its thresholds after a high and
@@ -184,7 +184,7 @@ Cases from the second review
        samples at each corner): a 7-bit binary search of each code and a bisection of each
        slicer's input, each step a 5 ns clocked transient read at the SR latch, one mismatch
        draw kept through the search. Its searches are tested on stand-ins of known offset
-       (``tests/test_offset_decks.py``). Worst residual 3.0 mV over 10 samples at tt.
+       (``tests/test_offset_decks.py``). The results tables give the residual at each corner.
    * - R2
      - With no slicer mismatch in the lane, swapped or shared phase thresholds still pass,
        because 25 ps of skew moves a threshold by about one code.
@@ -202,8 +202,8 @@ Cases from the second review
        none, and the offset bench runs through the CTLE and its gate with live data.
      - Logic bench case ``cal_under_data`` on the training table's cal samples, which the
        model bench takes from a front-end run with cal asserted at each corner; bench
-       ``ctle`` prints ``cal_residual_ratio`` at every corner and temperature (0.19 at tt,
-       0.24 at ss_hot, at 27 C).
+       ``ctle`` prints ``cal_residual_ratio`` at every corner and temperature (0.20 at tt and
+       0.25 at ss_hot, at 27 C, in the CI run of commit becbac1).
 
 Training loop and logic
 -----------------------
@@ -276,9 +276,9 @@ was designed. The findings and the tests that cover them follow.
        training included) and the planted faults 516 s, 48 minutes in all. With the extracted
        CTLE (186 devices where the schematic has nine) the spec check took 3,439 s, the
        faults 1,017 s and the whole run 77 minutes, at 2.9 to 3.2 CPU s per lane bit. The
-       overrun of the 30-minute aim stands in ``signoff/pending`` as ``ci_time``. With shorter
-       block runs, a 50 ps lane step and the cal gate's fault on the calibration bench, the CI
-       run of commit 9467641 took 32.1 minutes and 3.33 CPU-hours (``doc/lane_cost.md``).
+       overrun of the 30-minute aim stands in ``signoff/pending`` as ``ci_time``. Shorter
+       block runs, a 50 ps lane step and the cal gate's fault on the calibration bench cut it
+       since, and ``doc/lane_cost.md`` gives the later runs.
 
 The built lane
 --------------
@@ -313,7 +313,8 @@ in ``signoff/pending``.
      - Every branch that carries DC or signal current has an array of cuts at each step.
      - ``make via-resistance`` runs the ctle bench at ff_cold and 125 C on the merged
        extraction with each branch's cut and strap resistance at its maximum
-       (``layout/branch_resistance.py``): 6.62 dB, against 6.79 dB capacitance only.
+       (``layout/branch_resistance.py``), which the datasheet tables beside the
+       capacitance-only figure (Via and strap resistance).
    * - 21
      - The CTLE's wiring exceeded the kit's current densities: single cuts carried 1.24 mA,
        a 0.3 um metal2 strap 1.24 mA and the 0.8 um vdd bus 2.48 mA.
@@ -392,4 +393,8 @@ in ``signoff/pending``.
      - minor
      - The training table is renewed from the model on the extracted CTLE; results tables
        written by a committed generator from the sign-off reports.
-     - Training table: ``make training-table``. Generator: *not built yet*.
+     - Training table: ``make training-table``. Generator: ``make results``
+       (``doc/results.py``) writes the results tables of ``README.md`` and
+       ``doc/datasheet.md`` from the sign-off reports, and the other documents refer to them.
+       ``tests/test_results.py`` checks it on stored reports, with each figure in its cell and
+       a missing report, section, value or marker refused.

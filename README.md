@@ -23,91 +23,129 @@ shorted, centres each phase's thresholds by counting symbols, and checks the PRB
 
 ## Results
 
-All figures below come from the CI run of commit 9467641 (`.ci/run` on a clean clone with an
-empty HOME), which runs `signoff run signoff/ctle.toml` and `signoff run signoff/ovaleye.toml`
-whole, and both ended SIGNOFF PASS. You get the same figures one corner at a time from `signoff
-sim signoff/ovaleye.toml lane --corner CORNER` (and `model`, `logic`, `flow`, `offset`, `ctle`,
-`input`, `demux`, `dac_settling`, `kickback`, `calibration`). Every bench simulates the CTLE's extracted layout (capacitance only)
-and the other blocks' schematics with their estimated wire loads. Each lane run compares 264 symbols of PRBS7 PAM4 sent
-through the channel and pads, with the six codes that the control logic found when it trained
-on the model of the same corner. A run this short shows no low error rate, and ngspice's
-devices are silent in transient.
+The tables below are written by `make results` from the reports of a whole `signoff run` of
+each configuration (`build/signoff/ovaleye` and `build/signoff/ctle`), and the other documents
+refer to them instead of repeating their figures. `.ci/run` runs both configurations whole on a
+clean clone with an empty HOME, and only a run whose verdict is PASS signs the design off. You
+get a row's figures one corner at a time from `signoff sim signoff/ovaleye.toml BENCH --corner
+CORNER` (benches `lane`, `model`, `logic`, `flow`, `offset`, `ctle`, `input`, `demux`,
+`dac_settling`, `kickback` and `calibration`).
 
-| Figure | Limit | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|
-| Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | transistor lane, CTLE extracted |
-| Smallest sub-eye at the slicer input | at least 30 mV | 69.0 mV | 64.3 mV | 77.5 mV | transistor lane, CTLE extracted |
-| Its width at the trained threshold | at least 0.3 UI | 0.67 UI | 0.63 UI | 0.70 UI | transistor lane, CTLE extracted |
-| Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | transistor lane, CTLE extracted |
-| Model against lane, smallest sub-eye | at most 20 % | 2.1 % | 2.6 % | 0.5 % | model and transistor lane |
-| Time-out flags when the logic trains on the model | 0 | 0 | 0 | 0 | RTL in Icarus on the model |
-| Calibration time-out flag, cal residual taken where it is largest | 0 (own row) | 0 | 0 | 0 | RTL in Icarus on the model, `benches/lane.py calibration` |
-| Model's noiseless PRBS7 sub-eye | at least 30 mV | 70.5 mV | 66.0 mV | 77.2 mV | model fed by block runs, CTLE extracted |
-| Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.5 mV | 21.2 mV | 32.7 mV | model |
-| log10 of the symbol error rate, same noise and jitter | reported | -355 | -265 | -565 | model estimate |
-| Per-phase thresholds against one shared set | reported | 44.3 mV | 47.5 mV | 49.1 mV | model |
-| Slicer offset after trim, worst of six and of 10 samples | at most 10 mV | 3.0 mV | 4.25 mV | 2.5 mV | schematic, `benches/offset.sp` |
-| Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.5 mV | 42.5 mV | schematic, `benches/offset.sp` |
-| CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.41 dB | 8.01 dB | 6.79 dB | extracted layout, `benches/ctle.sp` |
-| CTLE current over its limit, worst branch, ff at -40, 27, 125 C | at most 1 (own row) | | | 0.88 | drawn layout and extracted operating point, `benches/ctle_current.py` |
-| Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 23.1 dB | 20.6 dB | 24.2 dB | CTLE extracted, `benches/input.sp` |
-| Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
-| Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 15, 0 | | | RTL in Icarus, `benches/logic.py` |
-| DAC settling to 1 mV after a full-scale code step | at most 116 ns (own row) | 48.2 ns | 59.4 ns | 38.7 ns | schematic, `benches/dac_settling.sp` |
-| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.020 mV | 0.009 mV | 0.52 mV | CTLE extracted, `benches/kickback.py` |
-| Logic setup slack, worst over every path group at the slow and fast corners, 5 % derate | at least 0 | +0.23 ns (slow; +1.19 ns at fast) | | | stock OpenROAD flow, `flow/flow.py` |
-| Logic hold slack, same | at least 0 | +0.05 ns (fast; +0.28 ns at slow) | | | same run |
-| Routed logic: DRC, antenna and unrouted-net violations | 0 | 0 | | | same run |
-| Routed logic: slew, capacitance and fanout violators at either corner | 0 (own row) | 0 | | | same run |
+Every bench simulates the CTLE's extracted layout (capacitance only) and the other blocks'
+schematics with their estimated wire loads, which is why signoff calls the stretch rows met or
+measured on the schematic. Where a row runs at several temperatures or mismatch samples, its
+cell gives the least and the greatest at that corner. The Reported column is the figure and
+place that signoff gives for the row, which is its worst against the limit, or its first value
+for a row with no limit.
 
-The noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316 and
-247 uV rms) and the slicer's input noise during integration (731, 810 and 699 uV rms), added in
-power. The jitter is an assumption, because the bench clocks carry none. The offset figures are
-ten fixed-seed mismatch samples at each corner. The kickback bench reads each threshold on a
-ramp of about 2 mV a step and reads a slicer again on a 0.5 mV ramp only where it moved. At
-ff_cold p1 mid moved in this run and read 0.52 mV on the fine ramp, where the earlier CI runs saw
-no move on the coarse ramp (0.031 mV), so that figure is good to the coarse step.
+Each lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
+codes that the control logic found when it trained on the model of the same corner. A run this
+short shows no low error rate, and ngspice's devices are silent in transient, so the error rate
+comes from the model. The model puts the symbol error rate below 1e-15 at every corner, by
+extrapolation of its Gaussian tails with the stated noise and jitter (row `ser_estimate`, which
+prints log10 of the rate and gets the bound beside it).
 
-Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
-mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
-codes exchanged between the phases, the model shows the smallest sub-eye closed at every corner
-(-33.2, -35.9 and -21.6 mV in the CI run), and the tt lane made 8 errors in 264 symbols on the
-schematic CTLE (`doc/per_phase_thresholds.md`).
+<!-- results ovaleye begin -->
+Generated by `make results` from the CI run of commit becbac1, `ovaleye/report.json` and `ovaleye/spec/values.csv`. Signoff 1.6c gave the verdict PASS (not a release run), and its spec check took 2,011.5 s. The report's 20 input hashes give the digest bfe915f6a163 (SHA-256 of the sorted lines PATH HASH).
 
-The lane draws 4.80, 4.44 and 5.21 mW at tt, ss_hot and ff_cold, of which the CTLE takes 3.02,
-2.84 and 3.24 mW (`doc/datasheet.md` gives every block, measured from its own supply in the
-lane). The link budget from transmitter to slicer is in `doc/link_budget.md`. The tt lane
-decodes without error with its clock edges moved by up to 60 ps either way
-(`make margin-scan`, `doc/margin_scan.png`). The eyes at the three corners are plotted in
+| Row | Measures | Limit | tt | ss_hot | ff_cold | Reported | Unit | Status |
+|---|---|---|---|---|---|---|---|---|
+| `prbs_typical` | symbol errors, PRBS7 PAM4 at 2 GBd, transistor lane at the typical corner | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `prbs` | symbol errors, PRBS7 PAM4 at 2 GBd, transistor lane | at most 0 | 0 | 0 | 0 | 0 at tt |  | pass |
+| `symbols` | symbols compared with those sent in one transistor lane run (two PRBS7 periods, each pattern position once in each phase) | at least 254 | 264 | 264 | 264 | 264 at tt |  | pass |
+| `eye_height` | smallest of the three sub-eyes at the slicer input, worst phase, differential, transistor lane | at least 30 | 69.026 | 64.339 | 77.538 | 64.339 at ss_hot | mV | pass |
+| `eye_width` | width of that sub-eye at its trained threshold, transistor lane | at least 0.3 | 0.6656 | 0.6289 | 0.7018 | 0.6289 at ss_hot | UI | pass |
+| `energy` | receiver energy per bit, clock buffers and bias included, transistor lane | at most 5 | 1.1996 |  |  | 1.1996 at tt | pJ | pass |
+| `energy_stretch` | receiver energy per bit, stretch, transistor lane | at most 3 | 1.1996 |  |  | 1.1996 at tt | pJ | stretch, met on the schematic |
+| `model_agreement` | model against transistor lane on the smallest sub-eye height, \|model - lane\| / lane | at most 20 | 2.07 | 2.58 | 0.45 | 2.58 at ss_hot | % | pass |
+| `offset_trimmed` | slicer offset after trim, worst of six slicer and DAC pairs, fixed-seed mismatch, transistors | at most 10 | 1 to 3 (10 samples) | 1.25 to 4.25 (10 samples) | 1.75 to 2.5 (10 samples) | 4.25 at ss_hot sample 7 | mV | pass |
+| `offset_untrimmed` | slicer offset before trim, worst of six, reported only, transistors | no limit | 8.5 to 36.5 (10 samples) | 8 to 33.5 (10 samples) | 9.5 to 42.5 (10 samples) | 8.5 at tt sample 1 | mV | stretch, measured on the schematic |
+| `ctle_peaking` | CTLE gain at 1 GHz over its DC gain, transistors | at least 6 | 7.40543 to 7.90591 (3 points) | 8.01042 to 8.61313 (3 points) | 6.79339 to 7.22926 (3 points) | 6.79339 at ff_cold temp=125 | dB | pass |
+| `return_loss` | worst differential return loss from 10 MHz to 1 GHz, pad, ESD and termination included, transistors | at least 10 | 23.0852 to 23.388 (3 points) | 20.5759 to 20.675 (3 points) | 24.1543 to 24.5629 (3 points) | 20.5759 at ss_hot temp=-40 | dB | pass |
+| `training` | time-out flags raised when the control logic trains around the model | at most 0 | 0 | 0 | 0 | 0 at tt |  | pass |
+| `model_eye` | smallest sub-eye of the noiseless PRBS7 eye at the trained thresholds and sampling instants, model estimate | at least 30 | 70.454 | 65.997 | 77.192 | 65.997 at ss_hot | mV | pass |
+| `pda_eye_stretch` | smallest sub-eye by worst-case peak distortion, model estimate with its stated noise and jitter | at least 15 | 28.518 | 21.2 | 32.651 | 21.2 at ss_hot | mV | stretch, met on the schematic |
+| `ser_estimate` | log10 of the symbol error rate at the trained thresholds, model estimate with its stated noise and jitter, reported only | no limit | -354.55 (below 1e-15) | -265.32 (below 1e-15) | -564.68 (below 1e-15) | -354.55 at tt (below 1e-15) |  | stretch, measured on the schematic |
+| `per_phase_gain` | smallest sub-eye with per-phase thresholds less that with one shared set, model, reported only | no limit | 44.284 | 47.498 | 49.102 | 44.284 at tt | mV | stretch, measured on the schematic |
+| `logic_bench` | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `logic_cases` | cases run by the logic bench, the stuck-slicer time-out among them | at least 4 | 15 |  |  | 15 at tt |  | pass |
+| `logic_reset` | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `setup_slack` | worst setup slack of the routed logic over every path group at the slow and the fast corner, the smaller of the two | at least 0 | 0.23 |  |  | 0.23 at tt | ns | pass |
+| `hold_slack` | worst hold slack of the routed logic over every path group at the slow and the fast corner, the smaller of the two | at least 0 | 0.05 |  |  | 0.05 at tt | ns | pass |
+| `route_violations` | detailed-route DRC and antenna violations and unrouted nets of the logic | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `kickback` | largest change of a slicer's threshold at code 64 between the other phase clocked and its clock held low, read in place on a ramp of about 2 mV a step at the slicer pins and again on one of about 0.5 mV where it moved, transistors with the extracted CTLE | at most 2 | 0.02 | 0.009 | 0.518 | 0.518 at ff_cold | mV | pass |
+| `dac_settling` | time for a DAC's differential output to settle within 1 mV after a code step of 127 to 0, 0 to 127 or 127 to 64, worst of the three, against the 116 ns (29 cycles of clk250) after a code change at the pins in which the logic counts no decision, transistors | at most 116 | 48.1673 | 59.3891 | 38.6652 | 59.3891 at ss_hot | ns | pass |
+| `demux_crossing` | least time between a shift-register change and the load edge of its own phase, either way, transistors | at least 200 |  | 229.59 to 237.108 (2 points) | 360.889 to 367.72 (2 points) | 229.59 at ss_hot temp=125 | ps | pass |
+| `demux_words` | demultiplexed words that differ from the pattern sent, transistors | at most 0 |  | 0 at all 2 | 0 at all 2 | 0 at ss_hot temp=-40 |  | pass |
+| `calibration` | calibration time-out flag of the logic on the model's cal residual, sampled where it is largest in the UI, with the DAC transfer and the slicer offsets; the training row holds the whole bring-up | at most 0 | 0 | 0 | 0 | 0 at tt |  | pass |
+| `electrical_violators` | pins of the routed logic over Liberty's maximum slew, capacitance or fanout at the slow or the fast corner, as OpenSTA counts them | at most 0 | 0 |  |  | 0 at tt |  | pass |
+
+| Check | Item | Status | Report |
+|---|---|---|---|
+| lock | files | pass | 0 of 2 locked files are missing or changed |
+| lock | limits | pass | 0 locked limits files of this name are not included |
+| faults | logic_lo_on_lsb | pass | caught by spec:logic_bench: 11 (at most 0) at tt |
+| faults | logic_prbs_errors_cut | pass | caught by spec:logic_bench: 2 (at most 0) at tt |
+| faults | ctle_degeneration_cap_tenth | pass | caught by spec:ctle_peaking: 0.837635 dB (at least 6) at ff_cold temp=-40; 9 values from 0.83764 to 1.4959, 9 outside |
+| faults | cal_gate_pmos_small | pass | caught by spec:calibration: 1 (at most 0) at tt; 3 values from 1 to 1, 3 outside |
+<!-- results ovaleye end -->
+
+<!-- results ctle begin -->
+Generated by `make results` from the CI run of commit becbac1, `ctle/report.json` and `ctle/spec/values.csv`. Signoff 1.6c gave the verdict PASS (not a release run), and its spec check took 46.1 s. The report's 6 input hashes give the digest dba42b691c90 (SHA-256 of the sorted lines PATH HASH).
+
+| Row | Measures | Limit | tt | ss_hot | ff_cold | Reported | Unit | Status |
+|---|---|---|---|---|---|---|---|---|
+| `ctle_peaking` | CTLE gain at 1 GHz over its DC gain, extracted layout loaded by its six slicers | at least 6 | 7.40543 to 7.90591 (3 points) | 8.01042 to 8.61313 (3 points) | 6.79339 to 7.22926 (3 points) | 6.79339 at ff_cold temp=125 | dB | pass |
+| `ctle_current_density` | largest ratio over the drawn CTLE's branches of the branch current at the operating point (Rs at the +400 mV level) to what its cuts and narrowest metal carry, SG13G2 Process Specification section 2.15 at half its 105 C figures for 125 C | at most 1 |  |  | 0.8553 to 0.8821 (3 points) | 0.8821 at ff_cold temp=125 |  | pass |
+
+| Check | Item | Status | Report |
+|---|---|---|---|
+| lock | files | pass | 0 of 2 locked files are missing or changed |
+| lock | limits | pass | 0 locked limits files of this name are not included |
+| drc | ctle | pass | no violation |
+| lvs | ctle | pass | 11 devices and 9 ports match |
+| lvs | `ctle.area_um2` | pass | 6788.21 |
+| pex | ctle | pass | 563.2 fF and 0 resistors of wiring in build/signoff/ctle/netlists/ctle.spice |
+| pex | `ctle.wiring_fF` | pass | 563.246 |
+| spec | corners | pass | tt, ss_hot, ff_cold |
+| faults | ctle_layout_crossed_drains | pass | caught by lvs:ctle: sg13_lv_nmos: 7 in the layout, 6 in the schematic (parallel ones as one); in the layout, port inp also has 1 sg13_lv_nmos gate; in the layout, port outp also has 1 sg13_lv_nmos source/drain; in the layout, port vss also has 1 sg13_lv_nmos body; unmatched nets of the layout: net@(-45.64,25.7) (1 cap_cmim top plate, 1 rppd end, 3 sg13_lv_nmos source/drain); unmatched nets of the schematic: tailp (1 cap_cmim top plate, 1 rppd end, 2 sg13_lv_nmos source/drain) |
+| faults | ctle_load_single_cut | pass | caught by spec:ctle_current_density: 6.5655 (at most 1) at ff_cold temp=125; 3 values from 6.3649 to 6.5655, 3 outside |
+<!-- results ctle end -->
+
+The model's noise is the CTLE's output noise from a `.noise` run on its extracted layout and the
+slicer's input noise during integration, added in power (`doc/datasheet.md` gives both at each
+corner). The jitter, 1 ps rms and 5 ps peak, is an assumption, because the bench clocks carry
+none. The offset rows are ten fixed-seed mismatch samples at each corner. The kickback bench
+reads each threshold on a ramp of about 2 mV a step, and reads a slicer again on a 0.5 mV ramp
+only where it moved, so a corner at which no slicer moved is good to the coarse step.
+
+Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the mid
+slicers about +26 and -24 mV), so the two phases' mid codes differ by many steps.
+`doc/per_phase_thresholds.md` shows what happens with the codes exchanged between the phases, on
+the model and on the tt lane.
+
+The lane's power by block and corner is in `doc/datasheet.md`, measured from each block's own
+supply in the lane, and the link budget from transmitter to slicer is in `doc/link_budget.md`.
+The tt lane decodes without error with its clock edges moved by up to 60 ps either way (`make
+margin-scan`, `doc/margin_scan.png`). The eyes at the three corners are plotted in
 `doc/eyes.png`, the channel's loss in `doc/channel_loss.png` and one bring-up of the logic in
 `doc/training_tt.png`.
 
-The lane bench costs 1.0 to 1.6 CPU seconds per simulated bit in that run, with its time step
-bounded at 50 ps and its eyes read through a cubic spline of the written points, against 1.9 to
-2.0 with a 10 ps bound, and its eyes, widths and energy stay within 1.5 % of a 10 ps run at tt
-and ss_hot (`make lane-step`, `doc/lane_cost.md`). The CI run of commit 9467641 took 32.1 minutes on 8
-cores and 11,972 CPU seconds (3.33 CPU-hours, printed by `.ci/run` at its end), against 55.9
-minutes and 6.6 CPU-hours before the block runs, the offset search, the faults, the flow and the
-lane's step were cut: the unit tests 54 s, the drawn CTLE's sign-off about a minute, the spec
-check of `signoff/ovaleye.toml` 1,669 s and its planted faults 131 s. That is still over the 3
-CPU-hours that a 2-core machine allows in 120 minutes, so `ci_time` stays in `signoff/pending`.
-The 30 offset samples, the three lanes, the flow and the block runs that the model and lane
-benches each make take most of it.
-A second CI run, of commit becbac1, which changes no bench's simulations, gave the same figures
-in 39.0 minutes and 14,259 CPU seconds (3.96 CPU-hours), with the lanes at 1.25 to 1.87 CPU s
-per bit and the flow at 1,814 CPU s, so the CPU time of a run on this shared machine varies by
-about a fifth.
+The lane bench runs with its time step bounded at 50 ps and reads its eyes through a cubic spline
+of the written points, which keeps its eyes, widths and energy within 1.5 % of a 10 ps run at tt
+and ss_hot (`make lane-step`). `doc/lane_cost.md` gives the CPU time of each bench and of whole
+CI runs. A CI run still takes more than the 3 CPU-hours that a 2-core machine allows in 120
+minutes, so `ci_time` stays in `signoff/pending`.
 
 The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in
-`signoff run signoff/ctle.toml`, which signs it off whole (SIGNOFF PASS), and every bench of
-`signoff/ovaleye.toml` simulates its extracted netlist. It covers 6,788 um2 (98 by 70 um) and
-carries 563.2 fF of wiring capacitance, and extraction costs it at most 0.09 dB of peaking. Its
-tails are drawn as a cross-quad, and every branch that carries DC or signal current runs on cut
-arrays and metal sized for its current at ff within the kit's current densities at half their
-105 C figures, which the project's own row `ctle_current_density` checks on the drawn layout
-(largest ratio 0.88, `doc/datasheet.md`). With every cut and strap at its maximum resistance
-peaking at ff_cold and 125 C falls from 6.79 to 6.62 dB (`make via-resistance`).
+`signoff run signoff/ctle.toml`, which signs it off whole, and every bench of
+`signoff/ovaleye.toml` simulates its extracted netlist. Its area and wiring capacitance are in
+the ctle table above. Its tails are drawn as a cross-quad, and every branch that carries DC or
+signal current runs on cut arrays and metal sized for its current at ff within the kit's current
+densities at half their 105 C figures, which the project's own row `ctle_current_density` checks
+on the drawn layout. The peaking with every cut and strap at its maximum resistance is in
+`doc/datasheet.md` (`make via-resistance`).
 
 ![CTLE layout](doc/ctle_layout.png)
 
@@ -138,6 +176,7 @@ checks the tools, calls `make test` and prints its own wall and CPU time at the 
 | `make flow` | Takes ovaleye_ctrl through the kit's stock OpenROAD flow into `build/flow` and prints its slacks, violations and area |
 | `make margin-scan` | Runs the tt lane with both bench clock edges moved by -60, -30, 0, +30 and +60 ps, two at a time, and draws `doc/margin_scan.png` |
 | `make lane-step` | Runs the lane at tt and ss_hot with its time-step bound at 10 ps and at its own 50 ps, four at once (results in `doc/lane_cost.md`) |
+| `make results` | Writes the results tables of this file and `doc/datasheet.md` from `build/signoff` (or `RUN=FOLDER`, with `LABEL='the CI run of commit ...'` naming it) |
 | `make training-table` | Runs the model bench at tt and copies the training table it wrote to `tests/cases/training_tt.txt` |
 | `make lane-exchanged` | Runs the tt lane with the two phases' trained codes exchanged (a study, results in `doc/per_phase_thresholds.md`) |
 | `make crossed` | Runs each block's shortest bench at the crossed corners (results in `doc/crossed_corners.md`) |

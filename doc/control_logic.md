@@ -59,8 +59,8 @@ Every measurement is the same: the codes are set, the settling wait passes, and 
 words are counted. 254 words hold 1016 symbols of each phase, exactly eight pattern periods, so
 a count is the same wherever the pattern starts. One code costs 257 cycles plus the settling
 wait (289 cycles by default, 260 at the shortest wait). The default wait of 32 cycles (128 ns) is
-more than eight DAC time constants at every corner (9.5 ns at ss_hot, `dac_tau_ps` of the model
-bench). Raise it if the DAC is slower.
+more than eight DAC time constants at every corner (`dac_tau_ps` of the model bench, tabled in
+the datasheet). Raise it if the DAC is slower.
 
 | Step | What it does | Normal length (default wait) | Default time-out |
 |---|---|---|---|
@@ -161,10 +161,11 @@ word's wrong bits by halves over three cycles. These registers add one cycle to 
 two to every sweep (three in centring), and a time-out stops its step one cycle after the step reaches it.
 
 `python3 flow/flow.py` (also `make flow`) runs the block through the kit's stock OpenROAD flow
-with `flow/constraint.sdc`. Its run on these sources routed with a worst setup slack of +0.19 ns
-(slow corner, a host read of the register file) and a worst hold slack of +0.06 ns (fast corner,
-cal to calb), each over every path group at both corners, with no slew, capacitance or fanout
-violator and no DRC, antenna or unrouted-net violations.
+with `flow/constraint.sdc`. The results tables give its worst setup and hold slack over every
+path group at both corners and its violation counts, and the datasheet gives each corner's slack
+and the area. In the CI run of commit becbac1 the worst setup path ran at the slow corner from
+the register address (reg_addr) into the code override registers, and the worst hold path at the
+fast corner from cal to calb.
 
 ## Verification
 

@@ -20,7 +20,9 @@ The first two are locked corners moved by `signoff sim --at` for the sign-off de
 ctle, demux, offset). Give each parameter its own `--at` (`--at temp=125 --at vdd=1.14`),
 because a comma makes a sweep of one parameter and `--at temp=125,vdd=1.14` is refused. Note
 that ss_hot at -40 C is already a point of the rows ctle_peaking, return_loss and
-demux_crossing, so those three cases only repeat them.
+demux_crossing, so those three cases only repeat them. The sweep runs the CTLE's schematic, while
+the rows simulate its extracted layout, so the ctle and input figures at that point differ a little
+from the results tables.
 
 A signoff corner can't swap the passives against the transistors, and the block decks of
 benches/blocks are not signoff benches, so `benches/crossed.py` writes its own header for the

@@ -2,12 +2,13 @@
 
 Ovaleye receives 2 GBd PAM4 (4 Gb/s) on one differential lane. The analog lane, rx_lane, is
 terminated on chip, equalized by one CTLE stage and sampled at half rate by two phases of three
-StrongARM slicers, each with its own 7-bit threshold DAC, and it delivers a 16-bit word at
-250 MHz. The control logic, ovaleye_ctrl, joins two lane words into a 32-bit word at 125 MHz,
+StrongARM slicers, each with its own 7-bit threshold DAC, and it delivers a 16-bit word at 250
+MHz. The control logic, ovaleye_ctrl, joins two lane words into a 32-bit word at 125 MHz,
 calibrates each slicer's zero and centres each phase's own three thresholds. Every figure below
-names the run that made it. The CTLE is drawn, and every lane and block figure simulates its
-extracted layout (capacitance only) with the other blocks' schematics. The control logic is
-placed and routed by the kit's stock OpenROAD flow.
+names the run that made it, and the sign-off rows are in the results tables, which `make
+results` writes from the sign-off reports. The CTLE is drawn, and every lane and block figure
+simulates its extracted layout (capacitance only) with the other blocks' schematics. The control
+logic is placed and routed by the kit's stock OpenROAD flow.
 
 ## Operating conditions
 
@@ -66,8 +67,9 @@ on clk250 a whole phase-1 period before phase 0 loads on load0.
 
 The DAC sets refp - refn of its slicer's reference pair. The step per code comes from the
 operating points of `benches/blocks/dac_transfer.sp` (128 codes, one DAC loaded by a slicer),
-and the time constant from a step of the code from 64 to 127 and back, as the model bench runs
-it at each corner.
+and the time constant from a step of the code from 64 to 127 and back. The figures below and in
+the next table come from the model bench of the CI run of commit becbac1, which runs the deck at
+each corner.
 
 | Corner | Step per code | Zero at code 64 | Time constant |
 |---|---|---|---|
@@ -84,13 +86,14 @@ takes the mean gain for every code.
 
 | Corner | Slicer gain, six slicers | Mean | Threshold step per code |
 |---|---|---|---|
-| tt | 1.05 to 1.17 | 1.10 | 4.35 mV |
-| ss_hot | 1.16 to 1.24 | 1.20 | 4.77 mV |
-| ff_cold | 0.98 to 1.12 | 1.05 | 4.10 mV |
+| tt | 1.05 to 1.17 | 1.11 | 4.38 mV |
+| ss_hot | 1.18 to 1.26 | 1.21 | 4.84 mV |
+| ff_cold | 0.98 to 1.10 | 1.04 | 4.05 mV |
 
 The lane's slicers carry fixed offsets from delvto shifts in the lane deck, and the codes that
-the logic trains around them are tabled in `doc/per_phase_thresholds.md`. The step leaves 3.6 to 4.5 mV at the
-locked corners but spreads from 3.28 to 4.75 mV at the crossed corners (`doc/crossed_corners.md`).
+the logic trains around them are tabled in `doc/per_phase_thresholds.md`. The step leaves 3.6 to
+4.5 mV at the locked corners but spreads from 3.28 to 4.75 mV at the crossed corners
+(`doc/crossed_corners.md`).
 
 ## Control logic
 
@@ -136,7 +139,7 @@ The bring-up starts when reset is released, or on a restart:
 
 A time-out raises its flag, releases cal and stops the sequence. A bring-up on the model takes
 140,354, 141,762 and 141,762 cycles (0.56 to 0.57 ms) at ff_cold, tt and ss_hot
-(`training_cycles` of the model bench).
+(`training_cycles` of the model bench in the CI run of commit becbac1).
 
 `make flow` takes ovaleye_ctrl through the kit's stock OpenROAD flow (`flow/flow.py`,
 `flow/config.mk`, `flow/constraint.sdc`), timed at the slow (1.08 V, 125 C) and fast (1.32 V,
@@ -148,7 +151,8 @@ flow reports each corner's paths and worst slack on its own (`flow/corner_report
 must agree with the finish report and the flow's metrics. Global routing derates Metal2 by 0.75
 and Metal3 by 0.5, so vertical wires go to Metal4 and leave Metal2 to the pins' Via1 landings,
 which halves detailed routing's first-pass violations and its CPU time. The flow of the CI run of
-commit 9467641 gave:
+commit becbac1 gave the figures below. Its worst slacks and violation counts are also rows of the
+results tables.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
@@ -162,7 +166,7 @@ commit 9467641 gave:
 | Cells (without fill) | 5,640 |
 | Cell area | 87,650 um2 |
 | Core area | 171,270 um2 |
-| Run time | 933 s wall, 1,635 s CPU, 2 threads, beside the other benches |
+| Run time | 1,049 s wall, 1,814 s CPU, 2 threads, beside the other benches |
 
 `doc/training_tt.png` plots the six codes through one bring-up at tt.
 
@@ -177,10 +181,10 @@ The lane places the bench edges that much ahead of the model's sampling instant.
 |---|---|---|
 | tt | 149.6 ps | 453 ps |
 | ss_hot | 210.0 ps | 643 ps |
-| ff_cold | 110.6 ps | 333 ps |
+| ff_cold | 110.7 ps | 333 ps |
 
-The delays come from the lane bench's own runs of the deck at each corner; the times from
-edge to q come from the slicer's block runs.
+The delays come from the model and lane benches' own runs of the deck in the CI run of commit
+becbac1. The times from edge to q come from the slicer's block runs.
 
 ## CTLE layout
 
@@ -215,28 +219,28 @@ lies outside this layout, and rx_lane and the ctle and input benches carry it as
 
 | Figure | Value | Source |
 |---|---|---|
-| Area (ctle.area_um2) | 6,788 um2 (98 by 70 um) | `signoff run signoff/ctle.toml` |
-| Wiring capacitance (ctle.wiring_fF) | 563.2 fF | same run, Magic's extraction, capacitance only |
+| Outline | 98 by 70 um | `build/layout/ctle.gds`; the area (`ctle.area_um2`) is in the ctle results table |
+| Wiring capacitance (`ctle.wiring_fF`) | ctle results table | Magic's extraction in `signoff run signoff/ctle.toml`, capacitance only |
 | of which ibias to vss | 176 fF | extracted netlist; the bias bus runs the width of the tail rows under the widened vss straps |
 | outp to tailn, outn to tailp | 32.5 and 31.7 fF | extracted netlist; mostly the input pair's drain and source columns side by side in each device |
 | outp to outn | 19.1 fF | extracted netlist |
-| DRC (kit KLayout deck), LVS (Magic and netgen) | 0 errors, match | `signoff run signoff/ctle.toml`, verdict SIGNOFF PASS |
+| DRC (kit KLayout deck), LVS (Magic and netgen) | ctle results table | `signoff run signoff/ctle.toml` |
 
 Peaking at 1 GHz over DC gain, and each tail's lowest drain voltage on the +-400 mV PAM4
 staircase, loaded by the six slicer schematics and the 30 fF route estimate
-(`signoff sim signoff/ctle.toml ctle` with and without `--schematic`). The CI run's
-`signoff run signoff/ctle.toml` gave the same extracted peaking at every point:
+(`signoff sim signoff/ctle.toml ctle` with and without `--schematic`). The extracted columns
+come from the ctle bench of `signoff/ctle.toml` in the CI run of commit becbac1:
 
 | Corner | Temperature | Peaking, schematic | Peaking, extracted | Lowest tail, extracted |
 |---|---|---|---|---|
 | tt | -40 C | 7.92 dB | 7.91 dB | 0.285 V |
 | tt | 27 C | 7.77 dB | 7.74 dB | 0.317 V |
 | tt | 125 C | 7.45 dB | 7.41 dB | 0.367 V |
-| ss_hot | -40 C | 8.67 dB | 8.61 dB | 0.235 V |
+| ss_hot | -40 C | 8.67 dB | 8.61 dB | 0.236 V |
 | ss_hot | 27 C | 8.49 dB | 8.42 dB | 0.265 V |
-| ss_hot | 125 C | 8.10 dB | 8.01 dB | 0.311 V |
+| ss_hot | 125 C | 8.10 dB | 8.01 dB | 0.312 V |
 | ff_cold | -40 C | 7.20 dB | 7.23 dB | 0.337 V |
-| ff_cold | 27 C | 7.06 dB | 7.08 dB | 0.370 V |
+| ff_cold | 27 C | 7.06 dB | 7.08 dB | 0.371 V |
 | ff_cold | 125 C | 6.79 dB | 6.79 dB | 0.421 V |
 
 Extraction costs at most 0.09 dB of peaking (ss_hot): the outputs gain about 30 fF a side of
@@ -268,9 +272,8 @@ included. The row `ctle_current_density` holds the largest ratio of current to l
 A contact's current is shared equally among its group, and the device generators' own
 finger columns are not probed.
 
-The figures at ff_cold and 125 C, where the ratio is highest (`signoff sim signoff/ctle.toml
-current --corner ff_cold`, drawn layout; each line stands for both sides where the layout is
-symmetric):
+The figures at ff_cold and 125 C, where the ratio is highest, from bench `current` in the CI run
+of commit becbac1 (drawn layout; each line stands for both sides where the layout is symmetric):
 
 | Branch | Current | Cuts | Narrowest metal | Limit at 125 C | Ratio |
 |---|---|---|---|---|---|
@@ -290,9 +293,9 @@ symmetric):
 | Cs lower plates to tailn | 1.31 mA | 20 via4 | 2.40 um metal5 | 2.40 mA | 0.55 |
 | Cs upper plates to tailp | 1.31 mA | 6 TopVia1, 12 via4 | 2.40 um metal5, 3.40 um TopMetal1 | 2.40 mA | 0.55 |
 
-The largest ratio is 0.88 at 125 C (the vss riser), 0.87 at 27 C and 0.86 at -40 C. The
-planted fault `ctle_load_single_cut` leaves one via2 under each load's lower head and must
-fail the row.
+The largest ratio at each temperature is the row `ctle_current_density` of the ctle results
+table, and at 125 C it is the vss riser's. The planted fault `ctle_load_single_cut` leaves one
+via2 under each load's lower head and must fail the row.
 
 ### Via and strap resistance
 
@@ -315,26 +318,25 @@ fc10808, outside CI.
 ## Power
 
 Power of each block type comes from the transistor lane itself. The lane bench feeds each of
-rx_lane's supplies from a source of its own at the corner's vdd and averages each source's
-power over the compared window (10 ns to the end less one UI), which `lane.power_ctle_mw` and
-its siblings print (`model/ovaleye/measure.py`, `block_power_mw`). The figures below come from
-`signoff sim signoff/ovaleye.toml lane --corner CORNER` on the released sources (CTLE
-extracted, every other block schematic, the logic's trained codes, PRBS7 PAM4 through channel
-and pads). The sum of the sources equals the single-source energy of the earlier runs to within
-0.00003 %.
+rx_lane's supplies from a source of its own at the corner's vdd and averages each source's power
+over the compared window (10 ns to the end less one UI), which `lane.power_ctle_mw` and its
+siblings print (`model/ovaleye/measure.py`, `block_power_mw`). The figures below come from the
+lane bench of the CI run of commit becbac1 at each corner (CTLE extracted, every other block
+schematic, the logic's trained codes, PRBS7 PAM4 through channel and pads). The sum of the
+sources equals the single-source energy of the earlier runs to within 0.00003 %.
 
 | Block (supply) | Count | tt | ss_hot | ff_cold | Each at tt |
 |---|---|---|---|---|---|
 | ctle, with the 20 uA bias (vdd_ctle) | 1 | 3.021 mW | 2.839 mW | 3.237 mW | 3.021 mW |
 | thr_dac (vdd_dac) | 6 | 0.282 mW | 0.248 mW | 0.319 mW | 0.047 mW |
 | slicer (vdd_slicer) | 6 | 0.714 mW | 0.654 mW | 0.779 mW | 0.119 mW |
-| therm2gray (vdd_gray) | 2 | 0.0141 mW | 0.0135 mW | 0.0149 mW | 0.007 mW |
-| demux4 (vdd_demux) | 4 | 0.234 mW | 0.209 mW | 0.262 mW | 0.058 mW |
-| clkbuf (vdd_clkbuf) | 2 | 0.431 mW | 0.385 mW | 0.481 mW | 0.215 mW |
-| clkdiv4 (vdd_divider) | 1 | 0.103 mW | 0.094 mW | 0.114 mW | 0.103 mW |
+| therm2gray (vdd_gray) | 2 | 0.0142 mW | 0.0135 mW | 0.0149 mW | 0.007 mW |
+| demux4 (vdd_demux) | 4 | 0.234 mW | 0.210 mW | 0.263 mW | 0.059 mW |
+| clkbuf (vdd_clkbuf) | 2 | 0.430 mW | 0.385 mW | 0.480 mW | 0.215 mW |
+| clkdiv4 (vdd_divider) | 1 | 0.104 mW | 0.094 mW | 0.114 mW | 0.104 mW |
 | pad_esd rail (vdd_esd) | 2 | under 0.1 uW | under 0.1 uW | under 0.1 uW | |
 | Whole lane | | 4.80 mW | 4.44 mW | 5.21 mW | |
-| Energy per bit at 4 Gb/s | | 1.20 pJ | 1.11 pJ | 1.30 pJ | |
+| Energy per bit at 4 Gb/s | | row `energy` | 1.11 pJ | 1.30 pJ | |
 
 The CTLE takes 63 % of the lane at tt. The clock buffers, which drive three slicers, two
 demultiplexers and the divider each, take 9 %. rx_term draws nothing from the supply,
@@ -342,56 +344,98 @@ and the ESD rail carries only diode leakage and the displacement current of the 
 
 ## Results
 
-All figures below come from the CI run of commit 9467641 (`.ci/run` on a clean clone with an
-empty HOME), in which both configurations ended SIGNOFF PASS. The lane and model figures at tt
-also equal those of `signoff sim` runs of the same sources. Every bench
-simulates the CTLE's extracted layout (capacitance only) and the other blocks' schematics with
-their estimated wire loads. `.ci/run` runs `signoff run signoff/ctle.toml` and `signoff run
-signoff/ovaleye.toml` whole. Each lane run compares 264 symbols of PRBS7 PAM4 sent
-through the channel and pads, with the six codes that the control logic found when it trained
-on the model of the same corner. A run this short shows no low error rate, and ngspice's
-devices are silent in transient.
+The tables below are written by `make results` from the reports of a whole `signoff run` of each
+configuration, as `.ci/run` makes them on a clean clone with an empty HOME. Every bench simulates
+the CTLE's extracted layout (capacitance only) and the other blocks' schematics with their
+estimated wire loads. Where a row runs at several temperatures or mismatch samples, its cell gives
+the least and the greatest at that corner, and the Reported column is the figure and place that
+signoff gives for the row (its worst against the limit, or its first value for a row with no
+limit).
 
-| Figure | Limit | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|
-| Symbol errors | 0 | 0 of 264 | 0 of 264 | 0 of 264 | transistor lane, CTLE extracted |
-| Smallest sub-eye at the slicer input | at least 30 mV | 69.0 mV | 64.3 mV | 77.5 mV | transistor lane, CTLE extracted |
-| Its width at the trained threshold | at least 0.3 UI | 0.67 UI | 0.63 UI | 0.70 UI | transistor lane, CTLE extracted |
-| Receiver energy, clock buffers and bias included | at most 5 pJ/bit at tt | 1.20 pJ/bit | 1.11 pJ/bit | 1.30 pJ/bit | transistor lane, CTLE extracted |
-| Model against lane, smallest sub-eye | at most 20 % | 2.1 % | 2.6 % | 0.5 % | model and transistor lane |
-| Time-out flags when the logic trains on the model | 0 | 0 | 0 | 0 | RTL in Icarus on the model |
-| Calibration time-out flag, cal residual taken where it is largest | 0 (own row) | 0 | 0 | 0 | RTL in Icarus on the model, `benches/lane.py calibration` |
-| Model's noiseless PRBS7 sub-eye | at least 30 mV | 70.5 mV | 66.0 mV | 77.2 mV | model fed by block runs, CTLE extracted |
-| Worst-case sub-eye by peak distortion, 14 x noise, 1 ps rms and 5 ps peak jitter | at least 15 mV (stretch) | 28.5 mV | 21.2 mV | 32.7 mV | model |
-| log10 of the symbol error rate, same noise and jitter | reported | -355 | -265 | -565 | model estimate |
-| Per-phase thresholds against one shared set | reported | 44.3 mV | 47.5 mV | 49.1 mV | model |
-| Slicer offset after trim, worst of six and of 10 samples | at most 10 mV | 3.0 mV | 4.25 mV | 2.5 mV | schematic, `benches/offset.sp` |
-| Slicer offset before trim, worst of six and of 10 samples | reported | 36.5 mV | 33.5 mV | 42.5 mV | schematic, `benches/offset.sp` |
-| CTLE peaking at 1 GHz, worst of -40, 27, 125 C | at least 6 dB | 7.41 dB | 8.01 dB | 6.79 dB | extracted layout, `benches/ctle.sp` |
-| CTLE current over its limit, worst branch, ff at -40, 27, 125 C | at most 1 (own row) | | | 0.88 | drawn layout and extracted operating point, `benches/ctle_current.py` |
-| Differential return loss to 1 GHz, worst of -40, 27, 125 C | at least 10 dB | 23.1 dB | 20.6 dB | 24.2 dB | CTLE extracted, `benches/input.sp` |
-| Shift-register change to its load edge, worst of -40 and 125 C | at least 200 ps | | 229.6 ps | 360.9 ps | schematic, `benches/demux.sp` |
-| Logic bench: failed checks, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 15, 0 | | | RTL in Icarus, `benches/logic.py` |
-| DAC settling to 1 mV after a full-scale code step | at most 116 ns (own row) | 48.2 ns | 59.4 ns | 38.7 ns | schematic, `benches/dac_settling.sp` |
-| Slicer threshold change, other phase clocked against stopped, code 64 | at most 2 mV (own row) | 0.020 mV | 0.009 mV | 0.52 mV | CTLE extracted, `benches/kickback.py` |
-| Logic setup slack, worst over every path group at the slow and fast corners, 5 % derate | at least 0 | +0.23 ns (slow; +1.19 ns at fast) | | | stock OpenROAD flow, `flow/flow.py` |
-| Logic hold slack, same | at least 0 | +0.05 ns (fast; +0.28 ns at slow) | | | same run |
-| Routed logic: DRC, antenna and unrouted-net violations | 0 | 0 | | | same run |
-| Routed logic: slew, capacitance and fanout violators at either corner | 0 (own row) | 0 | | | same run |
+Each lane run compares 264 symbols of PRBS7 PAM4 sent through the channel and pads, with the six
+codes that the control logic found when it trained on the model of the same corner. A run this
+short shows no low error rate, and ngspice's devices are silent in transient. The model puts the
+symbol error rate below 1e-15 at every corner, by extrapolation of its Gaussian tails with the
+stated noise and jitter (row `ser_estimate`, which prints log10 of the rate).
 
-The noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316 and
-247 uV rms) and the slicer's input noise during integration (731, 810 and 699 uV rms), added in
-power. The jitter is an assumption, because the bench clocks carry none. The offset figures are
-ten fixed-seed mismatch samples at each corner. The kickback bench reads each threshold on a
-ramp of about 2 mV a step and reads a slicer again on a 0.5 mV ramp only where it moved. At
-ff_cold p1 mid moved in this run and read 0.52 mV on the fine ramp, where the earlier CI runs saw
-no move on the coarse ramp (0.031 mV), so that figure is good to the coarse step.
+<!-- results ovaleye begin -->
+Generated by `make results` from the CI run of commit becbac1, `ovaleye/report.json` and `ovaleye/spec/values.csv`. Signoff 1.6c gave the verdict PASS (not a release run), and its spec check took 2,011.5 s. The report's 20 input hashes give the digest bfe915f6a163 (SHA-256 of the sorted lines PATH HASH).
 
-Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the
-mid slicers +26 and -24 mV), so the two phases' mid codes differ by 10 to 12 steps. With the
-codes exchanged between the phases, the model shows the smallest sub-eye closed at every corner
-(-33.2, -35.9 and -21.6 mV in the CI run), and the tt lane made 8 errors in 264 symbols on the
-schematic CTLE (`doc/per_phase_thresholds.md`).
+| Row | Measures | Limit | tt | ss_hot | ff_cold | Reported | Unit | Status |
+|---|---|---|---|---|---|---|---|---|
+| `prbs_typical` | symbol errors, PRBS7 PAM4 at 2 GBd, transistor lane at the typical corner | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `prbs` | symbol errors, PRBS7 PAM4 at 2 GBd, transistor lane | at most 0 | 0 | 0 | 0 | 0 at tt |  | pass |
+| `symbols` | symbols compared with those sent in one transistor lane run (two PRBS7 periods, each pattern position once in each phase) | at least 254 | 264 | 264 | 264 | 264 at tt |  | pass |
+| `eye_height` | smallest of the three sub-eyes at the slicer input, worst phase, differential, transistor lane | at least 30 | 69.026 | 64.339 | 77.538 | 64.339 at ss_hot | mV | pass |
+| `eye_width` | width of that sub-eye at its trained threshold, transistor lane | at least 0.3 | 0.6656 | 0.6289 | 0.7018 | 0.6289 at ss_hot | UI | pass |
+| `energy` | receiver energy per bit, clock buffers and bias included, transistor lane | at most 5 | 1.1996 |  |  | 1.1996 at tt | pJ | pass |
+| `energy_stretch` | receiver energy per bit, stretch, transistor lane | at most 3 | 1.1996 |  |  | 1.1996 at tt | pJ | stretch, met on the schematic |
+| `model_agreement` | model against transistor lane on the smallest sub-eye height, \|model - lane\| / lane | at most 20 | 2.07 | 2.58 | 0.45 | 2.58 at ss_hot | % | pass |
+| `offset_trimmed` | slicer offset after trim, worst of six slicer and DAC pairs, fixed-seed mismatch, transistors | at most 10 | 1 to 3 (10 samples) | 1.25 to 4.25 (10 samples) | 1.75 to 2.5 (10 samples) | 4.25 at ss_hot sample 7 | mV | pass |
+| `offset_untrimmed` | slicer offset before trim, worst of six, reported only, transistors | no limit | 8.5 to 36.5 (10 samples) | 8 to 33.5 (10 samples) | 9.5 to 42.5 (10 samples) | 8.5 at tt sample 1 | mV | stretch, measured on the schematic |
+| `ctle_peaking` | CTLE gain at 1 GHz over its DC gain, transistors | at least 6 | 7.40543 to 7.90591 (3 points) | 8.01042 to 8.61313 (3 points) | 6.79339 to 7.22926 (3 points) | 6.79339 at ff_cold temp=125 | dB | pass |
+| `return_loss` | worst differential return loss from 10 MHz to 1 GHz, pad, ESD and termination included, transistors | at least 10 | 23.0852 to 23.388 (3 points) | 20.5759 to 20.675 (3 points) | 24.1543 to 24.5629 (3 points) | 20.5759 at ss_hot temp=-40 | dB | pass |
+| `training` | time-out flags raised when the control logic trains around the model | at most 0 | 0 | 0 | 0 | 0 at tt |  | pass |
+| `model_eye` | smallest sub-eye of the noiseless PRBS7 eye at the trained thresholds and sampling instants, model estimate | at least 30 | 70.454 | 65.997 | 77.192 | 65.997 at ss_hot | mV | pass |
+| `pda_eye_stretch` | smallest sub-eye by worst-case peak distortion, model estimate with its stated noise and jitter | at least 15 | 28.518 | 21.2 | 32.651 | 21.2 at ss_hot | mV | stretch, met on the schematic |
+| `ser_estimate` | log10 of the symbol error rate at the trained thresholds, model estimate with its stated noise and jitter, reported only | no limit | -354.55 (below 1e-15) | -265.32 (below 1e-15) | -564.68 (below 1e-15) | -354.55 at tt (below 1e-15) |  | stretch, measured on the schematic |
+| `per_phase_gain` | smallest sub-eye with per-phase thresholds less that with one shared set, model, reported only | no limit | 44.284 | 47.498 | 49.102 | 44.284 at tt | mV | stretch, measured on the schematic |
+| `logic_bench` | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `logic_cases` | cases run by the logic bench, the stuck-slicer time-out among them | at least 4 | 15 |  |  | 15 at tt |  | pass |
+| `logic_reset` | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `setup_slack` | worst setup slack of the routed logic over every path group at the slow and the fast corner, the smaller of the two | at least 0 | 0.23 |  |  | 0.23 at tt | ns | pass |
+| `hold_slack` | worst hold slack of the routed logic over every path group at the slow and the fast corner, the smaller of the two | at least 0 | 0.05 |  |  | 0.05 at tt | ns | pass |
+| `route_violations` | detailed-route DRC and antenna violations and unrouted nets of the logic | at most 0 | 0 |  |  | 0 at tt |  | pass |
+| `kickback` | largest change of a slicer's threshold at code 64 between the other phase clocked and its clock held low, read in place on a ramp of about 2 mV a step at the slicer pins and again on one of about 0.5 mV where it moved, transistors with the extracted CTLE | at most 2 | 0.02 | 0.009 | 0.518 | 0.518 at ff_cold | mV | pass |
+| `dac_settling` | time for a DAC's differential output to settle within 1 mV after a code step of 127 to 0, 0 to 127 or 127 to 64, worst of the three, against the 116 ns (29 cycles of clk250) after a code change at the pins in which the logic counts no decision, transistors | at most 116 | 48.1673 | 59.3891 | 38.6652 | 59.3891 at ss_hot | ns | pass |
+| `demux_crossing` | least time between a shift-register change and the load edge of its own phase, either way, transistors | at least 200 |  | 229.59 to 237.108 (2 points) | 360.889 to 367.72 (2 points) | 229.59 at ss_hot temp=125 | ps | pass |
+| `demux_words` | demultiplexed words that differ from the pattern sent, transistors | at most 0 |  | 0 at all 2 | 0 at all 2 | 0 at ss_hot temp=-40 |  | pass |
+| `calibration` | calibration time-out flag of the logic on the model's cal residual, sampled where it is largest in the UI, with the DAC transfer and the slicer offsets; the training row holds the whole bring-up | at most 0 | 0 | 0 | 0 | 0 at tt |  | pass |
+| `electrical_violators` | pins of the routed logic over Liberty's maximum slew, capacitance or fanout at the slow or the fast corner, as OpenSTA counts them | at most 0 | 0 |  |  | 0 at tt |  | pass |
+
+| Check | Item | Status | Report |
+|---|---|---|---|
+| lock | files | pass | 0 of 2 locked files are missing or changed |
+| lock | limits | pass | 0 locked limits files of this name are not included |
+| faults | logic_lo_on_lsb | pass | caught by spec:logic_bench: 11 (at most 0) at tt |
+| faults | logic_prbs_errors_cut | pass | caught by spec:logic_bench: 2 (at most 0) at tt |
+| faults | ctle_degeneration_cap_tenth | pass | caught by spec:ctle_peaking: 0.837635 dB (at least 6) at ff_cold temp=-40; 9 values from 0.83764 to 1.4959, 9 outside |
+| faults | cal_gate_pmos_small | pass | caught by spec:calibration: 1 (at most 0) at tt; 3 values from 1 to 1, 3 outside |
+<!-- results ovaleye end -->
+
+<!-- results ctle begin -->
+Generated by `make results` from the CI run of commit becbac1, `ctle/report.json` and `ctle/spec/values.csv`. Signoff 1.6c gave the verdict PASS (not a release run), and its spec check took 46.1 s. The report's 6 input hashes give the digest dba42b691c90 (SHA-256 of the sorted lines PATH HASH).
+
+| Row | Measures | Limit | tt | ss_hot | ff_cold | Reported | Unit | Status |
+|---|---|---|---|---|---|---|---|---|
+| `ctle_peaking` | CTLE gain at 1 GHz over its DC gain, extracted layout loaded by its six slicers | at least 6 | 7.40543 to 7.90591 (3 points) | 8.01042 to 8.61313 (3 points) | 6.79339 to 7.22926 (3 points) | 6.79339 at ff_cold temp=125 | dB | pass |
+| `ctle_current_density` | largest ratio over the drawn CTLE's branches of the branch current at the operating point (Rs at the +400 mV level) to what its cuts and narrowest metal carry, SG13G2 Process Specification section 2.15 at half its 105 C figures for 125 C | at most 1 |  |  | 0.8553 to 0.8821 (3 points) | 0.8821 at ff_cold temp=125 |  | pass |
+
+| Check | Item | Status | Report |
+|---|---|---|---|
+| lock | files | pass | 0 of 2 locked files are missing or changed |
+| lock | limits | pass | 0 locked limits files of this name are not included |
+| drc | ctle | pass | no violation |
+| lvs | ctle | pass | 11 devices and 9 ports match |
+| lvs | `ctle.area_um2` | pass | 6788.21 |
+| pex | ctle | pass | 563.2 fF and 0 resistors of wiring in build/signoff/ctle/netlists/ctle.spice |
+| pex | `ctle.wiring_fF` | pass | 563.246 |
+| spec | corners | pass | tt, ss_hot, ff_cold |
+| faults | ctle_layout_crossed_drains | pass | caught by lvs:ctle: sg13_lv_nmos: 7 in the layout, 6 in the schematic (parallel ones as one); in the layout, port inp also has 1 sg13_lv_nmos gate; in the layout, port outp also has 1 sg13_lv_nmos source/drain; in the layout, port vss also has 1 sg13_lv_nmos body; unmatched nets of the layout: net@(-45.64,25.7) (1 cap_cmim top plate, 1 rppd end, 3 sg13_lv_nmos source/drain); unmatched nets of the schematic: tailp (1 cap_cmim top plate, 1 rppd end, 2 sg13_lv_nmos source/drain) |
+| faults | ctle_load_single_cut | pass | caught by spec:ctle_current_density: 6.5655 (at most 1) at ff_cold temp=125; 3 values from 6.3649 to 6.5655, 3 outside |
+<!-- results ctle end -->
+
+The model's noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316
+and 247 uV rms at tt, ss_hot and ff_cold) and the slicer's input noise during integration (731,
+810 and 699 uV rms), added in power, as the model bench of the CI run of commit becbac1 printed
+them. The jitter, 1 ps rms and 5 ps peak, is an assumption, because the bench clocks carry none.
+The offset rows are ten fixed-seed mismatch samples at each corner. The kickback bench reads each
+threshold on a ramp of about 2 mV a step, and reads a slicer again on a 0.5 mV ramp only where it
+moved, so a corner at which no slicer moved is good to the coarse step.
+
+Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets, so the
+two phases' mid codes differ by many steps. `doc/per_phase_thresholds.md` gives the codes and
+what the model and the tt lane show with the codes exchanged between the phases.
 
 ![Eyes at the slicer input](eyes.png)
 
@@ -405,27 +449,22 @@ The link budget from the transmitter to the slicer, item by item, is in `doc/lin
 
 `make margin-scan` runs the tt lane with both bench clock edges moved by -60, -30, 0, +30 and
 +60 ps and measures each eye at the moved instant. Every run decoded its 264 symbols without
-error, and the smallest sub-eye stayed between 69.5 and 74.1 mV. The model's noiseless sub-eye
-holds the specification's 30 mV from -158 to +161 ps (the curve above). The scan was run once,
-with signoff's own CTLE extraction and the sparse solver, which give the same lane figures as
-the released settings (`doc/design_review.rst`, row 2).
+error (`doc/design_review.rst`, row 2, gives each run's figures). The model's noiseless sub-eye
+holds the specification's 30 mV from -158 to +161 ps (the curve above), so the scanned 60 ps
+leaves about 100 ps on either side. The scan was run once, with signoff's own CTLE extraction and
+the sparse solver, which give the same lane figures as the released settings.
 
 ## Simulation cost
 
 The lane bench simulates 149 ns of the whole lane on one thread. Merging the extracted CTLE's
-parallel fingers (`layout/merge_fingers.awk`, 7 devices where Magic's netlist holds 186) and
-solving with KLU brought it from 2.9 to 3.2 CPU seconds per simulated bit to 1.9 to 2.0, without
-changing a figure. A 50 ps bound on its time step, with the eyes read through a cubic spline of
-the written points, brought it to 1.0 to 1.6 in the runs above, and keeps the eyes, widths and
-energy within 1.5 % of a 10 ps run at tt and ss_hot (`make lane-step`, `doc/lane_cost.md`).
-The block runs hold only what their figures need (one slicer load of m=6 on the front end, the
-in-place slicer deck without the demultiplexers, an offset search of 18 transients), the cal
-gate's fault aims at the short calibration bench, and the flow routes in half the CPU time. The
-CI run of commit 9467641 took 32.1 minutes on 8 cores and 3.33 CPU-hours (the spec check
-1,669 s, the planted faults 131 s), against 55.9 minutes and 6.6 CPU-hours before, and still
-over the 3 CPU-hours that a 2-core machine allows in 120 minutes.
+parallel fingers (`layout/merge_fingers.awk`, 7 devices where Magic's netlist holds 186), solving
+with KLU and a 50 ps bound on its time step, with the eyes read through a cubic spline of the
+written points, cut its cost without moving a figure beyond 1.5 % of a 10 ps run (`make
+lane-step`). The block runs hold only what their figures need, the cal gate's fault aims at the
+short calibration bench, and the flow routes in half the CPU time. `doc/lane_cost.md` gives the
+CPU time of each bench and of whole CI runs, which still exceed the 3 CPU-hours that a 2-core
+machine allows in 120 minutes.
 
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where
 only the DAC step leaves its planned range.
-

@@ -1,10 +1,10 @@
 # Front-end equalization
 
 The front end is equalized by one source-degenerated CTLE stage behind a 0.3 m channel. The channel
-loses 8.0 dB at the 1 GHz Nyquist frequency with the pads excluded (model), and the CTLE gives 7.76 dB
-of peaking at 1 GHz at tt and 27 C (schematic, CTLE bench). The transistor lane at tt then reads a
-smallest sub-eye of 70.0 mV at the slicer input, 0.69 UI wide at its trained threshold (schematic lane,
-from the whole `signoff run signoff/ovaleye.toml` whose results the README lists).
+loses 8.0 dB at the 1 GHz Nyquist frequency with the pads excluded (model). The CTLE's peaking at
+1 GHz (row `ctle_peaking`) and the transistor lane's smallest sub-eye at the slicer input and its
+width at the trained threshold (rows `eye_height` and `eye_width`) are in the results tables of the
+README.
 
 ## Channel
 
@@ -43,29 +43,28 @@ change the channel, edit model/ovaleye/channel.py, run `python3 spice/gen_channe
 
 | Device | Size |
 |---|---|
-| Rs (R3, rppd, w 2 um) | l 2.0 um, about 295 ohm |
-| Cs (C1, cap_cmim) | 40 um by 40 um, about 2.4 pF |
+| Rs (R3, rppd) | w 4 um, l 4.27 um |
+| Cs (C1, cap_cmim) | four units of 20 um by 20 um, about 2.46 pF |
 | Loads (R1, R2, rppd) | w 4 um, l 2.3 um |
 | Tails (M2, M3) | 62 reference units |
 
 Rs carries no DC current, so Rs and Cs set the zero and the peaking without moving the working point
-(output common mode 0.99 V and 3.03 mW at tt and 27 C). The project holds no sweep of Rs and Cs, so the
-sizes are judged by the CTLE bench and the lane alone.
+(output common mode 0.99 V at tt and 27 C, and the CTLE's power in the lane is in the datasheet). The
+project holds no sweep of Rs and Cs, so the sizes are judged by the CTLE bench and the lane alone.
 
 ## Results
 
-CTLE bench (`signoff sim signoff/ovaleye.toml ctle --corner CORNER`, schematic). Each corner runs at
--40, 27 and 125 C.
+The CTLE bench (`signoff sim signoff/ovaleye.toml ctle --corner CORNER`) runs each corner at -40, 27
+and 125 C on the extracted layout. Its peaking is the row `ctle_peaking` of the results tables, and
+the datasheet tables its lowest tail voltage at every point. Its other figures, from the CI run of
+commit becbac1:
 
-| Corner | Peaking at 1 GHz | DC gain | Smallest tail voltage | Level ratio | Power at 27 C |
-|---|---|---|---|---|---|
-| tt | 7.40 to 7.94 dB | -3.67 to -2.80 dB | 0.283 V | 0.984 to 0.988 | 3.03 mW |
-| ss_hot | 8.02 to 8.66 dB | -3.34 to -2.45 dB | 0.234 V | 0.984 to 0.988 | 2.77 mW |
-| ff_cold | 6.78 to 7.26 dB | -3.89 to -3.02 dB | 0.335 V | 0.983 to 0.988 | 3.29 mW |
+| Corner | DC gain | Level ratio |
+|---|---|---|
+| tt | -3.71 to -2.78 dB | 0.984 to 0.989 |
+| ss_hot | -3.41 to -2.46 dB | 0.984 to 0.988 |
+| ff_cold | -3.90 to -2.96 dB | 0.983 to 0.988 |
 
-The lowest peaking is 6.78 dB at ff_cold and 125 C. The input bench (`signoff sim signoff/ovaleye.toml
-input --corner tt`, schematic) gives 24.0 to 24.3 dB of return loss.
-
-The model, fed by the schematic block runs, gives a smallest noiseless PRBS7 sub-eye of 71.0 mV at tt,
-against the transistor lane's 70.0 mV in the same whole sign-off run. The README lists both at every
-corner.
+The input bench (`signoff sim signoff/ovaleye.toml input --corner CORNER`) gives the row
+`return_loss`. The model, fed by its own block runs, gives the smallest noiseless PRBS7 sub-eye of
+the row `model_eye`, which the row `model_agreement` compares with the transistor lane's.

@@ -100,8 +100,9 @@ corner. It now aims at the calibration bench (`python3 benches/lane.py calibrati
 only the cal residual, the DAC transfer and the in-place slicer offsets, samples the residual where
 it is largest in the UI, and stops the logic once offset calibration ends (42,818 cycles against
 141,762 for the whole bring-up). Its row `calibration` holds the calibration time-out flag at 0.
-Without the fault the flag is 0 at tt, ss_hot and ff_cold, with a largest residual of 57.5,
-79.5 and 39.1 mV; with it the residual reaches 212.6 mV at tt and calibration times out. The run costs
+Without the fault the flag is 0 at every corner (row `calibration`), with a largest residual of
+57.5, 79.5 and 39.1 mV at tt, ss_hot and ff_cold in the CI run of commit becbac1; with it the
+residual reaches 212.6 mV at tt and calibration times out. The run costs
 about 100 CPU seconds a corner. The other faults already aim at short benches: the CTLE's
 degeneration capacitor at the ctle bench, the logic's two at the logic bench, and the layout's
 two at the CTLE's LVS and current-density runs.
@@ -175,8 +176,9 @@ dropped, couplings between one pair of nets are summed, the tail nets are given 
 names (`tailp`, `tailn`) so that benches can still probe them, and metal that only couples is tied
 to ground through 1e15 ohm. Only internal nets are renamed, and the merge stops where an input
 finger lacks its expected output or a port is left with no device. The result holds seven
-transistor instances where signoff's own netlist holds 179, and the same wiring (563.2 fF on the
-layout with cut arrays, 535.2 fF on the earlier one that the measurements below used). Signoff accepts it as the cell's extraction
+transistor instances where signoff's own netlist holds 179, and the same wiring (`ctle.wiring_fF`
+of the ctle results table on the layout with cut arrays, 535.2 fF on the earlier one that the
+measurements below used). Signoff accepts it as the cell's extraction
 (it matches the schematic), and `signoff/ctle.toml` still signs the CTLE off on signoff's own
 extraction. The merging is tested in `tests/test_ctle_merge.py`.
 
