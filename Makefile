@@ -149,6 +149,36 @@ build/lane-step/%/done:
 		{ tail -20 build/lane-step/$*.txt; exit 1; }
 	touch $@
 
+# Front end at both ends of the input common-mode range, at ss_hot and ff_cold and at each
+# temperature of their rows, outside CI. signoff sim fails a missed peaking or return loss row,
+# and the check after it fails an input pair out of saturation on a settled level of the staircase
+# or a tail out of saturation anywhere on it. The pair is judged settled because the staircase's
+# 60 ps steps overshoot its drains far more than anything that comes through the channel.
+VCM_LOW := 0.92
+VCM_HIGH := 1.03
+COMMON_MODE_RUNS ?= build/input-common-mode
+
+.PHONY: input-common-mode input-common-mode-check
+input-common-mode: setup netlists layout
+	rm -rf $(COMMON_MODE_RUNS)
+	@for corner in ss_hot ff_cold; do \
+		echo "ctle and input at $$corner, vcm $(VCM_LOW) and $(VCM_HIGH) V"; \
+		signoff sim signoff/ovaleye.toml ctle --corner $$corner --at vcm=$(VCM_LOW),$(VCM_HIGH) --at headroom=1 \
+			--out $(COMMON_MODE_RUNS)/ctle-$$corner || exit 1; \
+		signoff sim signoff/ovaleye.toml input --corner $$corner --at vcm=$(VCM_LOW),$(VCM_HIGH) \
+			--out $(COMMON_MODE_RUNS)/input-$$corner || exit 1; \
+	done
+	$(MAKE) --no-print-directory input-common-mode-check
+
+# Two corners, two ends and three temperatures give 12 CTLE runs with two judged margins each
+input-common-mode-check:
+	@grep -H -E '^(peaking_db|pair_margin_settled_v|pair_margin_min_v|tail_margin_min_v|return_loss_db) = ' \
+		$(COMMON_MODE_RUNS)/*/spec/*/*/post.log | sed 's|^$(COMMON_MODE_RUNS)/[^/]*/spec/||; s|/post.log:| |'
+	@awk '/^(pair_margin_settled_v|tail_margin_min_v) = / { count++; if ($$3 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$$/ || $$3 < 0) { print FILENAME ": " $$0; low++ } } \
+		END { if (count != 24) { print count " judged margins, not 24"; exit 1 } \
+		if (low) { print low " margins below 0 or unreadable"; exit 1 } print "24 judged margins, none below 0" }' \
+		$(COMMON_MODE_RUNS)/ctle-*/spec/ctle/*/post.log
+
 # Training table of the logic bench, written by the model bench at tt
 training-table: setup netlists layout
 	signoff sim signoff/ovaleye.toml model --corner tt

@@ -16,11 +16,17 @@ vclk1 clk1src 0 0
 rclk0 clk0src clk0 50
 rclk1 clk1src clk1 50
 
-* Data through 50 ohm per side: AC drive, then a slow +-400 mV PAM4 staircase
-vdatap srcp 0 dc 1.0 ac 0.5 pwl(0 1.0 1n 1.0 1.06n 0.8 6n 0.8 6.06n 0.93333 11n 0.93333 11.06n 1.06667
-+ 16n 1.06667 16.06n 1.2 21n 1.2 21.06n 0.8 26n 0.8)
-vdatan srcn 0 dc 1.0 ac 0.5 180 pwl(0 1.0 1n 1.0 1.06n 1.2 6n 1.2 6.06n 1.06667 11n 1.06667 11.06n 0.93333
-+ 16n 0.93333 16.06n 0.8 21n 0.8 21.06n 1.2 26n 1.2)
+* Input common mode, and the saturation margins of the input pair and tails when headroom is 1
+.param vcm=1.0 headroom=0
+.csparam headroom={headroom}
+
+* Data through 50 ohm per side at the input common mode: AC drive, then a slow +-400 mV PAM4 staircase
+vdatap srcp 0 dc {vcm} ac 0.5 pwl(0 {vcm} 1n {vcm} 1.06n {vcm-0.2} 6n {vcm-0.2} 6.06n {vcm-0.06667}
++ 11n {vcm-0.06667} 11.06n {vcm+0.06667} 16n {vcm+0.06667} 16.06n {vcm+0.2} 21n {vcm+0.2} 21.06n {vcm-0.2}
++ 26n {vcm-0.2})
+vdatan srcn 0 dc {vcm} ac 0.5 180 pwl(0 {vcm} 1n {vcm} 1.06n {vcm+0.2} 6n {vcm+0.2} 6.06n {vcm+0.06667}
++ 11n {vcm+0.06667} 11.06n {vcm-0.06667} 16n {vcm-0.06667} 16.06n {vcm-0.2} 21n {vcm-0.2} 21.06n {vcm+0.2}
++ 26n {vcm+0.2})
 rdatap srcp inp 50
 rdatan srcn inn 50
 
@@ -53,6 +59,14 @@ ac dec 40 1e5 1e10
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata ctle_ac.txt gain
 
+* Save vds - vdsat of the input pair and tails (PSP's vsat)
+* The probes name the devices of the merged extraction (make layout), which only
+* signoff/ovaleye.toml simulates, so leave headroom at 0 under any other netlist.
+if headroom > 0
+  save all @n.xctle.xm_inp_outn_tailp.nsg13_lv_nmos[vsat] @n.xctle.xm_inn_outp_tailn.nsg13_lv_nmos[vsat]
+  save @n.xctle.xm_ibias_vss_tailp.nsg13_lv_nmos[vsat] @n.xctle.xm_ibias_vss_tailn.nsg13_lv_nmos[vsat]
+end
+
 * Staircase, source EMF as the level reference
 * A 10 ps step bound leaves the levels within 1 uV. The tail minima read up to 1 mV high because
 * the step misses the bottom of each dip (tail_min_v 0.2 mV at tt, and 0.9 mV at 20 ps).
@@ -62,6 +76,15 @@ let vout = v(outp) - v(outn)
 let tailp = v(xctle.tailp)
 let tailn = v(xctle.tailn)
 wrdata ctle_step.txt vin vout tailp tailn
+
+* Write the margins beside the staircase
+if headroom > 0
+  let pairp_margin = @n.xctle.xm_inp_outn_tailp.nsg13_lv_nmos[vsat]
+  let pairn_margin = @n.xctle.xm_inn_outp_tailn.nsg13_lv_nmos[vsat]
+  let tailp_margin = @n.xctle.xm_ibias_vss_tailp.nsg13_lv_nmos[vsat]
+  let tailn_margin = @n.xctle.xm_ibias_vss_tailn.nsg13_lv_nmos[vsat]
+  wrdata ctle_headroom.txt vin pairp_margin pairn_margin tailp_margin tailn_margin
+end
 
 * Differential gain again with cal asserted
 alterparam calon = 1

@@ -7,7 +7,8 @@ vgnd vss 0 0
 iref vddctle ibias 20u
 vcal cal 0 0
 vcalb calb 0 {vdd}
-vcm vcm 0 1.0
+.param vcm=1.0
+vcm vcm 0 {vcm}
 
 * Slicer references and held clocks, one phase evaluating and one precharging
 vref ref 0 1.0
@@ -17,8 +18,8 @@ rclk0 clk0src clk0 50
 rclk1 clk1src clk1 50
 
 * Differential port, 50 ohm per side at the input common mode
-vportp srcp 0 dc 1.0 ac 0.5
-vportn srcn 0 dc 1.0 ac 0.5 180
+vportp srcp 0 dc {vcm} ac 0.5
+vportn srcn 0 dc {vcm} ac 0.5 180
 rportp srcp sensep 50
 rportn srcn padn 50
 vsense sensep padp 0

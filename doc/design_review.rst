@@ -364,7 +364,8 @@ in ``signoff/pending``.
      - The receiver's input common mode is an ideal source with no stated range.
      - major
      - State the input common-mode range and run the front end at both ends of it.
-     - *not built yet*
+     - ``make input-common-mode`` runs the ctle and input benches at 0.92 and 1.03 V at
+       ss_hot and ff_cold, each at -40, 27 and 125 C (doc/input_common_mode.md).
    * - 28
      - The PRBS checker locked on a dead input, because an all-zero word predicts zeros under
        x^7 + x^6 + 1, and no logic case failed with its error count cut.

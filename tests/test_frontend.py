@@ -60,8 +60,25 @@ def write_input(folder, impedance):
     write_table(folder / "input_z.txt", ["frequency", "zdiff", "zdiff"], [frequency, impedance.real, impedance.imag])
 
 
-def run_post(bench, folder):
+def write_margins(folder, pair=((0.30, 0.20, 0.10, 0.05), (0.06, 0.11, 0.21, 0.31)),
+                  tail=((0.08, 0.14, 0.21, 0.29), (0.29, 0.21, 0.14, 0.09)), dips=(0.0, 0.0, 0.0, 0.0)):
+    """Saturation margins on the staircase, each device with its own levels and a dip early on the third."""
+    time, stimulus, _ = staircase((-0.24, -0.08, 0.08, 0.24))
+    columns = []
+    for levels, dip in zip(pair + tail, dips):
+        _, _, margin = staircase(levels)
+        margin[time < 2e-9] = levels[0]
+        margin = margin - dip * ((time > 11.5e-9) & (time < 11.6e-9))
+        columns.append(margin)
+    write_table(folder / "ctle_headroom.txt",
+                ["time", "vin", "pairp_margin", "pairn_margin", "tailp_margin", "tailn_margin"],
+                [time, stimulus] + columns)
+
+
+def run_post(bench, folder, headroom=None):
     environment = {"SIGNOFF_DIR": str(folder), "PYTHONPATH": str(MODEL), "PATH": "/usr/bin:/bin"}
+    if headroom is not None:
+        environment["SIGNOFF_HEADROOM"] = headroom
     return subprocess.run([sys.executable, "-m", "ovaleye.frontend", bench], env=environment,
                           capture_output=True, text=True)
 
@@ -249,6 +266,89 @@ def test_missing_or_garbled_cal_file_fails(tmp_path, damage):
     assert result.returncode != 0
     assert "ctle_cal.txt" in result.stderr
     assert result.stdout == ""
+
+
+# Saturation margins of the input pair and tails
+def test_margins_give_least_settled_level_and_least_point(tmp_path):
+    print("margins with a dip on the n-side input device")
+    write_ctle(tmp_path)
+    write_margins(tmp_path, dips=(0.0, 0.25, 0.0, 0.0))
+    result = run_post("ctle", tmp_path, headroom="1.0")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["pair_margin_settled_v"] == pytest.approx(0.05, abs=1e-5)
+    assert values["pair_margin_min_v"] == pytest.approx(0.21 - 0.25, abs=1e-5)
+    assert values["tail_margin_settled_v"] == pytest.approx(0.08, abs=1e-5)
+    assert values["tail_margin_min_v"] == pytest.approx(0.08, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", ["p_side_worse", "n_side_worse"])
+def test_margins_pick_the_worse_device(tmp_path, order):
+    print(f"unequal input devices and tails, {order}")
+    worse, better = (0.03, 0.07, 0.12, 0.2), (0.05, 0.09, 0.15, 0.25)
+    tails_worse, tails_better = (0.02, 0.1, 0.2, 0.3), (0.04, 0.11, 0.22, 0.33)
+    if order == "p_side_worse":
+        pair, tail, dips = (worse, better), (tails_worse, tails_better), (0.1, 0.05, 0.2, 0.15)
+    else:
+        pair, tail, dips = (better, worse), (tails_better, tails_worse), (0.05, 0.1, 0.15, 0.2)
+    write_ctle(tmp_path)
+    write_margins(tmp_path, pair=pair, tail=tail, dips=dips)
+    values = figures(run_post("ctle", tmp_path, headroom="1").stdout)
+    assert values["pair_margin_settled_v"] == pytest.approx(0.03, abs=1e-5)
+    assert values["tail_margin_settled_v"] == pytest.approx(0.02, abs=1e-5)
+
+    # Dips land on the third level, 0.12 and 0.15 for the pair, 0.2 and 0.22 for the tails
+    assert values["pair_margin_min_v"] == pytest.approx(min(0.12 - dips[0], 0.15 - dips[1]) if order == "p_side_worse"
+                                                        else min(0.15 - dips[0], 0.12 - dips[1]), abs=1e-5)
+    assert values["tail_margin_min_v"] == pytest.approx(min(0.2 - dips[2], 0.22 - dips[3]) if order == "p_side_worse"
+                                                        else min(0.22 - dips[2], 0.2 - dips[3]), abs=1e-5)
+
+
+def test_margins_in_triode_stay_negative(tmp_path):
+    print("input device 20 mV into triode on its top level")
+    write_ctle(tmp_path)
+    write_margins(tmp_path, pair=((0.3, 0.2, 0.1, -0.02), (0.06, 0.11, 0.21, 0.31)))
+    values = figures(run_post("ctle", tmp_path, headroom="1").stdout)
+    assert values["pair_margin_settled_v"] == pytest.approx(-0.02, abs=1e-5)
+
+
+def test_margins_are_left_out_unless_asked(tmp_path):
+    print("ctle post without headroom, and with headroom 0")
+    write_ctle(tmp_path)
+    for headroom in (None, "0"):
+        result = run_post("ctle", tmp_path, headroom=headroom)
+        assert result.returncode == 0, result.stderr
+        assert "margin" not in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "text"])
+def test_missing_or_garbled_margins_fail(tmp_path, damage):
+    print(f"margin file {damage}")
+    write_ctle(tmp_path)
+    write_margins(tmp_path)
+    path = tmp_path / "ctle_headroom.txt"
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    else:
+        if damage == "header":
+            lines[0] = " time vin pairp_margin pairn_margin tailn_margin tailp_margin"
+        else:
+            lines[9] = " 1.0e-10 -0.4 0.3 x 0.08 0.29"
+        path.write_text("\n".join(lines) + "\n")
+    result = run_post("ctle", tmp_path, headroom="1")
+    assert result.returncode != 0
+    assert "ctle_headroom.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_garbled_headroom_setting_fails(tmp_path):
+    print("SIGNOFF_HEADROOM not a number")
+    write_ctle(tmp_path)
+    write_margins(tmp_path)
+    result = run_post("ctle", tmp_path, headroom="yes")
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADROOM" in result.stderr
 
 
 def test_input_post_prints_return_loss(tmp_path):

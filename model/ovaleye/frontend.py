@@ -163,7 +163,7 @@ def pam4_levels(found, merge_v=5e-3):
     return [float(np.mean([response for _, response in group])) for group in groups]
 
 
-def ctle_figures(folder):
+def ctle_figures(folder, headroom=False):
     # Peaking from the AC sweep
     ac = read_table(os.path.join(folder, "ctle_ac.txt"), ["frequency", "gain", "gain"])
     figures = peaking(ac["frequency"], ac["gain"])
@@ -180,7 +180,39 @@ def ctle_figures(folder):
     # Residual through the cal gate
     cal = read_table(os.path.join(folder, "ctle_cal.txt"), ["frequency", "gain", "gain"])
     figures["cal_residual_ratio"] = cal_residual_ratio(ac["frequency"], ac["gain"], cal["frequency"], cal["gain"])
+
+    # Saturation margins, when the deck wrote them
+    if headroom:
+        figures.update(saturation_margins(folder))
     return figures
+
+
+def saturation_margins(folder):
+    """Least vds - vdsat of the input pair and of the tails, in V.
+
+    The settled figures take the least level of each device on the staircase, and the
+    minimum figures the whole run, edges included.
+    """
+    table = read_table(os.path.join(folder, "ctle_headroom.txt"),
+                       ["time", "vin", "pairp_margin", "pairn_margin", "tailp_margin", "tailn_margin"])
+    figures = {}
+    for group in ("pair", "tail"):
+        settled = [min(pam4_levels(plateaus(table["time"], table["vin"], table[f"{group}{side}_margin"])))
+                   for side in ("p", "n")]
+        least = [float(np.min(table[f"{group}{side}_margin"])) for side in ("p", "n")]
+        figures[f"{group}_margin_settled_v"] = min(settled)
+        figures[f"{group}_margin_min_v"] = min(least)
+    return figures
+
+
+def headroom_requested(environment):
+    """True when the deck was run with its headroom parameter set."""
+    text = environment.get("SIGNOFF_HEADROOM", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_HEADROOM is {text!r}, not a number") from None
+    return value > 0
 
 
 def input_figures(folder):
@@ -203,7 +235,10 @@ def main(argv):
 
     # Measure and print
     try:
-        figures = BENCHES[argv[1]](folder)
+        if argv[1] == "ctle":
+            figures = ctle_figures(folder, headroom_requested(os.environ))
+        else:
+            figures = BENCHES[argv[1]](folder)
     except MeasurementError as error:
         print(f"frontend {argv[1]}: {error}", file=sys.stderr)
         return 1
