@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import re
 import subprocess
@@ -63,6 +64,25 @@ SLICER_SHIFTS = {
     (1, "mid"): ("xm2", 0.024),
     (1, "hi"): ("xm1", 0.005),
 }
+
+# Ramps of the threshold runs at the lane's codes: both phases' slicers of a level on one ramp, no
+# coarser than the offset run's and wider at the pins by 20 mV than their expected thresholds
+# lie apart, because the mean slicer gain leaves up to about 11 mV of error
+THRESHOLD_SPAN = 0.048
+THRESHOLD_ROOM = 0.02
+
+# Word pipeline in pclk0 periods, two symbols each. clkdiv4 counts pclk0's rising edges once rst
+# has fallen, and clk250 falls on the fourth and every fourth after it. A decision enters its
+# shift register on its phase clock's next edge, the load edge takes it with the word's other
+# symbols, the output register takes the word on clk250's next rise a word later, and the bench
+# reads it at the fall two periods after that. The newest symbol of a word read at the fall on
+# edge m is sampled on edge m - 7, so the word holds symbols 2m - 21 to 2m - 14.
+RESET = 4e-9
+RESET_FALL = RESET + 25e-12
+FIRST_FALL_EDGE = 4
+SAMPLE_TO_READ = 7
+# A pclk0 edge closer than this to rst's fall could be counted or not
+RESET_GUARD = 100e-12
 
 # Slicer memory band from the offset bench and kickback between the phases from the kickback
 # bench, in volts, for the link budget. At ff_cold the kickback is the larger of the bench's fine
@@ -364,18 +384,26 @@ def shift_lines(prefix):
             for (phase, name), (device, volts) in SLICER_SHIFTS.items()]
 
 
-def slicer_flips(corner, name, centre=0.0, span=0.048, code=DAC_ZERO, stopped=None, slicers=SLICERS):
+def slicer_flips(corner, name, centre=0.0, span=0.048, code=DAC_ZERO, stopped=None, slicers=SLICERS, codes=None):
     """Input at the slicer pins, in V, at which each lane slicer flips with every DAC at one code,
-    measured in place with the lane's shifts while the CTLE input ramps over centre +- span.
-    With stopped set to a phase, that phase's clock is held low and its slicers read nan, as do
-    slicers left out of slicers."""
+    or at its own of the six codes p0 lo .. p1 hi where codes is given, measured in place with the
+    lane's shifts while the CTLE input ramps over centre +- span. With stopped set to a phase,
+    that phase's clock is held low and its slicers read nan, as do slicers left out of slicers."""
     body = (ROOT / "benches/blocks/slicer_offsets.sp").read_text()
     marker, settings = "* slicer shifts\n", ".param centre=0 span=0.048 code=64\n"
     clocks = ".param clock0=1 clock180=1\n"
-    if body.count(marker) != 1 or body.count(settings) != 1 or body.count(clocks) != 1:
-        raise Failure("benches/blocks/slicer_offsets.sp lacks its single shift marker, settings or clock line")
+    own = "".join(f" code_p{phase}_{level}={{code}}" for phase, level in SLICERS)
+    own = f".param{own}\n"
+    if any(body.count(line) != 1 for line in (marker, settings, clocks, own)):
+        raise Failure("benches/blocks/slicer_offsets.sp lacks its single shift marker, settings, clock or code line")
     body = body.replace(marker, marker + "\n".join(shift_lines("")) + "\n")
     body = body.replace(settings, f".param centre={centre:.6g} span={span:.6g} code={code}\n")
+    if codes is not None:
+        if len(codes) != len(SLICERS) or not all(isinstance(value, (int, np.integer)) and 0 <= value <= 127
+                                                 for value in codes):
+            raise Failure(f"need six codes from 0 to 127, p0 lo .. p1 hi, not {list(codes)}")
+        own_codes = "".join(f" code_p{phase}_{level}={int(value)}" for (phase, level), value in zip(SLICERS, codes))
+        body = body.replace(own, f".param{own_codes}\n")
     if stopped is not None:
         body = body.replace(clocks, f".param clock0={int(stopped != 0)} clock180={int(stopped != 1)}\n")
     folder = run_deck(corner, name, body)
@@ -410,6 +438,27 @@ def slicer_far(corner, dac):
         flips = slicer_flips(corner, "slicer_far_wide", centre=expected / CTLE_GAIN_GUESS, span=2 * FAR_SPAN,
                              code=code)
     return code, flips
+
+
+def level_thresholds(corner, level, codes, expected):
+    """Flip input at the slicer pins, in V, of both phases' slicers of one level at the lane's codes
+    (two lists of three, p0 then p1), measured in place on a ramp about their expected thresholds."""
+    index = NAMES.index(level)
+    pair = [expected[phase][index] for phase in (0, 1)]
+    if corner.behavioural:
+        return np.array(pair)
+    centre = (pair[0] + pair[1]) / 2 / CTLE_GAIN_GUESS
+    span = max(THRESHOLD_SPAN, (abs(pair[0] - pair[1]) / 2 + THRESHOLD_ROOM) / CTLE_GAIN_GUESS)
+    slicers = [(phase, level) for phase in (0, 1)]
+    every = [code for phase_codes in codes for code in phase_codes]
+    try:
+        flips = slicer_flips(corner, f"threshold_{level}", centre=centre, span=span, slicers=slicers, codes=every)
+    except Failure as error:
+        # Widen the ramp once where a slicer did not flip inside it, at half the resolution
+        progress(f"{level} threshold run again over twice the span: {error}")
+        flips = slicer_flips(corner, f"threshold_{level}_wide", centre=centre, span=2 * span, slicers=slicers,
+                             codes=every)
+    return flips[[SLICERS.index(slicer) for slicer in slicers]]
 
 
 def noise(corner):
@@ -452,6 +501,29 @@ def slicer_gain(transfer, offsets, far):
     if not swing < 0:
         raise Failure(f"the far code {code} sets no negative threshold")
     return (np.asarray(flips) - np.asarray(offsets)) / swing
+
+
+def word_offset(start, instant, skip=SETTLE + LATENCY):
+    """Index of the oldest symbol of the first word read after skip, as the design's latency gives
+    it, where pclk0's rising edge m samples symbol 2m at start + instant + 2m UI."""
+    period = 2 * UI
+
+    def edge(m):
+        return start + instant + m * period
+
+    first = math.ceil((RESET_FALL - start - instant) / period)
+    if min(edge(first) - RESET_FALL, RESET_FALL - edge(first - 1)) < RESET_GUARD:
+        raise Failure(f"a pclk0 edge lies within {RESET_GUARD * 1e12:.0f} ps of rst's fall at "
+                      f"{RESET_FALL * 1e9:.3f} ns, so the divider's first count is not known")
+
+    # Take the first fall after skip; it lags its edge by the divider's delay, under one UI
+    m = first + FIRST_FALL_EDGE - 1
+    while edge(m) <= skip:
+        m += FIRST_FALL_EDGE
+    if m > first + FIRST_FALL_EDGE - 1 and edge(m - FIRST_FALL_EDGE) + UI > skip:
+        raise Failure(f"a clk250 fall may lie within one UI of the word skip at {skip * 1e9:.3f} ns")
+    newest = 2 * (m - SAMPLE_TO_READ)
+    return newest - (SYMBOLS_PER_WORD - 1)
 
 
 def trained_thresholds(transfer, offsets, codes):
@@ -806,7 +878,7 @@ def lane(corner, result, exchange=False, shift=None, step=LANE_STEP):
         f"vclk0 clk0_open 0 pulse(0 {{vdd}} {clock0:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:g} {2 * UI:g})",
         f"vclk180 clk180_open 0 pulse(0 {{vdd}} {clock1:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:g} {2 * UI:g})",
         "rclk0 clk0_open clk0 50\nrclk180 clk180_open clk180 50",
-        "vrst rst_open 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)\nrrst rst_open rst 50",
+        f"vrst rst_open 0 pwl(0 {{vdd}} {RESET:.6g} {{vdd}} {2 * RESET_FALL - RESET:.6g} 0)\nrrst rst_open rst 50",
         CAL_RELEASED,
         *codes,
         f"xlane rx_p rx_n vcm ibias clk0 clk180 rst cal calb {code_nets} {word_nets} clk250 "
@@ -824,15 +896,23 @@ def lane(corner, result, exchange=False, shift=None, step=LANE_STEP):
         f"{' '.join(f'v(d{bit})' for bit in range(15, -1, -1))}",
         ".endc",
     ])
-    folder = run_deck(corner, "lane", body, minutes=80)
+
+    # Measure each slicer's threshold at its lane code beside the transient
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs.cores()) as pool:
+        transient = pool.submit(run_deck, corner, "lane", body, 80)
+        found = {name: pool.submit(level_thresholds, corner, name, lane_codes, thresholds) for name in NAMES}
+        folder = transient.result()
+        measured = [[float(found[name].result()[phase]) for name in NAMES] for phase in (0, 1)]
     cpu = CPU_SECONDS["lane"]
     data = waveform.read_wrdata(folder / "lane.txt", LANE_COLUMNS, single_scale=True)
     if step != LANE_STEP:
         print(f"lane_step_ps = {step * 1e12:g}")
-    return analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, shift)
+    return analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, measured, shift)
 
 
-def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, shift=None):
+def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, thresholds, measured, shift=None):
+    """Errors, eyes, margins at the measured thresholds (two lists of three, in V) and power of a
+    finished lane run."""
     t = data["time"]
     ctle_out = waveform.smooth_trace(t, data["ctle_out"])
 
@@ -842,13 +922,14 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
     falls = falls[falls > SETTLE + LATENCY]
     bits = {bit: waveform.digital_at(t, data[f"d{bit}"], falls, corner.vdd) for bit in range(16)}
     received = measure.symbols_from_words(bits, WORD_ORDER)
-    errors, compared, offset = measure.compare_levels(levels, received, least=254, step=1)
+    offset = word_offset(start, result["instant"] + (shift or 0.0))
+    errors, compared = measure.compare_levels(levels, received, offset, least=254)
 
     # Eye at the effective sampling instants
     index = np.arange(len(levels))
     instants = start + index * UI + result["instant"] + (shift or 0.0) + (index % 2) * SKEW
     keep = (instants > SETTLE) & (instants < stop - UI)
-    heights, widths = [], []
+    heights, widths, margins = [], [], {}
     for phase in (0, 1):
         chosen = keep & (index % 2 == phase)
         samples = ctle_out(instants[chosen])
@@ -858,14 +939,24 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
             print(f"p{phase}_{name}_centre_mv = {centre * 1e3:.3f}")
             print(f"p{phase}_{name}_model_eye_mv = {model_height * 1e3:.3f}")
             print(f"p{phase}_{name}_model_centre_mv = {model_centre * 1e3:.3f}")
+
+        # Margin of each slicer at its measured threshold
+        for name, threshold, margin in zip(NAMES, measured[phase],
+                                           measure.slicer_margins(samples, levels[chosen], measured[phase])):
+            print(f"p{phase}_{name}_threshold_mv = {threshold * 1e3:.3f}")
+            print(f"p{phase}_{name}_trained_margin_mv = {margin * 1e3:.3f}")
+            margins[f"p{phase}_{name}"] = margin
+
         smallest = int(np.argmin([height for height, _ in eyes]))
         heights.append(eyes[smallest][0])
         widths.append(measure.eye_width_ui(t, data["ctle_out"], instants[chosen], levels[chosen], smallest,
-                                           thresholds[phase][smallest], UI, instant=0.0, smooth=True))
+                                           measured[phase][smallest], UI, instant=0.0, smooth=True))
     worst = int(np.argmin(heights))
+    tightest, trained_margin = measure.smallest_margin(margins)
+    progress(f"smallest trained margin {trained_margin * 1e3:.1f} mV, at {tightest}")
     summary = {"corner": corner.name, "start": start, "ui": UI, "skew": SKEW, "instant": result["instant"],
-               "thresholds": thresholds, "codes": lane_codes, "offsets": result["offsets"].tolist(),
-               "settle": SETTLE, "stop": stop}
+               "thresholds": thresholds, "measured_thresholds": measured, "codes": lane_codes,
+               "offsets": result["offsets"].tolist(), "settle": SETTLE, "stop": stop}
     (corner.folder / "lane" / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     currents = {block: data[f"supply_{block}"] for block in BLOCKS}
     powers = measure.block_power_mw(t, currents, corner.vdd, SETTLE, stop - UI, BLOCKS)
@@ -878,6 +969,7 @@ def analyse(corner, result, data, levels, start, stop, cpu, lane_codes, threshol
     print(f"word_offset = {offset}")
     print(f"eye_height_mv = {heights[worst] * 1e3:.3f}")
     print(f"eye_width_ui = {widths[worst]:.4f}")
+    print(f"trained_margin_mv = {trained_margin * 1e3:.3f}")
     for block, power in powers.items():
         print(f"power_{block}_mw = {power:.5g}")
     print(f"power_total_mw = {sum(powers.values()):.5g}")

@@ -9,6 +9,8 @@ vcalb calb 0 {vdd}
 
 * ramp centre and half span of the differential input, and the code of every DAC
 .param centre=0 span=0.048 code=64
+* each slicer's own code, the shared one unless set
+.param code_p0_lo={code} code_p0_mid={code} code_p0_hi={code} code_p1_lo={code} code_p1_mid={code} code_p1_hi={code}
 
 * differential input about 1.0 V through 50 ohm per side, ramped over centre +- span
 vinp inp_source 0 pulse({1 + centre / 2 - span / 2} {1 + centre / 2 + span / 2} 1n 32n 1n 1n 100n)
@@ -28,6 +30,7 @@ rclk0 clk0_source clk0 50
 rclk180 clk180_source clk180 50
 
 * code bits at CMOS levels
+.subckt code_bits bit6 bit5 bit4 bit3 bit2 bit1 bit0 params: code=64
 vbit6 bit6 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
 vbit5 bit5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 vbit4 bit4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
@@ -35,6 +38,7 @@ vbit3 bit3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vbit2 bit2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vbit1 bit1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
+.ends code_bits
 
 * Each phase as rx_phase places its clock buffer, DACs, slicers and thermometer-to-Gray logic.
 * The demultiplexers and the word clock divider are left out, because they only register
@@ -43,12 +47,15 @@ vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
 * the far-code flips by a ramp step. The values are the charge that two demux4 and clkdiv4
 * draw per edge at tt (35.5 fF on phase 0, which also clocks the divider's counter, and
 * 27.2 fF on phase 1).
-.subckt phase_slicers inp inn clk ibias code6 code5 code4 code3 code2 code1 code0 vdd vss params: clock_load=0
+.subckt phase_slicers inp inn clk ibias vdd vss params: clock_load=0 code_lo=64 code_mid=64 code_hi=64
 xbuf clk pclk vdd vss clkbuf
 cclock_load pclk vss {clock_load}
-xdac_lo code6 code5 code4 code3 code2 code1 code0 ibias ref_lo_p ref_lo_n vdd vss thr_dac
-xdac_mid code6 code5 code4 code3 code2 code1 code0 ibias ref_mid_p ref_mid_n vdd vss thr_dac
-xdac_hi code6 code5 code4 code3 code2 code1 code0 ibias ref_hi_p ref_hi_n vdd vss thr_dac
+xbits_lo lo6 lo5 lo4 lo3 lo2 lo1 lo0 code_bits code={code_lo}
+xbits_mid mid6 mid5 mid4 mid3 mid2 mid1 mid0 code_bits code={code_mid}
+xbits_hi hi6 hi5 hi4 hi3 hi2 hi1 hi0 code_bits code={code_hi}
+xdac_lo lo6 lo5 lo4 lo3 lo2 lo1 lo0 ibias ref_lo_p ref_lo_n vdd vss thr_dac
+xdac_mid mid6 mid5 mid4 mid3 mid2 mid1 mid0 ibias ref_mid_p ref_mid_n vdd vss thr_dac
+xdac_hi hi6 hi5 hi4 hi3 hi2 hi1 hi0 ibias ref_hi_p ref_hi_n vdd vss thr_dac
 xslice_lo inp inn ref_lo_p ref_lo_n pclk q_lo qb_lo vdd vss slicer
 xslice_mid inp inn ref_mid_p ref_mid_n pclk q_mid qb_mid vdd vss slicer
 xslice_hi inp inn ref_hi_p ref_hi_n pclk q_hi qb_hi vdd vss slicer
@@ -56,8 +63,10 @@ xgray q_lo qb_lo q_mid qb_mid q_hi qb_hi gray_msb gray_lsb vdd vss therm2gray
 .ends phase_slicers
 
 * both phases under the lane's instance names, which the slicer shifts address
-xphase0 eq_p eq_n clk0 ibias bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd vss phase_slicers clock_load=35.5f
-xphase1 eq_p eq_n clk180 ibias bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd vss phase_slicers clock_load=27.2f
+xphase0 eq_p eq_n clk0 ibias vdd vss phase_slicers clock_load=35.5f
++ code_lo={code_p0_lo} code_mid={code_p0_mid} code_hi={code_p0_hi}
+xphase1 eq_p eq_n clk180 ibias vdd vss phase_slicers clock_load=27.2f
++ code_lo={code_p1_lo} code_mid={code_p1_mid} code_hi={code_p1_hi}
 
 .control
 set num_threads=1
@@ -67,7 +76,7 @@ save eq_p eq_n
 save xphase0.q_lo xphase0.q_mid xphase0.q_hi xphase1.q_lo xphase1.q_mid xphase1.q_hi
 let supply = @vsupply[dc]
 
-* A slow ramp of the shared input crosses every flip at code 64, and each decision is
+* A slow ramp of the shared input crosses every flip at its code, and each decision is
 * paired with the slicer-pin voltage averaged over the clock period around its sample, so
 * kickback steps average out. A slicer's threshold moves with its previous decision, so
 * its decisions alternate over a small band of the ramp: the lowest input decided high and

@@ -88,31 +88,26 @@ def symbols_from_words(words, order, width=16):
     return levels.ravel()
 
 
-def compare_levels(sent, received, max_offset=None, *, least, step=8):
-    """Count symbol errors at the best alignment.
+def compare_levels(sent, received, offset, *, least):
+    """Count symbol errors at the one alignment that the receiver's latency gives.
 
-    received[i] is compared with sent[i + offset] for offset = 0, step, ... up to
-    max_offset, which defaults to the largest offset that sent allows. Every
-    received symbol is compared exactly once at each offset. Returns
-    (errors, compared, offset), the smallest offset winning a tie.
+    received[i] is compared with sent[i + offset], so a stream that lines up at any
+    other offset counts about three quarters of its symbols as errors. Returns
+    (errors, compared).
     """
     sent = _check_levels(sent, "sent")
     received = _check_levels(received, "received")
-    if step < 1 or least < 1:
-        raise MeasureError(f"need step >= 1 and least >= 1, got {step} and {least}")
+    if least < 1:
+        raise MeasureError(f"need least >= 1, got {least}")
+    if not isinstance(offset, (int, np.integer)) or offset < 0:
+        raise MeasureError(f"the offset must be a whole number of symbols from 0, got {offset!r}")
     if received.size < least:
         raise MeasureError(f"only {received.size} symbols received, {least} required")
-    room = sent.size - received.size
-    if max_offset is None:
-        max_offset = room
-    if max_offset < 0 or max_offset > room:
-        raise MeasureError(f"offsets up to {max_offset} need {received.size + max(max_offset, 0)} sent symbols "
-                           f"for {received.size} received, {sent.size} given")
-
-    offsets = np.arange(0, max_offset + 1, step)
-    errors = np.array([np.count_nonzero(sent[k:k + received.size] != received) for k in offsets])
-    best = int(np.argmin(errors))
-    return int(errors[best]), int(received.size), int(offsets[best])
+    if offset + received.size > sent.size:
+        raise MeasureError(f"offset {offset} needs {offset + received.size} sent symbols for {received.size} "
+                           f"received, {sent.size} given")
+    errors = np.count_nonzero(sent[offset:offset + received.size] != received)
+    return int(errors), int(received.size)
 
 
 def sub_eye_heights(samples, levels):
@@ -138,6 +133,46 @@ def sub_eye_heights(samples, levels):
         bottom = float(lower_samples.max())
         eyes.append((top - bottom, 0.5 * (top + bottom)))
     return eyes
+
+
+def slicer_margins(samples, levels, thresholds):
+    """Margin in V of the lo, mid and hi slicers of one phase at their thresholds.
+
+    A margin is twice the distance from the slicer's threshold to the nearer of
+    the worst samples of the two levels about it, so a threshold in the middle of
+    its sub-eye gets the sub-eye's height. It is negative where the threshold lies
+    outside the sub-eye.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (3,):
+        raise MeasureError(f"need three thresholds, lo, mid and hi, got shape {thresholds.shape}")
+    if not np.all(np.isfinite(thresholds)):
+        raise MeasureError(f"a threshold is missing or not finite: {thresholds.tolist()}")
+    sub_eye_heights(samples, levels)
+    samples = np.asarray(samples, dtype=float)
+    levels = np.asarray(levels)
+    margins = []
+    for (lower, upper), threshold in zip(SUB_EYES, thresholds):
+        top = samples[levels == upper].min()
+        bottom = samples[levels == lower].max()
+        margins.append(float(2 * min(top - threshold, threshold - bottom)))
+    return margins
+
+
+def smallest_margin(margins):
+    """Smallest of a mapping of slicer names to margins, as (name, margin)."""
+    if not isinstance(margins, Mapping) or not margins:
+        raise MeasureError("no margins given")
+    values = {}
+    for name, value in margins.items():
+        try:
+            values[name] = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"margin of {name} is not a number: {value!r}") from None
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"margin of {name} is not finite")
+    name = min(values, key=values.get)
+    return name, values[name]
 
 
 def worst_sub_eye(phases):
