@@ -1,13 +1,14 @@
 """Lane measurement tests"""
 
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ovaleye.measure import (MeasureError, compare_levels, energy_pj_per_bit, eye_width_ui, eye_window,
-                             sub_eye_heights, symbols_from_words, words_from_bits, words_from_waveforms,
-                             worst_sub_eye)
+                             slicer_margins, smallest_margin, sub_eye_heights, symbols_from_words, words_from_bits,
+                             words_from_waveforms, worst_sub_eye)
 from ovaleye.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -85,63 +86,47 @@ def test_words_from_bits_and_waveforms():
         words_from_bits(bits)
 
 
-def test_compare_finds_word_offset_and_counts_errors():
+def test_compare_counts_errors_at_the_given_offset():
     sent = random_levels(1200, seed=7)
     received = sent[24:24 + 800].copy()
     received[[5, 300, 799]] = -received[[5, 300, 799]]
-    errors, compared, offset = compare_levels(sent, received, max_offset=64, least=800)
-    print(f"word offset: {errors} errors in {compared} symbols at offset {offset}")
-    assert (errors, compared, offset) == (3, 800, 24)
-    assert compare_levels(sent, received, least=800) == (3, 800, 24)
+    errors, compared = compare_levels(sent, received, 24, least=800)
+    print(f"offset 24: {errors} errors in {compared} symbols")
+    assert (errors, compared) == (3, 800)
 
-
-def test_compare_single_symbol_steps():
-    sent = random_levels(600, seed=11)
-    received = sent[13:13 + 400]
-    errors, compared, offset = compare_levels(sent, received, max_offset=40, least=400, step=1)
-    print(f"symbol steps: offset {offset}, {errors} errors")
-    assert (errors, compared, offset) == (0, 400, 13)
-
-    # a word-step search must not find a symbol offset
-    errors, compared, offset = compare_levels(sent, received, max_offset=40, least=400)
-    print(f"word steps on a symbol offset: {errors} errors")
-    assert errors > 200
+    # one symbol or one word off counts most symbols wrong
+    for offset in (16, 23, 25, 32):
+        errors, compared = compare_levels(sent, received, offset, least=800)
+        print(f"offset {offset}: {errors} errors")
+        assert errors > 400
 
 
 def test_compare_counts_every_received_symbol():
     sent = random_levels(170, seed=5)
     received = sent[:160].copy()
     received[150:] = -received[150:]
-
-    # the tail errors must count at every offset that sent allows
-    errors, compared, offset = compare_levels(sent, received, least=160)
-    print(f"whole stream: {errors} errors in {compared} at offset {offset}")
-    assert (errors, compared, offset) == (10, 160, 0)
-    with pytest.raises(MeasureError, match="need 176 sent symbols for 160 received, 170 given"):
-        compare_levels(sent, received, max_offset=16, least=160)
+    assert compare_levels(sent, received, 0, least=160) == (10, 160)
+    assert compare_levels(sent, sent[10:], 10, least=160) == (0, 160)
+    with pytest.raises(MeasureError, match="offset 11 needs 171 sent symbols for 160 received, 170 given"):
+        compare_levels(sent, received, 11, least=160)
     with pytest.raises(MeasureError, match="only 160 symbols received, 200 required"):
-        compare_levels(sent, received, least=200)
-
-
-def test_compare_tie_takes_smallest_offset():
-    pattern = random_levels(16, seed=2)
-    sent = np.tile(pattern, 10)
-    errors, compared, offset = compare_levels(sent, sent[16:96], max_offset=32, least=80)
-    print(f"periodic tie: offset {offset}")
-    assert (errors, offset) == (0, 0)
+        compare_levels(sent, received, 0, least=200)
 
 
 def test_compare_rejects_bad_input():
     sent = random_levels(100, seed=1)
-    print("empty and invalid levels")
+    print("empty and invalid levels and offsets")
     with pytest.raises(MeasureError, match="received: need a non-empty"):
-        compare_levels(sent, [], max_offset=8, least=1)
+        compare_levels(sent, [], 0, least=1)
     with pytest.raises(MeasureError, match="sent: need a non-empty"):
-        compare_levels([], sent, max_offset=8, least=1)
+        compare_levels([], sent, 0, least=1)
     with pytest.raises(MeasureError, match="level 2 at index 3"):
-        compare_levels(sent, [1, 3, -1, 2], max_offset=8, least=1)
+        compare_levels(sent, [1, 3, -1, 2], 0, least=1)
     with pytest.raises(MeasureError, match="least >= 1"):
-        compare_levels(sent, sent, max_offset=0, least=0)
+        compare_levels(sent, sent, 0, least=0)
+    for offset in (-1, 1.0, None, "11"):
+        with pytest.raises(MeasureError, match="whole number"):
+            compare_levels(sent, sent[:50], offset, least=1)
 
 
 def phase_samples():
@@ -192,6 +177,59 @@ def test_worst_sub_eye_in_both_orders():
     assert worst_sub_eye([high_first])[3] == 2
     with pytest.raises(MeasureError, match="no phases"):
         worst_sub_eye([])
+
+
+def test_slicer_margins_known_answer():
+    values, levels = phase_samples()
+    centred = slicer_margins(values, levels, [-0.080, 0.002, 0.0795])
+    print(f"margins at the sub-eye centres {np.array(centred) * 1e3} mV")
+    assert centred == pytest.approx([0.070, 0.068, 0.065], abs=1e-12)
+
+    # lo sits nearer its lower level and mid nearer its upper one
+    off_centre = slicer_margins(values, levels, [-0.100, 0.010, 0.0795])
+    print(f"margins off centre {np.array(off_centre) * 1e3} mV")
+    assert off_centre == pytest.approx([0.030, 0.052, 0.065], abs=1e-12)
+
+    # the same samples in the reverse order give the same margins
+    assert slicer_margins(values[::-1], levels[::-1], [-0.100, 0.010, 0.0795]) == pytest.approx(off_centre, abs=1e-12)
+
+
+def test_a_threshold_outside_its_sub_eye_gives_a_negative_margin():
+    values, levels = phase_samples()
+    outside = slicer_margins(values, levels, [-0.130, 0.040, 0.120])
+    print(f"thresholds below lo, above mid and hi: {np.array(outside) * 1e3} mV")
+    assert outside == pytest.approx([-0.030, -0.008, -0.016], abs=1e-12)
+
+
+def test_slicer_margins_reject_missing_or_garbled_input():
+    values, levels = phase_samples()
+    for thresholds in ([math.nan, 0.0, 0.08], [-0.08, 0.0], [[-0.08, 0.0, 0.08]], [-0.08, None, 0.08]):
+        with pytest.raises(MeasureError, match="threshold"):
+            slicer_margins(values, levels, thresholds)
+    with pytest.raises(MeasureError, match="no samples at level 3"):
+        slicer_margins(values[levels != 3], levels[levels != 3], [-0.08, 0.0, 0.08])
+    garbled = values.copy()
+    garbled[4] = math.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        slicer_margins(garbled, levels, [-0.08, 0.0, 0.08])
+    with pytest.raises(MeasureError, match="12 samples for 11 levels"):
+        slicer_margins(values, levels[:-1], [-0.08, 0.0, 0.08])
+
+
+def test_smallest_margin_in_both_orders():
+    first = smallest_margin({"p0_lo": 0.052, "p1_hi": 0.031, "p0_mid": 0.047})
+    second = smallest_margin({"p0_mid": 0.047, "p1_hi": 0.031, "p0_lo": 0.052})
+    print(f"smallest: {first} then {second}")
+    assert first == second == ("p1_hi", pytest.approx(0.031))
+    assert smallest_margin({"p0_lo": 0.010, "p1_lo": -0.020}) == ("p1_lo", pytest.approx(-0.020))
+    assert smallest_margin({"p1_lo": -0.020, "p0_lo": 0.010}) == ("p1_lo", pytest.approx(-0.020))
+
+    for margins in ({}, None, [0.01, 0.02]):
+        with pytest.raises(MeasureError, match="no margins"):
+            smallest_margin(margins)
+    for value in (math.nan, "x", None):
+        with pytest.raises(MeasureError, match="p1_mid"):
+            smallest_margin({"p0_lo": 0.01, "p1_mid": value})
 
 
 def pam4_trace(levels, rise, step_volts=0.04):
