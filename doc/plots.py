@@ -40,7 +40,8 @@ def channel_loss(output):
 
 def lane_eyes(folders, output):
     """Eyes at the slicer input from transistor lane runs, one row a corner, folded on each phase's
-    sampling instants and drawn as a density of the CTLE output."""
+    sampling instants and drawn as a density of the CTLE output, with each slicer's threshold as
+    the lane bench measured it in place."""
     figure, axes = plt.subplots(len(folders), 2, figsize=(7, 2.3 * len(folders)), dpi=90, sharex=True,
                                 sharey=True, squeeze=False)
     for row, folder in zip(axes, folders):
@@ -60,7 +61,7 @@ def lane_eyes(folders, output):
             shade = np.ceil(4 * np.log1p(density.T) / np.log1p(density.max()))
             panel.imshow(shade, origin="lower", aspect="auto", cmap=plt.get_cmap("Blues", 5), vmin=0, vmax=4,
                          interpolation="nearest", extent=(-ui * 1e12, ui * 1e12, -330, 330))
-            for threshold in summary["thresholds"][phase]:
+            for threshold in summary["measured_thresholds"][phase]:
                 panel.axhline(threshold * 1e3, color="tab:red", linewidth=0.6)
             panel.axvline(0, color="grey", linewidth=0.6)
             panel.set_title(f"phase {phase}, {summary['corner']}", fontsize=9)

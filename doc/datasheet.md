@@ -440,7 +440,7 @@ what the model and the tt lane show with the codes exchanged between the phases.
 ![Eyes at the slicer input](eyes.png)
 
 The eyes above are the CTLE output of the three lane runs, folded on each phase's sampling
-instant, with the phase's trained thresholds in red (`python3 doc/plots.py --lanes FOLDER...`).
+instant, with each slicer's threshold at its trained code, as the lane bench measures it in place, in red (`python3 doc/plots.py --lanes FOLDER...`).
 The link budget from the transmitter to the slicer, item by item, is in `doc/link_budget.md`.
 
 ## Timing margin
