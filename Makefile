@@ -179,6 +179,19 @@ input-common-mode-check:
 		if (low) { print low " margins below 0 or unreadable"; exit 1 } print "24 judged margins, none below 0" }' \
 		$(COMMON_MODE_RUNS)/ctle-*/spec/ctle/*/post.log
 
+# Model bench at tt on ten fixed-seed draws of the kit's mismatch, outside CI. The planted slicer
+# shifts are left out, so each draw's slicers carry the kit's mismatch alone. signoff sim runs the
+# plain tt bench beside the draws and exits 1 when a run stops or a figure misses a limit, so the
+# summary judges the draws instead and fails on a missing or stopped one after writing its record.
+DRAWS_OUT ?= build/per-phase-draws
+
+.PHONY: per-phase-draws
+per-phase-draws: setup netlists layout
+	@mkdir -p $(DRAWS_OUT)
+	OVALEYE_SLICER_SHIFTS=none signoff sim -j 2 signoff/ovaleye.toml model --corner tt --samples 10 \
+		--out $(DRAWS_OUT) > $(DRAWS_OUT).txt 2>&1; test $$? -le 1 || { tail -20 $(DRAWS_OUT).txt; exit 1; }
+	$(PYTHON) benches/per_phase_draws.py $(DRAWS_OUT) --draws 10 --record $(DRAWS_OUT)/record.md
+
 # Training table of the logic bench, written by the model bench at tt
 training-table: setup netlists layout
 	signoff sim signoff/ovaleye.toml model --corner tt

@@ -694,12 +694,22 @@ def model(corner):
         thresholds = trained_thresholds(transfer, phase["offsets"], other)
         exchanged += link.threshold_margins(phase["samples"], phase["levels"], thresholds)
 
+    # Per-phase codes against each slicer's zero plus one shared step per level, each slicer at its own gain
+    samples = [(phase["samples"], phase["levels"]) for phase in phases]
     try:
-        gain = link.per_phase_gain([(phase["samples"], phase["levels"]) for phase in phases], transfer,
-                                   [phase["offsets"] for phase in phases])
+        centring = link.per_phase_gain(samples, dac, [phase["codes"] for phase in phases],
+                                       [[logic[f"p{index}_{name}_zero"] for name in NAMES] for index in (0, 1)],
+                                       [phase["offsets"] for phase in phases], np.reshape(gains, (2, 3)))
     except ValueError as error:
         progress(f"no per-phase gain: {error}")
-        gain = None
+        centring = None
+
+    # Per-phase codes against one absolute code set, which shows what the planted slicer offsets cost
+    try:
+        absolute = link.absolute_codes_gain(samples, transfer, [phase["offsets"] for phase in phases])
+    except ValueError as error:
+        progress(f"no absolute-code gain: {error}")
+        absolute = None
 
     # Noise, peak distortion and error rate at the logic's thresholds
     sigma = noise_model.total_noise(blocks["noise"]["ctle"], blocks["noise"]["slicer"])
@@ -716,7 +726,8 @@ def model(corner):
     budgets = budget(pattern, pulse, static, instant, transfer, phases, sigma, blocks["noise"]["aperture"])
     return {"instant": instant, "delay": delay, "transfer": transfer, "tau": tau, "offsets": offsets,
             "dac": dac, "gains": gains, "far_code": blocks["far"][0],
-            "phases": phases, "gain": gain, "logic": logic, "noise": blocks["noise"], "pulse": pulse,
+            "phases": phases, "centring": centring, "absolute": absolute, "logic": logic, "noise": blocks["noise"],
+            "pulse": pulse,
             "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
             "eye_at_codes": min(margin for phase in phases for margin in phase["margins"]),
             "exchanged": min(exchanged), "sigma": sigma, "budgets": budgets,
@@ -795,8 +806,16 @@ def print_model(result):
     print(f"eye_at_codes_mv = {result['eye_at_codes'] * 1e3:.3f}")
     print(f"exchanged_eye_mv = {result['exchanged'] * 1e3:.3f}")
     # Leave out a figure that could not be found, so that its row fails as not measured
-    if result["gain"] is not None:
-        print(f"per_phase_gain_mv = {result['gain'] * 1e3:.3f}")
+    centring = result["centring"]
+    if centring is not None:
+        print(f"per_phase_gain_mv = {centring.gain * 1e3:.3f}")
+        print(f"per_phase_margin_mv = {centring.own * 1e3:.3f}")
+        print(f"zero_baseline_margin_mv = {centring.baseline * 1e3:.3f}")
+        print(f"per_phase_bound_margin_mv = {centring.bound * 1e3:.3f}")
+        for name, step in zip(NAMES, centring.steps):
+            print(f"zero_baseline_{name}_step = {step}")
+    if result["absolute"] is not None:
+        print(f"absolute_codes_gain_mv = {result['absolute'] * 1e3:.3f}")
     print(f"pda_eye_height_mv = {result['pda'] * 1e3:.3f}")
     if result["log10_ser"] is not None:
         print(f"log10_ser = {result['log10_ser']:.2f}")
@@ -830,6 +849,8 @@ def print_model(result):
             print(f"p{index}_{name}_eye_mv = {height[0] * 1e3:.3f}")
             print(f"p{index}_{name}_margin_mv = {margin * 1e3:.3f}")
     print_codes(result)
+    for phase, name in SLICERS:
+        print(f"p{phase}_{name}_zero = {logic[f'p{phase}_{name}_zero']}")
     codes = [phase["codes"] for phase in result["phases"]]
     smallest = NAMES[int(np.argmin([min(result["phases"][p]["eyes"][i][0] for p in (0, 1)) for i in range(3)]))]
     index = NAMES.index(smallest)
@@ -1006,6 +1027,15 @@ def edge_shift():
                                "within one UI either way")
 
 
+def planted_shifts():
+    """Whether the lane's slicers keep their planted shifts: OVALEYE_SLICER_SHIFTS is unset or
+    planted, or none to leave the kit's mismatch alone in a sample."""
+    text = os.environ.get("OVALEYE_SLICER_SHIFTS", "planted")
+    if text not in ("planted", "none"):
+        raise Failure(f"OVALEYE_SLICER_SHIFTS must be planted or none, not {text!r}")
+    return text == "planted"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Ovaleye model and transistor lane")
     parser.add_argument("bench", choices=["model", "lane", "calibration"])
@@ -1017,6 +1047,10 @@ def main():
         corner = BehaviouralCorner(arguments.transistors) if arguments.behavioural else Corner()
         shift = edge_shift()
         step = lane_step()
+        # Empty the shift table in place, because every deck that shifts a slicer reads it
+        if not planted_shifts():
+            SLICER_SHIFTS.clear()
+            progress("slicer shifts left out")
         progress(f"{arguments.bench} at {corner.name}")
         if arguments.bench == "calibration":
             calibration(corner)

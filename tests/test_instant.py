@@ -1,4 +1,4 @@
-# Sampling instant, threshold margins and per-phase gain
+# Sampling instant, threshold margins and absolute-code gain
 
 import numpy as np
 import pytest
@@ -48,27 +48,27 @@ def test_threshold_margins_known_answer():
     assert wrong_side[1] == pytest.approx(-0.04)
 
 
-def test_per_phase_gain_sees_offset_phases():
-    print("per-phase gain of two phases whose levels are offset by 12 mV either way")
+def test_absolute_codes_gain_sees_offset_phases():
+    print("absolute-code gain of two phases whose levels are offset by 12 mV either way")
     transfer = (np.arange(128) - 64) * 4e-3
     levels = PATTERN
     even = levels * 0.05 + 0.012
     odd = levels * 0.05 - 0.012
-    gain = link.per_phase_gain([(even, levels), (odd, levels)], transfer)
+    gain = link.absolute_codes_gain([(even, levels), (odd, levels)], transfer)
     assert gain == pytest.approx(0.024, abs=0.0081)
-    same = link.per_phase_gain([(even, levels), (even, levels)], transfer)
+    same = link.absolute_codes_gain([(even, levels), (even, levels)], transfer)
     assert same == pytest.approx(0.0, abs=1e-12)
 
 
-def test_per_phase_gain_sees_slicer_offsets():
-    print("per-phase gain of equal phases whose slicers are offset by 12 mV either way")
+def test_absolute_codes_gain_sees_slicer_offsets():
+    print("absolute-code gain of equal phases whose slicers are offset by 12 mV either way")
     transfer = (np.arange(128) - 64) * 4e-3
     levels = PATTERN
     samples = levels * 0.05
     offsets = ((0.012, 0.012, 0.012), (-0.012, -0.012, -0.012))
-    gain = link.per_phase_gain([(samples, levels), (samples, levels)], transfer, offsets)
+    gain = link.absolute_codes_gain([(samples, levels), (samples, levels)], transfer, offsets)
     assert gain == pytest.approx(0.024, abs=0.0081)
-    swapped = link.per_phase_gain([(samples, levels), (samples, levels)], transfer, offsets[::-1])
+    swapped = link.absolute_codes_gain([(samples, levels), (samples, levels)], transfer, offsets[::-1])
     assert swapped == pytest.approx(gain, abs=1e-12)
     with pytest.raises(ValueError):
-        link.per_phase_gain([(samples, levels), (samples, levels)], transfer, ((0.0, 0.0), (0.0, 0.0)))
+        link.absolute_codes_gain([(samples, levels), (samples, levels)], transfer, ((0.0, 0.0), (0.0, 0.0)))

@@ -123,3 +123,15 @@ def test_calibration_only_stops_after_calibration(tmp_path):
     assert calibration["calibration_timeout"] == 0 and calibration["centring_timeout"] == 0
     assert [calibration[name] for name in zeros] == [whole[name] for name in zeros]
     assert 1000 < calibration["cycles"] < whole["cycles"] / 2
+
+
+def test_planted_shifts_setting(monkeypatch):
+    monkeypatch.delenv("OVALEYE_SLICER_SHIFTS", raising=False)
+    assert lane.planted_shifts()
+    monkeypatch.setenv("OVALEYE_SLICER_SHIFTS", "none")
+    assert not lane.planted_shifts()
+    for text in ("", "None", "off"):
+        monkeypatch.setenv("OVALEYE_SLICER_SHIFTS", text)
+        with pytest.raises(lane.Failure):
+            lane.planted_shifts()
+    progress("the planted shifts are kept unless the setting is none, and a garbled setting fails")

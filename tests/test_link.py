@@ -231,3 +231,106 @@ def test_garbled_input_fails():
         with pytest.raises(ValueError):
             call()
             pytest.fail(f"garbled case {index} passed")
+
+
+# Per-phase centring against the zeros
+
+SPACING = 0.05
+
+
+def centred_phases():
+    """Both phases with levels at exactly 50 mV a step, sub-eyes of 100 mV centred on -100, 0 and +100 mV."""
+    return [(PATTERN * SPACING, PATTERN)] * 2
+
+
+def centring(codes, zeros, offsets, gains=((1.0,) * 3,) * 2, phases=None):
+    result = link.per_phase_gain(phases or centred_phases(), linear_dac(), codes, zeros, offsets, gains)
+    progress(f"own {result.own * 1e3:.1f} mV, baseline {result.baseline * 1e3:.1f} mV at steps {result.steps}, "
+             f"bound {result.bound * 1e3:.1f} mV, gain {result.gain * 1e3:+.1f} mV")
+    return result
+
+
+def test_exact_zeros_leave_nothing_to_gain():
+    offsets = ((0.012,) * 3, (-0.012,) * 3)
+    result = centring([[36, 61, 86], [42, 67, 92]], [[61] * 3, [67] * 3], offsets)
+    assert result.own == pytest.approx(0.1)
+    assert result.baseline == pytest.approx(0.1)
+    assert result.gain == pytest.approx(0.0, abs=1e-12)
+    assert result.steps == (-25, 0, 25)
+    assert result.bound == pytest.approx(0.1)
+
+
+def test_one_code_off_centre_loses_two_steps():
+    offsets = ((0.012,) * 3, (-0.012,) * 3)
+    result = centring([[36, 61, 86], [42, 68, 92]], [[61] * 3, [67] * 3], offsets)
+    assert result.own == pytest.approx(0.1 - 2 * LSB)
+    assert result.gain == pytest.approx(-2 * LSB)
+    assert result.bound == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_a_zero_two_codes_off_favours_per_phase_codes(phase):
+    """A zero read two codes high on either phase: the best shared step splits the 8 mV error."""
+    offsets = ((0.012,) * 3, (-0.012,) * 3)
+    zeros = [[61] * 3, [67] * 3]
+    zeros[phase][1] += 2
+    result = centring([[36, 61, 86], [42, 67, 92]], zeros, offsets)
+    assert result.baseline == pytest.approx(0.1 - 2 * LSB)
+    assert result.gain == pytest.approx(2 * LSB)
+    assert result.steps[1] == -1
+
+
+@pytest.mark.parametrize("gains", [((1.25,) * 3, (0.75,) * 3), ((0.75,) * 3, (1.25,) * 3)])
+def test_gain_spread_is_taken_per_slicer_in_either_order(gains):
+    """Gains of 1.25 and 0.75 put the outer sub-eyes 20 and 33.3 codes from the zeros, so one
+    shared step of 25 codes leaves each outer threshold 25 mV off its centre."""
+    steps = [round(0.1 / (LSB * gain[0])) for gain in gains]
+    codes = [[64 - step, 64, 64 + step] for step in steps]
+    result = centring(codes, [[64] * 3] * 2, ((0.0,) * 3,) * 2, gains)
+    own = min(0.1 - 2 * abs(LSB * gain[0] * step - 0.1) for gain, step in zip(gains, steps))
+    assert result.own == pytest.approx(own)
+    assert result.baseline == pytest.approx(0.05)
+    assert result.gain == pytest.approx(own - 0.05)
+    assert result.steps == (-25, 0, 25)
+    assert result.bound == pytest.approx(own)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_worst_phase_sets_the_figure_in_either_order(phase):
+    """A phase whose levels sit 10 mV high: its own codes come within 2 mV of its centres, and
+    the best shared step leaves one phase's threshold 6 mV off its centre."""
+    phases = centred_phases()
+    phases[phase] = (PATTERN * SPACING + 0.010, PATTERN)
+    codes = [[39, 64, 89]] * 2
+    codes[phase] = [42, 67, 92]
+    result = centring(codes, [[64] * 3] * 2, ((0.0,) * 3,) * 2, phases=phases)
+    assert result.own == pytest.approx(0.096)
+    assert result.baseline == pytest.approx(0.088)
+    assert result.gain == pytest.approx(0.008)
+    assert result.steps == (-24, 1, 26)
+    assert result.bound == pytest.approx(0.096)
+
+
+def test_garbled_centring_input_fails():
+    phases = centred_phases()
+    codes = [[36, 61, 86], [42, 67, 92]]
+    zeros = [[61] * 3, [67] * 3]
+    calls = [
+        lambda: link.per_phase_gain(phases[:1], linear_dac(), codes, zeros),
+        lambda: link.per_phase_gain(phases, linear_dac()[:100], codes, zeros),
+        lambda: link.per_phase_gain(phases, linear_dac(), [[36, None, 86], [42, 67, 92]], zeros),
+        lambda: link.per_phase_gain(phases, linear_dac(), [[36, 61.5, 86], [42, 67, 92]], zeros),
+        lambda: link.per_phase_gain(phases, linear_dac(), [[36, 61, 128], [42, 67, 92]], zeros),
+        lambda: link.per_phase_gain(phases, linear_dac(), codes, [[61] * 3]),
+        lambda: link.per_phase_gain(phases, linear_dac(), codes, [[-1] * 3, [67] * 3]),
+        lambda: link.per_phase_gain(phases, linear_dac(), codes, zeros, offsets=((0.0,) * 2,) * 2),
+        lambda: link.per_phase_gain(phases, linear_dac(), codes, zeros, offsets=((np.nan,) * 3,) * 2),
+        lambda: link.per_phase_gain(phases, linear_dac(), codes, zeros, gains=((1.0,) * 3, (1.0, 0.0, 1.0))),
+        lambda: link.per_phase_gain(phases, linear_dac(), codes, zeros, gains=((1.0,) * 3, (1.0, -1.1, 1.0))),
+        lambda: link.per_phase_gain([(PATTERN[PATTERN != 3] * SPACING, PATTERN[PATTERN != 3])] * 2, linear_dac(),
+                                    codes, zeros),
+    ]
+    for index, call in enumerate(calls):
+        with pytest.raises(ValueError):
+            call()
+            pytest.fail(f"garbled case {index} passed")

@@ -328,16 +328,18 @@ def threshold_margins(samples, levels, thresholds):
     return margins
 
 
-def per_phase_gain(phases, dac_transfer, offsets=((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))):
-    """Smallest threshold margin with each phase's own codes less that with one set for both.
+def absolute_codes_gain(phases, dac_transfer, offsets=((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))):
+    """Smallest threshold margin with each phase's own codes less that with one absolute set for both.
 
     phases holds (samples, levels) of phase 0 and phase 1, and offsets each phase's slicer
     offsets (lo, mid, hi). The shared set is centred by the same count rule on both phases'
-    symbols together, each counted against its own slicer's threshold.
+    symbols together, each counted against its own slicer's threshold. The calibrated zeros are
+    left out, so unequal slicer offsets (the lane's planted ones) count wholly in favour of the
+    per-phase codes; per_phase_gain is the comparison that includes them.
     """
     transfer = dac_volts(dac_transfer)
     if len(phases) != 2 or len(offsets) != 2:
-        raise ValueError("per-phase gain needs two phases and two sets of offsets")
+        raise ValueError("the absolute-code gain needs two phases and two sets of offsets")
     thresholds = [[slicer_thresholds(transfer, offset) for offset in _offsets(own)] for own in offsets]
 
     def smallest(codes_of_phase):
@@ -352,6 +354,83 @@ def per_phase_gain(phases, dac_transfer, offsets=((0.0, 0.0, 0.0), (0.0, 0.0, 0.
     if any(code is None for codes in own + [shared] for code in codes):
         raise ValueError("a threshold found no code with its target count")
     return smallest(own) - smallest([shared, shared])
+
+
+class Centring(NamedTuple):
+    gain: float         # own less baseline, V
+    own: float          # smallest margin at each phase's own codes, V
+    baseline: float     # smallest margin at each slicer's zero plus its level's shared step, V
+    steps: tuple        # shared step of lo, mid and hi from the zeros, in codes
+    bound: float        # smallest margin with every slicer at its own best code, V
+
+
+def _slicer_codes(codes, what):
+    """Codes of both phases (lo, mid, hi), as a 2 x 3 integer array inside the DAC."""
+    array = np.asarray(codes)
+    if array.shape != (2, 3) or not np.issubdtype(array.dtype, np.integer):
+        raise ValueError(f"{what} must be three whole codes (lo, mid, hi) for each phase, got {codes!r}")
+    if array.min() < 0 or array.max() >= DAC_CODES:
+        raise ValueError(f"{what} {codes!r} lie outside codes 0 to {DAC_CODES - 1}")
+    return array
+
+
+def _slicer_values(values, what, positive=False):
+    array = np.asarray(values, dtype=float)
+    if array.shape != (2, 3) or not np.all(np.isfinite(array)) or (positive and not np.all(array > 0)):
+        raise ValueError(f"{what} must be three finite{' positive' if positive else ''} numbers (lo, mid, hi) "
+                         f"for each phase, got {values!r}")
+    return array
+
+
+def per_phase_gain(phases, dac_transfer, codes, zeros, offsets=((0.0,) * 3,) * 2, gains=((1.0,) * 3,) * 2):
+    """Smallest threshold margin with each phase's own codes less that with each slicer's
+    calibrated zero plus one step per level shared by the two phases.
+
+    phases holds (samples, levels) of phase 0 and phase 1. codes are the trained codes and zeros
+    the calibrated ones, offsets each slicer's flip input at code 64 and gains its flip input per
+    volt of DAC, all (lo, mid, hi) for each phase. A slicer's threshold at a code is its offset
+    plus its gain times the DAC voltage from code 64. The baseline takes for each level the step
+    whose smaller margin over the two phases is largest (the lower step on a tie), among the
+    steps that keep both phases' codes of that level inside the DAC. The bound, every slicer at
+    the code that gives it the largest margin, is what per-phase training could reach.
+    """
+    transfer = dac_volts(dac_transfer)
+    if len(phases) != 2:
+        raise ValueError(f"per-phase gain needs two phases, got {len(phases)}")
+    codes = _slicer_codes(codes, "trained codes")
+    zeros = _slicer_codes(zeros, "zeros")
+    offsets = _slicer_values(offsets, "slicer offsets")
+    gains = _slicer_values(gains, "slicer gains", positive=True)
+    thresholds = offsets[:, :, None] + gains[:, :, None] * (transfer - transfer[DAC_ZERO])
+
+    # Highest sample below and lowest above each sub-eye
+    bounds = []
+    for samples, levels in phases:
+        samples, levels = _samples_and_levels(samples, levels)
+        bounds.append([(samples[levels == lower].max(), samples[levels == upper].min())
+                       for lower, upper in zip(LEVELS[:-1], LEVELS[1:])])
+
+    def margin(phase, index, threshold):
+        bottom, top = bounds[phase][index]
+        return 2 * np.minimum(top - threshold, threshold - bottom)
+
+    own = min(margin(phase, index, thresholds[phase, index, codes[phase, index]])
+              for phase in (0, 1) for index in range(3))
+
+    # Search each level's shared step from the zeros
+    steps, worst = [], []
+    for index in range(3):
+        candidates = np.arange(-zeros[:, index].min(), DAC_CODES - zeros[:, index].max())
+        smaller = np.minimum(*(margin(phase, index, thresholds[phase, index, zeros[phase, index] + candidates])
+                               for phase in (0, 1)))
+        best = int(np.argmax(smaller))
+        steps.append(int(candidates[best]))
+        worst.append(float(smaller[best]))
+    baseline = min(worst)
+
+    # Take every slicer at its own best code
+    bound = min(float(np.max(margin(phase, index, thresholds[phase, index]))) for phase in (0, 1) for index in range(3))
+    return Centring(float(own) - baseline, float(own), baseline, tuple(steps), bound)
 
 
 def pulse_from_prbs(time, volts, levels, start, ui=UI, span=48, step=2e-12):

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# Per-phase centring on mismatch draws
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+FIGURES = {
+    "per_phase_gain_mv": "Per-phase codes less zeros plus shared steps",
+    "absolute_codes_gain_mv": "Per-phase codes less one absolute code set",
+    "per_phase_margin_mv": "Smallest margin, per-phase codes",
+    "zero_baseline_margin_mv": "Smallest margin, zeros plus shared steps",
+    "per_phase_bound_margin_mv": "Smallest margin, every slicer at its best code",
+}
+SHIFTS_LEFT_OUT = "lane: slicer shifts left out"
+
+
+class Failure(Exception):
+    pass
+
+
+def progress(text):
+    print(f"per_phase_draws: {text}", file=sys.stderr, flush=True)
+
+
+def figure(text, name):
+    """Last value printed as name = number in a bench log."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
+    if not found:
+        raise Failure(f"{name} is not printed")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise Failure(f"{name} is not a number: {found[-1]!r}") from None
+
+
+def read_draw(folder):
+    """Seed of one draw's model bench, and its figures or, where the bench stopped, its reason."""
+    header = folder / "header.spice"
+    log = folder / "command.log"
+    for path in (header, log):
+        if not path.is_file():
+            raise Failure(f"{path} does not exist")
+
+    # Check that the draw ran on the kit's mismatch models with its own seed
+    text = header.read_text(errors="replace")
+    seed = re.findall(r"(?m)^\.option seed=(\d+)\s*$", text)
+    if "mos_tt_mismatch" not in text or len(seed) != 1:
+        raise Failure(f"{header} does not read the typical mismatch models with one seed")
+
+    lines = log.read_text(errors="replace").rstrip("\n").split("\n")
+    if SHIFTS_LEFT_OUT not in lines:
+        raise Failure(f"{log} does not say that the planted slicer shifts were left out")
+
+    # Take a log with none of the figures that ends on the bench's own error as a stopped draw
+    text = "\n".join(lines)
+    if not any(re.search(rf"(?m)^{name} = ", text) for name in FIGURES) and lines[-1].startswith("lane: "):
+        return int(seed[0]), lines[-1].removeprefix("lane: ")
+    try:
+        values = {name: figure(text, name) for name in FIGURES}
+    except Failure as error:
+        raise Failure(f"{log}: {error}") from None
+    return int(seed[0]), values
+
+
+def read_draws(folder, draws):
+    """Seeds and figures (or reasons) of draws 1 to draws of a signoff sim run of the model bench at tt."""
+    runs = Path(folder) / "spec/model"
+    found = sorted(int(match.group(1)) for path in runs.glob("tt_sample_*")
+                   if (match := re.fullmatch(r"tt_sample_(\d+)", path.name)))
+    if found != list(range(1, draws + 1)):
+        raise Failure(f"{runs} holds draws {found}, not 1 to {draws}")
+    results = []
+    for draw in found:
+        results.append(read_draw(runs / f"tt_sample_{draw}"))
+        outcome = results[-1][1]
+        progress(f"draw {draw}: " + (f"stopped, {outcome}" if isinstance(outcome, str)
+                                     else f"per_phase_gain_mv = {outcome['per_phase_gain_mv']}"))
+    seeds = [seed for seed, _ in results]
+    if len(set(seeds)) != len(seeds):
+        raise Failure(f"the draws share seeds: {seeds}")
+    return results
+
+
+def summary(results):
+    """Smallest, largest and mean of each figure over the finished draws."""
+    finished = [figures for _, figures in results if not isinstance(figures, str)]
+    if not finished:
+        raise Failure("no draw finished, so there is nothing to summarise")
+    rows = {}
+    for name in FIGURES:
+        values = [figures[name] for figures in finished]
+        rows[name] = (min(values), max(values), sum(values) / len(values))
+    return rows
+
+
+def record(results, source):
+    """Markdown tables of each draw and of the summary over the finished ones."""
+    names = list(FIGURES)
+    stopped = sum(isinstance(figures, str) for _, figures in results)
+    lines = [f"Model bench at tt on {len(results)} mismatch draws, planted slicer shifts left out ({source}). "
+             f"{len(results) - stopped} finished and {stopped} stopped.", "",
+             "| Draw | Seed | " + " | ".join(FIGURES[name] for name in names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for draw, (seed, figures) in enumerate(results, start=1):
+        if isinstance(figures, str):
+            lines.append(f"| {draw} | {seed} | stopped: {figures} |" + " |" * (len(names) - 1))
+        else:
+            lines.append(f"| {draw} | {seed} | " + " | ".join(f"{figures[name]:.1f} mV" for name in names) + " |")
+    lines += ["", "| Figure, finished draws | Smallest | Largest | Mean |", "|---|---|---|---|"]
+    for name, (smallest, largest, mean) in summary(results).items():
+        lines.append(f"| {FIGURES[name]} (`{name}`) | {smallest:.1f} mV | {largest:.1f} mV | {mean:.1f} mV |")
+    return "\n".join(lines) + "\n", stopped
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Per-phase centring figures of the model bench on mismatch draws")
+    parser.add_argument("folder", help="the --out folder of signoff sim ... model --corner tt --samples N")
+    parser.add_argument("--draws", type=int, required=True, help="number of draws the run must hold")
+    parser.add_argument("--record", help="file for the record, beside printing it")
+    arguments = parser.parse_args()
+    try:
+        if arguments.draws < 1:
+            raise Failure(f"--draws must be at least 1, not {arguments.draws}")
+        text, stopped = record(read_draws(arguments.folder, arguments.draws), arguments.folder)
+    except Failure as error:
+        print(f"per_phase_draws: {error}", file=sys.stderr)
+        return 1
+    if arguments.record:
+        Path(arguments.record).write_text(text)
+        progress(f"record written to {arguments.record}")
+    print(text, end="")
+
+    # Fail where a draw stopped, after the record, so that a short set is never taken as whole
+    if stopped:
+        print(f"per_phase_draws: {stopped} of {arguments.draws} draws stopped before their figures", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,8 +1,17 @@
 # Per-phase thresholds
 
 Each phase trains its own three thresholds, so a difference between the two interleaved paths
-is trained out instead of averaged. To show what that buys, the lane's six slicers carry fixed,
-unequal offsets, and the same codes are tried with the two phases exchanged.
+is trained out instead of averaged. The model bench gives two figures for what that buys, and
+each must be read for what it measures.
+
+| Figure | What it compares the per-phase codes with |
+|---|---|
+| `model.per_phase_gain_mv` (row `per_phase_gain`) | each slicer's calibrated zero plus one centring step per level, shared by the two phases |
+| `model.absolute_codes_gain_mv` | one absolute code set for both phases, which leaves the calibrated zeros out |
+
+The first is the comparison with the scheme that per-phase training replaces. The second is a
+demonstration of the planted slicer offsets below. Those offsets are corrected by calibration
+in either scheme, so this figure shows their size and not a gain of the design.
 
 ## Fixed slicer offsets
 
@@ -30,26 +39,127 @@ mid codes must still differ by 10 steps there.
 
 ## Trained codes
 
-The logic's codes on the model, from `signoff sim signoff/ovaleye.toml model --corner CORNER`
-(schematic block runs). Each code equals the model's own count-rule centring, and the lane
-benches at the same corners trained the same codes.
+The logic's codes and zeros on the model, from `signoff sim signoff/ovaleye.toml model --corner
+tt,ss_hot,ff_cold` on this note's commit, with the CTLE extracted. Each code equals the model's
+own count-rule centring, and the lane bench trains the same codes because it runs the same
+model first.
 
 | Corner | p0 lo | p0 mid | p0 hi | p1 lo | p1 mid | p1 hi | mid difference |
 |---|---|---|---|---|---|---|---|
-| tt | 23 | 58 | 105 | 27 | 70 | 102 | 12 steps |
-| ss_hot | 25 | 58 | 103 | 28 | 68 | 100 | 10 steps |
-| ff_cold | 24 | 58 | 104 | 28 | 70 | 101 | 12 steps |
+| tt | 23 | 58 | 104 | 27 | 69 | 102 | 11 steps |
+| ss_hot | 25 | 58 | 102 | 28 | 68 | 100 | 10 steps |
+| ff_cold | 23 | 58 | 104 | 27 | 70 | 101 | 12 steps |
+
+| Corner | Zeros p0 lo, mid, hi | Zeros p1 lo, mid, hi |
+|---|---|---|
+| tt | 62, 57, 65 | 66, 69, 62 |
+| ss_hot | 62, 58, 65 | 66, 69, 63 |
+| ff_cold | 62, 57, 66 | 66, 69, 63 |
 
 Note that a positive offset moves a code down, because the slicer then needs a lower DAC
 voltage to flip at the same input.
 
+## Per-phase codes against calibrated zeros
+
+The margins are taken on the model's noiseless samples of each phase, with phase 1 sampled 25
+ps after phase 0 would be, as the bench clocks place it. A slicer's threshold at a code is its
+in-place offset plus its own gain (`gain_p*_*`, from the far-code run) times the DAC voltage from
+code 64. The offsets are read in place with both phases clocked, so they hold the kickback,
+and phase 1's samples hold the clock skew. The gain spread, kickback and skew that calibration
+leaves are therefore all in the figure.
+
+The per-phase side takes the logic's trained codes. The baseline takes each slicer's zero
+(`p{phase}_{name}_zero`, as the logic calibrated it) plus one step per level that is shared
+by the two phases. Every step that keeps both codes inside the DAC is tried, and the one with
+the largest smaller margin is kept (the lower one on a tie). The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `per_phase_margin_mv` | smallest margin at the logic's codes |
+| `zero_baseline_margin_mv` | smallest margin at the zeros plus the best shared steps |
+| `zero_baseline_lo_step`, `_mid_step`, `_hi_step` | those steps, in codes |
+| `per_phase_bound_margin_mv` | smallest margin with every slicer at the code that centres it best |
+| `per_phase_gain_mv` | `per_phase_margin_mv` less `zero_baseline_margin_mv`, positive where per-phase centring wins |
+
+Note that the baseline's steps are chosen knowing each slicer's gain, so they are the best that
+such a scheme can reach. The logic trains on a table that gives every slicer the mean gain of
+the six (`slicer_gain_spread` in `signoff/pending`), so its outer codes miss their centres by
+the gain error times the distance from the zero. The bound is what per-phase training would
+reach if the table carried each slicer's gain.
+
+With the planted offsets, from `signoff sim signoff/ovaleye.toml model --corner
+tt,ss_hot,ff_cold` on this note's commit:
+
+| Corner | Per-phase codes | Zeros plus shared steps | Steps lo, mid, hi | Best code for every slicer |
+|---|---|---|---|---|
+| tt | 60.8 mV | 63.9 mV | -39, 1, 41 | 68.0 mV |
+| ss_hot | 60.8 mV | 60.5 mV | -38, 0, 38 | 61.4 mV |
+| ff_cold | 65.5 mV | 68.3 mV | -39, 1, 39 | 74.3 mV |
+
+Their difference, `per_phase_gain_mv`, is the per-phase row (`per_phase_gain`) of the results
+table in `README.md`. Without the planted offsets and without mismatch (the plain tt run of `make
+per-phase-draws`) the figure is -1.3 mV, with 64.8, 66.1 and 67.8 mV in the three columns.
+
+### Mismatch draws
+
+`make per-phase-draws` runs the model bench at tt on ten fixed-seed draws of the kit's
+mismatch (`signoff sim signoff/ovaleye.toml model --corner tt --samples 10`, two at a time).
+signoff gives each draw a header that reads the kit's mismatch libraries with `.option
+seed=N`, for N from 1 to 10, and every deck of the bench includes that header.
+`benches/per_phase_draws.py` checks that each draw read the mismatch libraries with its own
+seed and summarises the draws into `build/per-phase-draws/record.md`. A draw whose bench stopped
+is listed with its reason, the summary covers the finished draws, and the script then exits 1.
+
+The planted slicer shifts are left out of the draws (`OVALEYE_SLICER_SHIFTS=none`), because
+they would add to the mismatch that the draws are meant to show, and the mid ones alone lie
+beyond the kit's 3-sigma for the input pair. Each slicer then carries only its own mismatch, which the in-place
+offset and far-code runs read. Note that each block run of a draw draws its own mismatch,
+because its deck holds other instances (`model_draws_one_chip` in `signoff/pending`).
+
+The record of the one run of `make per-phase-draws` on this note's commit:
+
+| Draw | Seed | `per_phase_gain_mv` | `absolute_codes_gain_mv` | Per-phase codes | Zeros plus shared steps | Best code for every slicer |
+|---|---|---|---|---|---|---|
+| 1 | 1 | -10.4 mV | 36.9 mV | 49.9 mV | 60.3 mV | 70.4 mV |
+| 2 | 2 | stopped: the log printed no offset_p1_lo_mv | | | | |
+| 3 | 3 | stopped: the log printed no offset_p1_hi_mv | | | | |
+| 4 | 4 | -12.7 mV | 33.3 mV | 55.3 mV | 68.0 mV | 68.0 mV |
+| 5 | 5 | 7.3 mV | 7.6 mV | 64.2 mV | 56.8 mV | 67.6 mV |
+| 6 | 6 | stopped: ngspice clock_delay failed (Error: measure  q_time  when(WHEN) : out of interval) | | | | |
+| 7 | 7 | -3.4 mV | 28.0 mV | 45.7 mV | 49.1 mV | 67.3 mV |
+| 8 | 8 | -9.6 mV | 4.1 mV | 54.4 mV | 64.1 mV | 71.0 mV |
+| 9 | 9 | 0.0 mV | 37.7 mV | 63.8 mV | 63.8 mV | 69.3 mV |
+| 10 | 10 | stopped: the log printed no offset_p1_hi_mv | | | | |
+
+| Figure, six finished draws | Smallest | Largest | Mean |
+|---|---|---|---|
+| Per-phase codes less zeros plus shared steps (`per_phase_gain_mv`) | -12.7 mV | 7.3 mV | -4.8 mV |
+| Per-phase codes less one absolute code set (`absolute_codes_gain_mv`) | 4.1 mV | 37.7 mV | 24.6 mV |
+| Smallest margin, per-phase codes (`per_phase_margin_mv`) | 45.7 mV | 64.2 mV | 55.5 mV |
+| Smallest margin, zeros plus shared steps (`zero_baseline_margin_mv`) | 49.1 mV | 68.0 mV | 60.4 mV |
+| Smallest margin, every slicer at its best code (`per_phase_bound_margin_mv`) | 67.3 mV | 71.0 mV | 68.9 mV |
+
+Four draws stopped before their figures. In draws 2, 3 and 10 a slicer's mismatch offset lay
+outside the in-place offset deck's ramp of about 33 mV either way at the slicer pins, and in
+draw 6 the clock-delay deck's slicer had an offset larger than its 20 mV data step, so it never
+decided high (`model_draws_offset_ramp` and `model_draws_clock_delay` in `signoff/pending`).
+
+In every finished draw the best code for every slicer gives 67 to 71 mV, at least the baseline's,
+but the logic's codes fall 3 to 22 mV short of it. The mean gain of the training table misplaces
+a code by the slicer's gain error times the code's distance from its zero. In draw 1 that is p0
+lo, at a gain of 1.161 against the mean of 1.091 and 40 codes below its zero, which comes to
+about 11 mV of threshold and 22 mV of margin. With the planted offsets the outer slicers lose as
+much, but the mid sub-eye is smaller and sets the smallest margin.
+
 ## Codes exchanged
+
+From the same three runs as the table of per-phase codes against zeros:
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Smallest threshold margin with each phase's own codes | 70.1 mV | 62.6 mV | 76.5 mV | model (`model.eye_at_codes_mv`) |
-| The same with the two phases' codes exchanged | -33.0 mV | -32.5 mV | -21.7 mV | model (`model.exchanged_eye_mv`) |
-| Per-phase thresholds against one shared set | 51.5 mV | 46.8 mV | 49.6 mV | model (`model.per_phase_gain_mv`) |
+| Smallest threshold margin with each phase's own codes, mean gain | 63.0 mV | 60.5 mV | 75.4 mV | model (`model.eye_at_codes_mv`) |
+| The same with the two phases' codes exchanged | -33.2 mV | -35.9 mV | -21.6 mV | model (`model.exchanged_eye_mv`) |
+| Per-phase codes against one absolute code set (planted-offset demonstration) | 44.3 mV | 47.5 mV | 49.1 mV | model (`model.absolute_codes_gain_mv`) |
 
 A margin is twice the distance from a threshold to the nearer level's worst sample, so a
 negative margin is a closed sub-eye at that threshold. With the codes exchanged, the mid
