@@ -375,7 +375,18 @@ def clock_delay(corner):
     body = (ROOT / "benches/blocks/clock_delay.sp").read_text()
     folder = run_deck(corner, "clock_delay", body)
     text = (folder / "clock_delay.log").read_text(errors="replace")
-    return figure(text, "clock_delay_ps") * 1e-12
+    try:
+        return figure(text, "clock_delay_ps") * 1e-12
+    except Failure as error:
+        # Step four times as far once where a mismatch offset beyond the 20 mV step kept the
+        # slicer from deciding high; the planted shifts never need it
+        swing = ".param swing=40m\n"
+        if body.count(swing) != 1:
+            raise Failure("benches/blocks/clock_delay.sp lacks its single swing line") from None
+        progress(f"clock-delay run again with a step four times as large: {error}")
+        folder = run_deck(corner, "clock_delay_wide", body.replace(swing, ".param swing=160m\n"))
+        text = (folder / "clock_delay_wide.log").read_text(errors="replace")
+        return figure(text, "clock_delay_ps") * 1e-12
 
 
 def shift_lines(prefix):
@@ -416,7 +427,12 @@ def slicer_offsets(corner):
     """Each lane slicer's offset in V, its flip input at code 64, p0 lo .. p1 hi."""
     if corner.behavioural:
         return np.zeros(6)
-    return slicer_flips(corner, "slicer_offsets")
+    try:
+        return slicer_flips(corner, "slicer_offsets")
+    except Failure as error:
+        # Widen the ramp once where a mismatch offset lay beyond it, at half the resolution
+        progress(f"offset run again over twice the span: {error}")
+        return slicer_flips(corner, "slicer_offsets_wide", span=0.096)
 
 
 def slicer_far(corner, dac):

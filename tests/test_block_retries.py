@@ -1,0 +1,81 @@
+"""Block runs of the model run again once under a mismatch draw"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+
+
+class FakeCorner:
+    name = "tt"
+    behavioural = False
+
+
+def flips_missing(calls, missing):
+    def slicer_flips(corner, name, span=0.048, **settings):
+        calls.append((name, span))
+        if name in missing:
+            raise lane.Failure(f"the log printed no offset_p1_hi_mv ({name})")
+        return np.arange(6) * 1e-3
+    return slicer_flips
+
+
+def test_offsets_widen_the_ramp_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane, "slicer_flips", flips_missing(calls, {"slicer_offsets"}))
+    offsets = lane.slicer_offsets(FakeCorner())
+    print(f"test_block_retries: offset runs {calls}")
+    assert calls == [("slicer_offsets", 0.048), ("slicer_offsets_wide", 0.096)]
+    assert offsets == pytest.approx(np.arange(6) * 1e-3)
+
+    # Offsets inside the ramp take one run, and a second miss fails
+    calls.clear()
+    monkeypatch.setattr(lane, "slicer_flips", flips_missing(calls, set()))
+    lane.slicer_offsets(FakeCorner())
+    assert calls == [("slicer_offsets", 0.048)]
+    monkeypatch.setattr(lane, "slicer_flips", flips_missing(calls, {"slicer_offsets", "slicer_offsets_wide"}))
+    with pytest.raises(lane.Failure):
+        lane.slicer_offsets(FakeCorner())
+
+
+def clock_decks(tmp_path, decks, logs):
+    def run_deck(corner, name, body, minutes=60):
+        decks[name] = body
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / f"{name}.log").write_text(logs[name])
+        return folder
+    return run_deck
+
+
+def test_clock_delay_steps_four_times_as_far_once(tmp_path, monkeypatch):
+    decks = {}
+    logs = {"clock_delay": "clock_delay: the decision did not flip between 100 ps ahead of and 400 ps after the edge\n",
+            "clock_delay_wide": "clock_delay_ps = 101.5\n"}
+    monkeypatch.setattr(lane, "run_deck", clock_decks(tmp_path, decks, logs))
+    delay = lane.clock_delay(FakeCorner())
+    print(f"test_block_retries: clock delay {delay * 1e12:.1f} ps from {list(decks)}")
+    assert delay == pytest.approx(101.5e-12)
+    assert ".param swing=40m\n" in decks["clock_delay"]
+    assert ".param swing=160m\n" in decks["clock_delay_wide"] and "swing=40m" not in decks["clock_delay_wide"]
+
+
+def test_clock_delay_found_at_once_takes_one_run(tmp_path, monkeypatch):
+    decks = {}
+    logs = {"clock_delay": "clock_delay_ps = 98.25\n"}
+    monkeypatch.setattr(lane, "run_deck", clock_decks(tmp_path, decks, logs))
+    assert lane.clock_delay(FakeCorner()) == pytest.approx(98.25e-12)
+    assert list(decks) == ["clock_delay"]
+
+
+def test_clock_delay_missed_twice_fails(tmp_path, monkeypatch):
+    logs = {"clock_delay": "no figure\n", "clock_delay_wide": "clock_delay_ps = garbled\n"}
+    monkeypatch.setattr(lane, "run_deck", clock_decks(tmp_path, {}, logs))
+    with pytest.raises(lane.Failure, match="not a number"):
+        lane.clock_delay(FakeCorner())
