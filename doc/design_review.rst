@@ -342,14 +342,23 @@ in ``signoff/pending``.
    * - 23
      - The lane's eye figure cannot see its trained thresholds.
      - serious
-     - Each slicer's margin at its trained threshold, measured on the transistors.
-     - *not built yet*
+     - Each slicer's threshold is measured in place at its lane code (CTLE and both phases,
+       the other phase clocked, the lane's shifts), and its margin is twice the distance to
+       the nearer level's worst sample of its own phase. The eye width is taken at that
+       threshold, and the words are compared only at the offset that the word pipeline gives.
+     - Own row ``trained_margin`` (at least 30 mV at every corner) in every lane run,
+       ``tests/test_lane_thresholds.py`` and the margin tests of ``tests/test_measure.py``.
+       The exchanged-codes lane (``make lane-exchanged``) reads a negative smallest margin
+       (``doc/trained_margins.md``).
    * - 24
      - The per-phase gain is measured against a baseline that calibration already beats.
      - major
      - Per-phase centring compared with each slicer's calibrated zero plus one shared
-       offset per level.
-     - *not built yet*
+       offset per level, each slicer at its own gain. The comparison with one absolute code
+       set stays as the planted-offset demonstration, ``absolute_codes_gain_mv``.
+     - ``model.per_phase_gain_mv`` at every corner (locked stretch row ``per_phase_gain``),
+       ``tests/test_link.py``, and ``make per-phase-draws`` on ten fixed-seed draws of the
+       kit's mismatch (``doc/per_phase_thresholds.md``).
    * - 25
      - The DAC and offset benches bias the DAC unlike the lane.
      - major
@@ -359,7 +368,9 @@ in ``signoff/pending``.
      - The lane never runs at the other temperature end of each process corner.
      - major
      - Run the lane and model at ss -40 C and ff 125 C.
-     - *not built yet*
+     - ``make temperature-ends`` runs the model and lane benches at both, and
+       ``doc/temperature_ends.py`` writes their rows and figures, failures included, into
+       ``doc/temperature_ends.md``.
    * - 27
      - The receiver's input common mode is an ideal source with no stated range.
      - major

@@ -178,7 +178,10 @@ checks the tools, calls `make test` and prints its own wall and CPU time at the 
 | `make lane-step` | Runs the lane at tt and ss_hot with its time-step bound at 10 ps and at its own 50 ps, four at once (results in `doc/lane_cost.md`) |
 | `make results` | Writes the results tables of this file and `doc/datasheet.md` from `build/signoff` (or `RUN=FOLDER`, with `LABEL='the CI run of commit ...'` naming it) |
 | `make training-table` | Runs the model bench at tt and copies the training table it wrote to `tests/cases/training_tt.txt` |
-| `make lane-exchanged` | Runs the tt lane with the two phases' trained codes exchanged (a study, results in `doc/per_phase_thresholds.md`) |
+| `make lane-exchanged` | Runs the tt lane with the two phases' trained codes exchanged (a study, results in `doc/trained_margins.md`) |
+| `make temperature-ends` | Runs the model and lane benches at ss 1.14 V -40 C and ff 1.26 V 125 C, four at once, and writes their rows and figures into `doc/temperature_ends.md` |
+| `make per-phase-draws` | Runs the model bench at tt on ten fixed-seed draws of the kit's mismatch, without the planted slicer shifts, and summarises its per-phase figures (results in `doc/per_phase_thresholds.md`) |
+| `make input-common-mode` | Runs the ctle and input benches at both ends of the input common-mode range at ss_hot and ff_cold and checks the input pair's and tails' saturation margins (results in `doc/input_common_mode.md`) |
 | `make crossed` | Runs each block's shortest bench at the crossed corners (results in `doc/crossed_corners.md`) |
 | `python3 benches/lane.py lane --behavioural` | Runs the lane on the behavioural stand-ins of `benches/behavioural/` (a debugging aid, never signed off) |
 
