@@ -165,9 +165,8 @@ A margin is twice the distance from a threshold to the nearer level's worst samp
 negative margin is a closed sub-eye at that threshold. With the codes exchanged, the mid
 slicers sit about 50 mV from their own centres, more than half the 71 mV mid sub-eye.
 
-The transistor lane at tt was run both ways on the schematics, with the codes that the logic
-found on the model. With each phase's own codes it carried 264 symbols with no error (`signoff
-sim signoff/ovaleye.toml lane --corner tt`). With the two phases' codes exchanged (`make
-lane-exchanged`) it made 8 symbol errors in 264, with the eye at the slicer input unchanged
-(70.0 mV) and its energy unchanged (1.20 pJ/bit).
+The transistor lane at tt run both ways, with the codes that the logic found on the model and
+each slicer's threshold measured in place at its code, is recorded in `doc/trained_margins.md`.
+With the phases' codes exchanged it makes symbol errors and its smallest trained margin is
+negative, while its eye height, which has no threshold in it, hardly moves.
 
