@@ -143,7 +143,7 @@ POINTS = [
 ]
 
 BENCHES = [
-    Bench("offset", "slicer, thr_dac, clkbuf", "benches/offset.sp", (Check("trimmed_mv", most=10), Check("untrimmed_mv")),
+    Bench("offset", "slicer, thr_dac, clkbuf, ctle bias", "benches/offset.sp", (Check("trimmed_mv", most=10), Check("untrimmed_mv")),
           ("trimmed_mv", "untrimmed_mv"), samples=SAMPLES,
           points=("slow_cold", "fast_hot_low", "ss_rc_bcs_hot", "ff_rc_wcs_cold")),
     Bench("demux", "demux4, clkdiv4, therm2gray, clkbuf", "benches/demux.sp",
@@ -153,7 +153,7 @@ BENCHES = [
           ("peaking_db", "dc_gain_db", "tail_min_v", "level_ratio"), post="ctle"),
     Bench("input", "pad_esd, rx_term", "benches/input.sp", (Check("return_loss_db", least=10),),
           ("return_loss_db",), post="input"),
-    Bench("dac_transfer", "thr_dac", "benches/blocks/dac_transfer.sp",
+    Bench("dac_transfer", "thr_dac, ctle bias", "benches/blocks/dac_transfer.sp",
           (Check("dac_step_mv", *DAC_STEP_MV), Check("dac_step_min_mv", above=0)),
           ("dac_step_mv", "dac_step_min_mv", "dac_step_max_mv", "dac_low_mv", "dac_high_mv"), block_deck=True),
     Bench("clock_delay", "slicer, clkbuf", "benches/blocks/clock_delay.sp",

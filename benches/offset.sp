@@ -1,10 +1,17 @@
 Ovaleye slicer offset before and after trim
 
-* Supplies and the DAC bias current through the CTLE's bias diode
+* Supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ireference vdd ibias 20u
-xdiode ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1
+
+* DAC bias as rx_lane makes it: 20 uA into the CTLE's reference finger, the CTLE's inputs at the
+* termination's common mode and cal released
+vsupply_ctle vdd_ctle 0 {vdd}
+ireference vdd_ctle ibias 20u
+vcommon vcm 0 1.0
+vcal cal 0 0
+vcalb calb 0 {vdd}
+xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
 
 * Bench clocks from 50 ohm, phase 1 lagging by half a period and 25 ps
 vclk0 clk0_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)

@@ -1,14 +1,18 @@
 * thr_dac transfer into a slicer reference pair
 
-* supplies, the slicer on its own source so that the DAC current reads alone
+* supplies, the slicer and CTLE on their own sources so that the DAC current reads alone
 vdd vdd 0 {vdd}
 vddslicer vddslicer 0 {vdd}
+vddctle vdd_ctle 0 {vdd}
 vss vss 0 0
 
-* reference current as the ctle diode makes it
-vbias bias 0 1.4
-rbias bias ibias 50k
-xreference ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1
+* bias as rx_lane makes it: 20 uA into the CTLE's reference finger, inputs at the termination's
+* common mode and cal released
+ireference vdd_ctle ibias 20u
+vcommon vcm 0 1.0
+vcal cal 0 0
+vcalb calb 0 {vdd}
+xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
 
 * code bits at CMOS levels from one swept code value
 vcode code 0 dc 0 pwl(0 64 2n 64 2.05n 127 102n 127 102.05n 64)

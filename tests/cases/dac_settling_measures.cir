@@ -7,10 +7,12 @@
 .param vdd=1.2
 .param step=4m zero=0.3m common=1.0 tau_up=8n tau_down=5n kick=1 stuck=0
 
-* Diode reference as a resistor
-.subckt sg13_lv_nmos d g s b params: w=1u l=1u ng=1
-rdiode d s 20k
-.ends sg13_lv_nmos
+* CTLE as its bias reference alone, a resistor from ibias
+.subckt ctle inp inn outp outn ibias cal calb vdd vss
+rbias ibias vss 20k
+routp outp vss 1meg
+routn outn vss 1meg
+.ends ctle
 
 .subckt thr_dac code6 code5 code4 code3 code2 code1 code0 ibias refp refn vdd vss
 bcode code vss V = 64 * (v(code6, vss) > {vdd / 2}) + 32 * (v(code5, vss) > {vdd / 2}) + 16 * (v(code4, vss) > {vdd / 2})

@@ -9,11 +9,6 @@
 .param vdd=1.2
 .param step=4m zero=0.3m buffer_delay=150p gain=0.7 ctle_offset=0
 
-* Diode reference as a resistor
-.subckt sg13_lv_nmos d g s b params: w=1u l=1u ng=1
-rdiode d s 20k
-.ends sg13_lv_nmos
-
 * Clock buffer as an ideal delay
 .subckt clkbuf in out vdd vss
 edrive drive vss in vss 2
