@@ -3,11 +3,12 @@
 * tests/test_offset_decks.py. A slicer samples v(inp,inn) - v(refp,refn) on the rising edge of
 * its clock and decides high above offset + memory / 2 after a high decision, or above
 * offset - memory / 2 after a low one. Its q holds until the next rising edge, as the SR latch
-* does. The DAC's threshold is step * (code - 64) + zero, with no settling, and the CTLE's
-* output is gain times its input plus ctle_offset about a 1.0 V common mode.
+* does. The DAC's threshold is step * (code - 64) + zero, with no settling, and the slicer
+* weighs it by reference_gain. The CTLE's output is gain times its input plus ctle_offset about
+* a common mode of ctle_common.
 
 .param vdd=1.2
-.param step=4m zero=0.3m buffer_delay=150p gain=0.7 ctle_offset=0
+.param step=4m zero=0.3m buffer_delay=150p gain=0.7 ctle_offset=0 reference_gain=1 ctle_common=1.0
 
 * Clock buffer as an ideal delay
 .subckt clkbuf in out vdd vss
@@ -34,7 +35,7 @@ cwire plus minus {c}
 .subckt slicer inp inn refp refn clk q qb vdd vss params: offset=0 memory=0
 voffset shift vss {offset}
 vmemory band vss {memory}
-bdifference difference vss V = v(inp, inn) - v(refp, refn) - v(shift, vss) - v(band, vss) * (v(q, vss) / {vdd} - 0.5)
+bdifference difference vss V = v(inp, inn) - {reference_gain} * v(refp, refn) - v(shift, vss) - v(band, vss) * (v(q, vss) / {vdd} - 0.5)
 smaster difference master vss clk track
 cmaster master vss 10f
 bdecision decision vss V = {vdd} * (0.5 + 0.5 * tanh(1e6 * v(master, vss)))
@@ -66,6 +67,6 @@ rload load vss 1meg
 * CTLE as a buffer of known gain, bias current into a resistor
 .subckt ctle inp inn outp outn ibias cal calb vdd vss
 rbias ibias vss 20k
-boutp outp vss V = 1.0 + ({gain} * v(inp, inn) + {ctle_offset}) / 2
-boutn outn vss V = 1.0 - ({gain} * v(inp, inn) + {ctle_offset}) / 2
+boutp outp vss V = {ctle_common} + ({gain} * v(inp, inn) + {ctle_offset}) / 2
+boutn outn vss V = {ctle_common} - ({gain} * v(inp, inn) + {ctle_offset}) / 2
 .ends ctle
