@@ -49,7 +49,8 @@ def range_deck(folder, name, offsets_mv=(0, 0, 0), memory_mv=(0, 0, 0), **values
         lines[index] += f" offset={offsets_mv[pair]}m memory={memory_mv[pair]}m"
     text = "\n".join([(CASES / "offset_measures.cir").read_text(),
                       *[f".param {key}={value}" for key, value in values.items()], *lines, ".end", ""])
-    return run(folder, name, text, init=())
+    # Run again where ngspice aborts on its own heap check, as the offset deck tests do
+    return run(folder, name, text, init=(), runs=3, progress=progress)
 
 
 @pytest.mark.parametrize("step, zero, gain, offset, memory", [
