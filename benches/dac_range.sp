@@ -85,6 +85,7 @@ save q0 q1 q2
 * slicer gain of 0.85 to 1.35 with 16 mV to spare, and 9 steps leave each within 0.2 mV at
 * the end codes and 0.03 mV at code 64. A threshold is found only where a test on each side of
 * it decided.
+*
 * The inputs sit at the CTLE's output common mode and not at vdd - 0.2 as in the offset bench,
 * because a slicer's gain from its reference pair follows its input common mode: at ss_hot the
 * CTLE sits 26 mV lower, and the gain rises from 1.07 to 1.22.

@@ -76,7 +76,8 @@ The reach is from `signoff sim signoff/ovaleye.toml dac_range --corner tt,ss_hot
 outer thresholds from the model bench and the offsets from the offset bench at each corner with
 10 samples, all of commit e8d46da. The range left is tightest at ff_cold, 42.5 mV above code
 64. The reach as the slicer sees it is about 250 to 300 mV, although the DAC's own range is only
-225 to 245 mV, because every slicer gain is above 1.1.
+225 to 245 mV, because every slicer gain is above 1.1. The bench costs 75 CPU seconds for the
+three corners.
 
 ## Settling and offsets
 
