@@ -195,7 +195,7 @@ per-phase-draws: setup netlists layout
 # Training table of the logic bench, written by the model bench at tt
 training-table: setup netlists layout
 	signoff sim signoff/ovaleye.toml model --corner tt
-	sed '1s/$$/; copied by make training-table from signoff sim signoff\/ovaleye.toml model --corner tt, CTLE extracted/' \
+	sed "1s/\$$/; copied by make training-table from signoff sim signoff\/ovaleye.toml model --corner tt at commit $$(git rev-parse --short HEAD), CTLE extracted/" \
 		build/signoff/ovaleye.sim.model/spec/model/tt/training.txt > tests/cases/training_tt.txt
 
 # Results tables of README.md and doc/datasheet.md from a sign-off run folder, by default this
