@@ -87,7 +87,7 @@ RESET_GUARD = 100e-12
 # Slicer memory band from the offset bench and kickback between the phases from the kickback
 # bench, in volts, for the link budget. At ff_cold the kickback is the larger of the bench's fine
 # read (0.52 mV) and a read by hand on a fine ramp placed 1.9 mV higher (1.05 mV).
-MEMORY_BAND = {"tt": 2.5e-3, "ss_hot": 1.0e-3, "ff_cold": 4.5e-3}
+MEMORY_BAND = {"tt": 3.0e-3, "ss_hot": 1.0e-3, "ff_cold": 4.5e-3}
 PHASE_KICKBACK = {"tt": 0.017e-3, "ss_hot": 0.010e-3, "ff_cold": 1.05e-3}
 
 # Symbol order within d, oldest first: (msb bit, lsb bit)
@@ -775,7 +775,7 @@ def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, k
 
     # Threshold error of slicer memory and kickback, unless given: half the offset bench's widest
     # memory band (threshold after a high decision less after a low one, six slicers and ten
-    # samples, CI run of c644dae) and the kickback bench's largest change between the other phase
+    # samples, offset bench on the lane's DAC bias at commit 298fca4) and the kickback bench's largest change between the other phase
     # clocked and stopped, at each corner
     kickback_name = "Kickback, running less stopped"
     if kickback is None:

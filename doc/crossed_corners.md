@@ -81,12 +81,12 @@ own temperature (125 C for ss, -40 C for ff).
 | input | ss, res and cap bcs, 125 C | return_loss_db = 25.73 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
 | input | ff, res and cap wcs, -40 C | return_loss_db = 20.96 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
 | input | ff, res and cap wcs, 125 C | return_loss_db = 21.04 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
-| dac_transfer | ss_hot at -40 C | dac_step_mv = 4.733, dac_step_min_mv = 3.954, dac_step_max_mv = 4.823, dac_low_mv = -302.5, dac_high_mv = 298.5 | not met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
-| dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.334, dac_step_min_mv = 2.952, dac_step_max_mv = 3.38, dac_low_mv = -213.2, dac_high_mv = 210.2 | not met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
-| dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.894, dac_step_min_mv = 3.256, dac_step_max_mv = 3.968, dac_low_mv = -248.9, dac_high_mv = 245.6 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
-| dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.279, dac_step_min_mv = 2.848, dac_step_max_mv = 3.33, dac_low_mv = -209.6, dac_high_mv = 206.8 | not met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
-| dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.75, dac_step_min_mv = 4.131, dac_step_max_mv = 4.823, dac_low_mv = -303.7, dac_high_mv = 299.5 | not met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
-| dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 4.095, dac_step_min_mv = 3.676, dac_step_max_mv = 4.145, dac_low_mv = -261.8, dac_high_mv = 258.2 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
+| dac_transfer | ss_hot at -40 C | dac_step_mv = 4.45, dac_step_min_mv = 3.724, dac_step_max_mv = 4.535, dac_low_mv = -284.4, dac_high_mv = 280.7 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
+| dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.056, dac_step_min_mv = 2.708, dac_step_max_mv = 3.098, dac_low_mv = -195.4, dac_high_mv = 192.7 | not met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
+| dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.661, dac_step_min_mv = 3.066, dac_step_max_mv = 3.731, dac_low_mv = -234, dac_high_mv = 231 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
+| dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.14, dac_step_min_mv = 2.728, dac_step_max_mv = 3.189, dac_low_mv = -200.7, dac_high_mv = 198 | not met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
+| dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.327, dac_step_min_mv = 3.767, dac_step_max_mv = 4.394, dac_low_mv = -276.7, dac_high_mv = 272.9 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
+| dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 3.754, dac_step_min_mv = 3.371, dac_step_max_mv = 3.801, dac_low_mv = -240.1, dac_high_mv = 236.7 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
 | clock_delay | ss_hot at -40 C | clock_delay_ps = 200.3, clock_delay_resolution_ps = 1.96, clk_to_q_ps = 634.7, clock_buffer_delay_ps = 110.6 | met | `python3 benches/crossed.py --case clock_delay@slow_cold` |
 | clock_delay | ff_cold at 125 C, 1.14 V | clock_delay_ps = 137.9, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 420.9, clock_buffer_delay_ps = 79.9 | met | `python3 benches/crossed.py --case clock_delay@fast_hot_low` |
 | clock_delay | ss, res and cap bcs, -40 C | clock_delay_ps = 190.5, clock_delay_resolution_ps = 1.95, clk_to_q_ps = 617.2, clock_buffer_delay_ps = 107.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_cold` |
@@ -103,22 +103,22 @@ shortest shift-to-load time 235.3 ps. Every slicer still decides, and the clock 
 
 ## What failed
 
-The threshold DAC's step leaves 3.6 to 4.5 mV a code at four crossings: 4.73 mV at ss_hot and
--40 C, 4.75 mV at ff with wcs passives and -40 C, 3.33 mV at ff_cold with 125 C and 1.14 V, and
-3.28 mV at ss with bcs passives and 125 C. The transfer stays monotonic everywhere. The step is
-the unit current times the rppd load. The units (0.6u/16u) are mirrored from the CTLE's 4u/1u
-bias diode, and the ratio between the two geometries falls as the temperature rises. With the
-bias held at 20 uA, one unit carries 388 nA at -40 C and 307 nA at 125 C at ss, and 354 nA and
-288 nA at ff (operating points of the diode and one unit at 0.5 V, run by hand with the kit's
-devices). The rppd sheet moves the load by 10 % each way (234, 260 and 286 ohm per square at
-bcs, typ and wcs). The locked corners pair wcs rppd with heat and bcs rppd with cold, so the
-two terms cancel there (3.99 mV at ss_hot, 3.91 mV at ff_cold, from dac_transfer.sp run by
-hand through the generated header at the locked corners), and the crossings add them.
+The threshold DAC's step leaves 3.6 to 4.5 mV a code at two crossings, both at 125 C: 3.06 mV
+at ff_cold with 125 C and 1.14 V, and 3.14 mV at ss with bcs passives and 125 C. These DAC rows
+come from `benches/crossed.py` run on the DAC cases alone after the DAC decks took the lane's
+bias (the CTLE's one-finger reference fed 20 uA, commit 298fca4); the other rows are from the
+earlier run of the whole script. With the earlier two-finger bias diode the step read 6 to 9 %
+higher and missed at four crossings. The transfer stays monotonic everywhere. The step is
+the unit current times the rppd load. The units (0.6u/16u) are mirrored from the CTLE's
+bias finger, and the ratio between the two geometries falls as the temperature rises. The rppd
+sheet moves the load by 10 % each way (234, 260 and 286 ohm per square at bcs, typ and wcs). The
+locked corners pair wcs rppd with heat and bcs rppd with cold, so the two terms cancel there
+(`doc/dac_range.md` gives the step at each locked corner), and the crossings add them.
 
 The DAC is not changed here, because the lane, the offset bench and the trained codes all rest
-on its present transfer, so the failure stays listed. At 3.28 mV a code the DAC still reaches
-about ±207 mV from code 64, past the outer thresholds near ±170 mV at tt, but with less room
-for slicer offsets. The model and the lane were not run at the crossings. A fix needs a unit
+on its present transfer, so the failure stays listed. At 3.06 mV a code the DAC still reaches
+about ±193 mV from code 64, past the outer thresholds near ±170 mV at tt, but with little room
+for slicer offsets (`dac_range_crossed` in `signoff/pending`). The model and the lane were not run at the crossings. A fix needs a unit
 current that follows 1/R of rppd and not the temperature, for example a DAC reference set
 across an rppd resistor, or at least a bias diode of the unit's own geometry, which removes the
 temperature term.
