@@ -254,3 +254,40 @@ heap check in the offset deck's stand-in tests, with "corrupted size vs. prev_si
 "malloc(): mismatching next->prev_size". The runner retried only the first kind, so the second
 failed a test. It now retries any of glibc's heap-check messages, three times at most. The
 offset bench itself has no retry, so such an abort in CI fails the run.
+
+## Margins, DAC bias and documents
+
+**DAC decks biased unlike the lane.** `benches/blocks/dac_transfer.sp`, `benches/offset.sp` and
+`benches/dac_settling.sp` fed thr_dac from a two-finger bias diode, where the lane feeds it from
+the CTLE's one-finger reference at 20 uA. The step per code read 7 % high at tt and 9 % at
+ff_cold. The model's threshold step hardly moved, because its slicer gain is taken from flips
+in place on the lane's bias and had absorbed the error, but the DAC range in the documents was
+optimistic. Every DAC deck now places the CTLE with 20 uA at ibias, and a test fails any deck
+that places thr_dac without it.
+
+**Range deck read the slicer gain at the wrong common mode.** The first DAC range deck held the
+slicer inputs at vdd - 0.2 V, as the offset bench does. At ss_hot the CTLE's output sits 26 mV
+lower, and the gain read 1.07 against 1.23 to 1.26 in place. The deck now reads the CTLE's
+output common mode from its operating point and centres the slicer inputs there. The offset
+bench still uses vdd - 0.2 V (`offset_input_common_mode` in `signoff/pending`).
+
+**Common-mode range end judged on settled levels only.** A bottom end of 0.91 V held the CTLE
+tail's settled margin (+2.0 mV) at ss_hot and 125 C, but the tail dipped 0.9 mV out of
+saturation at the staircase's edges. The tails are judged at every point of the staircase, and
+the bottom end is 0.92 V, where the tail keeps 6.9 mV (`doc/input_common_mode.md`).
+
+**Results figures copied by hand.** The README's and datasheet's results tables and the figures
+copied into six other documents were typed from different sign-off runs, so up to four versions
+of one figure stood side by side. `make results` now writes the tables from the sign-off
+reports, and the other documents refer to the rows or name the run behind a figure they keep.
+
+**Mismatch draws stopped in block decks.** Four of the first ten fixed-seed mismatch draws of
+the model bench stopped: in three a slicer's offset lay beyond the offset deck's ramp, about
+33 mV at the slicer pins, and in one beyond the clock-delay deck's 20 mV data step, so that
+slicer never decided high. The lane's planted offsets never reach either bound. The model now
+runs the offset deck once more over twice the span, and the clock-delay deck with a step four
+times as large, where the first run finds no flip.
+
+**Tie in a test of the shared-step baseline.** A test of the per-phase comparison had two
+candidate shared steps with equal margins, and floating-point rounding picked the upper one.
+The case now has a 10 mV level shift, so no tie is left.
