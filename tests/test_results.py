@@ -15,9 +15,15 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import results  # noqa: E402
 
-MARKERS = "".join(f"<!-- results {name} begin -->\nold {name}\n<!-- results {name} end -->\n"
-                  for name in results.CONFIGURATIONS)
-DOCUMENT = f"# Title\n\nText above.\n\n{MARKERS}\nText below.\n"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def document(names):
+    markers = "".join(f"<!-- results {name} begin -->\nold {name}\n<!-- results {name} end -->\n" for name in names)
+    return f"# Title\n\nText above.\n\n{markers}\nText below.\n"
+
+
+DOCUMENT = document(results.CONFIGURATIONS)
 
 
 def progress(text):
@@ -32,15 +38,17 @@ def tree(tmp_path):
         (run / name / "spec").mkdir(parents=True)
         shutil.copy(FIXTURE / name / "report.json", run / name)
         shutil.copy(FIXTURE / name / "values.csv", run / name / "spec")
-    for document in results.DOCUMENTS:
-        path = tmp_path / "docs" / document
+    for bench in ("model", "lane"):
+        shutil.copytree(FIXTURE / "ovaleye" / bench, run / "ovaleye/spec" / bench)
+    for name, names in results.DOCUMENTS.items():
+        path = tmp_path / "docs" / name
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(DOCUMENT)
+        path.write_text(document(names))
     return run, tmp_path / "docs"
 
 
-def generate(run, documents):
-    return results.generate(run, "the fixture run", root=documents, configurations=ROOT / "signoff")
+def generate(run, documents, configurations=ROOT / "signoff"):
+    return results.generate(run, "the fixture run", root=documents, configurations=configurations)
 
 
 def table(lines, first):
@@ -139,7 +147,7 @@ def test_rate_bound():
 
 
 def failure(run, documents, match):
-    before = {document: (documents / document).read_text() for document in results.DOCUMENTS}
+    before = {name: (documents / name).read_text() for name in results.DOCUMENTS}
     with pytest.raises(results.ResultsError, match=match):
         generate(run, documents)
     for document, text in before.items():
@@ -228,7 +236,7 @@ def test_report_of_another_configuration(tree):
 def test_missing_marker(tree):
     run, documents = tree
     path = documents / "doc/datasheet.md"
-    path.write_text(DOCUMENT.replace("<!-- results ctle end -->\n", ""))
+    path.write_text(path.read_text().replace("<!-- results ctle end -->\n", ""))
     failure(run, documents, "datasheet.md needs one")
 
 
@@ -237,3 +245,242 @@ def test_command_fails_without_run(tmp_path):
                                capture_output=True, text=True, cwd=tmp_path)
     assert completed.returncode == 1
     assert "results: failed: no report at" in completed.stderr
+
+
+# Tables from the model and lane logs
+
+def log(run, bench, corner):
+    return run / "ovaleye/spec" / bench / corner / "command.log"
+
+
+def edit_log(run, bench, corner, old, new):
+    path = log(run, bench, corner)
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+
+
+def test_budget_figures_in_their_cells(tree):
+    run, documents = tree
+    generate(run, documents)
+    voltage = table(written(documents, "doc/link_budget.md", "budget-voltage"), "| Item |")
+    progress(f"{len(voltage)} voltage budget rows")
+    assert list(voltage)[0] == "Launch amplitude, outer level"
+    assert [voltage["CTLE gain, main cursor"][corner] for corner in CORNERS] == ["13.24 mV", "22.18 mV", "0.00 mV"]
+    assert [voltage["ISI of h2, worst case"][corner] for corner in CORNERS] == ["-26.71 mV", "-40.17 mV", "-12.83 mV"]
+    assert voltage["Residual offset after trim"]["tt"] == "0.00 mV"
+    assert voltage["ISI of h1, worst case"]["Source"] == "same"
+    assert [voltage["**Sub-eye left, lo**"][corner] for corner in CORNERS] == \
+        ["**21.60 mV**", "**15.34 mV**", "**22.00 mV**"]
+    assert list(voltage)[-1] == "**Sub-eye left, lo**"
+    assert len(voltage) == len(results.VOLTAGE_SOURCES) + 1
+
+    timing = table(written(documents, "doc/link_budget.md", "budget-timing"), "| Item |")
+    assert [timing["Slicer aperture"][corner] for corner in CORNERS] == ["-74.00 ps", "-114.35 ps", "-49.29 ps"]
+    assert timing["**Width left, lo**"]["ss_hot"] == "**141.67 ps**"
+    assert timing["Clock path residual"]["Source"].startswith("half the last bisection interval")
+
+    figures = table(written(documents, "doc/link_budget.md", "budget-figures"), "| Figure |")
+    assert [figures["budget_width_ui"][corner] for corner in CORNERS] == ["0.662", "0.612", "0.706"]
+    assert figures["budget_ctle_gain_db"]["ss_hot"] == "4.066" and figures["budget_ctle_gain_db"]["Unit"] == "dB"
+    assert figures["budget_channel_loss_db"]["ff_cold"] == "8.042"
+
+
+def test_threshold_and_power_figures_in_their_cells(tree):
+    run, documents = tree
+    generate(run, documents)
+    dac = table(written(documents, "doc/datasheet.md", "dac"), "| Corner |")
+    assert dac["tt"] == {"Corner": "tt", "Step per code": "3.95 mV", "Time constant": "7.8 ns"}
+    assert (dac["ss_hot"]["Time constant"], dac["ff_cold"]["Time constant"]) == ("9.5 ns", "6.3 ns")
+    assert dac["ff_cold"]["Step per code"] == "3.91 mV"
+
+    gain = table(written(documents, "doc/datasheet.md", "slicer-gain"), "| Corner |")
+    assert gain["tt"]["Slicer gain, six slicers"] == "1.05 to 1.17"
+    assert (gain["ss_hot"]["Mean"], gain["ss_hot"]["Threshold step per code"]) == ("1.21", "4.84 mV")
+    assert gain["ff_cold"]["Slicer gain, six slicers"] == "0.98 to 1.10"
+
+    power = table(written(documents, "doc/datasheet.md", "power"), "| Block (supply) |")
+    progress(f"{len(power)} power rows")
+    ctle = power["ctle, with the 20 uA bias (vdd_ctle)"]
+    assert [ctle[corner] for corner in CORNERS] == ["3.02 mW", "2.84 mW", "3.24 mW"]
+    assert ctle["Share at tt"] == "62.9 %"
+    dac = power["thr_dac (vdd_dac)"]
+    assert (dac["Count"], dac["ss_hot"], dac["Each at tt"]) == ("6", "0.248 mW", "0.0469 mW")
+    assert power["clkbuf (vdd_clkbuf)"]["Share at tt"] == "9.0 %"
+    assert power["pad_esd rail (vdd_esd)"]["ss_hot"] == "under 0.1 uW"
+    assert [power["Whole lane"][corner] for corner in CORNERS] == ["4.80 mW", "4.44 mW", "5.21 mW"]
+    assert [power["Energy per bit at 4 Gb/s"][corner] for corner in CORNERS] == ["1.20 pJ", "1.11 pJ", "1.30 pJ"]
+
+
+def test_log_tables_name_the_run(tree):
+    run, documents = tree
+    generate(run, documents)
+    header = written(documents, "doc/link_budget.md", "budget-voltage")[0]
+    assert header == ("Generated by `make results` from the fixture run, `ovaleye/spec/model/CORNER/command.log` "
+                      "at tt, ss_hot and ff_cold.")
+    assert written(documents, "doc/datasheet.md", "power")[0].startswith(
+        "Generated by `make results` from the fixture run, `ovaleye/spec/lane/CORNER/command.log`")
+
+
+def test_corners_in_another_order(tree, tmp_path):
+    run, documents = tree
+    generate(run, documents)
+    before = {name: written(documents, "doc/link_budget.md", name) for name in results.DOCUMENTS["doc/link_budget.md"]}
+    before["power"] = written(documents, "doc/datasheet.md", "power")
+
+    # Define the corners in the limits file in reverse order
+    configurations = tmp_path / "configurations" / "signoff"
+    shutil.copytree(ROOT / "signoff", configurations)
+    limits = configurations / "ovaleye.limits.toml"
+    text = limits.read_text()
+    first = text.index("[[corner]]")
+    last = text.index("\n# ", text.rindex("[[corner]]"))
+    corners = ["[[corner]]" + part for part in text[first:last].split("[[corner]]")[1:]]
+    limits.write_text(text[:first] + "\n".join(part.strip() + "\n" for part in corners[::-1]) + text[last:])
+    assert results.read_corners(configurations / "ovaleye.toml") == ["ff_cold", "ss_hot", "tt"]
+    generate(run, documents, configurations=configurations.parent / "signoff")
+
+    for name, lines in before.items():
+        document = "doc/datasheet.md" if name == "power" else "doc/link_budget.md"
+        after = written(documents, document, name)
+        assert after[0].endswith("at ff_cold, ss_hot and tt.")
+        first = "| Block" if name == "power" else ("| Figure" if name == "budget-figures" else "| Item")
+        assert table(after, first) == table(lines, first)
+    dac = table(written(documents, "doc/datasheet.md", "dac"), "| Corner |")
+    assert list(dac) == ["ff_cold", "ss_hot", "tt"] and dac["ss_hot"]["Time constant"] == "9.5 ns"
+
+
+def test_log_in_the_wrong_folder(tree):
+    run, documents = tree
+    tt, cold = log(run, "model", "tt"), log(run, "model", "ff_cold")
+    text = tt.read_text()
+    tt.write_text(cold.read_text())
+    cold.write_text(text)
+    failure(run, documents, "does not begin as the log of model at tt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_span_in_either_order(tree, order):
+    run, documents = tree
+    path = log(run, "model", "tt")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("gain_p")]
+    gains = [1.0, 1.1, 1.2, 1.3, 1.4, 1.5][::order]
+    lines += [f"{name} = {value}" for name, value in zip(results.SLICERS, gains)]
+    path.write_text("\n".join(lines) + "\n")
+    generate(run, documents)
+    gain = table(written(documents, "doc/datasheet.md", "slicer-gain"), "| Corner |")
+    assert (gain["tt"]["Slicer gain, six slicers"], gain["tt"]["Mean"]) == ("1.00 to 1.50", "1.25")
+    assert gain["ss_hot"]["Slicer gain, six slicers"] == "1.18 to 1.26"
+
+
+def test_sub_eye_named_per_corner(tree):
+    run, documents = tree
+    edit_log(run, "model", "ss_hot", "budget, voltage: Sub-eye left, lo:", "budget, voltage: Sub-eye left, mid:")
+    generate(run, documents)
+    voltage = table(written(documents, "doc/link_budget.md", "budget-voltage"), "| Item |")
+    assert voltage["**Sub-eye left**"]["ss_hot"] == "**15.34 mV (mid)**"
+    assert voltage["**Sub-eye left**"]["tt"] == "**21.60 mV (lo)**"
+
+
+def test_missing_log(tree):
+    run, documents = tree
+    log(run, "lane", "ss_hot").unlink()
+    failure(run, documents, "no lane log at")
+
+
+def test_run_at_another_corner(tree):
+    run, documents = tree
+    shutil.copytree(run / "ovaleye/spec/model/tt", run / "ovaleye/spec/model/tt_temp_27")
+    failure(run, documents, "holds runs at tt_temp_27, which are not corners")
+
+
+def test_missing_budget_line(tree):
+    run, documents = tree
+    edit_log(run, "model", "ss_hot", "budget, voltage: CTLE compression: -0.15 mV\n", "")
+    failure(run, documents, "has no voltage budget line 'CTLE compression'")
+
+
+def test_missing_budget(tree):
+    run, documents = tree
+    path = log(run, "model", "ff_cold")
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("budget, timing:")))
+    failure(run, documents, "prints no timing budget")
+
+
+def test_budget_without_its_left_line(tree):
+    run, documents = tree
+    edit_log(run, "model", "tt", "budget, timing: Width left, lo: 207.03 ps\n", "")
+    failure(run, documents, "ends with 'Clock path residual', not 'Width left'")
+
+
+def test_budget_line_without_source(tree):
+    run, documents = tree
+    edit_log(run, "model", "tt", "budget, voltage: Jitter: -4.72 mV\n",
+             "budget, voltage: Jitter: -4.72 mV\nbudget, voltage: Crosstalk: 0.00 mV\n")
+    failure(run, documents, "'Crosstalk' has no source")
+
+
+def test_budget_line_in_another_unit(tree):
+    run, documents = tree
+    edit_log(run, "model", "tt", "Slicer aperture: -74.00 ps", "Slicer aperture: -0.074 ns")
+    failure(run, documents, "'Slicer aperture' is in ns, not ps")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("budget, voltage: Jitter: -4.72 mV", "budget, voltage: Jitter: -4.7z mV"),
+    ("budget, voltage: Jitter: -4.72 mV", "budget, voltage: Jitter: nan mV"),
+    ("dac_step_mv = 3.9508", "dac_step_mv = 3.95.08"),
+    ("power_slicer_mw = 0.71411", "power_slicer_mw = 0.7141l"),
+])
+def test_garbled_number(tree, old, new):
+    run, documents = tree
+    edit_log(run, "lane" if old.startswith("power") else "model", "tt", old, new)
+    failure(run, documents, "is not a number")
+
+
+def test_unreadable_budget_line(tree):
+    run, documents = tree
+    edit_log(run, "model", "tt", "budget, voltage: Jitter: -4.72 mV", "budget, voltage: Jitter -4.72 mV")
+    failure(run, documents, "cannot read the budget line")
+
+
+@pytest.mark.parametrize("bench, line", [("model", "gain_p1_hi = 1.0508"), ("model", "dac_tau_ps = 7762"),
+                                         ("model", "budget_width_ui = 0.6620"), ("lane", "power_esd_mw = -5.8775e-07"),
+                                         ("lane", "energy_pj_per_bit = 1.1996")])
+def test_missing_figure(tree, bench, line):
+    run, documents = tree
+    edit_log(run, bench, "tt", line + "\n", "")
+    failure(run, documents, f"prints no {line.split(' = ')[0]}")
+
+
+def test_figure_printed_twice(tree):
+    run, documents = tree
+    edit_log(run, "model", "ss_hot", "dac_step_mv = 3.9890\n", "dac_step_mv = 3.9890\ndac_step_mv = 3.9000\n")
+    failure(run, documents, "prints dac_step_mv twice")
+
+
+def test_supplies_that_do_not_add_up(tree):
+    run, documents = tree
+    edit_log(run, "lane", "ff_cold", "power_total_mw = 5.208", "power_total_mw = 5.308")
+    failure(run, documents, "supplies add up to 5.20798 mW, not power_total_mw 5.308")
+
+
+def test_supply_without_row(tree):
+    run, documents = tree
+    edit_log(run, "lane", "tt", "power_total_mw = 4.7985", "power_bias_mw = 0\npower_total_mw = 4.7985")
+    failure(run, documents, "power_bias_mw has no row")
+
+
+def test_undescribed_budget_figure(tree):
+    run, documents = tree
+    edit_log(run, "model", "tt", "budget_width_ui = 0.6620", "budget_width_ui = 0.6620\nbudget_height_ui = 0.5")
+    failure(run, documents, "budget_height_ui is not described")
+
+
+@pytest.mark.parametrize("name", ["budget-voltage", "budget-timing", "budget-figures"])
+def test_missing_link_budget_marker(tree, name):
+    run, documents = tree
+    path = documents / "doc/link_budget.md"
+    path.write_text(path.read_text().replace(f"<!-- results {name} begin -->\n", ""))
+    failure(run, documents, "link_budget.md needs one")

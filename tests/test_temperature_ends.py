@@ -57,9 +57,29 @@ def test_log_without_figures_fails(tmp_path):
         temperature_ends.run_record(tmp_path / "lane", "lane", "ss_hot", -40)
 
 
+BEGIN = "<!-- results temperature-ends begin -->"
+END = "<!-- results temperature-ends end -->"
+
+
 def test_insert_replaces_only_the_generated_part():
-    document = f"# Title\n\nBefore.\n\n{temperature_ends.BEGIN}\nold\n{temperature_ends.END}\n\nAfter.\n"
-    text = temperature_ends.insert(document, f"{temperature_ends.BEGIN}\nnew\n{temperature_ends.END}")
-    assert text == f"# Title\n\nBefore.\n\n{temperature_ends.BEGIN}\nnew\n{temperature_ends.END}\n\nAfter.\n"
-    with pytest.raises(temperature_ends.RecordError, match="markers"):
-        temperature_ends.insert("# Title\n", "new")
+    document = f"# Title\n\nBefore.\n\n{BEGIN}\nold\n{END}\n\nAfter.\n"
+    text = temperature_ends.insert(document, ["", "new", ""])
+    assert text == f"# Title\n\nBefore.\n\n{BEGIN}\n\nnew\n\n{END}\n\nAfter.\n"
+    assert temperature_ends.insert(text, ["", "new", ""]) == text
+
+
+@pytest.mark.parametrize("document", ["# Title\n", f"{BEGIN}\nold\n", f"{END}\nold\n{BEGIN}\n",
+                                      f"{BEGIN}\n{END}\n{BEGIN}\n{END}\n"])
+def test_insert_needs_one_pair_of_markers(document):
+    with pytest.raises(temperature_ends.RecordError, match="needs one"):
+        temperature_ends.insert(document, ["new"])
+
+
+def test_record_of_every_run(tmp_path):
+    runs = [("lane", "lane", "ss_hot", -40)]
+    make_run(tmp_path, "lane", "lane", HEADER + LANE_ROWS, LANE_LOG)
+    lines = temperature_ends.record(tmp_path, runs)
+    text = temperature_ends.insert(f"# Title\n\n{BEGIN}\n{END}\n", lines)
+    assert text.startswith(f"# Title\n\n{BEGIN}\n\nWritten by `python3 doc/temperature_ends.py {tmp_path}`")
+    assert "### Lane at ss, 1.14 V, wcs, -40 C" in text
+    assert text.endswith(f"| p1_hi_trained_margin_mv | -4.5 |\n\n{END}\n")
