@@ -45,11 +45,11 @@ def test_model_budget_of_known_cursors(monkeypatch):
     voltage = {item.name: item.value for item in budgets["voltage"]}
     assert voltage["ISI of h1, worst case"] == pytest.approx(-72.0)
     assert voltage["DAC step, half a step"] == pytest.approx(-4.0)
-    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (1.25 + 0.017))
+    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (1.5 + 0.017))
     assert voltage["Jitter"] == pytest.approx(0.0, abs=1e-9)
 
     # Check the left line against the hand sum: 2 h0 less 6 sum |h_k|, the threshold errors and 14 sigma
-    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (1.25 + 0.017) - 11.2)
+    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (1.5 + 0.017) - 11.2)
 
     # Check the clock path residual: 500 ps bisected eight times, half the last interval
     timing = {item.name: item.value for item in budgets["timing"]}
@@ -59,7 +59,7 @@ def test_model_budget_of_known_cursors(monkeypatch):
                                                         - 25.0 - 74.0 - 24.0 - 500.0 / 512)
 
 
-@pytest.mark.parametrize("corner, error_mv", [("tt", 1.25 + 0.017), ("ss_hot", 0.5 + 0.010), ("ff_cold", 2.25 + 1.05),
+@pytest.mark.parametrize("corner, error_mv", [("tt", 1.5 + 0.017), ("ss_hot", 0.5 + 0.010), ("ff_cold", 2.25 + 1.05),
                                              ("nokit_corner", 2.25 + 1.05)])
 def test_threshold_error_follows_the_corner(corner, error_mv, monkeypatch):
     progress(f"memory and kickback at {corner}")
