@@ -176,7 +176,7 @@ results tables.
 | Core area | 171,270 um2 |
 | Run time | 1,049 s wall, 1,814 s CPU, 2 threads, beside the other benches |
 
-`doc/training_tt.png` plots the six codes through one bring-up at tt.
+`doc/training_tt.png` plots the six codes through one bring-up at tt, from the model bench run by `make training-table`, whose table `tests/cases/training_tt.txt` the logic bench reads.
 
 ## Clock path
 
