@@ -373,10 +373,9 @@ def clock_delay(corner):
     if corner.behavioural:
         return 100e-12
     body = (ROOT / "benches/blocks/clock_delay.sp").read_text()
-    folder = run_deck(corner, "clock_delay", body)
-    text = (folder / "clock_delay.log").read_text(errors="replace")
     try:
-        return figure(text, "clock_delay_ps") * 1e-12
+        folder = run_deck(corner, "clock_delay", body)
+        return figure((folder / "clock_delay.log").read_text(errors="replace"), "clock_delay_ps") * 1e-12
     except Failure as error:
         # Step four times as far once where a mismatch offset beyond the 20 mV step kept the
         # slicer from deciding high; the planted shifts never need it

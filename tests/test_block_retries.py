@@ -79,3 +79,18 @@ def test_clock_delay_missed_twice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "run_deck", clock_decks(tmp_path, {}, logs))
     with pytest.raises(lane.Failure, match="not a number"):
         lane.clock_delay(FakeCorner())
+
+
+def test_clock_delay_run_that_fails_in_ngspice_steps_further(tmp_path, monkeypatch):
+    decks = {}
+    logs = {"clock_delay_wide": "clock_delay_ps = 120.25\n"}
+    steps = clock_decks(tmp_path, decks, logs)
+
+    # Fail the first run as ngspice does when q0 never rises and its measure leaves the interval
+    def run_deck(corner, name, body, minutes=60):
+        if name == "clock_delay":
+            raise lane.Failure("ngspice clock_delay failed (Error: measure  q_time  when(WHEN) : out of interval)")
+        return steps(corner, name, body, minutes)
+    monkeypatch.setattr(lane, "run_deck", run_deck)
+    assert lane.clock_delay(FakeCorner()) == pytest.approx(120.25e-12)
+    assert list(decks) == ["clock_delay_wide"]
