@@ -362,8 +362,11 @@ in ``signoff/pending``.
    * - 25
      - The DAC and offset benches bias the DAC unlike the lane.
      - major
-     - Bias every DAC deck as the lane does.
-     - *not built yet*
+     - Bias every DAC deck as the lane does: ``dac_transfer.sp``, ``dac_settling.sp`` and
+       ``offset.sp`` place the CTLE with 20 uA at ibias.
+     - Bench ``dac_range`` at every corner with the own row ``dac_range_left`` (above zero),
+       and ``tests/test_dac_range.py``, which also fails any deck that places thr_dac without
+       the lane's bias (``doc/dac_range.md``).
    * - 26
      - The lane never runs at the other temperature end of each process corner.
      - major
