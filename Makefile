@@ -190,7 +190,8 @@ per-phase-draws: setup netlists layout
 	@mkdir -p $(DRAWS_OUT)
 	OVALEYE_SLICER_SHIFTS=none signoff sim -j 2 signoff/ovaleye.toml model --corner tt --samples 10 \
 		--out $(DRAWS_OUT) > $(DRAWS_OUT).txt 2>&1; test $$? -le 1 || { tail -20 $(DRAWS_OUT).txt; exit 1; }
-	$(PYTHON) benches/per_phase_draws.py $(DRAWS_OUT) --draws 10 --record $(DRAWS_OUT)/record.md
+	$(PYTHON) benches/per_phase_draws.py $(DRAWS_OUT) --draws 10 --record $(DRAWS_OUT)/record.md \
+		--doc doc/per_phase_thresholds.md
 
 # Training table of the logic bench, written by the model bench at tt
 training-table: setup netlists layout

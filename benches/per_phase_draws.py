@@ -6,6 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import results  # noqa: E402
+
 FIGURES = {
     "per_phase_gain_mv": "Per-phase codes less zeros plus shared steps",
     "absolute_codes_gain_mv": "Per-phase codes less one absolute code set",
@@ -119,6 +123,7 @@ def main():
     parser.add_argument("folder", help="the --out folder of signoff sim ... model --corner tt --samples N")
     parser.add_argument("--draws", type=int, required=True, help="number of draws the run must hold")
     parser.add_argument("--record", help="file for the record, beside printing it")
+    parser.add_argument("--doc", help="document whose per-phase-draws results markers take the record")
     arguments = parser.parse_args()
     try:
         if arguments.draws < 1:
@@ -130,6 +135,15 @@ def main():
     if arguments.record:
         Path(arguments.record).write_text(text)
         progress(f"record written to {arguments.record}")
+    if arguments.doc:
+        try:
+            document = Path(arguments.doc).read_text()
+            lines = [f"Written by `make per-phase-draws` (`benches/per_phase_draws.py`).", "", *text.splitlines()]
+            Path(arguments.doc).write_text(results.replace(document, "per-phase-draws", lines, arguments.doc))
+        except (OSError, results.ResultsError) as error:
+            print(f"per_phase_draws: {error}", file=sys.stderr)
+            return 1
+        progress(f"record written into {arguments.doc}")
     print(text, end="")
 
     # Fail where a draw stopped, after the record, so that a short set is never taken as whole

@@ -101,6 +101,26 @@ def test_command_writes_the_record(tmp_path):
     progress("the command writes the record, and exits 1 on a draw short or stopped")
 
 
+def test_command_writes_the_record_into_a_document(tmp_path):
+    write_draws(tmp_path / "run", [2.0, -1.0])
+    document = tmp_path / "note.md"
+    document.write_text("# Note\n\n<!-- results per-phase-draws begin -->\nold\n<!-- results per-phase-draws end -->\n\nAfter.\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/per_phase_draws.py"), str(tmp_path / "run"),
+                           "--draws", "2", "--doc", str(document)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = document.read_text()
+    assert "old" not in text and "| 2 | 2 | -1.0 mV |" in text and text.endswith("\n\nAfter.\n")
+    assert text.startswith("# Note\n\n<!-- results per-phase-draws begin -->\nWritten by `make per-phase-draws`")
+
+    # A document without its markers fails and is left as it was
+    document.write_text("# Note\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/per_phase_draws.py"), str(tmp_path / "run"),
+                           "--draws", "2", "--doc", str(document)], capture_output=True, text=True)
+    assert done.returncode == 1 and "per-phase-draws begin" in done.stderr
+    assert document.read_text() == "# Note\n"
+    progress("the command writes the record between the document's markers, and fails without them")
+
+
 def test_missing_or_garbled_draws_fail(tmp_path):
     cases = {
         "a draw missing": lambda folder: (folder / "spec/model/tt_sample_2/command.log").unlink(),

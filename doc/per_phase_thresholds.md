@@ -116,39 +116,45 @@ beyond the kit's 3-sigma for the input pair. Each slicer then carries only its o
 offset and far-code runs read. Note that each block run of a draw draws its own mismatch,
 because its deck holds other instances (`model_draws_one_chip` in `signoff/pending`).
 
-The record of the one run of `make per-phase-draws` on this note's commit:
+The record below is the run of `make per-phase-draws` on commit 7ac8c63 (tt, extracted CTLE,
+the DAC decks on the lane's bias). In draws 2, 3 and 10 a slicer's mismatch offset lay beyond
+the in-place offset deck's first ramp of about 33 mV either way at the slicer pins, and in draw
+6 the clock-delay deck's slicer had an offset beyond its 20 mV data step, so the model ran those
+decks once more over twice the span and with a step four times as large, as it does for any
+flip that the first run does not find.
 
-| Draw | Seed | `per_phase_gain_mv` | `absolute_codes_gain_mv` | Per-phase codes | Zeros plus shared steps | Best code for every slicer |
+<!-- results per-phase-draws begin -->
+Written by `make per-phase-draws` (`benches/per_phase_draws.py`).
+
+Model bench at tt on 10 mismatch draws, planted slicer shifts left out (build/per-phase-draws). 10 finished and 0 stopped.
+
+| Draw | Seed | Per-phase codes less zeros plus shared steps | Per-phase codes less one absolute code set | Smallest margin, per-phase codes | Smallest margin, zeros plus shared steps | Smallest margin, every slicer at its best code |
 |---|---|---|---|---|---|---|
-| 1 | 1 | -10.4 mV | 36.9 mV | 49.9 mV | 60.3 mV | 70.4 mV |
-| 2 | 2 | stopped: the log printed no offset_p1_lo_mv | | | | |
-| 3 | 3 | stopped: the log printed no offset_p1_hi_mv | | | | |
-| 4 | 4 | -12.7 mV | 33.3 mV | 55.3 mV | 68.0 mV | 68.0 mV |
-| 5 | 5 | 7.3 mV | 7.6 mV | 64.2 mV | 56.8 mV | 67.6 mV |
-| 6 | 6 | stopped: ngspice clock_delay failed (Error: measure  q_time  when(WHEN) : out of interval) | | | | |
-| 7 | 7 | -3.4 mV | 28.0 mV | 45.7 mV | 49.1 mV | 67.3 mV |
-| 8 | 8 | -9.6 mV | 4.1 mV | 54.4 mV | 64.1 mV | 71.0 mV |
-| 9 | 9 | 0.0 mV | 37.7 mV | 63.8 mV | 63.8 mV | 69.3 mV |
-| 10 | 10 | stopped: the log printed no offset_p1_hi_mv | | | | |
+| 1 | 1 | -11.8 mV | 39.0 mV | 50.8 mV | 62.6 mV | 69.8 mV |
+| 2 | 2 | 0.0 mV | 26.3 mV | 61.0 mV | 61.0 mV | 67.4 mV |
+| 3 | 3 | 0.0 mV | 15.1 mV | 59.7 mV | 59.7 mV | 67.6 mV |
+| 4 | 4 | -9.2 mV | 42.8 mV | 58.3 mV | 67.5 mV | 67.5 mV |
+| 5 | 5 | -3.9 mV | 3.7 mV | 61.4 mV | 65.2 mV | 65.8 mV |
+| 6 | 6 | -8.7 mV | 42.0 mV | 52.6 mV | 61.4 mV | 69.2 mV |
+| 7 | 7 | 0.0 mV | 34.1 mV | 50.2 mV | 50.2 mV | 69.0 mV |
+| 8 | 8 | -8.6 mV | 5.7 mV | 54.5 mV | 63.1 mV | 70.3 mV |
+| 9 | 9 | 6.0 mV | 41.6 mV | 63.9 mV | 57.9 mV | 68.7 mV |
+| 10 | 10 | 2.1 mV | 12.1 mV | 61.5 mV | 59.4 mV | 67.3 mV |
 
-| Figure, six finished draws | Smallest | Largest | Mean |
+| Figure, finished draws | Smallest | Largest | Mean |
 |---|---|---|---|
-| Per-phase codes less zeros plus shared steps (`per_phase_gain_mv`) | -12.7 mV | 7.3 mV | -4.8 mV |
-| Per-phase codes less one absolute code set (`absolute_codes_gain_mv`) | 4.1 mV | 37.7 mV | 24.6 mV |
-| Smallest margin, per-phase codes (`per_phase_margin_mv`) | 45.7 mV | 64.2 mV | 55.5 mV |
-| Smallest margin, zeros plus shared steps (`zero_baseline_margin_mv`) | 49.1 mV | 68.0 mV | 60.4 mV |
-| Smallest margin, every slicer at its best code (`per_phase_bound_margin_mv`) | 67.3 mV | 71.0 mV | 68.9 mV |
+| Per-phase codes less zeros plus shared steps (`per_phase_gain_mv`) | -11.8 mV | 6.0 mV | -3.4 mV |
+| Per-phase codes less one absolute code set (`absolute_codes_gain_mv`) | 3.7 mV | 42.8 mV | 26.2 mV |
+| Smallest margin, per-phase codes (`per_phase_margin_mv`) | 50.2 mV | 63.9 mV | 57.4 mV |
+| Smallest margin, zeros plus shared steps (`zero_baseline_margin_mv`) | 50.2 mV | 67.5 mV | 60.8 mV |
+| Smallest margin, every slicer at its best code (`per_phase_bound_margin_mv`) | 65.8 mV | 70.3 mV | 68.3 mV |
+<!-- results per-phase-draws end -->
 
-Four draws stopped before their figures. In draws 2, 3 and 10 a slicer's mismatch offset lay
-outside the in-place offset deck's ramp of about 33 mV either way at the slicer pins, and in
-draw 6 the clock-delay deck's slicer had an offset larger than its 20 mV data step, so it never
-decided high (`model_draws_offset_ramp` and `model_draws_clock_delay` in `signoff/pending`).
-
-In every finished draw the best code for every slicer gives 67 to 71 mV, at least the baseline's,
-but the logic's codes fall 3 to 22 mV short of it. The mean gain of the training table misplaces
-a code by the slicer's gain error times the code's distance from its zero. In draw 1 that is p0
-lo, at a gain of 1.161 against the mean of 1.091 and 40 codes below its zero, which comes to
-about 11 mV of threshold and 22 mV of margin. With the planted offsets the outer slicers lose as
+In every draw the best code for every slicer gives 66 to 70 mV, at least the baseline's, but
+the logic's codes fall 4 to 19 mV short of it. The mean gain of the training table misplaces a
+code by the slicer's gain error times the code's distance from its zero. In draw 1 that is p0
+lo, at a gain of 1.216 against the mean of 1.142 and 40 codes below its zero at 3.72 mV a code,
+which comes to about 11 mV of threshold and 22 mV of margin. With the planted offsets the outer slicers lose as
 much, but the mid sub-eye is smaller and sets the smallest margin.
 
 ## Codes exchanged

@@ -6,7 +6,8 @@ the rppd corner and the temperature add rather than cancel, so `make temperature
 model bench and the lane bench at the other end of each: ss at 1.14 V and -40 C, and ff at 1.26 V
 and 125 C, both with the locked corner's res, cap and hbt models. The rows below are judged by
 `signoff sim` against the specification's limits as at any corner; these runs are not part of
-the sign-off.
+the sign-off. The runs below are of commit 17cad87, with the DAC decks on the lane's bias and each
+slicer's threshold measured in place.
 
 <!-- results temperature-ends begin -->
 
