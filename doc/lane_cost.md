@@ -142,6 +142,14 @@ bench's simulations, gave the same figures in 39.0 minutes and 14,259 CPU second
 CPU-hours), with the lanes at 1.25 to 1.87 CPU s per bit and the flow at 1,814 CPU s. No CI run
 was made on a 2-core machine. The overrun stays in `signoff/pending` as `ci_time`.
 
+The CI run of commit f293bc5 took 37.8 minutes and 14,191 CPU seconds (3.94 CPU-hours), both
+configurations SIGNOFF PASS. It adds each lane's three in-place threshold runs at the trained
+codes (110 to 122 CPU s a corner), the DAC range bench (about 75 CPU s over the three corners,
+run alone) and a CTLE in every DAC deck. The lane benches took 1,265, 1,133 and 1,520 CPU s at
+tt, ss_hot and ff_cold (transients at 1.33, 1.14 and 1.72 CPU s a bit), the model benches 323,
+316 and 336, the calibration benches 122, 113 and 120, the kickback benches 133, 248 and 278, and
+the flow 1,654 (its own log). Its figures are the results tables of `README.md`.
+
 ## Pools and time limits
 
 The model, lane and calibration scripts run their block simulations as many at once as there are

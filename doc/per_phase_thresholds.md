@@ -18,41 +18,42 @@ in either scheme, so this figure shows their size and not a gain of the design.
 The offsets are set in the lane deck by shifting the threshold voltage (delvto) of one input
 device of each slicer, so the schematic is untouched. The mid slicers, whose sub-eye is the
 smallest, differ most between the phases. The model bench measures every offset in place
-(`benches/blocks/slicer_offsets.sp`: CTLE, both rx_phase instances and clkdiv4, codes at 64,
-a slow input ramp read at each slicer) with the same shifts, and the logic calibrates and
-centres around them on the model.
+(`benches/blocks/slicer_offsets.sp`: CTLE, both phases' clock buffers, DACs, slicers and Gray
+logic, codes at 64, a slow input ramp read at each slicer) with the same shifts, and the logic
+calibrates and centres around them on the model. The table gives the offsets that the model bench
+read in the CI run of commit f293bc5.
 
 | Slicer | Shift | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| p0 lo | xm1 +8 mV | +7.46 mV | +7.46 mV | +7.37 mV |
-| p0 mid | xm1 +27 mV | +26.31 mV | +25.84 mV | +26.43 mV |
-| p0 hi | xm2 +6 mV | -7.20 mV | -6.84 mV | -7.45 mV |
-| p1 lo | xm2 +10 mV | -10.27 mV | -9.84 mV | -10.57 mV |
-| p1 mid | xm2 +24 mV | -24.94 mV | -24.13 mV | -23.30 mV |
-| p1 hi | xm1 +5 mV | +4.39 mV | +4.45 mV | +4.28 mV |
+| p0 lo | xm1 +8 mV | +7.46 mV | +7.42 mV | +7.42 mV |
+| p0 mid | xm1 +27 mV | +26.30 mV | +25.65 mV | +26.61 mV |
+| p0 hi | xm2 +6 mV | -7.20 mV | -6.76 mV | -7.51 mV |
+| p1 lo | xm2 +10 mV | -10.27 mV | -9.74 mV | -10.66 mV |
+| p1 mid | xm2 +24 mV | -24.92 mV | -23.92 mV | -23.47 mV |
+| p1 hi | xm1 +5 mV | +4.39 mV | +4.43 mV | +4.30 mV |
 
 xm1 takes inp and xm2 takes inn, so a shift of xm1 gives a positive offset and a shift of xm2 a
 negative one. The mid offsets of about +26 and -24 mV lie a little beyond the kit's 3-sigma of
 about 23 mV for the input pair. They are that large because at ss_hot a code moves a slicer's
-flip input by 4.77 mV, not the DAC's 3.99 mV (the slicer gain in the datasheet), and the two
+flip input by 4.83 mV, not the DAC's 3.82 mV (the slicer gain in the datasheet), and the two
 mid codes must still differ by 10 steps there.
 
 ## Trained codes
 
 The logic's codes and zeros on the model, from `signoff sim signoff/ovaleye.toml model --corner
-tt,ss_hot,ff_cold` on this note's commit, with the CTLE extracted. Each code equals the model's
+tt,ss_hot,ff_cold` in the CI run of commit f293bc5, with the CTLE extracted. Each code equals the model's
 own count-rule centring, and the lane bench trains the same codes because it runs the same
 model first.
 
 | Corner | p0 lo | p0 mid | p0 hi | p1 lo | p1 mid | p1 hi | mid difference |
 |---|---|---|---|---|---|---|---|
-| tt | 23 | 58 | 104 | 27 | 69 | 102 | 11 steps |
+| tt | 23 | 58 | 104 | 27 | 69 | 101 | 11 steps |
 | ss_hot | 25 | 58 | 102 | 28 | 68 | 100 | 10 steps |
-| ff_cold | 23 | 58 | 104 | 27 | 70 | 101 | 12 steps |
+| ff_cold | 23 | 58 | 105 | 27 | 70 | 102 | 12 steps |
 
 | Corner | Zeros p0 lo, mid, hi | Zeros p1 lo, mid, hi |
 |---|---|---|
-| tt | 62, 57, 65 | 66, 69, 62 |
+| tt | 62, 57, 65 | 66, 69, 63 |
 | ss_hot | 62, 58, 65 | 66, 69, 63 |
 | ff_cold | 62, 57, 66 | 66, 69, 63 |
 
@@ -88,17 +89,22 @@ the gain error times the distance from the zero. The bound is what per-phase tra
 reach if the table carried each slicer's gain.
 
 With the planted offsets, from `signoff sim signoff/ovaleye.toml model --corner
-tt,ss_hot,ff_cold` on this note's commit:
+tt,ss_hot,ff_cold` in the CI run of commit f293bc5:
 
 | Corner | Per-phase codes | Zeros plus shared steps | Steps lo, mid, hi | Best code for every slicer |
 |---|---|---|---|---|
-| tt | 60.8 mV | 63.9 mV | -39, 1, 41 | 68.0 mV |
-| ss_hot | 60.8 mV | 60.5 mV | -38, 0, 38 | 61.4 mV |
-| ff_cold | 65.5 mV | 68.3 mV | -39, 1, 39 | 74.3 mV |
+| tt | 53.7 mV | 64.5 mV | -39, 1, 40 | 66.9 mV |
+| ss_hot | 60.7 mV | 60.7 mV | -38, 0, 38 | 61.3 mV |
+| ff_cold | 70.4 mV | 71.9 mV | -39, 1, 40 | 74.8 mV |
 
 Their difference, `per_phase_gain_mv`, is the per-phase row (`per_phase_gain`) of the results
-table in `README.md`. Without the planted offsets and without mismatch (the plain tt run of `make
-per-phase-draws`) the figure is -1.3 mV, with 64.8, 66.1 and 67.8 mV in the three columns.
+table in `README.md`. At tt the logic set p1 hi at code 101, one below the 102 of the CI run of
+commit becbac1, which ran before the DAC decks took the lane's bias. The logic centres on the
+mean gain of 1.195, while p1 hi's own gain is 1.133, so at 38 codes above its zero and 3.68 mV a
+code its threshold lies about 8.7 mV below where the training table puts it. The baseline's
+shared steps are chosen at each slicer's own gain, so per-phase training loses 10.7 mV to it
+there. Without the planted offsets and without mismatch (the plain tt run of `make
+per-phase-draws` on commit 7ac8c63) the figure is -1.3 mV, with 64.8, 66.1 and 67.7 mV in the three columns.
 
 ### Mismatch draws
 
@@ -163,9 +169,12 @@ From the same three runs as the table of per-phase codes against zeros:
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Smallest threshold margin with each phase's own codes, mean gain | 63.0 mV | 60.5 mV | 75.4 mV | model (`model.eye_at_codes_mv`) |
-| The same with the two phases' codes exchanged | -33.2 mV | -35.9 mV | -21.6 mV | model (`model.exchanged_eye_mv`) |
-| Per-phase codes against one absolute code set (planted-offset demonstration) | 44.3 mV | 47.5 mV | 49.1 mV | model (`model.absolute_codes_gain_mv`) |
+| Smallest threshold margin with each phase's own codes, mean gain | 63.2 mV | 60.5 mV | 75.3 mV | model (`model.eye_at_codes_mv`) |
+| The same with the two phases' codes exchanged | -33.4 mV | -35.8 mV | -21.5 mV | model (`model.exchanged_eye_mv`) |
+| Per-phase codes against one absolute code set (planted-offset demonstration) | 44.5 mV | 47.4 mV | 48.9 mV | model (`model.absolute_codes_gain_mv`) |
+tt gain -10.745 step 3.6809 4.3998
+ss_hot gain -0.008 step 3.8197 4.8315
+ff_cold gain -1.519 step 3.5602 4.0359
 
 A margin is twice the distance from a threshold to the nearer level's worst sample, so a
 negative margin is a closed sub-eye at that threshold. With the codes exchanged, the mid

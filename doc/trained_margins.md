@@ -85,3 +85,8 @@ gave the same eye heights, energies and errors as these runs. With the codes exc
 slicers sit about 50 mV from the sub-eye's centre and their margins are negative, which the
 model predicts (-33.0 mV, `model.exchanged_eye_mv`). The eye width of that run is the hi
 sub-eye's, the smallest by height, whose thresholds stay inside.
+
+These runs came before the DAC decks took the lane's bias. On that bias the logic trains p1 hi
+one code lower at tt (`doc/per_phase_thresholds.md`), and the CI run of commit f293bc5 gives the
+row `trained_margin` at each corner in the results table of `README.md`, with p1 hi the smallest
+at tt and ss_hot. The exchanged-codes lane was not run again on that bias.
