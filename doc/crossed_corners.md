@@ -33,7 +33,10 @@ lines restored. A sign-off deck is run as signoff runs it, and a deck of benches
 `run_deck` in benches/lane.py runs it, one ngspice thread each. Two checks hold the header to
 signoff's own. At the first two crossings every header that signoff wrote must equal the
 generated one card for card, and the input and ctle decks are run once more at ss_hot and -40 C
-through the generated header, where they must repeat signoff's figures within 0.2 %.
+through the generated header, where they must repeat signoff's figures within 0.2 %. Since the
+CTLE was drawn, signoff's runs simulate its extracted layout while the generated header's runs
+take its schematic, so this second check fails by 0.7 % in peaking and 2.2 % in return loss
+(`crossed_header_check` in `signoff/pending`).
 
 ## Running the sweep
 
@@ -69,18 +72,18 @@ own temperature (125 C for ss, -40 C for ff).
 | demux | ss, res and cap bcs, 125 C | shift_to_load_ps = 235.3, word_errors = 0, setup_ps = 261, hold_ps = 235.3 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_hot` |
 | demux | ff, res and cap wcs, -40 C | shift_to_load_ps = 363.1, word_errors = 0, setup_ps = 388.8, hold_ps = 363.1 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_cold` |
 | demux | ff, res and cap wcs, 125 C | shift_to_load_ps = 355.8, word_errors = 0, setup_ps = 385.5, hold_ps = 355.8 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_hot` |
-| ctle | ss_hot at -40 C | peaking_db = 8.655, dc_gain_db = -2.45, tail_min_v = 0.2344, level_ratio = 0.9841 | met | `signoff sim signoff/ovaleye.toml ctle --corner ss_hot --at temp=-40` |
+| ctle | ss_hot at -40 C | peaking_db = 8.613, dc_gain_db = -2.457, tail_min_v = 0.2357, level_ratio = 0.9844 | met | `signoff sim signoff/ovaleye.toml ctle --corner ss_hot --at temp=-40` |
 | ctle | ff_cold at 125 C, 1.14 V | peaking_db = 6.78, dc_gain_db = -3.971, tail_min_v = 0.4123, level_ratio = 0.9821 | met | `signoff sim signoff/ovaleye.toml ctle --corner ff_cold --at temp=125 --at vdd=1.14` |
-| ctle | ss, res and cap bcs, -40 C | peaking_db = 7.228, dc_gain_db = -2.971, tail_min_v = 0.2442, level_ratio = 0.9779 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_cold` |
-| ctle | ss, res and cap bcs, 125 C | peaking_db = 6.724, dc_gain_db = -3.866, tail_min_v = 0.3214, level_ratio = 0.9846 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_hot` |
-| ctle | ff, res and cap wcs, -40 C | peaking_db = 8.69, dc_gain_db = -2.512, tail_min_v = 0.3252, level_ratio = 0.9872 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_cold` |
-| ctle | ff, res and cap wcs, 125 C | peaking_db = 8.076, dc_gain_db = -3.388, tail_min_v = 0.4098, level_ratio = 0.9901 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_hot` |
-| input | ss_hot at -40 C | return_loss_db = 21.08 | met | `signoff sim signoff/ovaleye.toml input --corner ss_hot --at temp=-40` |
+| ctle | ss, res and cap bcs, -40 C | peaking_db = 7.17, dc_gain_db = -2.91, tail_min_v = 0.2442, level_ratio = 0.9775 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_cold` |
+| ctle | ss, res and cap bcs, 125 C | peaking_db = 6.741, dc_gain_db = -3.875, tail_min_v = 0.3208, level_ratio = 0.9847 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_hot` |
+| ctle | ff, res and cap wcs, -40 C | peaking_db = 8.709, dc_gain_db = -2.52, tail_min_v = 0.3245, level_ratio = 0.9873 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_cold` |
+| ctle | ff, res and cap wcs, 125 C | peaking_db = 8.158, dc_gain_db = -3.46, tail_min_v = 0.4087, level_ratio = 0.9903 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_hot` |
+| input | ss_hot at -40 C | return_loss_db = 20.58 | met | `signoff sim signoff/ovaleye.toml input --corner ss_hot --at temp=-40` |
 | input | ff_cold at 125 C, 1.14 V | return_loss_db = 25.52 | met | `signoff sim signoff/ovaleye.toml input --corner ff_cold --at temp=125 --at vdd=1.14` |
-| input | ss, res and cap bcs, -40 C | return_loss_db = 25.35 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_cold` |
-| input | ss, res and cap bcs, 125 C | return_loss_db = 25.73 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
-| input | ff, res and cap wcs, -40 C | return_loss_db = 20.96 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
-| input | ff, res and cap wcs, 125 C | return_loss_db = 21.04 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
+| input | ss, res and cap bcs, -40 C | return_loss_db = 25.28 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_cold` |
+| input | ss, res and cap bcs, 125 C | return_loss_db = 25.66 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
+| input | ff, res and cap wcs, -40 C | return_loss_db = 20.91 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
+| input | ff, res and cap wcs, 125 C | return_loss_db = 20.99 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
 | dac_transfer | ss_hot at -40 C | dac_step_mv = 4.45, dac_step_min_mv = 3.724, dac_step_max_mv = 4.535, dac_low_mv = -284.4, dac_high_mv = 280.7 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
 | dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.056, dac_step_min_mv = 2.708, dac_step_max_mv = 3.098, dac_low_mv = -195.4, dac_high_mv = 192.7 | not met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
 | dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.661, dac_step_min_mv = 3.066, dac_step_max_mv = 3.731, dac_low_mv = -234, dac_high_mv = 231 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
@@ -93,11 +96,14 @@ own temperature (125 C for ss, -40 C for ff).
 | clock_delay | ss, res and cap bcs, 125 C | clock_delay_ps = 200.2, clock_delay_resolution_ps = 1.97, clk_to_q_ps = 624, clock_buffer_delay_ps = 112.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_hot` |
 | clock_delay | ff, res and cap wcs, -40 C | clock_delay_ps = 116.5, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 344.1, clock_buffer_delay_ps = 67.12 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_cold` |
 | clock_delay | ff, res and cap wcs, 125 C | clock_delay_ps = 122.3, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 370.1, clock_buffer_delay_ps = 71.99 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_hot` |
-| input | ss_hot at -40 C | return_loss_db = 21.08 | same as signoff | `python3 benches/crossed.py --case input@slow_cold+header` |
-| ctle | ss_hot at -40 C | peaking_db = 8.655, dc_gain_db = -2.45, tail_min_v = 0.2344, level_ratio = 0.9841 | same as signoff | `python3 benches/crossed.py --case ctle@slow_cold+header` |
+| input | ss_hot at -40 C | return_loss_db = 21.03 | differs from signoff | `python3 benches/crossed.py --case input@slow_cold+header` |
+| ctle | ss_hot at -40 C | peaking_db = 8.674, dc_gain_db = -2.457, tail_min_v = 0.2338, level_ratio = 0.9842 | differs from signoff | `python3 benches/crossed.py --case ctle@slow_cold+header` |
 
-The CTLE keeps at least 6.72 dB of peaking (ss with bcs passives at 125 C), its tails keep at
-least 0.234 V and its level ratio at least 0.978. The lowest return loss is 20.96 dB and the
+The ctle and input rows at ss_hot and -40 C and at the last two crossings come from
+`benches/crossed.py` run again on those cases at commit 1c33b00; the ctle and input rows at
+ff_cold with 125 C and 1.14 V are from the earlier run. The CTLE keeps at least 6.74 dB of
+peaking (ss with bcs passives at 125 C), its tails keep at least 0.234 V and its level ratio at
+least 0.977. The lowest return loss is 20.58 dB (ss_hot at -40 C) and the
 shortest shift-to-load time 235.3 ps. Every slicer still decides, and the clock delay runs from
 116.5 ps (ff, wcs passives, -40 C) to 200.3 ps (ss_hot at -40 C).
 
