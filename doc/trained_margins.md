@@ -89,4 +89,7 @@ sub-eye's, the smallest by height, whose thresholds stay inside.
 These runs came before the DAC decks took the lane's bias. On that bias the logic trains p1 hi
 one code lower at tt (`doc/per_phase_thresholds.md`), and the CI run of commit f293bc5 gives the
 row `trained_margin` at each corner in the results table of `README.md`, with p1 hi the smallest
-at tt and ss_hot. The exchanged-codes lane was not run again on that bias.
+at tt and ss_hot. `make lane-exchanged` on that bias, at commit 1c33b00, made 7 symbol errors in
+264 at word offset 11, with a smallest trained margin of -29.8 mV (p1 mid; p0 mid -26.1 mV), an
+eye height of 69.0 mV and an eye width of 0.694 UI. The command exits 1, because signoff sim
+judges the errors and the margin against their rows.
