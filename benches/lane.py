@@ -774,8 +774,8 @@ def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, k
 
     # Threshold error of slicer memory and kickback, unless given: half the offset bench's widest
     # memory band (threshold after a high decision less after a low one, six slicers and ten
-    # samples, offset bench on the lane's DAC bias at commit 298fca4) and the kickback bench's largest change between the other phase
-    # clocked and stopped, at each corner
+    # samples, offset bench on the lane's DAC bias at commit 298fca4) and the kickback bench's
+    # largest change between the other phase clocked and stopped, at each corner
     kickback_name = "Kickback, running less stopped"
     if kickback is None:
         corner = os.environ.get("SIGNOFF_CORNER")
