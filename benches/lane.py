@@ -21,6 +21,7 @@ from ovaleye import channel, link, measure, pam4, waveform  # noqa: E402
 from ovaleye import noise as noise_model  # noqa: E402
 
 import runs  # noqa: E402
+from runs import Failure, figure  # noqa: E402
 
 UI = 500e-12
 SKEW = 25e-12
@@ -120,10 +121,6 @@ LANE_COLUMNS = ["ctle_out", *(f"supply_{block}" for block in BLOCKS), "clk250", 
 
 CAL_RELEASED = "vcal cal 0 0\nvcalb calb 0 {vdd}"
 CAL_ASSERTED = "vcal cal 0 {vdd}\nvcalb calb 0 0"
-
-
-class Failure(Exception):
-    pass
 
 
 # CPU seconds of each ngspice run of this process, by deck name
@@ -226,18 +223,6 @@ def run_deck(corner, name, body, minutes=60):
         raise Failure(f"ngspice {name} failed ({bad[0].strip() if bad else f'exit code {code}'}); see {log}")
     progress(f"{name} done in {time.time() - started:.0f} s, {cpu:.0f} CPU s")
     return folder
-
-
-def figure(text, name):
-    """The last value printed as 'name = number' in an ngspice log."""
-    found = [(line.split("=", 1)[1].split() or [""])[0] for line in text.split("\n")
-             if line.split("=", 1)[0].strip().lower() == name.lower() and "=" in line]
-    if not found:
-        raise Failure(f"the log printed no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise Failure(f"{name} is not a number: {found[-1]}") from None
 
 
 def pwl(times, values):

@@ -7,8 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import results  # noqa: E402
+import runs  # noqa: E402
 
 FIGURES = {
     "per_phase_gain_mv": "Per-phase codes less zeros plus shared steps",
@@ -26,17 +28,6 @@ class Failure(Exception):
 
 def progress(text):
     print(f"per_phase_draws: {text}", file=sys.stderr, flush=True)
-
-
-def figure(text, name):
-    """Last value printed as name = number in a bench log."""
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
-    if not found:
-        raise Failure(f"{name} is not printed")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise Failure(f"{name} is not a number: {found[-1]!r}") from None
 
 
 def read_draw(folder):
@@ -62,8 +53,8 @@ def read_draw(folder):
     if not any(re.search(rf"(?m)^{name} = ", text) for name in FIGURES) and lines[-1].startswith("lane: "):
         return int(seed[0]), lines[-1].removeprefix("lane: ")
     try:
-        values = {name: figure(text, name) for name in FIGURES}
-    except Failure as error:
+        values = {name: runs.figure(text, name) for name in FIGURES}
+    except runs.Failure as error:
         raise Failure(f"{log}: {error}") from None
     return int(seed[0]), values
 

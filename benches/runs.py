@@ -10,6 +10,22 @@ class TimeOut(Exception):
     pass
 
 
+class Failure(Exception):
+    pass
+
+
+def figure(text, name):
+    """The last value printed as 'name = number' in an ngspice or bench log."""
+    found = [(line.split("=", 1)[1].split() or [""])[0] for line in text.split("\n")
+             if line.split("=", 1)[0].strip().lower() == name.lower() and "=" in line]
+    if not found:
+        raise Failure(f"the log printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise Failure(f"{name} is not a number: {found[-1]}") from None
+
+
 def cores():
     """Cores this process may run on, as nproc counts them."""
     return max(1, len(os.sched_getaffinity(0)))
