@@ -5,6 +5,10 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
+
+STAND_INS = Path(__file__).resolve().parent / "cases" / "offset_measures.cir"
+SLICER_LINE = re.compile(r"xslice\d ")
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 
@@ -54,3 +58,21 @@ def only(figures, name):
     values = figures.get(name, [])
     assert len(values) == 1, f"{name} printed {len(values)} times: {values}"
     return values[0]
+
+
+def errors(log):
+    """ngspice's error and fatal lines in a log."""
+    return [line for line in log.split("\n") if line.lower().startswith(("error", "fatal"))]
+
+
+def stand_in_deck(deck, slicers, offsets_mv, memory_mv, values):
+    """A bench deck less its title on the slicer and DAC stand-ins, the slicer of pair N with
+    offset and memory N in mV, after .param lines of values."""
+    lines = deck.read_text().split("\n")[1:]
+    found = [index for index, line in enumerate(lines) if SLICER_LINE.match(line)]
+    assert len(found) == slicers, f"{deck} has {len(found)} slicer lines"
+    for index in found:
+        pair = int(lines[index][6])
+        lines[index] += f" offset={offsets_mv[pair]}m memory={memory_mv[pair]}m"
+    return "\n".join([STAND_INS.read_text(), *[f".param {key}={value}" for key, value in values.items()], *lines,
+                      ".end", ""])

@@ -9,10 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_runner import only, run
+from ngspice_runner import errors, only, run, stand_in_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "dac_range.sp"
 POST = ROOT / "benches" / "dac_range.py"
 CARRIED = ROOT / "benches" / "dac_range.toml"
@@ -29,10 +28,6 @@ def progress(text):
     print(f"test_dac_range: {text}", flush=True)
 
 
-def errors(log):
-    return [line for line in log.split("\n") if line.lower().startswith(("error", "fatal"))]
-
-
 def messages(log):
     return [line for line in log.split("\n") if line.startswith("dac_range:")]
 
@@ -41,14 +36,7 @@ def messages(log):
 
 def range_deck(folder, name, offsets_mv=(0, 0, 0), memory_mv=(0, 0, 0), **values):
     """The bench deck less its title on the stand-ins, each slicer with its offset and memory."""
-    lines = DECK.read_text().split("\n")[1:]
-    slicers = [index for index, line in enumerate(lines) if re.match(r"xslice\d ", line)]
-    assert len(slicers) == 3, f"{DECK} has {len(slicers)} slicer lines"
-    for index in slicers:
-        pair = int(lines[index][6])
-        lines[index] += f" offset={offsets_mv[pair]}m memory={memory_mv[pair]}m"
-    text = "\n".join([(CASES / "offset_measures.cir").read_text(),
-                      *[f".param {key}={value}" for key, value in values.items()], *lines, ".end", ""])
+    text = stand_in_deck(DECK, 3, offsets_mv, memory_mv, values)
     # Run again where ngspice aborts on its own heap check, as the offset deck tests do
     return run(folder, name, text, init=(), runs=3, progress=progress)
 

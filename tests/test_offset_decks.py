@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ngspice_runner import only, run
+from ngspice_runner import errors, only, run, stand_in_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -32,10 +32,6 @@ def deck_run(folder, name, text):
     return run(folder, name, text, init=(), runs=3, progress=progress)
 
 
-def errors(log):
-    return [line for line in log.split("\n") if line.lower().startswith(("error", "fatal"))]
-
-
 def messages(log, prefix):
     return [line for line in log.split("\n") if line.startswith(prefix)]
 
@@ -44,15 +40,7 @@ def messages(log, prefix):
 
 def offset_bench(folder, name, offsets_mv, memory_mv, **values):
     """The bench deck as signoff runs it, less its title, on the stand-ins, each slicer with its offset and memory."""
-    lines = OFFSET.read_text().split("\n")[1:]
-    slicers = [index for index, line in enumerate(lines) if re.match(r"xslice\d ", line)]
-    assert len(slicers) == 6, f"{OFFSET} has {len(slicers)} slicer lines"
-    for index in slicers:
-        pair = int(lines[index][6])
-        lines[index] += f" offset={offsets_mv[pair]}m memory={memory_mv[pair]}m"
-    text = "\n".join([(CASES / "offset_measures.cir").read_text(),
-                      *[f".param {key}={value}" for key, value in values.items()], *lines, ".end", ""])
-    return deck_run(folder, name, text)
+    return deck_run(folder, name, stand_in_deck(OFFSET, 6, offsets_mv, memory_mv, values))
 
 
 def offset_expected(offset_mv, memory_mv, step_mv, zero_mv):
