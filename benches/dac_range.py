@@ -3,17 +3,19 @@
 
 import math
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import runs  # noqa: E402
+
 CARRIED = ROOT / "benches" / "dac_range.toml"
 REACH = ("reach_low_mv", "reach_high_mv")
 KEYS = {"temp": float, "vdd": float, "outer_low_mv": float, "outer_high_mv": float, "untrimmed_mv": float,
         "outer_run": str, "untrimmed_run": str}
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class Failure(Exception):
@@ -22,19 +24,6 @@ class Failure(Exception):
 
 def progress(text):
     print(f"dac_range: {text}", file=sys.stderr, flush=True)
-
-
-def printed(text, names):
-    """The last value printed as 'name = number' for each of names that the log printed."""
-    found = {}
-    for line in text.split("\n"):
-        match = VALUE.match(line)
-        if match and match[1].lower() in names:
-            found[match[1].lower()] = match[2]
-    try:
-        return {name: float(value) for name, value in found.items()}
-    except ValueError:
-        raise Failure(f"the log printed {found}, not numbers") from None
 
 
 def carried(path, corner, temp, vdd):
@@ -86,10 +75,11 @@ def main():
         log = folder / "run.log"
         if not log.is_file():
             raise Failure(f"{log} does not exist")
-        figures = printed(log.read_text(errors="replace"), REACH)
-        missing = [name for name in REACH if name not in figures]
-        if missing:
-            raise Failure(f"{log} printed no {', '.join(missing)}")
+        text = log.read_text(errors="replace")
+        try:
+            figures = {name: runs.figure(text, name) for name in REACH}
+        except runs.Failure as error:
+            raise Failure(f"{log}: {error}") from None
         progress(f"reach {figures['reach_low_mv']:.2f} mV below code 64 and {figures['reach_high_mv']:.2f} mV above")
 
         # Take the rest from the named runs
