@@ -685,14 +685,14 @@ def model(corner):
     for index, phase in enumerate(phases):
         phase["codes"] = [logic[f"p{index}_{name}_code"] for name in NAMES]
         phase["thresholds"] = trained_thresholds(transfer, phase["offsets"], phase["codes"])
-        phase["margins"] = link.threshold_margins(phase["samples"], phase["levels"], phase["thresholds"])
+        phase["margins"] = measure.slicer_margins(phase["samples"], phase["levels"], phase["thresholds"])
 
     # Same codes with the phases exchanged
     exchanged = []
     for index, phase in enumerate(phases):
         other = phases[1 - index]["codes"]
         thresholds = trained_thresholds(transfer, phase["offsets"], other)
-        exchanged += link.threshold_margins(phase["samples"], phase["levels"], thresholds)
+        exchanged += measure.slicer_margins(phase["samples"], phase["levels"], thresholds)
 
     # Per-phase codes against each slicer's zero plus one shared step per level, each slicer at its own gain
     samples = [(phase["samples"], phase["levels"]) for phase in phases]

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ovaleye import link, pam4
+from ovaleye import link, measure, pam4
 
 UI = link.UI
 PATTERN = pam4.prbs7_levels(127)
@@ -37,14 +37,14 @@ def test_closed_eye_fails():
         link.best_instant(PATTERN, flat, 0.0, step=25e-12)
 
 
-def test_threshold_margins_known_answer():
+def test_slicer_margins_known_answer():
     levels = np.array([-3, -1, 1, 3] * 4)
     samples = levels * 0.05
-    margins = link.threshold_margins(samples, levels, [-0.1, 0.01, 0.1])
+    margins = measure.slicer_margins(samples, levels, [-0.1, 0.01, 0.1])
     assert margins == pytest.approx([0.1, 0.08, 0.1])
-    swapped = link.threshold_margins(samples, levels, [-0.1, -0.01, 0.1])
+    swapped = measure.slicer_margins(samples, levels, [-0.1, -0.01, 0.1])
     assert swapped[1] == pytest.approx(0.08)
-    wrong_side = link.threshold_margins(samples, levels, [-0.1, 0.07, 0.1])
+    wrong_side = measure.slicer_margins(samples, levels, [-0.1, 0.07, 0.1])
     assert wrong_side[1] == pytest.approx(-0.04)
 
 

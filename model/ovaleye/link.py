@@ -5,6 +5,8 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
+from ovaleye.measure import slicer_margins
+
 UI = 500e-12
 LEVELS = (-3, -1, 1, 3)
 WINDOW = 1016
@@ -315,19 +317,6 @@ def best_instant(levels, pulse, skew, ui=UI, static=None, step=2e-12):
     return float(candidates[(first + last) // 2])
 
 
-def threshold_margins(samples, levels, thresholds):
-    """Twice the distance from each of the lo, mid and hi thresholds to the nearer level's samples.
-
-    This is the sub-eye that a slicer at that threshold sees; it is negative where a sample of
-    the upper level lies below the threshold or one of the lower level above it.
-    """
-    samples, levels = _samples_and_levels(samples, levels)
-    margins = []
-    for (lower, upper), threshold in zip(zip(LEVELS[:-1], LEVELS[1:]), thresholds):
-        margins.append(2 * min(samples[levels == upper].min() - threshold, threshold - samples[levels == lower].max()))
-    return margins
-
-
 def absolute_codes_gain(phases, dac_transfer, offsets=((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))):
     """Smallest threshold margin with each phase's own codes less that with one absolute set for both.
 
@@ -344,7 +333,7 @@ def absolute_codes_gain(phases, dac_transfer, offsets=((0.0, 0.0, 0.0), (0.0, 0.
 
     def smallest(codes_of_phase):
         return min(margin for (samples, levels), codes, own in zip(phases, codes_of_phase, thresholds)
-                   for margin in threshold_margins(samples, levels, [own[i][code] for i, code in enumerate(codes)]))
+                   for margin in slicer_margins(samples, levels, [own[i][code] for i, code in enumerate(codes)]))
 
     own = [[threshold.code for threshold in centre_codes(samples, transfer, offset)]
            for (samples, _), offset in zip(phases, offsets)]
