@@ -148,7 +148,11 @@ codes (110 to 122 CPU s a corner), the DAC range bench (about 75 CPU s over the 
 run alone) and a CTLE in every DAC deck. The lane benches took 1,265, 1,133 and 1,520 CPU s at
 tt, ss_hot and ff_cold (transients at 1.33, 1.14 and 1.72 CPU s a bit), the model benches 323,
 316 and 336, the calibration benches 122, 113 and 120, the kickback benches 133, 248 and 278, and
-the flow 1,654 (its own log). Its figures are the results tables of `README.md`.
+the flow 1,654 (its own log). Its figures are the results tables of `README.md`. A run of commit
+ef445be, which shares two log readers, the stand-in decks of two tests and the threshold margin
+measurement and changes no simulation, gave the same figures in 47.6 minutes and 15,729 CPU
+seconds (4.37 CPU-hours), with the lanes at 1.28 to 1.95 CPU s per bit and the flow at 1,937 CPU s,
+so CPU time on this shared machine again moved by about a tenth between runs.
 
 ## Pools and time limits
 
