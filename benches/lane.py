@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from ovaleye import channel, link, measure, pam4, waveform  # noqa: E402
+from ovaleye import channel, link, measure, pam4, slicers, transfer, waveform  # noqa: E402
 from ovaleye import noise as noise_model  # noqa: E402
 
 import runs  # noqa: E402
@@ -68,7 +68,7 @@ SLICER_SHIFTS = {
 
 # Ramps of the threshold runs at the lane's codes: both phases' slicers of a level on one ramp, no
 # coarser than the offset run's and wider at the pins by 20 mV than their expected thresholds
-# lie apart, because the mean slicer gain leaves up to about 11 mV of error
+# lie apart, because a slicer's gain above code 64 is taken from the far-code run below it
 THRESHOLD_SPAN = 0.048
 THRESHOLD_ROOM = 0.02
 
@@ -90,6 +90,8 @@ RESET_GUARD = 100e-12
 # read (0.52 mV) and a read by hand on a fine ramp placed 1.9 mV higher (1.05 mV).
 MEMORY_BAND = {"tt": 3.0e-3, "ss_hot": 1.0e-3, "ff_cold": 4.5e-3}
 PHASE_KICKBACK = {"tt": 0.017e-3, "ss_hot": 0.010e-3, "ff_cold": 1.05e-3}
+# Memory band of every slicer in the model until the slicers' transfers are measured in place
+SLICER_MEMORY = 3.0e-3
 
 # Symbol order within d, oldest first: (msb bit, lsb bit)
 WORD_ORDER = [(15, 14), (13, 12), (11, 10), (9, 8), (7, 6), (5, 4), (3, 2), (1, 0)]
@@ -425,11 +427,11 @@ def slicer_far(corner, dac):
     The slicer weighs its reference pair against its signal pair, so where the DAC's common mode
     differs from the CTLE's, a code moves the flip input by more or less than the DAC voltage.
     """
-    transfer, _ = dac
-    code = int(np.clip(DAC_ZERO + round(FAR_THRESHOLD / np.mean(np.diff(transfer))), 0, DAC_ZERO))
+    volts, _ = dac
+    code = int(np.clip(DAC_ZERO + round(FAR_THRESHOLD / np.mean(np.diff(volts))), 0, DAC_ZERO))
     if corner.behavioural:
-        return code, transfer[code] - transfer[DAC_ZERO] + np.zeros(6)
-    expected = SLICER_GAIN_GUESS * (transfer[code] - transfer[DAC_ZERO])
+        return code, volts[code] - volts[DAC_ZERO] + np.zeros(6)
+    expected = SLICER_GAIN_GUESS * (volts[code] - volts[DAC_ZERO])
     try:
         flips = slicer_flips(corner, "slicer_far", centre=expected / CTLE_GAIN_GUESS, span=FAR_SPAN, code=code)
     except Failure as error:
@@ -494,13 +496,14 @@ def block_runs(corner, wanted=BLOCKS_OF_MODEL):
         return {name: future.result() for name, future in futures.items()}
 
 
-def slicer_gain(transfer, offsets, far):
-    """Each slicer's flip input per volt of DAC, from its offset and its flip at the far code."""
-    code, flips = far
-    swing = transfer[code] - transfer[DAC_ZERO]
-    if not swing < 0:
-        raise Failure(f"the far code {code} sets no negative threshold")
-    return (np.asarray(flips) - np.asarray(offsets)) / swing
+def slicer_runs(corner, blocks):
+    """Transfers, memory bands and kickback of the six slicers (slicers.InPlace), from the offset
+    and far-code runs with one memory band and the kickback bench's figure for the corner."""
+    kickback = PHASE_KICKBACK.get(corner.name, max(PHASE_KICKBACK.values()))
+    try:
+        return slicers.from_far_run(blocks["dac"][0], blocks["offsets"], blocks["far"], SLICER_MEMORY, kickback)
+    except ValueError as error:
+        raise Failure(f"no slicer transfers: {error}") from None
 
 
 def word_offset(start, instant, skip=SETTLE + LATENCY):
@@ -526,27 +529,26 @@ def word_offset(start, instant, skip=SETTLE + LATENCY):
     return newest - (SYMBOLS_PER_WORD - 1)
 
 
-def trained_thresholds(transfer, offsets, codes):
-    """Each slicer's threshold at its code and offset, in volts."""
-    return [float(link.slicer_thresholds(transfer, offset)[code]) for offset, code in zip(offsets, codes)]
-
-
 # Training table and logic
 
-def write_table(path, corner, transfer, tau, offsets, data, cal, model_codes):
-    """Training table of the logic benches, values in microvolts and picoseconds."""
-    def microvolts(values):
+def write_table(path, corner, dac, tau, runs_of_slicers, data, cal, model_codes):
+    """Training table of the logic benches, values in microvolts, parts per million and picoseconds."""
+    def millionths(values):
         return " ".join(str(int(round(value * 1e6))) for value in values)
 
+    found = slicers.checked(runs_of_slicers)
+    gains = [gain for item in found.transfers for gain in (item.gain_below, item.gain_above)]
     lines = [f"# Ovaleye training table at {corner.name}, written by benches/lane.py (model bench)",
-             f"step_uv 1 {int(round(np.mean(np.diff(transfer)) * 1e6))}",
+             f"step_uv 1 {int(round(np.mean(np.diff(dac)) * 1e6))}",
              f"tau_ps 1 {int(round(tau * 1e12))}",
-             f"dac_uv 128 {microvolts(transfer)}",
-             f"offset_uv 6 {microvolts(offsets)}"]
+             f"dac_uv 128 {millionths(dac)}",
+             f"offset_uv 6 {millionths(item.offset for item in found.transfers)}",
+             f"gain_ppm 12 {millionths(gains)}",
+             f"memory_uv 6 {millionths(found.memory)}"]
     for phase in (0, 1):
-        lines.append(f"data{phase}_uv 127 {microvolts(data[phase])}")
+        lines.append(f"data{phase}_uv 127 {millionths(data[phase])}")
     for phase in (0, 1):
-        lines.append(f"cal{phase}_uv 127 {microvolts(cal[phase])}")
+        lines.append(f"cal{phase}_uv 127 {millionths(cal[phase])}")
     lines.append("model_codes 6 " + " ".join(str(code) for code in model_codes))
     path.write_text("\n".join(lines) + "\n")
 
@@ -610,15 +612,13 @@ def calibration(corner):
     """Offset calibration of the logic on the model's cal residual, DAC transfer and slicer offsets.
 
     No front-end run is made, so the residual is sampled at the instant in the UI where it is
-    largest, a harder case than the data's own instant, and the table's data rows are zero. No
-    far-code run is made either, so each code's threshold is the DAC's own voltage; the slicers'
-    gain of about 1.1 moves a zero near code 64 by under one code. The logic is stopped once
-    calibration ends.
+    largest, a harder case than the data's own instant, and the table's data rows are zero. Each
+    slicer's threshold is taken from its own transfer. The logic is stopped once calibration ends.
     """
-    blocks = block_runs(corner, ("cal_residual", "dac", "offsets"))
+    blocks = block_runs(corner, ("cal_residual", "dac", "offsets", "far"))
     cal_pulse, cal_offset = blocks["cal_residual"]
-    transfer, tau = blocks["dac"]
-    offsets = blocks["offsets"]
+    dac, tau = blocks["dac"]
+    runs_of_slicers = slicer_runs(corner, blocks)
     pattern = pam4.prbs7_levels(pam4.PERIOD)
 
     # Take the instant of the largest residual over one UI in 2 ps steps
@@ -630,7 +630,7 @@ def calibration(corner):
     cal = residuals(instant)
 
     table = corner.folder / "training.txt"
-    write_table(table, corner, transfer, tau, offsets, [np.zeros(pam4.PERIOD)] * 2,
+    write_table(table, corner, dac, tau, runs_of_slicers, [np.zeros(pam4.PERIOD)] * 2,
                 [by_position(samples, phase) for phase, samples in enumerate(cal)], [-1] * 6)
     logic = train(corner, table, calibration_only=True)
     print(f"residual_instant_ps = {instant * 1e12:.0f}")
@@ -648,13 +648,12 @@ def model(corner):
     cal_pulse, cal_offset = blocks["cal_residual"]
     dac, tau = blocks["dac"]
     delay = blocks["delay"]
-    offsets = blocks["offsets"]
-    gains = slicer_gain(dac, offsets, blocks["far"])
-    mean_gain = float(np.mean(gains))
-    # Take each code's threshold as the slicers' mean gain times the DAC voltage
-    transfer = dac[DAC_ZERO] + mean_gain * (dac - dac[DAC_ZERO])
+    runs_of_slicers = slicer_runs(corner, blocks)
+    transfers = runs_of_slicers.transfers
+    offsets = np.array([item.offset for item in transfers])
     progress(f"clock path delay {delay * 1e12:.1f} ps, DAC step {np.mean(np.diff(dac)) * 1e3:.2f} mV, "
-             f"DAC time constant {tau * 1e12:.0f} ps, slicer gain {mean_gain:.3f}")
+             f"DAC time constant {tau * 1e12:.0f} ps, slicer gains "
+             + ", ".join(f"{item.gain_below:.3f}/{item.gain_above:.3f}" for item in transfers))
     progress("slicer offsets " + ", ".join(f"p{phase} {name} {offset * 1e3:+.2f} mV"
                                             for (phase, name), offset in zip(SLICERS, offsets)))
     pattern = pam4.prbs7_levels(pam4.PERIOD)
@@ -666,47 +665,55 @@ def model(corner):
         t_sample = instant + phase * SKEW
         samples, levels = link.prbs_eye(pattern, pulse, t_sample, phase, UI, static)
         residual, _ = link.prbs_eye(pattern, cal_pulse, t_sample, phase, UI)
-        own = offsets[3 * phase:3 * phase + 3]
-        centred = link.centre_codes(samples, transfer, own)
+        own = transfers[3 * phase:3 * phase + 3]
+        memory = runs_of_slicers.memory[3 * phase:3 * phase + 3]
+        centred = slicers.centre_codes(samples, dac, own, memory)
         missing = [threshold.name for threshold in centred if threshold.code is None]
         if missing:
             progress(f"the model's centring of phase {phase} found no code for {', '.join(missing)}")
-        phases.append({"samples": samples, "levels": levels, "offsets": own, "cal": residual + cal_offset,
+        phases.append({"samples": samples, "levels": levels, "offsets": offsets[3 * phase:3 * phase + 3],
+                       "transfers": own, "memory": memory, "cal": residual + cal_offset,
                        "model_codes": [threshold.code for threshold in centred],
                        "eyes": link.sub_eyes(samples, levels)})
 
     # Logic on the model
     table = corner.folder / "training.txt"
-    write_table(table, corner, transfer, tau, offsets,
+    write_table(table, corner, dac, tau, runs_of_slicers,
                 [by_position(phase["samples"], index) for index, phase in enumerate(phases)],
                 [by_position(phase["cal"], index) for index, phase in enumerate(phases)],
                 [-1 if code is None else code for phase in phases for code in phase["model_codes"]])
     logic = train(corner, table)
     for index, phase in enumerate(phases):
         phase["codes"] = [logic[f"p{index}_{name}_code"] for name in NAMES]
-        phase["thresholds"] = trained_thresholds(transfer, phase["offsets"], phase["codes"])
-        phase["margins"] = measure.slicer_margins(phase["samples"], phase["levels"], phase["thresholds"])
+        phase["thresholds"] = slicers.trained_thresholds(dac, phase["transfers"], phase["codes"])
+        phase["margins"] = slicers.memory_margins(phase["samples"], phase["levels"], phase["thresholds"],
+                                                  phase["memory"])
+    reach = slicers.dac_reach(dac, transfers, [threshold for phase in phases for threshold in phase["thresholds"]])
 
     # Same codes with the phases exchanged
     exchanged = []
     for index, phase in enumerate(phases):
         other = phases[1 - index]["codes"]
-        thresholds = trained_thresholds(transfer, phase["offsets"], other)
-        exchanged += measure.slicer_margins(phase["samples"], phase["levels"], thresholds)
+        thresholds = slicers.trained_thresholds(dac, phase["transfers"], other)
+        exchanged += slicers.memory_margins(phase["samples"], phase["levels"], thresholds, phase["memory"])
 
     # Per-phase codes against each slicer's zero plus one shared step per level, each slicer at its own gain
     samples = [(phase["samples"], phase["levels"]) for phase in phases]
     try:
         centring = link.per_phase_gain(samples, dac, [phase["codes"] for phase in phases],
                                        [[logic[f"p{index}_{name}_zero"] for name in NAMES] for index in (0, 1)],
-                                       [phase["offsets"] for phase in phases], np.reshape(gains, (2, 3)))
+                                       [phase["offsets"] for phase in phases],
+                                       [[item.gain_below for item in phase["transfers"]] for phase in phases])
     except ValueError as error:
         progress(f"no per-phase gain: {error}")
         centring = None
 
-    # Per-phase codes against one absolute code set, which shows what the planted slicer offsets cost
+    # Per-phase codes against one absolute code set, which shows what the planted slicer offsets
+    # cost, on the slicers' mean gain because the comparison takes one transfer for all
+    mean_gain = float(np.mean([[item.gain_below, item.gain_above] for item in transfers]))
+    shared = dac[DAC_ZERO] + mean_gain * (dac - dac[DAC_ZERO])
     try:
-        absolute = link.absolute_codes_gain(samples, transfer, [phase["offsets"] for phase in phases])
+        absolute = link.absolute_codes_gain(samples, shared, [phase["offsets"] for phase in phases])
     except ValueError as error:
         progress(f"no absolute-code gain: {error}")
         absolute = None
@@ -723,9 +730,10 @@ def model(corner):
         except ValueError as error:
             progress(f"no error rate for phase {index}: {error}")
             phase["log10_ser"] = None
-    budgets = budget(pattern, pulse, static, instant, transfer, phases, sigma, blocks["noise"]["aperture"])
-    return {"instant": instant, "delay": delay, "transfer": transfer, "tau": tau, "offsets": offsets,
-            "dac": dac, "gains": gains, "far_code": blocks["far"][0],
+    budgets = budget(pattern, pulse, static, instant, transfer.threshold_table(dac, phases[0]["transfers"]), phases,
+                     sigma, blocks["noise"]["aperture"], kickback=runs_of_slicers.kickback, memory=phases[0]["memory"])
+    return {"instant": instant, "delay": delay, "transfers": transfers, "tau": tau, "offsets": offsets,
+            "dac": dac, "memory": runs_of_slicers.memory, "far_codes": runs_of_slicers.far_codes, "reach": reach,
             "phases": phases, "centring": centring, "absolute": absolute, "logic": logic, "noise": blocks["noise"],
             "pulse": pulse,
             "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
@@ -736,14 +744,23 @@ def model(corner):
             else max(phase["log10_ser"] for phase in phases)}
 
 
-def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, kickback=None, clock_path=None):
+def budget(pattern, pulse, static, instant, thresholds, phases, sigma, aperture, kickback=None, clock_path=None,
+           memory=None):
     """Voltage and timing budgets of phase 0's smallest worst-case sub-eye, the phase without skew.
 
-    kickback is the largest shift of a slicer's threshold between the other phase running and
-    stopped (V), and clock_path what is left of the clock path delay once the bench edges are
-    placed (s). Without them the budget takes the stated figures below.
+    thresholds is one threshold per code (V) shared by phase 0's slicers, or one row for each of
+    lo, mid and hi. kickback is the largest shift of a slicer's threshold between the other phase
+    running and stopped (V), memory the memory band of phase 0's lo, mid and hi slicers (V), and
+    clock_path what is left of the clock path delay once the bench edges are placed (s). Without
+    them the budget takes the stated figures below.
     """
-    step = float(np.mean(np.diff(transfer)))
+    # Smallest sub-eye of phase 0 by peak distortion with noise and jitter
+    heights = noise_model.pda_sub_eyes(pulse, instant, static, sigma, JITTER_RMS, JITTER_PEAK)[1]
+    eye = int(np.argmin(heights))
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape not in ((128,), (3, 128)):
+        raise Failure(f"the budget needs 128 thresholds or three rows of them, got shape {thresholds.shape}")
+    step = float(np.mean(np.diff(thresholds if thresholds.ndim == 1 else thresholds[eye])))
 
     # Main cursor of one level step through channel and pads into 100 ohm
     dt = 1e-12
@@ -762,10 +779,15 @@ def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, k
     # samples, offset bench on the lane's DAC bias at commit 298fca4) and the kickback bench's
     # largest change between the other phase clocked and stopped, at each corner
     kickback_name = "Kickback, running less stopped"
-    if kickback is None:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        memory = MEMORY_BAND.get(corner, max(MEMORY_BAND.values()))
-        kickback = memory / 2 + PHASE_KICKBACK.get(corner, max(PHASE_KICKBACK.values()))
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if memory is not None:
+        if kickback is None:
+            kickback = PHASE_KICKBACK.get(corner, max(PHASE_KICKBACK.values()))
+        kickback = abs(float(np.asarray(memory, dtype=float)[eye])) / 2 + kickback
+        kickback_name = "Slicer memory and kickback"
+    elif kickback is None:
+        band = MEMORY_BAND.get(corner, max(MEMORY_BAND.values()))
+        kickback = band / 2 + PHASE_KICKBACK.get(corner, max(PHASE_KICKBACK.values()))
         kickback_name = "Slicer memory and kickback"
 
     # Clock path residual: the clock-delay deck bisects the data step's time, so the delay that
@@ -779,9 +801,6 @@ def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, k
         early, late, count = (float(match.group(1)) for match in found)
         clock_path = (late - early) / 2 ** count / 2
 
-    # Smallest sub-eye of phase 0 by peak distortion with noise and jitter
-    heights = noise_model.pda_sub_eyes(pulse, instant, static, sigma, JITTER_RMS, JITTER_PEAK)[1]
-    eye = int(np.argmin(heights))
     voltage = noise_model.voltage_budget(pulse, instant, static, LAUNCH, channel_cursor, 0.0, step, kickback, sigma,
                                          JITTER_RMS, JITTER_PEAK, eye=eye, kickback_name=kickback_name)
 
@@ -838,12 +857,16 @@ def print_model(result):
     print(f"sampling_instant_ps = {result['instant'] * 1e12:.2f}")
     print(f"dac_tau_ps = {result['tau'] * 1e12:.0f}")
     print(f"dac_step_mv = {np.mean(np.diff(result['dac'])) * 1e3:.4f}")
-    print(f"threshold_step_mv = {np.mean(np.diff(result['transfer'])) * 1e3:.4f}")
-    print(f"slicer_far_code = {result['far_code']}")
-    for (phase, name), value in zip(SLICERS, result["gains"]):
-        print(f"gain_p{phase}_{name} = {value:.4f}")
-    for (phase, name), offset in zip(SLICERS, result["offsets"]):
-        print(f"offset_p{phase}_{name}_mv = {offset * 1e3:.3f}")
+    table = transfer.threshold_table(result["dac"], result["transfers"])
+    print(f"threshold_step_mv = {np.mean(np.diff(table, axis=1)) * 1e3:.4f}")
+    print(f"slicer_far_code = {min(result['far_codes'])}")
+    for (phase, name), item, band in zip(SLICERS, result["transfers"], result["memory"]):
+        print(f"gain_p{phase}_{name} = {item.gain_below:.4f}")
+        print(f"gain_above_p{phase}_{name} = {item.gain_above:.4f}")
+        print(f"offset_p{phase}_{name}_mv = {item.offset * 1e3:.3f}")
+        print(f"memory_p{phase}_{name}_mv = {band * 1e3:.3f}")
+    print(f"dac_reach_low_mv = {result['reach'][0] * 1e3:.3f}")
+    print(f"dac_reach_high_mv = {result['reach'][1] * 1e3:.3f}")
     for index, phase in enumerate(result["phases"]):
         for name, height, margin in zip(NAMES, phase["eyes"], phase["margins"]):
             print(f"p{index}_{name}_eye_mv = {height[0] * 1e3:.3f}")
@@ -876,7 +899,7 @@ def lane(corner, result, exchange=False, shift=None, step=LANE_STEP):
     stop = start + symbols * UI - 20e-9
     phases = result["phases"]
     lane_codes = [phases[1 - index if exchange else index]["codes"] for index in (0, 1)]
-    thresholds = [trained_thresholds(result["transfer"], phase["offsets"], codes)
+    thresholds = [slicers.trained_thresholds(result["dac"], phase["transfers"], codes)
                   for phase, codes in zip(phases, lane_codes)]
     if exchange:
         progress("the two phases' codes are exchanged")

@@ -20,6 +20,8 @@ module ovaleye_emulator (
     integer tau_ps;
     integer dac_uv [0:127];
     integer offset_uv [0:5];
+    integer gain_ppm [0:11];           // below and above code 64, slicer by slicer
+    integer memory_uv [0:5];
     integer data_uv [0:2*PERIOD-1];
     integer cal_uv [0:2*PERIOD-1];
     integer model_codes [0:5];
@@ -40,6 +42,7 @@ module ovaleye_emulator (
     integer position;
     real    threshold [0:5];
     real    decay [0:8];
+    bit     last_high [0:5];
 
     // Start clean; a testbench reads its table and sets its case after time 0
     initial begin
@@ -53,6 +56,7 @@ module ovaleye_emulator (
         for (int i = 0; i < 6; i++) begin
             stuck[i] = 0;
             threshold[i] = 0.0;
+            last_high[i] = 0;
         end
         make_pattern();
     end
@@ -149,6 +153,10 @@ module ovaleye_emulator (
         if (ok) for (int i = 0; i < 128; i++) dac_uv[i] = values[i];
         read_item(fd, "offset_uv", 6, values, ok);
         if (ok) for (int i = 0; i < 6; i++) offset_uv[i] = values[i];
+        read_item(fd, "gain_ppm", 12, values, ok);
+        if (ok) for (int i = 0; i < 12; i++) gain_ppm[i] = values[i];
+        read_item(fd, "memory_uv", 6, values, ok);
+        if (ok) for (int i = 0; i < 6; i++) memory_uv[i] = values[i];
         for (int p = 0; p < 2; p++) begin
             read_item(fd, p ? "data1_uv" : "data0_uv", PERIOD, values, ok);
             if (ok) for (int k = 0; k < PERIOD; k++) data_uv[p * PERIOD + k] = values[k];
@@ -166,6 +174,11 @@ module ovaleye_emulator (
             $display("emulator: step_uv and tau_ps must be positive");
             ok = 0;
         end
+        for (int i = 0; ok && i < 12; i++)
+            if (gain_ppm[i] <= 0) begin
+                $display("emulator: gain_ppm of slicer %0d is %0d, not positive", i / 2, gain_ppm[i]);
+                ok = 0;
+            end
         for (int i = 1; ok && i < 128; i++)
             if (dac_uv[i] <= dac_uv[i - 1]) begin
                 $display("emulator: dac_uv does not rise at code %0d", i);
@@ -183,16 +196,37 @@ module ovaleye_emulator (
         table_ok = ok;
     endtask
 
-    // Decide one symbol of one slicer against a threshold
+    // Flip input of a slicer with its DAC at level_uv, on the gain of that side of code 64
+    function automatic real flip_at(input integer slicer, input real level_uv);
+        real swing;
+        swing = level_uv - dac_uv[64];
+        return offset_uv[slicer] + gain_ppm[2 * slicer + (swing < 0.0 ? 0 : 1)] * swing / 1.0e6;
+    endfunction
+
+    // Flip input of a settled slicer at a code, to the nearest microvolt
+    function automatic integer flip_uv(input integer slicer, input integer code);
+        real flip;
+        flip = flip_at(slicer, dac_uv[code]);
+        return $rtoi(flip < 0.0 ? flip - 0.5 : flip + 0.5);
+    endfunction
+
+    // Shift of a slicer's threshold by half its memory band toward its previous decision
+    function automatic real memory_shift(input integer slicer, input bit previous_high);
+        return (previous_high ? 0.5 : -0.5) * memory_uv[slicer];
+    endfunction
+
+    // Decide one symbol of one slicer with its DAC at level_uv
     function automatic bit decide(input integer slicer, input integer code, input integer k, input real level_uv,
                                   input bit calibrating);
         integer p;
+        real flip;
         bit high;
         p = slicer / 3;
+        flip = flip_at(slicer, level_uv) + memory_shift(slicer, last_high[slicer]);
         if (calibrating)
-            high = cal_uv[p * PERIOD + k] > level_uv - dac_uv[64] + offset_uv[slicer];
+            high = cal_uv[p * PERIOD + k] > flip;
         else
-            high = data_uv[p * PERIOD + k] > level_uv - dac_uv[64] + offset_uv[slicer];
+            high = data_uv[p * PERIOD + k] > flip;
         if (!calibrating && slicer == miscount_slicer && code == miscount_code && k == miscount_position)
             high = !high;
         if (stuck[slicer] == 1)
@@ -213,9 +247,11 @@ module ovaleye_emulator (
     integer table_code [0:5];
     bit     table_cal [0:5];
     real    margin [0:5];
+    real    flip_code [0:5];
     integer codes [0:5];
     real    residue [0:5];
     bit     decision [0:2];
+    real    moved;
     logic [15:0] next_d;
     logic [7:0] msb_bits, lsb_bits;
 
@@ -223,17 +259,29 @@ module ovaleye_emulator (
     task automatic make_tables();
         integer base;
         integer flip;
-        integer sample;
+        integer k;
+        real sample, shifted;
+        bit previous;
         for (int i = 0; i < 6; i++) begin
             if (table_code[i] != codes[i] || table_cal[i] != cal) begin
                 base = (i / 3) * PERIOD;
-                flip = dac_uv[codes[i]] - dac_uv[64] + offset_uv[i];
+                flip = flip_uv(i, codes[i]);
+                flip_code[i] = flip;
                 margin[i] = 1.0e12;
-                for (int k = 0; k < PERIOD; k++) begin
+
+                // Go twice round the phase's positions in time order, two apart, because each
+                // decision moves the next one's threshold by the memory band
+                k = PERIOD - 2;
+                sample = cal ? cal_uv[base + k] : data_uv[base + k];
+                previous = sample > flip;
+                for (int n = 0; n < 2 * PERIOD; n++) begin
+                    k = (k + 2) % PERIOD;
                     sample = cal ? cal_uv[base + k] : data_uv[base + k];
-                    settled[i][k] = sample > flip;
-                    if (sample - flip < margin[i] && flip - sample < margin[i])
-                        margin[i] = (sample > flip) ? sample - flip : flip - sample;
+                    shifted = flip + memory_shift(i, previous);
+                    previous = sample > shifted;
+                    settled[i][k] = previous;
+                    if (n >= PERIOD && sample - shifted < margin[i] && shifted - sample < margin[i])
+                        margin[i] = previous ? sample - shifted : shifted - sample;
                 end
                 if (!cal && i == miscount_slicer && codes[i] == miscount_code)
                     settled[i][miscount_position] = !settled[i][miscount_position];
@@ -287,6 +335,10 @@ module ovaleye_emulator (
             msb_bits = (msb_twice[1][position +: 8] & 8'h55) | (msb_twice[0][position +: 8] & 8'haa);
             lsb_bits = (lsb_twice[1][position +: 8] & 8'h55) | (lsb_twice[0][position +: 8] & 8'haa);
             d <= spread_msb[msb_bits] | spread_lsb[lsb_bits];
+            for (int l = 0; l < 3; l++) begin
+                last_high[3 + l] = settled[3 + l][(position + 6) % PERIOD];
+                last_high[l] = settled[l][(position + 7) % PERIOD];
+            end
             position = (position >= PERIOD - 8) ? position + 8 - PERIOD : position + 8;
 
         // Otherwise decide the settling slicers symbol by symbol
@@ -294,7 +346,8 @@ module ovaleye_emulator (
             moving = 0;
             for (int i = 0; i < 6; i++) begin
                 residue[i] = threshold[i] - dac_uv[codes[i]];
-                if ((residue[i] < margin[i] && residue[i] > -margin[i]) || (residue[i] < 0.001 && residue[i] > -0.001))
+                moved = flip_at(i, threshold[i]) - flip_code[i];
+                if ((moved < margin[i] && moved > -margin[i]) || (residue[i] < 0.001 && residue[i] > -0.001))
                     residue[i] = 0.0;
                 else
                     moving = 1;
@@ -302,12 +355,14 @@ module ovaleye_emulator (
             for (int j = 0; j < 8; j++) begin
                 int p;
                 p = (j % 2 == 0) ? 1 : 0;
-                for (int l = 0; l < 3; l++)
+                for (int l = 0; l < 3; l++) begin
                     if (residue[3 * p + l] == 0.0)
                         decision[l] = settled[3 * p + l][position];
                     else
                         decision[l] = decide(3 * p + l, codes[3 * p + l], position,
                                              dac_uv[codes[3 * p + l]] + residue[3 * p + l] * decay[j + 1], cal);
+                    last_high[3 * p + l] = decision[l];
+                end
                 next_d[15 - 2 * j] = decision[1];
                 next_d[14 - 2 * j] = decision[0] ^ decision[2];
                 position = (position == PERIOD - 1) ? 0 : position + 1;

@@ -288,13 +288,9 @@ module ovaleye_tb;
         return value;
     endfunction
 
-    // Input at which a settled slicer flips at a code
+    // Input at which a settled slicer flips at a code, on its own transfer
     function automatic integer flip_uv(input integer slicer, input integer code);
-        integer dac, zero, offset;
-        dac = emulator.dac_uv[code];
-        zero = emulator.dac_uv[64];
-        offset = emulator.offset_uv[slicer];
-        return dac - zero + offset;
+        return emulator.flip_uv(slicer, code);
     endfunction
 
     // Middle of a phase's cal samples, which the midway rule takes as zero input
@@ -313,17 +309,26 @@ module ovaleye_tb;
 
     // Reference: symbols above a settled slicer in one window, faults included
     function automatic integer window_count(input integer slicer, input integer code, input bit calibrating);
-        integer total, flip, sample;
-        bit high;
+        integer total, flip, sample, band, k;
+        bit high, previous;
         flip = flip_uv(slicer, code);
+        band = emulator.memory_uv[slicer];
         total = 0;
-        for (int k = 0; k < PERIOD; k++) begin
+
+        // Walk twice round the phase's positions in time order, with the threshold moved by half
+        // the memory band toward the previous decision, and count the second round
+        k = PERIOD - 2;
+        previous = (calibrating ? calibration(slicer / 3, k) : data(slicer / 3, k)) > flip;
+        for (int n = 0; n < 2 * PERIOD; n++) begin
+            k = (k + 2) % PERIOD;
             sample = calibrating ? calibration(slicer / 3, k) : data(slicer / 3, k);
-            high = sample > flip;
+            high = 2 * sample > 2 * flip + (previous ? band : -band);
+            previous = high;
             if (!calibrating && slicer == emulator.miscount_slicer && code == emulator.miscount_code
                 && k == emulator.miscount_position)
                 high = !high;
-            total += high;
+            if (n >= PERIOD)
+                total += high;
         end
         if (emulator.stuck[slicer] != 0)
             total = (emulator.stuck[slicer] == 2) ? PERIOD : 0;
@@ -702,7 +707,8 @@ module ovaleye_tb;
     task automatic case_offset_sign();
         logic [15:0] status;
         bit reached;
-        integer added, moved, step;
+        integer added, moved;
+        real step;
         integer unshifted [0:5];
         real predicted;
         string reason;
@@ -719,7 +725,8 @@ module ovaleye_tb;
         run_to_end(status, reached);
         check_trained(status, reached, reason);
         moved = got[1] - unshifted[1];
-        step = emulator.step_uv;
+        // Take p0 mid's own threshold step over the eight codes below its code
+        step = (flip_uv(1, unshifted[1]) - flip_uv(1, unshifted[1] - 8)) / 8.0;
         predicted = -1.0 * added / step;
         if (moved - predicted > 1.0 || predicted - moved > 1.0)
             reason = {reason, $sformatf(" p0 mid moved %0d codes for %0.2f;", moved, predicted)};

@@ -93,3 +93,24 @@ def test_budget_refuses_a_deck_without_its_bisection(monkeypatch, tmp_path):
     monkeypatch.setattr(lane, "ROOT", tmp_path)
     with pytest.raises(lane.Failure, match="bisection"):
         model_budget("tt", monkeypatch)
+
+
+@pytest.mark.parametrize("own, other", [((6e-3, 5e-3), (2e-3, 1e-3)), ((2e-3, 1e-3), (6e-3, 5e-3))])
+def test_own_slicer_step_and_memory(own, other, monkeypatch):
+    # Give the budget's sub-eye one step and band and the other slicers another, so half its step
+    # and half its band plus 0.2 mV of kickback are each taken twice
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    static = np.array(link.LEVELS) * sum(TAPS.values())
+    pulse = flat_pulse(TAPS)
+    eye = int(np.argmin(noise.pda_sub_eyes(pulse, START, static, 0.8e-3, lane.JITTER_RMS, lane.JITTER_PEAK)[1]))
+    steps, bands = np.full(3, other[0]), np.full(3, other[1])
+    steps[eye], bands[eye] = own
+    rows = (np.arange(128) - 64)[None, :] * steps[:, None]
+    phases = [{"thresholds": [-2 * H0, 0.0, 2 * H0]}]
+    budgets = lane.budget(PATTERN, pulse, static, START, rows, phases, 0.8e-3, 74e-12, kickback=0.2e-3, memory=bands)
+    names = {item.name: item.value for item in budgets["voltage"]}
+    assert names["DAC step, half a step"] == pytest.approx(-2 * own[0] / 2 * 1e3)
+    assert names["Slicer memory and kickback"] == pytest.approx(-2 * (own[1] / 2 + 0.2e-3) * 1e3)
+    progress(f"sub-eye {eye}: its own {own[0] * 1e3:.0f} mV step and {own[1] * 1e3:.0f} mV band")
+    with pytest.raises(lane.Failure):
+        lane.budget(PATTERN, pulse, static, START, rows[:2], phases, 0.8e-3, 74e-12)

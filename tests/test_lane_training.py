@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ovaleye import link, pam4
+from ovaleye import link, pam4, slicers, transfer
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -38,24 +38,34 @@ def test_samples_land_at_their_pattern_positions():
 
 
 def test_table_holds_every_item_in_microvolts(tmp_path):
-    transfer = (np.arange(128) - 64) * 3.95e-3 - 0.3e-3
-    offsets = np.array([6.25e-3, 18.4e-3, -6.3e-3, -9.8e-3, -20.8e-3, 4.9e-3])
+    dac = (np.arange(128) - 64) * 3.95e-3 - 0.3e-3
+    offsets = [6.25e-3, 18.4e-3, -6.3e-3, -9.8e-3, -20.8e-3, 4.9e-3]
+    gains = [(1.07, 1.31), (1.31, 1.07), (1.2, 1.2), (1.1, 1.15), (1.15, 1.1), (1.0, 1.0)]
+    found = slicers.InPlace(tuple(transfer.SlicerTransfer(offset, *pair) for offset, pair in zip(offsets, gains)),
+                            (20,) * 6, (3e-3, 2.5e-3, -1e-3, 0.0, 4.5e-3, 3e-3), 17e-6)
     data = [np.linspace(-0.25, 0.25, 127), np.linspace(-0.26, 0.24, 127)]
     cal = [0.2 * data[0], 0.2 * data[1]]
     path = tmp_path / "training.txt"
-    lane.write_table(path, TableCorner(), transfer, 7.762e-9, offsets, data, cal, [19, 59, 108, -1, 69, 106])
+    lane.write_table(path, TableCorner(), dac, 7.762e-9, found, data, cal, [19, 59, 108, -1, 69, 106])
     lines = path.read_text().split("\n")
     assert lines[0].startswith("# Ovaleye training table at tt, written by benches/lane.py")
     items = {line.split()[0]: [int(value) for value in line.split()[2:]] for line in lines[1:] if line}
     counts = {line.split()[0]: int(line.split()[1]) for line in lines[1:] if line}
-    assert list(items) == ["step_uv", "tau_ps", "dac_uv", "offset_uv", "data0_uv", "data1_uv", "cal0_uv", "cal1_uv",
-                           "model_codes"]
+    assert list(items) == ["step_uv", "tau_ps", "dac_uv", "offset_uv", "gain_ppm", "memory_uv", "data0_uv",
+                           "data1_uv", "cal0_uv", "cal1_uv", "model_codes"]
     assert all(len(items[key]) == counts[key] for key in items)
     assert items["step_uv"] == [3950] and items["tau_ps"] == [7762]
     assert items["dac_uv"][64] == -300 and items["dac_uv"][65] == 3650
     assert items["offset_uv"] == [6250, 18400, -6300, -9800, -20800, 4900]
+    assert items["gain_ppm"][:4] == [1070000, 1310000, 1310000, 1070000] and items["gain_ppm"][-2:] == [1000000] * 2
+    assert items["memory_uv"] == [3000, 2500, -1000, 0, 4500, 3000]
     assert items["data1_uv"][0] == -260000 and items["cal0_uv"][-1] == 50000
     assert items["model_codes"] == [19, 59, 108, -1, 69, 106]
+    progress("the DAC's own transfer, each slicer's offset, gains below and above code 64 and memory band")
+
+    with pytest.raises(ValueError):
+        lane.write_table(path, TableCorner(), dac, 7.762e-9, found._replace(transfers=found.transfers[:5]), data, cal,
+                         [19, 59, 108, -1, 69, 106])
 
 
 def test_training_output_is_read_and_checked():

@@ -123,6 +123,8 @@ def write_table(path, phase1_constant=False):
     item("tau_ps", [11000])
     item("dac_uv", [(code - 64) * 3950 for code in range(128)])
     item("offset_uv", [0] * 6)
+    item("gain_ppm", [1000000] * 12)
+    item("memory_uv", [0] * 6)
     item("data0_uv", levels * 100000)
     item("data1_uv", [-300000] * 127 if phase1_constant else levels * 100000)
     item("cal0_uv", [0] * 127)

@@ -177,9 +177,27 @@ every design because the flip-flops stay out of ABC.
 `python3 benches/logic.py` (the logic bench of `signoff/ovaleye.toml`, also `make logic`)
 compiles the benches of `tb/` with Icarus (`iverilog -g2012`) and runs them on the training table
 `tests/cases/training_tt.txt` that the model bench wrote at tt. `tb/emulator.sv` reads the table
-and emulates the six slicers symbol by symbol, with first-order DAC settling, each slicer's
-offset and the cal samples while cal is asserted. It prints `failures`, `cases` and
-`reset_unknown`. The self-checking bench `tb/ovaleye_tb.sv` compares every result with its own
+and emulates the six slicers symbol by symbol, with first-order DAC settling, each slicer's own
+transfer and memory band, and the cal samples while cal is asserted. It prints `failures`,
+`cases` and `reset_unknown`.
+
+The table holds one row an item, each a name, a count and the values, after a title line:
+
+| Row | Count | Holds |
+|---|---|---|
+| `step_uv` | 1 | mean DAC step, uV |
+| `tau_ps` | 1 | DAC time constant, ps |
+| `dac_uv` | 128 | DAC output at each code, uV |
+| `offset_uv` | 6 | each slicer's flip input at code 64, uV, p0 lo to p1 hi |
+| `gain_ppm` | 12 | each slicer's flip input per volt of DAC below and then above code 64, ppm |
+| `memory_uv` | 6 | each slicer's threshold after a high decision less that after a low one, uV |
+| `data0_uv`, `data1_uv` | 127 | each phase's noiseless sample at every pattern position, uV |
+| `cal0_uv`, `cal1_uv` | 127 | the same with cal asserted, uV |
+| `model_codes` | 6 | the model's own centring, -1 where it found no code |
+
+A slicer flips at its offset plus the gain of its side times the DAC output from code 64, and
+its threshold moves by half its memory band toward its previous decision. The emulator refuses
+a table with a row missing, short, out of order or not numeric, or a gain that is not positive. The self-checking bench `tb/ovaleye_tb.sv` compares every result with its own
 count-rule reference on the same table, and runs these cases:
 
 | Case | Checks |

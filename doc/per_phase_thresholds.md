@@ -83,10 +83,10 @@ the largest smaller margin is kept (the lower one on a tie). The bench prints th
 | `per_phase_gain_mv` | `per_phase_margin_mv` less `zero_baseline_margin_mv`, positive where per-phase centring wins |
 
 Note that the baseline's steps are chosen knowing each slicer's gain, so they are the best that
-such a scheme can reach. The logic trains on a table that gives every slicer the mean gain of
-the six (`slicer_gain_spread` in `signoff/pending`), so its outer codes miss their centres by
-the gain error times the distance from the zero. The bound is what per-phase training would
-reach if the table carried each slicer's gain.
+such a scheme can reach. The runs below trained on a table that gave every slicer the mean gain
+of the six (`slicer_gain_spread` in `signoff/pending`), so their outer codes missed their
+centres by the gain error times the distance from the zero. The bound is what per-phase
+training reaches with each slicer's own gain, which the training table now carries.
 
 With the planted offsets, from `signoff sim signoff/ovaleye.toml model --corner
 tt,ss_hot,ff_cold` in the CI run of commit f293bc5:
