@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from ovaleye import channel, link, measure, pam4, slicers, transfer, waveform  # noqa: E402
+from ovaleye import channel, link, measure, pam4, per_phase, slicers, transfer, waveform  # noqa: E402
 from ovaleye import noise as noise_model  # noqa: E402
 
 import runs  # noqa: E402
@@ -697,26 +697,17 @@ def model(corner):
         thresholds = slicers.trained_thresholds(dac, phase["transfers"], other)
         exchanged += slicers.memory_margins(phase["samples"], phase["levels"], thresholds, phase["memory"])
 
-    # Per-phase codes against each slicer's zero plus one shared step per level, each slicer at its own gain
+    # Per-phase codes against each slicer's zero plus one shared step per level
     samples = [(phase["samples"], phase["levels"]) for phase in phases]
+    step = max(gain for item in transfers for gain in (item.gain_below, item.gain_above)) * float(np.mean(np.diff(dac)))
     try:
-        centring = link.per_phase_gain(samples, dac, [phase["codes"] for phase in phases],
-                                       [[logic[f"p{index}_{name}_zero"] for name in NAMES] for index in (0, 1)],
-                                       [phase["offsets"] for phase in phases],
-                                       [[item.gain_below for item in phase["transfers"]] for phase in phases])
+        centring = per_phase.compare(samples, np.reshape(transfer.threshold_table(dac, transfers), (2, 3, -1)),
+                                     [phase["codes"] for phase in phases],
+                                     [[logic[f"p{index}_{name}_zero"] for name in NAMES] for index in (0, 1)], step,
+                                     np.abs(np.reshape(runs_of_slicers.memory, (2, 3))))
     except ValueError as error:
-        progress(f"no per-phase gain: {error}")
+        progress(f"no per-phase comparison: {error}")
         centring = None
-
-    # Per-phase codes against one absolute code set, which shows what the planted slicer offsets
-    # cost, on the slicers' mean gain because the comparison takes one transfer for all
-    mean_gain = float(np.mean([[item.gain_below, item.gain_above] for item in transfers]))
-    shared = dac[DAC_ZERO] + mean_gain * (dac - dac[DAC_ZERO])
-    try:
-        absolute = link.absolute_codes_gain(samples, shared, [phase["offsets"] for phase in phases])
-    except ValueError as error:
-        progress(f"no absolute-code gain: {error}")
-        absolute = None
 
     # Noise, peak distortion and error rate at the logic's thresholds
     sigma = noise_model.total_noise(blocks["noise"]["ctle"], blocks["noise"]["slicer"])
@@ -734,7 +725,7 @@ def model(corner):
                      sigma, blocks["noise"]["aperture"], kickback=runs_of_slicers.kickback, memory=phases[0]["memory"])
     return {"instant": instant, "delay": delay, "transfers": transfers, "tau": tau, "offsets": offsets,
             "dac": dac, "memory": runs_of_slicers.memory, "far_codes": runs_of_slicers.far_codes, "reach": reach,
-            "phases": phases, "centring": centring, "absolute": absolute, "logic": logic, "noise": blocks["noise"],
+            "phases": phases, "centring": centring, "logic": logic, "noise": blocks["noise"],
             "pulse": pulse,
             "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
             "eye_at_codes": min(margin for phase in phases for margin in phase["margins"]),
@@ -827,14 +818,20 @@ def print_model(result):
     # Leave out a figure that could not be found, so that its row fails as not measured
     centring = result["centring"]
     if centring is not None:
-        print(f"per_phase_gain_mv = {centring.gain * 1e3:.3f}")
-        print(f"per_phase_margin_mv = {centring.own * 1e3:.3f}")
-        print(f"zero_baseline_margin_mv = {centring.baseline * 1e3:.3f}")
+        # Leave out what needs the counted steps where the pooled counts found none
+        if None not in centring.counted_steps:
+            print(f"per_phase_gain_mv = {centring.gets * 1e3:.3f}")
+            print(f"counted_shared_margin_mv = {centring.counted_shared * 1e3:.3f}")
+        print(f"per_phase_can_buy_mv = {centring.can_buy * 1e3:.3f}")
+        print(f"per_phase_margin_mv = {centring.logic * 1e3:.3f}")
         print(f"per_phase_bound_margin_mv = {centring.bound * 1e3:.3f}")
-        for name, step in zip(NAMES, centring.steps):
-            print(f"zero_baseline_{name}_step = {step}")
-    if result["absolute"] is not None:
-        print(f"absolute_codes_gain_mv = {result['absolute'] * 1e3:.3f}")
+        print(f"best_shared_margin_mv = {centring.best_shared * 1e3:.3f}")
+        for name, best, counted in zip(NAMES, centring.best_steps, centring.counted_steps):
+            print(f"best_shared_{name}_step = {best}")
+            if counted is not None:
+                print(f"counted_shared_{name}_step = {counted}")
+        print(f"logic_threshold_step_mv = {centring.step * 1e3:.4f}")
+        print(f"logic_shortfall_steps = {centring.shortfall_steps:.3f}")
     print(f"pda_eye_height_mv = {result['pda'] * 1e3:.3f}")
     if result["log10_ser"] is not None:
         print(f"log10_ser = {result['log10_ser']:.2f}")

@@ -13,10 +13,11 @@ import results  # noqa: E402
 import runs  # noqa: E402
 
 FIGURES = {
-    "per_phase_gain_mv": "Per-phase codes less zeros plus shared steps",
-    "absolute_codes_gain_mv": "Per-phase codes less one absolute code set",
-    "per_phase_margin_mv": "Smallest margin, per-phase codes",
-    "zero_baseline_margin_mv": "Smallest margin, zeros plus shared steps",
+    "per_phase_gain_mv": "Logic's per-phase codes less the counted shared steps",
+    "per_phase_can_buy_mv": "Bound less the best shared steps",
+    "per_phase_margin_mv": "Smallest margin, logic's per-phase codes",
+    "counted_shared_margin_mv": "Smallest margin, zeros plus counted shared steps",
+    "best_shared_margin_mv": "Smallest margin, zeros plus best shared steps",
     "per_phase_bound_margin_mv": "Smallest margin, every slicer at its best code",
 }
 SHIFTS_LEFT_OUT = "lane: slicer shifts left out"

@@ -46,29 +46,3 @@ def test_slicer_margins_known_answer():
     assert swapped[1] == pytest.approx(0.08)
     wrong_side = measure.slicer_margins(samples, levels, [-0.1, 0.07, 0.1])
     assert wrong_side[1] == pytest.approx(-0.04)
-
-
-def test_absolute_codes_gain_sees_offset_phases():
-    print("absolute-code gain of two phases whose levels are offset by 12 mV either way")
-    transfer = (np.arange(128) - 64) * 4e-3
-    levels = PATTERN
-    even = levels * 0.05 + 0.012
-    odd = levels * 0.05 - 0.012
-    gain = link.absolute_codes_gain([(even, levels), (odd, levels)], transfer)
-    assert gain == pytest.approx(0.024, abs=0.0081)
-    same = link.absolute_codes_gain([(even, levels), (even, levels)], transfer)
-    assert same == pytest.approx(0.0, abs=1e-12)
-
-
-def test_absolute_codes_gain_sees_slicer_offsets():
-    print("absolute-code gain of equal phases whose slicers are offset by 12 mV either way")
-    transfer = (np.arange(128) - 64) * 4e-3
-    levels = PATTERN
-    samples = levels * 0.05
-    offsets = ((0.012, 0.012, 0.012), (-0.012, -0.012, -0.012))
-    gain = link.absolute_codes_gain([(samples, levels), (samples, levels)], transfer, offsets)
-    assert gain == pytest.approx(0.024, abs=0.0081)
-    swapped = link.absolute_codes_gain([(samples, levels), (samples, levels)], transfer, offsets[::-1])
-    assert swapped == pytest.approx(gain, abs=1e-12)
-    with pytest.raises(ValueError):
-        link.absolute_codes_gain([(samples, levels), (samples, levels)], transfer, ((0.0, 0.0), (0.0, 0.0)))

@@ -88,3 +88,11 @@ def test_garbled_inputs_fail(bad):
                       "memory": {"memory": [[0.001, -0.001, 0.0]] * 2}, "phases": {"phases": PHASES[:1]}}[bad])
     with pytest.raises(ValueError):
         per_phase.compare(**arguments)
+
+
+def test_memory_band_narrows_the_counted_run():
+    # A 20 mV band on p0 mid narrows its run to steps -9..9, so the pooled run is -9..9 and its middle 0
+    band = [[0.0, 0.02, 0.0], [0.0, 0.0, 0.0]]
+    result = per_phase.compare(PHASES, table(), [[34, 64, 94], [37, 66, 97]], ZEROS, LSB, memory=band)
+    assert result.counted_steps == (-29, 0, 31)
+    assert result.counted_shared == pytest.approx(0.078)

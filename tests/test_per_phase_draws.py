@@ -25,15 +25,15 @@ def progress(text):
 
 
 def write_draws(folder, gains):
-    """Draw folders as signoff sim leaves them, draw k with per_phase_gain_mv gains[k-1] and the
-    absolute-code gain 30 mV above it."""
+    """Draw folders as signoff sim leaves them, draw k with per_phase_gain_mv gains[k-1] and what
+    per-phase training can buy 2 mV above it."""
     for draw, gain in enumerate(gains, start=1):
         run = folder / "spec/model" / f"tt_sample_{draw}"
         run.mkdir(parents=True)
         (run / "header.spice").write_text(HEADER.format(seed=draw))
         lines = [per_phase_draws.SHIFTS_LEFT_OUT, "lane: model at tt", f"per_phase_gain_mv = {gain:.3f}", f"per_phase_margin_mv = {60 + gain:.3f}",
-                  "zero_baseline_margin_mv = 60.000",
-                  f"per_phase_bound_margin_mv = {62 + gain:.3f}", f"absolute_codes_gain_mv = {gain + 30:.3f}",
+                  "counted_shared_margin_mv = 60.000", "best_shared_margin_mv = 60.000",
+                  f"per_phase_bound_margin_mv = {62 + gain:.3f}", f"per_phase_can_buy_mv = {gain + 2:.3f}",
                   "cpu_front_end_s = 80.0"]
         (run / "command.log").write_text("\n".join(lines) + "\n")
     return folder
@@ -57,8 +57,8 @@ def test_known_draws_in_either_order(tmp_path, gains):
     assert [seed for seed, _ in results] == [1, 2, 3]
     rows = per_phase_draws.summary(results)
     assert rows["per_phase_gain_mv"] == pytest.approx((-3.0, 4.5, 1.0))
-    assert rows["absolute_codes_gain_mv"] == pytest.approx((27.0, 34.5, 31.0))
-    assert rows["zero_baseline_margin_mv"] == pytest.approx((60.0, 60.0, 60.0))
+    assert rows["per_phase_can_buy_mv"] == pytest.approx((-1.0, 6.5, 3.0))
+    assert rows["counted_shared_margin_mv"] == pytest.approx((60.0, 60.0, 60.0))
     text, stopped = per_phase_draws.record(results, "run")
     assert stopped == 0
     assert "| -3.0 mV | 4.5 mV | 1.0 mV |" in text
@@ -128,9 +128,9 @@ def test_missing_or_garbled_draws_fail(tmp_path):
         "a figure missing": lambda folder: replace(folder / "spec/model/tt_sample_1/command.log",
                                                    "per_phase_gain_mv", "per_phase_gain"),
         "figures cut short": lambda folder: cut(folder / "spec/model/tt_sample_1/command.log",
-                                                "absolute_codes_gain_mv"),
+                                                "per_phase_can_buy_mv"),
         "a figure garbled": lambda folder: replace(folder / "spec/model/tt_sample_2/command.log",
-                                                   "absolute_codes_gain_mv = 32", "absolute_codes_gain_mv = x"),
+                                                   "per_phase_can_buy_mv = 4", "per_phase_can_buy_mv = x"),
         "no mismatch models": lambda folder: replace(folder / "spec/model/tt_sample_1/header.spice",
                                                      "mos_tt_mismatch", "mos_tt"),
         "a shared seed": lambda folder: replace(folder / "spec/model/tt_sample_3/header.spice", "seed=3", "seed=1"),

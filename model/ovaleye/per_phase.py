@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ovaleye import link
+from ovaleye import link, slicers
 
 PHASES = 2
 
@@ -108,7 +108,7 @@ def compare(phases, thresholds, codes, zeros, step, memory=None):
         best_steps.append(int(candidates[chosen]))
         best.append(float(smaller[chosen]))
 
-    counted_steps = pooled_steps(samples, table, zeros)
+    counted_steps = pooled_steps(samples, table, zeros, band)
     if any(value is None for value in counted_steps):
         counted = float("-inf")
     else:
@@ -117,16 +117,19 @@ def compare(phases, thresholds, codes, zeros, step, memory=None):
     return Comparison(bound, min(best), tuple(best_steps), logic, counted, counted_steps, float(step))
 
 
-def pooled_steps(samples, table, zeros):
+def pooled_steps(samples, table, zeros, memory=None):
     """Shared steps of lo, mid and hi by the logic's count rule on both phases' counts added.
 
-    At each step every slicer sits at its zero plus the step, and the two phases' counts are
-    added against twice the target. The widest run of steps at that count is the sub-eye and its
+    At each step every slicer sits at its zero plus the step and counts with its memory band
+    (slicers.window_counts), and the two phases' counts are added against twice the target. The widest run of steps at that count is the sub-eye and its
     middle, rounded down, the step. Mid is searched over every step that keeps both codes in the
     DAC, then lo over the steps that keep both lo codes below their mid codes, and hi above.
     """
+    band = _memory(memory)
+
     def counts(index, steps):
-        return sum(link.window_counts(samples[phase], table[phase, index, zeros[phase, index] + steps])
+        return sum(slicers.window_counts(samples[phase], table[phase, index, zeros[phase, index] + steps],
+                                         band[phase, index])
                    for phase in range(PHASES))
 
     def search(index, steps):
