@@ -21,7 +21,9 @@ from ovaleye import channel, link, measure, pam4, waveform  # noqa: E402
 from ovaleye import noise as noise_model  # noqa: E402
 
 import runs  # noqa: E402
+import transfer as slicer_transfer  # noqa: E402
 from runs import Failure, figure  # noqa: E402
+from transfer import NAMES, SLICERS, slicer_flips  # noqa: E402
 
 UI = 500e-12
 SKEW = 25e-12
@@ -45,14 +47,8 @@ JITTER_PEAK = 5e-12
 # of one at 10 ps (make lane-step, doc/lane_cost.md).
 LANE_STEP = 50e-12
 
-# Far-code run of the in-place offset deck: about -170 mV of DAC, the CTLE input ramped about
-# the flip that a gain of 1.15 and a CTLE gain of 0.68 predict, 110 mV either side
-FAR_THRESHOLD = -0.17
-SLICER_GAIN_GUESS = 1.15
+# Pins per volt of CTLE input, for placing threshold ramps
 CTLE_GAIN_GUESS = 0.68
-FAR_SPAN = 0.11
-NAMES = ("lo", "mid", "hi")
-SLICERS = [(phase, name) for phase in (0, 1) for name in NAMES]
 TRAINING_CYCLE_LIMIT = 400000
 
 # Fixed slicer offsets: delvto of one input device (xm1 takes inp, xm2 inn), in volts. The
@@ -84,12 +80,6 @@ FIRST_FALL_EDGE = 4
 SAMPLE_TO_READ = 7
 # A pclk0 edge closer than this to rst's fall could be counted or not
 RESET_GUARD = 100e-12
-
-# Slicer memory band from the offset bench and kickback between the phases from the kickback
-# bench, in volts, for the link budget. At ff_cold the kickback is the larger of the bench's fine
-# read (0.52 mV) and a read by hand on a fine ramp placed 1.9 mV higher (1.05 mV).
-MEMORY_BAND = {"tt": 3.0e-3, "ss_hot": 1.0e-3, "ff_cold": 4.5e-3}
-PHASE_KICKBACK = {"tt": 0.017e-3, "ss_hot": 0.010e-3, "ff_cold": 1.05e-3}
 
 # Symbol order within d, oldest first: (msb bit, lsb bit)
 WORD_ORDER = [(15, 14), (13, 12), (11, 10), (9, 8), (7, 6), (5, 4), (3, 2), (1, 0)]
@@ -379,65 +369,9 @@ def shift_lines(prefix):
             for (phase, name), (device, volts) in SLICER_SHIFTS.items()]
 
 
-def slicer_flips(corner, name, centre=0.0, span=0.048, code=DAC_ZERO, stopped=None, slicers=SLICERS, codes=None):
-    """Input at the slicer pins, in V, at which each lane slicer flips with every DAC at one code,
-    or at its own of the six codes p0 lo .. p1 hi where codes is given, measured in place with the
-    lane's shifts while the CTLE input ramps over centre +- span. With stopped set to a phase,
-    that phase's clock is held low and its slicers read nan, as do slicers left out of slicers."""
-    body = (ROOT / "benches/blocks/slicer_offsets.sp").read_text()
-    marker, settings = "* slicer shifts\n", ".param centre=0 span=0.048 code=64\n"
-    clocks = ".param clock0=1 clock180=1\n"
-    own = "".join(f" code_p{phase}_{level}={{code}}" for phase, level in SLICERS)
-    own = f".param{own}\n"
-    if any(body.count(line) != 1 for line in (marker, settings, clocks, own)):
-        raise Failure("benches/blocks/slicer_offsets.sp lacks its single shift marker, settings, clock or code line")
-    body = body.replace(marker, marker + "\n".join(shift_lines("")) + "\n")
-    body = body.replace(settings, f".param centre={centre:.6g} span={span:.6g} code={code}\n")
-    if codes is not None:
-        if len(codes) != len(SLICERS) or not all(isinstance(value, (int, np.integer)) and 0 <= value <= 127
-                                                 for value in codes):
-            raise Failure(f"need six codes from 0 to 127, p0 lo .. p1 hi, not {list(codes)}")
-        own_codes = "".join(f" code_p{phase}_{level}={int(value)}" for (phase, level), value in zip(SLICERS, codes))
-        body = body.replace(own, f".param{own_codes}\n")
-    if stopped is not None:
-        body = body.replace(clocks, f".param clock0={int(stopped != 0)} clock180={int(stopped != 1)}\n")
-    folder = run_deck(corner, name, body)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    return np.array([np.nan if phase == stopped or (phase, level) not in slicers
-                     else figure(text, f"offset_p{phase}_{level}_mv") * 1e-3 for phase, level in SLICERS])
-
-
-def slicer_offsets(corner):
-    """Each lane slicer's offset in V, its flip input at code 64, p0 lo .. p1 hi."""
-    if corner.behavioural:
-        return np.zeros(6)
-    try:
-        return slicer_flips(corner, "slicer_offsets")
-    except Failure as error:
-        # Widen the ramp once where a mismatch offset lay beyond it, at half the resolution
-        progress(f"offset run again over twice the span: {error}")
-        return slicer_flips(corner, "slicer_offsets_wide", span=0.096)
-
-
-def slicer_far(corner, dac):
-    """Code near the outer thresholds and each slicer's flip input there, for the slicers' gain.
-
-    The slicer weighs its reference pair against its signal pair, so where the DAC's common mode
-    differs from the CTLE's, a code moves the flip input by more or less than the DAC voltage.
-    """
-    transfer, _ = dac
-    code = int(np.clip(DAC_ZERO + round(FAR_THRESHOLD / np.mean(np.diff(transfer))), 0, DAC_ZERO))
-    if corner.behavioural:
-        return code, transfer[code] - transfer[DAC_ZERO] + np.zeros(6)
-    expected = SLICER_GAIN_GUESS * (transfer[code] - transfer[DAC_ZERO])
-    try:
-        flips = slicer_flips(corner, "slicer_far", centre=expected / CTLE_GAIN_GUESS, span=FAR_SPAN, code=code)
-    except Failure as error:
-        # Widen the ramp once where a slicer did not flip inside it, at half the resolution
-        progress(f"far-code run again over twice the span: {error}")
-        flips = slicer_flips(corner, "slicer_far_wide", centre=expected / CTLE_GAIN_GUESS, span=2 * FAR_SPAN,
-                             code=code)
-    return code, flips
+def in_place(corner):
+    """Runner of the in-place slicer deck: this bench's deck runner and the lane's slicer shifts."""
+    return slicer_transfer.Place(corner, run_deck, shift_lines(""))
 
 
 def level_thresholds(corner, level, codes, expected):
@@ -452,12 +386,13 @@ def level_thresholds(corner, level, codes, expected):
     slicers = [(phase, level) for phase in (0, 1)]
     every = [code for phase_codes in codes for code in phase_codes]
     try:
-        flips = slicer_flips(corner, f"threshold_{level}", centre=centre, span=span, slicers=slicers, codes=every)
+        flips = slicer_flips(in_place(corner), f"threshold_{level}", centre=centre, span=span, slicers=slicers,
+                             codes=every)
     except Failure as error:
         # Widen the ramp once where a slicer did not flip inside it, at half the resolution
         progress(f"{level} threshold run again over twice the span: {error}")
-        flips = slicer_flips(corner, f"threshold_{level}_wide", centre=centre, span=2 * span, slicers=slicers,
-                             codes=every)
+        flips = slicer_flips(in_place(corner), f"threshold_{level}_wide", centre=centre, span=2 * span,
+                             slicers=slicers, codes=every)
     return flips[[SLICERS.index(slicer) for slicer in slicers]]
 
 
@@ -476,31 +411,24 @@ def noise(corner):
             "aperture": figure(slicer, "slicer_integration_ps") * 1e-12}
 
 
-BLOCKS_OF_MODEL = ("front_end", "cal_residual", "dac", "delay", "offsets", "noise", "far")
+BLOCKS_OF_MODEL = ("front_end", "cal_residual", "dac", "delay", "noise", "transfer")
 
 
 def block_runs(corner, wanted=BLOCKS_OF_MODEL):
-    """Block simulations of the model, one ngspice thread each, as many at once as there are cores."""
+    """Block simulations of the model, one ngspice thread each, as many at once as there are cores.
+    "transfer" reads every slicer's transfer in place, and "offsets" only the coarse run at code 64."""
     blocks = {"front_end": front_end, "cal_residual": cal_residual, "dac": dac_transfer, "delay": clock_delay,
-              "offsets": slicer_offsets, "noise": noise}
-    if "far" in wanted and "dac" not in wanted:
-        raise Failure("the far-code run needs the DAC run")
+              "offsets": lambda corner: slicer_transfer.offsets(in_place(corner)), "noise": noise}
+    if "transfer" in wanted and "dac" not in wanted:
+        raise Failure("the in-place transfer runs need the DAC run")
     with concurrent.futures.ThreadPoolExecutor(max_workers=runs.cores()) as pool:
         futures = {name: pool.submit(run, corner) for name, run in blocks.items() if name in wanted}
-        # Start the far-code run once the DAC transfer gives its code. The DAC run is submitted
-        # ahead of it, so no pool size deadlocks.
-        if "far" in wanted:
-            futures["far"] = pool.submit(lambda: slicer_far(corner, futures["dac"].result()))
+        # Start the transfer runs once the DAC transfer gives the far codes. The DAC run is
+        # submitted ahead of them, so no pool size deadlocks.
+        if "transfer" in wanted:
+            futures["transfer"] = pool.submit(
+                lambda: slicer_transfer.measure(in_place(corner), futures["dac"].result()[0]))
         return {name: future.result() for name, future in futures.items()}
-
-
-def slicer_gain(transfer, offsets, far):
-    """Each slicer's flip input per volt of DAC, from its offset and its flip at the far code."""
-    code, flips = far
-    swing = transfer[code] - transfer[DAC_ZERO]
-    if not swing < 0:
-        raise Failure(f"the far code {code} sets no negative threshold")
-    return (np.asarray(flips) - np.asarray(offsets)) / swing
 
 
 def word_offset(start, instant, skip=SETTLE + LATENCY):
@@ -648,8 +576,9 @@ def model(corner):
     cal_pulse, cal_offset = blocks["cal_residual"]
     dac, tau = blocks["dac"]
     delay = blocks["delay"]
-    offsets = blocks["offsets"]
-    gains = slicer_gain(dac, offsets, blocks["far"])
+    # Take each slicer's offset and its gain below code 64 from the in-place transfer
+    offsets = np.array([item.offset for item in blocks["transfer"].slicers])
+    gains = np.array([item.gain_below for item in blocks["transfer"].slicers])
     mean_gain = float(np.mean(gains))
     # Take each code's threshold as the slicers' mean gain times the DAC voltage
     transfer = dac[DAC_ZERO] + mean_gain * (dac - dac[DAC_ZERO])
@@ -723,9 +652,10 @@ def model(corner):
         except ValueError as error:
             progress(f"no error rate for phase {index}: {error}")
             phase["log10_ser"] = None
-    budgets = budget(pattern, pulse, static, instant, transfer, phases, sigma, blocks["noise"]["aperture"])
+    budgets = budget(pattern, pulse, static, instant, transfer, phases, sigma, blocks["noise"]["aperture"],
+                     slicers=blocks["transfer"])
     return {"instant": instant, "delay": delay, "transfer": transfer, "tau": tau, "offsets": offsets,
-            "dac": dac, "gains": gains, "far_code": blocks["far"][0],
+            "dac": dac, "gains": gains, "far_code": blocks["transfer"].far_codes[0], "slicers": blocks["transfer"],
             "phases": phases, "centring": centring, "absolute": absolute, "logic": logic, "noise": blocks["noise"],
             "pulse": pulse,
             "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
@@ -736,12 +666,14 @@ def model(corner):
             else max(phase["log10_ser"] for phase in phases)}
 
 
-def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, kickback=None, clock_path=None):
+def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, kickback=None, clock_path=None,
+           slicers=None):
     """Voltage and timing budgets of phase 0's smallest worst-case sub-eye, the phase without skew.
 
     kickback is the largest shift of a slicer's threshold between the other phase running and
     stopped (V), and clock_path what is left of the clock path delay once the bench edges are
-    placed (s). Without them the budget takes the stated figures below.
+    placed (s). Without kickback the budget takes half the memory band and the kickback of the
+    in-place transfer slicers, and without clock_path the figure below.
     """
     step = float(np.mean(np.diff(transfer)))
 
@@ -757,15 +689,14 @@ def budget(pattern, pulse, static, instant, transfer, phases, sigma, aperture, k
     loss = float(np.ravel(channel.loss_db(np.array([1e9]), pads=True))[0])
     ctle_gain = 20 * np.log10(spectrum / symbol_spectrum) + loss
 
-    # Threshold error of slicer memory and kickback, unless given: half the offset bench's widest
-    # memory band (threshold after a high decision less after a low one, six slicers and ten
-    # samples, offset bench on the lane's DAC bias at commit 298fca4) and the kickback bench's
-    # largest change between the other phase clocked and stopped, at each corner
+    # Threshold error of slicer memory and kickback, unless given: half the widest memory band
+    # of the in-place fine reads and their largest change between the other phase clocked and
+    # stopped, from this bench's own runs at this corner
     kickback_name = "Kickback, running less stopped"
     if kickback is None:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        memory = MEMORY_BAND.get(corner, max(MEMORY_BAND.values()))
-        kickback = memory / 2 + PHASE_KICKBACK.get(corner, max(PHASE_KICKBACK.values()))
+        if slicers is None:
+            raise Failure("the budget needs the in-place transfer's memory band and kickback")
+        kickback = slicers.memory_band() / 2 + slicers.kickback
         kickback_name = "Slicer memory and kickback"
 
     # Clock path residual: the clock-delay deck bisects the data step's time, so the delay that
@@ -842,8 +773,6 @@ def print_model(result):
     print(f"slicer_far_code = {result['far_code']}")
     for (phase, name), value in zip(SLICERS, result["gains"]):
         print(f"gain_p{phase}_{name} = {value:.4f}")
-    for (phase, name), offset in zip(SLICERS, result["offsets"]):
-        print(f"offset_p{phase}_{name}_mv = {offset * 1e3:.3f}")
     for index, phase in enumerate(result["phases"]):
         for name, height, margin in zip(NAMES, phase["eyes"], phase["margins"]):
             print(f"p{index}_{name}_eye_mv = {height[0] * 1e3:.3f}")
@@ -1055,7 +984,9 @@ def main():
         if arguments.bench == "calibration":
             calibration(corner)
         elif arguments.bench == "model":
-            print_model(model(corner))
+            result = model(corner)
+            print_model(result)
+            slicer_transfer.print_transfer(result["slicers"])
         else:
             lane(corner, model(corner), exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift,
                  step=step)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
+import transfer  # noqa: E402
 
 
 class FakeCorner:
@@ -17,31 +18,33 @@ class FakeCorner:
     behavioural = False
 
 
-def flips_missing(calls, missing):
-    def slicer_flips(corner, name, span=0.048, **settings):
-        calls.append((name, span))
+def reads_missing(calls, missing):
+    def read(place, name, ramp, code=64, stopped=None, codes=None):
+        span = (ramp.levels[-1] - ramp.levels[0]) / 2 * len(ramp.levels) / (len(ramp.levels) - 1)
+        calls.append((name, round(span, 6)))
         if name in missing:
-            raise lane.Failure(f"the log printed no offset_p1_hi_mv ({name})")
-        return np.arange(6) * 1e-3
-    return slicer_flips
+            raise lane.Failure(f"slicer p1_hi did not flip in {name}")
+        return transfer.Read(np.arange(6) * 1e-3, *[None] * 5)
+    return read
 
 
 def test_offsets_widen_the_ramp_once(monkeypatch):
     calls = []
-    monkeypatch.setattr(lane, "slicer_flips", flips_missing(calls, {"slicer_offsets"}))
-    offsets = lane.slicer_offsets(FakeCorner())
+    place = transfer.Place(FakeCorner(), None, [])
+    monkeypatch.setattr(transfer, "read", reads_missing(calls, {"slicer_offsets"}))
+    offsets = transfer.offsets(place)
     print(f"test_block_retries: offset runs {calls}")
     assert calls == [("slicer_offsets", 0.048), ("slicer_offsets_wide", 0.096)]
     assert offsets == pytest.approx(np.arange(6) * 1e-3)
 
     # Offsets inside the ramp take one run, and a second miss fails
     calls.clear()
-    monkeypatch.setattr(lane, "slicer_flips", flips_missing(calls, set()))
-    lane.slicer_offsets(FakeCorner())
+    monkeypatch.setattr(transfer, "read", reads_missing(calls, set()))
+    transfer.offsets(place)
     assert calls == [("slicer_offsets", 0.048)]
-    monkeypatch.setattr(lane, "slicer_flips", flips_missing(calls, {"slicer_offsets", "slicer_offsets_wide"}))
+    monkeypatch.setattr(transfer, "read", reads_missing(calls, {"slicer_offsets", "slicer_offsets_wide"}))
     with pytest.raises(lane.Failure):
-        lane.slicer_offsets(FakeCorner())
+        transfer.offsets(place)
 
 
 def clock_decks(tmp_path, decks, logs):

@@ -10,6 +10,7 @@ from ovaleye import link, noise, pam4
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import transfer  # noqa: E402
 
 UI = link.UI
 START = 4e-9
@@ -32,11 +33,22 @@ def flat_pulse(taps):
     return link.Pulse(time, volts)
 
 
-def model_budget(corner, monkeypatch):
+def slicers(memory_mv, kickback_mv, step_mv=0.5):
+    """In-place transfer with the given memory bands at the three reads and kickback."""
+    memory = {name: np.array(band) * 1e-3 for name, band in zip(transfer.READS, memory_mv)}
+    return transfer.Transfer((), (18, 110), {}, memory, step_mv * 1e-3, kickback_mv * 1e-3)
+
+
+# Widest band 3 mV (p0 hi at the low far code) and 0.017 mV of kickback
+SLICERS = slicers([[2.5, 1.5, 2.5, 0.5, 2.5, 1.5], [2.5, 1.5, 3.0, -0.5, 2.5, 1.5], [1.5, 1.5, 2.5, 0.5, 0.5, 1.5]],
+                  0.017)
+
+
+def model_budget(corner, monkeypatch, slicers=SLICERS):
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     static = np.array(link.LEVELS) * sum(TAPS.values())
     phases = [{"thresholds": [-2 * H0, 0.0, 2 * H0]}]
-    return lane.budget(PATTERN, flat_pulse(TAPS), static, START, TRANSFER, phases, 0.8e-3, 74e-12)
+    return lane.budget(PATTERN, flat_pulse(TAPS), static, START, TRANSFER, phases, 0.8e-3, 74e-12, slicers=slicers)
 
 
 def test_model_budget_of_known_cursors(monkeypatch):
@@ -59,13 +71,23 @@ def test_model_budget_of_known_cursors(monkeypatch):
                                                         - 25.0 - 74.0 - 24.0 - 500.0 / 512)
 
 
-@pytest.mark.parametrize("corner, error_mv", [("tt", 1.5 + 0.017), ("ss_hot", 0.5 + 0.010), ("ff_cold", 2.25 + 1.05),
-                                             ("nokit_corner", 2.25 + 1.05)])
-def test_threshold_error_follows_the_corner(corner, error_mv, monkeypatch):
-    progress(f"memory and kickback at {corner}")
-    budgets = model_budget(corner, monkeypatch)
+# The widest band first, last and nowhere (every read one step or less, so the step is taken)
+@pytest.mark.parametrize("memory_mv, kickback_mv, error_mv", [
+    ([[4.5, 1.0, 1.0, 1.0, 1.0, 1.0], [1.0] * 6, [1.0] * 6], 1.05, 2.25 + 1.05),
+    ([[1.0] * 6, [1.0] * 6, [1.0, 1.0, 1.0, 1.0, 1.0, 4.5]], 0.2, 2.25 + 0.2),
+    ([[-0.5] * 6, [0.25] * 6, [-0.5] * 6], 14.6, 0.25 + 14.6),
+])
+def test_threshold_error_follows_the_in_place_reads(memory_mv, kickback_mv, error_mv, monkeypatch):
+    progress(f"memory bands {memory_mv} mV, kickback {kickback_mv} mV")
+    budgets = model_budget("tt", monkeypatch, slicers(memory_mv, kickback_mv))
     values = {item.name: item.value for item in budgets["voltage"]}
     assert values["Slicer memory and kickback"] == pytest.approx(-2 * error_mv)
+
+
+def test_budget_without_the_in_place_transfer_fails(monkeypatch):
+    progress("no in-place transfer")
+    with pytest.raises(lane.Failure, match="memory band"):
+        model_budget("tt", monkeypatch, slicers=None)
 
 
 def test_given_kickback_replaces_the_stated_one(monkeypatch):

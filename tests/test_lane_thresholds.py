@@ -129,21 +129,26 @@ def test_the_deck_gets_one_code_per_slicer(tmp_path, monkeypatch):
 
     def run_deck(corner, name, body, minutes=60):
         decks[name] = body
-        (tmp_path / f"{name}.log").write_text("offset_p0_mid_mv = 1.5\noffset_p1_mid_mv = -2.5\n")
+        lines = [f"{figure}_p{phase}_mid{unit} = {value}" for phase, values in ((0, (1.5, -2, 14, 15)), (1, (-2.5, -2, 12, 13)))
+                 for figure, unit, value in zip(("offset", "memory", "low_sample", "high_sample"), ("_mv", "_mv", "", ""), values)]
+        lines += [f"pins_{end}_mv = {value}" for end, value in (("first_p0", -33), ("last_p0", 33), ("first_p1", -32),
+                                                                 ("last_p1", 34))]
+        (tmp_path / f"{name}.log").write_text("\n".join(lines) + "\n")
         return tmp_path
 
     monkeypatch.setattr(lane, "run_deck", run_deck)
-    flips = lane.slicer_flips(FakeCorner(), "codes", slicers=[(0, "mid"), (1, "mid")], codes=[1, 2, 3, 4, 5, 127])
+    place = lane.in_place(FakeCorner())
+    flips = lane.slicer_flips(place, "codes", slicers=[(0, "mid"), (1, "mid")], codes=[1, 2, 3, 4, 5, 127])
     assert ".param code_p0_lo=1 code_p0_mid=2 code_p0_hi=3 code_p1_lo=4 code_p1_mid=5 code_p1_hi=127\n" in decks["codes"]
     assert flips[[1, 4]] * 1e3 == pytest.approx([1.5, -2.5])
 
     # Without codes every slicer keeps the shared one
-    lane.slicer_flips(FakeCorner(), "shared", slicers=[(0, "mid"), (1, "mid")])
+    lane.slicer_flips(place, "shared", slicers=[(0, "mid"), (1, "mid")])
     assert ".param code_p0_lo={code} code_p0_mid={code}" in decks["shared"]
 
     for codes in ([1, 2, 3, 4, 5], [1, 2, 3, 4, 5, 128], [1, 2, 3, 4, 5, 6.5], [-1, 2, 3, 4, 5, 6]):
         with pytest.raises(lane.Failure, match="six codes"):
-            lane.slicer_flips(FakeCorner(), "bad", codes=codes)
+            lane.slicer_flips(place, "bad", codes=codes)
 
 
 def test_each_stand_in_dac_follows_its_own_code(tmp_path):

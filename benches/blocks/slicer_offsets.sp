@@ -7,14 +7,17 @@ ireference vdd ibias 20u
 vcal cal 0 0
 vcalb calb 0 {vdd}
 
-* ramp centre and half span of the differential input, and the code of every DAC
+* ramp centre and half span of the differential input, the code of every DAC and the number of
+* samples, one a nanosecond in each phase
 .param centre=0 span=0.048 code=64
+.param samples=32
+.csparam samples={samples}
 * each slicer's own code, the shared one unless set
 .param code_p0_lo={code} code_p0_mid={code} code_p0_hi={code} code_p1_lo={code} code_p1_mid={code} code_p1_hi={code}
 
 * differential input about 1.0 V through 50 ohm per side, ramped over centre +- span
-vinp inp_source 0 pulse({1 + centre / 2 - span / 2} {1 + centre / 2 + span / 2} 1n 32n 1n 1n 100n)
-vinn inn_source 0 pulse({1 - centre / 2 + span / 2} {1 - centre / 2 - span / 2} 1n 32n 1n 1n 100n)
+vinp inp_source 0 pulse({1 + centre / 2 - span / 2} {1 + centre / 2 + span / 2} 1n {samples * 1n} 1n 1u 2u)
+vinn inn_source 0 pulse({1 - centre / 2 + span / 2} {1 - centre / 2 - span / 2} 1n {samples * 1n} 1n 1u 2u)
 rinp inp_source inp 50
 rinn inn_source inn 50
 xctle inp inn eq_p eq_n ibias cal calb vdd vss ctle
@@ -71,6 +74,7 @@ xphase1 eq_p eq_n clk180 ibias vdd vss phase_slicers clock_load=27.2f
 .control
 set num_threads=1
 set noinit
+option klu
 * slicer shifts
 save eq_p eq_n
 save xphase0.q_lo xphase0.q_mid xphase0.q_hi xphase1.q_lo xphase1.q_mid xphase1.q_hi
@@ -80,18 +84,22 @@ let supply = @vsupply[dc]
 * paired with the slicer-pin voltage averaged over the clock period around its sample, so
 * kickback steps average out. A slicer's threshold moves with its previous decision, so
 * its decisions alternate over a small band of the ramp: the lowest input decided high and
-* the highest decided low bound that band, and the offset is its middle.
-tran 25p 34n
+* the highest decided low bound that band, and the offset is its middle. The samples that
+* bound it are printed too, so that a ramp which dwells about some flips can be checked.
+let stop = (samples + 2) * 1e-9
+tran 25p $&stop
 linearize
 let pins = v(eq_p) - v(eq_n)
 let decided = vector(6) * 0
 let highest_low = vector(6) * 0 - 1
 let lowest_high = vector(6) * 0 + 1
+let low_sample = vector(6) * 0 - 1
+let high_sample = vector(6) * 0 - 1
 let ends = vector(4) * 0
 
 * bound each band, phase 0 sampling 0.5 ns after each whole nanosecond on the 25 ps grid
 let sample = 0
-while sample lt 32
+while sample lt samples
   let edge = 60 + 40 * sample
   let level0 = mean(pins[edge - 14, edge + 26])
   let decided[0] = v(xphase0.q_lo)[edge + 38] gt supply / 2
@@ -114,9 +122,17 @@ while sample lt 32
     if slicer ge 3
       let level = level1
     end
-    let high = decided[slicer]
-    let highest_low[slicer] = (1 - high) * max(highest_low[slicer], level) + high * highest_low[slicer]
-    let lowest_high[slicer] = high * min(lowest_high[slicer], level) + (1 - high) * lowest_high[slicer]
+    if decided[slicer] gt 0.5
+      if level lt lowest_high[slicer]
+        let lowest_high[slicer] = level
+        let high_sample[slicer] = sample
+      end
+    else
+      if level gt highest_low[slicer]
+        let highest_low[slicer] = level
+        let low_sample[slicer] = sample
+      end
+    end
     let slicer = slicer + 1
   end
   let sample = sample + 1
@@ -129,12 +145,24 @@ foreach name p0_lo p0_mid p0_hi p1_lo p1_mid p1_hi
   let last = ends[2 * floor(slicer / 3) + 1]
   let offset_mv = 1e3 * (highest_low[slicer] + lowest_high[slicer]) / 2
   let memory_mv = 1e3 * (highest_low[slicer] - lowest_high[slicer])
+  let low = low_sample[slicer]
+  let high = high_sample[slicer]
   if (lowest_high[slicer] gt first) and (highest_low[slicer] lt last)
     echo "offset_{$name}_mv = $&offset_mv"
     echo "memory_{$name}_mv = $&memory_mv"
+    echo "low_sample_{$name} = $&low"
+    echo "high_sample_{$name} = $&high"
   else
     echo "slicer_offsets: $name did not flip inside the ramp"
   end
   let slicer = slicer + 1
+end
+
+* print each phase's pin voltage at the first and last sample
+let end = 0
+foreach name first_p0 last_p0 first_p1 last_p1
+  let end_mv = 1e3 * ends[end]
+  echo "pins_{$name}_mv = $&end_mv"
+  let end = end + 1
 end
 .endc

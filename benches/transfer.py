@@ -1,0 +1,379 @@
+# Ovaleye slicer transfer in place
+
+import concurrent.futures
+import math
+import sys
+from pathlib import Path
+from typing import Callable, NamedTuple
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from ovaleye.transfer import DAC_CODES, DAC_ZERO, SlicerTransfer, from_flips  # noqa: E402
+
+from runs import Failure, cores, figure  # noqa: E402
+
+DECK = ROOT / "benches/blocks/slicer_offsets.sp"
+NAMES = ("lo", "mid", "hi")
+SLICERS = [(phase, name) for phase in (0, 1) for name in NAMES]
+READS = ("zero", "low", "high")
+
+# Far codes: nearest to this DAC voltage either side of code 64
+FAR_DAC = 0.17
+
+# Coarse ramps of 32 samples: about code 64 over +-48 mV at the CTLE input, and at a far code
+# about the flips that each slicer's offset and a gain of 1.19 predict, with room for gains
+# 0.15 either side (1.07 to 1.31 over the corners)
+SAMPLES = 32
+SPAN = 0.048
+SLICER_GAIN_GUESS = 1.19
+GAIN_ROOM = 0.15
+
+# Fine reads at the slicer pins: the step, the room either side of a coarse read's bracket and
+# the largest step between two fine windows. A coarse ramp rises through a memory band in one
+# step, so it brackets only the threshold after a low decision, the band's lower edge; the
+# window reaches higher by the widest band expected (2.5 mV at tt in place, 4.5 mV at ff_cold
+# in the offset bench).
+FINE_STEP = 0.5e-3
+FINE_ROOM = 1e-3
+BAND_ROOM = 4.5e-3
+JUMP = 7e-3
+
+# Stopped reads: a coarse ramp over the running flips of the phase read, this much either side
+STOPPED_ROOM = 0.025
+
+# Sample times: phase 0 averages the pins over 1.15 + k to 2.15 + k ns and phase 1 over
+# 1.675 + k to 2.675 + k ns, so sample k's level is placed midway between their centres
+KNOT = 1.9125e-9
+PERIOD = 1e-9
+
+
+def progress(text):
+    print(f"transfer: {text}", file=sys.stderr, flush=True)
+
+
+class Place(NamedTuple):
+    """How a bench runs the in-place deck: its corner, its deck runner run(corner, name, body),
+    which returns the run's folder, and the alter lines that give the slicers their shifts."""
+
+    corner: object
+    run: Callable
+    shifts: list
+
+
+class Ramp(NamedTuple):
+    """Differential CTLE input at each sample (V, rising) and each read slicer's window, the
+    first and last sample inside which it must flip."""
+
+    levels: np.ndarray
+    windows: dict
+
+
+class Read(NamedTuple):
+    """One run of the deck: flip input at the pins (V), memory band (V) and the samples that
+    bound each band, nan or -1 for a slicer not read, and the pins at the ramp's ends (V, first
+    and last of phase 0, then of phase 1)."""
+
+    flips: np.ndarray
+    memory: np.ndarray
+    low: np.ndarray
+    high: np.ndarray
+    ends: np.ndarray
+    levels: np.ndarray
+
+
+def uniform(centre, span, samples=SAMPLES, slicers=SLICERS):
+    levels = centre - span + 2 * span * (np.arange(samples) + 0.5) / samples
+    return Ramp(levels, {slicer: (0, samples - 1) for slicer in slicers})
+
+
+def dwelling(intervals, step, jump):
+    """Ramp that steps by step over each slicer's interval (low, high) of the input and by at
+    most jump between them."""
+    if step <= 0 or jump < step:
+        raise Failure(f"a dwelling ramp needs 0 < step <= jump, not {step} and {jump}")
+    segments = []
+    for low, high in sorted(intervals.values()):
+        if segments and low <= segments[-1][1] + 2 * step:
+            segments[-1][1] = max(segments[-1][1], high)
+        else:
+            segments.append([low, high])
+    levels = []
+    for low, high in segments:
+        if levels:
+            count = math.ceil((low - levels[-1]) / jump) - 1
+            levels += list(np.linspace(levels[-1], low, count + 2)[1:-1])
+        levels += list(low + step * np.arange(math.ceil((high - low) / step - 1e-9) + 1))
+    levels = np.array(levels)
+    windows = {}
+    for slicer, (low, high) in intervals.items():
+        inside = np.flatnonzero((levels >= low - step / 4) & (levels <= high + step * 3 / 4))
+        windows[slicer] = (int(inside[0]), int(inside[-1]))
+    return Ramp(levels, windows)
+
+
+def describe(ramp, code, stopped):
+    clocks = "both phases clocked" if stopped is None else f"phase {stopped} held low"
+    return (f"code {code}, {clocks}, ramp of {ramp.levels.size} samples from {ramp.levels[0] * 1e3:.1f} to "
+            f"{ramp.levels[-1] * 1e3:.1f} mV at the CTLE input")
+
+
+def source_lines(levels):
+    """Both input sources as piecewise-linear waveforms through the ramp's levels."""
+    times = KNOT + PERIOD * np.arange(levels.size)
+    lines = []
+    for name, side, sign in (("vinp", "inp_source", 1), ("vinn", "inn_source", -1)):
+        points = [f"0 {1 + sign * levels[0] / 2:.9g}"]
+        points += [f"{time:.6g} {1 + sign * level / 2:.9g}" for time, level in zip(times, levels)]
+        rows = [" ".join(points[index:index + 6]) for index in range(0, len(points), 6)]
+        lines.append(f"{name} {side} 0 pwl(" + "\n+ ".join(rows) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def deck(place, ramp, code=DAC_ZERO, stopped=None, codes=None):
+    """The in-place deck on a ramp with every DAC at code, or at its own of six codes."""
+    body = DECK.read_text()
+    marker, settings, samples = "* slicer shifts\n", ".param centre=0 span=0.048 code=64\n", ".param samples=32\n"
+    clocks = ".param clock0=1 clock180=1\n"
+    own = ".param" + "".join(f" code_p{phase}_{level}={{code}}" for phase, level in SLICERS) + "\n"
+    sources = [line + "\n" for line in body.split("\n") if line.startswith(("vinp ", "vinn "))]
+    if any(body.count(line) != 1 for line in (marker, settings, samples, clocks, own)) or len(sources) != 2:
+        raise Failure(f"{DECK.relative_to(ROOT)} lacks its single shift marker, settings, sample, clock, code or "
+                      f"input lines")
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < DAC_CODES):
+        raise Failure(f"code {code} lies outside the DAC")
+    body = body.replace(marker, marker + "".join(line + "\n" for line in place.shifts))
+    body = body.replace(settings, f".param centre=0 span=0 code={int(code)}\n")
+    body = body.replace(samples, f".param samples={ramp.levels.size}\n")
+    body = body.replace(sources[0] + sources[1], source_lines(ramp.levels))
+    if codes is not None:
+        if len(codes) != len(SLICERS) or not all(isinstance(value, (int, np.integer)) and 0 <= value < DAC_CODES
+                                                 for value in codes):
+            raise Failure(f"need six codes from 0 to 127, p0 lo .. p1 hi, not {list(codes)}")
+        body = body.replace(own, ".param" + "".join(f" code_p{phase}_{level}={int(value)}"
+                                                    for (phase, level), value in zip(SLICERS, codes)) + "\n")
+    if stopped is not None:
+        body = body.replace(clocks, f".param clock0={int(stopped != 0)} clock180={int(stopped != 1)}\n")
+    return body
+
+
+def read(place, name, ramp, code=DAC_ZERO, stopped=None, codes=None):
+    """Run the deck on a ramp and read every slicer of ramp.windows, each of which must flip inside
+    its window; a stopped phase's slicers cannot be read."""
+    if any(phase == stopped for phase, _ in ramp.windows):
+        raise Failure(f"{name} asks for a slicer of phase {stopped}, whose clock is held low")
+    if ramp.levels.size < 2 or not np.all(np.diff(ramp.levels) > 0):
+        raise Failure(f"{name} needs a rising ramp of two samples or more")
+    folder = place.run(place.corner, name, deck(place, ramp, code, stopped, codes))
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    flips, memory = np.full(6, np.nan), np.full(6, np.nan)
+    low, high = np.full(6, -1), np.full(6, -1)
+    where = describe(ramp, code, stopped)
+    for index, (phase, level) in enumerate(SLICERS):
+        if (phase, level) not in ramp.windows:
+            continue
+        slicer = f"p{phase}_{level}"
+        if f"offset_{slicer}_mv" not in text:
+            raise Failure(f"slicer {slicer} did not flip in {name} ({where}); see {folder / name}.log")
+        flips[index] = figure(text, f"offset_{slicer}_mv") * 1e-3
+        memory[index] = figure(text, f"memory_{slicer}_mv") * 1e-3
+        low[index], high[index] = (int(figure(text, f"{side}_sample_{slicer}")) for side in ("low", "high"))
+        first, last = ramp.windows[phase, level]
+        if not (first <= low[index] < last and first < high[index] <= last):
+            raise Failure(f"slicer {slicer} did not flip inside its window of samples {first} to {last} in {name} "
+                          f"({where}): highest low at sample {low[index]}, lowest high at {high[index]}")
+    ends = np.array([figure(text, f"pins_{end}_mv") for end in ("first_p0", "last_p0", "first_p1", "last_p1")]) * 1e-3
+    return Read(flips, memory, low, high, ends, ramp.levels)
+
+
+def slicer_flips(place, name, centre=0.0, span=SPAN, code=DAC_ZERO, stopped=None, slicers=SLICERS, codes=None):
+    """Input at the slicer pins, in V, at which each lane slicer flips with every DAC at one code,
+    or at its own of the six codes p0 lo .. p1 hi where codes is given, measured in place with the
+    lane's shifts while the CTLE input ramps over centre +- span in 32 samples. With stopped set to
+    a phase, that phase's clock is held low and its slicers read nan, as do slicers left out of
+    slicers."""
+    read_slicers = [slicer for slicer in slicers if slicer[0] != stopped]
+    return read(place, name, uniform(centre, span, slicers=read_slicers), code, stopped, codes).flips
+
+
+def coarse(place, name, centre, span, code=DAC_ZERO, stopped=None, slicers=SLICERS):
+    """A coarse read, run again once over twice the span where a slicer did not flip inside the
+    first, at half the resolution; a mismatch draw can leave a flip outside the first ramp."""
+    try:
+        return read(place, name, uniform(centre, span, slicers=slicers), code, stopped)
+    except Failure as error:
+        progress(f"{name} run again over twice the span: {error}")
+        return read(place, f"{name}_wide", uniform(centre, 2 * span, slicers=slicers), code, stopped)
+
+
+def offsets(place):
+    """Each lane slicer's offset in V, its flip input at code 64 on the coarse ramp, p0 lo .. p1 hi."""
+    if place.corner.behavioural:
+        return np.zeros(6)
+    return coarse(place, "slicer_offsets", 0.0, SPAN).flips
+
+
+def pins_gain(result):
+    """Pins per volt of CTLE input and the pins at zero input, from a read's phase 0 ends."""
+    first, last = result.ends[:2]
+    gain = (last - first) / (result.levels[-1] - result.levels[0])
+    if not gain > 0:
+        raise Failure(f"the pins fell from {first * 1e3:.2f} to {last * 1e3:.2f} mV over a rising ramp")
+    return gain, first - gain * result.levels[0]
+
+
+def far_codes(dac):
+    """Codes nearest -FAR_DAC and +FAR_DAC of DAC voltage about code 64."""
+    dac = np.asarray(dac, dtype=float)
+    if dac.shape != (DAC_CODES,) or not np.all(np.diff(dac) > 0):
+        raise Failure(f"a DAC transfer needs {DAC_CODES} rising values, got shape {dac.shape}")
+    swing = dac - dac[DAC_ZERO]
+    step = float(np.mean(np.diff(dac)))
+    found = []
+    for target in (-FAR_DAC, FAR_DAC):
+        code = int(np.argmin(np.abs(swing - target)))
+        if abs(swing[code] - target) > step:
+            raise Failure(f"the far code for {target * 1e3:+.0f} mV lies outside the DAC, which reaches "
+                          f"{swing[code] * 1e3:+.1f} mV at code {code}")
+        found.append(code)
+    return tuple(found)
+
+
+def fine_intervals(result, slicers, room, band):
+    """Each slicer's input interval for a fine read: the coarse samples that bound its flip, one
+    more outward where its decisions alternated, room either side and band above (V at the input)."""
+    intervals = {}
+    for phase, level in slicers:
+        index = SLICERS.index((phase, level))
+        low, high = result.low[index], result.high[index]
+        first, last = min(low, high - 1), max(high, low + 1)
+        levels = result.levels
+        intervals[phase, level] = (levels[max(first, 0)] - room, levels[min(last, levels.size - 1)] + room + band)
+    return intervals
+
+
+def fine(place, name, result, code, stopped=None):
+    """Fine read of every slicer that result read, about its coarse flip, and its step at the pins (V)."""
+    gain, _ = pins_gain(result)
+    slicers = [slicer for index, slicer in enumerate(SLICERS) if result.low[index] >= 0]
+    intervals = fine_intervals(result, slicers, FINE_ROOM / gain, BAND_ROOM / gain)
+    found = read(place, name, dwelling(intervals, FINE_STEP / gain, JUMP / gain), code, stopped)
+    return found, pins_gain(found)[0] * FINE_STEP / gain
+
+
+class Transfer(NamedTuple):
+    """Every lane slicer's transfer read in place, p0 lo .. p1 hi.
+
+    flips holds the fine reads' flip inputs at the pins (V) by read (zero, low, high) and clocks
+    (None for both clocked, or the phase held low), memory the running reads' memory bands (V)
+    by read, step the largest fine step at the pins (V), and kickback the largest change of a
+    threshold between both phases clocked and the other phase held low (V).
+    """
+
+    slicers: tuple
+    far_codes: tuple
+    flips: dict
+    memory: dict
+    step: float
+    kickback: float
+
+    def moves(self, name):
+        """Running less stopped flip of each slicer at one read (V)."""
+        stopped = np.where([phase == 0 for phase, _ in SLICERS], self.flips[name, 1], self.flips[name, 0])
+        return self.flips[name, None] - stopped
+
+    def memory_band(self):
+        """Widest memory band of the fine reads, and one fine step where none alternated (V)."""
+        return max(self.step, max(float(np.max(band)) for band in self.memory.values()))
+
+
+def ideal(dac):
+    """The transfer of the behavioural stand-ins: no offset, memory or kickback, and unit gains."""
+    codes = far_codes(dac)
+    flips = {}
+    for name, code in zip(READS, (DAC_ZERO, *codes)):
+        swing = dac[code] - dac[DAC_ZERO]
+        flips[name, None] = np.full(6, swing)
+        flips[name, 0] = np.where([phase == 1 for phase, _ in SLICERS], swing, np.nan)
+        flips[name, 1] = np.where([phase == 0 for phase, _ in SLICERS], swing, np.nan)
+    return Transfer(tuple(SlicerTransfer(0.0, 1.0, 1.0) for _ in SLICERS), codes, flips,
+                    {name: np.zeros(6) for name in READS}, 0.0, 0.0)
+
+
+def measure(place, dac, workers=None):
+    """Each lane slicer's transfer, memory bands and kickback between the phases, read in place."""
+    dac = np.asarray(dac, dtype=float)
+    codes = dict(zip(READS, (DAC_ZERO, *far_codes(dac))))
+    if place.corner.behavioural:
+        return ideal(dac)
+    zero = coarse(place, "slicer_offsets", 0.0, SPAN)
+    gain, pins_offset = pins_gain(zero)
+
+    # Place each far ramp about the flips that the offsets and the gain guess predict
+    def far_ramp(name):
+        swing = dac[codes[name]] - dac[DAC_ZERO]
+        expected = (zero.flips + SLICER_GAIN_GUESS * swing - pins_offset) / gain
+        room = GAIN_ROOM * abs(swing) / gain
+        return (expected.max() + expected.min()) / 2, (expected.max() - expected.min()) / 2 + room
+
+    # Read each code coarse, then fine, then fine with each phase held low in turn
+    def chain(name):
+        code = codes[name]
+        running = zero if name == "zero" else coarse(place, f"slicer_{name}", *far_ramp(name), code)
+        found, steps = {}, []
+        found[None], step = fine(place, f"slicer_{name}_fine", running, code)
+        steps.append(step)
+        local, local_offset = pins_gain(running)
+        for stopped in (1, 0):
+            read_slicers = [slicer for slicer in SLICERS if slicer[0] != stopped]
+            flips = found[None].flips[[SLICERS.index(slicer) for slicer in read_slicers]]
+            inputs = (flips - local_offset) / local
+            room = STOPPED_ROOM / local
+            centre, span = (inputs.max() + inputs.min()) / 2, (inputs.max() - inputs.min()) / 2 + room
+            clocked = coarse(place, f"slicer_{name}_p{stopped}_stopped", centre, span, code, stopped, read_slicers)
+            found[stopped], step = fine(place, f"slicer_{name}_p{stopped}_stopped_fine", clocked, code, stopped)
+            steps.append(step)
+        return found, max(steps)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or min(len(READS), cores())) as pool:
+        futures = {name: pool.submit(chain, name) for name in READS}
+        results = {name: future.result() for name, future in futures.items()}
+
+    flips, memory = {}, {}
+    for name, (found, _) in results.items():
+        for stopped, result in found.items():
+            flips[name, stopped] = result.flips
+        memory[name] = found[None].memory
+    slicers = tuple(from_flips(dac, flips["zero", None][index], codes["low"], flips["low", None][index],
+                               codes["high"], flips["high", None][index]) for index in range(len(SLICERS)))
+    transfer = Transfer(slicers, (codes["low"], codes["high"]), flips, memory,
+                        max(step for _, step in results.values()), 0.0)
+    kickback = max(float(np.max(np.abs(transfer.moves(name)))) for name in READS)
+    return transfer._replace(kickback=kickback)
+
+
+def print_transfer(transfer):
+    """The transfer, memory bands and kickback as figures."""
+    print(f"far_low_code = {transfer.far_codes[0]}")
+    print(f"far_high_code = {transfer.far_codes[1]}")
+    for (phase, level), item in zip(SLICERS, transfer.slicers):
+        slicer = f"p{phase}_{level}"
+        print(f"offset_{slicer}_mv = {item.offset * 1e3:.3f}")
+        print(f"gain_below_{slicer} = {item.gain_below:.4f}")
+        print(f"gain_above_{slicer} = {item.gain_above:.4f}")
+    for name in READS:
+        moves = transfer.moves(name)
+        for index, (phase, level) in enumerate(SLICERS):
+            slicer = f"p{phase}_{level}"
+            stopped = transfer.flips[name, 1 - phase][index]
+            print(f"flip_{name}_{slicer}_mv = {transfer.flips[name, None][index] * 1e3:.3f}")
+            print(f"flip_stopped_{name}_{slicer}_mv = {stopped * 1e3:.3f}")
+            print(f"memory_{name}_{slicer}_mv = {transfer.memory[name][index] * 1e3:.3f}")
+            print(f"kickback_{name}_{slicer}_mv = {moves[index] * 1e3:.3f}")
+    for index, (phase, level) in enumerate(SLICERS):
+        print(f"memory_p{phase}_{level}_mv = {max(transfer.memory[name][index] for name in READS) * 1e3:.3f}")
+    print(f"fine_step_mv = {transfer.step * 1e3:.3f}")
+    print(f"memory_band_mv = {transfer.memory_band() * 1e3:.3f}")
+    print(f"kickback_mv = {transfer.kickback * 1e3:.3f}")
