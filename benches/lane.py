@@ -427,7 +427,7 @@ def block_runs(corner, wanted=BLOCKS_OF_MODEL):
         # submitted ahead of them, so no pool size deadlocks.
         if "transfer" in wanted:
             futures["transfer"] = pool.submit(
-                lambda: slicer_transfer.measure(in_place(corner), futures["dac"].result()[0]))
+                lambda: slicer_transfer.measure(in_place(corner), futures["dac"].result()[0], pool))
         return {name: future.result() for name, future in futures.items()}
 
 

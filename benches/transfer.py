@@ -33,16 +33,20 @@ GAIN_ROOM = 0.15
 
 # Fine reads at the slicer pins: the step, the room either side of a coarse read's bracket and
 # the largest step between two fine windows. A coarse ramp rises through a memory band in one
-# step, so it brackets only the threshold after a low decision, the band's lower edge; the
-# window reaches higher by the widest band expected (2.5 mV at tt in place, 4.5 mV at ff_cold
-# in the offset bench).
+# step, so it brackets only the threshold after a low decision, the band's lower edge, and each
+# window reaches higher by a band. At code 64 that is the widest band expected (up to 3.5 mV in
+# place at tt, 4.5 mV at ff_cold in the offset bench, so 6 mV), and every later read takes the
+# widest band of the code-64 read and 2 mV.
 FINE_STEP = 0.5e-3
-FINE_ROOM = 1e-3
-BAND_ROOM = 4.5e-3
+FINE_ROOM = 0.75e-3
+FIRST_BAND_ROOM = 6e-3
+BAND_MARGIN = 2e-3
 JUMP = 7e-3
 
-# Stopped reads: a coarse ramp over the running flips of the phase read, this much either side
-STOPPED_ROOM = 0.025
+# Stopped reads: a coarse ramp of 24 samples over the running flips of the phase read and this
+# much either side, then a fine ramp as above
+STOPPED_SAMPLES = 24
+STOPPED_ROOM = 0.022
 
 # Sample times: phase 0 averages the pins over 1.15 + k to 2.15 + k ns and phase 1 over
 # 1.675 + k to 2.675 + k ns, so sample k's level is placed midway between their centres
@@ -198,14 +202,14 @@ def slicer_flips(place, name, centre=0.0, span=SPAN, code=DAC_ZERO, stopped=None
     return read(place, name, uniform(centre, span, slicers=read_slicers), code, stopped, codes).flips
 
 
-def coarse(place, name, centre, span, code=DAC_ZERO, stopped=None, slicers=SLICERS):
+def coarse(place, name, centre, span, code=DAC_ZERO, stopped=None, slicers=SLICERS, samples=SAMPLES):
     """A coarse read, run again once over twice the span where a slicer did not flip inside the
     first, at half the resolution; a mismatch draw can leave a flip outside the first ramp."""
     try:
-        return read(place, name, uniform(centre, span, slicers=slicers), code, stopped)
+        return read(place, name, uniform(centre, span, samples, slicers), code, stopped)
     except Failure as error:
         progress(f"{name} run again over twice the span: {error}")
-        return read(place, f"{name}_wide", uniform(centre, 2 * span, slicers=slicers), code, stopped)
+        return read(place, f"{name}_wide", uniform(centre, 2 * span, samples, slicers), code, stopped)
 
 
 def offsets(place):
@@ -250,17 +254,29 @@ def fine_intervals(result, slicers, room, band):
         low, high = result.low[index], result.high[index]
         first, last = min(low, high - 1), max(high, low + 1)
         levels = result.levels
-        intervals[phase, level] = (levels[max(first, 0)] - room, levels[min(last, levels.size - 1)] + room + band)
+        intervals[phase, level] = (levels[max(first, 0)] - room,
+                                   levels[min(last, levels.size - 1)] + room + band)
     return intervals
 
 
-def fine(place, name, result, code, stopped=None):
-    """Fine read of every slicer that result read, about its coarse flip, and its step at the pins (V)."""
+def fine(place, name, result, code, band, stopped=None):
+    """Fine read of every slicer that result read, about its coarse flip and band above it (V at
+    the pins), and its step at the pins (V)."""
     gain, _ = pins_gain(result)
     slicers = [slicer for index, slicer in enumerate(SLICERS) if result.low[index] >= 0]
-    intervals = fine_intervals(result, slicers, FINE_ROOM / gain, BAND_ROOM / gain)
+    intervals = fine_intervals(result, slicers, FINE_ROOM / gain, band / gain)
     found = read(place, name, dwelling(intervals, FINE_STEP / gain, JUMP / gain), code, stopped)
     return found, pins_gain(found)[0] * FINE_STEP / gain
+
+
+def in_parallel(pool, calls):
+    """Results of calls, the first run in this thread and the rest on the pool; a call that has
+    not started once the first is done runs here too, so a pool whose workers all wait never stalls."""
+    futures = [pool.submit(call) for call in calls[1:]]
+    results = [calls[0]()]
+    for call, future in zip(calls[1:], futures):
+        results.append(call() if future.cancel() else future.result())
+    return results
 
 
 class Transfer(NamedTuple):
@@ -285,8 +301,12 @@ class Transfer(NamedTuple):
         return self.flips[name, None] - stopped
 
     def memory_band(self):
-        """Widest memory band of the fine reads, and one fine step where none alternated (V)."""
-        return max(self.step, max(float(np.max(band)) for band in self.memory.values()))
+        """Widest memory band of the fine reads (V). A ramp reads a band short by about two steps,
+        because the first input decided high lies up to one step inside its lower edge and the
+        last decided low up to two inside its upper edge, where the decisions alternate; two steps
+        are added, and a slicer that did not alternate reads one step."""
+        widest = max(float(np.max(band)) for band in self.memory.values())
+        return max(self.step, widest + 2 * self.step)
 
 
 def ideal(dac):
@@ -302,12 +322,25 @@ def ideal(dac):
                     {name: np.zeros(6) for name in READS}, 0.0, 0.0)
 
 
-def measure(place, dac, workers=None):
-    """Each lane slicer's transfer, memory bands and kickback between the phases, read in place."""
+def measure(place, dac, pool=None):
+    """Each lane slicer's transfer, memory bands and kickback between the phases, read in place.
+    The runs share pool with the caller, or a pool of one worker less than the cores."""
     dac = np.asarray(dac, dtype=float)
     codes = dict(zip(READS, (DAC_ZERO, *far_codes(dac))))
     if place.corner.behavioural:
         return ideal(dac)
+    own = None
+    if pool is None:
+        own = pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, cores() - 1))
+    try:
+        return measured(place, dac, codes, pool)
+    finally:
+        if own is not None:
+            own.shutdown()
+
+
+def measured(place, dac, codes, pool):
+    """The reads of measure, at DAC codes by read name, on pool."""
     zero = coarse(place, "slicer_offsets", 0.0, SPAN)
     gain, pins_offset = pins_gain(zero)
 
@@ -318,28 +351,34 @@ def measure(place, dac, workers=None):
         room = GAIN_ROOM * abs(swing) / gain
         return (expected.max() + expected.min()) / 2, (expected.max() - expected.min()) / 2 + room
 
-    # Read each code coarse, then fine, then fine with each phase held low in turn
-    def chain(name):
-        code = codes[name]
-        running = zero if name == "zero" else coarse(place, f"slicer_{name}", *far_ramp(name), code)
-        found, steps = {}, []
-        found[None], step = fine(place, f"slicer_{name}_fine", running, code)
-        steps.append(step)
-        local, local_offset = pins_gain(running)
-        for stopped in (1, 0):
-            read_slicers = [slicer for slicer in SLICERS if slicer[0] != stopped]
-            flips = found[None].flips[[SLICERS.index(slicer) for slicer in read_slicers]]
-            inputs = (flips - local_offset) / local
-            room = STOPPED_ROOM / local
-            centre, span = (inputs.max() + inputs.min()) / 2, (inputs.max() - inputs.min()) / 2 + room
-            clocked = coarse(place, f"slicer_{name}_p{stopped}_stopped", centre, span, code, stopped, read_slicers)
-            found[stopped], step = fine(place, f"slicer_{name}_p{stopped}_stopped_fine", clocked, code, stopped)
-            steps.append(step)
-        return found, max(steps)
+    # Read code 64 fine and both far codes coarse
+    first, *far = in_parallel(pool, [lambda: fine(place, "slicer_zero_fine", zero, DAC_ZERO, FIRST_BAND_ROOM),
+                                     *(lambda name=name: coarse(place, f"slicer_{name}", *far_ramp(name), codes[name])
+                                       for name in ("low", "high"))])
+    running = dict(zip(READS, (zero, *far)))
+    band = max(0.0, float(np.max(first[0].memory))) + BAND_MARGIN
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or min(len(READS), cores())) as pool:
-        futures = {name: pool.submit(chain, name) for name in READS}
-        results = {name: future.result() for name, future in futures.items()}
+    # Read each phase with the other's clock held low, coarse about its running flips, then fine
+    def stopped_read(name, running, found, stopped):
+        code = codes[name]
+        local, local_offset = pins_gain(running)
+        read_slicers = [slicer for slicer in SLICERS if slicer[0] != stopped]
+        inputs = (found.flips[[SLICERS.index(slicer) for slicer in read_slicers]] - local_offset) / local
+        centre = (inputs.max() + inputs.min()) / 2
+        span = (inputs.max() - inputs.min()) / 2 + STOPPED_ROOM / local
+        clocked = coarse(place, f"slicer_{name}_p{stopped}_stopped", centre, span, code, stopped, read_slicers,
+                         STOPPED_SAMPLES)
+        return fine(place, f"slicer_{name}_p{stopped}_stopped_fine", clocked, code, band, stopped)
+
+    # Read each far code fine, then every code with each phase held low in turn
+    def chain(name):
+        found, step = first if name == "zero" else fine(place, f"slicer_{name}_fine", running[name], codes[name],
+                                                        band)
+        reads = in_parallel(pool, [lambda stopped=stopped: stopped_read(name, running[name], found, stopped)
+                                   for stopped in (1, 0)])
+        return {None: found, 1: reads[0][0], 0: reads[1][0]}, max(step, reads[0][1], reads[1][1])
+
+    results = dict(zip(READS, in_parallel(pool, [lambda name=name: chain(name) for name in READS])))
 
     flips, memory = {}, {}
     for name, (found, _) in results.items():

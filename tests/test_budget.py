@@ -39,7 +39,7 @@ def slicers(memory_mv, kickback_mv, step_mv=0.5):
     return transfer.Transfer((), (18, 110), {}, memory, step_mv * 1e-3, kickback_mv * 1e-3)
 
 
-# Widest band 3 mV (p0 hi at the low far code) and 0.017 mV of kickback
+# Widest band read 3 mV (p0 hi at the low far code), so 4 mV, and 0.017 mV of kickback
 SLICERS = slicers([[2.5, 1.5, 2.5, 0.5, 2.5, 1.5], [2.5, 1.5, 3.0, -0.5, 2.5, 1.5], [1.5, 1.5, 2.5, 0.5, 0.5, 1.5]],
                   0.017)
 
@@ -57,11 +57,11 @@ def test_model_budget_of_known_cursors(monkeypatch):
     voltage = {item.name: item.value for item in budgets["voltage"]}
     assert voltage["ISI of h1, worst case"] == pytest.approx(-72.0)
     assert voltage["DAC step, half a step"] == pytest.approx(-4.0)
-    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (1.5 + 0.017))
+    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (2.0 + 0.017))
     assert voltage["Jitter"] == pytest.approx(0.0, abs=1e-9)
 
     # Check the left line against the hand sum: 2 h0 less 6 sum |h_k|, the threshold errors and 14 sigma
-    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (1.5 + 0.017) - 11.2)
+    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (2.0 + 0.017) - 11.2)
 
     # Check the clock path residual: 500 ps bisected eight times, half the last interval
     timing = {item.name: item.value for item in budgets["timing"]}
@@ -71,11 +71,12 @@ def test_model_budget_of_known_cursors(monkeypatch):
                                                         - 25.0 - 74.0 - 24.0 - 500.0 / 512)
 
 
-# The widest band first, last and nowhere (every read one step or less, so the step is taken)
+# The widest band first, last and nowhere (every read minus one step, so one step is taken),
+# each read band and two 0.5 mV steps
 @pytest.mark.parametrize("memory_mv, kickback_mv, error_mv", [
-    ([[4.5, 1.0, 1.0, 1.0, 1.0, 1.0], [1.0] * 6, [1.0] * 6], 1.05, 2.25 + 1.05),
-    ([[1.0] * 6, [1.0] * 6, [1.0, 1.0, 1.0, 1.0, 1.0, 4.5]], 0.2, 2.25 + 0.2),
-    ([[-0.5] * 6, [0.25] * 6, [-0.5] * 6], 14.6, 0.25 + 14.6),
+    ([[4.5, 1.0, 1.0, 1.0, 1.0, 1.0], [1.0] * 6, [1.0] * 6], 1.05, 2.75 + 1.05),
+    ([[1.0] * 6, [1.0] * 6, [1.0, 1.0, 1.0, 1.0, 1.0, 4.5]], 0.2, 2.75 + 0.2),
+    ([[-0.5] * 6, [-0.5] * 6, [-0.5] * 6], 14.6, 0.25 + 14.6),
 ])
 def test_threshold_error_follows_the_in_place_reads(memory_mv, kickback_mv, error_mv, monkeypatch):
     progress(f"memory bands {memory_mv} mV, kickback {kickback_mv} mV")

@@ -32,14 +32,18 @@ class StandIn:
     """Log of the in-place deck for six slicers of known transfer behind a CTLE of known gain.
 
     A slicer flips where the pins exceed its offset plus its gain on that side times the DAC
-    voltage, plus kick where the other phase's clock is held low. Each run's body is kept by name.
+    voltage, plus kick where the other phase's clock is held low, and half its memory band higher
+    after a high decision or lower after a low one (memory at code 64, far_memory elsewhere).
+    Each run's body is kept by name.
     """
 
     def __init__(self, folder, offsets_mv, below, above, kick_mv=(0,) * 6, ctle_gain=0.7, ctle_offset_mv=0.4,
-                 silent=(), far_only=False):
+                 silent=(), far_only=False, memory_mv=(0,) * 6, far_memory_mv=None):
         self.folder, self.offsets, self.below, self.above = folder, np.array(offsets_mv) * 1e-3, below, above
         self.kick, self.gain, self.ctle_offset, self.silent = np.array(kick_mv) * 1e-3, ctle_gain, ctle_offset_mv * 1e-3, silent
         self.far_only = far_only
+        self.memory = np.array(memory_mv) * 1e-3
+        self.far_memory = self.memory if far_memory_mv is None else np.array(far_memory_mv) * 1e-3
         self.bodies = {}
 
     def levels(self, body):
@@ -62,12 +66,18 @@ class StandIn:
             gain = self.below[index] if swing < 0 else self.above[index]
             kicked = not clocks[1 - phase] and (code != 64 or not self.far_only)
             threshold = self.offsets[index] + gain * swing + (self.kick[index] if kicked else 0)
-            high = pins > threshold
+            band = self.memory[index] if code == 64 else self.far_memory[index]
+            high = np.zeros(pins.size, dtype=bool)
+            for sample, level in enumerate(pins):
+                high[sample] = level > threshold + (band / 2 if sample and high[sample - 1] else -band / 2)
             if not clocks[phase] or (name, slicer) in self.silent or high.all() or not high.any():
                 lines.append(f"slicer_offsets: {slicer} did not flip inside the ramp")
                 continue
             low_sample = int(np.flatnonzero(~high)[-1])
             high_sample = int(np.flatnonzero(high)[0])
+            if low_sample == pins.size - 1 or high_sample == 0:
+                lines.append(f"slicer_offsets: {slicer} did not flip inside the ramp")
+                continue
             lines += [f"offset_{slicer}_mv = {(pins[low_sample] + pins[high_sample]) / 2 * 1e3:.6g}",
                       f"memory_{slicer}_mv = {(pins[low_sample] - pins[high_sample]) * 1e3:.6g}",
                       f"low_sample_{slicer} = {low_sample}", f"high_sample_{slicer} = {high_sample}"]
@@ -84,7 +94,7 @@ OFFSETS = [7.4, 26.3, -7.2, -10.3, -24.9, 4.4]
 
 def measured(tmp_path, below, above, **settings):
     stand_in = StandIn(tmp_path, OFFSETS, below, above, **settings)
-    return transfer.measure(transfer.Place(FakeCorner(), stand_in, []), DAC, workers=1), stand_in
+    return transfer.measure(transfer.Place(FakeCorner(), stand_in, []), DAC), stand_in
 
 
 # Fine-read placement
@@ -160,15 +170,15 @@ def test_kickback_is_the_largest_move_either_phase(tmp_path, kick_mv, largest, r
     assert result.kickback * 1e3 == pytest.approx(abs(largest), abs=0.55)
 
 
-def test_the_memory_band_is_the_widest_fine_read_or_one_step():
+def test_the_memory_band_is_the_widest_fine_read_and_two_steps():
     memory = {"zero": np.array([1.0, 2.5, 0.5, -0.5, 1.5, 1.0]) * 1e-3, "low": np.full(6, -0.5e-3),
               "high": np.array([0.5, 0.5, 0.5, 3.0, 0.5, 0.5]) * 1e-3}
     result = transfer.Transfer((), (LOW, HIGH), {}, memory, 0.5e-3, 0.0)
-    assert result.memory_band() == pytest.approx(3.0e-3)
+    assert result.memory_band() == pytest.approx(4.0e-3)
     memory["high"][3] = -0.5e-3
-    assert result.memory_band() == pytest.approx(2.5e-3)
+    assert result.memory_band() == pytest.approx(3.5e-3)
     narrow = transfer.Transfer((), (LOW, HIGH), {}, {name: np.full(6, -0.5e-3) for name in memory}, 0.52e-3, 0.0)
-    assert narrow.memory_band() == pytest.approx(0.52e-3)
+    assert narrow.memory_band() == pytest.approx(0.54e-3)
 
 
 def test_printed_figures_name_each_slicer(tmp_path, capsys):
@@ -193,7 +203,7 @@ def test_a_far_code_outside_the_dac_fails(tmp_path):
         transfer.far_codes(short)
     stand_in = StandIn(tmp_path, OFFSETS, [1.2] * 6, [1.2] * 6)
     with pytest.raises(Failure, match="outside the DAC"):
-        transfer.measure(transfer.Place(FakeCorner(), stand_in, []), short, workers=1)
+        transfer.measure(transfer.Place(FakeCorner(), stand_in, []), short)
     assert not stand_in.bodies
 
 
@@ -251,3 +261,48 @@ def test_the_behavioural_corner_reads_nothing():
     assert result.far_codes == (LOW, HIGH)
     assert [item.gain_below for item in result.slicers] == [1.0] * 6
     assert result.kickback == 0.0
+
+
+def test_runs_shared_with_a_busy_pool_never_stall():
+    import concurrent.futures
+    import threading
+
+    # The caller holds the pool's only worker, so every other call must run in the caller
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        def caller():
+            return transfer.in_parallel(pool, [lambda index=index: (index, threading.get_ident())
+                                               for index in range(3)])
+        results = pool.submit(caller).result(timeout=10)
+    progress(f"results {[index for index, _ in results]}")
+    assert [index for index, _ in results] == [0, 1, 2]
+    assert len({thread for _, thread in results}) == 1
+
+
+# Memory bands: the fine reads find each band, and the code-64 read sets the room of the rest
+
+@pytest.mark.parametrize("memory_mv", [[2.5, 0.5, 3.5, 1.5, 5.0, 0.0], [5.0, 0.0, 1.5, 3.5, 0.5, 2.5]])
+def test_each_fine_read_finds_the_memory_band(tmp_path, memory_mv):
+    result, stand_in = measured(tmp_path, [1.2] * 6, [1.2] * 6, memory_mv=memory_mv)
+    progress(f"bands {({name: np.round(band * 1e3, 2).tolist() for name, band in result.memory.items()})} mV, "
+             f"memory band {result.memory_band() * 1e3:.2f} mV")
+    # A band reads up to three fine steps short, and a slicer whose band holds no two samples
+    # reads minus a step
+    for name in transfer.READS:
+        for band, read in zip(memory_mv, result.memory[name] * 1e3):
+            if band > 1.0:
+                assert band - 1.5 - 1e-3 <= read <= band + 1e-3
+            else:
+                assert read == pytest.approx(-0.5, abs=0.01) or band - 1.5 - 1e-3 <= read <= band + 1e-3
+    assert 5.0 <= result.memory_band() * 1e3 <= 6.0 + 1e-3
+    # The band's middle reads low by up to a step, where the last low decision falls two steps short
+    assert [item.offset * 1e3 for item in result.slicers] == pytest.approx(OFFSETS, abs=0.76)
+
+
+def test_the_far_reads_take_their_room_from_the_code_64_band(tmp_path):
+    # A 5.5 mV band at every code fits 6 mV of room at code 64, and the far and stopped windows
+    # reach the widest band read there and 2 mV above each coarse bracket
+    result, stand_in = measured(tmp_path, [1.2] * 6, [1.2] * 6, memory_mv=[1.0, 1.0, 1.0, 5.5, 1.0, 1.0])
+    low = stand_in.levels(stand_in.bodies["slicer_low_fine"])
+    progress(f"memory band {result.memory_band() * 1e3:.2f} mV, low far read of {low.size} samples")
+    assert result.memory["low"][3] * 1e3 >= 4.0
+    assert [item.gain_below for item in result.slicers] == pytest.approx([1.2] * 6, abs=0.004)

@@ -118,8 +118,8 @@ The model's noise is the CTLE's output noise from a `.noise` run on its extracte
 slicer's input noise during integration, added in power (`doc/datasheet.md` gives both at each
 corner). The jitter, 1 ps rms and 5 ps peak, is an assumption, because the bench clocks carry
 none. The offset rows are ten fixed-seed mismatch samples at each corner. The kickback bench
-reads each threshold on a ramp of about 2 mV a step, and reads a slicer again on a 0.5 mV ramp
-only where it moved, so a corner at which no slicer moved is good to the coarse step.
+reads each threshold at code 64 and at both far codes on a ramp of about 0.5 mV a step at the
+slicer pins, with both phases clocked and with the other phase's clock held low.
 
 Each phase trains its own thresholds, and the lane's slicers carry fixed, unequal offsets (the mid
 slicers about +26 and -24 mV), so the two phases' mid codes differ by many steps. The lane bench

@@ -112,18 +112,15 @@ in eight steps, which leaves half of a 1.95 ps interval.
 
 ## What the budget leaves out
 
-- Slicer memory and kickback are stated in `benches/lane.py`, not measured by the model bench,
-  because benches share no results and the kickback runs would double the model and lane benches'
-  block runs. Memory is half the offset bench's widest band (the threshold after a high decision
-  less that after a low one, worst of six slicers and ten fixed-seed samples of `benches/offset.sp`),
-  which `benches/lane.py` states at each corner with the run that measured it.
-  Kickback is bench `kickback`'s largest change of a threshold at code 64 between the other phase
-  clocked and stopped (row `kickback`) at tt and ss_hot, and 1.05 mV at ff_cold, the larger of that
-  bench's fine read and a read by hand on a fine ramp placed 1.9 mV higher.
-  Kickback at the outer codes is not measured.
+- Slicer memory and kickback come from the model bench's own fine reads in place at its corner
+  (`benches/transfer.py`). Memory is half the widest band over the six slicers at code 64 and at
+  the two far codes, the threshold after a high decision less that after a low one, and one fine
+  step where no slicer alternated. Kickback is the largest change of a threshold between both
+  phases clocked and the other phase's clock held low, at the same three codes. The budget adds the
+  two, although the memory band is a property of one slicer and the kickback of the pair of phases.
 - The residual offset after trim is zero in the model, because the logic trains on the model around
   the same offsets that the in-place run measured. The lane's slicers differ from those offsets by
-  the run's reading error, about 2 mV at tt, which is not entered. The offset bench's trimmed
+  the fine read's step, about 0.5 mV at the pins, which is not entered. The offset bench's trimmed
   residual (row `offset_trimmed`) is what calibration leaves on a part, and centring by count then
   sets each threshold on the band that the slicer itself sees.
 - The clock delay deck loads the clock buffer with three slicers and two demultiplexers. In the lane
