@@ -115,14 +115,18 @@ def test_a_dwelling_ramp_steps_finely_over_each_window_and_fast_between():
         assert np.diff(inside) == pytest.approx(0.0007)
 
 
-def test_fine_intervals_reach_the_band_above_a_clean_flip_and_past_an_alternating_one():
+def test_fine_intervals_bound_each_band_by_its_coarse_samples():
+    # p0 lo flips cleanly between samples 3 and 4, p0 mid alternates from 4 to 6, p0 hi flips
+    # at the top of the ramp and p1 lo at its foot, where the bounds fall outside it
     levels = np.arange(10) * 0.003
-    result = transfer.Read(np.zeros(6), np.zeros(6), np.array([3, 6, -1, -1, -1, -1]),
-                           np.array([4, 4, -1, -1, -1, -1]), np.zeros(4), levels)
-    intervals = transfer.fine_intervals(result, [(0, "lo"), (0, "mid")], 0.001, 0.004)
-    progress(f"clean flip between samples 3 and 4, alternating from 4 to 6: {intervals}")
-    assert intervals[0, "lo"] == pytest.approx((0.009 - 0.001, 0.012 + 0.001 + 0.004))
-    assert intervals[0, "mid"] == pytest.approx((0.009 - 0.001, 0.021 + 0.001 + 0.004))
+    result = transfer.Read(np.zeros(6), np.zeros(6), np.array([3, 6, 8, -1, -1, -1]),
+                           np.array([4, 4, 9, 0, -1, -1]), np.zeros(4), levels)
+    intervals = transfer.fine_intervals(result, [(0, "lo"), (0, "mid"), (0, "hi"), (1, "lo")], 0.001)
+    progress(f"intervals {intervals}")
+    assert intervals[0, "lo"] == pytest.approx((0.009 - 0.001, 0.015 + 0.001))
+    assert intervals[0, "mid"] == pytest.approx((0.009 - 0.001, 0.024 + 0.001))
+    assert intervals[0, "hi"] == pytest.approx((0.024 - 0.001, 0.030 + 0.001))
+    assert intervals[1, "lo"][0] == pytest.approx(-0.003 - 0.001)
 
 
 def test_the_deck_gets_the_ramp_code_and_clocks(tmp_path):
@@ -298,11 +302,11 @@ def test_each_fine_read_finds_the_memory_band(tmp_path, memory_mv):
     assert [item.offset * 1e3 for item in result.slicers] == pytest.approx(OFFSETS, abs=0.76)
 
 
-def test_the_far_reads_take_their_room_from_the_code_64_band(tmp_path):
-    # A 5.5 mV band at every code fits 6 mV of room at code 64, and the far and stopped windows
-    # reach the widest band read there and 2 mV above each coarse bracket
-    result, stand_in = measured(tmp_path, [1.2] * 6, [1.2] * 6, memory_mv=[1.0, 1.0, 1.0, 5.5, 1.0, 1.0])
-    low = stand_in.levels(stand_in.bodies["slicer_low_fine"])
-    progress(f"memory band {result.memory_band() * 1e3:.2f} mV, low far read of {low.size} samples")
-    assert result.memory["low"][3] * 1e3 >= 4.0
-    assert [item.gain_below for item in result.slicers] == pytest.approx([1.2] * 6, abs=0.004)
+@pytest.mark.parametrize("far_memory_mv", [[1.0, 1.0, 1.0, 8.0, 1.0, 1.0], [8.0, 1.0, 1.0, 1.0, 1.0, 1.0]])
+def test_a_far_band_wider_than_at_code_64_is_read_whole(tmp_path, far_memory_mv):
+    result, stand_in = measured(tmp_path, [1.2] * 6, [1.2] * 6, memory_mv=[1.0] * 6, far_memory_mv=far_memory_mv)
+    wide = int(np.argmax(far_memory_mv))
+    progress(f"bands at the low far code {np.round(result.memory['low'] * 1e3, 2).tolist()} mV")
+    assert 8.0 - 1.5 - 1e-3 <= result.memory["low"][wide] * 1e3 <= 8.0 + 1e-3
+    assert 8.0 <= result.memory_band() * 1e3 <= 9.0 + 1e-3
+    assert result.slicers[wide].offset * 1e3 == pytest.approx(OFFSETS[wide], abs=0.76)

@@ -64,8 +64,8 @@ voltage to flip at the same input.
 
 The margins are taken on the model's noiseless samples of each phase, with phase 1 sampled 25
 ps after phase 0 would be, as the bench clocks place it. A slicer's threshold at a code is its
-in-place offset plus its own gain (`gain_p*_*`, from the far-code run) times the DAC voltage from
-code 64. The offsets are read in place with both phases clocked, so they hold the kickback,
+in-place offset plus its own gain (`gain_p*_*`, its gain below code 64 from the in-place transfer
+runs) times the DAC voltage from code 64. The offsets are read in place with both phases clocked, so they hold the kickback,
 and phase 1's samples hold the clock skew. The gain spread, kickback and skew that calibration
 leaves are therefore all in the figure.
 
@@ -119,7 +119,7 @@ is listed with its reason, the summary covers the finished draws, and the script
 The planted slicer shifts are left out of the draws (`OVALEYE_SLICER_SHIFTS=none`), because
 they would add to the mismatch that the draws are meant to show, and the mid ones alone lie
 beyond the kit's 3-sigma for the input pair. Each slicer then carries only its own mismatch, which the in-place
-offset and far-code runs read. Note that each block run of a draw draws its own mismatch,
+transfer runs read. Note that each block run of a draw draws its own mismatch,
 because its deck holds other instances (`model_draws_one_chip` in `signoff/pending`).
 
 The record below is the run of `make per-phase-draws` on commit 7ac8c63 (tt, extracted CTLE,
