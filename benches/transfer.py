@@ -32,9 +32,13 @@ SLICER_GAIN_GUESS = 1.19
 GAIN_ROOM = 0.15
 
 # Fine reads at the slicer pins: the step, the room either side of a coarse read's bracket and
-# the largest step between two fine windows
+# the largest step between two fine windows. A window also reaches a band above the coarse
+# read's lowest high sample: 6 mV at code 64 (bands read up to 3.5 mV in place at tt, 4.5 mV at
+# ff_cold in the offset bench), and in every later read the widest band read at code 64 and 2 mV.
 FINE_STEP = 0.5e-3
 FINE_ROOM = 0.75e-3
+FIRST_BAND_ROOM = 6e-3
+BAND_MARGIN = 2e-3
 JUMP = 7e-3
 
 # Stopped reads: a coarse ramp of 24 samples over the running flips of the phase read and this
@@ -239,15 +243,18 @@ def far_codes(dac):
     return tuple(found)
 
 
-def fine_intervals(result, slicers, room):
-    """Each slicer's input interval for a fine read, the coarse samples that bound its memory band
-    and room either side (V at the input).
+def fine_intervals(result, slicers, room, band):
+    """Each slicer's input interval for a fine read, the coarse samples that bound its memory band,
+    band above the lowest high sample where that reaches further, and room either side (V at the
+    input).
 
     Every sample below the lowest one decided high was decided low, so the band's lower edge, the
     threshold after a low decision, lies between that sample and the one before. Every sample
     above the highest one decided low was decided high, and the second of them followed a high
-    decision, so the upper edge lies below it. A coarse ramp often crosses a band with no two
-    samples inside it, and then that second sample is the one after the lowest high.
+    decision, so the upper edge lay below it on the coarse ramp. A coarse ramp often crosses a band
+    with no two samples inside it, and then that second sample is the one after the lowest high.
+    The decisions alternate across the band on a fine ramp, which can widen it (p1 hi at code 110
+    with phase 0 held low at tt), hence the band guess.
     """
     intervals = {}
     for phase, level in slicers:
@@ -263,15 +270,16 @@ def fine_intervals(result, slicers, room):
                 return levels[-1] + (sample - levels.size + 1) * (levels[-1] - levels[-2])
             return levels[sample]
 
-        intervals[phase, level] = (at(high - 1) - room, at(max(high, low + 1) + 1) + room)
+        intervals[phase, level] = (at(high - 1) - room, max(at(max(high, low + 1) + 1), at(high) + band) + room)
     return intervals
 
 
-def fine(place, name, result, code, stopped=None):
-    """Fine read of every slicer that result read, about its coarse band, and its step at the pins (V)."""
+def fine(place, name, result, code, band, stopped=None):
+    """Fine read of every slicer that result read, about its coarse band and band (V at the pins)
+    above its lowest high sample, and its step at the pins (V)."""
     gain, _ = pins_gain(result)
     slicers = [slicer for index, slicer in enumerate(SLICERS) if result.low[index] >= 0]
-    intervals = fine_intervals(result, slicers, FINE_ROOM / gain)
+    intervals = fine_intervals(result, slicers, FINE_ROOM / gain, band / gain)
     found = read(place, name, dwelling(intervals, FINE_STEP / gain, JUMP / gain), code, stopped)
     return found, pins_gain(found)[0] * FINE_STEP / gain
 
@@ -359,10 +367,11 @@ def measured(place, dac, codes, pool):
         return (expected.max() + expected.min()) / 2, (expected.max() - expected.min()) / 2 + room
 
     # Read code 64 fine and both far codes coarse
-    first, *far = in_parallel(pool, [lambda: fine(place, "slicer_zero_fine", zero, DAC_ZERO),
+    first, *far = in_parallel(pool, [lambda: fine(place, "slicer_zero_fine", zero, DAC_ZERO, FIRST_BAND_ROOM),
                                      *(lambda name=name: coarse(place, f"slicer_{name}", *far_ramp(name), codes[name])
                                        for name in ("low", "high"))])
     running = dict(zip(READS, (zero, *far)))
+    band = max(0.0, float(np.max(first[0].memory))) + BAND_MARGIN
 
     # Read each phase with the other's clock held low, coarse about its running flips, then fine
     def stopped_read(name, running, found, stopped):
@@ -374,11 +383,12 @@ def measured(place, dac, codes, pool):
         span = (inputs.max() - inputs.min()) / 2 + STOPPED_ROOM / local
         clocked = coarse(place, f"slicer_{name}_p{stopped}_stopped", centre, span, code, stopped, read_slicers,
                          STOPPED_SAMPLES)
-        return fine(place, f"slicer_{name}_p{stopped}_stopped_fine", clocked, code, stopped)
+        return fine(place, f"slicer_{name}_p{stopped}_stopped_fine", clocked, code, band, stopped)
 
     # Read each far code fine, then every code with each phase held low in turn
     def chain(name):
-        found, step = first if name == "zero" else fine(place, f"slicer_{name}_fine", running[name], codes[name])
+        found, step = first if name == "zero" else fine(place, f"slicer_{name}_fine", running[name], codes[name],
+                                                        band)
         reads = in_parallel(pool, [lambda stopped=stopped: stopped_read(name, running[name], found, stopped)
                                    for stopped in (1, 0)])
         return {None: found, 1: reads[0][0], 0: reads[1][0]}, max(step, reads[0][1], reads[1][1])

@@ -121,12 +121,17 @@ def test_fine_intervals_bound_each_band_by_its_coarse_samples():
     levels = np.arange(10) * 0.003
     result = transfer.Read(np.zeros(6), np.zeros(6), np.array([3, 6, 8, -1, -1, -1]),
                            np.array([4, 4, 9, 0, -1, -1]), np.zeros(4), levels)
-    intervals = transfer.fine_intervals(result, [(0, "lo"), (0, "mid"), (0, "hi"), (1, "lo")], 0.001)
+    intervals = transfer.fine_intervals(result, [(0, "lo"), (0, "mid"), (0, "hi"), (1, "lo")], 0.001, 0.002)
     progress(f"intervals {intervals}")
     assert intervals[0, "lo"] == pytest.approx((0.009 - 0.001, 0.015 + 0.001))
     assert intervals[0, "mid"] == pytest.approx((0.009 - 0.001, 0.024 + 0.001))
     assert intervals[0, "hi"] == pytest.approx((0.024 - 0.001, 0.030 + 0.001))
     assert intervals[1, "lo"][0] == pytest.approx(-0.003 - 0.001)
+
+    # A band guess wider than two coarse steps reaches past the second high sample
+    wide = transfer.fine_intervals(result, [(0, "lo"), (0, "mid")], 0.001, 0.0075)
+    assert wide[0, "lo"] == pytest.approx((0.009 - 0.001, 0.012 + 0.0075 + 0.001))
+    assert wide[0, "mid"] == pytest.approx((0.009 - 0.001, 0.024 + 0.001))
 
 
 def test_the_deck_gets_the_ramp_code_and_clocks(tmp_path):

@@ -298,9 +298,9 @@ The case now has a 10 mV level shift, so no tie is left.
 other phase clocked and stopped at code 64 alone, on a ramp of about 2 mV a step, and read a
 slicer again on a 0.5 mV ramp only where it had moved by a step, so it printed 0.02 mV at tt.
 Read at code 64 and at the codes nearest 170 mV of DAC either side (18 and 110 at tt), every
-slicer on a 0.5 mV ramp, holding phase 0's clock low moves phase 1's far-code thresholds by 15.7
-to 17.0 mV and holding phase 1's low moves phase 0's by 5.6 to 7.7 mV, and at code 64 a
-threshold moves by up to 0.75 mV (`benches/transfer.py`, schematic slicers and extracted CTLE).
+slicer on a 0.5 mV ramp, holding phase 0's clock low moves phase 1's far-code thresholds by 15.4
+to 16.7 mV and holding phase 1's low moves phase 0's by 5.1 to 7.3 mV, and at code 64 a
+threshold moves by up to 0.61 mV (kickback bench at tt, schematic slicers and extracted CTLE).
 The bench and the model's budget now read all three codes. The coupling itself is not mended
 yet, so row `kickback` fails (`signoff/pending`).
 
@@ -311,6 +311,9 @@ samples inside it, so a coarse read prints a memory of minus one step, and its b
 only the threshold after a low decision, the band's lower edge. A later placement with room for
 the slicer's own running band and 1 mV stopped on p1 hi at code 110 with phase 0 held low,
 because a ramp reads a band up to three fine steps short (the last low decision can fall two
-steps inside the upper edge). Each fine window now reaches the second coarse sample decided
-high after the last low one, which followed a high decision and so lies above the upper edge,
-and the budget adds two fine steps to the widest band read.
+steps inside the upper edge). A third, bounded by the second coarse sample decided high after
+the last low one, which followed a high decision and so lay above the upper edge on the coarse
+ramp, stopped on the same slicer, whose band was wider where its decisions alternated on the
+fine ramp. Each fine window now reaches the further of that sample and a band guess above the
+lowest high sample (6 mV at code 64, then the widest band read there and 2 mV), and the budget
+adds two fine steps to the widest band read.
