@@ -315,3 +315,41 @@ def test_a_far_band_wider_than_at_code_64_is_read_whole(tmp_path, far_memory_mv)
     assert 8.0 - 1.5 - 1e-3 <= result.memory["low"][wide] * 1e3 <= 8.0 + 1e-3
     assert 8.0 <= result.memory_band() * 1e3 <= 9.0 + 1e-3
     assert result.slicers[wide].offset * 1e3 == pytest.approx(OFFSETS[wide], abs=0.76)
+
+
+# The in-place deck itself on the stand-in slicers, CTLE and DACs of tests/cases/offset_measures.cir
+
+def stand_in_place(folder, offsets_mv, memory_mv, **values):
+    from test_offset_decks import INSTANCES, deck_run, phase_stand_ins
+
+    def run(corner, name, body, minutes=60):
+        text = "\n".join([f"* Ovaleye {name} on stand-ins", phase_stand_ins(),
+                          *[f".param {key}={value}" for key, value in values.items()], body, ".end", ""])
+        deck_run(folder, name, text)
+        return folder
+
+    shifts = [f"alter @v.{instance}.voffset[dc] = {offset * 1e-3:g}" for instance, offset in zip(INSTANCES, offsets_mv)]
+    shifts += [f"alter @v.{instance}.vmemory[dc] = {band * 1e-3:g}" for instance, band in zip(INSTANCES, memory_mv)]
+    return transfer.Place(FakeCorner(), run, shifts)
+
+
+@pytest.mark.parametrize("code", [64, 30])
+def test_the_deck_reads_a_dwelling_ramp(tmp_path, code):
+    # Stand-in CTLE of gain 0.7 and 0.4 mV offset, DAC steps of 4 mV and a zero of 0.3 mV
+    gain, ctle_offset, zero, step = 0.7, 0.4, 0.3, 4.0
+    offsets, memory = [7.4, 26.3, -7.2, -10.3, -24.9, 4.4], [0.0, 2.5, 0.0, 1.5, 0.0, 3.0]
+    place = stand_in_place(tmp_path, offsets, memory, gain=gain, ctle_offset=f"{ctle_offset}m", zero=f"{zero}m",
+                           step=f"{step}m")
+    flips_mv = np.array(offsets) + zero + step * (code - 64)
+    intervals = {slicer: ((flip - 2.5 - ctle_offset) * 1e-3 / gain, (flip + 3.5 - ctle_offset) * 1e-3 / gain)
+                 for slicer, flip in zip(transfer.SLICERS, flips_mv)}
+    ramp = transfer.dwelling(intervals, 0.5e-3 / gain, 7e-3 / gain)
+    result = transfer.read(place, "dwelling", ramp, code=code)
+    progress(f"code {code}: {ramp.levels.size} samples, flips {np.round(result.flips * 1e3, 2).tolist()} mV, "
+             f"bands {np.round(result.memory * 1e3, 2).tolist()} mV, expected {np.round(flips_mv, 2).tolist()}")
+    assert result.levels.size == ramp.levels.size
+    # One fine step at the pins, and a step more where the band alternates
+    for flip, expected, band, read_band in zip(result.flips * 1e3, flips_mv, memory, result.memory * 1e3):
+        assert flip == pytest.approx(expected, abs=0.51 if band == 0 else 1.01)
+        assert read_band == pytest.approx(-0.5, abs=0.05) if band == 0 else band - 1.5 - 0.05 <= read_band <= band + 0.05
+    assert pytest.approx(gain, rel=0.01) == transfer.pins_gain(result)[0]
