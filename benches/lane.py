@@ -21,7 +21,9 @@ from ovaleye import channel, link, measure, pam4, per_phase, slicers, transfer, 
 from ovaleye import noise as noise_model  # noqa: E402
 
 import runs  # noqa: E402
+import transfer as slicer_transfer  # noqa: E402
 from runs import Failure, figure  # noqa: E402
+from transfer import NAMES, SLICERS, slicer_flips  # noqa: E402
 
 UI = 500e-12
 SKEW = 25e-12
@@ -45,14 +47,8 @@ JITTER_PEAK = 5e-12
 # of one at 10 ps (make lane-step, doc/lane_cost.md).
 LANE_STEP = 50e-12
 
-# Far-code run of the in-place offset deck: about -170 mV of DAC, the CTLE input ramped about
-# the flip that a gain of 1.15 and a CTLE gain of 0.68 predict, 110 mV either side
-FAR_THRESHOLD = -0.17
-SLICER_GAIN_GUESS = 1.15
+# Pins per volt of CTLE input, for placing threshold ramps
 CTLE_GAIN_GUESS = 0.68
-FAR_SPAN = 0.11
-NAMES = ("lo", "mid", "hi")
-SLICERS = [(phase, name) for phase in (0, 1) for name in NAMES]
 TRAINING_CYCLE_LIMIT = 400000
 
 # Fixed slicer offsets: delvto of one input device (xm1 takes inp, xm2 inn), in volts. The
@@ -84,14 +80,6 @@ FIRST_FALL_EDGE = 4
 SAMPLE_TO_READ = 7
 # A pclk0 edge closer than this to rst's fall could be counted or not
 RESET_GUARD = 100e-12
-
-# Slicer memory band from the offset bench and kickback between the phases from the kickback
-# bench, in volts, for the link budget. At ff_cold the kickback is the larger of the bench's fine
-# read (0.52 mV) and a read by hand on a fine ramp placed 1.9 mV higher (1.05 mV).
-MEMORY_BAND = {"tt": 3.0e-3, "ss_hot": 1.0e-3, "ff_cold": 4.5e-3}
-PHASE_KICKBACK = {"tt": 0.017e-3, "ss_hot": 0.010e-3, "ff_cold": 1.05e-3}
-# Memory band of every slicer in the model until the slicers' transfers are measured in place
-SLICER_MEMORY = 3.0e-3
 
 # Symbol order within d, oldest first: (msb bit, lsb bit)
 WORD_ORDER = [(15, 14), (13, 12), (11, 10), (9, 8), (7, 6), (5, 4), (3, 2), (1, 0)]
@@ -381,65 +369,9 @@ def shift_lines(prefix):
             for (phase, name), (device, volts) in SLICER_SHIFTS.items()]
 
 
-def slicer_flips(corner, name, centre=0.0, span=0.048, code=DAC_ZERO, stopped=None, slicers=SLICERS, codes=None):
-    """Input at the slicer pins, in V, at which each lane slicer flips with every DAC at one code,
-    or at its own of the six codes p0 lo .. p1 hi where codes is given, measured in place with the
-    lane's shifts while the CTLE input ramps over centre +- span. With stopped set to a phase,
-    that phase's clock is held low and its slicers read nan, as do slicers left out of slicers."""
-    body = (ROOT / "benches/blocks/slicer_offsets.sp").read_text()
-    marker, settings = "* slicer shifts\n", ".param centre=0 span=0.048 code=64\n"
-    clocks = ".param clock0=1 clock180=1\n"
-    own = "".join(f" code_p{phase}_{level}={{code}}" for phase, level in SLICERS)
-    own = f".param{own}\n"
-    if any(body.count(line) != 1 for line in (marker, settings, clocks, own)):
-        raise Failure("benches/blocks/slicer_offsets.sp lacks its single shift marker, settings, clock or code line")
-    body = body.replace(marker, marker + "\n".join(shift_lines("")) + "\n")
-    body = body.replace(settings, f".param centre={centre:.6g} span={span:.6g} code={code}\n")
-    if codes is not None:
-        if len(codes) != len(SLICERS) or not all(isinstance(value, (int, np.integer)) and 0 <= value <= 127
-                                                 for value in codes):
-            raise Failure(f"need six codes from 0 to 127, p0 lo .. p1 hi, not {list(codes)}")
-        own_codes = "".join(f" code_p{phase}_{level}={int(value)}" for (phase, level), value in zip(SLICERS, codes))
-        body = body.replace(own, f".param{own_codes}\n")
-    if stopped is not None:
-        body = body.replace(clocks, f".param clock0={int(stopped != 0)} clock180={int(stopped != 1)}\n")
-    folder = run_deck(corner, name, body)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    return np.array([np.nan if phase == stopped or (phase, level) not in slicers
-                     else figure(text, f"offset_p{phase}_{level}_mv") * 1e-3 for phase, level in SLICERS])
-
-
-def slicer_offsets(corner):
-    """Each lane slicer's offset in V, its flip input at code 64, p0 lo .. p1 hi."""
-    if corner.behavioural:
-        return np.zeros(6)
-    try:
-        return slicer_flips(corner, "slicer_offsets")
-    except Failure as error:
-        # Widen the ramp once where a mismatch offset lay beyond it, at half the resolution
-        progress(f"offset run again over twice the span: {error}")
-        return slicer_flips(corner, "slicer_offsets_wide", span=0.096)
-
-
-def slicer_far(corner, dac):
-    """Code near the outer thresholds and each slicer's flip input there, for the slicers' gain.
-
-    The slicer weighs its reference pair against its signal pair, so where the DAC's common mode
-    differs from the CTLE's, a code moves the flip input by more or less than the DAC voltage.
-    """
-    volts, _ = dac
-    code = int(np.clip(DAC_ZERO + round(FAR_THRESHOLD / np.mean(np.diff(volts))), 0, DAC_ZERO))
-    if corner.behavioural:
-        return code, volts[code] - volts[DAC_ZERO] + np.zeros(6)
-    expected = SLICER_GAIN_GUESS * (volts[code] - volts[DAC_ZERO])
-    try:
-        flips = slicer_flips(corner, "slicer_far", centre=expected / CTLE_GAIN_GUESS, span=FAR_SPAN, code=code)
-    except Failure as error:
-        # Widen the ramp once where a slicer did not flip inside it, at half the resolution
-        progress(f"far-code run again over twice the span: {error}")
-        flips = slicer_flips(corner, "slicer_far_wide", centre=expected / CTLE_GAIN_GUESS, span=2 * FAR_SPAN,
-                             code=code)
-    return code, flips
+def in_place(corner):
+    """Runner of the in-place slicer deck: this bench's deck runner and the lane's slicer shifts."""
+    return slicer_transfer.Place(corner, run_deck, shift_lines(""))
 
 
 def level_thresholds(corner, level, codes, expected):
@@ -454,12 +386,13 @@ def level_thresholds(corner, level, codes, expected):
     slicers = [(phase, level) for phase in (0, 1)]
     every = [code for phase_codes in codes for code in phase_codes]
     try:
-        flips = slicer_flips(corner, f"threshold_{level}", centre=centre, span=span, slicers=slicers, codes=every)
+        flips = slicer_flips(in_place(corner), f"threshold_{level}", centre=centre, span=span, slicers=slicers,
+                             codes=every)
     except Failure as error:
         # Widen the ramp once where a slicer did not flip inside it, at half the resolution
         progress(f"{level} threshold run again over twice the span: {error}")
-        flips = slicer_flips(corner, f"threshold_{level}_wide", centre=centre, span=2 * span, slicers=slicers,
-                             codes=every)
+        flips = slicer_flips(in_place(corner), f"threshold_{level}_wide", centre=centre, span=2 * span,
+                             slicers=slicers, codes=every)
     return flips[[SLICERS.index(slicer) for slicer in slicers]]
 
 
@@ -478,30 +411,36 @@ def noise(corner):
             "aperture": figure(slicer, "slicer_integration_ps") * 1e-12}
 
 
-BLOCKS_OF_MODEL = ("front_end", "cal_residual", "dac", "delay", "offsets", "noise", "far")
+BLOCKS_OF_MODEL = ("front_end", "cal_residual", "dac", "delay", "noise", "transfer")
 
 
-def block_runs(corner, wanted=BLOCKS_OF_MODEL):
-    """Block simulations of the model, one ngspice thread each, as many at once as there are cores."""
+def block_runs(corner, wanted=BLOCKS_OF_MODEL, held=True):
+    """Block simulations of the model, one ngspice thread each, as many at once as there are cores.
+    "transfer" reads every slicer's transfer in place, with each phase held low in turn where
+    held is set, and "offsets" only the coarse run at code 64."""
     blocks = {"front_end": front_end, "cal_residual": cal_residual, "dac": dac_transfer, "delay": clock_delay,
-              "offsets": slicer_offsets, "noise": noise}
-    if "far" in wanted and "dac" not in wanted:
-        raise Failure("the far-code run needs the DAC run")
+              "offsets": lambda corner: slicer_transfer.offsets(in_place(corner)), "noise": noise}
+    if "transfer" in wanted and "dac" not in wanted:
+        raise Failure("the in-place transfer runs need the DAC run")
     with concurrent.futures.ThreadPoolExecutor(max_workers=runs.cores()) as pool:
         futures = {name: pool.submit(run, corner) for name, run in blocks.items() if name in wanted}
-        # Start the far-code run once the DAC transfer gives its code. The DAC run is submitted
-        # ahead of it, so no pool size deadlocks.
-        if "far" in wanted:
-            futures["far"] = pool.submit(lambda: slicer_far(corner, futures["dac"].result()))
+        # Start the transfer runs once the DAC transfer gives the far codes. The DAC run is
+        # submitted ahead of them, so no pool size deadlocks.
+        if "transfer" in wanted:
+            futures["transfer"] = pool.submit(
+                lambda: slicer_transfer.measure(in_place(corner), futures["dac"].result()[0], pool, held))
         return {name: future.result() for name, future in futures.items()}
 
 
-def slicer_runs(corner, blocks):
-    """Transfers, memory bands and kickback of the six slicers (slicers.InPlace), from the offset
-    and far-code runs with one memory band and the kickback bench's figure for the corner."""
-    kickback = PHASE_KICKBACK.get(corner.name, max(PHASE_KICKBACK.values()))
+def slicer_runs(transfer_read):
+    """Transfers, memory bands and kickback of the six slicers (slicers.InPlace) from the in-place
+    reads. Each slicer's band is the widest of its reads plus two fine steps, because a ramp reads
+    a band short by about two steps, and one step where it did not alternate."""
+    memory = [max(transfer_read.step, max(float(transfer_read.memory[name][index]) for name in slicer_transfer.READS)
+                  + 2 * transfer_read.step) for index in range(len(SLICERS))]
     try:
-        return slicers.from_far_run(blocks["dac"][0], blocks["offsets"], blocks["far"], SLICER_MEMORY, kickback)
+        return slicers.checked(slicers.InPlace(transfer_read.slicers, transfer_read.far_codes, memory,
+                                               transfer_read.kickback))
     except ValueError as error:
         raise Failure(f"no slicer transfers: {error}") from None
 
@@ -612,13 +551,17 @@ def calibration(corner):
     """Offset calibration of the logic on the model's cal residual, DAC transfer and slicer offsets.
 
     No front-end run is made, so the residual is sampled at the instant in the UI where it is
-    largest, a harder case than the data's own instant, and the table's data rows are zero. Each
-    slicer's threshold is taken from its own transfer. The logic is stopped once calibration ends.
+    largest, a harder case than the data's own instant, and the table's data rows are zero. Only
+    the coarse in-place run at code 64 is made, so each slicer's gain is taken as 1 on both sides
+    and its memory band as 0. The calibrated zeros lie within 7 codes of code 64, where a gain of
+    1.07 to 1.31 moves a threshold by under two codes, and the bench judges only the time-out
+    flag. The logic is stopped once calibration ends.
     """
-    blocks = block_runs(corner, ("cal_residual", "dac", "offsets", "far"))
+    blocks = block_runs(corner, ("cal_residual", "dac", "offsets"))
     cal_pulse, cal_offset = blocks["cal_residual"]
     dac, tau = blocks["dac"]
-    runs_of_slicers = slicer_runs(corner, blocks)
+    runs_of_slicers = slicers.InPlace(tuple(transfer.SlicerTransfer(float(offset), 1.0, 1.0)
+                                            for offset in blocks["offsets"]), (), (0.0,) * len(SLICERS), None)
     pattern = pam4.prbs7_levels(pam4.PERIOD)
 
     # Take the instant of the largest residual over one UI in 2 ps steps
@@ -642,13 +585,15 @@ def calibration(corner):
 
 # Model
 
-def model(corner):
-    blocks = block_runs(corner)
+def model(corner, held=True):
+    """The model at a corner. Without held the in-place reads with a phase held low are left out,
+    so no kickback and no budget are given; the lane bench needs neither."""
+    blocks = block_runs(corner, held=held)
     pulse, static = blocks["front_end"]
     cal_pulse, cal_offset = blocks["cal_residual"]
     dac, tau = blocks["dac"]
     delay = blocks["delay"]
-    runs_of_slicers = slicer_runs(corner, blocks)
+    runs_of_slicers = slicer_runs(blocks["transfer"])
     transfers = runs_of_slicers.transfers
     offsets = np.array([item.offset for item in transfers])
     progress(f"clock path delay {delay * 1e12:.1f} ps, DAC step {np.mean(np.diff(dac)) * 1e3:.2f} mV, "
@@ -721,10 +666,14 @@ def model(corner):
         except ValueError as error:
             progress(f"no error rate for phase {index}: {error}")
             phase["log10_ser"] = None
-    budgets = budget(pattern, pulse, static, instant, transfer.threshold_table(dac, phases[0]["transfers"]), phases,
-                     sigma, blocks["noise"]["aperture"], kickback=runs_of_slicers.kickback, memory=phases[0]["memory"])
+    budgets = None
+    if runs_of_slicers.kickback is not None:
+        budgets = budget(pattern, pulse, static, instant, transfer.threshold_table(dac, phases[0]["transfers"]),
+                         phases, sigma, blocks["noise"]["aperture"], kickback=runs_of_slicers.kickback,
+                         memory=phases[0]["memory"])
     return {"instant": instant, "delay": delay, "transfers": transfers, "tau": tau, "offsets": offsets,
             "dac": dac, "memory": runs_of_slicers.memory, "far_codes": runs_of_slicers.far_codes, "reach": reach,
+            "reads": blocks["transfer"],
             "phases": phases, "centring": centring, "logic": logic, "noise": blocks["noise"],
             "pulse": pulse,
             "static": static, "eye": min(height for phase in phases for height, _ in phase["eyes"]),
@@ -741,9 +690,9 @@ def budget(pattern, pulse, static, instant, thresholds, phases, sigma, aperture,
 
     thresholds is one threshold per code (V) shared by phase 0's slicers, or one row for each of
     lo, mid and hi. kickback is the largest shift of a slicer's threshold between the other phase
-    running and stopped (V), memory the memory band of phase 0's lo, mid and hi slicers (V), and
-    clock_path what is left of the clock path delay once the bench edges are placed (s). Without
-    them the budget takes the stated figures below.
+    running and stopped (V) and memory the memory band of phase 0's lo, mid and hi slicers (V),
+    both from the in-place reads of this bench at its corner. clock_path is what is left of the
+    clock path delay once the bench edges are placed (s), by default the figure below.
     """
     # Smallest sub-eye of phase 0 by peak distortion with noise and jitter
     heights = noise_model.pda_sub_eyes(pulse, instant, static, sigma, JITTER_RMS, JITTER_PEAK)[1]
@@ -765,21 +714,11 @@ def budget(pattern, pulse, static, instant, thresholds, phases, sigma, aperture,
     loss = float(np.ravel(channel.loss_db(np.array([1e9]), pads=True))[0])
     ctle_gain = 20 * np.log10(spectrum / symbol_spectrum) + loss
 
-    # Threshold error of slicer memory and kickback, unless given: half the offset bench's widest
-    # memory band (threshold after a high decision less after a low one, six slicers and ten
-    # samples, offset bench on the lane's DAC bias at commit 298fca4) and the kickback bench's
-    # largest change between the other phase clocked and stopped, at each corner
-    kickback_name = "Kickback, running less stopped"
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if memory is not None:
-        if kickback is None:
-            kickback = PHASE_KICKBACK.get(corner, max(PHASE_KICKBACK.values()))
-        kickback = abs(float(np.asarray(memory, dtype=float)[eye])) / 2 + kickback
-        kickback_name = "Slicer memory and kickback"
-    elif kickback is None:
-        band = MEMORY_BAND.get(corner, max(MEMORY_BAND.values()))
-        kickback = band / 2 + PHASE_KICKBACK.get(corner, max(PHASE_KICKBACK.values()))
-        kickback_name = "Slicer memory and kickback"
+    # Threshold error of half the sub-eye's slicer memory band and the kickback between the phases
+    if kickback is None or memory is None:
+        raise Failure("the budget needs the slicers' memory bands and kickback")
+    kickback = abs(float(np.asarray(memory, dtype=float)[eye])) / 2 + kickback
+    kickback_name = "Slicer memory and kickback"
 
     # Clock path residual: the clock-delay deck bisects the data step's time, so the delay that
     # places the bench edges is good to half its last interval
@@ -856,12 +795,9 @@ def print_model(result):
     print(f"dac_step_mv = {np.mean(np.diff(result['dac'])) * 1e3:.4f}")
     table = transfer.threshold_table(result["dac"], result["transfers"])
     print(f"threshold_step_mv = {np.mean(np.diff(table, axis=1)) * 1e3:.4f}")
-    print(f"slicer_far_code = {min(result['far_codes'])}")
     for (phase, name), item, band in zip(SLICERS, result["transfers"], result["memory"]):
         print(f"gain_p{phase}_{name} = {item.gain_below:.4f}")
-        print(f"gain_above_p{phase}_{name} = {item.gain_above:.4f}")
-        print(f"offset_p{phase}_{name}_mv = {item.offset * 1e3:.3f}")
-        print(f"memory_p{phase}_{name}_mv = {band * 1e3:.3f}")
+        print(f"memory_band_p{phase}_{name}_mv = {band * 1e3:.3f}")
     print(f"dac_reach_low_mv = {result['reach'][0] * 1e3:.3f}")
     print(f"dac_reach_high_mv = {result['reach'][1] * 1e3:.3f}")
     for index, phase in enumerate(result["phases"]):
@@ -1075,9 +1011,11 @@ def main():
         if arguments.bench == "calibration":
             calibration(corner)
         elif arguments.bench == "model":
-            print_model(model(corner))
+            result = model(corner)
+            print_model(result)
+            slicer_transfer.print_transfer(result["reads"])
         else:
-            lane(corner, model(corner), exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift,
+            lane(corner, model(corner, held=False), exchange=os.environ.get("OVALEYE_LANE_CODES") == "exchanged", shift=shift,
                  step=step)
         print_cpu()
     except (Failure, ValueError) as error:

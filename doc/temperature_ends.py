@@ -25,7 +25,7 @@ LANE_FIGURES = re.compile(r"^(p[01]_(lo|mid|hi)_(threshold|trained_margin)_mv|er
                           r"eye_height_mv|eye_width_ui|trained_margin_mv|energy_pj_per_bit|power_total_mw|"
                           r"p[01]_(lo|mid|hi)_code)$")
 MODEL_FIGURES = re.compile(r"^(timeouts|trained|training_cycles|eye_height_mv|pda_eye_height_mv|log10_ser|"
-                           r"per_phase_gain_mv|planted_offset_gain_mv|dac_step_mv|slicer_far_code|"
+                           r"per_phase_gain_mv|planted_offset_gain_mv|dac_step_mv|far_low_code|far_high_code|"
                            r"p[01]_(lo|mid|hi)_(code|margin_mv))$")
 FIGURE_LINE = re.compile(r"^([A-Za-z]\w*) = (\S+)$")
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"

@@ -10,6 +10,7 @@ from ovaleye import link, noise, pam4
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import transfer  # noqa: E402
 
 UI = link.UI
 START = 4e-9
@@ -32,24 +33,40 @@ def flat_pulse(taps):
     return link.Pulse(time, volts)
 
 
-def model_budget(corner, monkeypatch):
+def slicers(memory_mv, kickback_mv, step_mv=0.5):
+    """In-place reads of unit slicers with the given memory bands at the three reads and kickback."""
+    memory = {name: np.array(band) * 1e-3 for name, band in zip(transfer.READS, memory_mv)}
+    unit = tuple(transfer.SlicerTransfer(0.0, 1.0, 1.0) for _ in transfer.SLICERS)
+    return transfer.Transfer(unit, (18, 110), {}, memory, step_mv * 1e-3, kickback_mv * 1e-3)
+
+
+STATIC = np.array(link.LEVELS) * sum(TAPS.values())
+# Phase 0's smallest worst-case sub-eye, whose slicer's band the budget takes
+EYE = int(np.argmin(noise.pda_sub_eyes(flat_pulse(TAPS), START, STATIC, 0.8e-3, lane.JITTER_RMS, lane.JITTER_PEAK)[1]))
+SLICERS = slicers([[2.5, 1.5, 2.5, 0.5, 2.5, 1.5], [2.5, 1.5, 3.0, -0.5, 2.5, 1.5], [1.5, 1.5, 2.5, 0.5, 0.5, 1.5]],
+                  0.017)
+
+
+def model_budget(corner, monkeypatch, reads=SLICERS):
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    static = np.array(link.LEVELS) * sum(TAPS.values())
     phases = [{"thresholds": [-2 * H0, 0.0, 2 * H0]}]
-    return lane.budget(PATTERN, flat_pulse(TAPS), static, START, TRANSFER, phases, 0.8e-3, 74e-12)
+    found = lane.slicer_runs(reads)
+    return lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, phases, 0.8e-3, 74e-12,
+                       kickback=found.kickback, memory=found.memory[:3])
 
 
 def test_model_budget_of_known_cursors(monkeypatch):
     progress("h0 80 mV, h-1 2, h1 12, h2 -4, h3 1 mV, 4 mV step, 0.8 mV rms, at tt")
     budgets = model_budget("tt", monkeypatch)
     voltage = {item.name: item.value for item in budgets["voltage"]}
+    band = max(SLICERS.memory[name][EYE] for name in transfer.READS) * 1e3 + 1.0
     assert voltage["ISI of h1, worst case"] == pytest.approx(-72.0)
     assert voltage["DAC step, half a step"] == pytest.approx(-4.0)
-    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (1.5 + 0.017))
+    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (band / 2 + 0.017))
     assert voltage["Jitter"] == pytest.approx(0.0, abs=1e-9)
 
     # Check the left line against the hand sum: 2 h0 less 6 sum |h_k|, the threshold errors and 14 sigma
-    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (1.5 + 0.017) - 11.2)
+    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (band / 2 + 0.017) - 11.2)
 
     # Check the clock path residual: 500 ps bisected eight times, half the last interval
     timing = {item.name: item.value for item in budgets["timing"]}
@@ -59,23 +76,43 @@ def test_model_budget_of_known_cursors(monkeypatch):
                                                         - 25.0 - 74.0 - 24.0 - 500.0 / 512)
 
 
-@pytest.mark.parametrize("corner, error_mv", [("tt", 1.5 + 0.017), ("ss_hot", 0.5 + 0.010), ("ff_cold", 2.25 + 1.05),
-                                             ("nokit_corner", 2.25 + 1.05)])
-def test_threshold_error_follows_the_corner(corner, error_mv, monkeypatch):
-    progress(f"memory and kickback at {corner}")
-    budgets = model_budget(corner, monkeypatch)
+def bands_with(read, slicer, widest):
+    """Bands of 1 mV at every read but widest at one slicer of one read."""
+    bands = [[1.0] * 6 for _ in transfer.READS]
+    bands[read][slicer] = widest
+    return bands
+
+
+# The widest band on the budget's own slicer at the first and last read, on a phase 1 slicer,
+# and nowhere (every read one step short, so one step is taken); each band gets two 0.5 mV steps
+@pytest.mark.parametrize("memory_mv, kickback_mv, error_mv", [
+    (bands_with(0, EYE, 4.5), 1.05, 2.75 + 1.05),
+    (bands_with(2, EYE, 4.5), 0.2, 2.75 + 0.2),
+    (bands_with(2, 3 + EYE, 4.5), 0.2, 1.0 + 0.2),
+    ([[-0.5] * 6, [-0.5] * 6, [-0.5] * 6], 14.6, 0.25 + 14.6),
+])
+def test_threshold_error_follows_the_in_place_reads(memory_mv, kickback_mv, error_mv, monkeypatch):
+    progress(f"memory bands {memory_mv} mV, kickback {kickback_mv} mV")
+    budgets = model_budget("tt", monkeypatch, slicers(memory_mv, kickback_mv))
     values = {item.name: item.value for item in budgets["voltage"]}
     assert values["Slicer memory and kickback"] == pytest.approx(-2 * error_mv)
 
 
-def test_given_kickback_replaces_the_stated_one(monkeypatch):
-    progress("running less stopped of 0.7 mV")
+def test_budget_without_the_in_place_reads_fails(monkeypatch):
+    progress("no memory band or kickback")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    static = np.array(link.LEVELS) * sum(TAPS.values())
-    budgets = lane.budget(PATTERN, flat_pulse(TAPS), static, START, TRANSFER, [{"thresholds": [-2 * H0, 0.0, 2 * H0]}],
-                          0.8e-3, 74e-12, kickback=0.7e-3, clock_path=3e-12)
+    with pytest.raises(lane.Failure, match="memory band"):
+        lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, [{"thresholds": [-2 * H0, 0.0, 2 * H0]}],
+                    0.8e-3, 74e-12)
+
+
+def test_given_clock_path_replaces_the_bisection(monkeypatch):
+    progress("clock path residual of 3 ps given")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    budgets = lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, [{"thresholds": [-2 * H0, 0.0, 2 * H0]}],
+                          0.8e-3, 74e-12, kickback=0.7e-3, memory=[0.0] * 3, clock_path=3e-12)
     names = {item.name: item.value for item in budgets["voltage"] + budgets["timing"]}
-    assert names["Kickback, running less stopped"] == pytest.approx(-1.4)
+    assert names["Slicer memory and kickback"] == pytest.approx(-1.4)
     assert names["Clock path residual"] == pytest.approx(-3.0)
 
 
@@ -113,4 +150,4 @@ def test_own_slicer_step_and_memory(own, other, monkeypatch):
     assert names["Slicer memory and kickback"] == pytest.approx(-2 * (own[1] / 2 + 0.2e-3) * 1e3)
     progress(f"sub-eye {eye}: its own {own[0] * 1e3:.0f} mV step and {own[1] * 1e3:.0f} mV band")
     with pytest.raises(lane.Failure):
-        lane.budget(PATTERN, pulse, static, START, rows[:2], phases, 0.8e-3, 74e-12)
+        lane.budget(PATTERN, pulse, static, START, rows[:2], phases, 0.8e-3, 74e-12, kickback=0.2e-3, memory=bands)

@@ -295,9 +295,9 @@ def test_threshold_and_power_figures_in_their_cells(tree):
     assert dac["ff_cold"]["Step per code"] == "3.91 mV"
 
     gain = table(written(documents, "doc/datasheet.md", "slicer-gain"), "| Corner |")
-    assert gain["tt"]["Slicer gain, six slicers"] == "1.05 to 1.17"
+    assert gain["tt"]["Slicer gain below code 64, six slicers"] == "1.05 to 1.17"
     assert (gain["ss_hot"]["Mean"], gain["ss_hot"]["Threshold step per code"]) == ("1.21", "4.84 mV")
-    assert gain["ff_cold"]["Slicer gain, six slicers"] == "0.98 to 1.10"
+    assert gain["ff_cold"]["Slicer gain below code 64, six slicers"] == "0.98 to 1.10"
 
     power = table(written(documents, "doc/datasheet.md", "power"), "| Block (supply) |")
     progress(f"{len(power)} power rows")
@@ -369,8 +369,8 @@ def test_gain_span_in_either_order(tree, order):
     path.write_text("\n".join(lines) + "\n")
     generate(run, documents)
     gain = table(written(documents, "doc/datasheet.md", "slicer-gain"), "| Corner |")
-    assert (gain["tt"]["Slicer gain, six slicers"], gain["tt"]["Mean"]) == ("1.00 to 1.50", "1.25")
-    assert gain["ss_hot"]["Slicer gain, six slicers"] == "1.18 to 1.26"
+    assert (gain["tt"]["Slicer gain below code 64, six slicers"], gain["tt"]["Mean"]) == ("1.00 to 1.50", "1.25")
+    assert gain["ss_hot"]["Slicer gain below code 64, six slicers"] == "1.18 to 1.26"
 
 
 def test_sub_eye_named_per_corner(tree):

@@ -14,7 +14,8 @@ class InPlace(NamedTuple):
     """Six slicers as measured in place, p0 lo, mid, hi, then p1 lo, mid, hi.
 
     memory is each slicer's band (threshold after a high decision less after a low one) and
-    kickback the largest change of a threshold between the other phase clocked and stopped, in V.
+    kickback the largest change of a threshold between the other phase clocked and stopped, in V,
+    or None where the reads with a phase held low were not made.
     """
 
     transfers: tuple
@@ -29,9 +30,12 @@ def checked(runs):
     memory = np.asarray(runs.memory, dtype=float)
     if len(transfers) != SLICER_COUNT or memory.shape != (SLICER_COUNT,) or not np.all(np.isfinite(memory)):
         raise ValueError(f"need {SLICER_COUNT} transfers and memory bands, got {len(transfers)} and {memory.shape}")
-    if not np.isfinite(runs.kickback) or runs.kickback < 0:
-        raise ValueError(f"kickback {runs.kickback!r} must be finite and not negative")
-    return InPlace(transfers, tuple(runs.far_codes), tuple(float(band) for band in memory), float(runs.kickback))
+    kickback = runs.kickback
+    if kickback is not None:
+        if not np.isfinite(kickback) or kickback < 0:
+            raise ValueError(f"kickback {kickback!r} must be finite and not negative")
+        kickback = float(kickback)
+    return InPlace(transfers, tuple(runs.far_codes), tuple(float(band) for band in memory), kickback)
 
 
 def from_far_run(dac, offsets, far, memory, kickback):
