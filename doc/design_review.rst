@@ -130,27 +130,15 @@ yet* and stands in ``signoff/pending``.
      - One phase's slicer reset kicks the shared CTLE output while the other samples.
      - minor
      - Each slicer's threshold is measured in place with the other phase running.
-     - Bench ``kickback`` (``benches/kickback.py``) runs the in-place offset deck
-       ``benches/blocks/slicer_offsets.sp`` three times at each corner, with both phases
-       clocked and with each phase's clock held low through its 50 ohm source. The deck holds
-       the extracted CTLE and the schematic slicers, DACs, clkbuf and clkdiv4 with the lane's
-       fixed offsets. Its ramp moves the slicer pins by about 2.1 mV a step, so a slicer whose
-       threshold moved by 0.5 mV or more is read again on a ramp four times finer about its
-       own flip, with the other phase running and stopped. The bench prints each slicer's
-       threshold at code 64 running less stopped (``kickback.kickback_p0_lo_mv`` and so on)
-       and the largest magnitude (``kickback.kickback_mv``), which row ``kickback`` holds
-       under 2 mV. It runs on its own, once per corner, because in the model bench it would
-       also run in the lane bench, twice per corner and on the lane's critical path. In the
-       CI run of commit becbac1 no decision changed at tt, and at ss_hot and ff_cold one
-       slicer each (p0 mid and p1 mid) moved by one coarse step and was read again on the fine
-       ramp. The row gives the largest change at each corner. At ff_cold p1 mid also read
-       1.05 mV on a fine ramp placed 1.9 mV higher at the CTLE input in a run by hand, so
-       phase 0 moves it by 0.5 to 1 mV.
-       A study run by hand at tt, which is not signed off, removed the lane's offsets so that
-       all six flips fit a ramp with a step of 0.53 mV. There the middle of each threshold
-       moved by at most 0.012 mV, and phase 0's band between its thresholds after a high and
-       after a low decision widened from 1.5 to 2.6 mV with phase 1 stopped. Thresholds at
-       the outer codes were not run with a phase stopped.
+     - The model bench reads every slicer's threshold in place (``benches/transfer.py`` on
+       ``benches/blocks/slicer_offsets.sp``: the extracted CTLE and the schematic slicers, DACs
+       and clkbuf with the lane's fixed offsets) at code 64 and at the codes nearest 170 mV of
+       DAC either side, with both phases clocked and with each phase's clock held low through
+       its 50 ohm source, every slicer on a ramp of about 0.5 mV a step. It prints each move
+       (``model.kickback_zero_p0_lo_mv`` and so on) and the largest (``model.kickback_mv``),
+       which row ``kickback`` holds at 2 mV at every corner, and takes the kickback and each
+       slicer's memory band into its budget and margins. Until the far codes were read, the
+       row read code 64 only and missed the coupling of finding 52.
    * - 11
      - The CPU budget left out settling, latency, block runs and faults.
      - major
@@ -413,3 +401,66 @@ in ``signoff/pending``.
        ``doc/datasheet.md`` from the sign-off reports, and the other documents refer to them.
        ``tests/test_results.py`` checks it on stored reports, with each figure in its cell and
        a missing report, section, value or marker refused.
+   * - 41
+     - The logic trained every slicer on the mean gain of the six (1.13 to 1.28 at tt), so an
+       outer threshold landed up to about 9 mV from where the logic believed it was, and the
+       model's smallest margin at the logic's codes was 53.7 mV at tt against 66.9 mV with
+       every slicer at its best code.
+     - serious
+     - The model bench reads each slicer's transfer in place (its offset at code 64 and its
+       own gain on each side of it, from flips at the codes nearest 170 mV of DAC either side,
+       each read again on a 0.5 mV ramp), and the training table carries it (``gain_ppm``,
+       ``memory_uv``). The emulator, the model's centring, margins, budget and DAC reach use
+       each slicer's own transfer and memory band.
+     - Row ``logic_margin_steps`` (the bound less the model's margin at the logic's codes, at
+       most two threshold steps, at every corner); ``tests/test_transfer.py``,
+       ``tests/test_emulator_transfer.py`` (unequal gains in both orders, garbled rows
+       refused), ``tests/test_slicers.py`` and ``tests/test_inplace_transfer.py``.
+   * - 42
+     - Nothing showed a mismatch that only per-phase training removes: after calibration the
+       lane's only mismatch left was a 25 ps skew, and the mismatch draws read each block run
+       with a different draw.
+     - serious
+     - Later work: sweep the mismatches that per-phase training removes in the model with the
+       logic trained at each point, run the transistor lane both ways where the shared scheme
+       fails, and make each draw one chip.
+     - *Not covered yet* (``review_42_per_phase_mismatch`` and ``model_draws_one_chip`` in
+       ``signoff/pending``).
+   * - 51
+     - The per-phase figure compared the logic's rounded codes with shared steps chosen by an
+       oracle that knew every slicer's transfer, which no count rule can match.
+     - serious
+     - The model bench compares like with like (``model/ovaleye/per_phase.py``): what
+       per-phase training can buy is the bound less the best shared steps, both chosen knowing
+       every transfer (``per_phase_can_buy_mv``), and what the logic gets is its margin less
+       that at the shared steps that the same count rule finds on both phases' pooled counts
+       (``per_phase_gain_mv``, row ``per_phase_gain``).
+     - ``tests/test_per_phase.py`` (hand-worked margins and steps, either phase order, the
+       memory band in the count, garbled inputs refused); row ``logic_margin_steps``;
+       ``doc/per_phase_thresholds.md``.
+   * - 52
+     - One phase's decisions moved the other's outer thresholds by 13 to 18 mV at tt, while
+       the kickback row read code 64 only, where the move is at most 0.5 mV.
+     - serious
+     - The slicers of a phase reset on the other phase's rising edge, and the rise of their
+       tails puts a common-mode kick of about 15 mV on the CTLE outputs inside that decision.
+       clkbuf gives its slicers a clock whose high time is stretched, so they reset after the
+       other phase has decided, and keeps the plain clock for the demultiplexers and the
+       divider (``doc/phase_coupling.md``).
+     - Row ``kickback``, read by the model bench at code 64 and at both far codes, every
+       slicer on a 0.5 mV ramp with the other phase clocked and held low, at most 2 mV at every
+       corner; ``tests/test_kickback.py``.
+   * - 53
+     - A skew sweep of the model alone never reaches a failing case, because the phases'
+       sub-eye centres differ by under 2 mV from 0 to 100 ps of skew.
+     - serious
+     - Later work, now that the coupling is mended: sweep the gain spread between the paths,
+       the coupling and the kit's mismatch in the clocked decks as well as the model.
+     - *Not covered yet* (``review_53_swept_mismatch`` in ``signoff/pending``).
+   * - 54
+     - Far-code flips were read to one 4.6 mV ramp step, so each gain was known to about
+       1.4 %, more than the difference between the two sides' gains.
+     - major
+     - Each flip is read again on a ramp of about 0.5 mV a step that dwells only about the
+       coarse flips (``benches/transfer.py``), and the memory band is read there too.
+     - Model bench (``fine_step_mv``, ``memory_*_mv``); ``tests/test_inplace_transfer.py``.
