@@ -52,6 +52,10 @@ KNOT = 1.9125e-9
 PERIOD = 1e-9
 
 
+class OutsideWindow(Failure):
+    """A slicer that did not flip, or whose band reached past its window, where a read looked."""
+
+
 def progress(text):
     print(f"transfer: {text}", file=sys.stderr, flush=True)
 
@@ -178,13 +182,13 @@ def read(place, name, ramp, code=DAC_ZERO, stopped=None, codes=None):
             continue
         slicer = f"p{phase}_{level}"
         if f"offset_{slicer}_mv" not in text:
-            raise Failure(f"slicer {slicer} did not flip in {name} ({where}); see {folder / name}.log")
+            raise OutsideWindow(f"slicer {slicer} did not flip in {name} ({where}); see {folder / name}.log")
         flips[index] = figure(text, f"offset_{slicer}_mv") * 1e-3
         memory[index] = figure(text, f"memory_{slicer}_mv") * 1e-3
         low[index], high[index] = (int(figure(text, f"{side}_sample_{slicer}")) for side in ("low", "high"))
         first, last = ramp.windows[phase, level]
         if not (first <= low[index] < last and first < high[index] <= last):
-            raise Failure(f"slicer {slicer} did not flip inside its window of samples {first} to {last} in {name} "
+            raise OutsideWindow(f"slicer {slicer} did not flip inside its window of samples {first} to {last} in {name} "
                           f"({where}): highest low at sample {low[index]}, lowest high at {high[index]}")
     ends = np.array([figure(text, f"pins_{end}_mv") for end in ("first_p0", "last_p0", "first_p1", "last_p1")]) * 1e-3
     return Read(flips, memory, low, high, ends, ramp.levels)
@@ -279,8 +283,15 @@ def fine(place, name, result, code, band, stopped=None):
     above its lowest high sample, and its step at the pins (V)."""
     gain, _ = pins_gain(result)
     slicers = [slicer for index, slicer in enumerate(SLICERS) if result.low[index] >= 0]
-    intervals = fine_intervals(result, slicers, FINE_ROOM / gain, band / gain)
-    found = read(place, name, dwelling(intervals, FINE_STEP / gain, JUMP / gain), code, stopped)
+    try:
+        intervals = fine_intervals(result, slicers, FINE_ROOM / gain, band / gain)
+        found = read(place, name, dwelling(intervals, FINE_STEP / gain, JUMP / gain), code, stopped)
+    except OutsideWindow as error:
+        # Read once more with room for twice the band where a flip or its band lay outside its
+        # window, as alternating decisions on the fine ramp can widen a band
+        progress(f"{name} again with twice the band: {error}")
+        intervals = fine_intervals(result, slicers, (FINE_ROOM + band) / gain, 2 * band / gain)
+        found = read(place, f"{name}_wide", dwelling(intervals, FINE_STEP / gain, JUMP / gain), code, stopped)
     return found, pins_gain(found)[0] * FINE_STEP / gain
 
 

@@ -33,17 +33,18 @@ class StandIn:
 
     A slicer flips where the pins exceed its offset plus its gain on that side times the DAC
     voltage, plus kick where the other phase's clock is held low, and half its memory band higher
-    after a high decision or lower after a low one (memory at code 64, far_memory elsewhere).
-    Each run's body is kept by name.
+    after a high decision or lower after a low one (memory at code 64, far_memory elsewhere, and
+    fine_memory on the far codes' fine reads where given). Each run's body is kept by name.
     """
 
     def __init__(self, folder, offsets_mv, below, above, kick_mv=(0,) * 6, ctle_gain=0.7, ctle_offset_mv=0.4,
-                 silent=(), far_only=False, memory_mv=(0,) * 6, far_memory_mv=None):
+                 silent=(), far_only=False, memory_mv=(0,) * 6, far_memory_mv=None, fine_memory_mv=None):
         self.folder, self.offsets, self.below, self.above = folder, np.array(offsets_mv) * 1e-3, below, above
         self.kick, self.gain, self.ctle_offset, self.silent = np.array(kick_mv) * 1e-3, ctle_gain, ctle_offset_mv * 1e-3, silent
         self.far_only = far_only
         self.memory = np.array(memory_mv) * 1e-3
         self.far_memory = self.memory if far_memory_mv is None else np.array(far_memory_mv) * 1e-3
+        self.fine_memory = None if fine_memory_mv is None else np.array(fine_memory_mv) * 1e-3
         self.bodies = {}
 
     def levels(self, body):
@@ -67,6 +68,8 @@ class StandIn:
             kicked = not clocks[1 - phase] and (code != 64 or not self.far_only)
             threshold = self.offsets[index] + gain * swing + (self.kick[index] if kicked else 0)
             band = self.memory[index] if code == 64 else self.far_memory[index]
+            if self.fine_memory is not None and code != 64 and "fine" in name:
+                band = self.fine_memory[index]
             high = np.zeros(pins.size, dtype=bool)
             for sample, level in enumerate(pins):
                 high[sample] = level > threshold + (band / 2 if sample and high[sample - 1] else -band / 2)
@@ -218,12 +221,13 @@ def test_a_far_code_outside_the_dac_fails(tmp_path):
 
 @pytest.mark.parametrize("run, slicer", [("slicer_low_fine", "p0_hi"), ("slicer_zero_p0_stopped_fine", "p1_lo")])
 def test_a_fine_read_without_a_flip_stops(tmp_path, run, slicer):
+    # The read is made once more with twice the room, where the slicer stays silent too
     with pytest.raises(Failure) as error:
-        measured(tmp_path, [1.2] * 6, [1.2] * 6, silent={(run, slicer)})
+        measured(tmp_path, [1.2] * 6, [1.2] * 6, silent={(run, slicer), (f"{run}_wide", slicer)})
     progress(str(error.value))
-    assert f"slicer {slicer} did not flip in {run}" in str(error.value)
+    assert f"slicer {slicer} did not flip in {run}_wide" in str(error.value)
     assert re.search(r"code \d+, (both phases clocked|phase 0 held low), ramp of \d+ samples", str(error.value))
-    assert not (tmp_path / f"{run}_wide").exists()
+    assert not (tmp_path / f"{run}_wide_wide").exists()
 
 
 def test_a_coarse_read_without_a_flip_is_widened_once_then_stops(tmp_path):
@@ -353,3 +357,14 @@ def test_the_deck_reads_a_dwelling_ramp(tmp_path, code):
         assert flip == pytest.approx(expected, abs=0.51 if band == 0 else 1.01)
         assert read_band == pytest.approx(-0.5, abs=0.05) if band == 0 else band - 1.5 - 0.05 <= read_band <= band + 0.05
     assert pytest.approx(gain, rel=0.01) == transfer.pins_gain(result)[0]
+
+
+def test_a_band_past_its_fine_window_is_read_once_more_with_twice_the_room(tmp_path):
+    # A band that widens from 1 to 6 mV on the far codes' fine ramps reaches past the first windows
+    result, stand_in = measured(tmp_path, [1.2] * 6, [1.15] * 6, memory_mv=[1.0] * 6, fine_memory_mv=[6.0] * 6)
+    progress(f"runs {sorted(stand_in.bodies)}")
+    assert "slicer_low_fine_wide" in stand_in.bodies
+    assert result.slicers[0].gain_below == pytest.approx(1.2, abs=0.004)
+    assert result.slicers[0].gain_above == pytest.approx(1.15, abs=0.004)
+    with pytest.raises(Failure, match=r"did not flip inside its window .* in slicer_low_fine_wide"):
+        measured(tmp_path / "again", [1.2] * 6, [1.15] * 6, memory_mv=[1.0] * 6, fine_memory_mv=[20.0] * 6)

@@ -54,7 +54,8 @@ def test_each_slicer_is_compared_with_the_other_phase_stopped(tmp_path, monkeypa
 
 
 def test_a_missing_threshold_fails(tmp_path, monkeypatch, capsys):
-    stand_in = StandIn(tmp_path, OFFSETS, [1.2] * 6, [1.2] * 6, silent={("slicer_high_p0_stopped_fine", "p1_mid")})
+    stand_in = StandIn(tmp_path, OFFSETS, [1.2] * 6, [1.2] * 6, silent={("slicer_high_p0_stopped_fine", "p1_mid"),
+                                                                             ("slicer_high_p0_stopped_fine_wide", "p1_mid")})
     code, figures = bench_output(capsys, stand_in)
     progress(f"exit code {code}, figures {sorted(figures)}")
     assert code == 1
