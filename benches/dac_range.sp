@@ -16,7 +16,7 @@ xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
 * Bench clock from 50 ohm, as phase 0 of the offset bench
 vclk0 clk0_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 rclk0 clk0_source clk0 50
-xbuf0 clk0 pclk0 vdd vss clkbuf
+xbuf0 clk0 pclk0 sclk0 vdd vss clkbuf
 
 * Bench inputs, 160 ohm per side, set by the search about the CTLE's own output common mode
 vinp0 in0p_source 0 pwl(0 {vdd - 0.2} 1 {vdd - 0.2})
@@ -59,9 +59,9 @@ vcode20 code2b0 0 {vdd}
 xdac0 code0b6 code0b5 code0b4 code0b3 code0b2 code0b1 code0b0 ibias ref0p ref0n vdd vss thr_dac
 xdac1 code1b6 code1b5 code1b4 code1b3 code1b2 code1b1 code1b0 ibias ref1p ref1n vdd vss thr_dac
 xdac2 code2b6 code2b5 code2b4 code2b3 code2b2 code2b1 code2b0 ibias ref2p ref2n vdd vss thr_dac
-xslice0 in0p in0n ref0p ref0n pclk0 q0 qb0 vdd vss slicer
-xslice1 in1p in1n ref1p ref1n pclk0 q1 qb1 vdd vss slicer
-xslice2 in2p in2n ref2p ref2n pclk0 q2 qb2 vdd vss slicer
+xslice0 in0p in0n ref0p ref0n sclk0 q0 qb0 vdd vss slicer
+xslice1 in1p in1n ref1p ref1n sclk0 q1 qb1 vdd vss slicer
+xslice2 in2p in2n ref2p ref2n sclk0 q2 qb2 vdd vss slicer
 xgray0 q0 qb0 q1 qb1 q2 qb2 msb0 lsb0 vdd vss therm2gray
 
 .control

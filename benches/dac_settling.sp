@@ -40,7 +40,7 @@ xdac code6 code5 code4 code3 code2 code1 code0 ibias refp refn vdd vss thr_dac
 * bench clock from 50 ohm, rising through 50 % at 0.5 ns and every nanosecond after
 vclock clock_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 rclock clock_source clock_in 50
-xbuffer clock_in clk vdd vss clkbuf
+xbuffer clock_in plain_clk clk vdd vss clkbuf
 
 * Slicer input from the CTLE output resistance, held off every final threshold so that each
 * decision and its kickback repeat once the DAC has settled

@@ -20,8 +20,8 @@ vrst rst_src 0 pwl(0 {vdd} 3.2n {vdd} 3.25n 0)
 rrst rst_src rst 50
 
 * Clock buffers and divider
-xbuf0 clk0 pclk0 vdd_clkbuf vss clkbuf
-xbuf1 clk180 pclk1 vdd_clkbuf vss clkbuf
+xbuf0 clk0 pclk0 sclk0 vdd_clkbuf vss clkbuf
+xbuf1 clk180 pclk1 sclk1 vdd_clkbuf vss clkbuf
 xdiv pclk0 pclk1 rst clk250 load0 vdd_div vss clkdiv4
 
 * Slicers as clock loads, inputs held apart so that they decide cleanly
@@ -31,8 +31,8 @@ xdiv pclk0 pclk1 rst clk250 load0 vdd_div vss clkdiv4
 vinp inp 0 1.02
 vinn inn 0 0.98
 vref ref 0 1.0
-xslice0 inp inn ref ref pclk0 slice0 slice0_b vdd_slicer vss slicer m=3
-xslice1 inp inn ref ref pclk1 slice1 slice1_b vdd_slicer vss slicer m=3
+xslice0 inp inn ref ref sclk0 slice0 slice0_b vdd_slicer vss slicer m=3
+xslice1 inp inn ref ref sclk1 slice1 slice1_b vdd_slicer vss slicer m=3
 
 * Thermometer patterns of both phases, 330 ps after each bench edge
 * The msb alternates, so every shift stage toggles on every edge. The lsb repeats every

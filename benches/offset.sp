@@ -18,8 +18,8 @@ vclk0 clk0_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 vclk180 clk180_source 0 pulse(0 {vdd} 1.0n 50p 50p 450p 1n)
 rclk0 clk0_source clk0 50
 rclk180 clk180_source clk180 50
-xbuf0 clk0 pclk0 vdd vss clkbuf
-xbuf1 clk180 pclk1 vdd vss clkbuf
+xbuf0 clk0 pclk0 sclk0 vdd vss clkbuf
+xbuf1 clk180 pclk1 sclk1 vdd vss clkbuf
 
 * Bench inputs, 160 ohm per side at the CTLE output common mode, set by the search
 vinp0 in0p_source 0 pwl(0 {vdd - 0.2} 1 {vdd - 0.2})
@@ -97,18 +97,18 @@ vcode50 code5b0 0 0
 xdac0 code0b6 code0b5 code0b4 code0b3 code0b2 code0b1 code0b0 ibias ref0p ref0n vdd vss thr_dac
 xdac1 code1b6 code1b5 code1b4 code1b3 code1b2 code1b1 code1b0 ibias ref1p ref1n vdd vss thr_dac
 xdac2 code2b6 code2b5 code2b4 code2b3 code2b2 code2b1 code2b0 ibias ref2p ref2n vdd vss thr_dac
-xslice0 in0p in0n ref0p ref0n pclk0 q0 qb0 vdd vss slicer
-xslice1 in1p in1n ref1p ref1n pclk0 q1 qb1 vdd vss slicer
-xslice2 in2p in2n ref2p ref2n pclk0 q2 qb2 vdd vss slicer
+xslice0 in0p in0n ref0p ref0n sclk0 q0 qb0 vdd vss slicer
+xslice1 in1p in1n ref1p ref1n sclk0 q1 qb1 vdd vss slicer
+xslice2 in2p in2n ref2p ref2n sclk0 q2 qb2 vdd vss slicer
 xgray0 q0 qb0 q1 qb1 q2 qb2 msb0 lsb0 vdd vss therm2gray
 
 * Phase 1: DACs and slicers as in rx_phase, loaded by the thermometer-to-Gray gates
 xdac3 code3b6 code3b5 code3b4 code3b3 code3b2 code3b1 code3b0 ibias ref3p ref3n vdd vss thr_dac
 xdac4 code4b6 code4b5 code4b4 code4b3 code4b2 code4b1 code4b0 ibias ref4p ref4n vdd vss thr_dac
 xdac5 code5b6 code5b5 code5b4 code5b3 code5b2 code5b1 code5b0 ibias ref5p ref5n vdd vss thr_dac
-xslice3 in3p in3n ref3p ref3n pclk1 q3 qb3 vdd vss slicer
-xslice4 in4p in4n ref4p ref4n pclk1 q4 qb4 vdd vss slicer
-xslice5 in5p in5n ref5p ref5n pclk1 q5 qb5 vdd vss slicer
+xslice3 in3p in3n ref3p ref3n sclk1 q3 qb3 vdd vss slicer
+xslice4 in4p in4n ref4p ref4n sclk1 q4 qb4 vdd vss slicer
+xslice5 in5p in5n ref5p ref5n sclk1 q5 qb5 vdd vss slicer
 xgray1 q3 qb3 q4 qb4 q5 qb5 msb1 lsb1 vdd vss therm2gray
 
 .control

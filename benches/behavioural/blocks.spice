@@ -6,6 +6,7 @@
 .model sign_logic adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model to_cmos dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 .model buffer_80p d_buffer(rise_delay=80p fall_delay=80p)
+.model stretch_80p d_buffer(rise_delay=80p fall_delay=200p)
 .model buffer_10p d_buffer(rise_delay=10p fall_delay=10p)
 .model xor_10p d_xor(rise_delay=10p fall_delay=10p)
 .model flop_80p d_dff(clk_delay=79p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
@@ -103,10 +104,11 @@ aword3 parallel3 word_logic NULL NULL word3 NULL flop_30p
 aout [word0 word1 word2 word3] [q0 q1 q2 q3] to_cmos
 .ends demux4
 
-.subckt clkbuf in out vdd vss
+.subckt clkbuf in out sout vdd vss
 ain [in] [in_logic] to_logic
 abuffer in_logic out_logic buffer_80p
-aout [out_logic] [out] to_cmos
+astretch in_logic sout_logic stretch_80p
+aout [out_logic sout_logic] [out sout] to_cmos
 .ends clkbuf
 
 .subckt clkdiv4 clk0 clk180 rst clk250 load0 vdd vss

@@ -12,7 +12,7 @@ vclock clock_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 rclock clock_source clock_in 50
 
 * phase clock buffer and its load
-xbuffer clock_in clk vdd vss clkbuf
+xbuffer clock_in clk slicer_clk vdd vss clkbuf
 xdemux0 q0 clk vss vss word0 word1 word2 word3 vdd vss demux4
 xdemux1 qb0 clk vss vss word4 word5 word6 word7 vdd vss demux4
 
@@ -24,9 +24,9 @@ rdatan data_source_n datan 160
 vreference reference 0 {vdd - 0.2}
 
 * three slicers of one phase, the first one measured
-xslicer0 datap datan reference reference clk q0 qb0 vdd vss slicer
-xslicer1 datap datan reference reference clk q1 qb1 vdd vss slicer
-xslicer2 datap datan reference reference clk q2 qb2 vdd vss slicer
+xslicer0 datap datan reference reference slicer_clk q0 qb0 vdd vss slicer
+xslicer1 datap datan reference reference slicer_clk q1 qb1 vdd vss slicer
+xslicer2 datap datan reference reference slicer_clk q2 qb2 vdd vss slicer
 
 .control
 set num_threads=1
@@ -43,7 +43,7 @@ meas tran decision find v(q0) at=3.45n
 let q_time = -1
 meas tran q_time when v(q0)=v(vdd)/2 rise=1 td=2.5n
 let buffer_time = -1
-meas tran buffer_time when v(clk)=v(vdd)/2 rise=3
+meas tran buffer_time when v(slicer_clk)=v(vdd)/2 rise=3
 let half = v(vdd)[0] / 2
 let decided_high = decision gt half
 let timed = (q_time gt 0) and (buffer_time gt 0)
@@ -53,7 +53,7 @@ if decided_high and timed
   echo "clk_to_q_ps = $&clk_to_q_ps"
   echo "clock_buffer_delay_ps = $&buffer_delay_ps"
 else
-  echo "clock_delay: no high decision with the step 200 ps ahead of the edge, or q0 or clk did not rise after it"
+  echo "clock_delay: no high decision with the step 200 ps ahead of the edge, or q0 or slicer_clk did not rise after it"
 end
 
 * Bisect the step time between 100 ps ahead of and 400 ps after the edge.

@@ -11,10 +11,10 @@ vclock clock_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 rclock clock_source clock_in 50
 
 * phase clock buffer and its load
-xbuffer clock_in clk vdd vss clkbuf
+xbuffer clock_in plain_clk clk vdd vss clkbuf
 xgray q0 qb0 q1 qb1 q2 qb2 msb lsb vdd vss therm2gray
-xdemux0 msb clk vss vss word0 word1 word2 word3 vdd vss demux4
-xdemux1 lsb clk vss vss word4 word5 word6 word7 vdd vss demux4
+xdemux0 msb plain_clk vss vss word0 word1 word2 word3 vdd vss demux4
+xdemux1 lsb plain_clk vss vss word4 word5 word6 word7 vdd vss demux4
 
 * input from the CTLE output resistance, half a DAC step above the threshold so that the decision has a sign
 vdatap data_source_p 0 {vdd - 0.2 + offset / 2}

@@ -46,12 +46,12 @@ vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
 * Each phase as rx_phase places its clock buffer, DACs, slicers and thermometer-to-Gray logic.
 * The demultiplexers and the word clock divider are left out, because they only register
 * decisions that are read here at the slicers and would hold most of the deck's devices.
-* Their clock pins stay as a capacitor on the phase clock: without it the faster edge moves
+* Their clock pins stay as a capacitor on the plain phase clock: without it the faster edge moves
 * the far-code flips by a ramp step. The values are the charge that two demux4 and clkdiv4
 * draw per edge at tt (35.5 fF on phase 0, which also clocks the divider's counter, and
 * 27.2 fF on phase 1).
 .subckt phase_slicers inp inn clk ibias vdd vss params: clock_load=0 code_lo=64 code_mid=64 code_hi=64
-xbuf clk pclk vdd vss clkbuf
+xbuf clk pclk slicer_clk vdd vss clkbuf
 cclock_load pclk vss {clock_load}
 xbits_lo lo6 lo5 lo4 lo3 lo2 lo1 lo0 code_bits code={code_lo}
 xbits_mid mid6 mid5 mid4 mid3 mid2 mid1 mid0 code_bits code={code_mid}
@@ -59,9 +59,9 @@ xbits_hi hi6 hi5 hi4 hi3 hi2 hi1 hi0 code_bits code={code_hi}
 xdac_lo lo6 lo5 lo4 lo3 lo2 lo1 lo0 ibias ref_lo_p ref_lo_n vdd vss thr_dac
 xdac_mid mid6 mid5 mid4 mid3 mid2 mid1 mid0 ibias ref_mid_p ref_mid_n vdd vss thr_dac
 xdac_hi hi6 hi5 hi4 hi3 hi2 hi1 hi0 ibias ref_hi_p ref_hi_n vdd vss thr_dac
-xslice_lo inp inn ref_lo_p ref_lo_n pclk q_lo qb_lo vdd vss slicer
-xslice_mid inp inn ref_mid_p ref_mid_n pclk q_mid qb_mid vdd vss slicer
-xslice_hi inp inn ref_hi_p ref_hi_n pclk q_hi qb_hi vdd vss slicer
+xslice_lo inp inn ref_lo_p ref_lo_n slicer_clk q_lo qb_lo vdd vss slicer
+xslice_mid inp inn ref_mid_p ref_mid_n slicer_clk q_mid qb_mid vdd vss slicer
+xslice_hi inp inn ref_hi_p ref_hi_n slicer_clk q_hi qb_hi vdd vss slicer
 xgray q_lo qb_lo q_mid qb_mid q_hi qb_hi gray_msb gray_lsb vdd vss therm2gray
 .ends phase_slicers
 

@@ -8,12 +8,13 @@
 .param offset=0 decides=1
 
 * Clock buffer as an ideal delay
-.subckt clkbuf in out vdd vss
+.subckt clkbuf in out sout vdd vss
 edrive drive vss in vss 2
 rsource drive line 50
 tdelay line vss delayed vss z0=50 td={buffer_delay}
 rload delayed vss 50
 eout out vss delayed vss 1
+esout sout vss delayed vss 1
 .ends clkbuf
 
 .subckt demux4 d clk load clk250 q0 q1 q2 q3 vdd vss

@@ -26,8 +26,9 @@ routp drivep refp 100
 coutp refp vss 1p
 .ends thr_dac
 
-.subckt clkbuf in out vdd vss
+.subckt clkbuf in out sout vdd vss
 eout out vss in vss 1
+esout sout vss in vss 1
 .ends clkbuf
 
 .subckt slicer inp inn refp refn clk q qb vdd vss

@@ -11,12 +11,13 @@
 .param step=4m zero=0.3m buffer_delay=150p gain=0.7 ctle_offset=0 reference_gain=1 ctle_common=1.0
 
 * Clock buffer as an ideal delay
-.subckt clkbuf in out vdd vss
+.subckt clkbuf in out sout vdd vss
 edrive drive vss in vss 2
 rsource drive line 50
 tdelay line vss delayed vss z0=50 td={buffer_delay}
 rload delayed vss 50
 eout out vss delayed vss 1
+esout sout vss delayed vss 1
 .ends clkbuf
 
 .subckt thr_dac code6 code5 code4 code3 code2 code1 code0 ibias refp refn vdd vss

@@ -9,12 +9,13 @@
 .param gm1=0.6m gm2=0.8m gm3=0.7m gm4=0.5m
 
 * Clock buffer as an ideal delay
-.subckt clkbuf in out vdd vss
+.subckt clkbuf in out sout vdd vss
 edrive drive vss in vss 2
 rsource drive line 50
 tdelay line vss delayed vss z0=50 td={buffer_delay}
 rload delayed vss 50
 eout out vss delayed vss {stuck_clock ? 0 : 1}
+esout sout vss delayed vss {stuck_clock ? 0 : 1}
 .ends clkbuf
 
 .subckt therm2gray lo lob mid midb hi hib msb lsb vdd vss

@@ -13,7 +13,7 @@
 | thr_dac | refp - refn = (code - 64) x 4 mV around 1.0 V, first-order settling with 10 ns |
 | therm2gray | msb = mid, lsb = lo xor hi, 33 ps |
 | demux4 | shift, parallel and output registers on clk, load and clk250, 53 ps clock to q |
-| clkbuf | non-inverting, 100 ps |
+| clkbuf | out non-inverting, 100 ps; sout the same with its fall 120 ps later |
 | clkdiv4 | Johnson counter on clk0 held low by rst, clk250 100 ps after clk0, load0 100 ps after clk180 |
 
 The ctle ibias pin is loaded with 25 kohm, so the 20 uA reference sits near 0.5 V as it does on the diode-connected NMOS. The thr_dac ibias pin has only 1 Gohm to vss. The ctle calb pin is not used.
