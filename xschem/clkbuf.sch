@@ -46,7 +46,7 @@ C {lab_pin.sym} 740 170 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 200 0 0 {name=l10 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 740 230 0 0 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 740 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {final stage, about 100 fF of slicers, demux4, divider and wire} 750 240 0 0 0.2 0.2 {}
+T {final stage, kept at the size it had with the slicers on out, so the demux4 and divider edges do not move} 750 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=M4
 l=0.13u
 w=7u
@@ -104,7 +104,7 @@ C {lab_pin.sym} 740 470 0 0 {name=lM7d sig_type=std_logic lab=smid}
 C {lab_pin.sym} 700 500 0 0 {name=lM7g sig_type=std_logic lab=in}
 C {lab_pin.sym} 740 530 0 0 {name=lM7s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 500 0 0 {name=lM7b sig_type=std_logic lab=vss}
-T {sets the rise of sout within 1 ps of out's rise on HEAD at every corner, with the slicers moved off out} 750 540 0 0 0.2 0.2 {}
+T {sets the rise of sout within 1 ps of the rise that out gave with the slicers on it, at every corner} 750 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 500 0 0 {name=M8
 l=0.13u
 w=0.3u
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1000 800 0 0 {name=lM12b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1240 800 0 0 {name=R1 w=0.5e-6 l=2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 770 0 1 {name=lR1a sig_type=std_logic lab=lated}
 C {lab_pin.sym} 1240 830 0 1 {name=lR1b sig_type=std_logic lab=late}
-T {R1 into M6's gate holds the stretch to 94 ps at ff_cold, 118 ps at tt and 138 ps at ss_hot. A delay of inverters alone spreads 1.9 to 1 over the corners and cannot reach 85 ps at ff_cold without starving the precharge at ss_hot. rhigh gets slower at cold, which offsets the fast devices there} 1270 840 0 0 0.2 0.2 {}
+T {R1 into M6's gate holds the stretch to 94 ps at ff_cold, 118 ps at tt and 138 ps at ss_hot. A delay of inverters alone spreads 1.9 to 1 over the corners and cannot reach 85 ps at ff_cold without starving the precharge at ss_hot, while R1's share moved only 29 to 34 ps over the corners} 1270 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1100 0 0 {name=M13
 l=0.13u
 w=8u

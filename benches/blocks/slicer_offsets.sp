@@ -46,10 +46,10 @@ vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
 * Each phase as rx_phase places its clock buffer, DACs, slicers and thermometer-to-Gray logic.
 * The demultiplexers and the word clock divider are left out, because they only register
 * decisions that are read here at the slicers and would hold most of the deck's devices.
-* Their clock pins stay as a capacitor on the plain phase clock: without it the faster edge moves
-* the far-code flips by a ramp step. The values are the charge that two demux4 and clkdiv4
-* draw per edge at tt (35.5 fF on phase 0, which also clocks the divider's counter, and
-* 27.2 fF on phase 1).
+* Their clock pins stay as a capacitor on the plain phase clock, the charge that two demux4 and
+* clkdiv4 draw per edge at tt (35.5 fF on phase 0, which also clocks the divider's counter, and
+* 27.2 fF on phase 1). The slicers run on clkbuf's stretched output, which this load does not
+* reach.
 .subckt phase_slicers inp inn clk ibias vdd vss params: clock_load=0 code_lo=64 code_mid=64 code_hi=64
 xbuf clk pclk slicer_clk vdd vss clkbuf
 cclock_load pclk vss {clock_load}
