@@ -1,8 +1,7 @@
 # Coupling between the phases at far codes
 
 The two half-rate phases share the CTLE outputs eq_p and eq_n. Each phase's clkbuf has two
-outputs: `out`, the plain phase clock that drives its two demux4 and (phase 0) the clkdiv4
-counter, and `sout`, which rises with `out` but falls 94 to 138 ps later and drives only the
+outputs: `out`, the plain phase clock that drives its two demux4 and clkdiv4, and `sout`, which rises with `out` but falls 94 to 138 ps later and drives only the
 phase's three slicers. The late fall keeps each slicer's reset out of the other phase's
 decision. Without it, one phase's slicers moved the other phase's outer thresholds by up to
 17 mV at tt.
