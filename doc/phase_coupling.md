@@ -1,0 +1,136 @@
+# Coupling between the phases at far codes
+
+The two half-rate phases share the CTLE outputs eq_p and eq_n. Each phase's clkbuf has two
+outputs: `out`, the plain phase clock that drives its two demux4 and clkdiv4, and `sout`, which rises with `out` but falls 94 to 138 ps later and drives only the
+phase's three slicers. The late fall keeps each slicer's reset out of the other phase's
+decision. Without it, one phase's slicers moved the other phase's outer thresholds by up to
+17 mV at tt.
+
+## Mechanism
+
+A StrongARM slicer resets when its clock falls. Its PMOS precharge lifts xa and xb to vdd, and
+the tail follows them through the input pair to about 0.65 V. The input devices' gate
+capacitance carries that step onto eq_p and eq_n as a common-mode kick of about +15 mV, which
+the CTLE's loads discharge with a time constant of about 90 ps. With clocks of 50 % duty, a
+phase's falling edge is the other phase's rising edge, so the kick falls inside the other
+phase's decision.
+
+A slicer weighs its signal pair against its reference pair. A common-mode step on the signal
+pair alone changes that pair's share of the tail current and so scales the flip input. The
+threshold therefore moves in proportion to its distance from code 64: with the plain clock the
+kickback row read 0.02 mV at code 64 at tt, and the far codes (18 and 110) read 15 to 17 mV.
+The move depends on the measured slicer's own code only, because every slicer lifts its tail at
+reset whatever it decided.
+
+## Decisive experiment
+
+Copies of `benches/blocks/slicer_offsets.sp` were run at tt with every DAC at code 18, each
+cutting one path, and phase 1's flips were read on a coarse ramp (2.1 mV a step at the slicer
+pins) with phase 0 clocked and stopped. The copies were not kept.
+
+| Copy of the deck | Move of p1 lo, mid, hi |
+|---|---|
+| as drawn | 14.5, 16.3, 14.6 mV |
+| phase 1's DACs on their own 20 uA reference and diode | 14.5, 16.3, 14.6 mV |
+| phase 1 on its own copy of the CTLE | -2.1, 0.0, 0.0 mV |
+| ideal clamp of the fast common mode on eq_p and eq_n | 4.2, 4.1, 2.1 mV |
+| phase 0's DACs at code 64, phase 1's at code 18 | 14.6, 16.4, 16.8 mV |
+| ideal phase clocks held high 100 ps longer | 0.0, 0.0, 0.0 mV |
+
+The shared bias line carries nothing, and the CTLE outputs carry all of it. Moving the reset
+100 ps after the other phase's edge removes the whole move, and 50 ps leaves about 6 mV at tt.
+
+## First stretch and why it failed
+
+The first fix made clkbuf's only output a NOR of its input and a copy delayed by two small
+inverters, so the slicers, demux4 and clkdiv4 all got the stretched clock. It stretched the
+fall by 98 ps at tt, 135 ps at ss_hot and 71 ps at ff_cold, and it left far-code moves of
+0.94 mV at tt, 0.49 mV at ss_hot and 2.34 mV at ff_cold, where 71 ps was too short. It failed
+the demux bench at ss_hot (demux_words 59 of 80 at both temperatures). The bench releases rst
+at 3.25 ns, which with the stretch fell while pclk0 was still high, so clkdiv4 stepped at the
+release instead of at the next rising edge and every word shifted by one pclk0 period. A longer
+version (146 ps at tt, 204 ps at ss_hot) left the slicers' precharge incomplete at ss_hot.
+
+## Split clock
+
+The plain path of clkbuf (M1 to M4, C1, C2) is unchanged, so demux4 and clkdiv4 see the clock
+edges they had before, and the reset retiming of clkdiv4 needs no change. The stretched path is
+a separate first and final stage:
+
+| Devices | Function | Size |
+|---|---|---|
+| M5, M6 | NOR pull-up, in and late in series | 6 um each |
+| M7, M8 | NOR pull-down by in and by late | 1.7 um, 0.3 um |
+| M9 to M12 | two inverters from in to lated | 1 um and 0.5 um, 1 um and 1 um |
+| R1 | rhigh from lated to late, into M6's gate | 0.5 um by 2 um |
+| M13, M14 | final stage to sout | 8 um (5 fingers), 6 um (3 fingers) |
+| C4 | clock wire to the three slicers | 12 fF |
+
+An inverter delay alone spreads by about 1.9 to 1 between ss_hot and ff_cold, so it cannot
+reach 85 ps at ff_cold without starving the precharge at ss_hot. R1 carries much of the delay,
+and its share moved only 29 to 34 ps over the corners in the sizing runs, so the spread falls to
+about 1.46 to 1. M7 sets the rise of sout within 1 ps of the rise that the plain buffer of commit
+31b951c gave with its full load, and the wide M14 keeps the fall short, because that fall starts the
+precharge.
+
+The edges and the cost below come from a deck of one new clkbuf with three slicers on sout and
+35.5 fF on out, beside one clkbuf of commit 31b951c with the same slicers and load, at each
+corner's temperature (tt 27 C, ss_hot 125 C, ff_cold -40 C). The deck was not kept.
+
+| Corner | Fall of sout after the plain fall | Rise of sout against the plain rise | Added power per clkbuf |
+|---|---|---|---|
+| tt | 118 ps | +0.3 ps | 112 uW |
+| ss_hot | 138 ps | +0.2 ps | 92 uW |
+| ff_cold | 94 ps | +0.3 ps | 126 uW |
+
+The second final stage and its wire cost more than the first fix's 26 uW a buffer. The demux
+bench, whose clkbuf_uw is the average of the two buffers with three slicers on each, reads
+192.6 to 193.1 uW at ss_hot and 240.0 to 243.2 uW at ff_cold before, and 293.9 to 295.0 uW and
+365.9 to 376.5 uW after. At tt the deck's 112 uW a buffer is 224 uW for the lane, about
+4.7 % of its 4.80 mW or 56 fJ a bit.
+
+## Results
+
+Every figure below is from the schematic blocks with the extracted CTLE, run with
+`signoff sim signoff/ovaleye.toml BENCH --corner CORNER --out DIR`. Before is the plain clkbuf
+(the CI run of commit f293bc5 for the rows it holds, commit 6bb3ca4 for the far-code moves, and
+commit 31b951c for the demux power). After is commit 91f278d.
+
+| Row | Corner | Before | After |
+|---|---|---|---|
+| kickback (code 64 only before, code 64 and far codes after) | tt | 0.020 mV | not printed, see below |
+| kickback | ss_hot | 0.009 mV | not printed, see below |
+| kickback | ff_cold | 0.518 mV | 1.228 mV (p0 hi, code 19) |
+| largest move read, code 64 | tt, ss_hot, ff_cold | 0.020, 0.009, 0.518 mV | 0.42, 0.39, 0.57 mV |
+| largest move read, far codes | tt, ss_hot, ff_cold | 17.05 mV at tt | 1.22, 1.51, 1.23 mV |
+| slicer memory and kickback in the budget | ff_cold | 6.60 mV | 6.98 mV |
+| model_eye | ff_cold | 77.192 mV | 77.192 mV |
+| pda_eye_stretch | ff_cold | 32.651 mV | 32.642 mV |
+| demux_crossing | ss_hot, ff_cold | 229.59 to 367.72 ps | 229.53 to 368.26 ps |
+| demux_words | ss_hot, ff_cold | 0 | 0 |
+| dac_settling | ss_hot | 58.634 ns | 58.647 ns |
+| calibration (time-out flag) | tt | 0 | 0 |
+
+The clock-delay deck of the model bench reads 151.5 ps at tt, 200.2 ps at ss_hot and 112.6 ps
+at ff_cold from the bench edge to the decision.
+
+The model bench stops at tt and at ss_hot before it prints kickback_mv, and signoff records the
+kickback row there as not measured. With the stretch, every far-code threshold sits where the
+phase-stopped read put it before, which is up to 17 mV further out. At tt, p0 mid at code 110
+flips at 246.8 mV at the pins, past the end of the bench's coarse ramp (244.9 mV), so the read
+is run again over twice the span. The fine window of p1 mid that this wider ramp gives ends at
+196.2 mV, and a copy of that fine deck which printed every decision shows p1 mid's decisions
+alternating up to 196.7 mV. At ss_hot,
+both far reads are run again over twice the span, and the fine ramp of p0 hi at code 19 with
+phase 1 stopped begins above its flip. Both windows are drawn by benches/transfer.py, whose
+far-code ramps assume slicer gains of 1.04 to 1.34, and which was left unchanged. The far-code
+moves in the table for tt and ss_hot were taken by hand from the fine reads that did finish
+(running flip less the flip with the other phase stopped, as the bench computes it, which gives
+the bench's 1.228 mV at ff_cold). At tt the stopped reads at code 110 did not run, so copies of
+the running fine deck with one phase's clock held low were run by hand. They move the flips by
+-0.08 to 0.46 mV (p1 hi), below the 1.22 mV of p0 hi at code 18. The copy for p1 mid shares the
+window that cut its band, so its -0.03 mV is a rough figure.
+At ss_hot, copies of the running fine decks read the two missing flips the same way: p0 hi at
+code 19 moves by -0.50 mV and p1 mid at code 108 by 0.47 mV. On these copies every slicer's
+move is -0.50 to 0.47 mV, against -1.33 to 1.51 mV from the bench's own stopped ramps, so reads
+on different ramps of the same slicer agree within about 1 mV.
