@@ -24,12 +24,13 @@ READS = ("zero", "low", "high")
 FAR_DAC = 0.17
 
 # Coarse ramps of 32 samples: about code 64 over +-48 mV at the CTLE input, and at a far code
-# about the flips that each slicer's offset and a gain of 1.19 predict, with room for gains
-# 0.15 either side (1.07 to 1.31 over the corners)
+# about the flips that each slicer's offset and a gain of 1.25 predict, with room for gains 0.2
+# either side (1.07 to 1.31 over the corners on 50 % slicer clocks, 1.23 to 1.31 at tt on the
+# stretched slicer clock)
 SAMPLES = 32
 SPAN = 0.048
-SLICER_GAIN_GUESS = 1.19
-GAIN_ROOM = 0.15
+SLICER_GAIN_GUESS = 1.25
+GAIN_ROOM = 0.2
 
 # Fine reads at the slicer pins: the step, the room either side of a coarse read's bracket and
 # the largest step between two fine windows. A window also reaches a band above the coarse
