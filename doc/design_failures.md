@@ -301,8 +301,7 @@ Read at code 64 and at the codes nearest 170 mV of DAC either side (18 and 110 a
 slicer on a 0.5 mV ramp, holding phase 0's clock low moves phase 1's far-code thresholds by 15.4
 to 16.7 mV and holding phase 1's low moves phase 0's by 5.1 to 7.3 mV, and at code 64 a
 threshold moves by up to 0.61 mV (kickback bench at tt, schematic slicers and extracted CTLE).
-The bench and the model's budget now read all three codes. The coupling itself is not mended
-yet, so row `kickback` fails (`signoff/pending`).
+The model bench and its budget now read all three codes, and row `kickback` is read there.
 
 **Fine windows missed the memory band.** The first fine reads reached 1 mV past the samples
 that bound each coarse flip and stopped on p0 lo at code 64, whose decisions alternated 1.2 mV
@@ -317,3 +316,29 @@ ramp, stopped on the same slicer, whose band was wider where its decisions alter
 fine ramp. Each fine window now reaches the further of that sample and a band guess above the
 lowest high sample (6 mV at code 64, then the widest band read there and 2 mV), and the budget
 adds two fine steps to the widest band read.
+
+## Per-slicer training and the coupling between the phases
+
+**Every slicer trained on the mean gain.** The training table gave all six slicers the mean of
+their gains (1.13 to 1.28 at tt), so an outer threshold landed up to about 9 mV from where the
+logic believed it was, and the model's smallest margin at the logic's codes was 53.7 mV at tt
+against 66.9 mV with every slicer at its best code. The table now carries each slicer's offset,
+its own gain on each side of code 64 and its memory band, and the emulator and the model place
+every threshold from them (`logic_margin_steps`).
+
+**One phase's reset inside the other's decision.** With every DAC at a far code, holding one
+phase's clock low moved the other phase's thresholds by 15 to 17 mV at tt. A phase's slicers
+reset on the other phase's rising edge, and the rise of their tails puts a common-mode kick of
+about 15 mV on the CTLE outputs, which scales a threshold in proportion to its distance from
+code 64. Stretching the phase clock's high time for every block moved the divider's first
+count at ss_hot, because rst was then released while pclk0 was high, and the demux words shifted.
+clkbuf now gives the slicers a stretched clock of their own and keeps the plain clock for demux4
+and clkdiv4 (`doc/phase_coupling.md`). At ss_hot 2.5 mV is left against the 2 mV row.
+
+**Fine windows too narrow on the stretched clock.** With the stretch, every far-code flip moved
+out by up to 17 mV and the gains rose to 1.23 to 1.31 at tt. p0 mid at code 110 flipped past the
+coarse ramp, and on the widened ramp p1 mid's decisions alternated past its fine window, which
+stopped the model bench at tt and ss_hot. The coarse far ramps now assume a gain of 1.25 with 0.2
+of room, and a fine read whose flip or band falls outside its window is run once more with room
+for twice the band before the bench stops.
+

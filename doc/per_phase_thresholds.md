@@ -1,112 +1,109 @@
 # Per-phase thresholds
 
 Each phase trains its own three thresholds, so a difference between the two interleaved paths
-is trained out instead of averaged. The model bench gives two figures for what that buys, and
-each must be read for what it measures.
-
-| Figure | What it compares the per-phase codes with |
-|---|---|
-| `model.per_phase_gain_mv` (row `per_phase_gain`) | each slicer's calibrated zero plus one centring step per level, shared by the two phases |
-| `model.absolute_codes_gain_mv` | one absolute code set for both phases, which leaves the calibrated zeros out |
-
-The first is the comparison with the scheme that per-phase training replaces. The second is a
-demonstration of the planted slicer offsets below. Those offsets are corrected by calibration
-in either scheme, so this figure shows their size and not a gain of the design.
+is trained out instead of averaged. Every slicer is trained and judged on its own transfer: its
+offset (the input at which it flips with its DAC at code 64) and its own gain on each side of
+code 64, read in place by the model bench (`benches/transfer.py`), with its memory band. A
+slicer decides high when its input exceeds offset + gain × (DAC(code) - DAC(64)), with the gain
+of the side the code lies on, and its threshold moves by half its band toward its previous
+decision. The training table carries all of it (`gain_ppm`, `memory_uv`), and the logic's
+emulator, the model's centring, margins and budget use the same transfer.
 
 ## Fixed slicer offsets
 
 The offsets are set in the lane deck by shifting the threshold voltage (delvto) of one input
 device of each slicer, so the schematic is untouched. The mid slicers, whose sub-eye is the
-smallest, differ most between the phases. The model bench measures every offset in place
-(`benches/blocks/slicer_offsets.sp`: CTLE, both phases' clock buffers, DACs, slicers and Gray
-logic, codes at 64, a slow input ramp read at each slicer) with the same shifts, and the logic
-calibrates and centres around them on the model. The table gives the offsets that the model bench
-read in the CI run of commit f293bc5.
+smallest, differ most between the phases. The model bench reads every slicer in place with the
+same shifts (`benches/blocks/slicer_offsets.sp`: the extracted CTLE, both phases' clock
+buffers, DACs, slicers and Gray logic, with both phases clocked), at code 64 and at the codes
+nearest 170 mV of DAC either side, each flip again on a ramp of about 0.5 mV a step at the
+slicer pins. The table gives each slicer's transfer and memory band as the model bench read them
+at commit 4f11c07 (`signoff sim -j 3 signoff/ovaleye.toml model --corner tt,ss_hot,ff_cold`,
+schematic blocks and extracted CTLE). The band is the widest read plus two fine steps, because
+a ramp reads a band about two steps short, and one step where the decisions did not alternate.
 
-| Slicer | Shift | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| p0 lo | xm1 +8 mV | +7.46 mV | +7.42 mV | +7.42 mV |
-| p0 mid | xm1 +27 mV | +26.30 mV | +25.65 mV | +26.61 mV |
-| p0 hi | xm2 +6 mV | -7.20 mV | -6.76 mV | -7.51 mV |
-| p1 lo | xm2 +10 mV | -10.27 mV | -9.74 mV | -10.66 mV |
-| p1 mid | xm2 +24 mV | -24.92 mV | -23.92 mV | -23.47 mV |
-| p1 hi | xm1 +5 mV | +4.39 mV | +4.43 mV | +4.30 mV |
+| Slicer | Shift | Offset, tt / ss_hot / ff_cold | Gain below and above code 64, tt | ss_hot | ff_cold | Memory band, tt / ss_hot / ff_cold |
+|---|---|---|---|---|---|---|
+| p0 lo | xm1 +8 mV | +7.43 / +9.89 / +7.69 mV | 1.240, 1.246 | 1.311, 1.325 | 1.192, 1.191 | 3.5 / 0.5 / 4.5 mV |
+| p0 mid | xm1 +27 mV | +27.13 / +28.97 / +27.54 mV | 1.308, 1.308 | 1.384, 1.400 | 1.249, 1.249 | 3.5 / 0.5 / 5.4 mV |
+| p0 hi | xm2 +6 mV | -6.55 / -4.54 / -6.33 mV | 1.234, 1.233 | 1.304, 1.318 | 1.187, 1.182 | 3.5 / 0.5 / 5.5 mV |
+| p1 lo | xm2 +10 mV | -10.27 / -8.26 / -10.08 mV | 1.249, 1.248 | 1.315, 1.330 | 1.195, 1.193 | 3.5 / 0.5 / 5.6 mV |
+| p1 mid | xm2 +24 mV | -24.91 / -22.43 / -24.51 mV | 1.291, 1.293 | 1.359, 1.384 | 1.233, 1.230 | 4.5 / 0.5 / 5.6 mV |
+| p1 hi | xm1 +5 mV | +4.71 / +7.17 / +4.96 mV | 1.231, 1.234 | 1.299, 1.312 | 1.177, 1.182 | 3.5 / 0.5 / 5.6 mV |
 
 xm1 takes inp and xm2 takes inn, so a shift of xm1 gives a positive offset and a shift of xm2 a
-negative one. The mid offsets of about +26 and -24 mV lie a little beyond the kit's 3-sigma of
-about 23 mV for the input pair. They are that large because at ss_hot a code moves a slicer's
-flip input by 4.83 mV, not the DAC's 3.82 mV (the slicer gain in the datasheet), and the two
-mid codes must still differ by 10 steps there.
+negative one. The mid offsets of about +27 and -25 mV lie a little beyond the kit's 3-sigma of
+about 23 mV for the input pair, so that the two mid codes differ by at least 10 steps at every
+corner. The six gains now lie within 0.08 of each other at each corner, and the two sides of a
+slicer within 0.025. Before the slicers' reset was moved out of the other phase's decision
+(`doc/phase_coupling.md`), phase 1's gains were 1.14 to 1.19 against phase 0's 1.19 to 1.26 at
+tt, and the logic trained every slicer on their mean.
 
 ## Trained codes
 
-The logic's codes and zeros on the model, from `signoff sim signoff/ovaleye.toml model --corner
-tt,ss_hot,ff_cold` in the CI run of commit f293bc5, with the CTLE extracted. Each code equals the model's
-own count-rule centring, and the lane bench trains the same codes because it runs the same
-model first.
+The logic's codes and zeros on the model, from the same runs. Each code equals the model's own
+count-rule centring, and the lane bench trains the same codes because it runs the same model
+first.
 
 | Corner | p0 lo | p0 mid | p0 hi | p1 lo | p1 mid | p1 hi | mid difference |
 |---|---|---|---|---|---|---|---|
-| tt | 23 | 58 | 104 | 27 | 69 | 101 | 11 steps |
-| ss_hot | 25 | 58 | 102 | 28 | 68 | 100 | 10 steps |
-| ff_cold | 23 | 58 | 105 | 27 | 70 | 102 | 12 steps |
+| tt | 25 | 58 | 103 | 29 | 69 | 101 | 11 steps |
+| ss_hot | 26 | 58 | 100 | 29 | 68 | 98 | 10 steps |
+| ff_cold | 25 | 58 | 103 | 29 | 70 | 100 | 12 steps |
 
 | Corner | Zeros p0 lo, mid, hi | Zeros p1 lo, mid, hi |
 |---|---|---|
-| tt | 62, 57, 65 | 66, 69, 63 |
-| ss_hot | 62, 58, 65 | 66, 69, 63 |
-| ff_cold | 62, 57, 66 | 66, 69, 63 |
+| tt | 62, 58, 65 | 66, 69, 62 |
+| ss_hot | 62, 58, 64 | 65, 68, 62 |
+| ff_cold | 62, 57, 65 | 66, 69, 62 |
 
 Note that a positive offset moves a code down, because the slicer then needs a lower DAC
 voltage to flip at the same input.
 
-## Per-phase codes against calibrated zeros
+## What per-phase training buys
 
-The margins are taken on the model's noiseless samples of each phase, with phase 1 sampled 25
-ps after phase 0 would be, as the bench clocks place it. A slicer's threshold at a code is its
-in-place offset plus its own gain (`gain_p*_*`, its gain below code 64 from the in-place transfer
-runs) times the DAC voltage from code 64. The offsets are read in place with both phases clocked, so they hold the kickback,
-and phase 1's samples hold the clock skew. The gain spread, kickback and skew that calibration
-leaves are therefore all in the figure.
+Calibration removes each slicer's offset in either scheme, so per-phase training is judged
+against the scheme that it replaces: each slicer's calibrated zero plus one centring step per
+level, shared by the two phases. The margins are taken on the model's noiseless samples of
+each phase, with phase 1 sampled 25 ps after phase 0 would be, as the bench clocks place it. A
+margin is twice the distance from a slicer's threshold to the nearer worst sample of its
+sub-eye, less the slicer's memory band, and each figure is the smallest over the six slicers.
+Like is compared with like (`model/ovaleye/per_phase.py`):
 
-The per-phase side takes the logic's trained codes. The baseline takes each slicer's zero
-(`p{phase}_{name}_zero`, as the logic calibrated it) plus one step per level that is shared
-by the two phases. Every step that keeps both codes inside the DAC is tried, and the one with
-the largest smaller margin is kept (the lower one on a tie). The bench prints these figures:
-
-| Figure | Meaning |
+| Figure | What it is |
 |---|---|
-| `per_phase_margin_mv` | smallest margin at the logic's codes |
-| `zero_baseline_margin_mv` | smallest margin at the zeros plus the best shared steps |
-| `zero_baseline_lo_step`, `_mid_step`, `_hi_step` | those steps, in codes |
-| `per_phase_bound_margin_mv` | smallest margin with every slicer at the code that centres it best |
-| `per_phase_gain_mv` | `per_phase_margin_mv` less `zero_baseline_margin_mv`, positive where per-phase centring wins |
+| `per_phase_bound_margin_mv` | every slicer at the code that centres it best |
+| `best_shared_margin_mv` | the zeros plus the shared steps with the largest margin, chosen knowing every slicer's transfer |
+| `per_phase_can_buy_mv` | the bound less the best shared steps: what per-phase training can buy |
+| `per_phase_margin_mv` | the logic's per-phase codes (`eye_at_codes_mv` is the same figure) |
+| `counted_shared_margin_mv` | the zeros plus the shared steps that the logic's count rule finds on both phases' counts added, against twice the target |
+| `per_phase_gain_mv` | the logic's codes less the counted shared steps: what the logic gets (row `per_phase_gain`) |
+| `logic_shortfall_steps` | the bound less the logic's margin, in threshold steps of the largest slicer gain times the DAC's mean step (row `logic_margin_steps`, at most 2) |
 
-Note that the baseline's steps are chosen knowing each slicer's gain, so they are the best that
-such a scheme can reach. The runs below trained on a table that gave every slicer the mean gain
-of the six (`slicer_gain_spread` in `signoff/pending`), so their outer codes missed their
-centres by the gain error times the distance from the zero. The bound is what per-phase
-training reaches with each slicer's own gain, which the training table now carries.
+From the same runs:
 
-With the planted offsets, from `signoff sim signoff/ovaleye.toml model --corner
-tt,ss_hot,ff_cold` in the CI run of commit f293bc5:
+| Corner | Bound | Best shared | Can buy | Logic's codes | Counted shared | Logic gets | Shortfall | Threshold step |
+|---|---|---|---|---|---|---|---|---|
+| tt | 62.29 mV | 62.29 mV | 0.00 mV | 62.29 mV | 62.29 mV | 0.00 mV | 0.00 steps | 4.81 mV |
+| ss_hot | 64.37 mV | 64.37 mV | 0.00 mV | 64.37 mV | 64.37 mV | 0.00 mV | 0.00 steps | 5.35 mV |
+| ff_cold | 70.02 mV | 70.02 mV | 0.00 mV | 70.02 mV | 70.02 mV | 0.00 mV | 0.00 steps | 4.45 mV |
 
-| Corner | Per-phase codes | Zeros plus shared steps | Steps lo, mid, hi | Best code for every slicer |
-|---|---|---|---|---|
-| tt | 53.7 mV | 64.5 mV | -39, 1, 40 | 66.9 mV |
-| ss_hot | 60.7 mV | 60.7 mV | -38, 0, 38 | 61.3 mV |
-| ff_cold | 70.4 mV | 71.9 mV | -39, 1, 40 | 74.8 mV |
+| Corner | Best shared steps lo, mid, hi | Counted shared steps lo, mid, hi |
+|---|---|---|
+| tt | -37, 0, 38 | -37, 0, 38 |
+| ss_hot | -36, 0, 37 | -36, 0, 36 |
+| ff_cold | -37, 1, 38 | -37, 1, 38 |
 
-Their difference, `per_phase_gain_mv`, is the per-phase row (`per_phase_gain`) of the results
-table in `README.md`. At tt the logic set p1 hi at code 101, one below the 102 of the CI run of
-commit becbac1, which ran before the DAC decks took the lane's bias. The logic centres on the
-mean gain of 1.195, while p1 hi's own gain is 1.133, so at 38 codes above its zero and 3.68 mV a
-code its threshold lies about 8.7 mV below where the training table puts it. The baseline's
-shared steps are chosen at each slicer's own gain, so per-phase training loses 10.7 mV to it
-there. Without the planted offsets and without mismatch (the plain tt run of `make
-per-phase-draws` on commit 7ac8c63) the figure is -1.3 mV, with 64.8, 66.1 and 67.7 mV in the three columns.
+On this lane, per-phase training buys nothing that the shared scheme does not reach, and the
+logic reaches its bound at every corner. The smallest margin is a mid slicer's at every corner
+(p1 mid at tt and ss_hot, p0 mid at ff_cold), and the mid slicers' per-phase codes are their
+zeros plus one shared step (0 at tt and ss_hot, 1 at ff_cold), so the two schemes place them
+alike. The outer slicers' margins exceed the smallest by 1.4 to 13 mV. With the plain slicer clock and the
+mean gain, the CI run of commit f293bc5 gave -10.7, -0.0 and -1.5 mV against an oracle's
+shared steps. A mismatch that only per-phase training removes has not been shown
+(`review_42_per_phase_mismatch` and `review_53_swept_mismatch` in `signoff/pending`).
 
-### Mismatch draws
+## Mismatch draws
 
 `make per-phase-draws` runs the model bench at tt on ten fixed-seed draws of the kit's
 mismatch (`signoff sim signoff/ovaleye.toml model --corner tt --samples 10`, two at a time).
@@ -123,7 +120,9 @@ transfer runs read. Note that each block run of a draw draws its own mismatch,
 because its deck holds other instances (`model_draws_one_chip` in `signoff/pending`).
 
 The record below is the run of `make per-phase-draws` on commit 7ac8c63 (tt, extracted CTLE,
-the DAC decks on the lane's bias). In draws 2, 3 and 10 a slicer's mismatch offset lay beyond
+the DAC decks on the lane's bias). It was made with the earlier comparison, every slicer on the
+mean gain and the shared steps chosen by an oracle, and with the plain slicer clock, and it has
+not been run again since; `make per-phase-draws` now prints the figures of the table above. In draws 2, 3 and 10 a slicer's mismatch offset lay beyond
 the in-place offset deck's first ramp of about 33 mV either way at the slicer pins, and in draw
 6 the clock-delay deck's slicer had an offset beyond its 20 mV data step, so the model ran those
 decks once more over twice the span and with a step four times as large, as it does for any
@@ -165,23 +164,17 @@ much, but the mid sub-eye is smaller and sets the smallest margin.
 
 ## Codes exchanged
 
-From the same three runs as the table of per-phase codes against zeros:
+From the same three runs:
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Smallest threshold margin with each phase's own codes, mean gain | 63.2 mV | 60.5 mV | 75.3 mV | model (`model.eye_at_codes_mv`) |
-| The same with the two phases' codes exchanged | -33.4 mV | -35.8 mV | -21.5 mV | model (`model.exchanged_eye_mv`) |
-| Per-phase codes against one absolute code set (planted-offset demonstration) | 44.5 mV | 47.4 mV | 48.9 mV | model (`model.absolute_codes_gain_mv`) |
-tt gain -10.745 step 3.6809 4.3998
-ss_hot gain -0.008 step 3.8197 4.8315
-ff_cold gain -1.519 step 3.5602 4.0359
+| Smallest threshold margin with each phase's own codes | 62.3 mV | 64.4 mV | 70.0 mV | model (`model.eye_at_codes_mv`) |
+| The same with the two phases' codes exchanged | -42.1 mV | -37.6 mV | -33.4 mV | model (`model.exchanged_eye_mv`) |
 
-A margin is twice the distance from a threshold to the nearer level's worst sample, so a
-negative margin is a closed sub-eye at that threshold. With the codes exchanged, the mid
-slicers sit about 50 mV from their own centres, more than half the 71 mV mid sub-eye.
+A negative margin is a closed sub-eye at that threshold. With the codes exchanged, the mid
+slicers sit about 50 mV from their own centres, more than half the 70 mV mid sub-eye.
 
 The transistor lane at tt run both ways, with the codes that the logic found on the model and
 each slicer's threshold measured in place at its code, is recorded in `doc/trained_margins.md`.
 With the phases' codes exchanged it makes symbol errors and its smallest trained margin is
 negative, while its eye height, which has no threshold in it, hardly moves.
-

@@ -91,46 +91,48 @@ bench, whose clkbuf_uw is the average of the two buffers with three slicers on e
 
 ## Results
 
-Every figure below is from the schematic blocks with the extracted CTLE, run with
-`signoff sim signoff/ovaleye.toml BENCH --corner CORNER --out DIR`. Before is the plain clkbuf
-(the CI run of commit f293bc5 for the rows it holds, commit 6bb3ca4 for the far-code moves, and
-commit 31b951c for the demux power). After is commit 91f278d.
+Every figure below is from the schematic blocks with the extracted CTLE. Before is the plain
+clkbuf (the CI run of commit f293bc5 for the rows it holds, commit 6bb3ca4 for the far-code
+moves, and commit 31b951c for the demux power). After is the split clock at commit 4f11c07,
+whose model bench was run as `signoff sim -j 3 signoff/ovaleye.toml model --corner
+tt,ss_hot,ff_cold`, and commit 91f278d for the demux, DAC settling and calibration benches.
+The model bench reads every slicer at code 64 and at the codes nearest 170 mV of DAC either
+side (18 and 110 at tt, 19 and 108 at ss_hot, 16 and 112 at ff_cold), on fine ramps of about
+0.5 mV a step, with both phases clocked and with the other phase's clock held low.
 
 | Row | Corner | Before | After |
 |---|---|---|---|
-| kickback (code 64 only before, code 64 and far codes after) | tt | 0.020 mV | not printed, see below |
-| kickback | ss_hot | 0.009 mV | not printed, see below |
-| kickback | ff_cold | 0.518 mV | 1.228 mV (p0 hi, code 19) |
-| largest move read, code 64 | tt, ss_hot, ff_cold | 0.020, 0.009, 0.518 mV | 0.42, 0.39, 0.57 mV |
-| largest move read, far codes | tt, ss_hot, ff_cold | 17.05 mV at tt | 1.22, 1.51, 1.23 mV |
-| slicer memory and kickback in the budget | ff_cold | 6.60 mV | 6.98 mV |
-| model_eye | ff_cold | 77.192 mV | 77.192 mV |
-| pda_eye_stretch | ff_cold | 32.651 mV | 32.642 mV |
+| kickback (code 64 only before, code 64 and both far codes after) | tt | 0.020 mV | 1.246 mV (p0 hi, code 110) |
+| kickback | ss_hot | 0.009 mV | 2.533 mV (p0 hi, code 19), over the 2 mV row |
+| kickback | ff_cold | 0.518 mV | 0.740 mV (p0 lo, code 112) |
+| largest move at code 64 | tt, ss_hot, ff_cold | 0.020, 0.009, 0.518 mV | 0.42, 0.39, 0.57 mV |
+| largest move at the far codes | tt | 17.05 mV | 1.25 mV |
+| slicer memory and kickback in the budget | tt, ss_hot, ff_cold | | 6.00, 5.58, 6.03 mV |
 | demux_crossing | ss_hot, ff_cold | 229.59 to 367.72 ps | 229.53 to 368.26 ps |
 | demux_words | ss_hot, ff_cold | 0 | 0 |
 | dac_settling | ss_hot | 58.634 ns | 58.647 ns |
 | calibration (time-out flag) | tt | 0 | 0 |
 
 The clock-delay deck of the model bench reads 151.5 ps at tt, 200.2 ps at ss_hot and 112.6 ps
-at ff_cold from the bench edge to the decision.
+at ff_cold from the bench edge to the decision. With the plain clock phase 1 read gains 1.14 to
+1.19 and phase 0 1.19 to 1.26 at tt (model bench at commit a39fffe). With the split clock the six gains lie within 1.23 to 1.31
+at tt on both sides of code 64, so the two phases no longer differ through the coupling.
 
-The model bench stops at tt and at ss_hot before it prints kickback_mv, and signoff records the
-kickback row there as not measured. With the stretch, every far-code threshold sits where the
-phase-stopped read put it before, which is up to 17 mV further out. At tt, p0 mid at code 110
-flips at 246.8 mV at the pins, past the end of the bench's coarse ramp (244.9 mV), so the read
-is run again over twice the span. The fine window of p1 mid that this wider ramp gives ends at
-196.2 mV, and a copy of that fine deck which printed every decision shows p1 mid's decisions
-alternating up to 196.7 mV. At ss_hot,
-both far reads are run again over twice the span, and the fine ramp of p0 hi at code 19 with
-phase 1 stopped begins above its flip. Both windows are drawn by benches/transfer.py, whose
-far-code ramps assume slicer gains of 1.04 to 1.34, and which was left unchanged. The far-code
-moves in the table for tt and ss_hot were taken by hand from the fine reads that did finish
-(running flip less the flip with the other phase stopped, as the bench computes it, which gives
-the bench's 1.228 mV at ff_cold). At tt the stopped reads at code 110 did not run, so copies of
-the running fine deck with one phase's clock held low were run by hand. They move the flips by
--0.08 to 0.46 mV (p1 hi), below the 1.22 mV of p0 hi at code 18. The copy for p1 mid shares the
-window that cut its band, so its -0.03 mV is a rough figure.
-At ss_hot, copies of the running fine decks read the two missing flips the same way: p0 hi at
-code 19 moves by -0.50 mV and p1 mid at code 108 by 0.47 mV. On these copies every slicer's
-move is -0.50 to 0.47 mV, against -1.33 to 1.51 mV from the bench's own stopped ramps, so reads
-on different ramps of the same slicer agree within about 1 mV.
+## What is left
+
+At ss_hot the phase 0 hi slicer still moves by 2.5 mV with phase 1's clock held low, in
+opposite directions at the two far codes, which is the same scaling by a common-mode kick, now
+about a seventh of what it was. At ss_hot phase 1's slicers reset 163 ps after phase 0's rising
+edge, and phase 0's decision there is the slowest of the three corners. Two fine reads of one
+slicer on different ramps agree to about 1 mV, so the figures near 2 mV are close to the read's
+resolution.
+
+| Attempt | Stretch of the slicer clock's fall | Kickback, tt / ss_hot / ff_cold | Outcome |
+|---|---|---|---|
+| one clock, stretched for every block (commit 321728b) | 98 / 135 / 71 ps | 0.94 / 0.49 / 2.34 mV (by hand) | demux words moved at ss_hot, withdrawn |
+| split clock, R1 0.5 by 2 um (commit 4f11c07, kept) | 118 / 138 / 94 ps | 1.25 / 2.53 / 0.74 mV | row missed at ss_hot |
+| split clock, R1 0.5 by 3.4 um (run on a working copy, not committed) | about 20 ps longer | 2.14 / not read / 1.38 mV | worse at tt; at ss_hot a fine read with phase 1 held low found no flip of p0 hi at code 64 |
+
+The row `kickback` stands in `signoff/pending` as not met at ss_hot. A stretch that follows the
+decision time over the corners, a weaker precharge that spreads the tail's rise, or a finer read
+are the next things to try.
