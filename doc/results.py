@@ -41,8 +41,9 @@ VOLTAGE_SOURCES = {
     "Residual offset after trim": "model, trained around the in-place offsets of `benches/blocks/slicer_offsets.sp`",
     "DAC step, half a step": "threshold step of `benches/blocks/dac_transfer.sp` times the slicers' gain from "
                              "`slicer_offsets.sp`, schematic",
-    "Slicer memory and kickback": "half the widest memory band and the largest kickback of the model bench's own "
-                                  "fine reads in place (`benches/transfer.py`, extracted CTLE, schematic slicers)",
+    "Slicer memory and kickback": "half the memory band of the sub-eye's own slicer (its widest fine read plus two "
+                                  "fine steps) and the largest kickback between the phases, from the model bench's "
+                                  "own reads in place (`benches/transfer.py`, extracted CTLE, schematic slicers)",
     "Noise, 14 x rms": "`benches/blocks/ctle_noise.sp` (CTLE extracted) and `benches/blocks/slicer_noise.sp` "
                        "(schematic)",
     "Jitter": "stated jitter through the pulse's slopes, model",

@@ -156,45 +156,48 @@ so CPU time on this shared machine again moved by about a tenth between runs.
 
 ## In-place slicer transfer
 
-The model and kickback benches read every slicer's transfer in place with `benches/transfer.py`
-on `benches/blocks/slicer_offsets.sp`. At code 64 and at the two far codes a coarse ramp places
-a fine ramp of about 0.5 mV a step at the pins that dwells about each slicer's coarse band, and
-each phase is then read again with the other phase's clock held low, coarse over 24 samples
-about its running flips and then fine. Each sample is one nanosecond, so one cycle of both
-phase clocks. The table gives the samples and CPU seconds of each run of the model bench at tt
-(`signoff sim signoff/ovaleye.toml model --corner tt`, three cores, on the shared machine at a
-load of about 5, so the figures run high against a quiet machine).
+The model bench reads every slicer's transfer in place with `benches/transfer.py` on
+`benches/blocks/slicer_offsets.sp`. At code 64 and at the two far codes a coarse ramp of 32
+samples places a fine ramp of about 0.5 mV a step at the pins that dwells about each slicer's
+coarse band, and each phase is then read again with the other phase's clock held low, coarse
+over 24 samples about its running flips and then fine. Each sample is one nanosecond, one cycle
+of both phase clocks. The lane bench makes the same reads without the ones with a phase held low,
+because it needs no kickback or budget, and the kickback row is read by the model bench, so no
+bench of its own repeats the reads. A fine read whose flip or band falls outside its window is
+made once more with room for twice the band.
 
-| Run | Samples | CPU s |
-|---|---|---|
-| coarse at code 64 (`slicer_offsets`, which the calibration bench also makes) | 32 | 21.7 |
-| coarse at the far codes (`slicer_low`, `slicer_high`) | 32 each | 22.5, 20.9 |
-| fine, both phases clocked (`slicer_zero_fine`, `slicer_low_fine`, `slicer_high_fine`) | 101, 83, 100 | 60.6, 59.8, 73.7 |
-| coarse, one phase held low (six runs) | 24 each | 15.6 to 21.1 |
-| fine, one phase held low (six runs) | 56 to 65 | 34.6 to 45.6 |
-| whole in-place set | 899 | 615 |
+In the CI run of commit 2589e28 (8 cores, the ovaleye and ctle configurations run by `signoff
+run`, at a load of about 13 from signoff's own parallel runs), the in-place reads cost:
 
-The kickback bench makes the same 18 runs, which took 550 CPU s in its own run at tt. The aim
-was about 250 CPU s and is not met (`inplace_transfer_cost` in `signoff/pending`). The 36 fine
-windows (six slicers at three codes, clocked and stopped) take about two thirds of the time,
-because each spans the coarse bracket, the memory band of about 3 mV that the coarse ramp
-cannot resolve, and room on either side, 12 to 20 samples at 0.5 mV. The fixed cost of a run is
-about 2.5 CPU s, so merging runs would save little. The deck solves with KLU, which left every
-flip of the code-64 run unchanged to six digits and took 18.3 against 24.1 CPU s.
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model, 18 reads and any repeated fine reads | 867 CPU s | 853 CPU s | 1,026 CPU s |
+| lane, 6 reads and the three threshold runs at the trained codes | 400 CPU s | 402 CPU s | 465 CPU s |
+| calibration, the coarse read at code 64 and its other block runs | 65 CPU s | 62 CPU s | 70 CPU s |
+
+The fine windows take about two thirds of the model bench's reads, because each spans the coarse
+bracket, the memory band of about 2 to 5 mV that the coarse ramp cannot resolve, and room on
+either side, 12 to 20 samples at 0.5 mV. The fixed cost of a run is about 2.5 CPU s, so merging
+runs would save little. The deck solves with KLU, which left every flip of the code-64 run
+unchanged to six digits and took 18.3 against 24.1 CPU s.
+
+The whole CI run of commit 2589e28 took 30.9 minutes and 13,319 CPU s (3.70 CPU-hours), with the
+model benches at 995 to 1,183 CPU s a corner and the lane benches at 1,217 to 1,530, against the
+3 CPU-hours that a 2-core machine allows in 120 minutes (`ci_time` in `signoff/pending`). The
+documents and the results tables were being written beside it, which added little load.
 
 ## Pools and time limits
 
 The model, lane and calibration scripts run their block simulations as many at once as there are
-cores (`nproc`, from the process's CPU affinity), the kickback bench too, and the logic
+cores (`nproc`, from the process's CPU affinity), and the logic
 bench its three case groups likewise. Each bench's `minutes` in `signoff/ovaleye.toml` is at least
 three times the CPU time of its longest run at any corner in the CI run above, so a run that gets
 a third of a core on a 2-core machine still finishes:
 
 | Bench | Longest run, CPU s | minutes |
 |---|---|---|
-| lane | 1,222 (ff_cold), before the in-place transfer runs added about 600 | 110, and 80 for the transient inside it |
-| model | 323, and 699 at tt with the in-place transfer runs | 45 |
-| kickback | 241, and 558 at tt reading all three codes | 40 |
+| lane | 1,530 (ff_cold, CI run of commit 2589e28) | 110, and 80 for the transient inside it |
+| model | 1,183 (ff_cold, CI run of commit 2589e28) | 60 |
 | calibration | 113 | 20 |
 | offset | about 120 a sample | 15 |
 | flow | 1,635 | 160, and 150 inside `flow/flow.py` |

@@ -19,7 +19,7 @@ buffers, DACs, slicers and Gray logic, with both phases clocked), at code 64 and
 nearest 170 mV of DAC either side, each flip again on a ramp of about 0.5 mV a step at the
 slicer pins. The table gives each slicer's transfer and memory band as the model bench read them
 at commit 4f11c07 (`signoff sim -j 3 signoff/ovaleye.toml model --corner tt,ss_hot,ff_cold`,
-schematic blocks and extracted CTLE). The band is the widest read plus two fine steps, because
+schematic blocks and extracted CTLE); the CI run of commit 2589e28 printed the same figures. The band is the widest read plus two fine steps, because
 a ramp reads a band about two steps short, and one step where the decisions did not alternate.
 
 | Slicer | Shift | Offset, tt / ss_hot / ff_cold | Gain below and above code 64, tt | ss_hot | ff_cold | Memory band, tt / ss_hot / ff_cold |

@@ -26,7 +26,7 @@ The three runs add about 130 CPU seconds at a corner to the lane bench. They sha
 pool with the transient, which takes about 590 to 840 CPU seconds, so they add little wall time.
 
 Note that every per-slicer code defaults to the deck's shared code, so the in-place transfer
-runs of the model and kickback benches see the circuit that they saw with one code line. At tt
+runs of the model bench see the circuit that they saw with one code line. At tt
 the offsets from the deck with its per-slicer codes left at their default equal those from the
 deck with one code line to the six digits printed (for example +7.46185 mV for p0 lo and
 -24.9206 mV for p1 mid).
