@@ -434,13 +434,10 @@ def block_runs(corner, wanted=BLOCKS_OF_MODEL, held=True):
 
 def slicer_runs(transfer_read):
     """Transfers, memory bands and kickback of the six slicers (slicers.InPlace) from the in-place
-    reads. Each slicer's band is the widest of its reads plus two fine steps, because a ramp reads
-    a band short by about two steps, and one step where it did not alternate."""
-    memory = [max(transfer_read.step, max(float(transfer_read.memory[name][index]) for name in slicer_transfer.READS)
-                  + 2 * transfer_read.step) for index in range(len(SLICERS))]
+    reads (transfer.Transfer, whose memory_bands gives each slicer's band)."""
     try:
-        return slicers.checked(slicers.InPlace(transfer_read.slicers, transfer_read.far_codes, memory,
-                                               transfer_read.kickback))
+        return slicers.checked(slicers.InPlace(transfer_read.slicers, transfer_read.far_codes,
+                                               transfer_read.memory_bands(), transfer_read.kickback))
     except ValueError as error:
         raise Failure(f"no slicer transfers: {error}") from None
 

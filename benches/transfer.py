@@ -327,13 +327,17 @@ class Transfer(NamedTuple):
         stopped = np.where([phase == 0 for phase, _ in SLICERS], self.flips[name, 1], self.flips[name, 0])
         return self.flips[name, None] - stopped
 
+    def memory_bands(self):
+        """Each slicer's memory band (V): its widest fine read plus two steps. A ramp reads a band
+        short by about two steps, because the first input decided high lies up to one step inside
+        its lower edge and the last decided low up to two inside its upper edge, where the
+        decisions alternate; a slicer that did not alternate reads one step."""
+        widest = np.max([self.memory[name] for name in READS], axis=0)
+        return np.maximum(self.step, widest + 2 * self.step)
+
     def memory_band(self):
-        """Widest memory band of the fine reads (V). A ramp reads a band short by about two steps,
-        because the first input decided high lies up to one step inside its lower edge and the
-        last decided low up to two inside its upper edge, where the decisions alternate; two steps
-        are added, and a slicer that did not alternate reads one step."""
-        widest = max(float(np.max(band)) for band in self.memory.values())
-        return max(self.step, widest + 2 * self.step)
+        """Widest memory band of the six slicers (V)."""
+        return float(np.max(self.memory_bands()))
 
 
 def ideal(dac):
