@@ -166,14 +166,13 @@ because it needs no kickback or budget, and the kickback row is read by the mode
 bench of its own repeats the reads. A fine read whose flip or band falls outside its window is
 made once more with room for twice the band.
 
-In the CI run of commit 2589e28 (8 cores, the ovaleye and ctle configurations run by `signoff
-run`, at a load of about 13 from signoff's own parallel runs), the in-place reads cost:
+In the CI run of commit fc3453b (8 cores, nothing else running, the same figures as the CI run
+of commit 2589e28), the in-place reads cost:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| model, 18 reads and any repeated fine reads | 867 CPU s | 853 CPU s | 1,026 CPU s |
-| lane, 6 reads and the three threshold runs at the trained codes | 400 CPU s | 402 CPU s | 465 CPU s |
-| calibration, the coarse read at code 64 and its other block runs | 65 CPU s | 62 CPU s | 70 CPU s |
+| model, 18 reads and any repeated fine reads | 564 CPU s | 568 CPU s | 685 CPU s |
+| lane, 6 reads and the three threshold runs at the trained codes | 376 CPU s | 381 CPU s | 416 CPU s |
 
 The fine windows take about two thirds of the model bench's reads, because each spans the coarse
 bracket, the memory band of about 2 to 5 mV that the coarse ramp cannot resolve, and room on
@@ -181,10 +180,11 @@ either side, 12 to 20 samples at 0.5 mV. The fixed cost of a run is about 2.5 CP
 runs would save little. The deck solves with KLU, which left every flip of the code-64 run
 unchanged to six digits and took 18.3 against 24.1 CPU s.
 
-The whole CI run of commit 2589e28 took 30.9 minutes and 13,319 CPU s (3.70 CPU-hours), with the
-model benches at 995 to 1,183 CPU s a corner and the lane benches at 1,217 to 1,530, against the
-3 CPU-hours that a 2-core machine allows in 120 minutes (`ci_time` in `signoff/pending`). The
-documents and the results tables were being written beside it, which added little load.
+The whole CI run of commit fc3453b took 21.8 minutes and 9,449 CPU s (2.62 CPU-hours), with the
+model benches at 668 to 796 CPU s a corner and the lane benches at 899 to 1,090. The CI run of
+commit 2589e28, with the same figures, took 30.9 minutes and 13,319 CPU s (3.70 CPU-hours) while
+documents were written and results generated beside it, at a load of about 13. No run on two
+cores has been made (`ci_time` in `signoff/pending`).
 
 ## Pools and time limits
 
