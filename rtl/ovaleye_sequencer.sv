@@ -39,7 +39,7 @@ module ovaleye_sequencer (
     localparam int CALIBRATION_TIMEOUT = 0;
     localparam int CENTRING_TIMEOUT = 1;
     localparam int CHECK_TIMEOUT = 2;
-    localparam int NARROW_BAND = 3;
+    localparam int CENTRING_FLAG = 3;
     localparam int CHECK_ERRORS = 4;
 
     // Slicer levels
@@ -93,12 +93,14 @@ module ovaleye_sequencer (
     logic [7:0]       run_length;
     logic [6:0]       best_first;
     logic [7:0]       best_length;
+    logic             best_top;
     logic [2:0]       below;
 
     // Compares of the last count, taken in JUDGE
     logic             at_target;
     logic             under;
     logic             last_code;
+    logic             code_at_top;
     logic             longer;
     logic             not_shorter;
     logic [1:0]       empty;
@@ -125,6 +127,12 @@ module ovaleye_sequencer (
     assign hits0 = {2'b0, above0[0]} + {2'b0, above0[1]} + {2'b0, above0[2]} + {2'b0, above0[3]};
     assign hits1 = {2'b0, above1[0]} + {2'b0, above1[1]} + {2'b0, above1[2]} + {2'b0, above1[3]};
 
+    // Check at least one word
+    // A window of 0 would end the check at lock with no word counted, so it acts as 1.
+    logic [15:0]      check_limit;
+
+    assign check_limit = (check_words == '0) ? 16'd1 : check_words;
+
     // Select the slicer under centring and its target count
     logic             phase;
     logic [9:0]       target;
@@ -133,6 +141,7 @@ module ovaleye_sequencer (
     logic [7:0]       next_length;
     logic [6:0]       kept_first;
     logic [7:0]       kept_length;
+    logic             kept_top;
     logic             sweep_done;
     logic [6:0]       centre;
     logic [2:0]       following;
@@ -149,6 +158,8 @@ module ovaleye_sequencer (
     end
 
     // Track the runs of codes at the target, keeping the widest and the lower on a tie
+    // A run that ended before this code never reaches code 127, so only a run still at the target on
+    // the last code can.
     assign next_first = (at_target && run_length == '0) ? code : run_first;
     assign next_length = at_target ? run_length + 8'd1 : '0;
     assign sweep_done = (under && below == STOP_AFTER - 3'd1) || last_code;
@@ -157,12 +168,15 @@ module ovaleye_sequencer (
         if (!at_target && longer) begin
             kept_first = run_first;
             kept_length = run_length;
+            kept_top = 1'b0;
         end else if (sweep_done && at_target && not_shorter) begin
             kept_first = next_first;
             kept_length = next_length;
+            kept_top = code_at_top;
         end else begin
             kept_first = best_first;
             kept_length = best_length;
+            kept_top = best_top;
         end
     end
     assign centre = best_first + 7'((best_length - 8'd1) >> 1);
@@ -248,6 +262,7 @@ module ovaleye_sequencer (
             run_length <= '0;
             best_first <= '0;
             best_length <= '0;
+            best_top <= 1'b0;
             below <= '0;
             lo_offset <= '0;
             hi_offset <= '0;
@@ -256,6 +271,7 @@ module ovaleye_sequencer (
             at_target <= 1'b0;
             under <= 1'b0;
             last_code <= 1'b0;
+            code_at_top <= 1'b0;
             longer <= 1'b0;
             not_shorter <= 1'b0;
             empty <= '0;
@@ -333,6 +349,7 @@ module ovaleye_sequencer (
                             run_length <= '0;
                             best_first <= '0;
                             best_length <= '0;
+                            best_top <= 1'b0;
                             below <= '0;
                             case (step)
                                 CALIBRATE: begin
@@ -364,7 +381,7 @@ module ovaleye_sequencer (
 
                                             // Skip a sweep that has no codes below mid
                                             if (lo_last[8]) begin
-                                                flags[NARROW_BAND] <= 1'b1;
+                                                flags[CENTRING_FLAG] <= 1'b1;
                                                 level <= HI;
                                                 measure <= PREPARE;
                                             end
@@ -376,7 +393,7 @@ module ovaleye_sequencer (
 
                                             // Skip a sweep that has no codes above mid
                                             if (!hi_first[8] && hi_first > {2'b0, TOP}) begin
-                                                flags[NARROW_BAND] <= 1'b1;
+                                                flags[CENTRING_FLAG] <= 1'b1;
                                                 codes[slicer(phase, HI)] <= TOP;
                                                 step_end();
                                             end
@@ -419,6 +436,7 @@ module ovaleye_sequencer (
                             at_target <= (total == target);
                             under <= (total < target);
                             last_code <= (code == sweep_end);
+                            code_at_top <= (code == TOP);
                             longer <= (run_length > best_length);
                             not_shorter <= (run_length >= best_length);
                             for (int p = 0; p < 2; p++) begin
@@ -473,6 +491,7 @@ module ovaleye_sequencer (
                                 run_length <= next_length;
                                 best_first <= kept_first;
                                 best_length <= kept_length;
+                                best_top <= kept_top;
                                 below <= under ? below + 3'd1 : '0;
 
                                 if (!sweep_done) begin
@@ -485,9 +504,12 @@ module ovaleye_sequencer (
                         end
 
                         // Set the slicer at the middle of the widest run
+                        // A run that reaches code 0 or 127 may be a band cut off by the DAC's range, so it
+                        // raises the flag as a narrow run does. The middle of the part in reach is still the
+                        // safest code, and the other slicers are centred and checked as usual.
                         PLACE: begin
-                            if (best_length < NARROWEST)
-                                flags[NARROW_BAND] <= 1'b1;
+                            if (best_length < NARROWEST || best_first == BOTTOM || best_top)
+                                flags[CENTRING_FLAG] <= 1'b1;
                             case (level)
                                 MID: begin
                                     codes[slicer(phase, MID)] <= (best_length == '0)
@@ -509,7 +531,7 @@ module ovaleye_sequencer (
 
                         // Check until the window of words is done
                         default: begin
-                            if (locked && words >= check_words) begin
+                            if (locked && words >= check_limit) begin
                                 if (errors != '0)
                                     flags[CHECK_ERRORS] <= 1'b1;
                                 trained <= (flags == '0) && (errors == '0);
