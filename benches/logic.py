@@ -20,8 +20,8 @@ TIME_LIMIT = 15 * 60
 # Runs of the self-checking bench, side by side; slow_dac compares with the nominal run before it
 RUNS = [
     ("nominal", "slow_dac", "offset_sign", "miscount", "timeout_zero", "short_wait"),
-    ("word_offsets", "stuck_slicer", "stuck_low"),
-    ("control", "closed_mid", "outer_samples", "prbs_errors", "dead_input"),
+    ("word_offsets", "stuck_slicer", "stuck_low", "band_at_bottom", "band_at_top"),
+    ("control", "closed_mid", "outer_samples", "prbs_errors", "dead_input", "window_zero"),
 ]
 REPORTS = {"nominal": ("nominal", "cal_under_data")}
 

@@ -89,6 +89,8 @@ module ovaleye_tb;
     integer got [0:5];
     integer reference_zeros [0:5];
     integer reference [0:5];
+    integer reference_first [0:5];
+    integer reference_width [0:5];
     integer cycles;
     bit     running;
     integer failures;
@@ -261,13 +263,22 @@ module ovaleye_tb;
     endtask
 
     function automatic string flag_text(input logic [15:0] status);
-        return $sformatf("flags cal %0d centring %0d check %0d narrow %0d errors %0d trained %0d step %0d",
+        return $sformatf("time-outs cal %0d centring %0d check %0d, flags centring %0d check %0d, trained %0d step %0d",
                          status[CALIBRATION_FLAG], status[CENTRING_TIMEOUT_FLAG], status[CHECK_TIMEOUT_FLAG],
                          status[CENTRING_FLAG], status[CHECK_FLAG], status[TRAINED], status[2:0]);
     endfunction
 
     function automatic string got_text();
         return $sformatf("%0d %0d %0d %0d %0d %0d", got[0], got[1], got[2], got[3], got[4], got[5]);
+    endfunction
+
+    function automatic string runs_text();
+        string text;
+        text = "";
+        for (int i = 0; i < 6; i++)
+            text = {text, $sformatf("%0s%0d..%0d", (i == 0) ? "" : " ", reference_first[i],
+                                    reference_first[i] + reference_width[i] - 1)};
+        return text;
     endfunction
 
     function automatic string reference_text();
@@ -384,26 +395,42 @@ module ovaleye_tb;
         code = (width == 0) ? -1 : run_first + (width - 1) / 2;
     endtask
 
-    // Reference: the six trained codes for the given zeros
+    // Reference: the six trained codes for the given zeros, and each slicer's widest run
     task automatic reference_codes();
         integer code, first, width, bound;
+        for (int i = 0; i < 6; i++) begin
+            reference_first[i] = 0;
+            reference_width[i] = 0;
+        end
         for (int p = 0; p < 2; p++) begin
             reference_sweep(3 * p + 1, 512, 0, 127, code, first, width);
             reference[3 * p + 1] = (code < 0) ? reference_zeros[3 * p + 1] : code;
+            reference_first[3 * p + 1] = first;
+            reference_width[3 * p + 1] = width;
             bound = reference_zeros[3 * p] + reference[3 * p + 1] - reference_zeros[3 * p + 1] - 1;
             reference[3 * p] = 0;
             if (bound >= 0) begin
                 reference_sweep(3 * p, 768, 0, (bound > 127) ? 127 : bound, code, first, width);
                 reference[3 * p] = (code < 0) ? 0 : code;
+                reference_first[3 * p] = first;
+                reference_width[3 * p] = width;
             end
             bound = reference_zeros[3 * p + 2] + reference[3 * p + 1] - reference_zeros[3 * p + 1] + 1;
             reference[3 * p + 2] = 127;
             if (bound <= 127) begin
                 reference_sweep(3 * p + 2, 256, (bound < 0) ? 0 : bound, 127, code, first, width);
                 reference[3 * p + 2] = (code < 0) ? 127 : code;
+                reference_first[3 * p + 2] = first;
+                reference_width[3 * p + 2] = width;
             end
         end
     endtask
+
+    // Whether a slicer's widest reference run reaches code 0 or 127
+    function automatic bit run_at_end(input integer slicer);
+        return reference_width[slicer] > 0
+               && (reference_first[slicer] == 0 || reference_first[slicer] + reference_width[slicer] - 1 == 127);
+    endfunction
 
     task automatic reference_all();
         for (int i = 0; i < 6; i++)
@@ -482,7 +509,7 @@ module ovaleye_tb;
         if (nominal_cycles > 260000)
             reason = {reason, $sformatf(" bring-up took %0d cycles;", nominal_cycles)};
         if (reason == "")
-            $display("nominal: codes %0s in %0d cycles", got_text(), nominal_cycles);
+            $display("nominal: codes %0s in %0d cycles, widest runs %0s", got_text(), nominal_cycles, runs_text());
         report("nominal", reason);
 
         // Zeros: the count rule's, and within a code of where each slicer flips at zero input
@@ -1074,6 +1101,105 @@ module ovaleye_tb;
         report("short_wait", reason);
     endtask
 
+    // A check window of 0 acts as 1: the check counts a word before it ends
+    task automatic case_window_zero();
+        logic [15:0] status, window, words;
+        bit reached;
+        string reason;
+        reason = "";
+        reset_all();
+        reference_all();
+        write_register(CHECK_WINDOW, 16'd0);
+        write_register(CONTROL, RESTART);
+        run_to_end(status, reached);
+        check_trained(status, reached, reason);
+        read_register(CHECK_WINDOW, window);
+        read_register(PRBS_WORDS, words);
+        if (window != 0)
+            reason = {reason, $sformatf(" the check window reads %0d, not the 0 written;", window)};
+        if (words < 1 || words > 2)
+            reason = {reason, $sformatf(" %0d words checked, not 1 or 2;", words)};
+        if (reason == "")
+            $display("window_zero: a window of 0 checked %0d words and trained", words);
+        report("window_zero", reason);
+    endtask
+
+    // Move a phase's -3 or +3 samples past the DAC's end, so that one outer slicer's band runs into code 0 or 127
+    task automatic push_past_end(input integer slicer, input integer margin_uv);
+        integer p, level, end_flip, sample, shift;
+        p = slicer / 3;
+        level = (slicer % 3 == 0) ? -3 : 3;
+        end_flip = flip_uv(slicer, (level < 0) ? 0 : 127);
+        shift = 0;
+        for (int k = 0; k < PERIOD; k++)
+            if (emulator.level_of(k) == level) begin
+                sample = data(p, k);
+                if (level < 0 && sample - end_flip + margin_uv > shift)
+                    shift = sample - end_flip + margin_uv;
+                if (level > 0 && end_flip - sample + margin_uv > shift)
+                    shift = end_flip - sample + margin_uv;
+            end
+        for (int k = 0; k < PERIOD; k++)
+            if (emulator.level_of(k) == level)
+                emulator.data_uv[p * PERIOD + k] = data(p, k) + ((level < 0) ? -shift : shift);
+        emulator.refresh();
+    endtask
+
+    // A band cut off by the DAC's end raises the centring flag; the other slicers train as usual
+    task automatic band_at_end(input string name, input integer slicer, output string reason);
+        logic [15:0] status, errors;
+        bit reached;
+        reason = "";
+        reset_all();
+        reference_all();
+        for (int i = 0; i < 6; i++)
+            if (run_at_end(i))
+                reason = {reason, $sformatf(" slicer %0d reaches an end of the DAC on the unchanged table;", i)};
+        push_past_end(slicer, 10000);
+        reference_all();
+        if (!run_at_end(slicer))
+            reason = {reason, $sformatf(" slicer %0d's widest run is %0d to %0d, short of the DAC's end;", slicer,
+                      reference_first[slicer], reference_first[slicer] + reference_width[slicer] - 1)};
+        if (reference_width[slicer] < 8)
+            reason = {reason, $sformatf(" slicer %0d's run is only %0d codes wide;", slicer, reference_width[slicer])};
+        write_register(CONTROL, RESTART);
+        run_to_end(status, reached);
+        read_codes();
+        read_register(PRBS_ERRORS, errors);
+
+        // Expect the centring flag alone, with the check run to its end
+        if (!reached)
+            reason = {reason, " no end of bring-up;"};
+        else if (!status[CENTRING_FLAG] || status[TRAINED] || status[CALIBRATION_FLAG] || status[CENTRING_TIMEOUT_FLAG]
+                 || status[CHECK_TIMEOUT_FLAG] || status[CHECK_FLAG] || !fault || trained)
+            reason = {reason, " ", flag_text(status), ";"};
+        if (errors != 0)
+            reason = {reason, $sformatf(" %0d PRBS errors;", errors)};
+        if (cal || !calb)
+            reason = {reason, " cal still asserted;"};
+        for (int i = 0; i < 6; i++)
+            if (got[i] != reference[i]) begin
+                reason = {reason, $sformatf(" codes %0s, reference %0s;", got_text(), reference_text())};
+                break;
+            end
+        if (reason == "")
+            $display("%0s: slicer %0d's run %0d to %0d raised the centring flag, codes %0s", name, slicer,
+                     reference_first[slicer], reference_first[slicer] + reference_width[slicer] - 1, got_text());
+    endtask
+
+    // Run p0 lo's band into code 0, and p1 hi's into code 127
+    task automatic case_band_at_bottom();
+        string reason;
+        band_at_end("band_at_bottom", 0, reason);
+        report("band_at_bottom", reason);
+    endtask
+
+    task automatic case_band_at_top();
+        string reason;
+        band_at_end("band_at_top", 5, reason);
+        report("band_at_top", reason);
+    endtask
+
     // Whether a case is in the +cases list
     function automatic bit chosen(input string name);
         integer from;
@@ -1124,6 +1250,9 @@ module ovaleye_tb;
         if (chosen("stuck_low")) case_stuck_low();
         if (chosen("timeout_zero")) case_timeout_zero();
         if (chosen("short_wait")) case_short_wait();
+        if (chosen("window_zero")) case_window_zero();
+        if (chosen("band_at_bottom")) case_band_at_bottom();
+        if (chosen("band_at_top")) case_band_at_top();
         $display("ovaleye_tb: %0d cases, %0d failed", cases, failures);
         $finish;
     end
