@@ -39,13 +39,14 @@ Reset returns every register to its reset value, whatever was written before or 
 Writes are taken from the third rising edge of clk250 after rst falls, because the internal
 reset is released two edges after rst. A write in those two cycles is lost.
 
-The time-outs and the settling wait have a smallest value that the sequencer uses. Each
-register reads back what you wrote, and a smaller value acts as the bound:
+The time-outs, the settling wait and the check window have a smallest value that the
+sequencer uses. Each register reads back what you wrote, and a smaller value acts as the bound:
 
 | Register | Values in use | Reason |
 |---|---|---|
 | calibration, centring and check time-outs (0x10 to 0x12) | 1 to 65,535 units of 1024 cycles, 0 acts as 1 | a time-out of 0 would stop its step before the step did anything |
 | settling wait (0x13) | 3 to 65,535 cycles, 0 to 2 act as 3 | the pins change one cycle after the code, and the lane word loaded at the next edge still holds symbols decided before that, so a shorter wait counts stale words |
+| check window (0x15) | 1 to 65,535 words, 0 acts as 1 | a window of 0 would end the check at lock with no word counted, and the lane would read as trained |
 
 ## Bring-up
 
@@ -116,9 +117,18 @@ sweeps keep them so.
 A run is a set of consecutive codes whose count equals the target exactly. The widest run is the
 sub-eye, the lower one on a tie, and the threshold is set at its middle, rounded down. A sweep
 stops once its count has stayed below the target for 4 consecutive codes, or at its last code,
-so one miscount inside a band splits the band but does not end the search. A widest run
-narrower than 4 codes raises the centring flag and the sequence goes on. A sweep with no run
+so one miscount inside a band splits the band but does not end the search. A sweep with no run
 leaves mid at its zero, lo at 0 and hi at 127.
+
+A widest run narrower than 4 codes raises the centring flag. So does a widest run that reaches
+code 0 or 127, because the band may go on past the DAC's range and its true middle is then
+unknown. The threshold is still set at the middle of the part in reach, which keeps half of that
+run on each side of it. In both cases the other slicers are centred and the check runs as usual,
+so the bring-up ends with the centring flag, trained low and the check's PRBS7 count, which
+tells you whether the link works at the codes found. The nominal case of the logic bench prints
+every widest run. On the training tables that the model bench wrote at tt, ss_hot and ff_cold in
+the CI run of commit ce2da14, given to that case with `+table=` and `+cases=nominal`, every
+widest run lies between codes 16 and 112, so the trained lane raises no centring flag.
 
 ### PRBS7 check
 
@@ -146,7 +156,7 @@ accept, from reading as trained.
 | calibration time-out | calibration has not found the zeros of all six slicers in its time-out (a stuck or out-of-window slicer) | yes |
 | centring time-out | one phase's centring has not ended in its time-out | yes |
 | check time-out | the checker has not locked and counted its window in the time-out (a closed sub-eye, a wrong word order, a dead input) | yes |
-| centring flag | a sweep's widest run is narrower than 4 codes, or a sweep has no codes between mid and the end of the range | no |
+| centring flag | a sweep's widest run is narrower than 4 codes or reaches code 0 or 127, or a sweep has no codes between mid and the end of the range | no |
 | check flag | the checker counted a wrong bit after lock | no, it is set at the end |
 
 fault is the OR of the five flags, and trained is set only when the check ends with none.
@@ -217,6 +227,9 @@ count-rule reference on the same table, and runs these cases:
 | stuck_low | p1 hi stuck low from the hold after centring never locks and ends in the check time-out. p0 hi stuck low after lock reads back one wrong bit for each +3 of phase 0, within the +3 symbols of one period, and ends with the check flag and trained low |
 | timeout_zero | a calibration time-out of 0 runs 1024 cycles before it fires, and a check time-out of 0 with a window of 256 words trains the reference codes |
 | short_wait | a settling wait of 0 with a 100 ps DAC makes every step of one code take 260 cycles and trains the reference codes |
+| window_zero | a check window of 0 reads back 0, checks 1 or 2 words and trains the reference codes |
+| band_at_bottom | phase 0's -3 samples moved 10 mV below p0 lo's threshold at code 0 run its band into code 0, which raises the centring flag alone, with trained low, no PRBS error and the reference codes for all six slicers |
+| band_at_top | phase 1's +3 samples moved 10 mV above p1 hi's threshold at code 127 do the same at code 127 |
 
 `tb/ovaleye_reset_tb.sv` asserts rst with clk250 still, releases it, starts the clock and fails
 on any unknown output, then resets again in the middle of calibration. Before that second reset

@@ -139,7 +139,7 @@ phase 1 decided the symbols in word[31:30], word[27:26] and every fourth pair do
 | 0x10, 0x11, 0x12 | calibration, centring (each phase) and check time-outs, units of 1024 cycles; 0 acts as 1 | read, write | 110, 144, 5 |
 | 0x13 | settling wait after a code change, cycles; 0 to 2 act as 3 | read, write | 32 |
 | 0x14 | calibration window, bits 6:0 bottom and 14:8 top code | read, write | 32, 96 |
-| 0x15 | check window, words | read, write | 1024 |
+| 0x15 | check window, words; 0 acts as 1 | read, write | 1024 |
 
 The bring-up starts when reset is released, or on a restart:
 
@@ -149,7 +149,9 @@ The bring-up starts when reset is released, or on a restart:
 | 2, 3 centring of phase 0, then phase 1 | cal released, mid swept, then lo below it and hi above it, each threshold at the middle of the widest run of codes whose count over 254 words equals 768, 512 or 256 | 147,456 cycles each |
 | 4 check | PRBS7 checker locks after 16 clean words and counts 1024 words | 5,120 cycles |
 
-A time-out raises its flag, releases cal and stops the sequence. A bring-up on the model takes
+A time-out raises its flag, releases cal and stops the sequence. A widest run narrower than 4
+codes or reaching code 0 or 127 raises the centring flag, and the sequence goes on to the check
+with that threshold at the middle of the run. A bring-up on the model takes
 140,354, 141,186 and 142,082 cycles (0.56 to 0.57 ms) at ff_cold, tt and ss_hot
 (`training_cycles` of the model bench in the CI run of commit f293bc5).
 

@@ -342,3 +342,16 @@ stopped the model bench at tt and ss_hot. The coarse far ramps now assume a gain
 of room, and a fine read whose flip or band falls outside its window is run once more with room
 for twice the band before the bench stops.
 
+
+## Check window and bands at the DAC's ends
+
+**A check window of 0 trained with nothing checked.** The check ended as soon as the checker
+locked and its word count reached the window, and lock clears that count, so a window of 0
+ended the check at lock with no word counted and no flag. The sequencer now takes a window of
+0 as 1, and the register still reads back 0 (case `window_zero`).
+
+**A band cut off by the DAC's range was centred without a flag.** Centring set a threshold at
+the middle of its widest run whatever the run's ends, so an outer band that went on past code 0
+or 127 was centred on the part in reach and the lane read as trained, with hi a few mV low
+where the DAC reaches least. A widest run that reaches code 0 or 127 now raises the centring
+flag, and the sequence goes on (cases `band_at_bottom` and `band_at_top`).
