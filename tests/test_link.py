@@ -168,6 +168,18 @@ def test_narrow_eye_is_flagged():
     assert all(item.narrow for item in found)
 
 
+def test_band_cut_off_at_a_dac_end_is_flagged():
+    """With half the DAC's gain the outer sub-eyes lie partly beyond codes 0 and 127."""
+    samples, _ = link.prbs_eye(PATTERN, tapped_pulse({0: H0}), START, 0)
+    found = link.centre_codes(samples, 0.5 * linear_dac())
+    progress("half-gain DAC runs " + ", ".join(f"{item.name} [{item.first}, {item.last}]" for item in found))
+    lo, mid, hi = found
+    assert lo.first == 0 and hi.last == link.DAC_CODES - 1
+    assert lo.flagged and hi.flagged and not mid.flagged
+    assert not (lo.narrow or hi.narrow)
+    assert not any(item.flagged for item in link.centre_codes(samples, linear_dac()))
+
+
 def test_closed_eye_can_still_count_true():
     """Closed by 26 mV, the overlapping levels balance and the count holds its target over 7 codes."""
     samples, sent = link.prbs_eye(PATTERN, tapped_pulse({0: H0, 1: 0.025}), START, 1)

@@ -162,6 +162,12 @@ class Threshold(NamedTuple):
     def width(self):
         return 0 if self.code is None else self.last - self.first + 1
 
+    @property
+    def flagged(self):
+        """True where the centring logic raises its flag: no run, a narrow run, or a run that
+        reaches code 0 or the top code, whose far edge lies out of the DAC's reach."""
+        return self.code is None or self.narrow or self.first == 0 or self.last == DAC_CODES - 1
+
 
 def dac_volts(dac_transfer):
     transfer = np.asarray(dac_transfer, dtype=float)
