@@ -133,9 +133,11 @@ build/temperature-ends/%/done:
 		{ tail -20 build/temperature-ends/$*.txt; echo "the run $* did not finish"; exit 1; }
 	touch $@
 
-# Lanes at tt and ss_hot with the transient's step bound at 10 ps and at the lane's own 50 ps, outside CI.
-# Each is a whole lane bench, and the four run at once.
-STEP_RUNS := $(foreach corner,tt ss_hot,$(foreach step,10 50,build/lane-step/$(corner)-$(step)/done))
+# Lanes at every corner with the transient's step bound at 10 ps and at the lane's own 50 ps, and
+# at tt with 5 ps to show that 10 ps has converged, outside CI. Each is a whole lane bench, and
+# four run at once.
+STEP_RUNS := $(foreach corner,tt ss_hot ff_cold,$(foreach step,10 50,build/lane-step/$(corner)-$(step)/done)) \
+	build/lane-step/tt-5/done
 
 .PHONY: lane-step
 lane-step: setup netlists layout

@@ -42,9 +42,9 @@ LAUNCH = 3 * LEVEL_STEP
 JITTER_RMS = 1e-12
 JITTER_PEAK = 5e-12
 
-# Time-step bound of the transistor lane. At 50 ps every eye, width and energy figure stays
-# within 1.5 % of a 10 ps run at tt and ss_hot, no decision changes, and the run costs about 0.7
-# of one at 10 ps (make lane-step, doc/lane_cost.md).
+# Time-step bound of the transistor lane. At 50 ps every eye, width, trained margin and energy
+# figure stays within 1.5 % of a 10 ps run at every corner, no decision changes, and the run costs
+# about 0.7 of one at 10 ps; 10 ps is within 0.11 % of 5 ps (make lane-step, doc/lane_cost.md).
 LANE_STEP = 50e-12
 
 # Pins per volt of CTLE input, for placing threshold ramps

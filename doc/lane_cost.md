@@ -324,6 +324,34 @@ model's agreement moves by what the eye height moves (its row allows 20 %). The 
 a leakage of 1e-7 mW, is left out of the comparison. The lane therefore runs at 50 ps, which
 costs about 0.7 of the 10 ps run.
 
+### At ff_cold and at 5 ps
+
+`make lane-step` now runs every corner at 10 and 50 ps and tt at 5 ps as well. The runs below are
+its tt-5, tt-10 and ff_cold-10 lanes on commit ce2da14, beside the 50 ps lanes of the CI run of
+the same commit, so trained margins, read in place at the trained codes, are in the comparison.
+The trained codes and the thresholds read at them are the same in every run, because the block
+runs and the training do not depend on the lane's step.
+
+| Figure | tt, 5 ps | tt, 10 ps | tt, 50 ps | ff_cold, 10 ps | ff_cold, 50 ps |
+|---|---|---|---|---|---|
+| errors, of 264 symbols | 0 | 0 | 0 | 0 | 0 |
+| eye_height_mv | 67.954 | 67.918 | 67.636 (-0.42 %) | 77.233 | 76.933 (-0.39 %) |
+| eye_width_ui | 0.6583 | 0.6581 | 0.6537 (-0.67 %) | 0.6993 | 0.7025 (+0.46 %) |
+| trained_margin_mv | 59.572 | 59.631 | 59.795 (+0.28 %) | 65.617 | 65.969 (+0.54 %) |
+| largest change of a sub-eye or slicer margin | 0.11 % | | 0.49 % | | 0.54 % |
+| largest move of a sub-eye centre | 0.06 mV | | 0.26 mV | | 0.24 mV |
+| energy_pj_per_bit | 1.2548 | 1.2550 | 1.2553 (+0.02 %) | 1.3643 | 1.3642 (-0.01 %) |
+| model_error_pct | 3.68 | 3.73 | 4.17 | 0.05 | 0.34 |
+| transient CPU s (`cpu_lane_s`) | 832 | 559 | 433 | 578 | 511 |
+
+Halving the bound from 10 to 5 ps moves no figure by more than 0.11 % (the ESD rail's leakage of
+about 1e-7 mW aside), so 10 ps has converged. From 10 to 50 ps no eye, width, margin or energy
+moves by more than 0.7 % at either corner, under the 2 % at which the bound would be lowered, and
+every decoded word is the same. model_error_pct is itself a difference of the lane's and the
+model's eyes in percent, and it moves by the 0.3 to 0.4 mV that the eye moves (its row allows 20).
+The lane stays at 50 ps. The 10 ps runs and the CI runs ran on a shared machine, so their CPU
+times compare only roughly.
+
 ## Channel
 
 The channel (`spice/channel.spice`, 986 elements a side) was run alone with the lane's
