@@ -233,7 +233,14 @@ flow:
 signoff: setup netlists layout
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
+# The DAC range bench's carried figures against the run that signoff has just made. make carried
+# checks another run folder (make carried RUN=FOLDER, the folder that holds ovaleye/spec).
 test: setup netlists layout rtl pytest signoff
+	$(PYTHON) benches/carried.py build/signoff/ovaleye
+
+.PHONY: carried
+carried:
+	$(PYTHON) benches/carried.py $(RUN)/ovaleye
 
 clean:
 	rm -rf build
