@@ -47,37 +47,51 @@ and the row takes the smaller side. All three terms are input voltages at the sl
 | Term | Source |
 |---|---|
 | reach | `benches/dac_range.sp`: the slicer's flip input at code 0 or 127 less that at code 64 |
-| outer threshold | model bench: the lower lo and the higher hi trained threshold of the two phases |
-| worst untrimmed offset | offset bench: the largest untrimmed_mv of its 10 samples |
+| outer threshold | lane bench: the lower of p0_lo_threshold_mv and p1_lo_threshold_mv, and the higher of the two hi thresholds, each read in place at the trained code |
+| worst untrimmed offset | offset bench: the largest untrimmed_mv of its 10 samples at the corner |
 
 The reach deck places three DAC and slicer pairs of phase 0 at codes 0, 64 and 127 on the lane's
 bias and bisects both thresholds of each slicer, after a low and after a high decision, in 9
 steps to within 0.2 mV. The inputs come from 160 ohm per side about the CTLE's own output
 common mode, read from the biasing CTLE. This matters, because the slicer's gain from its
 reference pair follows its input common mode. At vdd - 0.2 V, where the offset bench holds its
-inputs, the gain at ss_hot is 1.07, and at the CTLE's 0.914 V it is 1.22, close to the model's
-in-place gains of the outer slicers (1.23 to 1.26). The other two terms are carried in
-`benches/dac_range.toml` with the runs that made them, and the post script
+inputs, the gain at ss_hot is 1.07, and at the CTLE's 0.914 V it is 1.23, close to the in-place
+gains of the outer slicers (1.23 to 1.26).
+
+The other two terms come from the two longest benches of the sign-off, so they are carried in
+`benches/dac_range.toml` with the run that made them instead of being run again. The post script
 `benches/dac_range.py` fails where a corner, a number or a run name is missing or the run is
-away from the corner's own temperature and supply. Renew that file when the DAC, the slicer,
-the CTLE or the training changes.
+away from the corner's own temperature and supply. After `signoff run signoff/ovaleye.toml`,
+`make test` runs `benches/carried.py`, which reads the lane and offset logs of that same run and
+fails, naming the term and both figures, when a carried term at any corner lies more than 0.5 mV
+from the run's own figure, or when a log, a sample or a figure is missing or unreadable. It runs
+no simulation. You can check another run folder with `make carried RUN=FOLDER`, where FOLDER
+holds `ovaleye/spec`. When the check fails, copy the figures it prints into the table and name
+the run.
 
 The worst untrimmed offset is taken as a magnitude against the side in question, although in
-each run it belongs to one slicer with one sign (p1_lo, sample 2, negative at every corner), so
+each run it belongs to one slicer with one sign (p0_lo, sample 1, negative at every corner), so
 the figure holds for any slicer with an offset of that size.
 
 | Corner | CTLE output common mode | Reach below, above | Slicer gain | Outer thresholds | Worst untrimmed offset | Range left below, above |
 |---|---|---|---|---|---|---|
-| tt | 0.992 V | 271.3, 267.6 mV | 1.153 | -172.5, +168.8 mV | 43.0 mV | 55.8, 55.8 mV |
-| ss_hot | 0.914 V | 298.7, 294.7 mV | 1.223 | -183.1, +178.4 mV | 41.5 mV | 74.1, 74.9 mV |
-| ff_cold | 1.067 V | 251.5, 248.1 mV | 1.105 | -159.5, +158.1 mV | 47.5 mV | 44.5, 42.5 mV |
+| tt | 0.992 V | 271.7, 268.0 mV | 1.155 | -173.4, +173.6 mV | 40.0 mV | 58.3, 54.5 mV |
+| ss_hot | 0.914 V | 300.2, 296.4 mV | 1.229 | -184.7, +178.6 mV | 41.0 mV | 74.5, 76.8 mV |
+| ff_cold | 1.067 V | 252.6, 249.2 mV | 1.110 | -159.9, +160.3 mV | 41.5 mV | 51.2, 47.3 mV |
 
-The reach is from `signoff sim signoff/ovaleye.toml dac_range --corner tt,ss_hot,ff_cold`, the
-outer thresholds from the model bench and the offsets from the offset bench at each corner with
-10 samples, all of commit e8d46da. The range left is tightest at ff_cold, 42.5 mV above code
-64. The reach as the slicer sees it is about 250 to 300 mV, although the DAC's own range is only
-225 to 245 mV, because every slicer gain is above 1.1. The bench costs 75 CPU seconds for the
-three corners.
+The outer thresholds and offsets are from the CI run of commit ce2da14 (`signoff run
+signoff/ovaleye.toml`), and the range left is the reach of that run's dac_range bench less the
+renewed figures, with the ff_cold row confirmed by `signoff sim signoff/ovaleye.toml dac_range
+--corner ff_cold` on the renewed table (47.34 mV). All figures are from schematics of the leaf
+cells with the extracted CTLE. The range left is tightest at ff_cold, 47.3 mV above code 64.
+
+The table held figures of commit e8d46da before, with the outer thresholds from the model's
+estimate when every slicer had the mean gain of the six. Against the CI run of ce2da14 those
+figures were up to 4.7 mV inside the lane's in-place thresholds (tt hi 168.8 against 173.6 mV)
+and the untrimmed offsets 0.5 to 6.0 mV above the run's own draws, so the row read 56.2, 75.6
+and 43.6 mV where the run's own figures give 54.5, 74.5 and 47.3 mV. The reach as the slicer
+sees it is about 250 to 300 mV, although the DAC's own range is only 225 to 245 mV, because
+every slicer gain is above 1.1. The bench costs 75 CPU seconds for the three corners.
 
 ## Settling and offsets
 
@@ -121,5 +135,5 @@ transistors at 1.14 V, where the DAC reaches less than 200 mV above code 64.
 | ff, res and cap wcs, -40 C | 4.750 mV | 4.327 mV | -276.7 to +272.9 mV |
 | ff, res and cap wcs, 125 C | 4.095 mV | 3.754 mV | -240.1 to +236.7 mV |
 
-The row dac_range_left is not run at the crossings, because its carried thresholds and offsets
-exist only at the locked corners.
+The row dac_range_left is not run at the crossings, because the lane and offset benches that
+give its outer thresholds and offsets run only at the locked corners.
