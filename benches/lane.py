@@ -667,7 +667,7 @@ def model(corner, held=True):
     if runs_of_slicers.kickback is not None:
         budgets = budget(pattern, pulse, static, instant, transfer.threshold_table(dac, phases[0]["transfers"]),
                          phases, sigma, blocks["noise"]["aperture"], kickback=runs_of_slicers.kickback,
-                         memory=phases[0]["memory"])
+                         memory=phases[0]["memory"], kickback_resolution=blocks["transfer"].kickback_resolution())
     return {"instant": instant, "delay": delay, "transfers": transfers, "tau": tau, "offsets": offsets,
             "dac": dac, "memory": runs_of_slicers.memory, "far_codes": runs_of_slicers.far_codes, "reach": reach,
             "reads": blocks["transfer"],
@@ -682,14 +682,15 @@ def model(corner, held=True):
 
 
 def budget(pattern, pulse, static, instant, thresholds, phases, sigma, aperture, kickback=None, clock_path=None,
-           memory=None):
+           memory=None, kickback_resolution=None):
     """Voltage and timing budgets of phase 0's smallest worst-case sub-eye, the phase without skew.
 
     thresholds is one threshold per code (V) shared by phase 0's slicers, or one row for each of
     lo, mid and hi. kickback is the largest shift of a slicer's threshold between the other phase
-    running and stopped (V) and memory the memory band of phase 0's lo, mid and hi slicers (V),
-    both from the in-place reads of this bench at its corner. clock_path is what is left of the
-    clock path delay once the bench edges are placed (s), by default the figure below.
+    running and stopped (V), kickback_resolution what the reads' step allows for that shift (V)
+    and memory the memory band of phase 0's lo, mid and hi slicers (V), all from the in-place
+    reads of this bench at its corner. clock_path is what is left of the clock path delay once
+    the bench edges are placed (s), by default the figure below.
     """
     # Smallest sub-eye of phase 0 by peak distortion with noise and jitter
     heights = noise_model.pda_sub_eyes(pulse, instant, static, sigma, JITTER_RMS, JITTER_PEAK)[1]
@@ -711,10 +712,11 @@ def budget(pattern, pulse, static, instant, thresholds, phases, sigma, aperture,
     loss = float(np.ravel(channel.loss_db(np.array([1e9]), pads=True))[0])
     ctle_gain = 20 * np.log10(spectrum / symbol_spectrum) + loss
 
-    # Threshold error of half the sub-eye's slicer memory band and the kickback between the phases
-    if kickback is None or memory is None:
-        raise Failure("the budget needs the slicers' memory bands and kickback")
-    kickback = abs(float(np.asarray(memory, dtype=float)[eye])) / 2 + kickback
+    # Threshold error of half the sub-eye's slicer memory band and the kickback between the phases.
+    # The kickback's read resolution is added, because a shift below one fine step is not resolved.
+    if kickback is None or memory is None or kickback_resolution is None:
+        raise Failure("the budget needs the slicers' memory bands, kickback and the kickback's resolution")
+    kickback = abs(float(np.asarray(memory, dtype=float)[eye])) / 2 + kickback + kickback_resolution
     kickback_name = "Slicer memory and kickback"
 
     # Clock path residual: the clock-delay deck bisects the data step's time, so the delay that

@@ -296,6 +296,24 @@ def fine(place, name, result, code, band, stopped=None):
     return found, pins_gain(found)[0] * FINE_STEP / gain
 
 
+def difference_resolution(step):
+    """Largest error (V) of a difference of two fine reads of one slicer whose ramps stepped by
+    at most step at the pins.
+
+    A read places the flip midway between the highest input decided low and the lowest decided
+    high. The lowest high lies up to one step above the band's lower edge and the highest low up
+    to two steps below its upper edge, where the decisions alternate, so a read lies from one
+    step below to half a step above the band's centre. Two reads of one band differ by less than
+    a step from the truth, but the two reads of a kickback can see different bands, so their
+    difference is good to one and a half steps either way.
+    """
+    step = float(step)
+    if not (math.isfinite(step) and step >= 0):
+        raise Failure(f"a fine step must be finite and not negative, not {step!r}")
+    below, above = step, step / 2
+    return below + above
+
+
 def in_parallel(pool, calls):
     """Results of calls, the first run in this thread and the rest on the pool; a call that has
     not started once the first is done runs here too, so a pool whose workers all wait never stalls."""
@@ -326,6 +344,10 @@ class Transfer(NamedTuple):
         """Running less stopped flip of each slicer at one read (V)."""
         stopped = np.where([phase == 0 for phase, _ in SLICERS], self.flips[name, 1], self.flips[name, 0])
         return self.flips[name, None] - stopped
+
+    def kickback_resolution(self):
+        """What the largest fine step allows for the kickback, a difference of two reads (V)."""
+        return difference_resolution(self.step)
 
     def memory_bands(self):
         """Each slicer's memory band (V): its widest fine read plus two steps. A ramp reads a band
@@ -452,3 +474,4 @@ def print_transfer(transfer):
     print(f"fine_step_mv = {transfer.step * 1e3:.3f}")
     print(f"memory_band_mv = {transfer.memory_band() * 1e3:.3f}")
     print(f"kickback_mv = {transfer.kickback * 1e3:.3f}")
+    print(f"kickback_resolution_mv = {transfer.kickback_resolution() * 1e3:.3f}")

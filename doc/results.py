@@ -42,8 +42,9 @@ VOLTAGE_SOURCES = {
     "DAC step, half a step": "threshold step of `benches/blocks/dac_transfer.sp` times the slicers' gain from "
                              "`slicer_offsets.sp`, schematic",
     "Slicer memory and kickback": "half the memory band of the sub-eye's own slicer (its widest fine read plus two "
-                                  "fine steps) and the largest kickback between the phases, from the model bench's "
-                                  "own reads in place (`benches/transfer.py`, extracted CTLE, schematic slicers)",
+                                  "fine steps) and the largest kickback between the phases plus its read resolution "
+                                  "(one and a half fine steps), from the model bench's own reads in place "
+                                  "(`benches/transfer.py`, extracted CTLE, schematic slicers)",
     "Noise, 14 x rms": "`benches/blocks/ctle_noise.sp` (CTLE extracted) and `benches/blocks/slicer_noise.sp` "
                        "(schematic)",
     "Jitter": "stated jitter through the pulse's slopes, model",

@@ -52,7 +52,7 @@ def model_budget(corner, monkeypatch, reads=SLICERS):
     phases = [{"thresholds": [-2 * H0, 0.0, 2 * H0]}]
     found = lane.slicer_runs(reads)
     return lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, phases, 0.8e-3, 74e-12,
-                       kickback=found.kickback, memory=found.memory[:3])
+                       kickback=found.kickback, memory=found.memory[:3], kickback_resolution=reads.kickback_resolution())
 
 
 def test_model_budget_of_known_cursors(monkeypatch):
@@ -60,13 +60,14 @@ def test_model_budget_of_known_cursors(monkeypatch):
     budgets = model_budget("tt", monkeypatch)
     voltage = {item.name: item.value for item in budgets["voltage"]}
     band = max(SLICERS.memory[name][EYE] for name in transfer.READS) * 1e3 + 1.0
+    kickback = 0.017 + 0.75
     assert voltage["ISI of h1, worst case"] == pytest.approx(-72.0)
     assert voltage["DAC step, half a step"] == pytest.approx(-4.0)
-    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (band / 2 + 0.017))
+    assert voltage["Slicer memory and kickback"] == pytest.approx(-2 * (band / 2 + kickback))
     assert voltage["Jitter"] == pytest.approx(0.0, abs=1e-9)
 
     # Check the left line against the hand sum: 2 h0 less 6 sum |h_k|, the threshold errors and 14 sigma
-    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (band / 2 + 0.017) - 11.2)
+    assert budgets["voltage"][-1].value == pytest.approx(160.0 - 6 * 19.0 - 4.0 - 2 * (band / 2 + kickback) - 11.2)
 
     # Check the clock path residual: 500 ps bisected eight times, half the last interval
     timing = {item.name: item.value for item in budgets["timing"]}
@@ -85,11 +86,12 @@ def bands_with(read, slicer, widest):
 
 # The widest band on the budget's own slicer at the first and last read, on a phase 1 slicer,
 # and nowhere (every read one step short, so one step is taken); each band gets two 0.5 mV steps
+# and the kickback one and a half
 @pytest.mark.parametrize("memory_mv, kickback_mv, error_mv", [
-    (bands_with(0, EYE, 4.5), 1.05, 2.75 + 1.05),
-    (bands_with(2, EYE, 4.5), 0.2, 2.75 + 0.2),
-    (bands_with(2, 3 + EYE, 4.5), 0.2, 1.0 + 0.2),
-    ([[-0.5] * 6, [-0.5] * 6, [-0.5] * 6], 14.6, 0.25 + 14.6),
+    (bands_with(0, EYE, 4.5), 1.05, 2.75 + 1.05 + 0.75),
+    (bands_with(2, EYE, 4.5), 0.2, 2.75 + 0.2 + 0.75),
+    (bands_with(2, 3 + EYE, 4.5), 0.2, 1.0 + 0.2 + 0.75),
+    ([[-0.5] * 6, [-0.5] * 6, [-0.5] * 6], 14.6, 0.25 + 14.6 + 0.75),
 ])
 def test_threshold_error_follows_the_in_place_reads(memory_mv, kickback_mv, error_mv, monkeypatch):
     progress(f"memory bands {memory_mv} mV, kickback {kickback_mv} mV")
@@ -99,20 +101,44 @@ def test_threshold_error_follows_the_in_place_reads(memory_mv, kickback_mv, erro
 
 
 def test_budget_without_the_in_place_reads_fails(monkeypatch):
-    progress("no memory band or kickback")
+    progress("no memory band, kickback or kickback resolution")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    phases = [{"thresholds": [-2 * H0, 0.0, 2 * H0]}]
     with pytest.raises(lane.Failure, match="memory band"):
-        lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, [{"thresholds": [-2 * H0, 0.0, 2 * H0]}],
-                    0.8e-3, 74e-12)
+        lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, phases, 0.8e-3, 74e-12)
+    with pytest.raises(lane.Failure, match="resolution"):
+        lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, phases, 0.8e-3, 74e-12, kickback=0.7e-3,
+                    memory=[0.0] * 3)
+
+
+@pytest.mark.parametrize("step_mv", [0.2, 0.5, 1.0])
+def test_kickback_term_grows_by_its_resolution(step_mv, monkeypatch):
+    # The error e grows by exactly the resolution, and the budget closes the sub-eye by 2 e
+    coarse = slicers([[1.0] * 6] * 3, 0.4, step_mv)
+    resolution = coarse.kickback_resolution()
+    progress(f"fine step {step_mv} mV: kickback resolution {resolution * 1e3:.3f} mV")
+    assert resolution == pytest.approx(1.5 * step_mv * 1e-3)
+    found = lane.slicer_runs(coarse)
+    runs = [lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, [{"thresholds": [-2 * H0, 0.0, 2 * H0]}],
+                        0.8e-3, 74e-12, kickback=found.kickback, memory=found.memory[:3], kickback_resolution=value)
+            for value in (0.0, resolution)]
+    terms = [{item.name: item.value for item in budgets["voltage"]} for budgets in runs]
+    assert terms[0]["Slicer memory and kickback"] - terms[1]["Slicer memory and kickback"] == \
+        pytest.approx(2 * resolution * 1e3, abs=1e-9)
+    assert runs[0]["voltage"][-1].value - runs[1]["voltage"][-1].value == pytest.approx(2 * resolution * 1e3, abs=1e-9)
+    for name in terms[0]:
+        if name not in ("Slicer memory and kickback", "Sub-eye left, lo", "Sub-eye left, mid", "Sub-eye left, hi"):
+            assert terms[0][name] == terms[1][name], name
 
 
 def test_given_clock_path_replaces_the_bisection(monkeypatch):
     progress("clock path residual of 3 ps given")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     budgets = lane.budget(PATTERN, flat_pulse(TAPS), STATIC, START, TRANSFER, [{"thresholds": [-2 * H0, 0.0, 2 * H0]}],
-                          0.8e-3, 74e-12, kickback=0.7e-3, memory=[0.0] * 3, clock_path=3e-12)
+                          0.8e-3, 74e-12, kickback=0.7e-3, memory=[0.0] * 3, clock_path=3e-12,
+                          kickback_resolution=0.3e-3)
     names = {item.name: item.value for item in budgets["voltage"] + budgets["timing"]}
-    assert names["Slicer memory and kickback"] == pytest.approx(-1.4)
+    assert names["Slicer memory and kickback"] == pytest.approx(-2.0)
     assert names["Clock path residual"] == pytest.approx(-3.0)
 
 
@@ -135,7 +161,7 @@ def test_budget_refuses_a_deck_without_its_bisection(monkeypatch, tmp_path):
 @pytest.mark.parametrize("own, other", [((6e-3, 5e-3), (2e-3, 1e-3)), ((2e-3, 1e-3), (6e-3, 5e-3))])
 def test_own_slicer_step_and_memory(own, other, monkeypatch):
     # Give the budget's sub-eye one step and band and the other slicers another, so half its step
-    # and half its band plus 0.2 mV of kickback are each taken twice
+    # and half its band plus 0.2 mV of kickback and 0.1 mV of its resolution are each taken twice
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     static = np.array(link.LEVELS) * sum(TAPS.values())
     pulse = flat_pulse(TAPS)
@@ -144,10 +170,12 @@ def test_own_slicer_step_and_memory(own, other, monkeypatch):
     steps[eye], bands[eye] = own
     rows = (np.arange(128) - 64)[None, :] * steps[:, None]
     phases = [{"thresholds": [-2 * H0, 0.0, 2 * H0]}]
-    budgets = lane.budget(PATTERN, pulse, static, START, rows, phases, 0.8e-3, 74e-12, kickback=0.2e-3, memory=bands)
+    budgets = lane.budget(PATTERN, pulse, static, START, rows, phases, 0.8e-3, 74e-12, kickback=0.2e-3, memory=bands,
+                          kickback_resolution=0.1e-3)
     names = {item.name: item.value for item in budgets["voltage"]}
     assert names["DAC step, half a step"] == pytest.approx(-2 * own[0] / 2 * 1e3)
-    assert names["Slicer memory and kickback"] == pytest.approx(-2 * (own[1] / 2 + 0.2e-3) * 1e3)
+    assert names["Slicer memory and kickback"] == pytest.approx(-2 * (own[1] / 2 + 0.3e-3) * 1e3)
     progress(f"sub-eye {eye}: its own {own[0] * 1e3:.0f} mV step and {own[1] * 1e3:.0f} mV band")
     with pytest.raises(lane.Failure):
-        lane.budget(PATTERN, pulse, static, START, rows[:2], phases, 0.8e-3, 74e-12, kickback=0.2e-3, memory=bands)
+        lane.budget(PATTERN, pulse, static, START, rows[:2], phases, 0.8e-3, 74e-12, kickback=0.2e-3, memory=bands,
+                    kickback_resolution=0.1e-3)

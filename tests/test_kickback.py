@@ -48,6 +48,7 @@ def test_each_slicer_is_compared_with_the_other_phase_stopped(tmp_path, monkeypa
     for name in ("low", "high"):
         assert moves[name] == pytest.approx(-np.array(kick_mv), abs=0.55)
     assert figures["kickback_mv"] == pytest.approx(largest, abs=0.55)
+    assert figures["kickback_resolution_mv"] == pytest.approx(1.5 * figures["fine_step_mv"], abs=0.002)
     assert abs(figures[f"kickback_low_{slicer}_mv"]) == pytest.approx(largest, abs=0.55)
     assert ".param clock0=0 clock180=1\n" in stand_in.bodies["slicer_low_p0_stopped_fine"]
     assert ".param clock0=1 clock180=0\n" in stand_in.bodies["slicer_high_p1_stopped_fine"]
@@ -60,6 +61,58 @@ def test_a_missing_threshold_fails(tmp_path, monkeypatch, capsys):
     progress(f"exit code {code}, figures {sorted(figures)}")
     assert code == 1
     assert "kickback_mv" not in figures
+
+
+# Resolution of a difference of two fine reads
+
+@pytest.mark.parametrize("step_mv, resolution_mv", [(0.5, 0.75), (0.2, 0.3), (1.0, 1.5), (0.0, 0.0)])
+def test_resolution_of_a_known_step(step_mv, resolution_mv):
+    found = transfer.difference_resolution(step_mv * 1e-3) * 1e3
+    reads = transfer.Transfer((), (18, 110), {}, {}, step_mv * 1e-3, 0.4e-3)
+    progress(f"fine step {step_mv} mV: resolution {found:.3f} mV")
+    assert found == pytest.approx(resolution_mv)
+    assert reads.kickback_resolution() * 1e3 == pytest.approx(resolution_mv)
+
+
+@pytest.mark.parametrize("step", [-0.5e-3, float("nan"), float("inf")])
+def test_resolution_refuses_a_bad_step(step):
+    with pytest.raises(lane.Failure):
+        transfer.difference_resolution(step)
+
+
+def ramp_read(levels, lower, upper):
+    """The deck's flip on a rising ramp for a slicer whose threshold is lower after a low decision
+    and upper after a high one: midway between its highest low and lowest high inputs."""
+    high, decided = [], []
+    for level in levels:
+        high = level > (upper if high else lower)
+        decided.append(high)
+    decided = np.array(decided)
+    return (levels[~decided].max() + levels[decided].min()) / 2
+
+
+def test_resolution_bounds_emulated_reads():
+    # Read slicers with bands of 0 to 4.5 steps at every ramp phase. Reads of one band differ by
+    # under a step, and reads of two bands by up to the resolution, which they come close to.
+    step = 0.5e-3
+    errors = {}
+    for band in np.array([0.0, 0.3, 1.0, 1.7, 2.5, 4.5]) * step:
+        centre = 0.1e-3
+        found = []
+        for phase in np.linspace(0, step, 101, endpoint=False):
+            levels = centre - 10 * step + phase + step * np.arange(40)
+            found.append(ramp_read(levels, centre - band / 2, centre + band / 2) - centre)
+        errors[band] = np.array(found)
+    every = np.concatenate(list(errors.values()))
+    one_band = max(float(np.max(found) - np.min(found)) for found in errors.values())
+    widest = float(every.max() - every.min())
+    resolution = transfer.difference_resolution(step)
+    progress(f"read errors {every.min() * 1e3:.3f} to {every.max() * 1e3:.3f} mV, widest difference "
+             f"{one_band * 1e3:.3f} mV on one band and {widest * 1e3:.3f} mV on two, resolution "
+             f"{resolution * 1e3:.3f} mV")
+    assert every.min() >= -step - 1e-12 and every.max() <= step / 2 + 1e-12
+    assert one_band < step
+    assert 0.95 * resolution < widest <= resolution + 1e-12
 
 
 # The offset deck with one clock held low

@@ -116,8 +116,12 @@ in eight steps, which leaves half of a 1.95 ps interval.
   (`benches/transfer.py`). Memory is half the widest band over the six slicers at code 64 and at
   the two far codes, the threshold after a high decision less that after a low one, and one fine
   step where no slicer alternated. Kickback is the largest change of a threshold between both
-  phases clocked and the other phase's clock held low, at the same three codes. The budget adds the
-  two, although the memory band is a property of one slicer and the kickback of the pair of phases.
+  phases clocked and the other phase's clock held low, at the same three codes. Because it is the
+  difference of two fine reads, the budget takes it with its read resolution added, one and a half
+  of the largest fine step (the bench prints both as kickback_mv and kickback_resolution_mv). A
+  read lies from one step below to half a step above its band's centre, and the two reads can see
+  different bands. The budget adds memory and kickback, although the memory band is a property of
+  one slicer and the kickback of the pair of phases.
 - The residual offset after trim is zero in the model, because the logic trains on the model around
   the same offsets that the in-place run measured. The lane's slicers differ from those offsets by
   the fine read's step, about 0.5 mV at the pins, which is not entered. The offset bench's trimmed
