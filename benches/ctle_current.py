@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Ovaleye CTLE branch currents and their density in the drawn layout"""
+import json
 import os
 import re
 import subprocess
@@ -7,10 +8,34 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import joins  # noqa: E402
+
 GDS = ROOT / "build/layout/ctle.gds"
 CHECK = ROOT / "layout/current_density.py"
 REFERENCE_MA = 0.02
 LEVEL_V = 0.4
+
+# Devices of the CTLE by gate and the nets of their two ends, the current leaving the first net
+# for the second: at balance, then at the +400 mV level less balance
+RULES = {
+    "names": {"inp": "tailp", "inn": "tailn"},
+    "required": ["vdd", "vss", "outp", "outn", "tailp", "tailn"],
+    "devices": {
+        ("inp", "outn", "tailp"): ("load", "degeneration"),
+        ("inn", "outp", "tailn"): ("load", "-degeneration"),
+        ("resistor", "vdd", "outn"): ("load", "degeneration"),
+        ("resistor", "vdd", "outp"): ("load", "-degeneration"),
+        ("resistor", "tailp", "tailn"): (None, "degeneration"),
+        ("ibias", "tailp", "vss"): ("tail", None),
+        ("ibias", "tailn", "vss"): ("tail", None),
+        ("ibias", "ibias", "vss"): ("reference", None),
+        ("cal", "outp", "outn"): (None, None),
+        ("calb", "outp", "outn"): (None, None),
+        ("vss", "vss", "vss"): (None, None),
+        ("mim", "tailp", "tailn"): (None, None),
+    },
+}
 
 DECK = """* Ovaleye CTLE operating point for its branch currents
 .include "{header}"
@@ -78,7 +103,7 @@ def branch_currents(text, vdd):
     load_ohm = (vdd - out_p) / branch * 1e3
     degeneration = abs(step_p - step_n) / 2 / load_ohm * 1e3
     return {"load": branch, "tail": branch, "degeneration": degeneration, "vdd": 2 * branch,
-            "vss": supply}
+            "vss": supply, "reference": REFERENCE_MA}
 
 
 def main():
@@ -109,12 +134,30 @@ def main():
     for name, current in currents.items():
         print(f"{name}_ma = {current:.4f}")
 
-    # Density of every branch in the drawn layout
+    # Density at every probe of the drawn layout, and the geometry of its nets
     progress(f"reading {GDS}")
-    checked = subprocess.run([python, str(CHECK), str(GDS), str(table)], capture_output=True, text=True, timeout=300)
+    geometry = folder / "nets.json"
+    checked = subprocess.run([python, str(CHECK), str(GDS), str(table), "--nets", str(geometry)],
+                             capture_output=True, text=True, timeout=300)
     print(checked.stdout, end="")
-    if checked.returncode != 0 or "worst_ratio = " not in checked.stdout:
+    if checked.returncode != 0 or not geometry.exists():
         sys.exit(f"ctle_current: the layout check failed: {checked.stderr.strip()}")
+    try:
+        probes = value(checked.stdout, "probe_worst_ratio")
+    except Failure as error:
+        sys.exit(f"ctle_current: {error}")
+
+    # Current through every join of the nets that carry it
+    progress("solving every current-carrying net for the current through each join")
+    try:
+        found = joins.check(json.loads(geometry.read_text()), RULES, currents, RULES["required"])
+        worst = joins.report(found)
+    except (joins.JoinError, ValueError) as error:
+        sys.exit(f"ctle_current: {error}")
+    print(f"joins = {len(found)}")
+    print(f"join_worst_ratio = {worst.ratio:.4f}")
+    print(f"worst_ratio = {max(probes, worst.ratio):.4f}")
+    print(f"over_limit = {value(checked.stdout, 'probe_over_limit') + sum(1 for join in found if join.ratio > 1):.0f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,350 @@
+"""Current through every join of a drawn block's current-carrying nets"""
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+import scipy.sparse as sparse
+import scipy.sparse.csgraph as csgraph
+import scipy.sparse.linalg as linalg
+
+# SG13G2 Process Specification, section 2.15, 11 years at 105 C, in mA per cut
+CUT_LIMIT_MA = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4}
+DERATING = 0.5
+
+# Section 2.13 and 2.14, typical sheet and cut resistance, which only set how a loop shares its current
+SHEET_OHM = {"metal1": 0.11, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088,
+             "topmetal1": 0.018}
+CUT_OHM = {"via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "topvia1": 2.2}
+STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1"]
+
+PITCH_UM = 0.1
+CLUSTER_UM = 1.0
+
+
+class JoinError(Exception):
+    pass
+
+
+@dataclass
+class Join:
+    net: str
+    layer: str
+    cuts: int
+    box: tuple
+    current: float
+
+    @property
+    def capacity(self):
+        return self.cuts * CUT_LIMIT_MA[self.layer] * DERATING
+
+    @property
+    def ratio(self):
+        return self.current / self.capacity if self.capacity > 0 else math.inf
+
+
+def device_key(device, names):
+    """The device's name and its two ends' nets as the rules spell them."""
+    ends = [names.get(end["net"]) for end in device["ends"]]
+    gate = device["gate"] if device["kind"] == "finger" else device["kind"]
+    return gate, ends
+
+
+def net_names(geometry, rules):
+    """Labelled nets keep their label; an unlabelled net takes the name the rules give it from its devices."""
+    names = {key: net["name"] for key, net in geometry["nets"].items() if net["name"]}
+    for device in geometry["devices"]:
+        if device["kind"] != "finger" or device["gate"] not in rules.get("names", {}):
+            continue
+        for end in device["ends"]:
+            if end["net"] is not None and end["net"] not in names:
+                names[end["net"]] = rules["names"][device["gate"]]
+    return names
+
+
+def injections(geometry, rules, currents):
+    """Current into each net at each contact, in mA, for the balanced and the step solution.
+
+    A rule (gate, from, to) shares its currents equally over the fingers that match it, and
+    the current leaves the 'from' net and enters the 'to' net. A device that no rule names is
+    an error, so a new device in the drawing is never skipped.
+    """
+    names = net_names(geometry, rules)
+    matched = []
+    counts = {}
+    for device in geometry["devices"]:
+        gate, ends = device_key(device, names)
+        for order in ((0, 1), (1, 0)):
+            key = (gate, ends[order[0]], ends[order[1]])
+            if key in rules["devices"]:
+                matched.append((device, key, order))
+                counts[key] = counts.get(key, 0) + 1
+                break
+        else:
+            raise JoinError(f"no rule for {gate} between {ends[0]} and {ends[1]}")
+    into = {"balanced": [], "step": []}
+    for device, key, order in matched:
+        balanced, step = rules["devices"][key]
+        for solution, name in (("balanced", balanced), ("step", step)):
+            if name is None:
+                continue
+            sign = -1.0 if name.startswith("-") else 1.0
+            name = name.lstrip("-")
+            if name not in currents:
+                raise JoinError(f"no current {name}")
+            share = sign * currents[name] / counts[key]
+            if share == 0:
+                continue
+            for end, direction in ((device["ends"][order[0]], -1.0), (device["ends"][order[1]], 1.0)):
+                if end["net"] is None or not end["cuts"]:
+                    raise JoinError(f"{key[0]} between {key[1]} and {key[2]} carries {name} but an end has no contact")
+                for cut in end["cuts"]:
+                    into[solution].append((end["net"], end.get("layer", "metal1"), cut,
+                                           direction * share / len(end["cuts"])))
+    return names, into
+
+
+class Grid:
+    """One net's metals on a square grid: a node per covered cell and layer."""
+
+    def __init__(self, net, pitch=PITCH_UM):
+        self.pitch = pitch
+        every = [box for boxes in net["metals"].values() for box in boxes]
+        if not every:
+            raise JoinError("net has no metal")
+        self.x0 = min(box[0] for box in every) - pitch
+        self.y0 = min(box[1] for box in every) - pitch
+        self.columns = int(math.ceil((max(box[2] for box in every) - self.x0) / pitch)) + 2
+        self.rows = int(math.ceil((max(box[3] for box in every) - self.y0) / pitch)) + 2
+        self.index = {}
+        count = 0
+        for layer, boxes in net["metals"].items():
+            covered = np.zeros((self.columns, self.rows), dtype=bool)
+            for box in boxes:
+                i0, i1, j0, j1 = self.cells(box)
+                covered[i0:i1, j0:j1] = True
+            index = np.full((self.columns, self.rows), -1, dtype=np.int64)
+            index[covered] = np.arange(count, count + covered.sum())
+            count += int(covered.sum())
+            self.index[layer] = index
+        self.size = count
+
+    def cells(self, box):
+        """Cells whose centres lie inside a box, as index ranges."""
+        x1, y1, x2, y2 = box[:4]
+        i0 = math.ceil((x1 - self.x0) / self.pitch - 0.5 - 1e-6)
+        i1 = math.floor((x2 - self.x0) / self.pitch - 0.5 + 1e-6) + 1
+        j0 = math.ceil((y1 - self.y0) / self.pitch - 0.5 - 1e-6)
+        j1 = math.floor((y2 - self.y0) / self.pitch - 0.5 + 1e-6) + 1
+        return i0, i1, j0, j1
+
+    def nodes(self, layer, box):
+        if box[0] == box[2] and box[1] == box[3]:
+            i0 = math.floor((box[0] - self.x0) / self.pitch)
+            j0 = math.floor((box[1] - self.y0) / self.pitch)
+            i1, j1 = i0 + 1, j0 + 1
+        else:
+            i0, i1, j0, j1 = self.cells(box)
+        found = self.index[layer][i0:i1, j0:j1].ravel()
+        return found[found >= 0]
+
+
+def lower_metal(cut):
+    return STACK[STACK.index(cut) - 1]
+
+
+def upper_metal(cut):
+    return STACK[STACK.index(cut) + 1]
+
+
+def cut_links(grid, net, cut_ohm=CUT_OHM):
+    """Each cut's node pairs and their conductance: (cut layer, cut number, lower nodes, upper nodes, g)."""
+    links = []
+    for layer, cuts in net["cuts"].items():
+        for number, cut in enumerate(cuts):
+            lower = grid.nodes(lower_metal(layer), cut)
+            upper = grid.nodes(upper_metal(layer), cut)
+            if len(lower) == 0 or len(upper) == 0 or len(lower) != len(upper):
+                raise JoinError(f"{layer} at {cut[:4]} does not land on both metals")
+            links.append((layer, number, lower, upper, 1.0 / cut_ohm[layer] / len(lower)))
+    return links
+
+
+def conductance(grid, net, links, sheet_ohm=SHEET_OHM):
+    starts, ends, values = [], [], []
+    for layer in net["metals"]:
+        index = grid.index[layer]
+        for left, right in ((index[:-1, :], index[1:, :]), (index[:, :-1], index[:, 1:])):
+            both = (left >= 0) & (right >= 0)
+            starts.append(left[both])
+            ends.append(right[both])
+            values.append(np.full(int(both.sum()), 1.0 / sheet_ohm[layer]))
+    for _, _, lower, upper, g in links:
+        starts.append(lower)
+        ends.append(upper)
+        values.append(np.full(len(lower), g))
+    a, b, g = np.concatenate(starts), np.concatenate(ends), np.concatenate(values)
+    rows = np.concatenate([a, b, a, b])
+    columns = np.concatenate([a, b, b, a])
+    return sparse.coo_matrix((np.concatenate([g, g, -g, -g]), (rows, columns)), shape=(grid.size, grid.size)).tocsr()
+
+
+def solve(grid, net, matrix, sources_by_solution):
+    """Node voltages for each solution's injected currents. Each label takes what the devices
+    leave over; a piece with no label must balance on its own."""
+    injected = {}
+    for solution, sources in sources_by_solution.items():
+        injected[solution] = np.zeros(grid.size)
+        for layer, box, current in sources:
+            nodes = grid.nodes(layer, box)
+            if len(nodes) == 0:
+                raise JoinError(f"contact at {box[:4]} has no {layer} above it")
+            injected[solution][nodes] += current / len(nodes)
+    count, piece = csgraph.connected_components(matrix, directed=False)
+    grounded = []
+    for layer, x, y in net["labels"]:
+        nodes = grid.nodes(layer, (x, y, x, y))
+        if len(nodes):
+            grounded.append(int(nodes[0]))
+    for number in range(count):
+        members = np.flatnonzero(piece == number)
+        if not any(piece[node] == number for node in grounded):
+            for currents in injected.values():
+                total = currents[members].sum()
+                if abs(total) > 1e-6 * max(1.0, np.abs(currents).sum()):
+                    raise JoinError(f"a piece with no label takes {total:.4f} mA that has nowhere to go")
+            grounded.append(int(members[0]))
+    keep = np.ones(grid.size, dtype=bool)
+    keep[grounded] = False
+    voltages = {solution: np.zeros(grid.size) for solution in injected}
+    if keep.any():
+        factors = linalg.splu(matrix[keep][:, keep].tocsc())
+        for solution, currents in injected.items():
+            voltages[solution][keep] = factors.solve(currents[keep])
+    return voltages
+
+
+def clusters(net, cut_layer):
+    """Cuts of one layer grouped into joins: the same two metal pieces, and near one another."""
+    cuts = net["cuts"].get(cut_layer, [])
+    parent = list(range(len(cuts)))
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    by_pieces = {}
+    for number, cut in enumerate(cuts):
+        by_pieces.setdefault((cut[4], cut[5]), []).append(number)
+    for members in by_pieces.values():
+        for a in members:
+            for b in members:
+                if a < b and (abs(cuts[a][0] - cuts[b][0]) <= CLUSTER_UM + cuts[a][2] - cuts[a][0]
+                              and abs(cuts[a][1] - cuts[b][1]) <= CLUSTER_UM + cuts[a][3] - cuts[a][1]):
+                    parent[root(a)] = root(b)
+    groups = {}
+    for number in range(len(cuts)):
+        groups.setdefault(root(number), []).append(number)
+    return list(groups.values())
+
+
+def net_joins(name, net, sources_by_solution, pitch=PITCH_UM):
+    """Every join of one net with the larger of its current at balance and the step's current."""
+    grid = Grid(net, pitch)
+    links = cut_links(grid, net)
+    matrix = conductance(grid, net, links)
+    through = {}
+    for voltage in solve(grid, net, matrix, sources_by_solution).values():
+        for layer, number, lower, upper, g in links:
+            through.setdefault((layer, number), []).append(float(g * (voltage[lower] - voltage[upper]).sum()))
+    joins = []
+    for layer in net["cuts"]:
+        for members in clusters(net, layer):
+            parts = zip(*[through[(layer, number)] for number in members])
+            current = max(abs(sum(part)) for part in parts)
+            cuts = [net["cuts"][layer][number] for number in members]
+            box = (min(c[0] for c in cuts), min(c[1] for c in cuts), max(c[2] for c in cuts), max(c[3] for c in cuts))
+            joins.append(Join(name, layer, len(members), box, current))
+    return joins
+
+
+def check(geometry, rules, currents, required=(), pitch=PITCH_UM):
+    """Joins of every net that carries current, worst first. Each required net must be found
+    and must carry current."""
+    names, into = injections(geometry, rules, currents)
+    carrying = {net for entries in into.values() for net, _, _, _ in entries}
+    for name in required:
+        if name not in {names.get(net) for net in carrying}:
+            raise JoinError(f"net {name} is not found or carries no current")
+    joins = []
+    for net in sorted(carrying, key=lambda key: str(names.get(key, key))):
+        sources = {solution: [(layer, cut, current) for key, layer, cut, current in entries if key == net]
+                   for solution, entries in into.items()}
+        joins.extend(net_joins(names.get(net, f"net {net}"), geometry["nets"][net], sources, pitch))
+    contacts = {}
+    for solution, entries in into.items():
+        for net, _, cut, current in entries:
+            contacts.setdefault((net, tuple(cut)), {}).setdefault(solution, 0.0)
+            contacts[(net, tuple(cut))][solution] += current
+    ends = {}
+    for device in geometry["devices"]:
+        for end in device["ends"]:
+            if end["net"] in carrying and end["cuts"]:
+                key = (end["net"], tuple(tuple(cut) for cut in end["cuts"]))
+                ends[key] = end
+    for (net, cuts), end in ends.items():
+        current = max(abs(sum(contacts.get((net, cut), {}).get(solution, 0.0) for cut in cuts))
+                      for solution in into)
+        if current == 0:
+            continue
+        box = (min(c[0] for c in cuts), min(c[1] for c in cuts), max(c[2] for c in cuts), max(c[3] for c in cuts))
+        joins.append(Join(names.get(net, f"net {net}"), "cont", len(cuts), box, current))
+    return sorted(joins, key=lambda join: -join.ratio)
+
+
+def report(joins, shown=12):
+    """Print the worst joins and return the worst."""
+    if not joins:
+        raise JoinError("no join carries current")
+    joins = sorted(joins, key=lambda join: -join.ratio)
+    print(f"{'net':8} {'layer':8} {'cuts':>4} {'at (um)':>18} {'current':>9} {'limit':>9} {'ratio':>6}")
+    for join in joins[:shown]:
+        where = f"{(join.box[0] + join.box[2]) / 2:.2f}, {(join.box[1] + join.box[3]) / 2:.2f}"
+        print(f"{join.net:8} {join.layer:8} {join.cuts:4d} {where:>18} {join.current:7.3f}mA {join.capacity:7.3f}mA "
+              f"{join.ratio:6.2f}")
+    return joins[0]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("nets", help="net geometry written by current_density.py --nets")
+    parser.add_argument("rules", help="JSON of device rules and net names")
+    parser.add_argument("currents", help="branch currents in mA, one 'name value' a line")
+    args = parser.parse_args()
+    try:
+        with open(args.nets) as handle:
+            geometry = json.load(handle)
+        with open(args.rules) as handle:
+            rules = json.load(handle)
+        rules["devices"] = {tuple(key.split()): value for key, value in rules["devices"].items()}
+        currents = {}
+        with open(args.currents) as handle:
+            for line in handle:
+                if line.strip() and not line.startswith("#"):
+                    name, value = line.split()
+                    currents[name] = float(value)
+        joins = check(geometry, rules, currents, rules.get("required", ()))
+        worst = report(joins)
+    except (JoinError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"joins.py: {error}")
+    print(f"joins = {len(joins)}")
+    print(f"join_worst_ratio = {worst.ratio:.4f}")
+    print(f"joins_over_limit = {sum(1 for join in joins if join.ratio > 1)}")
+
+
+if __name__ == "__main__":
+    main()

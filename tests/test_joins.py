@@ -1,0 +1,209 @@
+"""Join finder tests"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PYTHON = os.environ.get("PYTHON_EXE", "")
+sys.path.insert(0, str(ROOT / "layout"))
+
+import joins  # noqa: E402
+
+# Small layouts drawn in the KLayout Python: a poly resistor from net a to net b through one or
+# four via1 cuts on the a side, a resistor from c to f that carries nothing, a loose net e with
+# one cut and no device, and one MOS finger from d to s under gate g
+DRAW = r'''
+import json, sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("t")
+spec = json.loads(sys.argv[2])
+for layer, datatype, x1, y1, x2, y2 in spec["boxes"]:
+    top.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
+for layer, x, y, text in spec["labels"]:
+    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, x, y))
+layout.write(sys.argv[1])
+'''
+
+METAL1, VIA1, METAL2, CONT, POLY, POLYRES, ACTIV = (8, 0), (19, 0), (10, 0), (6, 0), (5, 0), (128, 0), (1, 0)
+
+
+def box(layer, x1, y1, x2, y2):
+    return [layer[0], layer[1], x1, y1, x2, y2]
+
+
+def via_row(x, y, count):
+    return [box(VIA1, x + 0.41 * k, y, x + 0.41 * k + 0.19, y + 0.19) for k in range(count)]
+
+
+def contacts(x, y, count):
+    return [box(CONT, x, y + 0.3 * k, x + 0.16, y + 0.3 * k + 0.16) for k in range(count)]
+
+
+def resistor(y, left, right, cuts_left, label=True):
+    """A poly resistor at height y whose heads run out on metal1 to metal2 pads at x = -6 and 9."""
+    shapes = [box(POLYRES, 0, y, 2, y + 1.2), box(POLY, -1, y, 0, y + 1.2), box(POLY, 2, y, 3, y + 1.2)]
+    shapes += contacts(-0.6, y + 0.1, 4) + contacts(2.44, y + 0.1, 4)
+    shapes += [box(METAL1, -6, y, 0, y + 1.2), box(METAL1, 2, y, 9, y + 1.2)]
+    shapes += [box(METAL2, -6.2, y, -3.5, y + 1.2), box(METAL2, 6.5, y, 9.2, y + 1.2)]
+    shapes += via_row(-6, y + 0.5, cuts_left) + via_row(7.5, y + 0.5, 4)
+    labels = [(METAL2[0], -6.1, y + 0.6, left), (METAL2[0], 9.1, y + 0.6, right)] if label else []
+    return shapes, labels
+
+
+def finger(y):
+    shapes = [box(ACTIV, 0, y, 2, y + 1), box(POLY, 0.9, y - 0.5, 1.1, y + 1.5), box(POLY, 0.8, y + 1.5, 1.2, y + 1.9)]
+    shapes += [box(CONT, 0.3, y + 0.4, 0.46, y + 0.56), box(CONT, 1.54, y + 0.4, 1.7, y + 0.56),
+               box(CONT, 0.92, y + 1.62, 1.08, y + 1.78)]
+    shapes += [box(METAL1, 0.1, y, 0.6, y + 1), box(METAL1, 1.4, y, 1.9, y + 1), box(METAL1, 0.7, y + 1.55, 1.3, y + 1.85)]
+    labels = [(METAL1[0], 0.35, y + 0.8, "d"), (METAL1[0], 1.65, y + 0.8, "s"), (METAL1[0], 1.0, y + 1.7, "g")]
+    return shapes, labels
+
+
+def draw(folder, name, parts):
+    shapes = [shape for part in parts for shape in part[0]]
+    labels = [label for part in parts for label in part[1]]
+    path = folder / f"{name}.gds"
+    done = subprocess.run([PYTHON, "-c", DRAW, str(path), json.dumps({"boxes": shapes, "labels": labels})],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return path
+
+
+def read_nets(gds, folder):
+    out = folder / f"{gds.stem}.json"
+    done = subprocess.run([PYTHON, str(ROOT / "layout/current_density.py"), str(gds), "--nets", str(out)],
+                          capture_output=True, text=True, timeout=60)
+    return done, (json.loads(out.read_text()) if done.returncode == 0 else None)
+
+
+RULES = {"devices": {("resistor", "a", "b"): ("r", "step"), ("resistor", "c", "f"): (None, None),
+                     ("g", "d", "s"): ("i", None)}}
+
+
+def progress(text):
+    print(f"test_joins: {text}", flush=True)
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    assert PYTHON, "PYTHON_EXE is not set"
+    folder = tmp_path_factory.mktemp("joins")
+    progress(f"drawing the known layouts in {folder}")
+    loose = ([box(METAL1, 0, 10, 3, 11), box(METAL2, 2, 10, 5, 11)] + via_row(2.3, 10.4, 1), [(METAL2[0], 4.5, 10.5, "e")])
+    found = {}
+    for name, cuts in (("one_cut", 1), ("four_cuts", 4)):
+        gds = draw(folder, name, [resistor(0, "a", "b", cuts), resistor(4, "c", "f", 1), loose, finger(14)])
+        done, geometry = read_nets(gds, folder)
+        assert done.returncode == 0, done.stderr
+        found[name] = geometry
+    return found
+
+
+def joins_of(geometry, currents, required=()):
+    return joins.check(geometry, RULES, currents, required)
+
+
+def on(found, net, layer):
+    return [join for join in found if join.net == net and join.layer == layer]
+
+
+def test_one_cut_join_fails(layouts):
+    # 0.3 mA through one via1 cut that may carry 0.4 mA at 105 C, so 0.2 mA at 125 C
+    found = joins_of(layouts["one_cut"], {"r": 0.3, "step": 0.0, "i": 0.1})
+    (join,) = on(found, "a", "via1")
+    assert join.cuts == 1
+    assert join.current == pytest.approx(0.3, rel=1e-6)
+    assert join.ratio == pytest.approx(1.5, rel=1e-6)
+    assert found[0] is join
+
+
+def test_four_cut_join_passes(layouts):
+    found = joins_of(layouts["four_cuts"], {"r": 0.3, "step": 0.0, "i": 0.1})
+    (join,) = on(found, "a", "via1")
+    assert join.cuts == 4
+    assert join.ratio == pytest.approx(0.375, rel=1e-6)
+    assert max(join.ratio for join in found) < 1
+
+
+def test_contacts_carry_their_end(layouts):
+    # Four contacts a head at 0.15 mA each, and one contact a finger end
+    found = joins_of(layouts["four_cuts"], {"r": 0.3, "step": 0.0, "i": 0.1})
+    heads = on(found, "a", "cont") + on(found, "b", "cont")
+    assert [(join.cuts, round(join.ratio, 6)) for join in heads] == [(4, 0.5), (4, 0.5)]
+    ends = on(found, "d", "cont") + on(found, "s", "cont")
+    assert [(join.cuts, round(join.current, 6)) for join in ends] == [(1, 0.1), (1, 0.1)]
+
+
+def test_step_is_taken_when_larger(layouts):
+    # The larger of balance and step, never their sum
+    found = joins_of(layouts["one_cut"], {"r": 0.3, "step": 0.5, "i": 0.1})
+    assert on(found, "a", "via1")[0].current == pytest.approx(0.5, rel=1e-6)
+    found = joins_of(layouts["one_cut"], {"r": 0.5, "step": 0.3, "i": 0.1})
+    assert on(found, "a", "via1")[0].current == pytest.approx(0.5, rel=1e-6)
+
+
+def test_nets_without_current_ignored(layouts):
+    found = joins_of(layouts["one_cut"], {"r": 0.3, "step": 0.0, "i": 0.1})
+    assert {join.net for join in found} == {"a", "b", "d", "s"}
+    assert not on(found, "c", "via1") and not on(found, "e", "via1")
+
+
+def test_worst_in_both_orders():
+    low = joins.Join("x", "via1", 4, (0, 0, 1, 1), 0.3)
+    high = joins.Join("y", "via1", 1, (0, 0, 1, 1), 0.3)
+    assert joins.report([low, high]) is high
+    assert joins.report([high, low]) is high
+
+
+def test_loop_shares_its_current(tmp_path):
+    # Two via1 rows 3.5 um apart between the same metal1 and metal2 pads: each is its own join,
+    # the wider row carries more, and together they carry the whole 0.3 mA
+    shapes, labels = resistor(0, "a", "b", 1)
+    shapes += [box(METAL2, -6.2, 0, -0.7, 1.2)] + via_row(-2.5, 0.5, 4)
+    gds = draw(tmp_path, "loop", [(shapes, labels)])
+    done, geometry = read_nets(gds, tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = sorted(on(joins_of(geometry, {"r": 0.3, "step": 0.0}), "a", "via1"), key=lambda join: join.cuts)
+    assert [join.cuts for join in found] == [1, 4]
+    assert found[0].current + found[1].current == pytest.approx(0.3, rel=1e-6)
+    assert found[1].current > 2 * found[0].current
+
+
+@pytest.mark.parametrize("case, words", [("required", "net z is not found"), ("rule", "no rule for resistor"),
+                                         ("current", "no current r")])
+def test_bad_input_fails(layouts, case, words):
+    geometry = layouts["one_cut"]
+    currents = {"r": 0.3, "step": 0.0, "i": 0.1}
+    rules = RULES
+    required = ("a",)
+    if case == "required":
+        required = ("a", "z")
+    if case == "rule":
+        rules = {"devices": {key: value for key, value in RULES["devices"].items() if key[0] != "resistor"}}
+    if case == "current":
+        currents = {"step": 0.0, "i": 0.1}
+    with pytest.raises(joins.JoinError, match=words):
+        joins.check(geometry, rules, currents, required)
+
+
+def test_missing_layout_fails(tmp_path):
+    done, _ = read_nets(tmp_path / "none.gds", tmp_path)
+    assert done.returncode != 0
+
+
+def test_garbled_geometry_fails(tmp_path):
+    (tmp_path / "nets.json").write_text('{"nets": {"1": ')
+    (tmp_path / "rules.json").write_text('{"devices": {}}')
+    (tmp_path / "currents.txt").write_text("r 0.3\n")
+    done = subprocess.run([sys.executable, str(ROOT / "layout/joins.py"), str(tmp_path / "nets.json"),
+                           str(tmp_path / "rules.json"), str(tmp_path / "currents.txt")],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "join_worst_ratio" not in done.stdout
