@@ -60,8 +60,8 @@ build/layout/ctle_merged.spice: build/layout/ctle.gds layout/merge_fingers.awk
 	mv $@.new $@
 
 
-# Peaking of the drawn CTLE at ff 125 C with every branch's cut and strap resistance at its
-# maximum beside the capacitance-only extraction, outside CI
+# Peaking, offset at balance and cal residual of the drawn CTLE with every net's wiring at its
+# maximum resistance, beside the capacitance-only extraction, outside CI
 .PHONY: via-resistance
 via-resistance: setup netlists layout
 	$(PYTHON) benches/via_resistance.py

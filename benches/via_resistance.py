@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Ovaleye CTLE peaking with its cut and strap resistance at the maximum"""
+"""Ovaleye CTLE with its wiring resistance at the maximum"""
 import concurrent.futures
+import json
+import math
 import os
 import re
 import subprocess
@@ -8,15 +10,33 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import joins  # noqa: E402
+import net_resistance  # noqa: E402
+
 OUT = ROOT / "build/via-resistance"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
+GDS = ROOT / "build/layout/ctle.gds"
+MERGED = ROOT / "build/layout/ctle_merged.spice"
 
-# Worst corner and temperature for peaking: ff_cold's process, supply and parasitics at 125 C
-CORNER = {"name": "ff_cold", "process": "ff", "vdd": 1.26, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"}
-NETLISTS = {
-    "capacitance": ROOT / "build/layout/ctle_merged.spice",
-    "resistance": OUT / "ctle_resistive.spice",
+# Worst corner of each figure: peaking at ff 125 C, the offset at tt, the cal residual at ss 125 C
+CORNERS = {
+    "ff_125": {"process": "ff", "vdd": 1.26, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "tt_27": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"},
+    "ss_125": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 }
+FIGURES = {"peaking_db": "ff_125", "input_offset_mv": "tt_27", "cal_residual_ratio": "ss_125"}
+
+# Unlabelled nets by the input that drives their pair, and the tail drains keep the tails' names
+RULES = {"names": {"inp": "tailp", "inn": "tailn"}, "anchors": {"tailp": "ibias_vss", "tailn": "ibias_vss"}}
+
+# Print the output offset at the working point, which the ctle bench leaves out
+WORKING_POINT = "print ctle_power_mw out_cm_v tail_v\n"
+OFFSET = "let out_offset_v = v(outp) - v(outn)\nprint out_offset_v\n"
+
+
+class Failure(Exception):
+    pass
 
 
 def progress(text):
@@ -31,53 +51,97 @@ def header(corner):
                      + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"])
 
 
-def run(name, netlist):
-    folder = OUT / name
-    folder.mkdir(parents=True, exist_ok=True)
+def deck(name, corner, netlist):
     body = (ROOT / "benches/ctle.sp").read_text().split("\n", 1)[1]
-    deck = "\n".join([f"Ovaleye CTLE at {CORNER['name']} {CORNER['temp']} C, {name} of the branches",
-                      header(CORNER), f'.include "{ROOT}/build/xschem/slicer_load.spice"',
-                      f'.include "{netlist}"', body])
-    (folder / "run.sp").write_text(deck)
+    if body.count(WORKING_POINT) != 1:
+        raise Failure("benches/ctle.sp no longer prints its working point as expected")
+    body = body.replace(WORKING_POINT, WORKING_POINT + OFFSET)
+    return "\n".join([f"Ovaleye CTLE at {name}, wiring of {netlist.name}", header(corner),
+                      f'.include "{ROOT}/build/xschem/slicer_load.spice"', f'.include "{netlist}"', body])
+
+
+def figures(text, post):
+    """Peaking, cal residual, DC gain and the offset at balance referred to the input."""
+    found = {}
+    for name in ("peaking_db", "dc_gain_db", "cal_residual_ratio"):
+        values = re.findall(rf"(?m)^{name} = (\S+)$", post)
+        if len(values) != 1:
+            raise Failure(f"the ctle post printed {name} {len(values)} times")
+        found[name] = float(values[0])
+    values = re.findall(r"(?m)^out_offset_v\s*=\s*(\S+)\s*$", text)
+    if len(values) != 1:
+        raise Failure(f"ngspice printed out_offset_v {len(values)} times")
+    found["output_offset_mv"] = 1e3 * float(values[0])
+    found["input_offset_mv"] = found["output_offset_mv"] / 10 ** (found["dc_gain_db"] / 20)
+    return found
+
+
+def run(name, corner, kind, netlist):
+    folder = OUT / name / kind
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(name, corner, netlist))
     (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text())
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=1200, env=os.environ | {"PDK": "ihp-sg13g2"})
+                          stdin=subprocess.DEVNULL, timeout=1800, env=os.environ | {"PDK": "ihp-sg13g2"})
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)", done.stdout):
-        raise RuntimeError(f"ngspice failed on {name}; see {folder / 'run.log'}")
+        raise Failure(f"ngspice failed at {name} on {kind}; see {folder / 'run.log'}")
     post = subprocess.run([sys.executable, "-m", "ovaleye.frontend", "ctle"], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder), "PYTHONPATH": str(ROOT / "model")})
-    found = re.search(r"(?m)^peaking_db = (\S+)$", post.stdout)
-    if post.returncode != 0 or not found:
-        raise RuntimeError(f"no peaking from {name}: {post.stderr.strip()}")
-    return float(found.group(1)), post.stdout
+    if post.returncode != 0:
+        raise Failure(f"the ctle post failed at {name} on {kind}: {post.stderr.strip()}")
+    return figures(done.stdout, post.stdout)
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-
-    # Branch resistance from the drawn layout
     python = os.environ.get("PYTHON_EXE")
     if not python:
         sys.exit("via_resistance: PYTHON_EXE is not set")
-    progress("adding each branch's cut and strap resistance to the merged extraction")
-    added = subprocess.run([python, str(ROOT / "layout/branch_resistance.py"), str(ROOT / "build/layout/ctle.gds"),
-                            str(NETLISTS["capacitance"]), str(NETLISTS["resistance"])], capture_output=True, text=True)
-    if added.returncode != 0:
-        sys.exit(added.stderr.strip() or "via_resistance: branch_resistance.py failed")
-    print(added.stdout, end="")
 
-    # Both netlists side by side
-    progress(f"running the ctle bench at {CORNER['name']} {CORNER['temp']} C on both netlists")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run, name, netlist) for name, netlist in NETLISTS.items()}
+    # Read the nets and their device terminals from the drawn layout
+    progress(f"reading the nets of {GDS}")
+    geometry_file = OUT / "nets.json"
+    read = subprocess.run([python, str(ROOT / "layout/current_density.py"), str(GDS), "--nets", str(geometry_file)],
+                          capture_output=True, text=True)
+    if read.returncode != 0:
+        sys.exit(read.stderr.strip() or "via_resistance: current_density.py failed")
+    geometry = json.loads(geometry_file.read_text())
+
+    # Add each net's wiring at its maximum resistance for each corner's temperature
+    netlists = {}
+    for temperature in sorted({corner["temp"] for corner in CORNERS.values()}):
+        progress(f"reducing every net's wiring to a mesh between its terminals at {temperature} C")
         try:
-            results = {name: job.result() for name, job in jobs.items()}
-        except RuntimeError as error:
+            text, added = net_resistance.annotate(MERGED.read_text(), geometry, RULES, temperature)
+        except (joins.JoinError, OSError) as error:
             sys.exit(f"via_resistance: {error}")
-    for name, (peaking, _) in results.items():
-        print(f"peaking_db_{name} = {peaking:.4f}")
-    print(f"peaking_loss_db = {results['capacitance'][0] - results['resistance'][0]:.4f}")
+        netlists[temperature] = OUT / f"ctle_wired_{temperature}c.spice"
+        netlists[temperature].write_text(text)
+        print(f"wire_resistors_{temperature}c = {len(added)}")
+
+    # Both netlists at every corner, two runs at a time
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for name, corner in CORNERS.items():
+            for kind, netlist in (("capacitance", MERGED), ("resistance", netlists[corner["temp"]])):
+                progress(f"ctle bench at {name} on the {kind} netlist")
+                jobs[(name, kind)] = pool.submit(run, name, corner, kind, netlist)
+        try:
+            results = {key: job.result() for key, job in jobs.items()}
+        except Failure as error:
+            sys.exit(f"via_resistance: {error}")
+
+    # Every figure at every corner, then each at its worst corner
+    for (name, kind), found in sorted(results.items()):
+        for figure, number in found.items():
+            print(f"{figure}_{name}_{kind} = {number:.4f}")
+    for figure, name in FIGURES.items():
+        for kind in ("capacitance", "resistance"):
+            number = results[(name, kind)][figure]
+            if not math.isfinite(number):
+                sys.exit(f"via_resistance: {figure} at {name} is not a number")
+            print(f"{figure}_{kind} = {number:.4f}")
 
 
 if __name__ == "__main__":
