@@ -296,14 +296,17 @@ foreach x [list [expr {-$xr}] $xr] {
 }
 
 # Run the cal gate's outn and outp straps
-rect metal3 [expr {-$xo - 0.3}] [expr {$yL + 0.15}] [expr {$x6 + 1.0}] [expr {$yL + 0.65}]
-rect metal3 [expr {$x7 - 2.6}] [expr {$yL - 0.65}] [expr {$xo + 0.3}] [expr {$yL - 0.15}]
+# Each strap lands on its output riser through a pad of via3 cuts as wide as the riser, because
+# a single cut there adds about 27 ohm a side at 125 C and raises the cal residual.
+rect metal3 [expr {-$xo - 0.3}] [expr {$yL + 0.15}] [expr {$x6 + 1.0}] [expr {$yL + 0.75}]
+rect metal3 [expr {$x7 - 2.6}] [expr {$yL - 0.75}] [expr {$xo + 0.3}] [expr {$yL - 0.15}]
 strap_cuts $x7 $n7 0.13 0 [expr {$yL + 0.4}]
 strap_cuts $x7 $n7 0.13 1 [expr {$yL - 0.4}]
 strap_cuts $x6 2 0.13 0 [expr {$yL + 0.4}]
 strap_cuts $x6 2 0.13 1 [expr {$yL - 0.4}]
-via 3 [expr {-$xo}] [expr {$yL + 0.4}]
-via 3 $xo [expr {$yL - 0.4}]
+foreach x [list [expr {-$xo}] $xo] {
+    cuts 3 [expr {$x - $wo + 0.1}] [expr {$yL - 0.7}] [expr {$x + $wo - 0.1}] [expr {$yL + 0.7}]
+}
 
 # Drop the cal gates onto the calb and cal buses
 set ycalb [expr {$yL - 4.1}]
