@@ -19,13 +19,13 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/n
 GDS = ROOT / "build/layout/ctle.gds"
 MERGED = ROOT / "build/layout/ctle_merged.spice"
 
-# Worst corner of each figure: peaking at ff 125 C, the offset at tt, the cal residual at ss 125 C
+# The corners where peaking (ff 125 C) and the cal residual (ss 125 C) are worst, and tt
 CORNERS = {
     "ff_125": {"process": "ff", "vdd": 1.26, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
     "tt_27": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"},
     "ss_125": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 }
-FIGURES = {"peaking_db": "ff_125", "input_offset_mv": "tt_27", "cal_residual_ratio": "ss_125"}
+WORST = {"peaking_db": min, "input_offset_mv": lambda values: max(values, key=abs), "cal_residual_ratio": max}
 
 # Unlabelled nets by the input that drives their pair, and the tail drains keep the tails' names
 RULES = {"names": {"inp": "tailp", "inn": "tailn"}, "anchors": {"tailp": "ibias_vss", "tailn": "ibias_vss"}}
@@ -62,16 +62,18 @@ def deck(name, corner, netlist):
 
 def figures(text, post):
     """Peaking, cal residual, DC gain and the offset at balance referred to the input."""
-    found = {}
-    for name in ("peaking_db", "dc_gain_db", "cal_residual_ratio"):
-        values = re.findall(rf"(?m)^{name} = (\S+)$", post)
+    def number(name, source, pattern):
+        values = re.findall(pattern, source)
         if len(values) != 1:
-            raise Failure(f"the ctle post printed {name} {len(values)} times")
-        found[name] = float(values[0])
-    values = re.findall(r"(?m)^out_offset_v\s*=\s*(\S+)\s*$", text)
-    if len(values) != 1:
-        raise Failure(f"ngspice printed out_offset_v {len(values)} times")
-    found["output_offset_mv"] = 1e3 * float(values[0])
+            raise Failure(f"{name} was printed {len(values)} times")
+        try:
+            return float(values[0])
+        except ValueError:
+            raise Failure(f"{name} = {values[0]} is not a number") from None
+
+    found = {name: number(name, post, rf"(?m)^{name} = (\S+)$")
+             for name in ("peaking_db", "dc_gain_db", "cal_residual_ratio")}
+    found["output_offset_mv"] = 1e3 * number("out_offset_v", text, r"(?m)^out_offset_v\s*=\s*(\S+)\s*$")
     found["input_offset_mv"] = found["output_offset_mv"] / 10 ** (found["dc_gain_db"] / 20)
     return found
 
@@ -136,12 +138,15 @@ def main():
     for (name, kind), found in sorted(results.items()):
         for figure, number in found.items():
             print(f"{figure}_{name}_{kind} = {number:.4f}")
-    for figure, name in FIGURES.items():
+    for figure, pick in WORST.items():
         for kind in ("capacitance", "resistance"):
-            number = results[(name, kind)][figure]
-            if not math.isfinite(number):
-                sys.exit(f"via_resistance: {figure} at {name} is not a number")
+            values = {name: results[(name, kind)][figure] for name in CORNERS}
+            if not all(math.isfinite(number) for number in values.values()):
+                sys.exit(f"via_resistance: {figure} on the {kind} netlist is not a number")
+            number = pick(values.values())
+            corner = [name for name, value in values.items() if value == number][0]
             print(f"{figure}_{kind} = {number:.4f}")
+            progress(f"worst {figure} on the {kind} netlist is at {corner}")
 
 
 if __name__ == "__main__":
