@@ -173,7 +173,8 @@ figures). Its layout passes the kit's DRC deck and matches its schematic in LVS 
 the ctle table above. Its tails are drawn as a cross-quad, and every branch that carries DC or
 signal current runs on cut arrays and metal sized for its current at ff within the kit's current
 densities at half their 105 C figures, which the project's own row `ctle_current_density` checks
-on the drawn layout. The peaking with every cut and strap at its maximum resistance is in
+on the drawn layout at its probes and at every contact and via join. The peaking, offset at
+balance and cal residual with every net's wiring at its maximum resistance at 125 C are in
 `doc/datasheet.md` (`make via-resistance`).
 
 ![CTLE layout](doc/ctle_layout.png)
@@ -199,7 +200,7 @@ checks the tools, calls `make test` and prints its own wall and CPU time at the 
 | `make lane` | Netlists the schematics, draws the CTLE and runs the typical lane: block simulations, the model, the logic trained on the model, and the whole transistor lane with the logic's codes, printing its figures |
 | `make test` | Netlists the schematics, draws the CTLE, lints and synthesises the logic, runs the unit tests and `signoff run` on each configuration in `signoff/` (`ctle.toml`: DRC, LVS and peaking of the drawn CTLE; `ovaleye.toml`: every other row) |
 | `make doc/ctle_layout.png` | Draws the CTLE's layout plot from its GDS |
-| `make via-resistance` | Runs the ctle bench at ff_cold and 125 C on the extracted CTLE with every branch's cut and strap resistance at its maximum, beside the capacitance-only extraction |
+| `make via-resistance` | Runs the ctle bench at ff 125 C, tt and ss 125 C on the extracted CTLE with every net's wiring reduced to a resistor mesh at its maximum resistance, beside the capacitance-only extraction, and prints peaking, the offset at balance and the cal residual |
 | `make rtl` | Lints ovaleye_ctrl with Verilator and synthesises it with Yosys |
 | `make logic` | Runs the logic bench and the reset test in Icarus on `tests/cases/training_tt.txt` |
 | `make flow` | Takes ovaleye_ctrl through the kit's stock OpenROAD flow into `build/flow` and prints its slacks, violations and area |

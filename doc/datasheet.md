@@ -260,7 +260,7 @@ come from the ctle bench of `signoff/ctle.toml` in the CI run of commit becbac1:
 Extraction costs at most 0.09 dB of peaking (ss_hot): the outputs gain about 30 fF a side of
 wiring, most of it to the opposite tail, against the six slicers' input pairs and the route.
 The worst case stays at ff_cold and 125 C, 0.79 dB above the limit with capacitance only and
-0.62 dB above it with every cut and strap at its maximum resistance (below).
+0.60 dB above it with every net's wiring at its maximum resistance at 125 C (below).
 
 ### Current density
 
@@ -307,27 +307,87 @@ of commit becbac1 (drawn layout; each line stands for both sides where the layou
 | Cs lower plates to tailn | 1.31 mA | 20 via4 | 2.40 um metal5 | 2.40 mA | 0.55 |
 | Cs upper plates to tailp | 1.31 mA | 6 TopVia1, 12 via4 | 2.40 um metal5, 3.40 um TopMetal1 | 2.40 mA | 0.55 |
 
-The largest ratio at each temperature is the row `ctle_current_density` of the ctle results
-table, and at 125 C it is the vss riser's. The planted fault `ctle_load_single_cut` leaves one
-via2 under each load's lower head and must fail the row.
+The probes above see only the places that `layout/ctle_branches.py` names, so the same bench
+also checks every join of every net that carries current. `layout/current_density.py`
+recognises the devices in the GDS (MOS fingers from Activ under GatPoly, poly resistors from
+PolyRes, MIM units from their plates) and writes each net's metals and cuts with the contacts
+of every device end. `layout/joins.py` lays each net on a 0.1 um grid with the typical sheet
+and cut resistance of sections 2.13 and 2.14, injects each finger's or resistor's share of its
+branch current at its contacts and takes the remainder at the net's label, and solves for the
+current in every cut. A join is every cut of one layer between the same two pieces of metal
+that lies within 1 um of another, and each end of a device counts as one join of its contacts.
+Which device carries which current is stated once, by gate and nets, in `RULES` of
+`benches/ctle_current.py`, and a device that no rule names stops the bench.
 
-### Via and strap resistance
+A join that splits its net carries exactly the current of one side, whatever the resistances.
+Only a join in a loop, such as the single cuts that tie the vss straps to the guard-ring spines,
+depends on the typical resistances for its share. A join is held to the larger of its current
+at balance and the current that the +400 mV level adds, so the Rs path is held to Rs's current
+and the rest to its average under PAM4 data. The row takes the larger of the probes' worst
+ratio (`probe_worst_ratio`) and the joins' (`join_worst_ratio`).
 
-The sign-off extracts capacitance only, so the branches' resistance is added by a run of the
-project's own. `make via-resistance` takes the merged extraction, puts in series with each
-device terminal the resistance of its branch's cuts at the maximum of section 2.14 (20 ohm a
-via1 to via4 cut, 4 ohm a TopVia1) and of its straps at the maximum sheet resistance over
-their whole length (`layout/branch_resistance.py`, 2.2 to 7.1 ohm a terminal), and runs the
-ctle bench on it and on the capacitance-only netlist at ff_cold and 125 C, the worst point
-for peaking. Contact resistance is left to the device models.
+| Join at ff_cold and 125 C | Cuts | Current | Limit at 125 C | Ratio |
+|---|---|---|---|---|
+| Each load head, contacts | 11 | 1.31 mA | 1.65 mA | 0.80 |
+| Each load head, via1 and via2 | 9 | 1.31 mA | 1.80 mA | 0.73 |
+| tailp strap to its riser, via3 | 12 | 1.31 mA | 2.40 mA | 0.55 |
+| Each Rs end, via2 | 8 | 0.81 mA | 1.60 mA | 0.51 |
+| vss strap to a guard-ring spine, via1 and via2 (in a loop) | 1 | 0.047 mA | 0.20 mA | 0.24 |
+| Each tail drain or source column, via2 | 1 | 0.042 mA | 0.20 mA | 0.21 |
 
-The figures below come from one run of `make via-resistance` on the layout of commit
-fc10808, outside CI.
+The table comes from `signoff sim signoff/ctle.toml current --corner ff_cold` on commit db53f9a
+(drawn layout, 611 joins). The largest ratio at each temperature is the row
+`ctle_current_density` of the ctle results table, and at 125 C it is the vss riser's probe
+(0.88). Two planted faults must fail the row: `ctle_load_single_cut` leaves one via2 under
+each load's lower head, where a probe looks, and `ctle_vdd_jumper_single_cut` feeds each load's
+upper head from the vdd bus through a metal4 jumper of one via3 at each end, where no probe
+looks (probes 0.88, joins 6.57).
 
-| Netlist (extracted layout, ff_cold, 125 C) | Peaking at 1 GHz |
-|---|---|
-| Capacitance only | 6.79 dB |
-| Every branch's cuts and straps at their maximum resistance | 6.62 dB |
+### Wiring resistance
+
+The sign-off extracts capacitance only, so the wiring's resistance is added by a run of the
+project's own, outside CI. `make via-resistance` reads the nets and device ends of
+`build/layout/ctle.gds` as the join check does, lays each net on the same grid at the maximum
+sheet and cut resistance, and reduces it to a mesh of resistors between the device terminals
+and the net's label (`layout/net_resistance.py`). Every terminal of the merged extraction moves
+onto its own node of that mesh, the cal gate's included. The tails keep their names at the tail
+devices' drains. The run then simulates the ctle bench with one more print, the output offset
+at the working point with both inputs at the common mode, on the capacitance-only and the
+resistive netlists at three corners, two runs at a time.
+
+The maxima are those of the SG13G2 Process Specification at 27 C, moved to the corner's
+temperature with its first-order coefficients:
+
+| Layer | Maximum at 27 C (section) | Temperature coefficient (section 2.13) | At 125 C |
+|---|---|---|---|
+| Metal1 | 135 mohm/sq (2.13) | 3,400 ppm/K | 180 mohm/sq |
+| Metal2 to Metal5 | 103 mohm/sq (2.13) | 3,500 ppm/K | 138 mohm/sq |
+| TopMetal1 | 21 mohm/sq (2.13) | 3,700 ppm/K | 29 mohm/sq |
+| Via1 to Via4 | 20 ohm a cut (2.14) | 3,700 ppm/K, assumed | 27.3 ohm |
+| TopVia1 | 4 ohm a cut (2.14) | 3,700 ppm/K, assumed | 5.5 ohm |
+
+The specification gives no temperature coefficient for vias, so they take its largest metal
+figure. Contact resistance is left to the device models, and the fingers of one device are
+joined at their contacts, as the merged extraction joins them.
+
+| Corner | Figure | Capacitance only | With wiring |
+|---|---|---|---|
+| ff, 1.26 V, 125 C, res and cap bcs | Peaking at 1 GHz | 6.79 dB | 6.60 dB |
+| ff, 1.26 V, 125 C, res and cap bcs | Output offset at balance, at the input | 0.00 mV | -4.23 mV |
+| tt, 1.2 V, 27 C | Output offset at balance, at the input | 0.00 mV | -2.83 mV |
+| ss, 1.14 V, 125 C, res and cap wcs | Output offset at balance, at the input | 0.00 mV | -3.86 mV |
+| ss, 1.14 V, 125 C, res and cap wcs | Cal residual ratio | 0.257 | 0.292 |
+
+The offset is outp less outn divided by the low-frequency differential gain (-2.95 dB at tt
+with wiring). It is negative mostly because vdd reaches the loads from the left end only, so
+load p sees more of the bus, and the tails' source straps also differ. Calibration shorts the
+outputs, so it never sees this offset. The cal residual ratio was 0.368 with the cal gate's
+single via3 cuts at the output risers and is 0.292 with its arrays (see
+`doc/design_failures.md`).
+
+The table comes from `make via-resistance` on commit db53f9a (extracted layout with the wiring
+resistance added), and the single-cut figure from the same run on commit 7f94acf. The run takes
+about 48 CPU seconds.
 
 ## Power
 

@@ -342,3 +342,11 @@ stopped the model bench at tt and ss_hot. The coarse far ramps now assume a gain
 of room, and a fine read whose flip or band falls outside its window is run once more with room
 for twice the band before the bench stops.
 
+## Wiring resistance of the drawn CTLE
+
+**Single via3 cuts at the cal gate.** The cal gate's outn and outp straps, 0.5 um of metal3,
+reached the output risers through one via3 cut each. With the wiring of every net at its
+maximum resistance at 125 C, the cal residual ratio at ss, 1.14 V and 125 C rose from 0.257
+with capacitance only to 0.368. Each strap now lands on its riser through a pad of 21 via3 cuts
+as wide as the riser, and both straps are 0.6 um wide, which brings the ratio to 0.292
+(`make via-resistance`, commits 7f94acf and db53f9a). DRC and LVS stay clean.
