@@ -144,6 +144,7 @@ def main():
         sys.exit(f"ctle_current: the layout check failed: {checked.stderr.strip()}")
     try:
         probes = value(checked.stdout, "probe_worst_ratio")
+        probes_over = value(checked.stdout, "probe_over_limit")
     except Failure as error:
         sys.exit(f"ctle_current: {error}")
 
@@ -157,7 +158,7 @@ def main():
     print(f"joins = {len(found)}")
     print(f"join_worst_ratio = {worst.ratio:.4f}")
     print(f"worst_ratio = {max(probes, worst.ratio):.4f}")
-    print(f"over_limit = {value(checked.stdout, 'probe_over_limit') + sum(1 for join in found if join.ratio > 1):.0f}")
+    print(f"over_limit = {probes_over + sum(1 for join in found if join.ratio > 1):.0f}")
 
 
 if __name__ == "__main__":
