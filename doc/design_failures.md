@@ -355,3 +355,12 @@ the middle of its widest run whatever the run's ends, so an outer band that went
 or 127 was centred on the part in reach and the lane read as trained, with hi a few mV low
 where the DAC reaches least. A widest run that reaches code 0 or 127 now raises the centring
 flag, and the sequence goes on (cases `band_at_bottom` and `band_at_top`).
+
+## Wiring resistance of the drawn CTLE
+
+**Single via3 cuts at the cal gate.** The cal gate's outn and outp straps, 0.5 um of metal3,
+reached the output risers through one via3 cut each. With the wiring of every net at its
+maximum resistance at 125 C, the cal residual ratio at ss, 1.14 V and 125 C rose from 0.257
+with capacitance only to 0.368. Each strap now lands on its riser through a pad of 21 via3 cuts
+as wide as the riser, and both straps are 0.6 um wide, which brings the ratio to 0.292
+(`make via-resistance`, commits 7f94acf and db53f9a). DRC and LVS stay clean.
