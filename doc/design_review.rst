@@ -299,10 +299,10 @@ in ``signoff/pending``.
        peaking, which the capacitance-only extraction could not see.
      - serious
      - Every branch that carries DC or signal current has an array of cuts at each step.
-     - ``make via-resistance`` runs the ctle bench at ff_cold and 125 C on the merged
-       extraction with each branch's cut and strap resistance at its maximum
-       (``layout/branch_resistance.py``), which the datasheet tables beside the
-       capacitance-only figure (Via and strap resistance).
+     - ``make via-resistance`` runs the ctle bench at ff 125 C, tt and ss 125 C on the
+       merged extraction with every current-carrying net reduced to a resistor mesh at its
+       maximum resistance at 125 C (``layout/net_resistance.py``), which the datasheet tables
+       beside the capacitance-only figures (Wiring resistance).
    * - 21
      - The CTLE's wiring exceeded the kit's current densities: single cuts carried 1.24 mA,
        a 0.3 um metal2 strap 1.24 mA and the 0.8 um vdd bus 2.48 mA.
