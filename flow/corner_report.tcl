@@ -28,3 +28,10 @@ foreach corner $::env(CORNERS) {
       -format full_clock_expanded >> $corner_report
   }
 }
+
+# List every constraint gap, unconstrained endpoints among them
+corner_section $corner_report "finish check_setup"
+check_setup -verbose >> $corner_report
+set section_file [open $corner_report a]
+puts $section_file "check_setup done"
+close $section_file

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Ovaleye control logic through the stock flow
 
+import ast
 import json
 import os
 import re
@@ -11,6 +12,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build/flow"
@@ -20,6 +22,22 @@ TIME_LIMIT = 150 * 60
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
 VIOLATORS = {"slew": "slew", "capacitance": "cap", "fanout": "fanout"}
+TOP_CELL = "ovaleye_ctrl"
+
+# Run the kit's whole KLayout deck (main, density and extra rules) one deck after another
+# run_drc.py's parallel mode splits the main deck into tables that each load the layout again,
+# and it logs a table that stops and merges the rest without it. The extra rules, which hold the
+# via endcap enclosures that the router skips, take two thirds of the time on one core anyway.
+DRC_SCRIPT = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
+DRC_TIME_LIMIT = 25 * 60
+
+# Leave out the rules that only a filled chip can meet
+# The density deck judges Activ, GatPoly and metal coverage over the whole die and in 800 um
+# windows, after the fill that the top level adds. A block of 450 um without fill fails them
+# whatever its routing, so their markers are counted apart and printed. Its other rules
+# (metal slits, LBE) are held like the rest.
+FILL_RULES = re.compile(r"^(AFil\.g[123]?|GFil\.g|M[1-5]\.[jk]|M[1-5]Fil\.[hk]|TM[12]\.[cd])$")
+FILL_REASON = "density and coverage need the whole chip's fill"
 
 # Paths print slack to 0.01 ns and the corner sections to 0.0001 ns
 ROUNDING_NS = 0.0051
@@ -33,6 +51,10 @@ STATED_LINE = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)$")
 COUNT_LINE = re.compile(r"^max (slew|cap|fanout) violation count (\d+)$")
 DRC_COUNT_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 ANTENNA_LINE = re.compile(r"\[INFO ANT-000([12])\] Found (\d+) (pin|net) violations\.?$")
+VIOLATED_RULES_LINE = re.compile(r"Violated rules are : (\{.*\})\s*$")
+PASSED_LINE = re.compile(r"KLayout DRC Check Passed")
+SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.$")
+SETUP_END = "check_setup done"
 
 
 class ReportError(Exception):
@@ -224,6 +246,133 @@ def unrouted_nets(route_log):
     return 0
 
 
+def derate_lines(sdc):
+    """Every set_timing_derate of an SDC text, as (options, factor)."""
+    found = []
+    for line in sdc.replace("\\\n", " ").splitlines():
+        words = line.split("#", 1)[0].split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        options = tuple(sorted(word for word in words[1:] if word.startswith("-")))
+        rest = [word for word in words[1:] if not word.startswith("-")]
+        try:
+            factor = float(rest[-1])
+        except (IndexError, ValueError):
+            raise ReportError(f"unreadable derate: {line.strip()}")
+        found.append((options + tuple(rest[:-1]), factor))
+    return found
+
+
+def derates_kept(source, final):
+    """Derates of the constraint file that the final SDC still holds; fails on any lost."""
+    wanted = derate_lines(source)
+    for edge in ("-early", "-late"):
+        if not any(edge in options for options, _ in wanted):
+            raise ReportError(f"the constraint file has no {edge} derate")
+    kept = derate_lines(final)
+    for options, factor in wanted:
+        if not any(options == other and abs(factor - value) < 1e-6 for other, value in kept):
+            raise ReportError(f"the final SDC lost set_timing_derate {' '.join(options)} {factor:g}")
+    return len(wanted)
+
+
+def setup_warnings(corner_report):
+    """check_setup's warnings in the corner report, as {what: count}, the names under each counted."""
+    body = section(sections(corner_report), "finish check_setup")
+    lines = [line for line in body.splitlines() if line.strip()]
+    if not lines or lines[-1].strip() != SETUP_END:
+        raise ReportError("section 'finish check_setup' does not end with its end line")
+    warnings = {}
+    remaining = 0
+    for line in lines[:-1]:
+        match = SETUP_WARNING.match(line.strip())
+        if match and remaining == 0:
+            remaining = int(match.group(1))
+            warnings[match.group(2)] = remaining
+        elif line.startswith(" ") and remaining > 0:
+            remaining -= 1
+        else:
+            raise ReportError(f"unreadable line in 'finish check_setup': {line.strip()}")
+    if remaining:
+        raise ReportError("check_setup names fewer items than it counts")
+    return warnings
+
+
+def unconstrained(corner_report):
+    """Unconstrained endpoints by check_setup; fails on every check_setup warning."""
+    warnings = setup_warnings(corner_report)
+    if warnings:
+        found = ", ".join(f"{count} {what}" for what, count in warnings.items())
+        raise ReportError(f"check_setup on the final design: {found}")
+    return 0
+
+
+def drc_markers(lyrdb, top_cell):
+    """Markers of a KLayout report database, counted by rule.
+
+    The database must name the top cell and declare its rules, and every marker must belong
+    to a declared rule.
+    """
+    try:
+        root = ElementTree.fromstring(lyrdb)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"the DRC report is not readable: {error}")
+    if root.tag != "report-database":
+        raise ReportError(f"the DRC report is a {root.tag}, not a report database")
+    cell = root.findtext("top-cell")
+    if cell != top_cell:
+        raise ReportError(f"the DRC report checks cell {cell}, not {top_cell}")
+    categories = root.find("categories")
+    items = root.find("items")
+    if categories is None or items is None:
+        raise ReportError("the DRC report lacks its categories or items")
+    rules = {(category.findtext("name") or "").strip() for category in categories.findall("category")}
+    rules.discard("")
+    if not rules:
+        raise ReportError("the DRC report declares no rules")
+
+    counts = {}
+    for item in items.findall("item"):
+        rule = (item.findtext("category") or "").strip().strip("'")
+        if rule not in rules:
+            raise ReportError(f"a DRC marker belongs to no declared rule: {rule!r}")
+        counts[rule] = counts.get(rule, 0) + 1
+    return counts
+
+
+def drc_verdict(log):
+    """Rules that run_drc.py names as broken, from its log; none where it says the check passed."""
+    broken = [match.group(1) for match in map(VIOLATED_RULES_LINE.search, log.splitlines()) if match]
+    passed = any(PASSED_LINE.search(line) for line in log.splitlines())
+    if any("generated an exception" in line or line.startswith("Traceback") for line in log.splitlines()):
+        raise ReportError("a deck of the DRC run stopped on an exception")
+    if passed == bool(broken) or len(broken) > 1:
+        raise ReportError("the DRC log gives no single verdict")
+    if passed:
+        return set()
+    try:
+        rules = ast.literal_eval(broken[0])
+    except (ValueError, SyntaxError):
+        raise ReportError(f"unreadable list of broken rules: {broken[0]}")
+    if not isinstance(rules, set) or not all(isinstance(rule, str) for rule in rules):
+        raise ReportError(f"unreadable list of broken rules: {broken[0]}")
+    return rules
+
+
+def drc_violations(lyrdb, log, top_cell=TOP_CELL):
+    """Markers of the kit's deck, less the fill rules, checked against the run's own verdict.
+
+    Returns the count held and the markers of each rule, those of the fill rules apart.
+    """
+    counts = drc_markers(lyrdb, top_cell)
+    verdict = drc_verdict(log)
+    if verdict != set(counts):
+        raise ReportError(f"the DRC log names {sorted(verdict)} but the report holds {sorted(counts)}")
+    held = {rule: count for rule, count in counts.items() if not FILL_RULES.match(rule)}
+    left_out = {rule: count for rule, count in counts.items() if FILL_RULES.match(rule)}
+    return sum(held.values()), held, left_out
+
+
 def metric(metrics, key):
     if key not in metrics:
         raise ReportError(f"metrics have no {key}")
@@ -245,6 +394,10 @@ def figures(work):
     logs = work / "logs" / DESIGN_PATH
     finish = read(reports / "6_finish.rpt")
     corner_report = read(reports / "6_corners.rpt")
+    derates = derates_kept(read(ROOT / "flow/constraint.sdc"), read(work / "results" / DESIGN_PATH / "6_final.sdc"))
+    progress(f"final SDC keeps the {derates} derates of flow/constraint.sdc")
+    unconstrained_endpoints = unconstrained(corner_report)
+    progress("check_setup finds no unconstrained endpoint and no other constraint gap")
     route_log = read(logs / "5_2_route.log")
     metrics = json.loads(read(logs / "6_report.json"))
     route_metrics = json.loads(read(logs / "5_2_route.json"))
@@ -260,7 +413,8 @@ def figures(work):
     return {
         **timing(finish, corner_report, metrics),
         **violators(finish, metrics),
-        "drc_violations": drc,
+        "route_drc_violations": drc,
+        "unconstrained_endpoints": unconstrained_endpoints,
         "antenna_net_violations": nets,
         "antenna_pin_violations": pins,
         "unrouted_nets": unrouted,
@@ -280,8 +434,9 @@ def run_flow():
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise ReportError("FLOW_HOME does not hold the stock flow's Makefile")
     environment = dict(os.environ, TMPDIR="/tmp")
-    # Stop at the final report, which needs no GDS
-    targets = ["synth", "floorplan", "place", "cts", "route", str(WORK / "logs" / DESIGN_PATH / "6_report.log")]
+    results = WORK / "results" / DESIGN_PATH
+    targets = ["synth", "floorplan", "place", "cts", "route", str(WORK / "logs" / DESIGN_PATH / "6_report.log"),
+               str(results / "6_final.sdc"), str(results / "6_final.gds")]
     command = ["make", "-f", f"{flow_home}/Makefile", "DESIGN_CONFIG=flow/config.mk", *targets]
     progress(" ".join(command))
 
@@ -306,15 +461,71 @@ def run_flow():
     return wall, cpu
 
 
+def run_drc(gds, run_dir):
+    """Run the kit's KLayout deck on a GDS; returns the count held, the markers by rule, CPU and wall seconds."""
+    kit = os.environ.get("PDK_ROOT")
+    script = Path(kit or "/nonexistent", DRC_SCRIPT)
+    if not script.is_file():
+        raise ReportError("PDK_ROOT does not hold the kit's run_drc.py")
+    if not gds.is_file():
+        raise ReportError(f"missing {gds}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+
+    # Keep the density deck to one thread
+    command = [sys.executable, str(script), f"--path={gds}", f"--topcell={TOP_CELL}", f"--run_dir={run_dir}",
+               "--mp=1", "--density_thr=1", "--run_mode=deep"]
+    progress(" ".join(command))
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(run_dir / "run_drc.log", "w") as log:
+        drc = subprocess.Popen(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            drc.wait(timeout=DRC_TIME_LIMIT)
+        except subprocess.TimeoutExpired:
+            os.killpg(drc.pid, signal.SIGTERM)
+            drc.wait()
+            raise ReportError(f"the DRC ran past {DRC_TIME_LIMIT // 60} minutes")
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Take exit code 1 as broken rules only where the log and the report agree
+    log_text = read(run_dir / "run_drc.log")
+    if drc.returncode not in (0, 1):
+        raise ReportError(f"run_drc.py stopped with exit code {drc.returncode}, see {run_dir}/run_drc.log")
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if len(reports) != 1:
+        raise ReportError(f"the DRC run left {len(reports)} merged reports in {run_dir}")
+    lyrdb = read(reports[0])
+    count, held, left_out = drc_violations(lyrdb, log_text)
+    if (drc.returncode == 1) != bool(held or left_out):
+        raise ReportError(f"run_drc.py exit code {drc.returncode} disagrees with its report")
+    progress(f"DRC done in {wall:.0f} s wall, {cpu:.0f} s CPU")
+    return count, held, left_out, cpu, wall
+
+
+def kit_drc(work):
+    """Figures of the kit's deck on the final GDS, with the markers of each rule printed."""
+    count, held, left_out, cpu, wall = run_drc(work / "results" / DESIGN_PATH / "6_final.gds", work / "drc")
+    for rule, markers in sorted(held.items()):
+        progress(f"DRC rule {rule}: {markers} markers")
+    for rule, markers in sorted(left_out.items()):
+        progress(f"DRC rule {rule}: {markers} markers left out, {FILL_REASON}")
+    return {"drc_violations": count, "drc_rules_broken": len(held), "drc_cpu_s": round(cpu)}, wall
+
+
 def main():
     try:
         wall, cpu = run_flow()
         values = figures(WORK)
+        drc_values, drc_wall = kit_drc(WORK)
     except (ReportError, OSError, json.JSONDecodeError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    values["runtime_s"] = round(wall)
-    values["cpu_s"] = round(cpu)
+    values.update(drc_values)
+    values["runtime_s"] = round(wall + drc_wall)
+    values["cpu_s"] = round(cpu + values["drc_cpu_s"])
     for name, value in values.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

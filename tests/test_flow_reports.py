@@ -258,3 +258,207 @@ def test_metric_checks():
         with pytest.raises(flow.ReportError):
             flow.metric(metrics, key)
     progress("a metric that is missing or not a number fails")
+
+
+SOURCE_SDC = (ROOT / "flow/constraint.sdc").read_text()
+FINAL_SDC = (CASES / "flow_final.sdc").read_text()
+MARKERS = (CASES / "drc_markers.lyrdb").read_text()
+CLEAN = (CASES / "drc_clean.lyrdb").read_text()
+BROKEN_LOG = (CASES / "drc_broken.log").read_text()
+PASSED_LOG = (CASES / "drc_passed.log").read_text()
+UNCONSTRAINED = "Warning: There is 1 unconstrained endpoint.\n  word[0]\n"
+
+
+def test_derates_kept():
+    assert flow.derates_kept(SOURCE_SDC, FINAL_SDC) == 2
+    progress("both derates of flow/constraint.sdc found in the final SDC")
+
+
+def test_lost_derate_fails():
+    for line in ("set_timing_derate -early 0.9500\n", "set_timing_derate -late 1.0500\n"):
+        assert line in FINAL_SDC
+        with pytest.raises(flow.ReportError, match="lost set_timing_derate"):
+            flow.derates_kept(SOURCE_SDC, FINAL_SDC.replace(line, ""))
+    progress("a final SDC without its early or its late derate fails")
+
+
+def test_changed_derate_fails():
+    for old, new in (("-early 0.9500", "-early 1.0000"), ("-late 1.0500", "-late 1.0000"),
+                     ("-early 0.9500", "-late 0.9500")):
+        with pytest.raises(flow.ReportError, match="lost set_timing_derate"):
+            flow.derates_kept(SOURCE_SDC, FINAL_SDC.replace(old, new))
+    progress("a derate of another factor or on the other edge fails")
+
+
+def test_source_without_derates_fails():
+    for edge in ("early", "late"):
+        source = "\n".join(line for line in SOURCE_SDC.splitlines() if f"-{edge}" not in line)
+        with pytest.raises(flow.ReportError, match=f"no -{edge} derate"):
+            flow.derates_kept(source, FINAL_SDC)
+    with pytest.raises(flow.ReportError, match="unreadable derate"):
+        flow.derates_kept(SOURCE_SDC, FINAL_SDC.replace("-late 1.0500", "-late 1.O500"))
+    progress("a constraint file without a derate, or a garbled derate, fails")
+
+
+def test_missing_sdc_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.read(tmp_path / "6_final.sdc")
+    progress("a missing final SDC fails")
+
+
+def test_constrained_design_passes():
+    assert flow.setup_warnings(CORNERS) == {}
+    assert flow.unconstrained(CORNERS) == 0
+    progress("check_setup with no warning: every endpoint constrained")
+
+
+def with_setup(text):
+    return CORNERS.replace("check_setup done", text + "check_setup done")
+
+
+def test_unconstrained_endpoint_fails():
+    assert flow.setup_warnings(with_setup(UNCONSTRAINED)) == {"unconstrained endpoint": 1}
+    with pytest.raises(flow.ReportError, match="1 unconstrained endpoint"):
+        flow.unconstrained(with_setup(UNCONSTRAINED))
+    missing = "Warning: There are 2 input ports missing set_input_delay.\n  reg_addr[1]\n  rst\n"
+    assert flow.setup_warnings(with_setup(missing + UNCONSTRAINED)) == {
+        "input ports missing set_input_delay": 2, "unconstrained endpoint": 1}
+    with pytest.raises(flow.ReportError, match="2 input ports missing set_input_delay"):
+        flow.unconstrained(with_setup(missing))
+    progress("an unconstrained endpoint or an input without a delay fails")
+
+
+def test_setup_section_faults_fail():
+    with pytest.raises(flow.ReportError, match="no section 'finish check_setup'"):
+        flow.unconstrained(CORNERS.replace("finish check_setup", "finish check setup"))
+    with pytest.raises(flow.ReportError, match="end line"):
+        flow.unconstrained(CORNERS.replace("check_setup done", ""))
+    with pytest.raises(flow.ReportError, match="unreadable line"):
+        flow.unconstrained(with_setup("Warning: There is one unconstrained endpoint.\n  word[0]\n"))
+    with pytest.raises(flow.ReportError, match="fewer items"):
+        flow.unconstrained(with_setup("Warning: There are 2 unconstrained endpoints.\n  word[0]\n"))
+    with pytest.raises(flow.ReportError, match="unreadable line"):
+        flow.unconstrained(with_setup(UNCONSTRAINED + "  word[1]\n"))
+    progress("a missing, unfinished or garbled check_setup section fails")
+
+
+def test_drc_markers_counted():
+    assert flow.drc_markers(MARKERS, "ovaleye_ctrl") == {"M1.b": 2, "V1.c1": 1, "M2.j": 1}
+    count, held, left_out = flow.drc_violations(MARKERS, BROKEN_LOG)
+    assert (count, held, left_out) == (3, {"M1.b": 2, "V1.c1": 1}, {"M2.j": 1})
+    progress("4 markers read: 2 M1.b and 1 V1.c1 held, 1 M2.j density marker left out, 3 in all")
+
+
+def test_drc_clean_report():
+    assert flow.drc_markers(CLEAN, "ovaleye_ctrl") == {}
+    assert flow.drc_violations(CLEAN, PASSED_LOG) == (0, {}, {})
+    progress("a report with rules and no markers gives 0")
+
+
+def test_drc_markers_either_order():
+    head, rest = MARKERS.split(" <items>\n")
+    items, tail = rest.split(" </items>\n")
+    chunks = ["  <item>" + chunk for chunk in items.split("  <item>")[1:]]
+    reordered = f"{head} <items>\n{''.join(reversed(chunks))} </items>\n{tail}"
+    assert reordered != MARKERS
+    assert flow.drc_violations(reordered, BROKEN_LOG) == flow.drc_violations(MARKERS, BROKEN_LOG)
+    progress("the same counts with the markers in reverse order")
+
+
+def test_fill_rules():
+    for rule in ("AFil.g", "AFil.g3", "GFil.g", "M1.j", "M5.k", "M3Fil.h", "TM1.c", "TM2.d"):
+        assert flow.FILL_RULES.match(rule), rule
+    for rule in ("M1.b", "M2.c1", "V1.c1", "Cnt.d", "Slt.i", "LBE.i", "TM1.a", "M1.j1", "AFil.a"):
+        assert not flow.FILL_RULES.match(rule), rule
+    progress("density and coverage rules left out; spacing, enclosure, slit and LBE rules held")
+
+
+def test_drc_garbled_report_fails():
+    cases = {
+        "not readable": [MARKERS[: len(MARKERS) // 2], "", "M1.b 2\nV1.c1 1\n"],
+        "not a report database": [MARKERS.replace("report-database>", "report>")],
+        "checks cell": [MARKERS.replace("<top-cell>ovaleye_ctrl", "<top-cell>ctle")],
+        "lacks its categories or items": [MARKERS.replace(" <items>\n", "").replace(" </items>\n", "")],
+        "declares no rules": [CLEAN.split(" <categories>")[0] + " <categories>\n </categories>\n <items>\n </items>\n</report-database>\n"],
+        "no declared rule": [MARKERS.replace("<category>'V1.c1'</category>", "<category>'V9.z'</category>"),
+                             MARKERS.replace("<category>'M1.b'</category>", "<category></category>", 1)],
+    }
+    for message, texts in cases.items():
+        for text in texts:
+            with pytest.raises(flow.ReportError, match=message):
+                flow.drc_markers(text, "ovaleye_ctrl")
+    progress(f"{sum(len(texts) for texts in cases.values())} cut, garbled or foreign reports fail")
+
+
+def test_drc_missing_report_fails(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.read(tmp_path / "6_final_ovaleye_ctrl_full.lyrdb")
+    progress("a missing DRC report fails")
+
+
+def test_drc_verdict_disagreement_fails():
+    with pytest.raises(flow.ReportError, match="names"):
+        flow.drc_violations(CLEAN, BROKEN_LOG)
+    with pytest.raises(flow.ReportError, match="names"):
+        flow.drc_violations(MARKERS, PASSED_LOG)
+    with pytest.raises(flow.ReportError, match="names"):
+        flow.drc_violations(MARKERS, BROKEN_LOG.replace("'V1.c1', ", ""))
+    progress("a log whose broken rules differ from the report's fails")
+
+
+def test_drc_log_faults_fail():
+    verdict = [line for line in BROKEN_LOG.splitlines() if "Violated rules" in line][0]
+    cases = {
+        "no single verdict": [BROKEN_LOG.replace(verdict, ""), BROKEN_LOG + PASSED_LOG, BROKEN_LOG + verdict + "\n", ""],
+        "unreadable list": [BROKEN_LOG.replace("'M2.j'}", "M2.j}"), BROKEN_LOG.replace("{'V1.c1', 'M1.b', 'M2.j'}", "{1, 2}")],
+        "exception": [BROKEN_LOG + "21-Dec-2026 22:23:09 | ERROR   | density generated an exception: killed\n",
+                      PASSED_LOG + "Traceback (most recent call last):\n"],
+    }
+    for message, logs in cases.items():
+        for log in logs:
+            with pytest.raises(flow.ReportError, match=message):
+                flow.drc_verdict(log)
+    progress("a log without one readable verdict, or with a deck stopped on an exception, fails")
+
+
+def test_drc_without_kit_fails(tmp_path, monkeypatch):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.run_drc(tmp_path / "6_final.gds", tmp_path / "drc")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(flow.ReportError, match="run_drc.py"):
+        flow.run_drc(tmp_path / "6_final.gds", tmp_path / "drc")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(flow.ReportError, match="run_drc.py"):
+        flow.run_drc(tmp_path / "6_final.gds", tmp_path / "drc")
+    progress("a run without its GDS or without the kit's DRC script fails")
+
+
+def test_kit_deck_finds_drawn_faults(tmp_path):
+    import klayout.db as db
+
+    # Draw two Metal1 gaps of 0.1 um and a Via1 with 0.01 um of Metal1 round it
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ovaleye_ctrl")
+    metal1, via1, metal2 = layout.layer(8, 0), layout.layer(19, 0), layout.layer(10, 0)
+    for left in (0, 400, 800):
+        top.shapes(metal1).insert(db.Box(left, 0, left + 300, 3000))
+    top.shapes(via1).insert(db.Box(2000, 1000, 2190, 1190))
+    top.shapes(metal1).insert(db.Box(1990, 990, 2200, 1200))
+    top.shapes(metal2).insert(db.Box(1950, 700, 2240, 1490))
+    gds = tmp_path / "faults.gds"
+    layout.write(str(gds))
+
+    count, held, left_out, cpu, _ = flow.run_drc(gds, tmp_path / "drc")
+    assert held == {"M1.b": 2, "V1.c1": 1, "M1.d": 1} and count == 4
+    assert set(left_out) == {"AFil.g", "GFil.g", "M2.j", "M3.j", "M4.j", "M5.j", "TM1.c", "TM2.c"}
+    progress(f"kit deck on a drawn case: 2 M1.b, 1 V1.c1 (extra rules), 1 M1.d, and 8 fill markers left out, {cpu:.0f} s CPU")
+
+
+def test_config_checks_setup():
+    script = (ROOT / "flow/corner_report.tcl").read_text()
+    assert "check_setup -verbose" in script and f'"{flow.SETUP_END}"' in script
+    config = (ROOT / "flow/config.mk").read_text()
+    fill = re.search(r"(?m)^export FILL_CELLS = (.+)$", config).group(1).split()
+    assert fill and not any("decap" in cell for cell in fill)
+    progress("the corner report runs check_setup; fill cells hold no decap cell")
