@@ -509,9 +509,9 @@ def kit_drc(work):
     """Figures of the kit's deck on the final GDS, with the markers of each rule printed."""
     count, held, left_out, cpu, wall = run_drc(work / "results" / DESIGN_PATH / "6_final.gds", work / "drc")
     for rule, markers in sorted(held.items()):
-        progress(f"DRC rule {rule}: {markers} markers")
+        progress(f"DRC rule {rule}: {markers} held")
     for rule, markers in sorted(left_out.items()):
-        progress(f"DRC rule {rule}: {markers} markers left out, {FILL_REASON}")
+        progress(f"DRC rule {rule}: {markers} left out ({FILL_REASON})")
     return {"drc_violations": count, "drc_rules_broken": len(held), "drc_cpu_s": round(cpu)}, wall
 
 

@@ -202,7 +202,7 @@ checks the tools, calls `make test` and prints its own wall and CPU time at the 
 | `make via-resistance` | Runs the ctle bench at ff_cold and 125 C on the extracted CTLE with every branch's cut and strap resistance at its maximum, beside the capacitance-only extraction |
 | `make rtl` | Lints ovaleye_ctrl with Verilator and synthesises it with Yosys |
 | `make logic` | Runs the logic bench and the reset test in Icarus on `tests/cases/training_tt.txt` |
-| `make flow` | Takes ovaleye_ctrl through the kit's stock OpenROAD flow into `build/flow` and prints its slacks, violations and area |
+| `make flow` | Takes ovaleye_ctrl through the kit's stock OpenROAD flow into `build/flow`, runs the kit's KLayout DRC deck on its GDS, and prints its slacks, violations and area |
 | `make margin-scan` | Runs the tt lane with both bench clock edges moved by -60, -30, 0, +30 and +60 ps, two at a time, and draws `doc/margin_scan.png` |
 | `make lane-step` | Runs the lane at tt and ss_hot with its time-step bound at 10 ps and at its own 50 ps, four at once (results in `doc/lane_cost.md`) |
 | `make results` | Writes the results tables of this file and `doc/datasheet.md` from `build/signoff` (or `RUN=FOLDER`, with `LABEL='the CI run of commit ...'` naming it) |

@@ -163,7 +163,8 @@ two to every sweep (three in centring), and a time-out stops its step one cycle 
 `python3 flow/flow.py` (also `make flow`) runs the block through the kit's stock OpenROAD flow
 with `flow/constraint.sdc`. The results tables give its worst setup and hold slack over every
 path group at both corners and its violation counts, and the datasheet gives each corner's slack
-and the area. In the CI run of commit becbac1 the worst setup path ran at the slow corner from
+and the area. The routed GDS is held to the kit's KLayout DRC deck (`drc_violations`), and the
+bench fails where the final SDC has lost a derate or check_setup finds an unconstrained endpoint. In the CI run of commit becbac1 the worst setup path ran at the slow corner from
 the register address (reg_addr) into the code override registers, and the worst hold path at the
 fast corner from cal to calb.
 

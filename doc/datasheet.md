@@ -180,6 +180,32 @@ results tables.
 | Core area | 171,270 um2 |
 | Run time | 961 s wall, 1,654 s CPU, 2 threads, beside the other benches |
 
+The flow also writes the final GDS (`6_final.gds` in `build/flow/results`), and `flow/flow.py`
+runs the kit's KLayout deck on it with `run_drc.py`: the main rules, the density rules and the
+extra rules, one deck after another on one core. The extra rules hold the endcap enclosures of
+Cont, Via1 to Via4 and the TopVias, which the detailed router skips (DRT-0349), and the minimum
+metal areas. `drc_violations` counts every marker of the merged report except those of the
+density and coverage rules (AFil.g to AFil.g3, GFil.g, M1.j to M5.k, M1Fil.h to M5Fil.k, TM1.c,
+TM1.d, TM2.c and TM2.d). These judge the whole die after the fill that the top level adds, so a
+block without fill breaks them whatever its routing. Their markers are printed apart, and the
+slit and LBE rules of the density deck are held like the rest. The rules that the report holds
+must be the ones that `run_drc.py` names as broken, and a missing, unreadable or empty report, or
+a deck that stops, fails the bench. The flow writes pins on datatype 2 over drawn metal on
+datatype 0, which is what the deck's Pin rules expect, so the GDS is checked as written.
+
+The bench also fails where the final SDC (`6_final.sdc`) has lost either derate of
+`flow/constraint.sdc`, or where `check_setup -verbose` on the final design reports an
+unconstrained endpoint or any other gap (the `finish check_setup` section of `6_corners.rpt`).
+
+`signoff sim signoff/ovaleye.toml flow` on commit c86781f gave the figures below for the flow's
+routed GDS. The flow took 655 s of CPU and the deck 415 s, each deck on one core.
+
+| Deck | Markers held | Markers left out | Run time |
+|---|---|---|---|
+| Main rules | 0 | | 114 s |
+| Density rules | 0 | 8 (AFil.g, M1.j to M5.j, TM1.c, TM2.c, one each) | 12 s |
+| Extra rules | 0 | | 281 s |
+
 `doc/training_tt.png` plots the six codes through one bring-up at tt, from the model bench run by `make training-table`, whose table `tests/cases/training_tt.txt` the logic bench reads.
 
 ## Clock path
