@@ -28,6 +28,7 @@ TOP_CELL = "ovaleye_ctrl"
 # run_drc.py's parallel mode splits the main deck into tables that each load the layout again,
 # and it logs a table that stops and merges the rest without it. The extra rules, which hold the
 # via endcap enclosures that the router skips, take two thirds of the time on one core anyway.
+# Flat mode found the same markers as deep mode on this block in 262 s of CPU against 415.
 DRC_SCRIPT = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
 DRC_TIME_LIMIT = 25 * 60
 
@@ -474,7 +475,7 @@ def run_drc(gds, run_dir):
 
     # Keep the density deck to one thread
     command = [sys.executable, str(script), f"--path={gds}", f"--topcell={TOP_CELL}", f"--run_dir={run_dir}",
-               "--mp=1", "--density_thr=1", "--run_mode=deep"]
+               "--mp=1", "--density_thr=1", "--run_mode=flat"]
     progress(" ".join(command))
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
