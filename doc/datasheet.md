@@ -182,9 +182,9 @@ results tables.
 
 The flow also writes the final GDS (`6_final.gds` in `build/flow/results`), and `flow/flow.py`
 runs the kit's KLayout deck on it with `run_drc.py`: the main rules, the density rules and the
-extra rules, one deck after another on one core. The extra rules hold the endcap enclosures of
-Cont, Via1 to Via4 and the TopVias, which the detailed router skips (DRT-0349), and the minimum
-metal areas. `drc_violations` counts every marker of the merged report except those of the
+extra rules, one deck after another on one core, in flat mode. The detailed router skips the
+enclosure rules of Cont, Via1 to Via4 and the TopVias (DRT-0349). The main rules check those
+enclosures, and the extra rules the endcap enclosures and the minimum metal areas. `drc_violations` counts every marker of the merged report except those of the
 density and coverage rules (AFil.g to AFil.g3, GFil.g, M1.j to M5.k, M1Fil.h to M5Fil.k, TM1.c,
 TM1.d, TM2.c and TM2.d). These judge the whole die after the fill that the top level adds, so a
 block without fill breaks them whatever its routing. Their markers are printed apart, and the
@@ -197,14 +197,14 @@ The bench also fails where the final SDC (`6_final.sdc`) has lost either derate 
 `flow/constraint.sdc`, or where `check_setup -verbose` on the final design reports an
 unconstrained endpoint or any other gap (the `finish check_setup` section of `6_corners.rpt`).
 
-`signoff sim signoff/ovaleye.toml flow` on commit c86781f gave the figures below for the flow's
-routed GDS. The flow took 655 s of CPU and the deck 415 s, each deck on one core.
+`signoff sim signoff/ovaleye.toml flow` on commit db04bab gave the figures below for the flow's
+routed GDS. The flow took 611 s of CPU and the deck 256 s.
 
 | Deck | Markers held | Markers left out | Run time |
 |---|---|---|---|
-| Main rules | 0 | | 114 s |
-| Density rules | 0 | 8 (AFil.g, M1.j to M5.j, TM1.c, TM2.c, one each) | 12 s |
-| Extra rules | 0 | | 281 s |
+| Main rules | 0 | | 63 s |
+| Density rules | 0 | 8 (AFil.g, M1.j to M5.j, TM1.c, TM2.c, one each) | 10 s |
+| Extra rules | 0 | | 177 s |
 
 `doc/training_tt.png` plots the six codes through one bring-up at tt, from the model bench run by `make training-table`, whose table `tests/cases/training_tt.txt` the logic bench reads.
 

@@ -200,7 +200,7 @@ a third of a core on a 2-core machine still finishes:
 | model | 1,183 (ff_cold, CI run of commit 2589e28) | 60 |
 | calibration | 113 | 20 |
 | offset | about 120 a sample | 15 |
-| flow | 1,635, and about 420 more for the DRC | 180, and inside `flow/flow.py` 150 for the flow and 25 for the DRC |
+| flow | 1,635, and about 260 more for the DRC | 180, and inside `flow/flow.py` 150 for the flow and 25 for the DRC |
 | demux, dac_settling, ctle, input | about 220 | signoff's default of 30 |
 
 ## How the lane is run
