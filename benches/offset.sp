@@ -93,7 +93,7 @@ vcode50 code5b0 0 0
 
 * Phase 0: DACs and slicers as in rx_phase, loaded by the thermometer-to-Gray gates. The
 * demultiplexers and divider on the phase clocks are left out, because they would triple
-* the cost of the 18 transients.
+* the cost of every transient.
 xdac0 code0b6 code0b5 code0b4 code0b3 code0b2 code0b1 code0b0 ibias ref0p ref0n vdd vss thr_dac
 xdac1 code1b6 code1b5 code1b4 code1b3 code1b2 code1b1 code1b0 ibias ref1p ref1n vdd vss thr_dac
 xdac2 code2b6 code2b5 code2b4 code2b3 code2b2 code2b1 code2b0 ibias ref2p ref2n vdd vss thr_dac
@@ -119,70 +119,191 @@ save q0 q1 q2 q3 q4 q5
 * A slicer's threshold moves with its previous decision, so every step runs four clocked
 * cycles from the operating point of its codes: a decision forced low, a test, a decision
 * forced high and a second test. The two tests give the threshold after a low and after a
-* high decision, and the offset is their mean. Steps 0 to 6 search the code of each zero at
-* zero input, steps 7 to 11 bisect both thresholds at the trimmed code and steps 12 to 17
-* at code 64. Each DAC has settled at the operating point, and the mismatch draw is kept.
+* high decision, and the offset is their mean. Each DAC has settled at the operating point, and
+* the mismatch draw is kept. A step is never run on from the one before, because the kickback
+* into the DACs' reference capacitors raises their common mode by about 2 mV over 24 cycles,
+* which moves the thresholds by up to 1 mV.
 *
-* Neither bisection repeats its first test at zero input. The search step that kept the last
-* code bit ran exactly that test at the trimmed code, and step 0 ran it at code 64, so their
-* decisions start the windows. The trimmed thresholds lie within one DAC step and the memory
-* band of zero, so a window of 16 mV in 5 steps leaves each within 0.25 mV, the residual
-* within 0.25 mV and the memory band within 0.5 mV. At code 64 a window of 64 mV in 6 steps
-* leaves each threshold and the offset within 0.5 mV. A threshold is found only where a test
-* on each side of it decided, or at zero where the search did.
+* Every pair runs its own steps, one a transient: a test at zero input at code 64, six steps
+* bisecting both thresholds at code 64 in 64 mV to within 0.5 mV, tests at zero input at the
+* codes that the thresholds at code 64 predict around the zero, until the binary search of the
+* code can be replayed from tested codes alone, and five steps bisecting both thresholds at the
+* zero code in 16 mV to within 0.25 mV, starting from its own test at zero input. A threshold
+* is found only where a test on each side of it decided.
 let supply = @vsupply[dc]
 let common = supply - 0.2
+let half = supply / 2
+let force = 40e-3
 let trim_window = 16e-3
 let wide_window = 64e-3
-let force = 40e-3
-let code = vector(6) * 0
-let frozen = vector(6) * 0
-let tested = vector(6) * 0
-let trial = vector(6) * 0
-let after_low = vector(6) * 0
-let after_high = vector(6) * 0
-let low_lower = vector(6) * 0
-let low_upper = vector(6) * 0
-let high_lower = vector(6) * 0
-let high_upper = vector(6) * 0
-let low_below = vector(6) * 0
-let low_above = vector(6) * 0
-let high_below = vector(6) * 0
-let high_above = vector(6) * 0
+let code_step = 4.2e-3
+let check_limit = 12
+let step_limit = 7 + check_limit + 5
+
+* Code facts: the decisions at zero input after a low and after a high decision, or -1 where
+* the code was not tested
+let first_at = vector(768) * 0 - 1
+let second_at = vector(768) * 0 - 1
+let highest_high = vector(6) * 0 - 1
+let lowest_low = vector(6) * 0 + 128
+let lowest_not_high = vector(6) * 0 + 128
+let highest_not_low = vector(6) * 0 - 1
+let predicted_high = vector(6) * 0
+let predicted_low = vector(6) * 0
+let stride = vector(6) * 0 + 1
+let expected = vector(6) * 0 - 1
+let broken = vector(6) * 0
+let garbled = vector(6) * 0
+let checks = vector(6) * 0
+let zero_code = vector(6) * 0
+let zero_known = vector(6) * 0
+
+* Bisection windows at code 64 and at the zero code, and the sides seen
+let wide_steps = vector(6) * 0
+let wide_low_lower = vector(6) * 0
+let wide_low_upper = vector(6) * 0
+let wide_high_lower = vector(6) * 0
+let wide_high_upper = vector(6) * 0
+let wide_low_below = vector(6) * 0
+let wide_low_above = vector(6) * 0
+let wide_high_below = vector(6) * 0
+let wide_high_above = vector(6) * 0
+let trim_steps = vector(6) * 0
+let trim_low_lower = vector(6) * 0
+let trim_low_upper = vector(6) * 0
+let trim_high_lower = vector(6) * 0
+let trim_high_upper = vector(6) * 0
+let trim_low_below = vector(6) * 0
+let trim_low_above = vector(6) * 0
+let trim_high_below = vector(6) * 0
+let trim_high_above = vector(6) * 0
+
 let first = vector(6) * 0
 let second = vector(6) * 0
-let origin_first = vector(6) * 0
-let origin_second = vector(6) * 0
-let zero_first = vector(6) * 0 + 1
-let zero_second = vector(6) * 0 + 1
-let trimmed = vector(6) * 0
-let memory = vector(6) * 0
-let trimmed_found = vector(6) * 0
-let step = 0
+let margin = vector(6) * 0
+let index = 0
+let result = 0
+let lower = 0
+let upper = 0
 
-while step lt 18
-  * choose the trial codes and test inputs
-  let bit = 2 ^ (6 - step)
-  if step lt 7
-    let trial = code + bit * (1 - frozen)
-    let after_low = vector(6) * 0
-    let after_high = vector(6) * 0
-  else
-    let after_low = (low_lower + low_upper) / 2
-    let after_high = (high_lower + high_upper) / 2
-    if step lt 12
-      let trial = code
+let step = 0
+while step lt step_limit
+  * choose each pair's step: 1 a test at zero input, 2 a bisection at code 64, 3 a bisection
+  * at the zero code
+  let action = vector(6) * 0
+  let code = vector(6) * 0 + 64
+  let after_low = vector(6) * 0
+  let after_high = vector(6) * 0
+  let pair = 0
+  while pair lt 6
+    if garbled[pair]
+      let action[pair] = 0
     else
-      let trial = vector(6) * 0 + 64
+    if step eq 0
+      let action[pair] = 1
+    else
+      if wide_steps[pair] lt 6
+        let action[pair] = 2
+        let after_low[pair] = (wide_low_lower[pair] + wide_low_upper[pair]) / 2
+        let after_high[pair] = (wide_high_lower[pair] + wide_high_upper[pair]) / 2
+      else
+        * replay the binary search from the facts, up to the first trial not known
+        let base = 128 * pair
+        let replayed = 0
+        let bit = 0
+        let known = 1
+        let trial = 0
+        while bit lt 7
+          let trial = replayed + 2 ^ (6 - bit)
+          let index = base + trial
+          let result = first_at[index] + second_at[index]
+          if first_at[index] lt 0
+            let result = -1
+          end
+          if trial le highest_high[pair]
+            let result = 2
+          end
+          if trial ge lowest_low[pair]
+            let result = 0
+          end
+          if result lt 0
+            let known = 0
+            break
+          end
+          if result gt 0
+            let replayed = trial
+          end
+          if result eq 1
+            break
+          end
+          let bit = bit + 1
+        end
+
+        if broken[pair] eq 0
+          if known
+            * bisect at the zero code, from its own test at zero input. Code 0 is never a
+            * trial, so there a high decision is assumed and has to be seen again to count.
+            if zero_known[pair] eq 0
+              let zero_code[pair] = replayed
+              let zero_known[pair] = 1
+              let index = base + replayed
+              let zero_first = 1
+              let zero_second = 1
+              let tested = 0
+              if replayed gt 0
+                let zero_first = first_at[index]
+                let zero_second = second_at[index]
+                let tested = 1
+              end
+              let trim_low_upper[pair] = (1 - zero_first) * trim_window
+              let trim_low_lower[pair] = 0 - zero_first * trim_window
+              let trim_high_upper[pair] = (1 - zero_second) * trim_window
+              let trim_high_lower[pair] = 0 - zero_second * trim_window
+              let trim_low_above[pair] = zero_first * tested
+              let trim_low_below[pair] = 1 - zero_first
+              let trim_high_above[pair] = zero_second * tested
+              let trim_high_below[pair] = 1 - zero_second
+            end
+            if trim_steps[pair] lt 5
+              let action[pair] = 3
+              let code[pair] = zero_code[pair]
+              let after_low[pair] = (trim_low_lower[pair] + trim_low_upper[pair]) / 2
+              let after_high[pair] = (trim_high_lower[pair] + trim_high_upper[pair]) / 2
+            end
+          else
+            * test the predicted edge of the codes that decide high in both tests, or of
+            * those that decide low in both, where the trial lies beyond it, or else the trial
+            if checks[pair] lt check_limit
+              let action[pair] = 1
+              let code[pair] = trial
+              let expected[pair] = -1
+              if trial le predicted_high[pair]
+                let code[pair] = predicted_high[pair]
+                let expected[pair] = 2
+              end
+              if trial ge predicted_low[pair]
+                let code[pair] = predicted_low[pair]
+                let expected[pair] = 0
+              end
+              let checks[pair] = checks[pair] + 1
+            end
+          end
+        end
+      end
     end
+    end
+    let pair = pair + 1
+  end
+  if vecmax(action) eq 0
+    break
   end
 
-  * drive them, switching each input while its slicer precharges
+  * drive the codes and inputs, switching each input while its slicer precharges
   let pair = 0
   while pair lt 6
     let bit = 6
     while bit ge 0
-      let level = supply * (floor((trial[pair] + 0.5) / 2 ^ bit) - 2 * floor((trial[pair] + 0.5) / 2 ^ (bit + 1)))
+      let level = supply * (floor((code[pair] + 0.5) / 2 ^ bit) - 2 * floor((code[pair] + 0.5) / 2 ^ (bit + 1)))
       alter vcode$&pair$&bit dc = $&level
       let bit = bit - 1
     end
@@ -210,11 +331,11 @@ while step lt 18
     alter @{$source}[pwl] = [ 0 $&side1 $&switch1 $&side1 $&settled1 $&side2 $&switch2 $&side2 $&settled2 $&side3 $&switch3 $&side3 $&settled3 $&side4 6e-9 $&side4 ]
     let pair = pair + 1
   end
+  echo step $&step at codes $&code
   tran 25p 5n
   linearize
 
   * read each SR latch output just before the next clock edge, on the 25 ps grid
-  let half = supply / 2
   let first[0] = v(q0)[98] gt half
   let first[1] = v(q1)[98] gt half
   let first[2] = v(q2)[98] gt half
@@ -228,64 +349,118 @@ while step lt 18
   let second[4] = v(q4)[199] gt half
   let second[5] = v(q5)[199] gt half
 
-  * keep the decisions at code 64 for its bisection
-  if step eq 0
-    let origin_first = first
-    let origin_second = second
-  end
-
-  * keep a code bit while either test is above the threshold, and hold a code that splits them
-  if step lt 7
-    let bit = 2 ^ (6 - step)
-    let kept = ((first + second) gt 0) * (1 - frozen)
-    let code = code + bit * kept
-    let zero_first = kept * first + (1 - kept) * zero_first
-    let zero_second = kept * second + (1 - kept) * zero_second
-    let tested = (tested + kept) gt 0
-    let frozen = (frozen + (first ne second)) gt 0
-  else
-    let low_upper = first * after_low + (1 - first) * low_upper
-    let low_lower = (1 - first) * after_low + first * low_lower
-    let high_upper = second * after_high + (1 - second) * high_upper
-    let high_lower = (1 - second) * after_high + second * high_lower
-    let low_above = (low_above + first) gt 0
-    let low_below = (low_below + (1 - first)) gt 0
-    let high_above = (high_above + second) gt 0
-    let high_below = (high_below + (1 - second)) gt 0
-  end
-
-  * start both windows at the trimmed code from its test at zero input. Code 0 is never a
-  * trial, so there a high decision is assumed and has to be seen again to count.
-  if step eq 6
-    let low_upper = (1 - zero_first) * trim_window
-    let low_lower = 0 - zero_first * trim_window
-    let high_upper = (1 - zero_second) * trim_window
-    let high_lower = 0 - zero_second * trim_window
-    let low_above = zero_first * tested
-    let low_below = 1 - zero_first
-    let high_above = zero_second * tested
-    let high_below = 1 - zero_second
-  end
-
-  * store the residual and start both windows at code 64 from step 0
-  if step eq 11
-    let trimmed = (low_lower + low_upper + high_lower + high_upper) / 4
-    let memory = (high_lower + high_upper - low_lower - low_upper) / 2
-    let trimmed_found = low_above * low_below * high_above * high_below
-    let low_upper = (1 - origin_first) * wide_window
-    let low_lower = 0 - origin_first * wide_window
-    let high_upper = (1 - origin_second) * wide_window
-    let high_lower = 0 - origin_second * wide_window
-    let low_above = origin_first
-    let low_below = 1 - origin_first
-    let high_above = origin_second
-    let high_below = 1 - origin_second
-  end
+  * take a latch output within a quarter of the supply of its midpoint as undecided
+  let margin[0] = min(abs(v(q0)[98] - half), abs(v(q0)[178] - half))
+  let margin[1] = min(abs(v(q1)[98] - half), abs(v(q1)[178] - half))
+  let margin[2] = min(abs(v(q2)[98] - half), abs(v(q2)[178] - half))
+  let margin[3] = min(abs(v(q3)[119] - half), abs(v(q3)[199] - half))
+  let margin[4] = min(abs(v(q4)[119] - half), abs(v(q4)[199] - half))
+  let margin[5] = min(abs(v(q5)[119] - half), abs(v(q5)[199] - half))
+  let garbled = (garbled + (action gt 0) * (margin lt supply / 4)) gt 0
+  let action = action * (1 - garbled)
   destroy all
+
+  let pair = 0
+  while pair lt 6
+    * record a test at zero input, and start the bisection at code 64 from it
+    if action[pair] eq 1
+      let index = 128 * pair + code[pair]
+      let first_at[index] = first[pair]
+      let second_at[index] = second[pair]
+      let result = first[pair] + second[pair]
+      if result eq 2
+        let highest_high[pair] = max(highest_high[pair], code[pair])
+      else
+        let lowest_not_high[pair] = min(lowest_not_high[pair], code[pair])
+      end
+      if result eq 0
+        let lowest_low[pair] = min(lowest_low[pair], code[pair])
+      else
+        let highest_not_low[pair] = max(highest_not_low[pair], code[pair])
+      end
+      if step eq 0
+        let wide_low_upper[pair] = (1 - first[pair]) * wide_window
+        let wide_low_lower[pair] = 0 - first[pair] * wide_window
+        let wide_high_upper[pair] = (1 - second[pair]) * wide_window
+        let wide_high_lower[pair] = 0 - second[pair] * wide_window
+        let wide_low_above[pair] = first[pair]
+        let wide_low_below[pair] = 1 - first[pair]
+        let wide_high_above[pair] = second[pair]
+        let wide_high_below[pair] = 1 - second[pair]
+      end
+
+      * move a predicted edge out past a code that missed it, twice as far each time
+      if expected[pair] eq 2
+        if result lt 2
+          let predicted_high[pair] = code[pair] - stride[pair]
+          let stride[pair] = 2 * stride[pair]
+        end
+      end
+      if expected[pair] eq 0
+        if result gt 0
+          let predicted_low[pair] = code[pair] + stride[pair]
+          let stride[pair] = 2 * stride[pair]
+        end
+      end
+    end
+
+    * narrow the windows of a bisection step
+    if action[pair] eq 2
+      let wide_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * wide_low_upper[pair]
+      let wide_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * wide_low_lower[pair]
+      let wide_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * wide_high_upper[pair]
+      let wide_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * wide_high_lower[pair]
+      let wide_low_above[pair] = (wide_low_above[pair] + first[pair]) gt 0
+      let wide_low_below[pair] = (wide_low_below[pair] + 1 - first[pair]) gt 0
+      let wide_high_above[pair] = (wide_high_above[pair] + second[pair]) gt 0
+      let wide_high_below[pair] = (wide_high_below[pair] + 1 - second[pair]) gt 0
+      let wide_steps[pair] = wide_steps[pair] + 1
+
+      * predict both edges from the thresholds at code 64 once they are found
+      if wide_steps[pair] eq 6
+        let lower = min(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
+        let upper = max(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
+        let predicted_low[pair] = ceil(64 - lower / code_step)
+        let predicted_high[pair] = ceil(64 - upper / code_step) - 1
+      end
+    end
+    if action[pair] eq 3
+      let trim_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * trim_low_upper[pair]
+      let trim_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * trim_low_lower[pair]
+      let trim_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * trim_high_upper[pair]
+      let trim_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * trim_high_lower[pair]
+      let trim_low_above[pair] = (trim_low_above[pair] + first[pair]) gt 0
+      let trim_low_below[pair] = (trim_low_below[pair] + 1 - first[pair]) gt 0
+      let trim_high_above[pair] = (trim_high_above[pair] + second[pair]) gt 0
+      let trim_high_below[pair] = (trim_high_below[pair] + 1 - second[pair]) gt 0
+      let trim_steps[pair] = trim_steps[pair] + 1
+    end
+
+    * keep both predicted edges inside the tested codes and the code range
+    let predicted_high[pair] = max(predicted_high[pair], highest_high[pair])
+    let predicted_high[pair] = min(predicted_high[pair], lowest_not_high[pair] - 1)
+    let predicted_low[pair] = min(predicted_low[pair], lowest_low[pair])
+    let predicted_low[pair] = max(predicted_low[pair], highest_not_low[pair] + 1)
+    let predicted_high[pair] = min(max(predicted_high[pair], -1), 127)
+    let predicted_low[pair] = min(max(predicted_low[pair], 0), 128)
+
+    * a code that decides high in both tests above one that decides low in either breaks
+    * the monotonic code search
+    if highest_high[pair] ge lowest_not_high[pair]
+      let broken[pair] = 1
+    end
+    if highest_not_low[pair] ge lowest_low[pair]
+      let broken[pair] = 1
+    end
+    let pair = pair + 1
+  end
   let step = step + 1
 end
-let untrimmed = (low_lower + low_upper + high_lower + high_upper) / 4
-let untrimmed_found = low_above * low_below * high_above * high_below
+let untrimmed = (wide_low_lower + wide_low_upper + wide_high_lower + wide_high_upper) / 4
+let untrimmed_found = wide_low_above * wide_low_below * wide_high_above * wide_high_below * (wide_steps eq 6)
+let trimmed = (trim_low_lower + trim_low_upper + trim_high_lower + trim_high_upper) / 4
+let memory = (trim_high_lower + trim_high_upper - trim_low_lower - trim_low_upper) / 2
+let trimmed_found = trim_low_above * trim_low_below * trim_high_above * trim_high_below * (trim_steps eq 5)
 
 * report each pair that flipped inside the window, then the worst of six
 let pair = 0
@@ -297,18 +472,29 @@ foreach name p0_lo p0_mid p0_hi p1_lo p1_mid p1_hi
   let after = 1e3 * trimmed[pair]
   let before = 1e3 * untrimmed[pair]
   let band = 1e3 * memory[pair]
-  let zero = code[pair]
-  if trimmed_found[pair]
-    echo "{$name}_trimmed_mv = $&after"
-    echo "{$name}_memory_mv = $&band"
-    echo "{$name}_zero_code = $&zero"
+  let zero = zero_code[pair]
+  let tries = checks[pair]
+  let trimmed_found[pair] = trimmed_found[pair] * zero_known[pair] * (1 - garbled[pair])
+  let untrimmed_found[pair] = untrimmed_found[pair] * (1 - garbled[pair])
+  if garbled[pair]
+    echo "offset: $name read its latch output between the rails"
   else
-    echo "offset: $name did not flip inside the +-16 mV window at code $&zero"
-  end
-  if untrimmed_found[pair]
-    echo "{$name}_untrimmed_mv = $&before"
-  else
-    echo "offset: $name did not flip inside the +-64 mV window at code 64"
+    if zero_known[pair]
+      if trimmed_found[pair]
+        echo "{$name}_trimmed_mv = $&after"
+        echo "{$name}_memory_mv = $&band"
+        echo "{$name}_zero_code = $&zero"
+      else
+        echo "offset: $name did not flip inside the +-16 mV window at code $&zero"
+      end
+    else
+      echo "offset: $name found no zero code in $&tries tests of other codes"
+    end
+    if untrimmed_found[pair]
+      echo "{$name}_untrimmed_mv = $&before"
+    else
+      echo "offset: $name did not flip inside the +-64 mV window at code 64"
+    end
   end
   let trimmed_mv = max(trimmed_mv, abs(after))
   let untrimmed_mv = max(untrimmed_mv, abs(before))
