@@ -120,16 +120,18 @@ save q0 q1 q2 q3 q4 q5
 * cycles from the operating point of its codes: a decision forced low, a test, a decision
 * forced high and a second test. The two tests give the threshold after a low and after a
 * high decision, and the offset is their mean. Each DAC has settled at the operating point, and
-* the mismatch draw is kept. A step is never run on from the one before, because the kickback
-* into the DACs' reference capacitors raises their common mode by about 2 mV over 24 cycles,
-* which moves the thresholds by up to 1 mV.
+* the mismatch draw is kept. Steps are never run on in one transient: kickback raises the
+* common mode of the DACs' reference capacitors by about 2 mV over 24 cycles, which moves the
+* thresholds by more than their resolution.
 *
-* Every pair runs its own steps, one a transient: a test at zero input at code 64, six steps
-* bisecting both thresholds at code 64 in 64 mV to within 0.5 mV, tests at zero input at the
-* codes that the thresholds at code 64 predict around the zero, until the binary search of the
-* code can be replayed from tested codes alone, and five steps bisecting both thresholds at the
-* zero code in 16 mV to within 0.25 mV, starting from its own test at zero input. A threshold
-* is found only where a test on each side of it decided.
+* Each transient runs one step of every pair. A pair tests zero input at code 64, bisects both
+* thresholds at code 64 in 64 mV to within 0.5 mV, tests zero input at the codes around the
+* zero that those thresholds predict, until its binary search of the code can be replayed from
+* tested codes, and bisects both thresholds at the zero code in 16 mV to within 0.25 mV,
+* starting from that code's own test at zero input. The replay takes a code that decides high
+* in both tests to hold for every code below it and one that decides low in both for every
+* code above, so it keeps the code that the binary search keeps while the thresholds rise with
+* the code. A threshold is found only where a test on each side of it decided.
 let supply = @vsupply[dc]
 let common = supply - 0.2
 let half = supply / 2
@@ -226,17 +228,17 @@ while step lt step_limit
           if trial ge lowest_low[pair]
             let result = 0
           end
+          let bit = bit + 1
           if result lt 0
             let known = 0
-            break
+            let bit = 7
           end
           if result gt 0
             let replayed = trial
           end
           if result eq 1
-            break
+            let bit = 7
           end
-          let bit = bit + 1
         end
 
         if broken[pair] eq 0
@@ -294,167 +296,166 @@ while step lt step_limit
     end
     let pair = pair + 1
   end
-  if vecmax(action) eq 0
-    break
-  end
+  if vecmax(action) gt 0
 
-  * drive the codes and inputs, switching each input while its slicer precharges
-  let pair = 0
-  while pair lt 6
-    let bit = 6
-    while bit ge 0
-      let level = supply * (floor((code[pair] + 0.5) / 2 ^ bit) - 2 * floor((code[pair] + 0.5) / 2 ^ (bit + 1)))
-      alter vcode$&pair$&bit dc = $&level
-      let bit = bit - 1
+    * drive the codes and inputs, switching each input while its slicer precharges
+    let pair = 0
+    while pair lt 6
+      let bit = 6
+      while bit ge 0
+        let level = supply * (floor((code[pair] + 0.5) / 2 ^ bit) - 2 * floor((code[pair] + 0.5) / 2 ^ (bit + 1)))
+        alter vcode$&pair$&bit dc = $&level
+        let bit = bit - 1
+      end
+      let switch1 = 1.2e-9 + 0.525e-9 * floor(pair / 3)
+      let switch2 = switch1 + 1e-9
+      let switch3 = switch1 + 2e-9
+      let settled1 = switch1 + 50e-12
+      let settled2 = switch2 + 50e-12
+      let settled3 = switch3 + 50e-12
+      let level1 = after_low[pair] - force
+      let level2 = after_low[pair]
+      let level3 = after_high[pair] + force
+      let level4 = after_high[pair]
+      let side1 = common + level1 / 2
+      let side2 = common + level2 / 2
+      let side3 = common + level3 / 2
+      let side4 = common + level4 / 2
+      set source = "vinp$&pair"
+      alter @{$source}[pwl] = [ 0 $&side1 $&switch1 $&side1 $&settled1 $&side2 $&switch2 $&side2 $&settled2 $&side3 $&switch3 $&side3 $&settled3 $&side4 6e-9 $&side4 ]
+      let side1 = common - level1 / 2
+      let side2 = common - level2 / 2
+      let side3 = common - level3 / 2
+      let side4 = common - level4 / 2
+      set source = "vinn$&pair"
+      alter @{$source}[pwl] = [ 0 $&side1 $&switch1 $&side1 $&settled1 $&side2 $&switch2 $&side2 $&settled2 $&side3 $&switch3 $&side3 $&settled3 $&side4 6e-9 $&side4 ]
+      let pair = pair + 1
     end
-    let switch1 = 1.2e-9 + 0.525e-9 * floor(pair / 3)
-    let switch2 = switch1 + 1e-9
-    let switch3 = switch1 + 2e-9
-    let settled1 = switch1 + 50e-12
-    let settled2 = switch2 + 50e-12
-    let settled3 = switch3 + 50e-12
-    let level1 = after_low[pair] - force
-    let level2 = after_low[pair]
-    let level3 = after_high[pair] + force
-    let level4 = after_high[pair]
-    let side1 = common + level1 / 2
-    let side2 = common + level2 / 2
-    let side3 = common + level3 / 2
-    let side4 = common + level4 / 2
-    set source = "vinp$&pair"
-    alter @{$source}[pwl] = [ 0 $&side1 $&switch1 $&side1 $&settled1 $&side2 $&switch2 $&side2 $&settled2 $&side3 $&switch3 $&side3 $&settled3 $&side4 6e-9 $&side4 ]
-    let side1 = common - level1 / 2
-    let side2 = common - level2 / 2
-    let side3 = common - level3 / 2
-    let side4 = common - level4 / 2
-    set source = "vinn$&pair"
-    alter @{$source}[pwl] = [ 0 $&side1 $&switch1 $&side1 $&settled1 $&side2 $&switch2 $&side2 $&settled2 $&side3 $&switch3 $&side3 $&settled3 $&side4 6e-9 $&side4 ]
-    let pair = pair + 1
-  end
-  echo step $&step at codes $&code
-  tran 25p 5n
-  linearize
+    echo step $&step at codes $&code
+    tran 25p 5n
+    linearize
 
-  * read each SR latch output just before the next clock edge, on the 25 ps grid
-  let first[0] = v(q0)[98] gt half
-  let first[1] = v(q1)[98] gt half
-  let first[2] = v(q2)[98] gt half
-  let second[0] = v(q0)[178] gt half
-  let second[1] = v(q1)[178] gt half
-  let second[2] = v(q2)[178] gt half
-  let first[3] = v(q3)[119] gt half
-  let first[4] = v(q4)[119] gt half
-  let first[5] = v(q5)[119] gt half
-  let second[3] = v(q3)[199] gt half
-  let second[4] = v(q4)[199] gt half
-  let second[5] = v(q5)[199] gt half
+    * read each SR latch output just before the next clock edge, on the 25 ps grid
+    let first[0] = v(q0)[98] gt half
+    let first[1] = v(q1)[98] gt half
+    let first[2] = v(q2)[98] gt half
+    let second[0] = v(q0)[178] gt half
+    let second[1] = v(q1)[178] gt half
+    let second[2] = v(q2)[178] gt half
+    let first[3] = v(q3)[119] gt half
+    let first[4] = v(q4)[119] gt half
+    let first[5] = v(q5)[119] gt half
+    let second[3] = v(q3)[199] gt half
+    let second[4] = v(q4)[199] gt half
+    let second[5] = v(q5)[199] gt half
 
-  * take a latch output within a quarter of the supply of its midpoint as undecided
-  let margin[0] = min(abs(v(q0)[98] - half), abs(v(q0)[178] - half))
-  let margin[1] = min(abs(v(q1)[98] - half), abs(v(q1)[178] - half))
-  let margin[2] = min(abs(v(q2)[98] - half), abs(v(q2)[178] - half))
-  let margin[3] = min(abs(v(q3)[119] - half), abs(v(q3)[199] - half))
-  let margin[4] = min(abs(v(q4)[119] - half), abs(v(q4)[199] - half))
-  let margin[5] = min(abs(v(q5)[119] - half), abs(v(q5)[199] - half))
-  let garbled = (garbled + (action gt 0) * (margin lt supply / 4)) gt 0
-  let action = action * (1 - garbled)
-  destroy all
+    * take a latch output within a quarter of the supply of its midpoint as undecided
+    let margin[0] = min(abs(v(q0)[98] - half), abs(v(q0)[178] - half))
+    let margin[1] = min(abs(v(q1)[98] - half), abs(v(q1)[178] - half))
+    let margin[2] = min(abs(v(q2)[98] - half), abs(v(q2)[178] - half))
+    let margin[3] = min(abs(v(q3)[119] - half), abs(v(q3)[199] - half))
+    let margin[4] = min(abs(v(q4)[119] - half), abs(v(q4)[199] - half))
+    let margin[5] = min(abs(v(q5)[119] - half), abs(v(q5)[199] - half))
+    let garbled = (garbled + (action gt 0) * (margin lt supply / 4)) gt 0
+    let action = action * (1 - garbled)
+    destroy all
 
-  let pair = 0
-  while pair lt 6
-    * record a test at zero input, and start the bisection at code 64 from it
-    if action[pair] eq 1
-      let index = 128 * pair + code[pair]
-      let first_at[index] = first[pair]
-      let second_at[index] = second[pair]
-      let result = first[pair] + second[pair]
-      if result eq 2
-        let highest_high[pair] = max(highest_high[pair], code[pair])
-      else
-        let lowest_not_high[pair] = min(lowest_not_high[pair], code[pair])
-      end
-      if result eq 0
-        let lowest_low[pair] = min(lowest_low[pair], code[pair])
-      else
-        let highest_not_low[pair] = max(highest_not_low[pair], code[pair])
-      end
-      if step eq 0
-        let wide_low_upper[pair] = (1 - first[pair]) * wide_window
-        let wide_low_lower[pair] = 0 - first[pair] * wide_window
-        let wide_high_upper[pair] = (1 - second[pair]) * wide_window
-        let wide_high_lower[pair] = 0 - second[pair] * wide_window
-        let wide_low_above[pair] = first[pair]
-        let wide_low_below[pair] = 1 - first[pair]
-        let wide_high_above[pair] = second[pair]
-        let wide_high_below[pair] = 1 - second[pair]
-      end
+    let pair = 0
+    while pair lt 6
+      * record a test at zero input, and start the bisection at code 64 from it
+      if action[pair] eq 1
+        let index = 128 * pair + code[pair]
+        let first_at[index] = first[pair]
+        let second_at[index] = second[pair]
+        let result = first[pair] + second[pair]
+        if result eq 2
+          let highest_high[pair] = max(highest_high[pair], code[pair])
+        else
+          let lowest_not_high[pair] = min(lowest_not_high[pair], code[pair])
+        end
+        if result eq 0
+          let lowest_low[pair] = min(lowest_low[pair], code[pair])
+        else
+          let highest_not_low[pair] = max(highest_not_low[pair], code[pair])
+        end
+        if step eq 0
+          let wide_low_upper[pair] = (1 - first[pair]) * wide_window
+          let wide_low_lower[pair] = 0 - first[pair] * wide_window
+          let wide_high_upper[pair] = (1 - second[pair]) * wide_window
+          let wide_high_lower[pair] = 0 - second[pair] * wide_window
+          let wide_low_above[pair] = first[pair]
+          let wide_low_below[pair] = 1 - first[pair]
+          let wide_high_above[pair] = second[pair]
+          let wide_high_below[pair] = 1 - second[pair]
+        end
 
-      * move a predicted edge out past a code that missed it, twice as far each time
-      if expected[pair] eq 2
-        if result lt 2
-          let predicted_high[pair] = code[pair] - stride[pair]
-          let stride[pair] = 2 * stride[pair]
+        * move a predicted edge out past a code that missed it, twice as far each time
+        if expected[pair] eq 2
+          if result lt 2
+            let predicted_high[pair] = code[pair] - stride[pair]
+            let stride[pair] = 2 * stride[pair]
+          end
+        end
+        if expected[pair] eq 0
+          if result gt 0
+            let predicted_low[pair] = code[pair] + stride[pair]
+            let stride[pair] = 2 * stride[pair]
+          end
         end
       end
-      if expected[pair] eq 0
-        if result gt 0
-          let predicted_low[pair] = code[pair] + stride[pair]
-          let stride[pair] = 2 * stride[pair]
+
+      * narrow the windows of a bisection step
+      if action[pair] eq 2
+        let wide_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * wide_low_upper[pair]
+        let wide_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * wide_low_lower[pair]
+        let wide_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * wide_high_upper[pair]
+        let wide_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * wide_high_lower[pair]
+        let wide_low_above[pair] = (wide_low_above[pair] + first[pair]) gt 0
+        let wide_low_below[pair] = (wide_low_below[pair] + 1 - first[pair]) gt 0
+        let wide_high_above[pair] = (wide_high_above[pair] + second[pair]) gt 0
+        let wide_high_below[pair] = (wide_high_below[pair] + 1 - second[pair]) gt 0
+        let wide_steps[pair] = wide_steps[pair] + 1
+
+        * predict both edges from the thresholds at code 64 once they are found
+        if wide_steps[pair] eq 6
+          let lower = min(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
+          let upper = max(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
+          let predicted_low[pair] = ceil(64 - lower / code_step)
+          let predicted_high[pair] = ceil(64 - upper / code_step) - 1
         end
       end
-    end
-
-    * narrow the windows of a bisection step
-    if action[pair] eq 2
-      let wide_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * wide_low_upper[pair]
-      let wide_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * wide_low_lower[pair]
-      let wide_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * wide_high_upper[pair]
-      let wide_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * wide_high_lower[pair]
-      let wide_low_above[pair] = (wide_low_above[pair] + first[pair]) gt 0
-      let wide_low_below[pair] = (wide_low_below[pair] + 1 - first[pair]) gt 0
-      let wide_high_above[pair] = (wide_high_above[pair] + second[pair]) gt 0
-      let wide_high_below[pair] = (wide_high_below[pair] + 1 - second[pair]) gt 0
-      let wide_steps[pair] = wide_steps[pair] + 1
-
-      * predict both edges from the thresholds at code 64 once they are found
-      if wide_steps[pair] eq 6
-        let lower = min(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
-        let upper = max(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
-        let predicted_low[pair] = ceil(64 - lower / code_step)
-        let predicted_high[pair] = ceil(64 - upper / code_step) - 1
+      if action[pair] eq 3
+        let trim_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * trim_low_upper[pair]
+        let trim_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * trim_low_lower[pair]
+        let trim_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * trim_high_upper[pair]
+        let trim_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * trim_high_lower[pair]
+        let trim_low_above[pair] = (trim_low_above[pair] + first[pair]) gt 0
+        let trim_low_below[pair] = (trim_low_below[pair] + 1 - first[pair]) gt 0
+        let trim_high_above[pair] = (trim_high_above[pair] + second[pair]) gt 0
+        let trim_high_below[pair] = (trim_high_below[pair] + 1 - second[pair]) gt 0
+        let trim_steps[pair] = trim_steps[pair] + 1
       end
-    end
-    if action[pair] eq 3
-      let trim_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * trim_low_upper[pair]
-      let trim_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * trim_low_lower[pair]
-      let trim_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * trim_high_upper[pair]
-      let trim_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * trim_high_lower[pair]
-      let trim_low_above[pair] = (trim_low_above[pair] + first[pair]) gt 0
-      let trim_low_below[pair] = (trim_low_below[pair] + 1 - first[pair]) gt 0
-      let trim_high_above[pair] = (trim_high_above[pair] + second[pair]) gt 0
-      let trim_high_below[pair] = (trim_high_below[pair] + 1 - second[pair]) gt 0
-      let trim_steps[pair] = trim_steps[pair] + 1
-    end
 
-    * keep both predicted edges inside the tested codes and the code range
-    let predicted_high[pair] = max(predicted_high[pair], highest_high[pair])
-    let predicted_high[pair] = min(predicted_high[pair], lowest_not_high[pair] - 1)
-    let predicted_low[pair] = min(predicted_low[pair], lowest_low[pair])
-    let predicted_low[pair] = max(predicted_low[pair], highest_not_low[pair] + 1)
-    let predicted_high[pair] = min(max(predicted_high[pair], -1), 127)
-    let predicted_low[pair] = min(max(predicted_low[pair], 0), 128)
+      * keep both predicted edges inside the tested codes and the code range
+      let predicted_high[pair] = max(predicted_high[pair], highest_high[pair])
+      let predicted_high[pair] = min(predicted_high[pair], lowest_not_high[pair] - 1)
+      let predicted_low[pair] = min(predicted_low[pair], lowest_low[pair])
+      let predicted_low[pair] = max(predicted_low[pair], highest_not_low[pair] + 1)
+      let predicted_high[pair] = min(max(predicted_high[pair], -1), 127)
+      let predicted_low[pair] = min(max(predicted_low[pair], 0), 128)
 
-    * a code that decides high in both tests above one that decides low in either breaks
-    * the monotonic code search
-    if highest_high[pair] ge lowest_not_high[pair]
-      let broken[pair] = 1
+      * a code that decides high in both tests above one that decides low in either breaks
+      * the monotonic code search
+      if highest_high[pair] ge lowest_not_high[pair]
+        let broken[pair] = 1
+      end
+      if highest_not_low[pair] ge lowest_low[pair]
+        let broken[pair] = 1
+      end
+      let pair = pair + 1
     end
-    if highest_not_low[pair] ge lowest_low[pair]
-      let broken[pair] = 1
-    end
-    let pair = pair + 1
   end
-  let step = step + 1
+  let step = step + 1 + step_limit * (vecmax(action) eq 0)
 end
 let untrimmed = (wide_low_lower + wide_low_upper + wide_high_lower + wide_high_upper) / 4
 let untrimmed_found = wide_low_above * wide_low_below * wide_high_above * wide_high_below * (wide_steps eq 6)
