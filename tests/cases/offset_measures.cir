@@ -10,14 +10,35 @@
 .param vdd=1.2
 .param step=4m zero=0.3m buffer_delay=150p gain=0.7 ctle_offset=0 reference_gain=1 ctle_common=1.0
 
-* Clock buffer as an ideal delay
+* Clock buffer as a delay line of 10 LC sections, whose edges cross mid-swing about 5 ps after
+* buffer_delay. ngspice's lossless line reads past its delay table on every transient after
+* the first and now and then crashes, and the offset bench runs up to 24 transients.
 .subckt clkbuf in out sout vdd vss
 edrive drive vss in vss 2
-rsource drive line 50
-tdelay line vss delayed vss z0=50 td={buffer_delay}
-rload delayed vss 50
-eout out vss delayed vss 1
-esout sout vss delayed vss 1
+rsource drive line0 50
+lsection0 line0 line1 {50 * buffer_delay / 10}
+csection0 line1 vss {buffer_delay / 10 / 50}
+lsection1 line1 line2 {50 * buffer_delay / 10}
+csection1 line2 vss {buffer_delay / 10 / 50}
+lsection2 line2 line3 {50 * buffer_delay / 10}
+csection2 line3 vss {buffer_delay / 10 / 50}
+lsection3 line3 line4 {50 * buffer_delay / 10}
+csection3 line4 vss {buffer_delay / 10 / 50}
+lsection4 line4 line5 {50 * buffer_delay / 10}
+csection4 line5 vss {buffer_delay / 10 / 50}
+lsection5 line5 line6 {50 * buffer_delay / 10}
+csection5 line6 vss {buffer_delay / 10 / 50}
+lsection6 line6 line7 {50 * buffer_delay / 10}
+csection6 line7 vss {buffer_delay / 10 / 50}
+lsection7 line7 line8 {50 * buffer_delay / 10}
+csection7 line8 vss {buffer_delay / 10 / 50}
+lsection8 line8 line9 {50 * buffer_delay / 10}
+csection8 line9 vss {buffer_delay / 10 / 50}
+lsection9 line9 line10 {50 * buffer_delay / 10}
+csection9 line10 vss {buffer_delay / 10 / 50}
+rload line10 vss 50
+eout out vss line10 vss 1
+esout sout vss line10 vss 1
 .ends clkbuf
 
 .subckt thr_dac code6 code5 code4 code3 code2 code1 code0 ibias refp refn vdd vss
