@@ -36,6 +36,10 @@ def messages(log, prefix):
     return [line for line in log.split("\n") if line.startswith(prefix)]
 
 
+def steps(log):
+    return messages(log, "step ")
+
+
 # Offset bench: trim search and bisection
 
 def offset_bench(folder, name, offsets_mv, memory_mv, **values):
@@ -43,16 +47,36 @@ def offset_bench(folder, name, offsets_mv, memory_mv, **values):
     return deck_run(folder, name, stand_in_deck(OFFSET, 6, offsets_mv, memory_mv, values))
 
 
+def binary_search_code(offset_mv, memory_mv, step_mv, zero_mv):
+    """The zero code by the binary search's rule: keep a code bit while either test at zero input
+    decides high, and hold a code at which the two tests differ."""
+    code = 0
+    for bit in range(6, -1, -1):
+        trial = code + 2 ** bit
+        centre = step_mv * (trial - 64) + zero_mv + offset_mv
+        first, second = centre - memory_mv / 2 < 0, centre + memory_mv / 2 < 0
+        if first or second:
+            code = trial
+        if first != second:
+            break
+    return code
+
+
+def highest_code_deciding_high(offset_mv, memory_mv, step_mv, zero_mv):
+    """The highest code at which zero input decides high after the decision of the lower threshold."""
+    codes = [code for code in range(128) if step_mv * (code - 64) + zero_mv + offset_mv - abs(memory_mv) / 2 < 0]
+    return max(codes) if codes else 0
+
+
 def offset_expected(offset_mv, memory_mv, step_mv, zero_mv):
     """Zero code, residual at it and offset at code 64 of one stand-in pair.
 
-    The search keeps the highest code at which zero input still decides high after the decision
-    of the lower threshold (low for a positive memory, high for a negative one), so the residual
-    lies between |memory| / 2 - step and |memory| / 2.
+    Where the memory band is narrower than a step, the search keeps the highest code at which zero
+    input still decides high after the decision of the lower threshold, so the residual lies
+    between |memory| / 2 - step and |memory| / 2.
     """
     untrimmed = zero_mv + offset_mv
-    codes = [code for code in range(128) if step_mv * (code - 64) + untrimmed - abs(memory_mv) / 2 < 0]
-    code = max(codes) if codes else 0
+    code = binary_search_code(offset_mv, memory_mv, step_mv, zero_mv)
     return code, step_mv * (code - 64) + untrimmed, untrimmed
 
 
@@ -96,6 +120,10 @@ def test_offset_known(tmp_path, case):
     assert only(figures, "untrimmed_mv") == pytest.approx(worst_untrimmed[0], abs=UNTRIMMED_MV + 0.01)
     assert only(figures, "trimmed_mv") == max(abs(only(figures, f"{name}_trimmed_mv")) for name in NAMES)
     assert only(figures, "untrimmed_mv") == max(abs(only(figures, f"{name}_untrimmed_mv")) for name in NAMES)
+
+    # The predicted codes save steps: the binary search took 18
+    progress(f"{case}: {len(steps(log))} steps")
+    assert len(steps(log)) <= 16
 
 
 def test_offset_without_flip_prints_no_worst(tmp_path):
@@ -173,6 +201,74 @@ def test_offset_trims_at_both_ends_of_the_code_range(tmp_path):
     assert "p0_lo_untrimmed_mv" not in figures and "p1_hi_untrimmed_mv" not in figures
     assert "untrimmed_mv" not in figures
     assert len(messages(log, "offset:")) == 2
+
+
+def assert_pairs(figures, expected, memory):
+    for name, band, (code, residual, untrimmed) in zip(NAMES, memory, expected):
+        found = [only(figures, f"{name}_{figure}") for figure in ("zero_code", "trimmed_mv", "untrimmed_mv", "memory_mv")]
+        progress(f"{name} code, residual, untrimmed, memory {found}, expected {code} {residual:.2f} {untrimmed:.2f} {band}")
+        assert found[0] == code
+        assert found[1] == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
+        assert found[2] == pytest.approx(untrimmed, abs=UNTRIMMED_MV + 0.01)
+        assert found[3] == pytest.approx(band, abs=2 * TRIMMED_MV + 0.01)
+
+
+def test_offset_holds_a_split_code_where_the_binary_search_does(tmp_path):
+    # A memory band of -10.5 mV, as at ss_hot, spans more than two steps, so several codes split
+    # the two tests at zero input; the binary search holds the first it tries, below the highest
+    step, zero = 4, 0.3
+    offsets = [-25.19, -21.49, 13.6, -7.23, 26.1, -33.4]
+    memory = [-10.5] * 6
+    assert [binary_search_code(offset, band, step, zero) for offset, band in zip(offsets, memory)] != \
+        [highest_code_deciding_high(offset, band, step, zero) for offset, band in zip(offsets, memory)]
+    figures, log, expected = case_bench(tmp_path, "split_codes", step, zero, offsets, memory)
+    assert not errors(log)
+    assert not messages(log, "offset:")
+    assert_pairs(figures, expected, memory)
+
+
+@pytest.mark.parametrize("step", [2.5, 6.5])
+def test_offset_finds_codes_far_from_the_predicted_step(tmp_path, step):
+    # The codes predicted with 4.2 mV a step miss by up to 5 codes, so the search moves out
+    # past each miss
+    zero = -0.2
+    offsets = [38.7, -36.18, 21.32, -14.69, 7.17, -39.58]
+    memory = [2.2, 1.4, -3.1, 2.9, 0.8, -1.7]
+    figures, log, expected = case_bench(tmp_path, "far_step", step, zero, offsets, memory)
+    progress(f"step {step} mV: {len(steps(log))} steps")
+    assert not errors(log)
+    assert not messages(log, "offset:")
+    assert_pairs(figures, expected, memory)
+
+
+def test_offset_with_the_dac_reversed_prints_no_trimmed(tmp_path):
+    # Codes above 64 lower the threshold, so the search runs to code 127 and no pair trims there
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    figures, log, _ = case_bench(tmp_path, "reversed", -step, zero, offsets, memory)
+    progress(f"DAC reversed: printed {sorted(figures)}; {messages(log, 'offset:')}")
+    assert not errors(log)
+    assert "trimmed_mv" not in figures
+    assert not any(f"{name}_trimmed_mv" in figures for name in NAMES)
+    assert sum("+-16 mV" in line for line in messages(log, "offset:")) == 6
+
+
+def test_offset_with_an_undecided_latch_prints_no_figure(tmp_path):
+    # p0_hi's latch output sits at half the supply, which reads neither high nor low
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    text = stand_in_deck(OFFSET, 6, offsets, memory, {"step": f"{step}m", "zero": f"{zero}m"})
+    text, found = re.subn(r"(?m)^(xslice2 in2p in2n ref2p ref2n sclk0) q2 ", r"\1 q2_latch ", text)
+    assert found == 1
+    text = text.replace("\n.end\n", "\nrupper vdd q2 10k\nrlower q2 vss 10k\n.end\n")
+    figures, log = deck_run(tmp_path, "undecided", text)
+    progress(f"p0_hi undecided: printed {sorted(figures)}; {messages(log, 'offset:')}")
+    assert not errors(log)
+    assert "trimmed_mv" not in figures and "untrimmed_mv" not in figures
+    assert not any(name.startswith("p0_hi_") for name in figures)
+    assert any("p0_hi" in line and "between the rails" in line for line in messages(log, "offset:"))
+    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
+    for pair, name in enumerate(NAMES):
+        if name != "p0_hi":
+            assert only(figures, f"{name}_zero_code") == expected[pair][0]
 
 
 # In-place slicer offsets on a ramp
