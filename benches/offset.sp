@@ -155,7 +155,6 @@ let predicted_low = vector(6) * 0
 let stride = vector(6) * 0 + 1
 let expected = vector(6) * 0 - 1
 let broken = vector(6) * 0
-let garbled = vector(6) * 0
 let checks = vector(6) * 0
 let zero_code = vector(6) * 0
 let zero_known = vector(6) * 0
@@ -182,7 +181,6 @@ let trim_high_above = vector(6) * 0
 
 let first = vector(6) * 0
 let second = vector(6) * 0
-let margin = vector(6) * 0
 let index = 0
 let result = 0
 let lower = 0
@@ -198,9 +196,6 @@ while step lt step_limit
   let after_high = vector(6) * 0
   let pair = 0
   while pair lt 6
-    if garbled[pair]
-      let action[pair] = 0
-    else
     if step eq 0
       let action[pair] = 1
     else
@@ -293,7 +288,6 @@ while step lt step_limit
         end
       end
     end
-    end
     let pair = pair + 1
   end
   if vecmax(action) gt 0
@@ -348,16 +342,6 @@ while step lt step_limit
     let second[3] = v(q3)[199] gt half
     let second[4] = v(q4)[199] gt half
     let second[5] = v(q5)[199] gt half
-
-    * take a latch output within a quarter of the supply of its midpoint as undecided
-    let margin[0] = min(abs(v(q0)[98] - half), abs(v(q0)[178] - half))
-    let margin[1] = min(abs(v(q1)[98] - half), abs(v(q1)[178] - half))
-    let margin[2] = min(abs(v(q2)[98] - half), abs(v(q2)[178] - half))
-    let margin[3] = min(abs(v(q3)[119] - half), abs(v(q3)[199] - half))
-    let margin[4] = min(abs(v(q4)[119] - half), abs(v(q4)[199] - half))
-    let margin[5] = min(abs(v(q5)[119] - half), abs(v(q5)[199] - half))
-    let garbled = (garbled + (action gt 0) * (margin lt supply / 4)) gt 0
-    let action = action * (1 - garbled)
     destroy all
 
     let pair = 0
@@ -475,27 +459,22 @@ foreach name p0_lo p0_mid p0_hi p1_lo p1_mid p1_hi
   let band = 1e3 * memory[pair]
   let zero = zero_code[pair]
   let tries = checks[pair]
-  let trimmed_found[pair] = trimmed_found[pair] * zero_known[pair] * (1 - garbled[pair])
-  let untrimmed_found[pair] = untrimmed_found[pair] * (1 - garbled[pair])
-  if garbled[pair]
-    echo "offset: $name read its latch output between the rails"
+  let trimmed_found[pair] = trimmed_found[pair] * zero_known[pair]
+  if zero_known[pair]
+    if trimmed_found[pair]
+      echo "{$name}_trimmed_mv = $&after"
+      echo "{$name}_memory_mv = $&band"
+      echo "{$name}_zero_code = $&zero"
+    else
+      echo "offset: $name did not flip inside the +-16 mV window at code $&zero"
+    end
   else
-    if zero_known[pair]
-      if trimmed_found[pair]
-        echo "{$name}_trimmed_mv = $&after"
-        echo "{$name}_memory_mv = $&band"
-        echo "{$name}_zero_code = $&zero"
-      else
-        echo "offset: $name did not flip inside the +-16 mV window at code $&zero"
-      end
-    else
-      echo "offset: $name found no zero code in $&tries tests of other codes"
-    end
-    if untrimmed_found[pair]
-      echo "{$name}_untrimmed_mv = $&before"
-    else
-      echo "offset: $name did not flip inside the +-64 mV window at code 64"
-    end
+    echo "offset: $name found no zero code in $&tries tests of other codes"
+  end
+  if untrimmed_found[pair]
+    echo "{$name}_untrimmed_mv = $&before"
+  else
+    echo "offset: $name did not flip inside the +-64 mV window at code 64"
   end
   let trimmed_mv = max(trimmed_mv, abs(after))
   let untrimmed_mv = max(untrimmed_mv, abs(before))

@@ -80,9 +80,9 @@ def offset_expected(offset_mv, memory_mv, step_mv, zero_mv):
     return code, step_mv * (code - 64) + untrimmed, untrimmed
 
 
-def case_bench(folder, name, step, zero, offsets, memory):
+def case_bench(folder, name, step, zero, offsets, memory, **values):
     """The bench on the stand-ins of one case, and each pair's expected zero code, residual and untrimmed offset."""
-    figures, log = offset_bench(folder, name, offsets, memory, step=f"{step}m", zero=f"{zero}m")
+    figures, log = offset_bench(folder, name, offsets, memory, step=f"{step}m", zero=f"{zero}m", **values)
     return figures, log, [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
 
 
@@ -252,23 +252,26 @@ def test_offset_with_the_dac_reversed_prints_no_trimmed(tmp_path):
     assert sum("+-16 mV" in line for line in messages(log, "offset:")) == 6
 
 
-def test_offset_with_an_undecided_latch_prints_no_figure(tmp_path):
-    # p0_hi's latch output sits at half the supply, which reads neither high nor low
-    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
-    text = stand_in_deck(OFFSET, 6, offsets, memory, {"step": f"{step}m", "zero": f"{zero}m"})
-    text, found = re.subn(r"(?m)^(xslice2 in2p in2n ref2p ref2n sclk0) q2 ", r"\1 q2_latch ", text)
-    assert found == 1
-    text = text.replace("\n.end\n", "\nrupper vdd q2 10k\nrlower q2 vss 10k\n.end\n")
-    figures, log = deck_run(tmp_path, "undecided", text)
-    progress(f"p0_hi undecided: printed {sorted(figures)}; {messages(log, 'offset:')}")
+def test_offset_with_a_dac_that_turns_back_prints_no_zero_code(tmp_path):
+    # p0_lo's codes around its zero: 60 decides high in both tests, 61 splits them, raised 2 mV,
+    # and 62, lowered 3 mV, decides high in both again, which no rising threshold can do
+    step, zero = 4, 0.3
+    offsets = [9.8, -22.43, -27.37, 25.71, 2.08, 32.11]
+    memory = [1.0, 2.4, 3.0, 2.0, 1.1, 3.4]
+    figures, log, expected = case_bench(tmp_path, "turns_back", step, zero, offsets, memory,
+                                        kink_code=61, kink_up="2m", kink_down="3m")
+    progress(f"p0_lo turns back: printed {sorted(figures)}; {messages(log, 'offset:')}")
     assert not errors(log)
-    assert "trimmed_mv" not in figures and "untrimmed_mv" not in figures
-    assert not any(name.startswith("p0_hi_") for name in figures)
-    assert any("p0_hi" in line and "between the rails" in line for line in messages(log, "offset:"))
-    expected = [offset_expected(*values, step, zero) for values in zip(offsets, memory)]
-    for pair, name in enumerate(NAMES):
-        if name != "p0_hi":
-            assert only(figures, f"{name}_zero_code") == expected[pair][0]
+    assert "trimmed_mv" not in figures
+    for figure in ("zero_code", "trimmed_mv", "memory_mv"):
+        assert f"p0_lo_{figure}" not in figures
+    assert only(figures, "p0_lo_untrimmed_mv") == pytest.approx(expected[0][2], abs=UNTRIMMED_MV + 0.01)
+    assert [line for line in messages(log, "offset:") if "p0_lo" in line] == \
+        [line for line in messages(log, "offset:") if "no zero code" in line]
+    assert any("p0_lo found no zero code" in line for line in messages(log, "offset:"))
+    for pair, name in enumerate(NAMES[1:], 1):
+        assert only(figures, f"{name}_zero_code") == expected[pair][0]
+        assert only(figures, f"{name}_trimmed_mv") == pytest.approx(expected[pair][1], abs=TRIMMED_MV + 0.01)
 
 
 # In-place slicer offsets on a ramp

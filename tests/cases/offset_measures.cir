@@ -3,12 +3,14 @@
 * tests/test_offset_decks.py. A slicer samples v(inp,inn) - v(refp,refn) on the rising edge of
 * its clock and decides high above offset + memory / 2 after a high decision, or above
 * offset - memory / 2 after a low one. Its q holds until the next rising edge, as the SR latch
-* does. The DAC's threshold is step * (code - 64) + zero, with no settling, and the slicer
-* weighs it by reference_gain. The CTLE's output is gain times its input plus ctle_offset about
+* does. The DAC's threshold is step * (code - 64) + zero, with no settling, raised by kink_up
+* at kink_code and lowered by kink_down at the code above it, and the slicer weighs it by
+* reference_gain. The CTLE's output is gain times its input plus ctle_offset about
 * a common mode of ctle_common.
 
 .param vdd=1.2
 .param step=4m zero=0.3m buffer_delay=150p gain=0.7 ctle_offset=0 reference_gain=1 ctle_common=1.0
+.param kink_code=200 kink_up=0 kink_down=0
 
 * Clock buffer as a delay line of 10 LC sections, whose edges cross mid-swing about 5 ps after
 * buffer_delay. ngspice's lossless line reads past its delay table on every transient after
@@ -44,8 +46,9 @@ esout sout vss line10 vss 1
 .subckt thr_dac code6 code5 code4 code3 code2 code1 code0 ibias refp refn vdd vss
 bcode code vss V = 64 * (v(code6, vss) > {vdd / 2}) + 32 * (v(code5, vss) > {vdd / 2}) + 16 * (v(code4, vss) > {vdd / 2})
 + + 8 * (v(code3, vss) > {vdd / 2}) + 4 * (v(code2, vss) > {vdd / 2}) + 2 * (v(code1, vss) > {vdd / 2}) + (v(code0, vss) > {vdd / 2})
-brefp refp vss V = 1.0 + ({step} * (v(code, vss) - 64) + {zero}) / 2
-brefn refn vss V = 1.0 - ({step} * (v(code, vss) - 64) + {zero}) / 2
+bkink kink vss V = {kink_up} * (abs(v(code, vss) - {kink_code}) < 0.5) - {kink_down} * (abs(v(code, vss) - {kink_code} - 1) < 0.5)
+brefp refp vss V = 1.0 + ({step} * (v(code, vss) - 64) + {zero} + v(kink, vss)) / 2
+brefn refn vss V = 1.0 - ({step} * (v(code, vss) - 64) + {zero} + v(kink, vss)) / 2
 .ends thr_dac
 
 * Offset and memory are the dc values of voffset and vmemory, which a deck may alter
