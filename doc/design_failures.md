@@ -342,3 +342,28 @@ stopped the model bench at tt and ss_hot. The coarse far ramps now assume a gain
 of room, and a fine read whose flip or band falls outside its window is run once more with room
 for twice the band before the bench stops.
 
+## Offset search cost
+
+**A closed-loop offset search moved the thresholds.** A search that ran each bisection in one
+transient, stopping it while each phase precharged and setting the next input from the decision
+just made, took 36 CPU s for tt sample 1 against about 60 s, but moved its trimmed offsets by up
+to 0.5 mV and one memory band by 1 mV. Two causes were found. Stopping and resuming a transient
+about 50 ps after a phase's sampling edge moves that phase's thresholds: the binary-search deck
+with stops alone at 1.2 and 1.725 ns moved all three phase 1 pairs, and with stops at 0.9 and
+1.4 ns it moved nothing, but a marginal decision has not reached the latch output by then. Steps
+run on from each other also move them: sample 1's trimmed bisection replayed open loop in one 21
+ns transient changed 4 of its 60 decisions, from the third step on, because kickback into the
+DACs' 1.7 pF reference capacitors raises their common mode by 1.8 mV over 24 cycles. Every step
+of `benches/offset.sp` therefore keeps its own transient from the operating point, and the bench
+saves transients by testing only the codes around each zero that the thresholds at code 64
+predict: 14 to 16 a sample in place of 18. All 260 figures of the 10 tt samples are unchanged,
+and at ss_hot and ff_cold one pair each moved by one bisection step (0.25 mV trimmed, 0.5 mV
+memory band), most likely because the other pairs of its phase no longer run the same steps
+beside it.
+
+**Stand-in clock buffer crashed ngspice.** valgrind shows ngspice's lossless line, which delayed
+the stand-in clock buffer in `tests/cases/offset_measures.cir`, reading past its delay table on
+every transient after the first. That is the likely cause of the heap-check aborts above, and
+with the new order of runs one stand-in case crashed in most runs. The stand-in now delays its
+clock with ten LC sections, whose edges cross mid-swing about 5 ps late, and valgrind finds no
+invalid read.
