@@ -116,6 +116,10 @@ set num_threads=1
 set noinit
 save q0 q1 q2 q3 q4 q5
 
+* Go straight to gmin stepping at each operating point. Newton from the first guess fails on
+* the SR latches anyway, and the operating point agrees within 20 nV.
+option noopiter
+
 * A slicer's threshold moves with its previous decision, so every step runs four clocked
 * cycles from the operating point of its codes: a decision forced low, a test, a decision
 * forced high and a second test. The two tests give the threshold after a low and after a
