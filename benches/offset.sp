@@ -116,8 +116,9 @@ set num_threads=1
 set noinit
 save q0 q1 q2 q3 q4 q5
 
-* Go straight to gmin stepping at each operating point. Newton from the first guess fails on
-* the SR latches anyway, and the operating point agrees within 20 nV.
+* Go straight to gmin stepping at each operating point. Newton from the first guess failed
+* on the SR latches in every step of CI's runs, and at tt the operating point moves by under
+* 20 nV.
 option noopiter
 
 * A slicer's threshold moves with its previous decision, so every step runs four clocked

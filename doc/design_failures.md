@@ -356,10 +356,10 @@ ns transient changed 4 of its 60 decisions, from the third step on, because kick
 DACs' 1.7 pF reference capacitors raises their common mode by 1.8 mV over 24 cycles. Every step
 of `benches/offset.sp` therefore keeps its own transient from the operating point, and the bench
 saves transients by testing only the codes around each zero that the thresholds at code 64
-predict: 14 to 16 a sample in place of 18. All 260 figures of the 10 tt samples are unchanged,
-and at ss_hot and ff_cold one pair each moved by one bisection step (0.25 mV trimmed, 0.5 mV
-memory band), most likely because the other pairs of its phase no longer run the same steps
-beside it.
+predict: 14 to 16 a sample in place of 18. All 260 figures of the 10 tt samples are unchanged.
+At ss_hot one pair and at ff_cold two moved by one bisection step (0.25 mV trimmed, 0.5 mV
+memory band), because a decision that close to its threshold also follows what the other pairs
+of its phase run beside it and the last nanovolts of the operating point.
 
 **Stand-in clock buffer crashed ngspice.** valgrind shows ngspice's lossless line, which delayed
 the stand-in clock buffer in `tests/cases/offset_measures.cir`, reading past its delay table on
