@@ -426,6 +426,95 @@ in ``signoff/pending``.
        fails, and make each draw one chip.
      - *Not covered yet* (``review_42_per_phase_mismatch`` and ``model_draws_one_chip`` in
        ``signoff/pending``).
+   * - 43
+     - The drawn CTLE feeds vdd from the left end only and its tail straps differ (0.8 um
+       with 12 via3 cuts against 1.45 um with 18), which puts a systematic offset on the
+       outputs that calibration never sees, because cal shorts them.
+     - major
+     - The symmetric redraw of the CTLE, with vdd fed on the axis and equal tail straps, in
+       the energy plan. Until then the resistance run prints the offset.
+     - *Not met yet* (``review_43_ctle_systematic_offset`` in ``signoff/pending``).
+       ``make via-resistance`` (commit db53f9a) prints the output offset at balance referred
+       to the input: -2.83 mV at tt, -3.86 mV at ss 125 C and -4.23 mV at ff 125 C against
+       0.5 mV.
+   * - 44
+     - The cal gate joined the outputs through single via3 cuts that no resistance run
+       included, which raised the cal residual ratio at ss 1.14 V 125 C from 0.257 to 0.368.
+     - major
+     - Each cal strap lands on its output riser through 21 via3 cuts, and both straps are
+       0.6 um wide. The resistance run reduces every net, the cal gate's terminals included,
+       to a resistor mesh at its maximum resistance at 125 C (``layout/net_resistance.py``).
+     - ``make via-resistance`` prints the cal residual ratio at ss 1.14 V 125 C: 0.257 with
+       capacitance only, 0.368 with the single cuts (commit 7f94acf), 0.292 with the arrays
+       (commit db53f9a). ``tests/test_net_resistance.py``, ``tests/test_via_resistance.py``.
+   * - 45
+     - The current-density check saw only its probe boxes, and the resistance run used
+       room-temperature maxima at 125 C.
+     - medium
+     - Bench ``current`` also solves the current in every contact and via join of each
+       current-carrying net from the device currents at the operating point
+       (``layout/joins.py``), and the row takes the worse of probes and joins. The
+       resistance run moves each maximum to 125 C with the temperature coefficients of the
+       SG13G2 Process Specification, sections 2.13 and 2.14.
+     - Row ``ctle_current_density`` (worst join 0.80 at ff_cold 125 C, 611 joins); planted
+       fault ``ctle_vdd_jumper_single_cut``, a vdd jumper of one via3 cut outside every probe,
+       which fails the row; ``tests/test_joins.py``. Peaking with the wiring at 125 C: 6.60 dB
+       against 6.79 dB with capacitance only. A metal neck outside the probes is not found yet
+       (``ctle_metal_width_joins`` in ``signoff/pending``).
+   * - 46
+     - The routed logic never met the kit's DRC deck, and the router skipped the via
+       enclosure rules.
+     - medium
+     - The flow writes the final GDS and SDC and runs the kit's KLayout DRC deck on the GDS
+       (main, extra and density rules, flat mode), and its count is the row
+       ``drc_violations``. The density and coverage rules that need the chip's fill are
+       printed with their reason and left out. The flow fails when the final SDC has lost
+       either derate line or ``check_setup`` finds an unconstrained endpoint.
+     - Flow bench (commit db04bab): ``drc_violations`` 0, with no marker before or after, so
+       the routed logic needed no change; eight fill-only density markers left out
+       (``flow_drc_fill_rules`` in ``signoff/pending``). ``tests/test_flow_reports.py`` reads
+       hand-written reports and runs the kit's deck on a small drawn case with known markers
+       (two M1.b, one V1.c1, one M1.d).
+   * - 47
+     - Logic bench cases could vanish under a bar of 4, a check window of 0 ended trained
+       with nothing checked, and a band cut off at the DAC's end was centred without a flag.
+     - medium
+     - logic_cases is locked at 15 or more. The sequencer takes a window of 0 as 1 and raises
+       the centring flag when a widest run reaches code 0 or 127, and training goes on. The
+       model's centring flags the same runs (``Threshold.flagged``).
+     - Logic cases ``window_zero``, ``band_at_bottom`` and ``band_at_top``, each failing on
+       the logic without its fix (18 cases). The training tables of the CI run of ce2da14
+       raise no flag at any corner, every widest run lying between codes 16 and 112.
+       ``tests/test_link.py``.
+   * - 48
+     - The DAC's range left subtracted outer thresholds from the model's mean-gain estimate
+       and untrimmed offsets from another commit.
+     - medium
+     - ``benches/dac_range.toml`` holds the lane's thresholds read in place at the trained
+       codes and the worst of each corner's 10 offset samples, from one CI run, and
+       ``benches/carried.py`` runs in ``make test`` after the sign-off and fails when any
+       carried term at any corner is more than 0.5 mV from that same run's logs.
+     - ``make test`` (``benches/carried.py``); ``tests/test_carried.py``. With the table of
+       the CI run of ce2da14 the range left is 54.5, 74.5 and 47.3 mV at tt, ss_hot and
+       ff_cold, and the old table fails six of its nine terms on that run.
+   * - 49
+     - The 50 ps lane step was never checked at ff_cold or on trained margins, and the
+       kickback figure was printed and budgeted below its read resolution.
+     - minor
+     - ``make lane-step`` runs every corner at 10 and 50 ps and tt at 5 ps. The model bench
+       prints ``kickback_resolution_mv`` (one and a half of its largest fine step), and the
+       link budget takes the kickback plus that resolution.
+     - ``make lane-step`` on commit ce2da14 with the CI run's 50 ps lanes
+       (``doc/lane_cost.md``): 10 ps is within 0.11 % of 5 ps at tt, and 50 ps within 0.7 %
+       of 10 ps at tt and ff_cold, trained margins included, so the bound stays.
+       ``tests/test_kickback.py``, ``tests/test_budget.py``.
+   * - 50
+     - CI's cost records came from a loaded machine, so they did not tell whether two cores
+       finish inside 120 minutes.
+     - minor
+     - One CI run on two cores (``taskset -c 0,1``) with nothing else running, and one of the
+       same commit on all cores.
+     - *Not covered yet* (``ci_time`` in ``signoff/pending``).
    * - 51
      - The per-phase figure compared the logic's rounded codes with shared steps chosen by an
        oracle that knew every slicer's transfer, which no count rule can match.
@@ -464,3 +553,16 @@ in ``signoff/pending``.
      - Each flip is read again on a ramp of about 0.5 mV a step that dwells only about the
        coarse flips (``benches/transfer.py``), and the memory band is read there too.
      - Model bench (``fine_step_mv``, ``memory_*_mv``); ``tests/test_inplace_transfer.py``.
+   * - 55
+     - The CPU plan with the long mode exceeded 3 CPU-hours on its own quiet base, and mixed
+       loaded and quiet figures.
+     - moderate
+     - Every cost is stated from a quiet machine, and the offset bench is made cheaper before
+       the long mode is added. Each step keeps its own transient from the operating point, and
+       the zero code's binary search is replayed from tests at the codes that the thresholds
+       at code 64 predict, 14 to 16 transients a sample in place of 18.
+     - *Not met* (``offset_bench_half_cost`` in ``signoff/pending``): 44.7 against 56.5 CPU s a
+       sample at tt, both pinned to a core of their own, with all 260 tt figures unchanged and
+       ss_hot and ff_cold within one bisection step of the CI run of ce2da14, 21 % and not
+       half. A closed-loop search in one transient moved the thresholds
+       (``doc/design_failures.md``, Offset search cost). ``tests/test_offset_decks.py``.

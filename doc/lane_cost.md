@@ -57,6 +57,7 @@ unless it says otherwise.
 | clock_delay | Step bound 25 ps in place of 10 ps | 60 and 44 | 0.015 ps, against a 1.97 ps bisection interval |
 | kickback, three runs | The slicer deck above | 482 and 99 | 0.004 mV, and `kickback_mv` 0.020 mV before and after |
 | offset, each sample | 18 transients in place of 23: each bisection starts from the code search's own tests at zero input, the trimmed thresholds in a 16 mV window to 0.25 mV, code 64 in 64 mV to 0.5 mV | 126 and 101 | six samples: trimmed, memory and zero code unchanged; untrimmed 0.25 mV, within its 0.5 mV resolution |
+| offset, each sample, again | 14 to 16 transients in place of 18: the code search tests only the codes around each zero that the thresholds at code 64 predict and replays the binary search from them, and each operating point starts with gmin stepping | 56.5 and 44.7, each pinned to a core of its own (commit e5e0bf1) | all 260 figures of the 10 tt samples unchanged; at ss_hot one pair and at ff_cold two moved by one bisection step (0.25 mV trimmed, 0.5 mV memory band) against the CI run of ce2da14 |
 | demux, two temperatures | Each phase's three slicer clock loads are one instance with `m=3` | 367 and 274 | `shift_to_load_ps` 0.022 ps at ss_hot 125 C, against 1 % of its margin, 0.30 ps |
 | dac_settling | Step bound and sampling grid 50 ps in place of 25 ps | 70 and 54 | `settle_ns` 0.0034 ns |
 | ctle, three temperatures | Staircase step bound 10 ps in place of 5 ps | 79 and 41 | peaking unchanged (AC sweep); tail minima 0.17 mV |
