@@ -184,8 +184,13 @@ unchanged to six digits and took 18.3 against 24.1 CPU s.
 The whole CI run of commit fc3453b took 21.8 minutes and 9,449 CPU s (2.62 CPU-hours), with the
 model benches at 668 to 796 CPU s a corner and the lane benches at 899 to 1,090. The CI run of
 commit 2589e28, with the same figures, took 30.9 minutes and 13,319 CPU s (3.70 CPU-hours) while
-documents were written and results generated beside it, at a load of about 13. No run on two
-cores has been made (`ci_time` in `signoff/pending`).
+documents were written and results generated beside it, at a load of about 13.
+
+The CI run of commit 0c7d74f (8 cores, nothing else running) adds the routed logic's KLayout DRC,
+the current check at every join of the drawn CTLE and the offset bench's shorter search. It took
+23.1 minutes and 9,410 CPU s (2.61 CPU-hours), with the model benches at 704 to 860 CPU s a
+corner, the lane benches at 858 to 1,093 and the flow at 1,257 (948 for the flow and 309 for its
+DRC).
 
 ## Pools and time limits
 
