@@ -163,10 +163,10 @@ and one bring-up of the logic in `doc/training_tt.png` from `make training-table
 4f11c07.
 
 The lane bench runs with its time step bounded at 50 ps and reads its eyes through a cubic spline
-of the written points, which keeps its eyes, widths and energy within 1.5 % of a 10 ps run at tt
-and ss_hot (`make lane-step`). `doc/lane_cost.md` gives the CPU time of each bench and of whole
-CI runs. A CI run still takes more than the 3 CPU-hours that a 2-core machine allows in 120
-minutes, so `ci_time` stays in `signoff/pending`.
+of the written points, which keeps its eyes, widths, trained margins and energy within 1.5 % of a
+10 ps run at every corner (`make lane-step`). `doc/lane_cost.md` gives the CPU time of each bench and of
+whole CI runs. A CI run on two cores (`taskset -c 0,1`) took 74.9 minutes and 2.45 CPU-hours, and
+one on eight cores 23.1 minutes.
 
 The CTLE is the one drawn block (`make layout`, `doc/datasheet.md` for its floorplan and
 figures). Its layout passes the kit's DRC deck and matches its schematic in LVS in

@@ -579,8 +579,8 @@ with KLU and a 50 ps bound on its time step, with the eyes read through a cubic 
 written points, cut its cost without moving a figure beyond 1.5 % of a 10 ps run (`make
 lane-step`). The block runs hold only what their figures need, the cal gate's fault aims at the
 short calibration bench, and the flow routes in half the CPU time. `doc/lane_cost.md` gives the
-CPU time of each bench and of whole CI runs, which still exceed the 3 CPU-hours that a 2-core
-machine allows in 120 minutes.
+CPU time of each bench and of whole CI runs. A CI run on two cores takes about 75 minutes and 2.45
+CPU-hours, inside the 120 minutes and 3 CPU-hours that a 2-core machine allows.
 
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where

@@ -192,6 +192,26 @@ the current check at every join of the drawn CTLE and the offset bench's shorter
 corner, the lane benches at 858 to 1,093 and the flow at 1,257 (948 for the flow and 309 for its
 DRC).
 
+## CI on two cores
+
+The CI run of commit 55e2333, which differs from 0c7d74f in documents only, ran on a clean clone
+with an empty HOME under `taskset -c 0,1`, with nothing else running on the 8-core machine. It
+passed in 74.9 minutes of wall time and 8,832 CPU s (2.45 CPU-hours), inside the 120 minutes
+that a 2-core machine allows, and every figure of `ovaleye/spec/values.csv` was the same as in
+the 8-core run of 0c7d74f (23.1 minutes). Its cost by bench, from the benches' own `cpu_*` prints:
+
+| Bench | CPU s, tt / ss_hot / ff_cold | CPU s in all |
+|---|---|---|
+| model | 631 / 629 / 763 | 2,023 |
+| lane | 898 / 839 / 991 | 2,728 |
+| calibration | 46 / 42 / 52 | 140 |
+| flow, with its KLayout DRC | | 1,243 |
+| the rest: offset samples, demux, dac_settling, ctle, input, dac_range, logic, the faults, the CTLE's sign-off, builds and unit tests, by difference | | 2,698 |
+
+signoff's spec check of `ovaleye.toml` took 4,031 s of wall time, its faults 245 s and the
+CTLE's whole sign-off 142 s. The same work cost 9,410 CPU s on 8 cores, because CPU time per
+run rises when eight runs share the machine's caches and memory.
+
 ## Pools and time limits
 
 The model, lane and calibration scripts run their block simulations as many at once as there are
