@@ -426,6 +426,26 @@ def figures(work):
     }
 
 
+def timed_run(command, cwd, log_path, limit, what, environment=None):
+    """Run a command into its log within limit seconds; returns its exit code, wall and CPU seconds."""
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        child = subprocess.Popen(command, cwd=cwd, env=environment, stdout=log, stderr=subprocess.STDOUT,
+                                 start_new_session=True)
+        try:
+            child.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            # Stop every tool that the command started, not the command alone
+            os.killpg(child.pid, signal.SIGTERM)
+            child.wait()
+            raise ReportError(f"{what} ran past {limit // 60} minutes")
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return child.returncode, wall, cpu
+
+
 def run_flow():
     """Run the flow from an empty work folder; returns wall and CPU seconds."""
     for folder in STAGE_FOLDERS:
@@ -441,23 +461,9 @@ def run_flow():
     command = ["make", "-f", f"{flow_home}/Makefile", "DESIGN_CONFIG=flow/config.mk", *targets]
     progress(" ".join(command))
 
-    start = time.monotonic()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(WORK / "make.log", "w") as log:
-        make = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log,
-                                stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            make.wait(timeout=TIME_LIMIT)
-        except subprocess.TimeoutExpired:
-            # Stop every tool that make started, not make alone
-            os.killpg(make.pid, signal.SIGTERM)
-            make.wait()
-            raise ReportError(f"the flow ran past {TIME_LIMIT // 60} minutes")
-    wall = time.monotonic() - start
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if make.returncode != 0:
-        raise ReportError(f"make stopped with exit code {make.returncode}, see build/flow/make.log")
+    returncode, wall, cpu = timed_run(command, ROOT, WORK / "make.log", TIME_LIMIT, "the flow", environment)
+    if returncode != 0:
+        raise ReportError(f"make stopped with exit code {returncode}, see build/flow/make.log")
     progress(f"flow done in {wall:.0f} s wall, {cpu:.0f} s CPU")
     return wall, cpu
 
@@ -477,31 +483,19 @@ def run_drc(gds, run_dir):
     command = [sys.executable, str(script), f"--path={gds}", f"--topcell={TOP_CELL}", f"--run_dir={run_dir}",
                "--mp=1", "--density_thr=1", "--run_mode=flat"]
     progress(" ".join(command))
-    start = time.monotonic()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(run_dir / "run_drc.log", "w") as log:
-        drc = subprocess.Popen(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            drc.wait(timeout=DRC_TIME_LIMIT)
-        except subprocess.TimeoutExpired:
-            os.killpg(drc.pid, signal.SIGTERM)
-            drc.wait()
-            raise ReportError(f"the DRC ran past {DRC_TIME_LIMIT // 60} minutes")
-    wall = time.monotonic() - start
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    returncode, wall, cpu = timed_run(command, run_dir, run_dir / "run_drc.log", DRC_TIME_LIMIT, "the DRC")
 
     # Take exit code 1 as broken rules only where the log and the report agree
     log_text = read(run_dir / "run_drc.log")
-    if drc.returncode not in (0, 1):
-        raise ReportError(f"run_drc.py stopped with exit code {drc.returncode}, see {run_dir}/run_drc.log")
+    if returncode not in (0, 1):
+        raise ReportError(f"run_drc.py stopped with exit code {returncode}, see {run_dir}/run_drc.log")
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise ReportError(f"the DRC run left {len(reports)} merged reports in {run_dir}")
     lyrdb = read(reports[0])
     count, held, left_out = drc_violations(lyrdb, log_text)
-    if (drc.returncode == 1) != bool(held or left_out):
-        raise ReportError(f"run_drc.py exit code {drc.returncode} disagrees with its report")
+    if (returncode == 1) != bool(held or left_out):
+        raise ReportError(f"run_drc.py exit code {returncode} disagrees with its report")
     progress(f"DRC done in {wall:.0f} s wall, {cpu:.0f} s CPU")
     return count, held, left_out, cpu, wall
 

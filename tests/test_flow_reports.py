@@ -462,3 +462,19 @@ def test_config_checks_setup():
     fill = re.search(r"(?m)^export FILL_CELLS = (.+)$", config).group(1).split()
     assert fill and not any("decap" in cell for cell in fill)
     progress("the corner report runs check_setup; fill cells hold no decap cell")
+
+
+# Timed runs of the flow and the DRC
+
+def test_timed_run_gives_exit_code_and_log(tmp_path):
+    log = tmp_path / "run.log"
+    code, wall, cpu = flow.timed_run([sys.executable, "-c", "print('placed'); raise SystemExit(3)"], tmp_path, log,
+                                     60, "the test")
+    assert code == 3 and "placed" in log.read_text()
+    assert wall > 0 and cpu >= 0
+
+
+def test_timed_run_stops_a_run_past_its_limit(tmp_path):
+    with pytest.raises(flow.ReportError, match="the test ran past 0 minutes"):
+        flow.timed_run([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, tmp_path / "run.log", 1,
+                       "the test")
