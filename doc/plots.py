@@ -20,6 +20,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 from ovaleye import channel, waveform  # noqa: E402
 from lane import LANE_COLUMNS  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "doc"))
+from results import POWER_BLOCKS, POWER_TOTAL, read_logs  # noqa: E402
+
+POWER_CORNERS = ("tt", "ss_hot", "ff_cold")
+
 
 def channel_loss(output):
     """Differential insertion loss of the channel model, with and without the pads."""
@@ -94,17 +99,45 @@ def training_trace(trace, output):
     print(f"plots: wrote {output}")
 
 
+def power_by_block(run, output):
+    """Power of each block type at the three locked corners, from the lane bench's logs of one run."""
+    logs = read_logs(run, "lane", POWER_CORNERS)
+    shown = [(name, label.split(" ")[0].rstrip(","), count) for name, label, count in POWER_BLOCKS
+             if name != "power_esd_mw"]
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    width = 0.26
+    positions = np.arange(len(shown))
+    for offset, corner in enumerate(POWER_CORNERS):
+        log = logs[corner]
+        values = [log.figure(name) for name, _, _ in shown]
+        total = log.figure(POWER_TOTAL)
+        axes.bar(positions + (offset - 1) * width, values, width,
+                 label=f"{corner}, lane {total:.2f} mW")
+    axes.set_xticks(positions, [f"{label}\n({count})" if count > 1 else label for _, label, count in shown],
+                    fontsize=8)
+    axes.set_ylabel("power (mW)")
+    axes.set_title("Power by block, transistor lane")
+    axes.grid(True, axis="y", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Make the datasheet plots")
     parser.add_argument("--lanes", type=Path, nargs="+",
                         help="run folders of transistor lanes, one a corner (each holds lane.txt and summary.json)")
     parser.add_argument("--trace", type=Path, help="training trace written by the model bench's logic run")
+    parser.add_argument("--power", type=Path, help="signoff run folder whose lane logs give the power by block")
     arguments = parser.parse_args()
     channel_loss(ROOT / "doc/channel_loss.png")
     if arguments.lanes:
         lane_eyes(arguments.lanes, ROOT / "doc/eyes.png")
     if arguments.trace:
         training_trace(arguments.trace, ROOT / "doc/training_tt.png")
+    if arguments.power:
+        power_by_block(arguments.power, ROOT / "doc/power.png")
 
 
 if __name__ == "__main__":
