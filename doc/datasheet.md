@@ -190,7 +190,13 @@ enclosures, and the extra rules the endcap enclosures and the minimum metal area
 density and coverage rules (AFil.g to AFil.g3, GFil.g, M1.j to M5.k, M1Fil.h to M5Fil.k, TM1.c,
 TM1.d, TM2.c and TM2.d). These judge the whole die after the fill that the top level adds, so a
 block without fill breaks them whatever its routing. Their markers are printed apart, and the
-slit and LBE rules of the density deck are held like the rest. The rules that the report holds
+slit and LBE rules of the density deck are held like the rest. The kit's own filler
+(`scripts/filler.py` of its KLayout technology) fills only inside a seal ring, so it was run on the
+routed GDS of the CI run of commit 4add4cb inside a seal frame drawn 2 um outside the block, and the
+density deck was run on the result (`run_drc.py --density_only`, outside CI). At the filler's
+batch-mode spacings, Activ reached 35.2 %, TopMetal1 32.5 % and TopMetal2 27.8 %, which meet their
+rules, while Metal1 to Metal5 reached 18 to 28 % against the 35 % minimum. The top level must fill
+these metals more densely than the filler's defaults. The rules that the report holds
 must be the ones that `run_drc.py` names as broken, and a missing, unreadable or empty report, or
 a deck that stops, fails the bench. The flow writes pins on datatype 2 over drawn metal on
 datatype 0, which is what the deck's Pin rules expect, so the GDS is checked as written.
