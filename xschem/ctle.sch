@@ -4,70 +4,104 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 -170 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 -140 0 0 {name=p3 lab=outp}
-C {opin.sym} -400 -110 0 0 {name=p4 lab=outn}
-C {iopin.sym} -400 -80 0 0 {name=p5 lab=ibias}
-C {ipin.sym} -400 -50 0 0 {name=p6 lab=cal}
-C {ipin.sym} -400 -20 0 0 {name=p7 lab=calb}
-C {iopin.sym} -400 10 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Bias reference of the lane at 20 uA: one 4 um finger of 1 um, the unit of both tails. Every ibias mirror copies this gate} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2 l=1u w=124u ng=31 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -30 0 1 {name=l5 sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 730 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 770 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Tail of 62 reference fingers, 1.24 mA, which gives 3.0 mW for the stage. Two halves of 31 fingers, drawn as a cross-quad with M3 around M1} 810 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M3 l=1u w=124u ng=31 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l9 sig_type=std_logic lab=tailn}
-C {lab_pin.sym} 1480 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1520 30 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {Tail, as M2} 1560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -300 0 0 {name=M4 l=0.13u w=50u ng=10 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -330 0 1 {name=l13 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 730 -300 0 0 {name=l14 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 770 -270 0 1 {name=l15 sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 770 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {Input pair at 12.4 uA/um for gm/Id near 12, which leaves the tails above 0.2 V. Two halves of 10 fingers of 5 um, drawn ABBA with M5} 810 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M5 l=0.13u w=50u ng=10 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -330 0 1 {name=l17 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1480 -300 0 0 {name=l18 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1520 -270 0 1 {name=l19 sig_type=std_logic lab=tailn}
-C {lab_pin.sym} 1520 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {Input, as M4} 1560 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -500 0 0 {name=R1 w=4e-6 l=2.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -530 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 -470 0 1 {name=l22 sig_type=std_logic lab=outn}
-T {Load of about 165 ohm. 0.2 V drop at 1.24 mA puts the output common mode near 1.0 V} 860 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1550 -500 0 0 {name=R2 w=4e-6 l=2.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1550 -530 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1550 -470 0 1 {name=l24 sig_type=std_logic lab=outp}
-T {Load, as R1} 1610 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2250 -200 0 0 {name=R3 w=4e-6 l=4.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2250 -230 0 1 {name=l25 sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 2250 -170 0 1 {name=l26 sig_type=std_logic lab=tailn}
-T {Rs of about 295 ohm sets the DC gain near -3.1 dB at tt. It is 4 um wide so that each head has the eleven contacts that the degeneration current needs, and 4.27 um long for the same resistance} 2310 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2750 -200 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 2750 -230 0 1 {name=l27 sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 2750 -170 0 1 {name=l28 sig_type=std_logic lab=tailn}
-T {Cs of about 2.46 pF, four 20 um MIM units (the kit's generator stops at 30 um), puts the zero near 225 MHz for 7.8 dB of peaking at 1 GHz at tt. More Cs over-equalizes the channel and adds to h2. Top plate on tailp} 2810 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -600 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2270 -630 0 1 {name=l29 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2230 -600 0 0 {name=l30 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 2270 -570 0 1 {name=l31 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2270 -600 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {Calibration short, NMOS half. It is nearly off at the 1.0 V output common mode and kept small} 2310 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M7 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -570 0 1 {name=l33 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2980 -600 0 0 {name=l34 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 3020 -630 0 1 {name=l35 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 3020 -600 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {Calibration short, PMOS half, about 70 ohm against the 330 ohm of the two loads. Wider would load the outputs} 3060 -620 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -270 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -240 0 0 {name=p2 lab=inn}
+C {opin.sym} -400 -210 0 0 {name=p3 lab=outp}
+C {opin.sym} -400 -180 0 0 {name=p4 lab=outn}
+C {iopin.sym} -400 -150 0 0 {name=p5 lab=ibias}
+C {ipin.sym} -400 -120 0 0 {name=p6 lab=cal}
+C {ipin.sym} -400 -90 0 0 {name=p7 lab=calb}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -30 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 -100 0 1 {name=l1 sig_type=std_logic lab=vss}
+T {M1: bias reference of the lane, 20 uA in two 4 um by 1 um fingers, so every tail finger
+carries 10 uA. Every ibias mirror copies this gate} -420 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=M2 l=1u w=124u ng=31 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 -100 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=M3 l=1u w=124u ng=31 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -100 0 0 {name=l3 sig_type=std_logic lab=vss}
+T {M2, M3: tails of 62 fingers each at half the reference finger's current, 0.62 mA, which
+holds the stage near 1.5 mW. Two halves of 31, drawn as a cross-quad around M1} 720 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -300 0 0 {name=M4 l=0.13u w=25u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 1 {name=M5 l=0.13u w=25u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -300 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {M4, M5: input pair, 50 um a side at the former 12.4 uA/um, for gm/Id near 12 with the
+tails above 0.2 V. Two halves of four 6.25 um fingers, drawn ABBA} 720 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R1 w=4e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -560 0 0 {name=R2 w=4e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1, R2: loads of about 320 ohm. Twice the former length at the same width, so each head
+keeps its eleven contacts; 0.2 V at 0.62 mA puts the output common mode near 1.0 V} 720 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 350 -200 0 0 {name=R3 w=4e-6 l=8.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R3: Rs of about 590 ohm holds the DC gain near -3 dB at twice the load. Twice the former
+length at 4 um wide, for the eleven contacts a head} 720 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 -200 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=2 spiceprefix=X}
+T {C1: Cs of about 1.23 pF in two 20 um MIM units keeps the zero near 225 MHz with Rs
+doubled. More Cs over-equalizes the channel. Top plate on tailp} 720 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -450 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -450 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 -450 0 0 {name=l7 sig_type=std_logic lab=cal}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -450 0 1 {name=M7 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -450 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 -450 0 1 {name=l9 sig_type=std_logic lab=calb}
+T {M6, M7: cal gate across the outputs, about 140 ohm, mostly the PMOS half, against the
+640 ohm of the two loads. The NMOS half is nearly off at 1.0 V. One and five fingers, so
+each half lies on the axis} 720 -470 0 0 0.2 0.2 {}
+N 200 -590 200 -620 {lab=vdd}
+N 200 -620 400 -620 {lab=vdd}
+N 600 -590 600 -620 {lab=vdd}
+N 600 -620 400 -620 {lab=vdd}
+N 400 -620 400 -650 {lab=vdd}
+C {lab_pin.sym} 400 -650 0 1 {name=l10 sig_type=std_logic lab=vdd}
+N 200 -530 200 -500 {lab=outn}
+N 200 -500 200 -480 {lab=outn}
+N 200 -480 200 -330 {lab=outn}
+N 200 -480 400 -480 {lab=outn}
+N 400 -480 500 -480 {lab=outn}
+N 200 -500 120 -500 {lab=outn}
+C {lab_pin.sym} 120 -500 0 0 {name=l11 sig_type=std_logic lab=outn}
+N 600 -530 600 -500 {lab=outp}
+N 600 -500 600 -420 {lab=outp}
+N 600 -420 600 -330 {lab=outp}
+N 500 -420 600 -420 {lab=outp}
+N 400 -420 500 -420 {lab=outp}
+N 600 -500 680 -500 {lab=outp}
+C {lab_pin.sym} 680 -500 0 1 {name=l12 sig_type=std_logic lab=outp}
+N 200 -270 200 -230 {lab=tailp}
+N 200 -230 200 -130 {lab=tailp}
+N 200 -230 350 -230 {lab=tailp}
+N 350 -230 450 -230 {lab=tailp}
+N 450 -230 500 -230 {lab=tailp}
+C {lab_pin.sym} 500 -230 0 1 {name=l13 sig_type=std_logic lab=tailp}
+N 600 -270 600 -170 {lab=tailn}
+N 600 -170 600 -130 {lab=tailn}
+N 450 -170 600 -170 {lab=tailn}
+N 350 -170 450 -170 {lab=tailn}
+N 350 -170 300 -170 {lab=tailn}
+C {lab_pin.sym} 300 -170 0 0 {name=l14 sig_type=std_logic lab=tailn}
+N 0 -70 0 -40 {lab=vss}
+N 0 -40 200 -40 {lab=vss}
+N 200 -70 200 -40 {lab=vss}
+N 200 -40 400 -40 {lab=vss}
+N 600 -70 600 -40 {lab=vss}
+N 600 -40 400 -40 {lab=vss}
+N 400 -40 400 -10 {lab=vss}
+C {lab_pin.sym} 400 -10 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 0 -130 0 -160 {lab=ibias}
+N 0 -160 -60 -160 {lab=ibias}
+N -60 -160 -60 -100 {lab=ibias}
+N -60 -100 -40 -100 {lab=ibias}
+N -60 -160 -120 -160 {lab=ibias}
+C {lab_pin.sym} -120 -160 0 0 {name=l16 sig_type=std_logic lab=ibias}
+N 0 -160 140 -160 {lab=ibias}
+N 140 -160 140 -100 {lab=ibias}
+N 140 -100 160 -100 {lab=ibias}
+N -60 -100 -60 20 {lab=ibias}
+N -60 20 660 20 {lab=ibias}
+N 660 20 660 -100 {lab=ibias}
+N 660 -100 640 -100 {lab=ibias}
+N 160 -300 120 -300 {lab=inp}
+C {lab_pin.sym} 120 -300 0 0 {name=l17 sig_type=std_logic lab=inp}
+N 640 -300 680 -300 {lab=inn}
+C {lab_pin.sym} 680 -300 0 1 {name=l18 sig_type=std_logic lab=inn}
