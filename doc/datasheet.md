@@ -236,59 +236,75 @@ The CTLE is the one drawn block. You draw it with `make layout`, which runs
 `layout/ctle.tcl` in Magic to place the kit's devices with Magic's own sg13g2 generators and
 wire and label them, then adds the EXTBlock layer that Magic leaves out of its rppd bodies
 (`layout/extblock.py`). The GDS is written to `build/layout/ctle.gds` and is not committed.
-`make doc/ctle_layout.png` draws the plot above from it with the kit's layer colours.
+`make doc/ctle_layout.png` draws the plot above from it with the kit's layer colours (drawn
+layout of commit 59038a0).
 
 The rows of the layout, from the bottom:
 
 | Row | Devices | Arrangement |
 |---|---|---|
-| Cs | four 20 by 20 um MIM units, 2.46 pF | one TopMetal1 sheet joins the top plates (tailp), metal5 joins the bottom plates (tailn) |
-| Tails | two halves of 31 fingers (4 um by 1 um) for each tail, and the 4 um bias reference | cross-quad: tailp takes the upper left and lower right halves, tailn the upper right and lower left, with the reference in the middle of the upper row, so both tails share one centroid on the axis |
-| Rs | one rppd bar, 4 um wide and 4.27 um long | turned so that its ends lie under the two tail risers |
-| Input pair | two halves of ten 5 um fingers for each side | ABBA, with a dummy at each end of the row |
-| Loads and cal gate | two rppd loads and the cal gate's NMOS and PMOS halves | each load above its own output riser, the cal gate between them at the outputs |
+| Cs | two 20 by 20 um MIM units, 1.23 pF | one TopMetal1 sheet joins the top plates (tailp), metal5 joins the bottom plates (tailn) |
+| Tails | two halves of 31 fingers (4 um by 1 um) for each tail, and the bias reference of two such fingers | cross-quad: tailp takes the upper left and lower right halves, tailn the upper right and lower left, with the reference in the middle of the upper row, so both tails share one centroid on the axis |
+| Rs | one rppd bar, 4 um wide and 8.54 um long | turned so that its ends lie under the two tail risers |
+| Input pair | two halves of four 6.25 um fingers for each side | ABBA, with a dummy at each end of the row |
+| Cal gate, NMOS half | one 2 um finger | on the axis, below the PMOS half |
+| Loads and cal gate, PMOS half | two rppd loads, 4 um wide and 4.6 um long, and five 4 um fingers | each load above its own output riser, the PMOS half on the axis between them |
 
 Every device has its own substrate or n-well ring, a substrate ring surrounds the whole block,
 and metal1 spines join the substrate rings to vss at both sides. The tail risers run on metal4,
-2.4 um wide and 0.5 um either side of the axis, from Cs through both tail rows and Rs to the
-input pair's source straps. Each tail row has a tailp, a tailn and a vss strap on metal3, and
-the vss straps of both rows join a 3 um metal4 riser at the left edge. The input pair's outp
-strap lies over the upper half of the row, and the outer halves' drain columns are raised on
-metal2 to an outn strap above the row. The ports are labelled on metal in the top cell (inp,
-inn, ibias, cal, calb and vdd at the left edge, vss on the metal4 riser at the left edge,
-outp and outn at the top). The route from the CTLE to its six slicers
-lies outside this layout, and rx_lane and the ctle and input benches carry it as 30 fF a side.
+2.4 um wide and centred 4.51 um either side of the axis, from Cs through both tail rows and the
+ends of Rs to the input pair's source straps. Each tail row has a tailp, a tailn and a vss strap
+on metal3, and the vss straps of both rows join a 3 um metal4 riser at the left edge. In the
+input row the inner halves cut their drains to an outp strap and their sources to a tailn strap
+inside the row, and the outer halves cut their sources to a tailp strap between the two and raise
+their drains on metal2 to an outn strap above the row.
+
+The CTLE is symmetric about its axis in everything that carries current or signal, because any
+difference between the two sides puts an offset on the outputs that calibration never sees (cal
+shorts the outputs). vdd enters on a 3 um metal4 strap on the axis and spreads both ways along a
+4 um metal3 bus to the loads. The two tail straps of the input row are each 1.55 um wide with 15
+via3 cuts to their riser, the output straps are each 1.25 um with 21 via3 cuts, and Rs reaches
+both risers alike. Each half of the cal gate has an odd number of fingers and is centred on the
+axis, so that its mirror image is itself with outp and outn exchanged. outn comes in from the
+left riser and outp from the right, each through an array of via3 cuts, and the cal and calb
+drops leave the gate bars on the axis (cal) and at equal distances either side of it (calb).
+`tests/test_ctle_symmetry.py` measures each mirrored pair of places in the drawn GDS and requires
+them alike.
+
+The ports are labelled on metal in the top cell (inp, inn, ibias, cal and calb at the left
+edge, vss on the metal4 riser at the left edge, outn, vdd and outp at the top). The route from
+the CTLE to its six slicers lies outside this layout, and rx_lane and the ctle and input benches
+carry it as 30 fF a side.
 
 | Figure | Value | Source |
 |---|---|---|
-| Outline | 98 by 70 um | `build/layout/ctle.gds`; the area (`ctle.area_um2`) is in the ctle results table |
+| Outline | 99 by 76 um | `build/layout/ctle.gds`; the area (`ctle.area_um2`) is in the ctle results table |
 | Wiring capacitance (`ctle.wiring_fF`) | ctle results table | Magic's extraction in `signoff run signoff/ctle.toml`, capacitance only |
-| of which ibias to vss | 176 fF | extracted netlist; the bias bus runs the width of the tail rows under the widened vss straps |
-| outp to tailn, outn to tailp | 32.5 and 31.7 fF | extracted netlist; mostly the input pair's drain and source columns side by side in each device |
-| outp to outn | 19.1 fF | extracted netlist |
+| of which ibias to vss | 179 fF | extracted netlist; the bias bus runs the width of the tail rows under the widened vss straps |
+| outp to tailn, outn to tailp | 16.3 and 16.1 fF | extracted netlist; mostly the input pair's drain and source columns side by side in each device |
+| outp to outn | 8.8 fF | extracted netlist |
 | DRC (kit KLayout deck), LVS (Magic and netgen) | ctle results table | `signoff run signoff/ctle.toml` |
 
 Peaking at 1 GHz over DC gain, and each tail's lowest drain voltage on the +-400 mV PAM4
 staircase, loaded by the six slicer schematics and the 30 fF route estimate
-(`signoff sim signoff/ctle.toml ctle` with and without `--schematic`). The extracted columns
-come from the ctle bench of `signoff/ctle.toml` in the CI run of commit becbac1:
+(`signoff sim signoff/ctle.toml ctle --corner CORNER` with and without `--schematic`, on commit
+59038a0):
 
 | Corner | Temperature | Peaking, schematic | Peaking, extracted | Lowest tail, extracted |
 |---|---|---|---|---|
-| tt | -40 C | 7.92 dB | 7.91 dB | 0.285 V |
-| tt | 27 C | 7.77 dB | 7.74 dB | 0.317 V |
-| tt | 125 C | 7.45 dB | 7.41 dB | 0.367 V |
-| ss_hot | -40 C | 8.67 dB | 8.61 dB | 0.236 V |
-| ss_hot | 27 C | 8.49 dB | 8.42 dB | 0.265 V |
-| ss_hot | 125 C | 8.10 dB | 8.01 dB | 0.312 V |
-| ff_cold | -40 C | 7.20 dB | 7.23 dB | 0.337 V |
-| ff_cold | 27 C | 7.06 dB | 7.08 dB | 0.371 V |
-| ff_cold | 125 C | 6.79 dB | 6.79 dB | 0.421 V |
+| tt | -40 C | 7.69 dB | 7.69 dB | 0.291 V |
+| tt | 27 C | 7.57 dB | 7.56 dB | 0.323 V |
+| tt | 125 C | 7.31 dB | 7.27 dB | 0.370 V |
+| ss_hot | -40 C | 8.39 dB | 8.32 dB | 0.243 V |
+| ss_hot | 27 C | 8.24 dB | 8.16 dB | 0.271 V |
+| ss_hot | 125 C | 7.91 dB | 7.81 dB | 0.316 V |
+| ff_cold | -40 C | 7.01 dB | 7.09 dB | 0.342 V |
+| ff_cold | 27 C | 6.91 dB | 6.97 dB | 0.375 V |
+| ff_cold | 125 C | 6.68 dB | 6.72 dB | 0.423 V |
 
-Extraction costs at most 0.09 dB of peaking (ss_hot): the outputs gain about 30 fF a side of
-wiring, most of it to the opposite tail, against the six slicers' input pairs and the route.
-The worst case stays at ff_cold and 125 C, 0.79 dB above the limit with capacitance only and
-0.60 dB above it with every net's wiring at its maximum resistance at 125 C (below).
+Extraction costs at most 0.10 dB of peaking (ss_hot) and adds up to 0.08 dB at ff_cold. The
+worst case stays at ff_cold and 125 C, 0.72 dB above the limit with capacitance only and
+0.61 dB above it with every net's wiring at its maximum resistance at 125 C (below).
 
 ### Current density
 
@@ -314,26 +330,26 @@ included. The row `ctle_current_density` holds the largest ratio of current to l
 A contact's current is shared equally among its group, and the device generators' own
 finger columns are not probed.
 
-The figures at ff_cold and 125 C, where the ratio is highest, from bench `current` in the CI run
-of commit becbac1 (drawn layout; each line stands for both sides where the layout is symmetric):
+The figures at ff_cold and 125 C, where the ratio is highest, from `signoff sim signoff/ctle.toml
+current --corner ff_cold` on commit 59038a0 (drawn layout; each line stands for both sides, which
+measure alike):
 
 | Branch | Current | Cuts | Narrowest metal | Limit at 125 C | Ratio |
 |---|---|---|---|---|---|
-| Load, lower head to output riser | 1.31 mA | 11 contacts, 9 via1, 9 via2, 14 via3 | | 1.65 mA (contacts) | 0.80 |
-| Load, upper head to vdd | 1.31 mA | 11 contacts, 9 via1, 9 via2 | | 1.65 mA (contacts) | 0.80 |
-| Output riser, load to input row | 1.31 mA | | 3.00 um metal4 | 3.00 mA | 0.44 |
-| vdd bus and port | 2.63 mA | | 4.00 um metal3 | 4.00 mA | 0.66 |
-| outn strap, drains and riser | 1.31 mA | 48 via2, 18 via3 | 1.65 um metal3 | 1.65 mA | 0.80 |
-| outp strap, drains and riser | 1.31 mA | 48 via2, 24 via3 | 2.05 um metal3 | 2.05 mA | 0.64 |
-| tailp strap, pair sources | 1.31 mA, 0.66 mA each way on the strap | 20 via2, 12 via3 | 0.80 um metal3 | 0.80 mA | 0.82 |
-| tailn strap, pair sources | 1.31 mA, 0.66 mA each way on the strap | 20 via2, 18 via3 | 1.45 um metal3 | 1.45 mA | 0.45 |
-| Tail risers | 1.31 mA | | 2.40 um metal4 | 2.40 mA | 0.55 |
-| Each tail half, drains to riser | 0.66 mA | 16 via2, 12 via3 | 0.80 um metal3 | 0.80 mA | 0.82 |
-| vss strap of each tail row | 1.31 mA | 32 via2, 24 via3 | 2.20 um metal3 | 2.20 mA | 0.60 |
-| vss riser and port | 2.65 mA | | 3.00 um metal4 | 3.00 mA | 0.88 |
-| Rs, each end | 0.81 mA (0.90 mA at -40 C) | 11 contacts, 9 via1, 8 via2, 35 via3 | | 1.60 mA (via2) | 0.51 (0.56 at -40 C) |
-| Cs lower plates to tailn | 1.31 mA | 20 via4 | 2.40 um metal5 | 2.40 mA | 0.55 |
-| Cs upper plates to tailp | 1.31 mA | 6 TopVia1, 12 via4 | 2.40 um metal5, 3.40 um TopMetal1 | 2.40 mA | 0.55 |
+| Load, lower head to output riser | 0.69 mA | 11 contacts, 9 via1, 9 via2, 14 via3 | | 1.65 mA (contacts) | 0.42 |
+| Load, upper head to vdd | 0.69 mA | 11 contacts, 9 via1, 9 via2 | | 1.65 mA (contacts) | 0.42 |
+| Output riser, load to input row | 0.69 mA | | 3.00 um metal4 | 3.00 mA | 0.23 |
+| vdd port and feed on the axis | 1.38 mA | 48 via3 | 3.00 um metal4 | 3.00 mA | 0.46 |
+| vdd bus, each way from the axis | 0.69 mA | | 4.00 um metal3 | 4.00 mA | 0.17 |
+| outn and outp straps, drains and riser | 0.69 mA | 18 via2, 21 via3 | 1.25 um metal3 | 1.25 mA | 0.55 |
+| tailp and tailn straps, pair sources | 0.69 mA, 0.35 mA each way on the strap | 16 via2, 15 via3 | 1.55 um metal3 | 1.55 mA | 0.23 |
+| Tail risers | 0.69 mA | | 2.40 um metal4 | 2.40 mA | 0.29 |
+| Each tail half, drains to riser | 0.35 mA | 16 via2, 12 via3 | 0.80 um metal3 | 0.80 mA | 0.43 |
+| vss strap of each tail row | 0.69 mA | 32 via2, 24 via3 | 2.20 um metal3 | 2.20 mA | 0.31 |
+| vss riser and port | 1.40 mA | | 3.00 um metal4 | 3.00 mA | 0.47 |
+| Rs, each end | 0.43 mA (0.47 mA at -40 C) | 11 contacts, 9 via1, 8 via2, 35 via3 | | 1.60 mA (via2) | 0.27 (0.30 at -40 C) |
+| Cs lower plates to tailn | 0.69 mA | 20 via4 | 2.40 um metal5 | 2.40 mA | 0.29 |
+| Cs upper plates to tailp | 0.69 mA | 6 TopVia1, 12 via4 | 2.40 um metal5, 3.40 um TopMetal1 | 2.40 mA | 0.29 |
 
 The probes above see only the places that `layout/ctle_branches.py` names, so the same bench
 also checks every join of every net that carries current. `layout/current_density.py`
@@ -356,20 +372,16 @@ ratio (`probe_worst_ratio`) and the joins' (`join_worst_ratio`).
 
 | Join at ff_cold and 125 C | Cuts | Current | Limit at 125 C | Ratio |
 |---|---|---|---|---|
-| Each load head, contacts | 11 | 1.31 mA | 1.65 mA | 0.80 |
-| Each load head, via1 and via2 | 9 | 1.31 mA | 1.80 mA | 0.73 |
-| tailp strap to its riser, via3 | 12 | 1.31 mA | 2.40 mA | 0.55 |
-| Each Rs end, via2 | 8 | 0.81 mA | 1.60 mA | 0.51 |
-| vss strap to a guard-ring spine, via1 and via2 (in a loop) | 1 | 0.047 mA | 0.20 mA | 0.24 |
-| Each tail drain or source column, via2 | 1 | 0.042 mA | 0.20 mA | 0.21 |
+| Each load head, contacts | 11 | 0.69 mA | 1.65 mA | 0.42 |
+| Each load head, via1 and via2 | 9 | 0.69 mA | 1.80 mA | 0.38 |
 
-The table comes from `signoff sim signoff/ctle.toml current --corner ff_cold` on commit db53f9a
-(drawn layout, 611 joins). The largest ratio at each temperature is the row
-`ctle_current_density` of the ctle results table, and at 125 C it is the vss riser's probe
-(0.88). Two planted faults must fail the row: `ctle_load_single_cut` leaves one via2 under
-each load's lower head, where a probe looks, and `ctle_vdd_jumper_single_cut` feeds each load's
-upper head from the vdd bus through a metal4 jumper of one via3 at each end, where no probe
-looks (probes 0.88, joins 6.57).
+The table comes from the same run (drawn layout, 539 joins), which lists the worst joins. The
+largest ratio at each temperature is the row `ctle_current_density` of the ctle results table,
+and at 125 C it is the outn and outp straps' probes (0.55). Two planted faults must fail the row:
+`ctle_load_single_cut` leaves one via2 under each load's lower head, where a probe looks, and
+`ctle_vdd_jumper_single_cut` feeds each load's upper head from the vdd bus through a metal4 jumper
+of one via3 at each end, where no probe looks. Both read 3.45 at ff_cold and 125 C
+(`signoff run signoff/ctle.toml --only faults` on commit 59038a0).
 
 ### Wiring resistance
 
@@ -400,22 +412,24 @@ joined at their contacts, as the merged extraction joins them.
 
 | Corner | Figure | Capacitance only | With wiring |
 |---|---|---|---|
-| ff, 1.26 V, 125 C, res and cap bcs | Peaking at 1 GHz | 6.79 dB | 6.60 dB |
-| ff, 1.26 V, 125 C, res and cap bcs | Output offset at balance, at the input | 0.00 mV | -4.23 mV |
-| tt, 1.2 V, 27 C | Output offset at balance, at the input | 0.00 mV | -2.83 mV |
-| ss, 1.14 V, 125 C, res and cap wcs | Output offset at balance, at the input | 0.00 mV | -3.86 mV |
-| ss, 1.14 V, 125 C, res and cap wcs | Cal residual ratio | 0.257 | 0.292 |
+| ff, 1.26 V, 125 C, res and cap bcs | Peaking at 1 GHz | 6.72 dB | 6.61 dB |
+| ff, 1.26 V, 125 C, res and cap bcs | Output offset at balance, at the input | 0.00 mV | 0.037 mV |
+| tt, 1.2 V, 27 C | Output offset at balance, at the input | 0.00 mV | 0.037 mV |
+| ss, 1.14 V, 125 C, res and cap wcs | Output offset at balance, at the input | 0.00 mV | 0.040 mV |
+| ss, 1.14 V, 125 C, res and cap wcs | Cal residual ratio | 0.268 | 0.279 |
 
-The offset is outp less outn divided by the low-frequency differential gain (-2.95 dB at tt
-with wiring). It is negative mostly because vdd reaches the loads from the left end only, so
-load p sees more of the bus, and the tails' source straps also differ. Calibration shorts the
-outputs, so it never sees this offset. The cal residual ratio was 0.368 with the cal gate's
-single via3 cuts at the output risers and is 0.292 with its arrays (see
-`doc/design_failures.md`).
+The offset is outp less outn divided by the low-frequency differential gain (-3.12 dB at tt
+with wiring), and it must stay under 0.5 mV at every corner, because calibration shorts the
+outputs and never sees it. What is left comes from the parts of the drawing that cannot be
+mirrors of each other: the pair row's tailp strap lies 1.45 um higher than the tailn strap, so
+its riser is that much longer, and the output and cal straps of each side lie at different
+heights. The first drawing fed vdd from the left end only and gave its tails' source straps
+different widths and cuts, which put -2.83 mV at tt, -3.86 mV at ss 125 C and -4.23 mV at ff
+125 C on the input. The cal residual ratio was 0.368 with the cal gate's single via3 cuts at
+the output risers and 0.292 with its arrays in the first drawing (see `doc/design_failures.md`).
 
-The table comes from `make via-resistance` on commit db53f9a (extracted layout with the wiring
-resistance added), and the single-cut figure from the same run on commit 7f94acf. The run takes
-about 48 CPU seconds.
+The table comes from `make via-resistance` on commit 182ba83 (extracted layout with the wiring
+resistance added). The run takes about 42 CPU seconds.
 
 ## Power
 

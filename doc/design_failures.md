@@ -390,3 +390,11 @@ every transient after the first. That is the likely cause of the heap-check abor
 with the new order of runs one stand-in case crashed in most runs. The stand-in now delays its
 clock with ten LC sections, whose edges cross mid-swing about 5 ps late, and valgrind finds no
 invalid read.
+
+## Symmetric redraw of the CTLE
+
+**Cal gate on the axis broke two metal rules.** With each half of the cal gate centred on the
+axis, the NMOS half's single 2 um finger left its upper gate bar at 0.08 um², under the metal1
+minimum area, and its outn and outp straps 0.2 um apart, under the 0.21 um metal3 spacing
+(Magic's check in `make layout`). The bar is now widened to 0.6 um on metal1, and the straps
+run 0.15 to 0.75 um either side of the finger's centre, 0.3 um apart.

@@ -43,27 +43,31 @@ change the channel, edit model/ovaleye/channel.py, run `python3 spice/gen_channe
 
 | Device | Size |
 |---|---|
-| Rs (R3, rppd) | w 4 um, l 4.27 um |
-| Cs (C1, cap_cmim) | four units of 20 um by 20 um, about 2.46 pF |
-| Loads (R1, R2, rppd) | w 4 um, l 2.3 um |
-| Tails (M2, M3) | 62 reference units |
+| Rs (R3, rppd) | w 4 um, l 8.54 um |
+| Cs (C1, cap_cmim) | two units of 20 um by 20 um, about 1.23 pF |
+| Loads (R1, R2, rppd) | w 4 um, l 4.6 um |
+| Input pair (M4, M5) | 50 um a side, l 0.13 um |
+| Tails (M2, M3) | 62 fingers of 4 um by 1 um, each at half a reference finger's current (reference M1 of two fingers at 20 uA) |
 
 Rs carries no DC current, so Rs and Cs set the zero and the peaking without moving the working point
-(output common mode 0.99 V at tt and 27 C, and the CTLE's power in the lane is in the datasheet). The
+(output common mode 0.997 V at tt and 27 C, and the CTLE's power in the lane is in the datasheet).
+Against the first drawing the impedance is doubled at half the current: the loads and Rs are twice
+as long, Cs is half, so the zero stays near 225 MHz, and the pair is half as wide at the same
+current density. The
 project holds no sweep of Rs and Cs, so the sizes are judged by the CTLE bench and the lane alone.
 
 ## Results
 
 The CTLE bench (`signoff sim signoff/ovaleye.toml ctle --corner CORNER`) runs each corner at -40, 27
 and 125 C on the extracted layout. Its peaking is the row `ctle_peaking` of the results tables, and
-the datasheet tables its lowest tail voltage at every point. Its other figures, from the CI run of
-commit becbac1:
+the datasheet tables its lowest tail voltage at every point. Its other figures, from
+`signoff sim signoff/ovaleye.toml ctle --corner CORNER` on commit 59038a0 (extracted layout):
 
 | Corner | DC gain | Level ratio |
 |---|---|---|
-| tt | -3.71 to -2.78 dB | 0.984 to 0.989 |
-| ss_hot | -3.41 to -2.46 dB | 0.984 to 0.988 |
-| ff_cold | -3.90 to -2.96 dB | 0.983 to 0.988 |
+| tt | -3.77 to -2.89 dB | 0.983 to 0.988 |
+| ss_hot | -3.45 to -2.56 dB | 0.983 to 0.988 |
+| ff_cold | -3.97 to -3.10 dB | 0.982 to 0.988 |
 
 The input bench (`signoff sim signoff/ovaleye.toml input --corner CORNER`) gives the row
 `return_loss`. The model, fed by its own block runs, gives the smallest noiseless PRBS7 sub-eye of
