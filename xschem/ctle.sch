@@ -21,24 +21,24 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 0 {name=M2 l=1u w=124u ng=31 m=2 model
 C {lab_pin.sym} 200 -100 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=M3 l=1u w=124u ng=31 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -100 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {M2, M3: tails of 62 fingers each at half the reference finger's current, 0.62 mA, which
-holds the stage near 1.5 mW. Two halves of 31, drawn as a cross-quad around M1} 720 -130 0 0 0.2 0.2 {}
+T {M2, M3: tails of 62 fingers at half a reference finger's current, about 0.64 mA each at tt,
+so the stage with its reference draws 1.57 mW. Two halves of 31, drawn as a cross-quad around M1} 720 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -300 0 0 {name=M4 l=0.13u w=25u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 1 {name=M5 l=0.13u w=25u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -300 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {M4, M5: input pair, 50 um a side at the former 12.4 uA/um, for gm/Id near 12 with the
+T {M4, M5: input pair, 50 um a side at about 13 uA/um for gm/Id near 12, which leaves the
 tails above 0.2 V. Two halves of four 6.25 um fingers, drawn ABBA} 720 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R1 w=4e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 600 -560 0 0 {name=R2 w=4e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R1, R2: loads of about 320 ohm. Twice the former length at the same width, so each head
-keeps its eleven contacts; 0.2 V at 0.62 mA puts the output common mode near 1.0 V} 720 -590 0 0 0.2 0.2 {}
+T {R1, R2: loads of about 316 ohm, 4.6 um long at 4 um wide so that each head has eleven
+contacts. 0.2 V at 0.64 mA puts the output common mode near 1.0 V} 720 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 350 -200 0 0 {name=R3 w=4e-6 l=8.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R3: Rs of about 590 ohm holds the DC gain near -3 dB at twice the load. Twice the former
-length at 4 um wide, for the eleven contacts a head} 720 -230 0 0 0.2 0.2 {}
+T {R3: Rs of about 570 ohm sets the DC gain near -3 dB. 4 um wide for the eleven contacts a
+head that the degeneration current needs} 720 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -200 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=2 spiceprefix=X}
-T {C1: Cs of about 1.23 pF in two 20 um MIM units keeps the zero near 225 MHz with Rs
-doubled. More Cs over-equalizes the channel. Top plate on tailp} 720 -190 0 0 0.2 0.2 {}
+T {C1: Cs of about 1.23 pF in two 20 um MIM units puts the zero near 225 MHz. More Cs
+over-equalizes the channel and adds to h2. Top plate on tailp} 720 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -450 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -450 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 -450 0 0 {name=l7 sig_type=std_logic lab=cal}
@@ -46,7 +46,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 520 -450 0 1 {name=M7 l=0.13u w=20u ng=5 m=1 mode
 C {lab_pin.sym} 500 -450 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 -450 0 1 {name=l9 sig_type=std_logic lab=calb}
 T {M6, M7: cal gate across the outputs, about 140 ohm, mostly the PMOS half, against the
-640 ohm of the two loads. The NMOS half is nearly off at 1.0 V. One and five fingers, so
+630 ohm of the two loads. The NMOS half is nearly off at 1.0 V. One and five fingers, so
 each half lies on the axis} 720 -470 0 0 0.2 0.2 {}
 N 200 -590 200 -620 {lab=vdd}
 N 200 -620 400 -620 {lab=vdd}
