@@ -11,16 +11,24 @@ vss vss 0 0
 vclock clock_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 rclock clock_source clock_in 50
 
-* phase clock buffer and its load
+* phase 0 clock buffer and its load as rx_lane places it, clkdiv4 included
 xbuffer clock_in clk slicer_clk vdd vss clkbuf
-xdemux0 q0 clk vss vss word0 word1 word2 word3 vdd vss demux4
-xdemux1 qb0 clk vss vss word4 word5 word6 word7 vdd vss demux4
+xdemux0 q0 clk load0 clk250 word0 word1 word2 word3 vdd vss demux4
+xdemux1 qb0 clk load0 clk250 word4 word5 word6 word7 vdd vss demux4
+xdivider clk clock180 reset clk250 load0 vdd vss clkdiv4
 
-* data step from the CTLE output resistance, 50 % point at tstep
+* phase 1 clock for the divider's retiming, and a reset released between clk edges
+vclock180 clock180_source 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
+rclock180 clock180_source clock180 50
+vreset reset 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
+
+* Data step from the CTLE's output resistance, 50 % point at tstep. 330 ohm a side stands for the
+* impedance-doubled CTLE, whose rppd loads are twice as long as the drawn CTLE's 165 ohm (4 by
+* 4.6 um reads 316 ohm at tt).
 vdatap data_source_p 0 pwl(0 {vdd - 0.2 - swing / 4} {tstep - 15p} {vdd - 0.2 - swing / 4} {tstep + 15p} {vdd - 0.2 + swing / 4})
 vdatan data_source_n 0 pwl(0 {vdd - 0.2 + swing / 4} {tstep - 15p} {vdd - 0.2 + swing / 4} {tstep + 15p} {vdd - 0.2 - swing / 4})
-rdatap data_source_p datap 160
-rdatan data_source_n datan 160
+rdatap data_source_p datap 330
+rdatan data_source_n datan 330
 vreference reference 0 {vdd - 0.2}
 
 * three slicers of one phase, the first one measured

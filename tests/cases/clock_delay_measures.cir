@@ -17,6 +17,11 @@ eout out vss delayed vss 1
 esout sout vss delayed vss 1
 .ends clkbuf
 
+.subckt clkdiv4 clk0 clk180 rst clk250 load0 vdd vss
+rclk250 clk250 vss 1meg
+rload0 load0 vss 1meg
+.ends clkdiv4
+
 .subckt demux4 d clk load clk250 q0 q1 q2 q3 vdd vss
 r0 q0 vss 1meg
 r1 q1 vss 1meg
