@@ -66,6 +66,11 @@ build/layout/ctle_merged.spice: build/layout/ctle.gds layout/merge_fingers.awk
 via-resistance: setup netlists layout
 	$(PYTHON) benches/via_resistance.py
 
+# Clock buffer power, phase clock pin loads and stretch at the three corners, outside CI
+.PHONY: clock-load
+clock-load: setup netlists
+	$(PYTHON) benches/clock_load.py
+
 # Picture of the drawn CTLE for the datasheet
 doc/ctle_layout.png: build/layout/ctle.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@ 900
