@@ -113,7 +113,7 @@ C {opin.sym} 780 150 0 0 {name=p4 lab=out}
 C {opin.sym} 1260 980 0 0 {name=p5 lab=sout}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M1
 l=0.13u
-w=1.8u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -122,7 +122,7 @@ spiceprefix=X
 C {lab_pin.sym} 320 100 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2
 l=0.13u
-w=0.9u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -131,8 +131,8 @@ spiceprefix=X
 C {lab_pin.sym} 320 200 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M3
 l=0.13u
-w=4.5u
-ng=3
+w=3.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -140,7 +140,7 @@ spiceprefix=X
 C {lab_pin.sym} 520 100 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M4
 l=0.13u
-w=2.2u
+w=3u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -252,8 +252,8 @@ C {lab_pin.sym} 700 550 0 1 {name=l21 sig_type=std_logic lab=lated}
 C {lab_pin.sym} 700 750 0 1 {name=l22 sig_type=std_logic lab=late}
 C {lab_pin.sym} 520 885 0 1 {name=l23 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 880 980 0 1 {name=l24 sig_type=std_logic lab=smid}
-T {first stage, 1.8u/0.9u, fanout about 4 into the final stage} 160 280 0 0 0.2 0.2 {}
-T {final stage, 4.5u/2.2u. The pins of two demux4 and clkdiv4 (37 fF) and C2 are most of its charge, so more width only adds its own drains and the first stage's load} 460 280 0 0 0.2 0.2 {}
+T {first stage, 3u/1.2u. The wide PMOS and M4 make out fall early: clkdiv4 counts at rst's release unless out is already low, and at ss_hot out falls 115 ps after in} 160 280 0 0 0.2 0.2 {}
+T {final stage, 3.5u/3u. The pins of two demux4 and clkdiv4 (37 fF) and C2 are most of its charge, so more width only adds its own drains and the first stage's load} 460 330 0 0 0.2 0.2 {}
 T {fast inverters, so that R1 sets most of the delay of late} 260 680 0 0 0.2 0.2 {}
 T {R1 into M6's gate sets most of the stretch, which then spreads 1.6 to 1 over the corners where inverters alone spread 1.9 to 1. 2.1 um puts the fall of sout where the larger buffer had it} 740 560 0 0 0.2 0.2 {}
 T {NOR pull-up: M5 6u keeps the fall of sout short at ss_hot, where the slicers need the rest of the low time to precharge, and M6 4u is what late drives} 180 700 0 0 0.2 0.2 {}
