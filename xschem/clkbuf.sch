@@ -255,7 +255,7 @@ C {lab_pin.sym} 880 980 0 1 {name=l24 sig_type=std_logic lab=smid}
 T {first stage, 3u/1.2u. The wide PMOS and M4 make out fall early: clkdiv4 counts at rst's release unless out is already low, and at ss_hot out falls 115 ps after in} 160 280 0 0 0.2 0.2 {}
 T {final stage, 3.5u/3u. The pins of two demux4 and clkdiv4 (37 fF) and C2 are most of its charge, so more width only adds its own drains and the first stage's load} 460 330 0 0 0.2 0.2 {}
 T {fast inverters, so that R1 sets most of the delay of late} 260 680 0 0 0.2 0.2 {}
-T {R1 into M6's gate sets most of the stretch, which then spreads 1.6 to 1 over the corners where inverters alone spread 1.9 to 1. 2.1 um puts the fall of sout where the larger buffer had it} 740 560 0 0 0.2 0.2 {}
+T {R1 into M6's gate sets most of the stretch, so that it spreads about 1.5 to 1 between ss_hot and ff_cold where inverters alone spread 1.9 to 1. 2.1 um puts the fall of sout where the larger buffer had it} 740 560 0 0 0.2 0.2 {}
 T {NOR pull-up: M5 6u keeps the fall of sout short at ss_hot, where the slicers need the rest of the low time to precharge, and M6 4u is what late drives} 180 700 0 0 0.2 0.2 {}
 T {M7 1.6u sets the rise of sout within 1 ps of the rise the larger buffer gave, at every corner. M8 holds smid low while late is high} 180 1120 0 0 0.2 0.2 {}
 T {stretched final stage, 6.5u/4u: three slicers (32 fF of pins) and C4. M13 sets the slicers' clock rise and with it their integration time, and M14 the fall that starts the precharge} 1060 880 0 0 0.2 0.2 {}
