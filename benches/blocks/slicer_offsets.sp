@@ -47,9 +47,10 @@ vbit0 bit0 0 {vdd * (code - 2 * floor(code / 2))}
 * The demultiplexers and the word clock divider are left out, because they only register
 * decisions that are read here at the slicers and would hold most of the deck's devices.
 * Their clock pins stay as a capacitor on the plain phase clock, the charge that two demux4 and
-* clkdiv4 draw per edge at tt (35.5 fF on phase 0, which also clocks the divider's counter, and
-* 27.2 fF on phase 1). The slicers run on clkbuf's stretched output, which this load does not
-* reach.
+* clkdiv4 draw per edge at tt (36.6 fF on phase 0, which also clocks the divider's counter, and
+* 26.7 fF on phase 1, make clock-load). The slicers run on clkbuf's stretched output, which this
+* load does not reach: its edges move by under 0.01 ps between 26 and 46 fF at every corner, so
+* the tt value serves them all.
 .subckt phase_slicers inp inn clk ibias vdd vss params: clock_load=0 code_lo=64 code_mid=64 code_hi=64
 xbuf clk pclk slicer_clk vdd vss clkbuf
 cclock_load pclk vss {clock_load}
@@ -66,9 +67,9 @@ xgray q_lo qb_lo q_mid qb_mid q_hi qb_hi gray_msb gray_lsb vdd vss therm2gray
 .ends phase_slicers
 
 * both phases under the lane's instance names, which the slicer shifts address
-xphase0 eq_p eq_n clk0 ibias vdd vss phase_slicers clock_load=35.5f
+xphase0 eq_p eq_n clk0 ibias vdd vss phase_slicers clock_load=36.6f
 + code_lo={code_p0_lo} code_mid={code_p0_mid} code_hi={code_p0_hi}
-xphase1 eq_p eq_n clk180 ibias vdd vss phase_slicers clock_load=27.2f
+xphase1 eq_p eq_n clk180 ibias vdd vss phase_slicers clock_load=26.7f
 + code_lo={code_p1_lo} code_mid={code_p1_mid} code_hi={code_p1_hi}
 
 .control
