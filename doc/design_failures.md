@@ -390,3 +390,25 @@ every transient after the first. That is the likely cause of the heap-check abor
 with the new order of runs one stand-in case crashed in most runs. The stand-in now delays its
 clock with ten LC sections, whose edges cross mid-swing about 5 ps late, and valgrind finds no
 invalid read.
+
+## Clock buffer resize
+
+**A narrower NOR pull-up widened the stretch's spread.** The first resize also cut M5 and M6,
+the series pull-up that ends the stretch, to 3.5 and 3 um. The slicer clock's high time then
+read 154.9 ps at ss_hot and 94.2 ps at ff_cold against 146.9 and 98.0 ps, a spread of 1.64 to
+1 in place of 1.50, because a weaker pull-up slows the end of the stretch most at ss_hot. M5 is
+back at 6 um, M6 is 4 um and R1 is 2.1 um long, which holds the high time within 5 ps of the
+earlier buffer's at every corner.
+
+**A 5 um M13 lengthened the slicers' integration.** With M13 at 5 um the slicer clock rose more
+slowly, and the slicer noise deck's integration time at tt grew from 72.9 to 80.0 ps. M13 is
+6.5 um, paid for on the plain chain, and the integration time is 75.1 ps.
+
+**The divider counted at rst's release at ss_hot and 125 C.** The plain chain at 1.8/0.9 and
+4.5/2.2 um made `out` fall 159 ps after the bench edge at ss_hot, 40 ps later than before. The
+demux bench releases rst 41 ps after that fall. clkdiv4's flip-flops give q as a NOR of their
+slave latch and rst, and the slave follows the master while the clock is high, so a release
+before the clock is fully low steps the count at once. Every word moved by one pclk0 period
+(`demux_words` 59 of 80 at ss_hot and 125 C). The first stage is now 3/1.2 um and M4 3 um, so
+`out` falls 115 ps after the bench edge at ss_hot, earlier than with the 14/7 um buffer. Its
+rise is slower, and `demux_crossing` at ss_hot and 125 C fell from 229.5 to 213.4 ps.

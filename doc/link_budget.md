@@ -127,9 +127,10 @@ in eight steps, which leaves half of a 1.95 ps interval.
   the fine read's step, about 0.5 mV at the pins, which is not entered. The offset bench's trimmed
   residual (row `offset_trimmed`) is what calibration leaves on a part, and centring by count then
   sets each threshold on the band that the slicer itself sees.
-- The clock delay deck loads the clock buffer with three slicers and two demultiplexers. In the lane
-  the phase clock also drives clkdiv4, so the lane's delay can be a little longer than the one taken
-  out. That difference is not in the budget.
+- The clock delay deck loads the clock buffer as rx_lane does, with three slicers, two
+  demultiplexers and clkdiv4, and drives its data from 330 ohm a side, the output resistance of the
+  impedance-doubled CTLE. Together the two moved the delay by 0.3 to 2.4 ps. While the lane still
+  carries the drawn 165 ohm CTLE, the source's share of that move is not in the budget.
 - The spread of the slicers' gain (up to about 11 mV of threshold error on the outer slicers at
   ff_cold) is an open item of `signoff/pending` and is not entered.
 - Noise is budgeted in height only. Jitter appears in both budgets, because the voltage budget holds

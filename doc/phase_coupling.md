@@ -66,6 +66,9 @@ a separate first and final stage:
 | M13, M14 | final stage to sout | 8 um (5 fingers), 6 um (3 fingers) |
 | C4 | clock wire to the three slicers | 12 fF |
 
+clkbuf was resized later to save power. The sizes above are those of this design step, and the
+datasheet's Clock path section gives today's sizes and edges.
+
 An inverter delay alone spreads by about 1.9 to 1 between ss_hot and ff_cold, so it cannot
 reach 85 ps at ff_cold without starving the precharge at ss_hot. R1 carries much of the delay,
 and its share moved only 29 to 34 ps over the corners in the sizing runs, so the spread falls to
