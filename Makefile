@@ -181,6 +181,18 @@ input-common-mode-check:
 		if (low) { print low " margins below 0 or unreadable"; exit 1 } print "24 judged margins, none below 0" }' \
 		$(COMMON_MODE_RUNS)/ctle-*/spec/ctle/*/post.log
 
+# Input pair and tails on the model bench's front-end run (PRBS7 through the channel, pads and
+# termination into the extracted CTLE and its six slicer loads) at both ends of the input
+# common-mode range, at ss_hot and ff_cold and at -40, 27 and 125 C, outside CI. The script fails
+# a missing or unreadable run and a least margin below 0 anywhere on the waveform.
+RECEIVED_RUNS ?= build/received-edges
+
+.PHONY: received-edges
+received-edges: setup netlists layout
+	rm -rf $(RECEIVED_RUNS)
+	$(PYTHON) benches/received_edges.py --low $(VCM_LOW) --high $(VCM_HIGH) --out $(RECEIVED_RUNS) \
+		--png doc/received_edges.png
+
 # Model bench at tt on ten fixed-seed draws of the kit's mismatch, outside CI. The planted slicer
 # shifts are left out, so each draw's slicers carry the kit's mismatch alone. signoff sim runs the
 # plain tt bench beside the draws and exits 1 when a run stops or a figure misses a limit, so the

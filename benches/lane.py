@@ -94,12 +94,18 @@ xroute_p eq_p vss cparasitic C=30f
 xroute_n eq_n vss cparasitic C=30f
 """
 
-SUPPLIES = f"""
+
+def supplies(common=VCM):
+    """Supply, ground, bias and the termination's common mode, in V, of the front-end decks."""
+    return f"""
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-vcommon vcm 0 {VCM}
+vcommon vcm 0 {common}
 ireference vdd ibias {IBIAS}
 """
+
+
+SUPPLIES = supplies()
 
 # Feed each block type of the lane from its own source, the bias reference from the CTLE's
 BLOCKS = ("ctle", "dac", "slicer", "gray", "demux", "clkbuf", "divider", "esd")
@@ -232,11 +238,11 @@ def symbol_waveform(levels, start, hold=UI):
     return np.array(times), np.array(diff)
 
 
-def transmitter(times, diff):
-    """Transmitter from 50 ohm per side with its pads, into the channel."""
+def transmitter(times, diff, common=VCM):
+    """Transmitter from 50 ohm per side with its pads, into the channel, at the common mode in V."""
     return "\n".join([
-        f"vtx_p tx_p_open 0 pwl({pwl(times, VCM + diff / 2)})",
-        f"vtx_n tx_n_open 0 pwl({pwl(times, VCM - diff / 2)})",
+        f"vtx_p tx_p_open 0 pwl({pwl(times, common + diff / 2)})",
+        f"vtx_n tx_n_open 0 pwl({pwl(times, common - diff / 2)})",
         "rtx_p tx_p_open tx_p 50",
         "rtx_n tx_n_open tx_n 50",
         "ctx_p tx_p 0 200f",
