@@ -155,8 +155,9 @@ build/lane-step/%/done:
 # temperature of their rows, outside CI. signoff sim fails a missed peaking or return loss row,
 # and the check after it fails an input pair out of saturation on a settled level of the staircase
 # or a tail out of saturation anywhere on it. The pair is judged settled because the staircase's
-# 60 ps steps overshoot its drains far more than anything that comes through the channel.
-VCM_LOW := 0.92
+# 60 ps steps overshoot its drains far more than anything that comes through the channel
+# (make received-edges).
+VCM_LOW := 0.875
 VCM_HIGH := 1.03
 COMMON_MODE_RUNS ?= build/input-common-mode
 

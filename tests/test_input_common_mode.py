@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ss_hot", "ff_cold")
 TEMPERATURES = ("-40", "27", "125")
-ENDS = ("0.92", "1.03")
+ENDS = ("0.875", "1.03")
 
 
 def progress(text):
@@ -47,11 +47,11 @@ def test_positive_judged_margins_pass(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "24 judged margins, none below 0" in result.stdout
     assert "ctle/ss_hot_headroom_1.0_temp_125_vcm_1.03 pair_margin_settled_v = 0.05" in result.stdout
-    assert "input/ff_cold_temp_-40_vcm_0.92 return_loss_db = 20.6" in result.stdout
+    assert "input/ff_cold_temp_-40_vcm_0.875 return_loss_db = 20.6" in result.stdout
 
 
 @pytest.mark.parametrize("figure", ["pair_margin_settled_v", "tail_margin_min_v"])
-@pytest.mark.parametrize("run", ["ss_hot_headroom_1.0_temp_125_vcm_1.03", "ff_cold_headroom_1.0_temp_-40_vcm_0.92"])
+@pytest.mark.parametrize("run", ["ss_hot_headroom_1.0_temp_125_vcm_1.03", "ff_cold_headroom_1.0_temp_-40_vcm_0.875"])
 def test_negative_judged_margin_fails(tmp_path, figure, run):
     progress(f"{figure} at -1 mV in {run}")
     write_runs(tmp_path, margins={run: {figure: -0.001}})
@@ -70,7 +70,7 @@ def test_zero_margin_passes(tmp_path):
 @pytest.mark.parametrize("value", ["nan", "", "0.01x"])
 def test_unreadable_margin_fails(tmp_path, value):
     progress(f"pair margin {value!r}")
-    write_runs(tmp_path, margins={"ss_hot_headroom_1.0_temp_27_vcm_0.92": {"pair_margin_settled_v": value}})
+    write_runs(tmp_path, margins={"ss_hot_headroom_1.0_temp_27_vcm_0.875": {"pair_margin_settled_v": value}})
     result = check(tmp_path)
     assert result.returncode != 0
     assert "unreadable" in result.stdout
@@ -87,7 +87,7 @@ def test_missing_run_fails(tmp_path):
 def test_missing_margin_fails(tmp_path):
     progress("one run printed no tail margin")
     write_runs(tmp_path)
-    log = tmp_path / "ctle-ss_hot/spec/ctle/ss_hot_headroom_1.0_temp_-40_vcm_0.92/post.log"
+    log = tmp_path / "ctle-ss_hot/spec/ctle/ss_hot_headroom_1.0_temp_-40_vcm_0.875/post.log"
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "tail_margin_min_v" not in line))
     result = check(tmp_path)
     assert result.returncode != 0

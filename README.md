@@ -143,7 +143,7 @@ per-phase centring with each slicer's calibrated zero plus one shared step per l
 like: what per-phase training can buy, and what the logic gets against the shared steps that the
 same count rule finds on both phases' pooled counts (row `per_phase_gain`,
 `doc/per_phase_thresholds.md`).
-The input common-mode range is 0.92 to 1.03 V (`doc/input_common_mode.md`), the DAC's range left
+The input common-mode range is 0.875 to 1.03 V (`doc/input_common_mode.md`), the DAC's range left
 over the outer thresholds and the worst untrimmed offset is the row `dac_range_left`
 (`doc/dac_range.md`), and the model and lane at ss -40 C and ff 125 C are recorded in
 `doc/temperature_ends.md`.
@@ -214,6 +214,7 @@ checks the tools, calls `make test` and prints its own wall and CPU time at the 
 | `make temperature-ends` | Runs the model and lane benches at ss 1.14 V -40 C and ff 1.26 V 125 C, four at once, and writes their rows and figures into `doc/temperature_ends.md` |
 | `make per-phase-draws` | Runs the model bench at tt on ten fixed-seed draws of the kit's mismatch, without the planted slicer shifts, and summarises its per-phase figures (results in `doc/per_phase_thresholds.md`) |
 | `make input-common-mode` | Runs the ctle and input benches at both ends of the input common-mode range at ss_hot and ff_cold and checks the input pair's and tails' saturation margins (results in `doc/input_common_mode.md`) |
+| `make received-edges` | Runs the front-end transient of the model bench, PRBS7 through the channel, at both ends of the input common-mode range at ss_hot and ff_cold, checks the input pair's and tails' saturation margins at every point and draws `doc/received_edges.png` (results in `doc/input_common_mode.md`) |
 | `make crossed` | Runs each block's shortest bench at the crossed corners (results in `doc/crossed_corners.md`) |
 | `python3 benches/lane.py lane --behavioural` | Runs the lane on the behavioural stand-ins of `benches/behavioural/` (a debugging aid, never signed off) |
 

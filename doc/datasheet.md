@@ -17,7 +17,7 @@ logic is placed and routed by the kit's stock OpenROAD flow.
 | Supply vdd | 1.2 V within 5 % |
 | Temperature | -40 to 125 C |
 | Symbol rate | 2 GBd PAM4, Gray-coded (00, 01, 11, 10 for -3, -1, +1, +3), first bit as msb |
-| Input common mode vcm | 1.0 V from the host, DC-coupled; the pads' common mode must lie within 0.92 to 1.03 V (doc/input_common_mode.md) |
+| Input common mode vcm | 1.0 V from the host, DC-coupled; the pads' common mode must lie within 0.875 to 1.03 V (doc/input_common_mode.md) |
 | Bias ibias | 20 uA pushed into the pin |
 | Clocks clk0, clk180 | 1 GHz, CMOS levels, clk180 the inverse of clk0 |
 
