@@ -398,3 +398,10 @@ axis, the NMOS half's single 2 um finger left its upper gate bar at 0.08 um², u
 minimum area, and its outn and outp straps 0.2 um apart, under the 0.21 um metal3 spacing
 (Magic's check in `make layout`). The bar is now widened to 0.6 um on metal1, and the straps
 run 0.15 to 0.75 um either side of the finger's centre, 0.3 um apart.
+
+**Received-edge run stopped before its last stair arrived.** The first received-edge run stopped
+at the front-end run's own end, one symbol after the final +3 stair was sent. The channel
+delays the waveform by about 2 ns, so the +3 stair, which sets the least margin of the device
+driven by inp, was cut off before it settled, and the run reported the other device's least
+(55.8 mV at 1.03 V, ss_hot 125 C) in place of its own. The run now goes on 5 ns past the last
+symbol, and the least is 54.8 mV, at the end of that stair.
