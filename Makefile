@@ -160,8 +160,9 @@ build/lane-step/%/done:
 # temperature of their rows, outside CI. signoff sim fails a missed peaking or return loss row,
 # and the check after it fails an input pair out of saturation on a settled level of the staircase
 # or a tail out of saturation anywhere on it. The pair is judged settled because the staircase's
-# 60 ps steps overshoot its drains far more than anything that comes through the channel.
-VCM_LOW := 0.92
+# 60 ps steps overshoot its drains far more than anything that comes through the channel
+# (make received-edges).
+VCM_LOW := 0.875
 VCM_HIGH := 1.03
 COMMON_MODE_RUNS ?= build/input-common-mode
 
@@ -185,6 +186,18 @@ input-common-mode-check:
 		END { if (count != 24) { print count " judged margins, not 24"; exit 1 } \
 		if (low) { print low " margins below 0 or unreadable"; exit 1 } print "24 judged margins, none below 0" }' \
 		$(COMMON_MODE_RUNS)/ctle-*/spec/ctle/*/post.log
+
+# Input pair and tails on the model bench's front-end run (PRBS7 through the channel, pads and
+# termination into the extracted CTLE and its six slicer loads) at both ends of the input
+# common-mode range, at ss_hot and ff_cold and at -40, 27 and 125 C, outside CI. The script fails
+# a missing or unreadable run and a least margin below 0 anywhere on the waveform.
+RECEIVED_RUNS ?= build/received-edges
+
+.PHONY: received-edges
+received-edges: setup netlists layout
+	rm -rf $(RECEIVED_RUNS)
+	$(PYTHON) benches/received_edges.py --low $(VCM_LOW) --high $(VCM_HIGH) --out $(RECEIVED_RUNS) \
+		--png doc/received_edges.png
 
 # Model bench at tt on ten fixed-seed draws of the kit's mismatch, outside CI. The planted slicer
 # shifts are left out, so each draw's slicers carry the kit's mismatch alone. signoff sim runs the

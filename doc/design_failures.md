@@ -419,3 +419,10 @@ before the clock is fully low steps the count at once. Every word moved by one p
 (`demux_words` 59 of 80 at ss_hot and 125 C). The first stage is now 3/1.2 um and M4 3 um, so
 `out` falls 115 ps after the bench edge at ss_hot, earlier than with the 14/7 um buffer. Its
 rise is slower, and `demux_crossing` at ss_hot and 125 C fell from 229.5 to 213.4 ps.
+
+**Received-edge run stopped before its last stair arrived.** The first received-edge run stopped
+at the front-end run's own end, one symbol after the final +3 stair was sent. The channel
+delays the waveform by about 2 ns, so the +3 stair, which sets the least margin of the device
+driven by inp, was cut off before it settled, and the run reported the other device's least
+(55.8 mV at 1.03 V, ss_hot 125 C) in place of its own. The run now goes on 5 ns past the last
+symbol, and the least is 54.8 mV, at the end of that stair.
