@@ -398,6 +398,7 @@ axis, the NMOS half's single 2 um finger left its upper gate bar at 0.08 um², u
 minimum area, and its outn and outp straps 0.2 um apart, under the 0.21 um metal3 spacing
 (Magic's check in `make layout`). The bar is now widened to 0.6 um on metal1, and the straps
 run 0.15 to 0.75 um either side of the finger's centre, 0.3 um apart.
+
 ## Clock buffer resize
 
 **A narrower NOR pull-up widened the stretch's spread.** The first resize also cut M5 and M6,
@@ -419,6 +420,8 @@ before the clock is fully low steps the count at once. Every word moved by one p
 (`demux_words` 59 of 80 at ss_hot and 125 C). The first stage is now 3/1.2 um and M4 3 um, so
 `out` falls 115 ps after the bench edge at ss_hot, earlier than with the 14/7 um buffer. Its
 rise is slower, and `demux_crossing` at ss_hot and 125 C fell from 229.5 to 213.4 ps.
+
+## Input pair on received edges
 
 **Received-edge run stopped before its last stair arrived.** The first received-edge run stopped
 at the front-end run's own end, one symbol after the final +3 stair was sent. The channel
