@@ -4,233 +4,391 @@ K {}
 V {}
 S {}
 E {}
-T {Figures beside the devices come from operating points of this schematic with a 20 uA reference} -300 -120 0 0 0.3 0.3 {}
-C {ipin.sym} -300 0 0 0 {name=p100 lab=code6}
-C {ipin.sym} -300 30 0 0 {name=p101 lab=code5}
-C {ipin.sym} -300 60 0 0 {name=p102 lab=code4}
-C {ipin.sym} -300 90 0 0 {name=p103 lab=code3}
-C {ipin.sym} -300 120 0 0 {name=p104 lab=code2}
-C {ipin.sym} -300 150 0 0 {name=p105 lab=code1}
-C {ipin.sym} -300 180 0 0 {name=p106 lab=code0}
-C {ipin.sym} -300 210 0 0 {name=p107 lab=ibias}
-C {opin.sym} -300 240 0 0 {name=p108 lab=refp}
-C {opin.sym} -300 270 0 0 {name=p109 lab=refn}
-C {iopin.sym} -300 300 0 0 {name=p110 lab=vdd}
-C {iopin.sym} -300 330 0 0 {name=p111 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=6.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=common}
-T {1.7 kohm shared load drops 70 mV more and sets the output common mode near 1.0 V at no extra current} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=0.5u l=11.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l3 sig_type=std_logic lab=common}
-C {lab_pin.sym} 600 30 0 0 {name=l4 sig_type=std_logic lab=refp}
-T {6.1 kohm with the 0.33 uA unit gives 3.9 mV per code at tt} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=0.5u l=11.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l5 sig_type=std_logic lab=common}
-C {lab_pin.sym} 1200 30 0 0 {name=l6 sig_type=std_logic lab=refn}
-T {same as R2} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C1 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l7 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 1800 30 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {1.27 pF holds the slicer kickback, with a settling time constant of 7.8 ns at tt and 9.5 ns at ss_hot} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C2 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l9 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 2400 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {same as C1} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=M5 l=16u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l11 sig_type=std_logic lab=tail0}
-C {lab_pin.sym} 2980 0 0 1 {name=l12 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 3020 30 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {unit: one 0.6u/16u mirror of about 0.33 uA at tt, wide enough to hold the narrow-width spread near 10 %, long for the small current} 2940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 230 0 0 {name=l43 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 2980 260 0 1 {name=l44 sig_type=std_logic lab=code0}
-C {lab_pin.sym} 3020 290 0 0 {name=l45 sig_type=std_logic lab=tail0}
-C {lab_pin.sym} 3020 260 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {bit high steers its current to refn, so refp - refn rises with the code} 2940 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 260 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 230 0 0 {name=l47 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 3580 260 0 1 {name=l48 sig_type=std_logic lab=code0_n}
-C {lab_pin.sym} 3620 290 0 0 {name=l49 sig_type=std_logic lab=tail0}
-C {lab_pin.sym} 3620 260 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {switch pair sized for a small gate load, m grows with the bit current from bit 4} 3540 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 260 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 230 0 0 {name=l51 sig_type=std_logic lab=code0_n}
-C {lab_pin.sym} 4180 260 0 1 {name=l52 sig_type=std_logic lab=code0}
-C {lab_pin.sym} 4220 290 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 260 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {minimum inverter makes the complement} 4140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l55 sig_type=std_logic lab=code0_n}
-C {lab_pin.sym} -20 520 0 1 {name=l56 sig_type=std_logic lab=code0}
-C {lab_pin.sym} 20 490 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 520 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M17 l=16u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 490 0 0 {name=l59 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 580 520 0 1 {name=l60 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 620 550 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 520 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {m=2 copies of the unit} 540 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 750 0 0 {name=l91 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 580 780 0 1 {name=l92 sig_type=std_logic lab=code1}
-C {lab_pin.sym} 620 810 0 0 {name=l93 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 620 780 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 0 {name=l95 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 1180 780 0 1 {name=l96 sig_type=std_logic lab=code1_n}
-C {lab_pin.sym} 1220 810 0 0 {name=l97 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 1220 780 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=M27 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 750 0 0 {name=l99 sig_type=std_logic lab=code1_n}
-C {lab_pin.sym} 1780 780 0 1 {name=l100 sig_type=std_logic lab=code1}
-C {lab_pin.sym} 1820 810 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 780 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 810 0 0 {name=l103 sig_type=std_logic lab=code1_n}
-C {lab_pin.sym} 2380 780 0 1 {name=l104 sig_type=std_logic lab=code1}
-C {lab_pin.sym} 2420 750 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 780 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 780 0 0 {name=M29 l=16u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 750 0 0 {name=l107 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 2980 780 0 1 {name=l108 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 3020 810 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 780 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {m=4 copies of the unit} 2940 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1040 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1010 0 0 {name=l139 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 2980 1040 0 1 {name=l140 sig_type=std_logic lab=code2}
-C {lab_pin.sym} 3020 1070 0 0 {name=l141 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 3020 1040 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1040 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 1010 0 0 {name=l143 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 3580 1040 0 1 {name=l144 sig_type=std_logic lab=code2_n}
-C {lab_pin.sym} 3620 1070 0 0 {name=l145 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 3620 1040 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1040 0 0 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1010 0 0 {name=l147 sig_type=std_logic lab=code2_n}
-C {lab_pin.sym} 4180 1040 0 1 {name=l148 sig_type=std_logic lab=code2}
-C {lab_pin.sym} 4220 1070 0 0 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 1040 0 0 {name=l150 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l151 sig_type=std_logic lab=code2_n}
-C {lab_pin.sym} -20 1300 0 1 {name=l152 sig_type=std_logic lab=code2}
-C {lab_pin.sym} 20 1270 0 0 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1300 0 0 {name=l154 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=M41 l=16u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 0 {name=l155 sig_type=std_logic lab=tail3}
-C {lab_pin.sym} 580 1300 0 1 {name=l156 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 620 1330 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1300 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {m=8 copies of the unit} 540 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1560 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 0 {name=l187 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 580 1560 0 1 {name=l188 sig_type=std_logic lab=code3}
-C {lab_pin.sym} 620 1590 0 0 {name=l189 sig_type=std_logic lab=tail3}
-C {lab_pin.sym} 620 1560 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 0 {name=l191 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 1180 1560 0 1 {name=l192 sig_type=std_logic lab=code3_n}
-C {lab_pin.sym} 1220 1590 0 0 {name=l193 sig_type=std_logic lab=tail3}
-C {lab_pin.sym} 1220 1560 0 0 {name=l194 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1560 0 0 {name=M51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 0 {name=l195 sig_type=std_logic lab=code3_n}
-C {lab_pin.sym} 1780 1560 0 1 {name=l196 sig_type=std_logic lab=code3}
-C {lab_pin.sym} 1820 1590 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 1560 0 0 {name=l198 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1590 0 0 {name=l199 sig_type=std_logic lab=code3_n}
-C {lab_pin.sym} 2380 1560 0 1 {name=l200 sig_type=std_logic lab=code3}
-C {lab_pin.sym} 2420 1530 0 0 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 1560 0 0 {name=l202 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1560 0 0 {name=M53 l=16u w=0.6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1530 0 0 {name=l203 sig_type=std_logic lab=tail4}
-C {lab_pin.sym} 2980 1560 0 1 {name=l204 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 3020 1590 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 1560 0 0 {name=l206 sig_type=std_logic lab=vss}
-T {m=16 copies of the unit} 2940 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1820 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1790 0 0 {name=l235 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 2980 1820 0 1 {name=l236 sig_type=std_logic lab=code4}
-C {lab_pin.sym} 3020 1850 0 0 {name=l237 sig_type=std_logic lab=tail4}
-C {lab_pin.sym} 3020 1820 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1820 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 1790 0 0 {name=l239 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 3580 1820 0 1 {name=l240 sig_type=std_logic lab=code4_n}
-C {lab_pin.sym} 3620 1850 0 0 {name=l241 sig_type=std_logic lab=tail4}
-C {lab_pin.sym} 3620 1820 0 0 {name=l242 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1820 0 0 {name=M63 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1790 0 0 {name=l243 sig_type=std_logic lab=code4_n}
-C {lab_pin.sym} 4180 1820 0 1 {name=l244 sig_type=std_logic lab=code4}
-C {lab_pin.sym} 4220 1850 0 0 {name=l245 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 1820 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 0 {name=l247 sig_type=std_logic lab=code4_n}
-C {lab_pin.sym} -20 2080 0 1 {name=l248 sig_type=std_logic lab=code4}
-C {lab_pin.sym} 20 2050 0 0 {name=l249 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2080 0 0 {name=l250 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2080 0 0 {name=M65 l=16u w=0.6u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2050 0 0 {name=l251 sig_type=std_logic lab=tail5}
-C {lab_pin.sym} 580 2080 0 1 {name=l252 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 620 2110 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 2080 0 0 {name=l254 sig_type=std_logic lab=vss}
-T {m=32 copies of the unit} 540 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2340 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2310 0 0 {name=l283 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 580 2340 0 1 {name=l284 sig_type=std_logic lab=code5}
-C {lab_pin.sym} 620 2370 0 0 {name=l285 sig_type=std_logic lab=tail5}
-C {lab_pin.sym} 620 2340 0 0 {name=l286 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2310 0 0 {name=l287 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 1180 2340 0 1 {name=l288 sig_type=std_logic lab=code5_n}
-C {lab_pin.sym} 1220 2370 0 0 {name=l289 sig_type=std_logic lab=tail5}
-C {lab_pin.sym} 1220 2340 0 0 {name=l290 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2340 0 0 {name=M75 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2310 0 0 {name=l291 sig_type=std_logic lab=code5_n}
-C {lab_pin.sym} 1780 2340 0 1 {name=l292 sig_type=std_logic lab=code5}
-C {lab_pin.sym} 1820 2370 0 0 {name=l293 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 2340 0 0 {name=l294 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2340 0 0 {name=M76 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 2370 0 0 {name=l295 sig_type=std_logic lab=code5_n}
-C {lab_pin.sym} 2380 2340 0 1 {name=l296 sig_type=std_logic lab=code5}
-C {lab_pin.sym} 2420 2310 0 0 {name=l297 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 2340 0 0 {name=l298 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2340 0 0 {name=M77 l=16u w=0.6u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 2310 0 0 {name=l299 sig_type=std_logic lab=tail6}
-C {lab_pin.sym} 2980 2340 0 1 {name=l300 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 3020 2370 0 0 {name=l301 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 2340 0 0 {name=l302 sig_type=std_logic lab=vss}
-T {m=64 copies of the unit} 2940 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2600 0 0 {name=M85 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 2570 0 0 {name=l331 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 2980 2600 0 1 {name=l332 sig_type=std_logic lab=code6}
-C {lab_pin.sym} 3020 2630 0 0 {name=l333 sig_type=std_logic lab=tail6}
-C {lab_pin.sym} 3020 2600 0 0 {name=l334 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2600 0 0 {name=M86 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 2570 0 0 {name=l335 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 3580 2600 0 1 {name=l336 sig_type=std_logic lab=code6_n}
-C {lab_pin.sym} 3620 2630 0 0 {name=l337 sig_type=std_logic lab=tail6}
-C {lab_pin.sym} 3620 2600 0 0 {name=l338 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2600 0 0 {name=M87 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 2570 0 0 {name=l339 sig_type=std_logic lab=code6_n}
-C {lab_pin.sym} 4180 2600 0 1 {name=l340 sig_type=std_logic lab=code6}
-C {lab_pin.sym} 4220 2630 0 0 {name=l341 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 2600 0 0 {name=l342 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M88 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2890 0 0 {name=l343 sig_type=std_logic lab=code6_n}
-C {lab_pin.sym} -20 2860 0 1 {name=l344 sig_type=std_logic lab=code6}
-C {lab_pin.sym} 20 2830 0 0 {name=l345 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2860 0 0 {name=l346 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2860 0 0 {name=M89 l=16u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2830 0 0 {name=l347 sig_type=std_logic lab=tailfix}
-C {lab_pin.sym} 580 2860 0 1 {name=l348 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 620 2890 0 0 {name=l349 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 2860 0 0 {name=l350 sig_type=std_logic lab=vss}
-T {fixed unit on refp makes code 64 the zero} 540 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3120 0 0 {name=M97 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3090 0 0 {name=l379 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 580 3120 0 1 {name=l380 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 3150 0 0 {name=l381 sig_type=std_logic lab=tailfix}
-C {lab_pin.sym} 620 3120 0 0 {name=l382 sig_type=std_logic lab=vss}
-T {always on, matches the bit switches} 540 3170 0 0 0.2 0.2 {}
+T {Threshold DAC} -1400 -1160 0 0 0.5 0.5 {}
+C {ipin.sym} -1400 -1000 0 0 {name=p100 lab=code6}
+C {ipin.sym} -1400 -970 0 0 {name=p101 lab=code5}
+C {ipin.sym} -1400 -940 0 0 {name=p102 lab=code4}
+C {ipin.sym} -1400 -910 0 0 {name=p103 lab=code3}
+C {ipin.sym} -1400 -880 0 0 {name=p104 lab=code2}
+C {ipin.sym} -1400 -850 0 0 {name=p105 lab=code1}
+C {ipin.sym} -1400 -820 0 0 {name=p106 lab=code0}
+C {ipin.sym} -1400 -790 0 0 {name=p107 lab=ibias}
+C {opin.sym} -1400 -760 0 0 {name=p108 lab=refp}
+C {opin.sym} -1400 -730 0 0 {name=p109 lab=refn}
+C {iopin.sym} -1400 -700 0 0 {name=p110 lab=vdd}
+C {iopin.sym} -1400 -670 0 0 {name=p111 lab=vss}
+C {sg13g2_pr/rppd.sym} -600 -760 0 0 {name=R1 w=1u l=13.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -600 -790 0 0 {name=l1 sig_type=std_logic lab=vdd}
+T {3.5 kohm shared: the 20 uA total drops 70 mV here, which puts the outputs near 1.0 V} -560 -790 0 0 0.2 0.2 {}
+N -600 -730 -600 -690 {lab=common}
+C {lab_pin.sym} -600 -690 0 0 {name=l2 sig_type=std_logic lab=common}
+N -750 -690 -600 -690 {lab=common}
+N -600 -690 -450 -690 {lab=common}
+N -750 -690 -750 -650 {lab=common}
+N -450 -690 -450 -650 {lab=common}
+C {sg13g2_pr/rppd.sym} -750 -620 0 0 {name=R2 w=0.5u l=25.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -450 -620 0 0 {name=R3 w=0.5u l=25.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {13 kohm: 2 x 154 nA x 13 kohm gives 4.0 mV a code at tt} -420 -640 0 0 0.2 0.2 {}
+T {same as R2} -900 -640 0 0 0.2 0.2 {}
+N -750 -590 -750 -400 {lab=refp}
+N -450 -590 -450 -340 {lab=refn}
+C {sg13g2_pr/cap_cmim.sym} -1000 -370 0 0 {name=C1 model=cap_cmim w=23.5u l=23.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 -340 0 0 {name=l3 sig_type=std_logic lab=vss}
+T {0.83 pF with 13 kohm settles full scale in 92 ns at ss_hot and holds the kickback} -1300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -310 0 0 {name=C2 model=cap_cmim w=23.5u l=23.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -280 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {same as C1} -280 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MPfix l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -200 0 0 {name=l5 sig_type=std_logic lab=vss}
+N 20 -230 20 -400 {lab=refp}
+C {lab_pin.sym} -20 -200 0 1 {name=l6 sig_type=std_logic lab=vdd}
+N 20 -170 20 -140 {lab=tailfix}
+N 20 -140 120 -140 {lab=tailfix}
+T {always on, matches the bit switches, so code 64 is the zero} -60 -280 0 0 0.2 0.2 {}
+N 120 -140 120 -90 {lab=tailfix}
+C {lab_pin.sym} 120 -140 0 0 {name=l7 sig_type=std_logic lab=tailfix}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MTfix l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -60 0 0 {name=l8 sig_type=std_logic lab=vss}
+N 80 -60 80 0 {lab=ibias}
+N 120 -30 120 40 {lab=share}
+T {top of one unit, fed at the density of every bit} 140 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -200 0 0 {name=l9 sig_type=std_logic lab=vss}
+N 520 -230 520 -400 {lab=refp}
+C {lab_pin.sym} 480 -200 0 1 {name=l10 sig_type=std_logic lab=code0_n}
+N 520 -170 520 -140 {lab=tail0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -200 0 0 {name=l11 sig_type=std_logic lab=vss}
+N 720 -230 720 -340 {lab=refn}
+C {lab_pin.sym} 680 -200 0 1 {name=l12 sig_type=std_logic lab=code0}
+N 720 -170 720 -140 {lab=tail0}
+N 520 -140 620 -140 {lab=tail0}
+N 620 -140 720 -140 {lab=tail0}
+N 620 -140 620 -90 {lab=tail0}
+C {lab_pin.sym} 620 -140 0 0 {name=l13 sig_type=std_logic lab=tail0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -60 0 0 {name=MT0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -60 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 580 -60 580 0 {lab=ibias}
+N 620 -30 620 40 {lab=share}
+T {switch pair and top at 2^b units, so every tail sits at the same voltage and the split is exact} 640 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -200 0 0 {name=l15 sig_type=std_logic lab=vss}
+N 1020 -230 1020 -400 {lab=refp}
+C {lab_pin.sym} 980 -200 0 1 {name=l16 sig_type=std_logic lab=code1_n}
+N 1020 -170 1020 -140 {lab=tail1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -200 0 0 {name=l17 sig_type=std_logic lab=vss}
+N 1220 -230 1220 -340 {lab=refn}
+C {lab_pin.sym} 1180 -200 0 1 {name=l18 sig_type=std_logic lab=code1}
+N 1220 -170 1220 -140 {lab=tail1}
+N 1020 -140 1120 -140 {lab=tail1}
+N 1120 -140 1220 -140 {lab=tail1}
+N 1120 -140 1120 -90 {lab=tail1}
+C {lab_pin.sym} 1120 -140 0 0 {name=l19 sig_type=std_logic lab=tail1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -60 0 0 {name=MT1 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -60 0 0 {name=l20 sig_type=std_logic lab=vss}
+N 1080 -60 1080 0 {lab=ibias}
+N 1120 -30 1120 40 {lab=share}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -200 0 0 {name=l21 sig_type=std_logic lab=vss}
+N 1520 -230 1520 -400 {lab=refp}
+C {lab_pin.sym} 1480 -200 0 1 {name=l22 sig_type=std_logic lab=code2_n}
+N 1520 -170 1520 -140 {lab=tail2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -200 0 0 {name=l23 sig_type=std_logic lab=vss}
+N 1720 -230 1720 -340 {lab=refn}
+C {lab_pin.sym} 1680 -200 0 1 {name=l24 sig_type=std_logic lab=code2}
+N 1720 -170 1720 -140 {lab=tail2}
+N 1520 -140 1620 -140 {lab=tail2}
+N 1620 -140 1720 -140 {lab=tail2}
+N 1620 -140 1620 -90 {lab=tail2}
+C {lab_pin.sym} 1620 -140 0 0 {name=l25 sig_type=std_logic lab=tail2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 0 {name=MT2 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -60 0 0 {name=l26 sig_type=std_logic lab=vss}
+N 1580 -60 1580 0 {lab=ibias}
+N 1620 -30 1620 40 {lab=share}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -200 0 0 {name=l27 sig_type=std_logic lab=vss}
+N 2020 -230 2020 -400 {lab=refp}
+C {lab_pin.sym} 1980 -200 0 1 {name=l28 sig_type=std_logic lab=code3_n}
+N 2020 -170 2020 -140 {lab=tail3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -200 0 0 {name=l29 sig_type=std_logic lab=vss}
+N 2220 -230 2220 -340 {lab=refn}
+C {lab_pin.sym} 2180 -200 0 1 {name=l30 sig_type=std_logic lab=code3}
+N 2220 -170 2220 -140 {lab=tail3}
+N 2020 -140 2120 -140 {lab=tail3}
+N 2120 -140 2220 -140 {lab=tail3}
+N 2120 -140 2120 -90 {lab=tail3}
+C {lab_pin.sym} 2120 -140 0 0 {name=l31 sig_type=std_logic lab=tail3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -60 0 0 {name=MT3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -60 0 0 {name=l32 sig_type=std_logic lab=vss}
+N 2080 -60 2080 0 {lab=ibias}
+N 2120 -30 2120 40 {lab=share}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=MP4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -200 0 0 {name=l33 sig_type=std_logic lab=vss}
+N 2520 -230 2520 -400 {lab=refp}
+C {lab_pin.sym} 2480 -200 0 1 {name=l34 sig_type=std_logic lab=code4_n}
+N 2520 -170 2520 -140 {lab=tail4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -200 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
+N 2720 -230 2720 -340 {lab=refn}
+C {lab_pin.sym} 2680 -200 0 1 {name=l36 sig_type=std_logic lab=code4}
+N 2720 -170 2720 -140 {lab=tail4}
+N 2520 -140 2620 -140 {lab=tail4}
+N 2620 -140 2720 -140 {lab=tail4}
+N 2620 -140 2620 -90 {lab=tail4}
+C {lab_pin.sym} 2620 -140 0 0 {name=l37 sig_type=std_logic lab=tail4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -60 0 0 {name=MT4 l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -60 0 0 {name=l38 sig_type=std_logic lab=vss}
+N 2580 -60 2580 0 {lab=ibias}
+N 2620 -30 2620 40 {lab=share}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -200 0 0 {name=MP5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -200 0 0 {name=l39 sig_type=std_logic lab=vss}
+N 3020 -230 3020 -400 {lab=refp}
+C {lab_pin.sym} 2980 -200 0 1 {name=l40 sig_type=std_logic lab=code5_n}
+N 3020 -170 3020 -140 {lab=tail5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -200 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -200 0 0 {name=l41 sig_type=std_logic lab=vss}
+N 3220 -230 3220 -340 {lab=refn}
+C {lab_pin.sym} 3180 -200 0 1 {name=l42 sig_type=std_logic lab=code5}
+N 3220 -170 3220 -140 {lab=tail5}
+N 3020 -140 3120 -140 {lab=tail5}
+N 3120 -140 3220 -140 {lab=tail5}
+N 3120 -140 3120 -90 {lab=tail5}
+C {lab_pin.sym} 3120 -140 0 0 {name=l43 sig_type=std_logic lab=tail5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -60 0 0 {name=MT5 l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -60 0 0 {name=l44 sig_type=std_logic lab=vss}
+N 3080 -60 3080 0 {lab=ibias}
+N 3120 -30 3120 40 {lab=share}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -200 0 0 {name=MP6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -200 0 0 {name=l45 sig_type=std_logic lab=vss}
+N 3520 -230 3520 -400 {lab=refp}
+C {lab_pin.sym} 3480 -200 0 1 {name=l46 sig_type=std_logic lab=code6_n}
+N 3520 -170 3520 -140 {lab=tail6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -200 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -200 0 0 {name=l47 sig_type=std_logic lab=vss}
+N 3720 -230 3720 -340 {lab=refn}
+C {lab_pin.sym} 3680 -200 0 1 {name=l48 sig_type=std_logic lab=code6}
+N 3720 -170 3720 -140 {lab=tail6}
+N 3520 -140 3620 -140 {lab=tail6}
+N 3620 -140 3720 -140 {lab=tail6}
+N 3620 -140 3620 -90 {lab=tail6}
+C {lab_pin.sym} 3620 -140 0 0 {name=l49 sig_type=std_logic lab=tail6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -60 0 0 {name=MT6 l=2u w=2u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -60 0 0 {name=l50 sig_type=std_logic lab=vss}
+N 3580 -60 3580 0 {lab=ibias}
+N 3620 -30 3620 40 {lab=share}
+T {bit high steers its units to refn, so refp - refn rises with the code} 600 -460 0 0 0.2 0.2 {}
+N -280 40 -280 110 {lab=share}
+C {lab_pin.sym} -280 40 0 1 {name=l51 sig_type=std_logic lab=share}
+N -380 0 -380 140 {lab=ibias}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 140 0 0 {name=MS1 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 140 0 0 {name=l52 sig_type=std_logic lab=vss}
+N -320 140 -380 140 {lab=ibias}
+N -380 140 -380 220 {lab=ibias}
+N -280 170 -280 190 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=MS2 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 220 0 0 {name=l53 sig_type=std_logic lab=vss}
+N -320 220 -380 220 {lab=ibias}
+N -380 220 -380 300 {lab=ibias}
+N -280 250 -280 270 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=MS3 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 300 0 0 {name=l54 sig_type=std_logic lab=vss}
+N -320 300 -380 300 {lab=ibias}
+N -380 300 -380 380 {lab=ibias}
+N -280 330 -280 350 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 380 0 0 {name=MS4 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 380 0 0 {name=l55 sig_type=std_logic lab=vss}
+N -320 380 -380 380 {lab=ibias}
+N -380 380 -380 460 {lab=ibias}
+N -280 410 -280 430 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 460 0 0 {name=MS5 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 460 0 0 {name=l56 sig_type=std_logic lab=vss}
+N -320 460 -380 460 {lab=ibias}
+N -380 460 -380 540 {lab=ibias}
+N -280 490 -280 510 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 540 0 0 {name=MS6 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 540 0 0 {name=l57 sig_type=std_logic lab=vss}
+N -320 540 -380 540 {lab=ibias}
+N -380 540 -380 620 {lab=ibias}
+N -280 570 -280 590 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=MS7 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 620 0 0 {name=l58 sig_type=std_logic lab=vss}
+N -320 620 -380 620 {lab=ibias}
+N -380 620 -380 700 {lab=ibias}
+N -280 650 -280 670 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 700 0 0 {name=MS8 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 700 0 0 {name=l59 sig_type=std_logic lab=vss}
+N -320 700 -380 700 {lab=ibias}
+N -380 700 -380 780 {lab=ibias}
+N -280 730 -280 750 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 780 0 0 {name=MS9 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 780 0 0 {name=l60 sig_type=std_logic lab=vss}
+N -320 780 -380 780 {lab=ibias}
+N -380 780 -380 860 {lab=ibias}
+N -280 810 -280 830 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 860 0 0 {name=MS10 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 860 0 0 {name=l61 sig_type=std_logic lab=vss}
+N -320 860 -380 860 {lab=ibias}
+N -380 860 -380 940 {lab=ibias}
+N -280 890 -280 910 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 940 0 0 {name=MS11 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 940 0 0 {name=l62 sig_type=std_logic lab=vss}
+N -320 940 -380 940 {lab=ibias}
+N -380 940 -380 1020 {lab=ibias}
+N -280 970 -280 990 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1020 0 0 {name=MS12 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1020 0 0 {name=l63 sig_type=std_logic lab=vss}
+N -320 1020 -380 1020 {lab=ibias}
+N -380 1020 -380 1100 {lab=ibias}
+N -280 1050 -280 1070 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=MS13 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1100 0 0 {name=l64 sig_type=std_logic lab=vss}
+N -320 1100 -380 1100 {lab=ibias}
+N -380 1100 -380 1180 {lab=ibias}
+N -280 1130 -280 1150 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1180 0 0 {name=MS14 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1180 0 0 {name=l65 sig_type=std_logic lab=vss}
+N -320 1180 -380 1180 {lab=ibias}
+N -380 1180 -380 1260 {lab=ibias}
+N -280 1210 -280 1230 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1260 0 0 {name=MS15 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1260 0 0 {name=l66 sig_type=std_logic lab=vss}
+N -320 1260 -380 1260 {lab=ibias}
+N -380 1260 -380 1340 {lab=ibias}
+N -280 1290 -280 1310 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1340 0 0 {name=MS16 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1340 0 0 {name=l67 sig_type=std_logic lab=vss}
+N -320 1340 -380 1340 {lab=ibias}
+N -380 1340 -380 1420 {lab=ibias}
+N -280 1370 -280 1390 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1420 0 0 {name=MS17 l=2u w=2u ng=1 m=129 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1420 0 0 {name=l68 sig_type=std_logic lab=vss}
+N -320 1420 -380 1420 {lab=ibias}
+C {lab_pin.sym} -280 1450 0 0 {name=l69 sig_type=std_logic lab=vss}
+T {17 of 2u/2u in series, m=129, shared by every top: each unit is 18 of them in series, 154 nA at tt, about 1/65 of a 10 uA reference finger} -240 120 0 0 0.2 0.2 {}
+T {2u/2u is the shape whose ratio to the 4u/1u reference finger holds within 1.5 % over process and -40 to 125 C} -240 150 0 0 0.2 0.2 {}
+N -1000 -400 -750 -400 {lab=refp}
+N -750 -400 20 -400 {lab=refp}
+N 20 -400 520 -400 {lab=refp}
+N 520 -400 1020 -400 {lab=refp}
+N 1020 -400 1520 -400 {lab=refp}
+N 1520 -400 2020 -400 {lab=refp}
+N 2020 -400 2520 -400 {lab=refp}
+N 2520 -400 3020 -400 {lab=refp}
+N 3020 -400 3520 -400 {lab=refp}
+N -450 -340 -300 -340 {lab=refn}
+N -300 -340 720 -340 {lab=refn}
+N 720 -340 1220 -340 {lab=refn}
+N 1220 -340 1720 -340 {lab=refn}
+N 1720 -340 2220 -340 {lab=refn}
+N 2220 -340 2720 -340 {lab=refn}
+N 2720 -340 3220 -340 {lab=refn}
+N 3220 -340 3720 -340 {lab=refn}
+N -280 40 120 40 {lab=share}
+N 120 40 620 40 {lab=share}
+N 620 40 1120 40 {lab=share}
+N 1120 40 1620 40 {lab=share}
+N 1620 40 2120 40 {lab=share}
+N 2120 40 2620 40 {lab=share}
+N 2620 40 3120 40 {lab=share}
+N 3120 40 3620 40 {lab=share}
+N -380 0 80 0 {lab=ibias}
+N 80 0 580 0 {lab=ibias}
+N 580 0 1080 0 {lab=ibias}
+N 1080 0 1580 0 {lab=ibias}
+N 1580 0 2080 0 {lab=ibias}
+N 2080 0 2580 0 {lab=ibias}
+N 2580 0 3080 0 {lab=ibias}
+N 3080 0 3580 0 {lab=ibias}
+N -1100 0 -380 0 {lab=ibias}
+C {lab_pin.sym} -1100 0 0 1 {name=l70 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -1000 -400 0 1 {name=l71 sig_type=std_logic lab=refp}
+N -550 -340 -450 -340 {lab=refn}
+C {lab_pin.sym} -550 -340 0 1 {name=l72 sig_type=std_logic lab=refn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MI0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1760 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=MJ0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1640 0 0 {name=l74 sig_type=std_logic lab=vdd}
+N -20 1640 -20 1760 {lab=code0}
+N -60 1700 -20 1700 {lab=code0}
+C {lab_pin.sym} -60 1700 0 1 {name=l75 sig_type=std_logic lab=code0}
+N 20 1670 20 1730 {lab=code0_n}
+N 20 1700 80 1700 {lab=code0_n}
+C {lab_pin.sym} 80 1700 0 0 {name=l76 sig_type=std_logic lab=code0_n}
+C {lab_pin.sym} 20 1610 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1790 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1760 0 0 {name=MI1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1760 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1640 0 0 {name=MJ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1640 0 0 {name=l80 sig_type=std_logic lab=vdd}
+N 380 1640 380 1760 {lab=code1}
+N 340 1700 380 1700 {lab=code1}
+C {lab_pin.sym} 340 1700 0 1 {name=l81 sig_type=std_logic lab=code1}
+N 420 1670 420 1730 {lab=code1_n}
+N 420 1700 480 1700 {lab=code1_n}
+C {lab_pin.sym} 480 1700 0 0 {name=l82 sig_type=std_logic lab=code1_n}
+C {lab_pin.sym} 420 1610 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1790 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1760 0 0 {name=MI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1760 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1640 0 0 {name=MJ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1640 0 0 {name=l86 sig_type=std_logic lab=vdd}
+N 780 1640 780 1760 {lab=code2}
+N 740 1700 780 1700 {lab=code2}
+C {lab_pin.sym} 740 1700 0 1 {name=l87 sig_type=std_logic lab=code2}
+N 820 1670 820 1730 {lab=code2_n}
+N 820 1700 880 1700 {lab=code2_n}
+C {lab_pin.sym} 880 1700 0 0 {name=l88 sig_type=std_logic lab=code2_n}
+C {lab_pin.sym} 820 1610 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1790 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1760 0 0 {name=MI3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1760 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1640 0 0 {name=MJ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1640 0 0 {name=l92 sig_type=std_logic lab=vdd}
+N 1180 1640 1180 1760 {lab=code3}
+N 1140 1700 1180 1700 {lab=code3}
+C {lab_pin.sym} 1140 1700 0 1 {name=l93 sig_type=std_logic lab=code3}
+N 1220 1670 1220 1730 {lab=code3_n}
+N 1220 1700 1280 1700 {lab=code3_n}
+C {lab_pin.sym} 1280 1700 0 0 {name=l94 sig_type=std_logic lab=code3_n}
+C {lab_pin.sym} 1220 1610 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1790 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MI4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1760 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1640 0 0 {name=MJ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1640 0 0 {name=l98 sig_type=std_logic lab=vdd}
+N 1580 1640 1580 1760 {lab=code4}
+N 1540 1700 1580 1700 {lab=code4}
+C {lab_pin.sym} 1540 1700 0 1 {name=l99 sig_type=std_logic lab=code4}
+N 1620 1670 1620 1730 {lab=code4_n}
+N 1620 1700 1680 1700 {lab=code4_n}
+C {lab_pin.sym} 1680 1700 0 0 {name=l100 sig_type=std_logic lab=code4_n}
+C {lab_pin.sym} 1620 1610 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1790 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1760 0 0 {name=MI5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1760 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1640 0 0 {name=MJ5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1640 0 0 {name=l104 sig_type=std_logic lab=vdd}
+N 1980 1640 1980 1760 {lab=code5}
+N 1940 1700 1980 1700 {lab=code5}
+C {lab_pin.sym} 1940 1700 0 1 {name=l105 sig_type=std_logic lab=code5}
+N 2020 1670 2020 1730 {lab=code5_n}
+N 2020 1700 2080 1700 {lab=code5_n}
+C {lab_pin.sym} 2080 1700 0 0 {name=l106 sig_type=std_logic lab=code5_n}
+C {lab_pin.sym} 2020 1610 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1790 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1760 0 0 {name=MI6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1760 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1640 0 0 {name=MJ6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1640 0 0 {name=l110 sig_type=std_logic lab=vdd}
+N 2380 1640 2380 1760 {lab=code6}
+N 2340 1700 2380 1700 {lab=code6}
+C {lab_pin.sym} 2340 1700 0 1 {name=l111 sig_type=std_logic lab=code6}
+N 2420 1670 2420 1730 {lab=code6_n}
+N 2420 1700 2480 1700 {lab=code6_n}
+C {lab_pin.sym} 2480 1700 0 0 {name=l112 sig_type=std_logic lab=code6_n}
+C {lab_pin.sym} 2420 1610 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 1790 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {minimum inverters make the complements, the code moves only in training} 0 1560 0 0 0.2 0.2 {}
