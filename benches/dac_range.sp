@@ -4,14 +4,22 @@ Ovaleye DAC reach at its end codes
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* DAC bias as rx_lane makes it: 20 uA into the CTLE's reference finger, the CTLE's inputs at the
+* DAC bias as rx_lane makes it: 20 uA into the CTLE's reference, the CTLE's inputs at the
 * termination's common mode and cal released
 vsupply_ctle vdd_ctle 0 {vdd}
 ireference vdd_ctle ibias 20u
 vcommon vcm 0 1.0
 vcal cal 0 0
 vcalb calb 0 {vdd}
-xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
+xctle vcm vcm bias_p bias_n ibias cal calb vdd_ctle vss ctle
+* The lane's reference is two 4u/1u fingers at 10 uA each, and xschem/ctle.sch still draws one,
+* so this finger stands in for the second. Remove it once the CTLE draws both.
+xreference_finger ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+
+* A second CTLE on its own 20 uA sets the slicers' input common mode, because the stand-in finger
+* halves the first one's tail current
+ireference_common vdd_ctle ibias_common 20u
+xctle_common vcm vcm eq_p eq_n ibias_common cal calb vdd_ctle vss ctle
 
 * Bench clock from 50 ohm, as phase 0 of the offset bench
 vclk0 clk0_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)

@@ -8,7 +8,7 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* bias as rx_lane makes it: 20 uA into the CTLE's reference finger, the CTLE's inputs at the
+* bias as rx_lane makes it: 20 uA into the CTLE's reference, the CTLE's inputs at the
 * termination's common mode and cal released
 vsupply_ctle vdd_ctle 0 {vdd}
 ireference vdd_ctle ibias 20u
@@ -16,6 +16,9 @@ vcommon vcm 0 1.0
 vcal cal 0 0
 vcalb calb 0 {vdd}
 xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
+* The lane's reference is two 4u/1u fingers at 10 uA each, and xschem/ctle.sch still draws one,
+* so this finger stands in for the second. Remove it once the CTLE draws both.
+xreference_finger ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * code bits from 50 ohm with 50 ps edges: 127, then 0 at 2 ns, 127 at 2 ns + hold, 64 at 2 ns + 2 hold
 vcode6 code6_source 0 pwl(0 {vdd} 1.975n {vdd} 2.025n 0 {hold + 1.975n} 0 {hold + 2.025n} {vdd})

@@ -4,7 +4,7 @@ Ovaleye slicer offset before and after trim
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* DAC bias as rx_lane makes it: 20 uA into the CTLE's reference finger, the CTLE's inputs at the
+* DAC bias as rx_lane makes it: 20 uA into the CTLE's reference, the CTLE's inputs at the
 * termination's common mode and cal released
 vsupply_ctle vdd_ctle 0 {vdd}
 ireference vdd_ctle ibias 20u
@@ -12,6 +12,9 @@ vcommon vcm 0 1.0
 vcal cal 0 0
 vcalb calb 0 {vdd}
 xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
+* The lane's reference is two 4u/1u fingers at 10 uA each, and xschem/ctle.sch still draws one,
+* so this finger stands in for the second. Remove it once the CTLE draws both.
+xreference_finger ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * Bench clocks from 50 ohm, phase 1 lagging by half a period and 25 ps
 vclk0 clk0_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)

@@ -178,8 +178,42 @@ def test_post_fails_without_its_inputs(tmp_path, log_text, corner, temp):
 
 # Bias of every DAC deck
 
+STAND_IN_FINGER = "xreference_finger ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1"
+REFERENCE_FINGERS = 2
+
+
+def reference_fingers(netlist):
+    """Fingers of the CTLE's bias reference, the device of 4u/1u fingers with its gate and drain on ibias."""
+    found = re.findall(r"(?im)^x\S+ ibias ibias vss vss sg13_lv_nmos w=([\d.]+)u l=1u ng=(\d+) m=(\d+)\s*$", netlist)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} reference devices on ibias, not one")
+    width, fingers, copies = float(found[0][0]), int(found[0][1]), int(found[0][2])
+    if width != 4 * fingers:
+        raise ValueError(f"reference fingers of {width / fingers:g} um, not 4 um")
+    return fingers * copies
+
+
+@pytest.mark.parametrize("line, fingers", [
+    ("XM1 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1", 1),
+    ("XM1 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2", 2),
+    ("XM1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 m=1", 2),
+    ("XM1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 m=3", 6)])
+def test_reference_fingers_known(line, fingers):
+    netlist = f"XM2 tail ibias vss vss sg13_lv_nmos w=124u l=1u ng=31 m=2\n{line}\n"
+    assert reference_fingers(netlist) == fingers
+
+
+@pytest.mark.parametrize("netlist", [
+    "", "XM1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1\n",
+    "XM1 ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1\n",
+    "XM1 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1\nXM9 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1\n"])
+def test_reference_fingers_refuses_missing_or_doubled(netlist):
+    with pytest.raises(ValueError):
+        reference_fingers(netlist)
+
+
 def test_every_dac_deck_biased_as_the_lane():
-    # 20 uA into the CTLE's ibias pin, with no diode of the bench's own
+    # 20 uA into the CTLE's ibias pin, and no diode of the bench's own but the reference's stand-in finger
     decks = [path for path in sorted((ROOT / "benches").rglob("*.sp")) if "behavioural" not in path.parts
              and re.search(r"(?m)^x\S+ .* thr_dac\s*$", path.read_text())]
     assert len(decks) >= 5, decks
@@ -188,6 +222,21 @@ def test_every_dac_deck_biased_as_the_lane():
         progress(f"{path.relative_to(ROOT)}")
         assert re.search(r"(?m)^ireference \S+ ibias 20u$", text), path
         assert re.search(r"(?m)^xctle( \S+){4} ibias( \S+){4} ctle$", text), path
-        assert not re.search(r"(?m)^x\S+ ibias ibias ", text), path
+        diodes = re.findall(r"(?m)^x\S+ ibias ibias .*$", text)
+        assert diodes in ([], [STAND_IN_FINGER]), path
     lane = (ROOT / "spice" / "rx_lane.spice").read_text()
     assert re.search(r"(?m)^xctle( \S+){4} ibias ", lane)
+
+
+def test_dac_decks_reference_has_two_fingers():
+    # The CTLE's own fingers and the stand-in make the lane's two. Once the CTLE draws both, the
+    # stand-in must go, or the DACs would run on three.
+    netlist = ROOT / "build" / "xschem" / "ctle.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make netlists"
+    own = reference_fingers(netlist.read_text())
+    progress(f"the CTLE draws {own} reference finger(s)")
+    for name in ["blocks/dac_transfer.sp", "dac_settling.sp", "dac_range.sp", "offset.sp"]:
+        text = (ROOT / "benches" / name).read_text()
+        stand_in = text.split("\n").count(STAND_IN_FINGER)
+        progress(f"benches/{name}: {stand_in} stand-in finger(s)")
+        assert own + stand_in == REFERENCE_FINGERS, name

@@ -6,13 +6,16 @@ vddslicer vddslicer 0 {vdd}
 vddctle vdd_ctle 0 {vdd}
 vss vss 0 0
 
-* bias as rx_lane makes it: 20 uA into the CTLE's reference finger, inputs at the termination's
+* bias as rx_lane makes it: 20 uA into the CTLE's reference, inputs at the termination's
 * common mode and cal released
 ireference vdd_ctle ibias 20u
 vcommon vcm 0 1.0
 vcal cal 0 0
 vcalb calb 0 {vdd}
 xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
+* The lane's reference is two 4u/1u fingers at 10 uA each, and xschem/ctle.sch still draws one,
+* so this finger stands in for the second. Remove it once the CTLE draws both.
+xreference_finger ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * code bits at CMOS levels from one swept code value
 vcode code 0 dc 0 pwl(0 64 2n 64 2.05n 127 102n 127 102.05n 64)
@@ -35,7 +38,9 @@ xslicer inp inn refp refn clk q qb vddslicer vss slicer
 .control
 set num_threads=1
 
-* sweep every code
+* Sweep every code, with 200 iterations allowed a code. With the default 50, one code of the
+* sweep at ff_cold ended unconverged at 0 mV and ngspice said nothing.
+option itl2=200
 dc vcode 0 127 1
 let threshold = v(refp) - v(refn)
 wrdata dac_transfer.txt threshold

@@ -7,6 +7,12 @@
 .param vdd=1.2
 .param step=4m zero=0.3m common=1.0 tau_up=8n tau_down=5n kick=1 stuck=0
 
+
+* Transistor as an open circuit, for the deck's stand-in reference finger
+.subckt sg13_lv_nmos d g s b params: w=1u l=1u ng=1
+roff d s 1e12
+.ends sg13_lv_nmos
+
 * CTLE as its bias reference alone, a resistor from ibias
 .subckt ctle inp inn outp outn ibias cal calb vdd vss
 rbias ibias vss 20k

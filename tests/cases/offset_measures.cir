@@ -89,6 +89,12 @@ rclk250 clk250 vss 1meg
 rload load vss 1meg
 .ends clkdiv4
 
+
+* Transistor as an open circuit, for the deck's stand-in reference finger
+.subckt sg13_lv_nmos d g s b params: w=1u l=1u ng=1
+roff d s 1e12
+.ends sg13_lv_nmos
+
 * CTLE as a buffer of known gain, bias current into a resistor
 .subckt ctle inp inn outp outn ibias cal calb vdd vss
 rbias ibias vss 20k
