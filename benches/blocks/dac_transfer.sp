@@ -38,19 +38,36 @@ xslicer inp inn refp refn clk q qb vddslicer vss slicer
 .control
 set num_threads=1
 
-* Sweep every code, with 200 iterations allowed a code. With the default 50, one code of the
-* sweep at ff_cold ended unconverged at 0 mV and ngspice said nothing.
-option itl2=200
-dc vcode 0 127 1
-let threshold = v(refp) - v(refn)
+* Read every code from its own operating point. A DC sweep over the codes left one code
+* unconverged, 40 to 65 mV off its neighbours and with no message, at two crossings where two
+* bits turn at once, with 50 and with 200 iterations allowed.
+let codes = vector(128)
+let threshold = vector(128)
+let common_mode = 0
+let dac_power_uw = 0
+let index = 0
+while index lt 128
+  alter vcode dc = $&index
+  op
+  let value = v(refp) - v(refn)
+  let common_value = (v(refp) + v(refn)) / 2
+  let power_value = 1e6 * v(vdd) * -i(vdd)
+  set source = $curplot
+  setplot const
+  let threshold[index] = {$source}.value
+  if index eq 64
+    let common_mode = {$source}.common_value
+    let dac_power_uw = {$source}.power_value
+  end
+  destroy all
+  let index = index + 1
+end
+setscale codes
 wrdata dac_transfer.txt threshold
 
 * summarize
 let lsb_mv = 1000 * (threshold[127] - threshold[0]) / 127
 let zero_mv = 1000 * threshold[64]
-let common_mode = (v(refp)[64] + v(refn)[64]) / 2
-let supply_current = -i(vdd)[64]
-let dac_power_uw = 1e6 * v(vdd)[64] * -i(vdd)[64]
 echo "dac_lsb_mv = $&lsb_mv"
 echo "dac_zero_mv = $&zero_mv"
 echo "dac_common_mode_v = $&common_mode"
