@@ -156,6 +156,13 @@ BENCHES = [
     Bench("dac_transfer", "thr_dac, ctle bias", "benches/blocks/dac_transfer.sp",
           (Check("dac_step_mv", *DAC_STEP_MV), Check("dac_step_min_mv", above=0)),
           ("dac_step_mv", "dac_step_min_mv", "dac_step_max_mv", "dac_low_mv", "dac_high_mv"), block_deck=True),
+    # The reach at the 125 C crossings, where the DAC reaches least. The range left needs the lane's
+    # outer thresholds and the offset bench's untrimmed offsets, which run at the locked corners only,
+    # so the deck runs behind the generated header without its post script.
+    Bench("dac_range", "slicer, thr_dac, clkbuf, therm2gray, ctle bias", "benches/dac_range.sp",
+          (Check("reach_low_mv", above=0), Check("reach_high_mv", above=0)),
+          ("reach_low_mv", "reach_high_mv", "gain_low", "gain_high", "dac_low_mv", "dac_high_mv", "ctle_common_v"),
+          block_deck=True, points=("fast_hot_low", "ss_rc_bcs_hot")),
     Bench("clock_delay", "slicer, clkbuf", "benches/blocks/clock_delay.sp",
           (Check("clk_to_q_ps"), Check("clock_delay_ps")),
           ("clock_delay_ps", "clock_delay_resolution_ps", "clk_to_q_ps", "clock_buffer_delay_ps"), block_deck=True),

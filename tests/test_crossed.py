@@ -189,3 +189,22 @@ def test_worst_sample_is_the_largest(first, second):
 def test_worst_sample_with_a_missing_figure_fails_its_check():
     figures = crossed.worst([{"trimmed_mv": 4.0}, {"untrimmed_mv": 12.0}])
     assert not crossed.Check("trimmed_mv", most=10).met(figures)
+
+
+# DAC reach at the hot crossings
+
+def test_dac_range_runs_at_the_hot_crossings_behind_the_generated_header():
+    cases = [crossed.Case(BENCH["dac_range"], point) for point in crossed.POINTS
+             if point.name in BENCH["dac_range"].points]
+    print(f"test_crossed: dac_range at {[case.point.name for case in cases]}", flush=True)
+    assert [case.point.temp for case in cases] == [125, 125]
+    assert not any(case.through_signoff for case in cases)
+    assert all(case.command().startswith("python3 benches/crossed.py --case dac_range@") for case in cases)
+
+
+@pytest.mark.parametrize("low, high, met", [(259.7, 255.8, True), (255.8, 259.7, True), (0.0, 255.8, False),
+                                            (259.7, -1.0, False), (math.nan, 255.8, False)])
+def test_dac_reach_checks(low, high, met):
+    figures = {"reach_low_mv": low, "reach_high_mv": high}
+    assert all(check.met(figures) for check in BENCH["dac_range"].checks) == met
+    assert not all(check.met({"reach_low_mv": low}) for check in BENCH["dac_range"].checks)
