@@ -390,3 +390,28 @@ every transient after the first. That is the likely cause of the heap-check abor
 with the new order of runs one stand-in case crashed in most runs. The stand-in now delays its
 clock with ten LC sections, whose edges cross mid-swing about 5 ps late, and valgrind finds no
 invalid read.
+
+## Threshold DAC at half current
+
+**Step per code left its range at the hot crossings.** The units (0.6u/16u) carried 20 % less
+against the 4u/1u reference finger at 125 C than at -40 C, and the rppd loads move 10 % each way
+with their corner, so the step fell to 3.06 mV at ff, 1.14 V and 125 C with bcs passives. No
+single long device tracks the short reference, because the reference's own finger and every
+long or narrow device differ in threshold by an amount that moves with temperature. The unit is
+now 18 devices of 2u/2u in series, whose ratio to the reference finger holds within 1.5 % over
+process, supply and -40 to 125 C, so only the rppd corner moves the step (3.61 to 4.48 mV).
+
+**Bit weights fell short at the carries.** With the units' lower 17 devices shared by every bit,
+each bit's top device splits the shared current by its width only while every top sees the same
+drain voltage. The switch pairs were all 0.3u/0.13u up to bit 4, so a bit's switch ran at a
+current density that grew with its weight, its tail sat up to 100 mV lower, and bit 4 carried
+4.5 % less a unit than bit 0: the step at the carries fell to 1.17 mV at tt. Each switch pair
+now has m equal to its bit weight, so every tail sits at the same voltage, and the steps at tt
+lie between 3.97 and 4.04 mV.
+
+**Transfer sweep returned an unconverged code.** At ff_cold one code of the 128-point DC sweep
+of `benches/blocks/dac_transfer.sp` read 0 mV, 65 mV off its neighbours, with no message from
+ngspice, where two bits turn at once. Allowing 200 iterations a code moved the fault to ss with
+bcs passives at 125 C (40 mV off). The deck now reads every code from its own operating point,
+which fails aloud when it does not converge, and costs less than the sweep (16 against 26 CPU
+s at that crossing).
