@@ -29,12 +29,12 @@ N -450 -690 -450 -650 {lab=common}
 C {sg13g2_pr/rppd.sym} -750 -620 0 0 {name=R2 w=0.5u l=25.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -450 -620 0 0 {name=R3 w=0.5u l=25.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {13 kohm: 2 x 154 nA x 13 kohm gives 4.0 mV a code at tt} -420 -640 0 0 0.2 0.2 {}
-T {same as R2} -900 -640 0 0 0.2 0.2 {}
+T {same as R3} -900 -640 0 0 0.2 0.2 {}
 N -750 -590 -750 -400 {lab=refp}
 N -450 -590 -450 -340 {lab=refn}
 C {sg13g2_pr/cap_cmim.sym} -1000 -370 0 0 {name=C1 model=cap_cmim w=23.5u l=23.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -1000 -340 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {0.83 pF with 13 kohm settles full scale in 92 ns at ss_hot and holds the kickback} -1300 -300 0 0 0.2 0.2 {}
+T {0.83 pF with 13 kohm settles full scale in 91 ns at ss_hot and holds the kickback} -1300 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -310 0 0 {name=C2 model=cap_cmim w=23.5u l=23.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -280 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {same as C1} -280 -260 0 0 0.2 0.2 {}
@@ -268,7 +268,7 @@ C {lab_pin.sym} -280 1420 0 0 {name=l68 sig_type=std_logic lab=vss}
 N -320 1420 -380 1420 {lab=ibias}
 C {lab_pin.sym} -280 1450 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {17 of 2u/2u in series, m=129, shared by every top: each unit is 18 of them in series, 154 nA at tt, about 1/65 of a 10 uA reference finger} -240 120 0 0 0.2 0.2 {}
-T {2u/2u is the shape whose ratio to the 4u/1u reference finger holds within 1.5 % over process and -40 to 125 C} -240 150 0 0 0.2 0.2 {}
+T {2u/2u is the shape whose ratio to the 4u/1u reference finger holds within 2 % over process, supply and -40 to 125 C} -240 150 0 0 0.2 0.2 {}
 N -1000 -400 -750 -400 {lab=refp}
 N -750 -400 20 -400 {lab=refp}
 N 20 -400 520 -400 {lab=refp}
