@@ -1,39 +1,82 @@
 # DAC range
 
-Every thr_dac in rx_lane mirrors the CTLE's bias reference, one 4 um finger of 1 um fed 20 uA at
-ibias. The DAC decks place the CTLE itself on that pin with 20 uA into it, its inputs at the
-termination's 1.0 V and cal released, so the DAC sees the lane's gate voltage and the CTLE tails'
-gate capacitance on ibias. These decks are `benches/blocks/dac_transfer.sp` (also run by the
-model bench and by `benches/crossed.py`), `benches/dac_settling.sp`, `benches/offset.sp`,
-`benches/dac_range.sp` and `benches/blocks/slicer_offsets.sp`, and
-`tests/test_dac_range.py` fails on any deck that places thr_dac without that bias.
+The threshold DAC (`xschem/thr_dac.sch`) steers 127 binary-weighted units and one fixed unit
+between two rppd loads of 13.0 kohm on a 3.5 kohm shared load, with 0.83 pF of cap_cmim on each
+output. A high bit sends its units to refn, so refp - refn rises with the code, and the fixed
+unit on refp makes code 64 the zero. Each unit is 18 devices of 2u/2u in series with its gate on
+ibias, about 153 nA at tt. The lower 17 devices are shared by every unit (m=129), and each bit
+has its own top device and switch pair at m equal to its weight, so every tail sits at the same
+voltage and the shared current splits exactly by width. The outputs sit near 1.0 V at tt.
 
-Before this, the transfer, settling and offset decks biased the DAC from a two-finger diode
-(8 um of 1 um), fed from 1.4 V through 50 kohm in the transfer deck. The narrow 0.6u/16u unit
-carries relatively more current at the lower gate voltage of the wider diode, so the step per
-code read high. The model's threshold per code did not move, because the slicer gain is taken
-from in-place flips that already used the lane's bias and so had absorbed the error.
+| Device | Size | Reason |
+|---|---|---|
+| shared stack MS1 to MS17 | 2u/2u, m=129, 17 in series | with each top, 18 in series: 1/65 of a reference finger |
+| tops MTfix, MT0 to MT6 | 2u/2u, m=1 and 2^b | split the shared current by width |
+| switch pairs MP, MN | 0.3u/0.13u, m=1 and 2^b | one current density, so one tail voltage |
+| R2, R3 | rppd 0.5u x 25.2u | 2 x 153 nA x 13.0 kohm = 4.0 mV a code at tt |
+| R1 | rppd 1u x 13.4u | drops 70 mV more and puts the outputs near 1.0 V |
+| C1, C2 | cap_cmim 23.5u x 23.5u | 91 ns to settle full scale at ss_hot |
 
-## Step and range
+## Bias
 
-Figures are from `dac_transfer.sp` run on signoff's corner header and cells (scratch runs of
-commit ef5f14e for before and e8d46da for after), and they equal the model bench's block run.
-The range is the DAC voltage at codes 0 and 127 less that at code 64.
+Every thr_dac mirrors the CTLE's bias reference, two 4 um fingers of 1 um carrying the 20 uA fed
+at ibias, 10 uA a finger. `xschem/ctle.sch` still draws one finger, so the DAC decks place the
+CTLE on ibias with 20 uA into it, as rx_lane does, and one more 4u/1u finger beside it
+(`xreference_finger`). These decks are `benches/blocks/dac_transfer.sp` (also run by the model
+bench and by `benches/crossed.py`), `benches/dac_settling.sp`, `benches/dac_range.sp` and
+`benches/offset.sp`. `tests/test_dac_range.py` fails when the CTLE's own fingers and the stand-in
+do not make two, so the stand-in must be removed in the same change that draws the second finger.
+In `benches/dac_range.sp` the stand-in halves the biasing CTLE's tail current, so a second CTLE on
+its own 20 uA sets the slicers' input common mode.
 
-| Corner | Step before | Step after | Change | Range before | Range after |
-|---|---|---|---|---|---|
-| tt | 3.951 mV | 3.681 mV | -6.8 % | -252.6 to +249.2 mV | -235.3 to +232.1 mV |
-| ss_hot | 3.989 mV | 3.820 mV | -4.2 % | -255.0 to +251.6 mV | -244.2 to +240.9 mV |
-| ff_cold | 3.908 mV | 3.560 mV | -8.9 % | -249.9 to +246.5 mV | -227.6 to +224.5 mV |
+`benches/blocks/slicer_offsets.sp` and the lane take the CTLE as drawn, because the CTLE is in
+their signal path. On one finger the ibias gate sits higher, and the DAC runs at about twice its
+step and current (7.79 mV a code, 46.4 uW and 0.81 V of output common mode at tt), so the lane,
+the model and the trained codes are only meaningful again once the CTLE draws both fingers.
 
-The zero at code 64 moves from -0.29 to -0.27 mV at tt, the time constant stays at 7.8 ns (9.5 ns
-at ss_hot, 6.3 ns at ff_cold) and the DAC's own supply power falls from 50.4 to 46.9 uW at tt.
-In the model bench (`signoff sim signoff/ovaleye.toml model`, CI run of becbac1 before, commit
-e8d46da after) the mean in-place slicer gain rises from 1.109 to 1.195 at tt, 1.214 to 1.265 at
-ss_hot and 1.036 to 1.134 at ff_cold, while the threshold step per code moves only from 4.383 to
-4.400 mV, 4.842 to 4.832 mV and 4.050 to 4.036 mV. The eye heights are unchanged, the margins at
-the trained codes and the exchanged-codes eye move by less than 0.2 mV, and three trained codes
-move by one step (p1_hi at tt, p0_hi and p1_hi at ff_cold).
+## Step over temperature
+
+The step per code is twice the unit current times the load. The unit current follows the
+reference through the ratio between the two geometries, and rppd moves the load by 10 % each
+way with its corner. A unit of one long, narrow device (the former 0.6u/16u) differs from the
+short reference finger in threshold, and the difference moves with temperature, so the ratio
+fell 20 % from -40 to 125 C and the step left 3.6 to 4.5 mV at two 125 C crossings. Devices of
+2u/2u in series hold their ratio to the 4u/1u finger within 2 % over process, supply and
+temperature: the DAC's current at code 64 lies between 19.70 uA (ss_hot) and 20.10 uA (ss at
+-40 C). In operating points of single stacked units at the nine points (scratch runs, not kept),
+the neighbouring shapes 2u/1.8u, 2u/2.2u, 1.8u/2u and 2.2u/2u spread 1 to 3 % more, and a stack
+of the reference's own 4u/1u finger drifted 15 %, because its lower devices run without the
+drain bias of the saturated reference. With the unit current fixed, the step follows rppd alone,
+0.904 to 1.122 times its tt value, which leaves 0.3 % of the 3.6 to 4.5 mV window at the bottom
+and 0.4 % at the top. A change of the unit's shape, of the reference or of the loads' width can use that up.
+
+Figures are from `benches/blocks/dac_transfer.sp`, schematics. The locked corners were run
+behind the header and cells that `benches/crossed.py` writes for them (scratch runs at commit
+e63054e), the crossings with `python3 benches/crossed.py --case dac_transfer@POINT` at the same
+commit. Before is the 0.6u/16u unit on the one-finger reference, at the locked corners from the
+CI run of commit 0c7d74f and at the crossings from commit e8d46da. The range is the DAC voltage
+at codes 0 and 127 less that at code 64.
+
+| Point | Step before | Step after | Smallest and largest step | Range after |
+|---|---|---|---|---|
+| tt | 3.681 mV | 3.993 mV | 3.971, 4.036 mV | -255.6 to +251.5 mV |
+| ss_hot | 3.820 mV | 4.460 mV | 4.427, 4.527 mV | -285.5 to +280.9 mV |
+| ff_cold | 3.560 mV | 3.611 mV | 3.596, 3.639 mV | -231.1 to +227.4 mV |
+| ss_hot at -40 C | 4.450 mV | 4.423 mV | 4.399, 4.469 mV | -283.1 to +278.6 mV |
+| ff_cold at 125 C, 1.14 V | 3.056 mV | 3.666 mV | 3.644, 3.715 mV | -234.7 to +230.9 mV |
+| ss, res and cap bcs, -40 C | 3.661 mV | 3.627 mV | 3.613, 3.657 mV | -232.2 to +228.5 mV |
+| ss, res and cap bcs, 125 C | 3.140 mV | 3.657 mV | 3.636, 3.699 mV | -234.1 to +230.4 mV |
+| ff, res and cap wcs, -40 C | 4.327 mV | 4.402 mV | 4.380, 4.447 mV | -281.7 to +277.3 mV |
+| ff, res and cap wcs, 125 C | 3.754 mV | 4.481 mV | 4.449, 4.567 mV | -286.8 to +282.3 mV |
+
+The mean step lies within 3.6 to 4.5 mV at every point, and every single step is positive. The DAC's
+own supply power at tt falls from 46.9 to 23.7 uW (0.142 mW for six), the output common mode is
+1.003 V and the zero at code 64 is below 1 uV. The time constant of a step from 64 to 127 is
+12.7 ns at tt, 15.3 ns at ss_hot and 10.6 ns at ff_cold.
+
+The units' gate area grows from 1,240 to 9,290 um2 a DAC, and the two capacitors shrink from
+1,680 to 1,100 um2. The DAC's netlist holds 25 mirror devices (8 before), against 144 with a stack
+of its own under every bit.
 
 ## Range left
 
@@ -53,10 +96,8 @@ and the row takes the smaller side. All three terms are input voltages at the sl
 The reach deck places three DAC and slicer pairs of phase 0 at codes 0, 64 and 127 on the lane's
 bias and bisects both thresholds of each slicer, after a low and after a high decision, in 9
 steps to within 0.2 mV. The inputs come from 160 ohm per side about the CTLE's own output
-common mode, read from the biasing CTLE. This matters, because the slicer's gain from its
-reference pair follows its input common mode. At vdd - 0.2 V, where the offset bench holds its
-inputs, the gain at ss_hot is 1.07, and at the CTLE's 0.914 V it is 1.23, close to the in-place
-gains of the outer slicers (1.23 to 1.26).
+common mode, read from a CTLE on its own 20 uA. This matters, because the slicer's gain from its
+reference pair follows its input common mode.
 
 The other two terms come from the two longest benches of the sign-off, so they are carried in
 `benches/dac_range.toml` with the run that made them instead of being run again. The post script
@@ -75,65 +116,63 @@ the figure holds for any slicer with an offset of that size.
 
 | Corner | CTLE output common mode | Reach below, above | Slicer gain | Outer thresholds | Worst untrimmed offset | Range left below, above |
 |---|---|---|---|---|---|---|
-| tt | 0.992 V | 271.7, 268.0 mV | 1.155 | -173.4, +173.6 mV | 40.0 mV | 58.3, 54.5 mV |
-| ss_hot | 0.914 V | 300.2, 296.4 mV | 1.229 | -184.7, +178.6 mV | 41.0 mV | 74.5, 76.8 mV |
-| ff_cold | 1.067 V | 252.6, 249.2 mV | 1.110 | -159.9, +160.3 mV | 41.5 mV | 51.2, 47.3 mV |
+| tt | 0.992 V | 273.0, 268.8 mV | 1.069 | -173.4, +173.6 mV | 40.0 mV | 59.6, 55.3 mV |
+| ss_hot | 0.914 V | 295.9, 290.9 mV | 1.037 | -184.7, +178.6 mV | 41.0 mV | 70.1, 71.4 mV |
+| ff_cold | 1.067 V | 253.5, 249.6 mV | 1.098 | -159.9, +160.3 mV | 41.5 mV | 52.1, 47.7 mV |
 
-The outer thresholds and offsets are from the CI run of commit ce2da14 (`signoff run
-signoff/ovaleye.toml`), and the range left is the reach of that run's dac_range bench less the
-renewed figures, with the ff_cold row confirmed by `signoff sim signoff/ovaleye.toml dac_range
---corner ff_cold` on the renewed table (47.34 mV). All figures are from schematics of the leaf
-cells with the extracted CTLE. The range left is tightest at ff_cold, 47.3 mV above code 64.
+The reach is from `signoff sim signoff/ovaleye.toml dac_range --corner CORNER` at commit e63054e,
+schematics of the leaf cells with the extracted CTLE. The outer thresholds and offsets are
+carried from the CI run of commit ce2da14 (`signoff run signoff/ovaleye.toml`), made with the
+former DAC. A threshold is a voltage at the slicer pins that the eye sets, so it carries over to
+the new DAC, while the trained codes do not. The untrimmed offsets are the slicers' own and
+carry as well, but the offset bench now draws its mismatch in another order. The range left is
+tightest at ff_cold, 47.7 mV above code 64 (47.3 mV before).
 
-The table held figures of commit e8d46da before, with the outer thresholds from the model's
-estimate when every slicer had the mean gain of the six. Against the CI run of ce2da14 those
-figures were up to 4.7 mV inside the lane's in-place thresholds (tt hi 168.8 against 173.6 mV)
-and the untrimmed offsets 0.5 to 6.0 mV above the run's own draws, so the row read 56.2, 75.6
-and 43.6 mV where the run's own figures give 54.5, 74.5 and 47.3 mV. The reach as the slicer
-sees it is about 250 to 300 mV, although the DAC's own range is only 225 to 245 mV, because
-every slicer gain is above 1.1. The bench costs 75 CPU seconds for the three corners.
+The slicer gain read here fell from 1.155 to 1.069 at tt, 1.229 to 1.037 at ss_hot and 1.110 to
+1.098 at ff_cold with the new DAC, and its own range grew by about as much, so the reach moved
+by less than 6 mV. The in-place gains of the model bench are expected to move with it, but the
+model bench was not run. The bench costs 61 CPU seconds for the three corners (75 before), the second CTLE included.
 
-## Settling and offsets
+### At the 125 C crossings
 
-The settling deck's full-scale step falls with the step per code (509.3 to 468.1 mV at tt), and
-so does its settling time.
+The lane and offset benches run only at the locked corners, so the range left at the two 125 C
+crossings carries its outer thresholds and offsets from `benches/dac_range.toml`. For ss with
+bcs passives at 125 C the terms are ss_hot's, the corner with the same transistors, supply and
+temperature. No locked corner shares ff at 125 C, so that crossing takes the widest terms of
+the three corners, ss_hot's outer thresholds and ff_cold's offset. The reach is from `python3
+benches/crossed.py --case dac_range@fast_hot_low` and `@ss_rc_bcs_hot` at commit e63054e.
 
-| Corner | settle_ns before | settle_ns after | Change |
-|---|---|---|---|
-| tt | 48.17 ns | 47.46 ns | -0.71 ns |
-| ss_hot | 59.39 ns | 58.63 ns | -0.76 ns |
-| ff_cold | 38.67 ns | 38.11 ns | -0.56 ns |
+| Crossing | CTLE output common mode | Reach below, above | Slicer gain | Terms carried | Range left below, above |
+|---|---|---|---|---|---|
+| ff_cold at 125 C, 1.14 V | 0.940 V | 259.7, 255.8 mV | 1.109 | -184.7, +178.6 and 41.5 mV | 33.5, 35.7 mV |
+| ss, res and cap bcs, 125 C | 0.951 V | 245.8, 241.8 mV | 1.050 | -184.7, +178.6 and 41.0 mV | 20.1, 22.2 mV |
 
-The offset bench draws its mismatch in the order of the deck's instances, so the CTLE in place
-of the diode gives every sample a new draw, and before and after are two sets of 10 samples, not
-the same slicers. Before is the CI run of becbac1, after is commit e8d46da.
+Both are positive. The carried terms are the weak part of this figure, because a crossing's own
+eye and offsets were not run.
 
-| Corner | Trimmed, worst before | Trimmed, worst after | Untrimmed, worst before | Untrimmed, worst after |
-|---|---|---|---|---|
-| tt | 3.00 mV | 4.25 mV | 36.5 mV | 43.0 mV |
-| ss_hot | 4.25 mV | 4.00 mV | 33.5 mV | 41.5 mV |
-| ff_cold | 2.50 mV | 4.75 mV | 42.5 mV | 47.5 mV |
+## Settling
 
-The largest residual after trim (4.75 mV, ff_cold sample 6, p0_hi) is at code 63 next to an
-untrimmed offset of 2.5 mV, so that DAC's step from 63 to 64 is about 7 mV, twice the mean, at
-the major carry. Every residual is within the 10 mV limit. The memory band after a high less
-after a low decision is 2.5 to 3 mV at tt, 0 to 1 mV at ss_hot and 3.5 to 4.5 mV at ff_cold.
+The full-scale step of the settling deck grows with the step per code (468.1 to 508.3 mV at
+tt), and the time constant with the load, so settling takes longer but keeps 25 ns at ss_hot.
+Figures are from `signoff sim signoff/ovaleye.toml dac_settling --corner CORNER` at commit
+e63054e, against the CI run of commit 0c7d74f.
 
-## Crossed corners
+| Corner | settle_ns before | settle_ns after |
+|---|---|---|
+| tt | 47.48 ns | 72.86 ns |
+| ss_hot | 58.65 ns | 91.07 ns |
+| ff_cold | 38.12 ns | 58.10 ns |
 
-The transfer deck on the lane's bias at the crossings (`python3 benches/crossed.py --case
-dac_transfer@POINT`, commit e8d46da) meets the planned 3.6 to 4.5 mV a code at four of six,
-where the two-finger bias met it at two. Both misses are at 125 C with fast passives or fast
-transistors at 1.14 V, where the DAC reaches less than 200 mV above code 64.
+The slicers' kickback ripples the references more on the smaller capacitors. With the code at
+64 and the slicer deciding every nanosecond, the last 60 ns of the settling deck's third window
+at tt hold 0.59 mV peak to peak of refp - refn and 5.4 mV of refp, against 0.37 and 3.7 mV with
+the former DAC (scratch runs of the settling deck with these two reads added, 1.6 and 1.5 times).
 
-| Crossing | Step before | Step after | Range after |
-|---|---|---|---|
-| ss_hot at -40 C | 4.733 mV | 4.450 mV | -284.4 to +280.7 mV |
-| ff_cold at 125 C, 1.14 V | 3.334 mV | 3.056 mV | -195.4 to +192.7 mV |
-| ss, res and cap bcs, -40 C | 3.894 mV | 3.661 mV | -234.0 to +231.0 mV |
-| ss, res and cap bcs, 125 C | 3.279 mV | 3.140 mV | -200.7 to +198.0 mV |
-| ff, res and cap wcs, -40 C | 4.750 mV | 4.327 mV | -276.7 to +272.9 mV |
-| ff, res and cap wcs, 125 C | 4.095 mV | 3.754 mV | -240.1 to +236.7 mV |
+## Offsets
 
-The row dac_range_left is not run at the crossings, because the lane and offset benches that
-give its outer thresholds and offsets run only at the locked corners.
+The offset bench at tt (`signoff sim signoff/ovaleye.toml offset --corner tt`, commit 7b9dc33,
+whose netlists and decks equal those of e63054e) trims every slicer of its 10 samples to within 2
+to 3 mV, as the CI run of commit 0c7d74f did, and the worst untrimmed offset is still 40.0 mV
+(sample 1, p0_lo), the figure carried in `benches/dac_range.toml`. The zero codes lie between 56
+and 73 and the memory bands between 1.5 and 3.5 mV. The bench was not run at ss_hot or ff_cold.
+
