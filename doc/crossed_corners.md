@@ -40,10 +40,11 @@ take its schematic, so this second check fails by 0.7 % in peaking and 2.2 % in 
 
 ## Running the sweep
 
-`make crossed` runs all 36 cases, three at a time, and writes the table to
+`make crossed` runs all 38 cases, three at a time, and writes the table to
 build/crossed/results.md. `python3 benches/crossed.py --list` prints every case with its
 command, and `--case BENCH@CROSSING` runs one. The script exits non-zero when a case can't run
-or misses its limit. The whole sweep took 55.8 CPU minutes (19.0 minutes on three cores).
+or misses its limit. The whole sweep took 55.8 CPU minutes (19.0 minutes on three cores)
+before the two dac_range cases were added, which cost 0.6 CPU minutes more.
 
 | Bench | Blocks | Limit at a crossing |
 |---|---|---|
@@ -51,6 +52,7 @@ or misses its limit. The whole sweep took 55.8 CPU minutes (19.0 minutes on thre
 | ctle | ctle | peaking at least 6 dB, with tail_min_v and level_ratio reported |
 | demux | demux4, clkdiv4, therm2gray, clkbuf | shift to load at least 200 ps, no word error in 80 bits |
 | dac_transfer | thr_dac | mean step 3.6 to 4.5 mV a code, every step positive |
+| dac_range | slicer, thr_dac, clkbuf, therm2gray, ctle bias | reach above 0 each side of code 64, at the two 125 C crossings only |
 | clock_delay | slicer, clkbuf | a high decision, and a clock delay found in its window |
 | offset | slicer, thr_dac, clkbuf | trimmed offset at most 10 mV, worst of three mismatch samples |
 
@@ -84,12 +86,14 @@ own temperature (125 C for ss, -40 C for ff).
 | input | ss, res and cap bcs, 125 C | return_loss_db = 25.66 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
 | input | ff, res and cap wcs, -40 C | return_loss_db = 20.91 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
 | input | ff, res and cap wcs, 125 C | return_loss_db = 20.99 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
-| dac_transfer | ss_hot at -40 C | dac_step_mv = 4.45, dac_step_min_mv = 3.724, dac_step_max_mv = 4.535, dac_low_mv = -284.4, dac_high_mv = 280.7 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
-| dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.056, dac_step_min_mv = 2.708, dac_step_max_mv = 3.098, dac_low_mv = -195.4, dac_high_mv = 192.7 | not met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
-| dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.661, dac_step_min_mv = 3.066, dac_step_max_mv = 3.731, dac_low_mv = -234, dac_high_mv = 231 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
-| dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.14, dac_step_min_mv = 2.728, dac_step_max_mv = 3.189, dac_low_mv = -200.7, dac_high_mv = 198 | not met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
-| dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.327, dac_step_min_mv = 3.767, dac_step_max_mv = 4.394, dac_low_mv = -276.7, dac_high_mv = 272.9 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
-| dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 3.754, dac_step_min_mv = 3.371, dac_step_max_mv = 3.801, dac_low_mv = -240.1, dac_high_mv = 236.7 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
+| dac_transfer | ss_hot at -40 C | dac_step_mv = 4.423, dac_step_min_mv = 4.399, dac_step_max_mv = 4.469, dac_low_mv = -283.1, dac_high_mv = 278.6 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
+| dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.666, dac_step_min_mv = 3.644, dac_step_max_mv = 3.715, dac_low_mv = -234.7, dac_high_mv = 230.9 | met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
+| dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.627, dac_step_min_mv = 3.613, dac_step_max_mv = 3.657, dac_low_mv = -232.2, dac_high_mv = 228.5 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
+| dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.657, dac_step_min_mv = 3.636, dac_step_max_mv = 3.699, dac_low_mv = -234.1, dac_high_mv = 230.4 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
+| dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.402, dac_step_min_mv = 4.38, dac_step_max_mv = 4.447, dac_low_mv = -281.7, dac_high_mv = 277.3 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
+| dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 4.481, dac_step_min_mv = 4.449, dac_step_max_mv = 4.567, dac_low_mv = -286.8, dac_high_mv = 282.3 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
+| dac_range | ff_cold at 125 C, 1.14 V | reach_low_mv = 259.7, reach_high_mv = 255.8, gain_low = 1.109, gain_high = 1.109, dac_low_mv = 234.2, dac_high_mv = 230.5, ctle_common_v = 0.9399 | met | `python3 benches/crossed.py --case dac_range@fast_hot_low` |
+| dac_range | ss, res and cap bcs, 125 C | reach_low_mv = 245.8, reach_high_mv = 241.8, gain_low = 1.05, gain_high = 1.05, dac_low_mv = 234, dac_high_mv = 230.3, ctle_common_v = 0.9514 | met | `python3 benches/crossed.py --case dac_range@ss_rc_bcs_hot` |
 | clock_delay | ss_hot at -40 C | clock_delay_ps = 200.3, clock_delay_resolution_ps = 1.96, clk_to_q_ps = 634.7, clock_buffer_delay_ps = 110.6 | met | `python3 benches/crossed.py --case clock_delay@slow_cold` |
 | clock_delay | ff_cold at 125 C, 1.14 V | clock_delay_ps = 137.9, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 420.9, clock_buffer_delay_ps = 79.9 | met | `python3 benches/crossed.py --case clock_delay@fast_hot_low` |
 | clock_delay | ss, res and cap bcs, -40 C | clock_delay_ps = 190.5, clock_delay_resolution_ps = 1.95, clk_to_q_ps = 617.2, clock_buffer_delay_ps = 107.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_cold` |
@@ -107,28 +111,18 @@ least 0.977. The lowest return loss is 20.58 dB (ss_hot at -40 C) and the
 shortest shift-to-load time 235.3 ps. Every slicer still decides, and the clock delay runs from
 116.5 ps (ff, wcs passives, -40 C) to 200.3 ps (ss_hot at -40 C).
 
-## What failed
+## DAC step
 
-The threshold DAC's step leaves 3.6 to 4.5 mV a code at two crossings, both at 125 C: 3.06 mV
-at ff_cold with 125 C and 1.14 V, and 3.14 mV at ss with bcs passives and 125 C. These DAC rows
-come from `benches/crossed.py` run on the DAC cases alone after the DAC decks took the lane's
-bias (the CTLE's one-finger reference fed 20 uA, commit 298fca4); the other rows are from the
-earlier run of the whole script. With the earlier two-finger bias diode the step read 6 to 9 %
-higher and missed at four crossings. The transfer stays monotonic everywhere. The step is
-the unit current times the rppd load. The units (0.6u/16u) are mirrored from the CTLE's
-bias finger, and the ratio between the two geometries falls as the temperature rises. The rppd
-sheet moves the load by 10 % each way (234, 260 and 286 ohm per square at bcs, typ and wcs). The
-locked corners pair wcs rppd with heat and bcs rppd with cold, so the two terms cancel there
-(`doc/dac_range.md` gives the step at each locked corner), and the crossings add them.
+The threshold DAC's step left 3.6 to 4.5 mV a code at two crossings, both at 125 C: 3.06 mV at
+ff_cold with 125 C and 1.14 V, and 3.14 mV at ss with bcs passives and 125 C (commit e8d46da).
+The 0.6u/16u units' ratio to the CTLE's 4u/1u reference finger fell 20 % from -40 to 125 C, and
+the rppd sheet moves the load by 10 % each way (234, 260 and 286 ohm per square at bcs, typ and
+wcs). The locked corners pair wcs rppd with heat and bcs rppd with cold, so the two terms
+cancelled there, and the crossings added them.
 
-The DAC is not changed here, because the lane, the offset bench and the trained codes all rest
-on its present transfer, so the failure stays listed. At 3.06 mV a code the DAC still reaches
-about ±193 mV from code 64, past the outer thresholds near ±170 mV at tt, but with little room
-for slicer offsets (`dac_range_crossed` in `signoff/pending`). The model and the lane were not run at the crossings. A fix needs a unit
-current that follows 1/R of rppd and not the temperature, for example a DAC reference set
-across an rppd resistor, or at least a bias diode of the unit's own geometry, which removes the
-temperature term.
-
-No schematic was changed, so no row is added to signoff/ovaleye.toml. The passive crossings
-can't be rows, because the corners are locked and `--at` moves only the supply, the
-temperature and parameters.
+The DAC now runs at half its current on the two-finger reference, with units of 18 devices of
+2u/2u in series whose ratio to the reference finger holds within 2 %, so only rppd moves the
+step. The dac_transfer rows above are from that DAC (commit e63054e): every crossing meets the
+range, from 3.63 mV (ss, bcs passives, -40 C) to 4.48 mV (ff, wcs passives, 125 C), with 0.4 %
+to spare at the top and less than 1 % at the bottom. `doc/dac_range.md` gives the sizes, the locked corners and the range
+left at the two 125 C crossings, where the dac_range rows give the reach.

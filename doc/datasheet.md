@@ -65,6 +65,15 @@ on clk250 a whole phase-1 period before phase 0 loads on load0.
 
 ## Thresholds
 
+Each slicer has its own DAC (`thr_dac`), which steers 127 binary-weighted units of about 153 nA
+and one fixed unit between two 13.0 kohm rppd loads. The step is 4.0 mV a code at tt, code 64 is
+the zero and the outputs sit near 1.0 V. Each unit is 18 devices of 2u/2u in series on the ibias
+gate, which track the CTLE's 4u/1u reference fingers within 2 % over process, supply and
+temperature, so the step follows only the rppd corner and lies between 3.61 and 4.48 mV a code
+at every locked and crossed corner. A full-scale code change settles to 1 mV in 91 ns at ss_hot.
+The six DACs draw 0.142 mW at tt on the two-finger reference. `doc/dac_range.md` gives the
+sizes, the reach and the range left.
+
 The DAC sets refp - refn of its slicer's reference pair. The step per code comes from the
 operating points of `benches/blocks/dac_transfer.sp` (128 codes, one DAC loaded by a slicer),
 and the time constant from a step of the code from 64 to 127 and back. The model bench runs the
@@ -584,4 +593,4 @@ CPU-hours, inside the 120 minutes and 3 CPU-hours that a 2-core machine allows.
 
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where
-only the DAC step leaves its planned range.
+every block meets its planned range.
