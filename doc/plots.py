@@ -94,17 +94,44 @@ def training_trace(trace, output):
     print(f"plots: wrote {output}")
 
 
+def dac_steps(folder, output):
+    """Step of each code of the DAC transfer at every crossing that benches/crossed.py ran."""
+    tables = sorted((folder / "dac_transfer").glob("*/dac_transfer.txt"))
+    if not tables:
+        raise SystemExit(f"plots: {folder} holds no dac_transfer runs; run benches/crossed.py first")
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for path in tables:
+        table = np.loadtxt(path, ndmin=2)
+        if table.shape != (128, 2):
+            raise SystemExit(f"plots: {path} holds {table.shape} values, not 128 codes")
+        axes.plot(table[1:, 0], 1e3 * np.diff(table[:, 1]), linewidth=0.9, label=path.parent.name)
+    for limit in (3.6, 4.5):
+        axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("code")
+    axes.set_ylabel("step to the code (mV)")
+    axes.set_ylim(3.4, 4.7)
+    axes.set_title("thr_dac step at the crossed corners (schematic)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Make the datasheet plots")
     parser.add_argument("--lanes", type=Path, nargs="+",
                         help="run folders of transistor lanes, one a corner (each holds lane.txt and summary.json)")
     parser.add_argument("--trace", type=Path, help="training trace written by the model bench's logic run")
+    parser.add_argument("--crossed", type=Path, help="output folder of benches/crossed.py with dac_transfer runs")
     arguments = parser.parse_args()
     channel_loss(ROOT / "doc/channel_loss.png")
     if arguments.lanes:
         lane_eyes(arguments.lanes, ROOT / "doc/eyes.png")
     if arguments.trace:
         training_trace(arguments.trace, ROOT / "doc/training_tt.png")
+    if arguments.crossed:
+        dac_steps(arguments.crossed, ROOT / "doc/dac_steps.png")
 
 
 if __name__ == "__main__":

@@ -69,7 +69,15 @@ at codes 0 and 127 less that at code 64.
 | ff, res and cap wcs, -40 C | 4.327 mV | 4.402 mV | 4.380, 4.447 mV | -281.7 to +277.3 mV |
 | ff, res and cap wcs, 125 C | 3.754 mV | 4.481 mV | 4.449, 4.567 mV | -286.8 to +282.3 mV |
 
-The mean step lies within 3.6 to 4.5 mV at every point, and every single step is positive. The DAC's
+The mean step lies within 3.6 to 4.5 mV at every point, and every single step is positive. The
+steps bow by 1.6 to 2.6 % from the middle codes to the ends.
+
+![Step to each code at the six crossings](dac_steps.png)
+
+The plot shows the step to each code at the six crossings (`python3 benches/crossed.py` on the
+dac_transfer cases at commit e63054e, then `python3 doc/plots.py --crossed build/crossed`),
+schematics. The dashed lines are the 3.6 and 4.5 mV that bound the mean step.
+ The DAC's
 own supply power at tt falls from 46.9 to 23.7 uW (0.142 mW for six), the output common mode is
 1.003 V and the zero at code 64 is below 1 uV. The time constant of a step from 64 to 127 is
 12.7 ns at tt, 15.3 ns at ss_hot and 10.6 ns at ff_cold.
