@@ -86,14 +86,14 @@ own temperature (125 C for ss, -40 C for ff).
 | input | ss, res and cap bcs, 125 C | return_loss_db = 25.66 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
 | input | ff, res and cap wcs, -40 C | return_loss_db = 20.91 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
 | input | ff, res and cap wcs, 125 C | return_loss_db = 20.99 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
-| dac_transfer | ss_hot at -40 C | dac_step_mv = 4.423, dac_step_min_mv = 4.399, dac_step_max_mv = 4.469, dac_low_mv = -283.1, dac_high_mv = 278.6 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
-| dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.666, dac_step_min_mv = 3.644, dac_step_max_mv = 3.715, dac_low_mv = -234.7, dac_high_mv = 230.9 | met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
-| dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.627, dac_step_min_mv = 3.613, dac_step_max_mv = 3.657, dac_low_mv = -232.2, dac_high_mv = 228.5 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
-| dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.657, dac_step_min_mv = 3.636, dac_step_max_mv = 3.699, dac_low_mv = -234.1, dac_high_mv = 230.4 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
-| dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.402, dac_step_min_mv = 4.38, dac_step_max_mv = 4.447, dac_low_mv = -281.7, dac_high_mv = 277.3 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
-| dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 4.481, dac_step_min_mv = 4.449, dac_step_max_mv = 4.567, dac_low_mv = -286.8, dac_high_mv = 282.3 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
-| dac_range | ff_cold at 125 C, 1.14 V | reach_low_mv = 259.7, reach_high_mv = 255.8, gain_low = 1.109, gain_high = 1.109, dac_low_mv = 234.2, dac_high_mv = 230.5, ctle_common_v = 0.9399 | met | `python3 benches/crossed.py --case dac_range@fast_hot_low` |
-| dac_range | ss, res and cap bcs, 125 C | reach_low_mv = 245.8, reach_high_mv = 241.8, gain_low = 1.05, gain_high = 1.05, dac_low_mv = 234, dac_high_mv = 230.3, ctle_common_v = 0.9514 | met | `python3 benches/crossed.py --case dac_range@ss_rc_bcs_hot` |
+| dac_transfer | ss_hot at -40 C | dac_step_mv = 4.419, dac_step_min_mv = 4.414, dac_step_max_mv = 4.43, dac_low_mv = -282.8, dac_high_mv = 278.4 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
+| dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.663, dac_step_min_mv = 3.658, dac_step_max_mv = 3.674, dac_low_mv = -234.5, dac_high_mv = 230.8 | met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
+| dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.624, dac_step_min_mv = 3.621, dac_step_max_mv = 3.631, dac_low_mv = -232, dac_high_mv = 228.3 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
+| dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.654, dac_step_min_mv = 3.649, dac_step_max_mv = 3.664, dac_low_mv = -233.9, dac_high_mv = 230.2 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
+| dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.398, dac_step_min_mv = 4.394, dac_step_max_mv = 4.408, dac_low_mv = -281.5, dac_high_mv = 277.1 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
+| dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 4.478, dac_step_min_mv = 4.471, dac_step_max_mv = 4.494, dac_low_mv = -286.6, dac_high_mv = 282.1 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
+| dac_range | ff_cold at 125 C, 1.14 V | reach_low_mv = 259.7, reach_high_mv = 255.7, gain_low = 1.11, gain_high = 1.11, dac_low_mv = 234, dac_high_mv = 230.4, ctle_common_v = 0.9399 | met | `python3 benches/crossed.py --case dac_range@fast_hot_low` |
+| dac_range | ss, res and cap bcs, 125 C | reach_low_mv = 245.8, reach_high_mv = 242, gain_low = 1.051, gain_high = 1.051, dac_low_mv = 233.8, dac_high_mv = 230.1, ctle_common_v = 0.9514 | met | `python3 benches/crossed.py --case dac_range@ss_rc_bcs_hot` |
 | clock_delay | ss_hot at -40 C | clock_delay_ps = 200.3, clock_delay_resolution_ps = 1.96, clk_to_q_ps = 634.7, clock_buffer_delay_ps = 110.6 | met | `python3 benches/crossed.py --case clock_delay@slow_cold` |
 | clock_delay | ff_cold at 125 C, 1.14 V | clock_delay_ps = 137.9, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 420.9, clock_buffer_delay_ps = 79.9 | met | `python3 benches/crossed.py --case clock_delay@fast_hot_low` |
 | clock_delay | ss, res and cap bcs, -40 C | clock_delay_ps = 190.5, clock_delay_resolution_ps = 1.95, clk_to_q_ps = 617.2, clock_buffer_delay_ps = 107.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_cold` |
@@ -122,7 +122,7 @@ cancelled there, and the crossings added them.
 
 The DAC now runs at half its current on the two-finger reference, with units of 18 devices of
 2u/2u in series whose ratio to the reference finger holds within 2 %, so only rppd moves the
-step. The dac_transfer rows above are from that DAC (commit e63054e): every crossing meets the
-range, from 3.63 mV (ss, bcs passives, -40 C) to 4.48 mV (ff, wcs passives, 125 C), with 0.4 %
-to spare at the top and less than 1 % at the bottom. `doc/dac_range.md` gives the sizes, the locked corners and the range
+step. The dac_transfer rows above are from that DAC (commit 0e39156): every crossing meets the
+range, from 3.62 mV (ss, bcs passives, -40 C) to 4.48 mV (ff, wcs passives, 125 C), with 0.5 %
+to spare at the top and 0.7 % at the bottom. `doc/dac_range.md` gives the sizes, the locked corners and the range
 left at the two 125 C crossings, where the dac_range rows give the reach.

@@ -4,14 +4,15 @@ The threshold DAC (`xschem/thr_dac.sch`) steers 127 binary-weighted units and on
 between two rppd loads of 13.0 kohm on a 3.5 kohm shared load, with 0.83 pF of cap_cmim on each
 output. A high bit sends its units to refn, so refp - refn rises with the code, and the fixed
 unit on refp makes code 64 the zero. Each unit is 18 devices of 2u/2u in series with its gate on
-ibias, about 153 nA at tt. The lower 17 devices are shared by every unit (m=129), and each bit
-has its own top device and switch pair at m equal to its weight, so every tail sits at the same
-voltage and the shared current splits exactly by width. The outputs sit near 1.0 V at tt.
+ibias, about 153 nA at tt. The lower 15 devices are shared by every unit (m=129), and each bit
+has its own three devices above them and its own switch pair, all at m equal to its weight, so
+every tail sits at the same voltage and the shared current splits exactly by width. The outputs
+sit near 1.0 V at tt.
 
 | Device | Size | Reason |
 |---|---|---|
-| shared stack MS1 to MS17 | 2u/2u, m=129, 17 in series | with each top, 18 in series: 1/65 of a reference finger |
-| tops MTfix, MT0 to MT6 | 2u/2u, m=1 and 2^b | split the shared current by width |
+| shared stack MS1 to MS15 | 2u/2u, m=129, 15 in series | with a bit's own three, 18 in series: 1/65 of a reference finger |
+| own tops MTfixa to MT6c | 2u/2u, m=1 and 2^b, 3 in series | split the shared current by width, 12 um2 of gate a unit for matching |
 | switch pairs MP, MN | 0.3u/0.13u, m=1 and 2^b | one current density, so one tail voltage |
 | R2, R3 | rppd 0.5u x 25.2u | 2 x 153 nA x 13.0 kohm = 4.0 mV a code at tt |
 | R1 | rppd 1u x 13.4u | drops 70 mV more and puts the outputs near 1.0 V |
@@ -47,35 +48,35 @@ temperature: the DAC's current at code 64 lies between 19.70 uA (ss_hot) and 20.
 the neighbouring shapes 2u/1.8u, 2u/2.2u, 1.8u/2u and 2.2u/2u spread 1 to 3 % more, and a stack
 of the reference's own 4u/1u finger drifted 15 %, because its lower devices run without the
 drain bias of the saturated reference. With the unit current fixed, the step follows rppd alone,
-0.904 to 1.122 times its tt value, which leaves 0.3 % of the 3.6 to 4.5 mV window at the bottom
-and 0.4 % at the top. A change of the unit's shape, of the reference or of the loads' width can use that up.
+0.905 to 1.123 times its tt value, which leaves 0.7 % of the 3.6 to 4.5 mV window at the bottom
+and 0.5 % at the top. A change of the unit's shape, of the reference or of the loads' width can use that up.
 
 Figures are from `benches/blocks/dac_transfer.sp`, schematics. The locked corners were run
 behind the header and cells that `benches/crossed.py` writes for them (scratch runs at commit
-e63054e), the crossings with `python3 benches/crossed.py --case dac_transfer@POINT` at the same
+0e39156), the crossings with `python3 benches/crossed.py --case dac_transfer@POINT` at the same
 commit. Before is the 0.6u/16u unit on the one-finger reference, at the locked corners from the
 CI run of commit 0c7d74f and at the crossings from commit e8d46da. The range is the DAC voltage
 at codes 0 and 127 less that at code 64.
 
 | Point | Step before | Step after | Smallest and largest step | Range after |
 |---|---|---|---|---|
-| tt | 3.681 mV | 3.993 mV | 3.971, 4.036 mV | -255.6 to +251.5 mV |
-| ss_hot | 3.820 mV | 4.460 mV | 4.427, 4.527 mV | -285.5 to +280.9 mV |
-| ff_cold | 3.560 mV | 3.611 mV | 3.596, 3.639 mV | -231.1 to +227.4 mV |
-| ss_hot at -40 C | 4.450 mV | 4.423 mV | 4.399, 4.469 mV | -283.1 to +278.6 mV |
-| ff_cold at 125 C, 1.14 V | 3.056 mV | 3.666 mV | 3.644, 3.715 mV | -234.7 to +230.9 mV |
-| ss, res and cap bcs, -40 C | 3.661 mV | 3.627 mV | 3.613, 3.657 mV | -232.2 to +228.5 mV |
-| ss, res and cap bcs, 125 C | 3.140 mV | 3.657 mV | 3.636, 3.699 mV | -234.1 to +230.4 mV |
-| ff, res and cap wcs, -40 C | 4.327 mV | 4.402 mV | 4.380, 4.447 mV | -281.7 to +277.3 mV |
-| ff, res and cap wcs, 125 C | 3.754 mV | 4.481 mV | 4.449, 4.567 mV | -286.8 to +282.3 mV |
+| tt | 3.681 mV | 3.989 mV | 3.985, 3.999 mV | -255.3 to +251.3 mV |
+| ss_hot | 3.820 mV | 4.456 mV | 4.449, 4.472 mV | -285.2 to +280.7 mV |
+| ff_cold | 3.560 mV | 3.608 mV | 3.605, 3.613 mV | -230.9 to +227.3 mV |
+| ss_hot at -40 C | 4.450 mV | 4.419 mV | 4.414, 4.430 mV | -282.8 to +278.4 mV |
+| ff_cold at 125 C, 1.14 V | 3.056 mV | 3.663 mV | 3.658, 3.674 mV | -234.5 to +230.8 mV |
+| ss, res and cap bcs, -40 C | 3.661 mV | 3.624 mV | 3.621, 3.631 mV | -232.0 to +228.3 mV |
+| ss, res and cap bcs, 125 C | 3.140 mV | 3.654 mV | 3.649, 3.664 mV | -233.9 to +230.2 mV |
+| ff, res and cap wcs, -40 C | 4.327 mV | 4.398 mV | 4.394, 4.408 mV | -281.5 to +277.1 mV |
+| ff, res and cap wcs, 125 C | 3.754 mV | 4.478 mV | 4.471, 4.494 mV | -286.6 to +282.1 mV |
 
-The mean step lies within 3.6 to 4.5 mV at every point, and every single step is positive. The
-steps bow by 1.6 to 2.6 % from the middle codes to the ends.
+Every single step lies within 3.6 to 4.5 mV at every point. The steps bow by less than 0.5 % from
+the middle codes to the ends.
 
 ![Step to each code at the six crossings](dac_steps.png)
 
 The plot shows the step to each code at the six crossings (`python3 benches/crossed.py` on the
-dac_transfer cases at commit e63054e, then `python3 doc/plots.py --crossed build/crossed`),
+dac_transfer cases at commit 0e39156, then `python3 doc/plots.py --crossed build/crossed`),
 schematics. The dashed lines are the 3.6 and 4.5 mV that bound the mean step.
  The DAC's
 own supply power at tt falls from 46.9 to 23.7 uW (0.142 mW for six), the output common mode is
@@ -83,7 +84,7 @@ own supply power at tt falls from 46.9 to 23.7 uW (0.142 mW for six), the output
 12.7 ns at tt, 15.3 ns at ss_hot and 10.6 ns at ff_cold.
 
 The units' gate area grows from 1,240 to 9,290 um2 a DAC, and the two capacitors shrink from
-1,680 to 1,100 um2. The DAC's netlist holds 25 mirror devices (8 before), against 144 with a stack
+1,680 to 1,100 um2. The DAC's netlist holds 39 mirror devices (8 before), against 144 with a stack
 of its own under every bit.
 
 ## Range left
@@ -124,22 +125,24 @@ the figure holds for any slicer with an offset of that size.
 
 | Corner | CTLE output common mode | Reach below, above | Slicer gain | Outer thresholds | Worst untrimmed offset | Range left below, above |
 |---|---|---|---|---|---|---|
-| tt | 0.992 V | 273.0, 268.8 mV | 1.069 | -173.4, +173.6 mV | 40.0 mV | 59.6, 55.3 mV |
-| ss_hot | 0.914 V | 295.9, 290.9 mV | 1.037 | -184.7, +178.6 mV | 41.0 mV | 70.1, 71.4 mV |
-| ff_cold | 1.067 V | 253.5, 249.6 mV | 1.098 | -159.9, +160.3 mV | 41.5 mV | 52.1, 47.7 mV |
+| tt | 0.992 V | 273.1, 268.8 mV | 1.070 | -173.4, +173.6 mV | 41.0 mV | 58.7, 54.2 mV |
+| ss_hot | 0.914 V | 295.8, 290.9 mV | 1.037 | -184.7, +178.6 mV | 38.5 mV | 72.6, 73.8 mV |
+| ff_cold | 1.067 V | 253.4, 249.5 mV | 1.099 | -159.9, +160.3 mV | 44.5 mV | 49.0, 44.7 mV |
 
-The reach is from `signoff sim signoff/ovaleye.toml dac_range --corner CORNER` at commit e63054e,
-schematics of the leaf cells with the extracted CTLE. The outer thresholds and offsets are
-carried from the CI run of commit ce2da14 (`signoff run signoff/ovaleye.toml`), made with the
-former DAC. A threshold is a voltage at the slicer pins that the eye sets, so it carries over to
-the new DAC, while the trained codes do not. The untrimmed offsets are the slicers' own and
-carry as well, but the offset bench now draws its mismatch in another order. The range left is
-tightest at ff_cold, 47.7 mV above code 64 (47.3 mV before).
+The reach and the range left are from `signoff sim signoff/ovaleye.toml dac_range --corner
+CORNER` on the renewed table, with the netlists of commit 0e39156, schematics of the leaf cells
+with the extracted CTLE. The outer thresholds are carried from the CI run of commit ce2da14
+(`signoff run signoff/ovaleye.toml`), made with the former DAC. A threshold is a voltage at the
+slicer pins that the eye sets, so it carries over to the new DAC, while the trained codes do
+not. The untrimmed offsets are renewed from the offset bench on the new DAC (see Offsets), whose
+draws differ from the former ones because the deck's instances changed. The range left is
+tightest at ff_cold, 44.7 mV above code 64 (47.3 mV before).
 
-The slicer gain read here fell from 1.155 to 1.069 at tt, 1.229 to 1.037 at ss_hot and 1.110 to
-1.098 at ff_cold with the new DAC, and its own range grew by about as much, so the reach moved
+The slicer gain read here fell from 1.155 to 1.070 at tt, 1.229 to 1.037 at ss_hot and 1.110 to
+1.099 at ff_cold with the new DAC, and its own range grew by about as much, so the reach moved
 by less than 6 mV. The in-place gains of the model bench are expected to move with it, but the
-model bench was not run. The bench costs 61 CPU seconds for the three corners (75 before), the second CTLE included.
+model bench was not run. The bench costs 66 CPU seconds for the three corners (75 before), the
+second CTLE included.
 
 ### At the 125 C crossings
 
@@ -148,12 +151,12 @@ crossings carries its outer thresholds and offsets from `benches/dac_range.toml`
 bcs passives at 125 C the terms are ss_hot's, the corner with the same transistors, supply and
 temperature. No locked corner shares ff at 125 C, so that crossing takes the widest terms of
 the three corners, ss_hot's outer thresholds and ff_cold's offset. The reach is from `python3
-benches/crossed.py --case dac_range@fast_hot_low` and `@ss_rc_bcs_hot` at commit e63054e.
+benches/crossed.py --case dac_range@fast_hot_low` and `@ss_rc_bcs_hot` at commit 0e39156.
 
 | Crossing | CTLE output common mode | Reach below, above | Slicer gain | Terms carried | Range left below, above |
 |---|---|---|---|---|---|
-| ff_cold at 125 C, 1.14 V | 0.940 V | 259.7, 255.8 mV | 1.109 | -184.7, +178.6 and 41.5 mV | 33.5, 35.7 mV |
-| ss, res and cap bcs, 125 C | 0.951 V | 245.8, 241.8 mV | 1.050 | -184.7, +178.6 and 41.0 mV | 20.1, 22.2 mV |
+| ff_cold at 125 C, 1.14 V | 0.940 V | 259.7, 255.7 mV | 1.110 | -184.7, +178.6 and 44.5 mV | 30.5, 32.6 mV |
+| ss, res and cap bcs, 125 C | 0.951 V | 245.8, 242.0 mV | 1.051 | -184.7, +178.6 and 38.5 mV | 22.6, 24.9 mV |
 
 Both are positive. The carried terms are the weak part of this figure, because a crossing's own
 eye and offsets were not run.
@@ -163,7 +166,7 @@ eye and offsets were not run.
 The full-scale step of the settling deck grows with the step per code (468.1 to 508.3 mV at
 tt), and the time constant with the load, so settling takes longer but keeps 25 ns at ss_hot.
 Figures are from `signoff sim signoff/ovaleye.toml dac_settling --corner CORNER` at commit
-e63054e, against the CI run of commit 0c7d74f.
+0e39156, against the CI run of commit 0c7d74f.
 
 | Corner | settle_ns before | settle_ns after |
 |---|---|---|
@@ -173,14 +176,34 @@ e63054e, against the CI run of commit 0c7d74f.
 
 The slicers' kickback ripples the references more on the smaller capacitors. With the code at
 64 and the slicer deciding every nanosecond, the last 60 ns of the settling deck's third window
-at tt hold 0.59 mV peak to peak of refp - refn and 5.4 mV of refp, against 0.37 and 3.7 mV with
-the former DAC (scratch runs of the settling deck with these two reads added, 1.6 and 1.5 times).
+at tt hold 0.61 mV peak to peak of refp - refn and 5.4 mV of refp, against 0.37 and 3.7 mV with
+the former DAC (scratch runs of the settling deck with these two reads added, 1.7 and 1.5 times).
 
 ## Offsets
 
-The offset bench at tt (`signoff sim signoff/ovaleye.toml offset --corner tt`, commit 7b9dc33,
-whose netlists and decks equal those of e63054e) trims every slicer of its 10 samples to within 2
-to 3 mV, as the CI run of commit 0c7d74f did, and the worst untrimmed offset is still 40.0 mV
-(sample 1, p0_lo), the figure carried in `benches/dac_range.toml`. The zero codes lie between 56
-and 73 and the memory bands between 1.5 and 3.5 mV. The bench was not run at ss_hot or ff_cold.
+The offset bench (`signoff sim signoff/ovaleye.toml offset --corner CORNER`, commit 0e39156, 10
+samples) trims every slicer on the new DAC well inside the 10 mV limit. Its draws differ from
+the CI run of commit 0c7d74f, because the deck's instances changed.
+
+| Corner | Trimmed, worst before | Trimmed, worst after | Untrimmed, worst after | Zero codes | Memory band after |
+|---|---|---|---|---|---|
+| tt | 3.0 mV | 4.0 mV | 41.0 mV | 57 to 74 | 1 to 3 mV |
+| ss_hot | 3.5 mV | 3.0 mV | 38.5 mV | 57 to 74 | -8 to -2.5 mV |
+| ff_cold | 2.25 mV | 2.75 mV | 44.5 mV | 57 to 75 | 3.5 to 5 mV |
+
+The memory band (threshold after a high less after a low decision) at ss_hot changed sign and
+grew from 0 to 1 mV to -2.5 to -8 mV, likely because the references now see 13 kohm and 0.83 pF
+where they saw 6.1 kohm and 1.27 pF and keep more of each decision's kickback. The model takes each
+slicer's memory band from its in-place run, so the lane's margins will show the effect, but
+neither was run here.
+
+## Cost
+
+The DAC's netlist grows from 37 to 68 devices, and the benches that hold it cost more. Run side
+by side at tt on a loaded machine, two offset samples took 178 CPU s against 125 s for the former
+DAC and decks (+42 %). The transfer deck took 20 against 6 CPU s, because it now reads 128
+operating points where it swept, and the settling deck 53 against 40 CPU s. For CI this adds
+roughly 850 to 1,250 CPU s to the offset bench's 30 samples, about 100 s to the model and lane
+benches' transfer runs and 40 s to dac_settling, while dac_range saves 9 s. The lane and the
+in-place slicer decks, which hold six DACs each, were not measured.
 

@@ -407,7 +407,7 @@ drain voltage. The switch pairs were all 0.3u/0.13u up to bit 4, so a bit's swit
 current density that grew with its weight, its tail sat up to 100 mV lower, and bit 4 carried
 4.5 % less a unit than bit 0: the step at the carries fell to 1.17 mV at tt. Each switch pair
 now has m equal to its bit weight, so every tail sits at the same voltage, and the steps at tt
-lie between 3.97 and 4.04 mV.
+lie between 3.97 and 4.04 mV (3.985 and 3.999 mV with the own stacks of the last note).
 
 **Transfer sweep returned an unconverged code.** At ff_cold one code of the 128-point DC sweep
 of `benches/blocks/dac_transfer.sp` read 0 mV, 65 mV off its neighbours, with no message from
@@ -415,3 +415,12 @@ ngspice, where two bits turn at once. Allowing 200 iterations a code moved the f
 bcs passives at 125 C (40 mV off). The deck now reads every code from its own operating point,
 which fails aloud when it does not converge, and costs less than the sweep (16 against 26 CPU
 s at that crossing).
+
+**One own device a unit spread the bit weights.** With the lower 17 devices of every unit shared,
+each bit's weight rests on its top device alone, 4 um2 of gate a unit against the former
+0.6u/16u unit's 9.6 um2, so the weights spread more under mismatch. In eight seeded mismatch
+draws of the transfer deck at tt (scratch runs on the kit's mismatch libraries) the smallest
+single step fell to 0.15 of the mean step and the largest rose to 1.89, against 0.38 and 1.58
+for the former DAC. Each bit now has three devices of its own above 15 shared ones, 12 um2 a
+unit, and the same draws give 0.59 and 1.37. The unit is still 18 devices of 2u/2u in series, so
+its tracking is unchanged.
