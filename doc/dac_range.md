@@ -43,13 +43,14 @@ way with its corner. A unit of one long, narrow device (the former 0.6u/16u) dif
 short reference finger in threshold, and the difference moves with temperature, so the ratio
 fell 20 % from -40 to 125 C and the step left 3.6 to 4.5 mV at two 125 C crossings. Devices of
 2u/2u in series hold their ratio to the 4u/1u finger within 2 % over process, supply and
-temperature: the DAC's current at code 64 lies between 19.70 uA (ss_hot) and 20.10 uA (ss at
+temperature: the DAC's current at code 64 lies between 19.69 uA (ss_hot) and 20.08 uA (ss at
 -40 C). In operating points of single stacked units at the nine points (scratch runs, not kept),
 the neighbouring shapes 2u/1.8u, 2u/2.2u, 1.8u/2u and 2.2u/2u spread 1 to 3 % more, and a stack
 of the reference's own 4u/1u finger drifted 15 %, because its lower devices run without the
 drain bias of the saturated reference. With the unit current fixed, the step follows rppd alone,
 0.905 to 1.123 times its tt value, which leaves 0.7 % of the 3.6 to 4.5 mV window at the bottom
-and 0.5 % at the top. A change of the unit's shape, of the reference or of the loads' width can use that up.
+and 0.5 % at the top. A change of the unit's shape, of the reference or of the loads' width can
+use that up.
 
 Figures are from `benches/blocks/dac_transfer.sp`, schematics. The locked corners were run
 behind the header and cells that `benches/crossed.py` writes for them (scratch runs at commit
@@ -193,8 +194,8 @@ the CI run of commit 0c7d74f, because the deck's instances changed.
 
 The memory band (threshold after a high less after a low decision) at ss_hot changed sign and
 grew from 0 to 1 mV to -2.5 to -8 mV, likely because the references now see 13 kohm and 0.83 pF
-where they saw 6.1 kohm and 1.27 pF and keep more of each decision's kickback. The model takes each
-slicer's memory band from its in-place run, so the lane's margins will show the effect, but
+where they saw 6.1 kohm and 1.27 pF and keep more of each decision's kickback. The model takes
+each slicer's memory band from its in-place run, so the lane's margins will show the effect, but
 neither was run here.
 
 ## Cost
