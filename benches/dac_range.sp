@@ -4,7 +4,7 @@ Ovaleye DAC reach at its end codes
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* DAC bias as rx_lane makes it: 20 uA into the CTLE's reference finger, the CTLE's inputs at the
+* DAC bias as rx_lane makes it: 20 uA into the CTLE's reference, the CTLE's inputs at the
 * termination's common mode and cal released
 vsupply_ctle vdd_ctle 0 {vdd}
 ireference vdd_ctle ibias 20u

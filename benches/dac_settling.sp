@@ -8,7 +8,7 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* bias as rx_lane makes it: 20 uA into the CTLE's reference finger, the CTLE's inputs at the
+* bias as rx_lane makes it: 20 uA into the CTLE's reference, the CTLE's inputs at the
 * termination's common mode and cal released
 vsupply_ctle vdd_ctle 0 {vdd}
 ireference vdd_ctle ibias 20u

@@ -429,3 +429,36 @@ delays the waveform by about 2 ns, so the +3 stair, which sets the least margin 
 driven by inp, was cut off before it settled, and the run reported the other device's least
 (55.8 mV at 1.03 V, ss_hot 125 C) in place of its own. The run now goes on 5 ns past the last
 symbol, and the least is 54.8 mV, at the end of that stair.
+## Threshold DAC at half current
+
+**Step per code left its range at the hot crossings.** The units (0.6u/16u) carried 20 % less
+against the 4u/1u reference finger at 125 C than at -40 C, and the rppd loads move 10 % each way
+with their corner, so the step fell to 3.06 mV at ff, 1.14 V and 125 C with bcs passives. No
+single long device tracks the short reference, because the reference's own finger and every
+long or narrow device differ in threshold by an amount that moves with temperature. The unit is
+now 18 devices of 2u/2u in series, whose ratio to the reference finger holds within 1.5 % over
+process, supply and -40 to 125 C, so only the rppd corner moves the step (3.61 to 4.48 mV).
+
+**Bit weights fell short at the carries.** With the units' lower 17 devices shared by every bit,
+each bit's top device splits the shared current by its width only while every top sees the same
+drain voltage. The switch pairs were all 0.3u/0.13u up to bit 4, so a bit's switch ran at a
+current density that grew with its weight, its tail sat up to 100 mV lower, and bit 4 carried
+4.5 % less a unit than bit 0: the step at the carries fell to 1.17 mV at tt. Each switch pair
+now has m equal to its bit weight, so every tail sits at the same voltage, and the steps at tt
+lie between 3.97 and 4.04 mV (3.985 and 3.999 mV with the own stacks of the last note).
+
+**Transfer sweep returned an unconverged code.** At ff_cold one code of the 128-point DC sweep
+of `benches/blocks/dac_transfer.sp` read 0 mV, 65 mV off its neighbours, with no message from
+ngspice, where two bits turn at once. Allowing 200 iterations a code moved the fault to ss with
+bcs passives at 125 C (40 mV off). The deck now reads every code from its own operating point,
+which fails aloud when it does not converge, and costs less than the sweep (16 against 26 CPU
+s at that crossing).
+
+**One own device a unit spread the bit weights.** With the lower 17 devices of every unit shared,
+each bit's weight rests on its top device alone, 4 um2 of gate a unit against the former
+0.6u/16u unit's 9.6 um2, so the weights spread more under mismatch. In eight seeded mismatch
+draws of the transfer deck at tt (scratch runs on the kit's mismatch libraries) the smallest
+single step fell to 0.15 of the mean step and the largest rose to 1.89, against 0.38 and 1.58
+for the former DAC. Each bit now has three devices of its own above 15 shared ones, 12 um2 a
+unit, and the same draws give 0.59 and 1.37. The unit is still 18 devices of 2u/2u in series, so
+its tracking is unchanged.
