@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -212,13 +213,40 @@ def signoff_header(run_deck):
     return "\n".join(lines[1:lines.index(".include cells.spice")]) + "\n"
 
 
-def cells(netlists):
-    """The nine leaf netlists as one file, each top .subckt line restored."""
-    parts = ["* Ovaleye cells from build/xschem, written by benches/crossed.py"]
-    for cell in CELLS:
-        path = netlists / f"{cell}.spice"
+def drawn_cells(config=ROOT / CONFIG):
+    """Each drawn cell of a configuration and the extracted netlist that signoff simulates in its place."""
+    drawn, pending = {}, [Path(config)]
+    while pending:
+        path = pending.pop()
         if not path.is_file():
-            raise Failure(f"{path} is missing; run make netlists")
+            raise Failure(f"{path} is missing")
+        try:
+            settings = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise Failure(f"{path}: {error}") from None
+        includes = settings.get("include", [])
+        pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
+        for cell in settings.get("cell", []):
+            if "layout" not in cell:
+                continue
+
+            # Only a netlist the project extracts itself can be put in the generated header's cells
+            if "extracted" not in cell:
+                raise Failure(f"drawn cell {cell.get('name')} of {path} has no extracted netlist to simulate")
+            if cell.get("name") not in CELLS:
+                raise Failure(f"drawn cell {cell.get('name')} of {path} is not one of the sweep's cells")
+            drawn[cell["name"]] = ROOT / cell["extracted"]
+    return drawn
+
+
+def cells(netlists, drawn=None):
+    """The nine leaf netlists as one file, each top .subckt line restored, a drawn cell's extraction in place of its schematic."""
+    drawn = drawn or {}
+    parts = ["* Ovaleye cells from build/xschem and the drawn cells' extractions, written by benches/crossed.py"]
+    for cell in CELLS:
+        path = drawn.get(cell, netlists / f"{cell}.spice")
+        if not path.is_file():
+            raise Failure(f"{path} is missing; run make netlists layout")
         text = re.sub(r"(?m)^\*\*\.(subckt|ends)\b", r".\1", path.read_text())
         if not re.search(rf"(?m)^\.subckt {cell}\s", text):
             raise Failure(f"{path} has no .subckt {cell} line")
@@ -324,14 +352,14 @@ def run_signoff(case):
     return texts
 
 
-def run_header(case, netlists, folder):
+def run_header(case, netlists, drawn, folder):
     """The bench's deck behind this point's own header, as signoff or the lane bench would run it."""
     texts = []
     for seed in range(1, case.bench.samples + 1) if case.bench.samples else [0]:
         place = case.folder / f"sample_{seed}" if seed else case.folder
         place.mkdir(parents=True, exist_ok=True)
         (place / "header.spice").write_text(header(case.point, folder, seed))
-        (place / "cells.spice").write_text(cells(netlists))
+        (place / "cells.spice").write_text(cells(netlists, drawn))
 
         # Block decks as the lane bench includes them, sign-off decks as signoff does
         lines = [f"* Ovaleye {case.bench.name} at {case.point.name}" + (f" sample {seed}" if seed else ""),
@@ -374,13 +402,13 @@ def worst(samples):
     return figures
 
 
-def run_case(case, netlists, folder):
+def run_case(case, netlists, drawn, folder):
     started = time.time()
     progress(f"{case.name} started ({case.point.label})")
     try:
         if not (ROOT / case.bench.deck).is_file():
             raise Failure(f"{case.bench.deck} does not exist")
-        texts = run_signoff(case) if case.through_signoff else run_header(case, netlists, folder)
+        texts = run_signoff(case) if case.through_signoff else run_header(case, netlists, drawn, folder)
         samples = []
         for place, text in texts:
             figures = figures_of(text)
@@ -471,7 +499,8 @@ def main():
     try:
         folder = kit()
         netlists = ROOT / "build/xschem"
-        cells(netlists)
+        drawn = drawn_cells()
+        cells(netlists, drawn)
         (OUT / "spice").mkdir(parents=True, exist_ok=True)
         (OUT / "spice/.spiceinit").write_text(spiceinit(folder))
     except Failure as error:
@@ -482,7 +511,7 @@ def main():
     progress(f"{len(cases)} cases, {options.jobs} at once")
     started = time.time()
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        done = list(pool.map(lambda case: run_case(case, netlists, folder), cases))
+        done = list(pool.map(lambda case: run_case(case, netlists, drawn, folder), cases))
     compare_mirrors(done)
     cpu = sum(case.cpu for case in done)
     wall = time.time() - started

@@ -87,6 +87,58 @@ def test_cells_fails_on_a_missing_netlist(tmp_path):
         crossed.cells(tmp_path)
 
 
+def test_cells_take_a_drawn_cell_from_its_extraction(tmp_path):
+    for cell in crossed.CELLS:
+        (tmp_path / f"{cell}.spice").write_text(f"**.subckt {cell} a b\nr1 a b 1k\n**.ends\n")
+    extracted = tmp_path / "ctle_merged.spice"
+    extracted.write_text("* ctle, extracted\n.subckt ctle a b\ncw a b 1f\n.ends ctle\n")
+    text = crossed.cells(tmp_path, {"ctle": extracted})
+    ctle = text[text.index(".subckt ctle"):]
+    assert ctle.split("\n")[1] == "cw a b 1f"
+    assert text.count(".subckt ") == len(crossed.CELLS) and "r1 a b 1k" in text
+
+    # an extraction without its cell's subcircuit must fail
+    extracted.write_text("* ctle, extracted\n.subckt slicer a b\n.ends\n")
+    with pytest.raises(crossed.Failure, match="no .subckt ctle"):
+        crossed.cells(tmp_path, {"ctle": extracted})
+
+
+def write_config(folder, cell):
+    (folder / "signoff").mkdir()
+    (folder / "signoff/limits.toml").write_text(f"[[cell]]\n{cell}\n")
+    config = folder / "signoff/top.toml"
+    config.write_text('include = "signoff/limits.toml"\n[library]\ncells = ["ctle"]\n')
+    return config
+
+
+def test_drawn_cells_follow_the_configuration(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    config = write_config(tmp_path, 'name = "ctle"\nlayout = "a.gds"\nextracted = "build/ctle_x.spice"')
+    assert crossed.drawn_cells(config) == {"ctle": tmp_path / "build/ctle_x.spice"}
+
+
+def test_project_config_draws_the_ctle():
+    drawn = crossed.drawn_cells()
+    assert set(drawn) == {"ctle"} and drawn["ctle"].name == "ctle_merged.spice"
+
+
+@pytest.mark.parametrize("cell, message", [
+    ('name = "ctle"\nlayout = "a.gds"', "no extracted netlist"),
+    ('name = "other"\nlayout = "a.gds"\nextracted = "b.spice"', "not one of the sweep"),
+    ('name = "ctle"\nlayout = ', "limits.toml"),
+])
+def test_drawn_cells_refuse_what_they_cannot_simulate(tmp_path, monkeypatch, cell, message):
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    config = write_config(tmp_path, cell)
+    with pytest.raises(crossed.Failure, match=message):
+        crossed.drawn_cells(config)
+
+
+def test_drawn_cells_fail_on_a_missing_configuration(tmp_path):
+    with pytest.raises(crossed.Failure, match="missing"):
+        crossed.drawn_cells(tmp_path / "none.toml")
+
+
 # DAC transfer
 
 def test_dac_figures_of_a_linear_transfer(tmp_path):
