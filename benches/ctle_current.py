@@ -148,17 +148,21 @@ def main():
     except Failure as error:
         sys.exit(f"ctle_current: {error}")
 
-    # Current through every join of the nets that carry it
-    progress("solving every current-carrying net for the current through each join")
+    # Current through every join and every metal piece of the nets that carry it
+    progress("solving every current-carrying net for the current through each join and metal piece")
     try:
-        found = joins.check(json.loads(geometry.read_text()), RULES, currents, RULES["required"])
+        found, wires = joins.check_all(json.loads(geometry.read_text()), RULES, currents, RULES["required"])
         worst = joins.report(found)
+        narrowest = joins.report_wires(wires)
     except (joins.JoinError, ValueError) as error:
         sys.exit(f"ctle_current: {error}")
     print(f"joins = {len(found)}")
     print(f"join_worst_ratio = {worst.ratio:.4f}")
-    print(f"worst_ratio = {max(probes, worst.ratio):.4f}")
-    print(f"over_limit = {probes_over + sum(1 for join in found if join.ratio > 1):.0f}")
+    print(f"wires = {len(wires)}")
+    print(f"wire_worst_ratio = {narrowest.ratio:.4f}")
+    print(f"worst_ratio = {max(probes, worst.ratio, narrowest.ratio):.4f}")
+    over = probes_over + sum(1 for join in found if join.ratio > 1) + sum(1 for wire in wires if wire.ratio > 1)
+    print(f"over_limit = {over:.0f}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from current_limits import CUT_LIMIT_MA, DERATING, wire_limit_ma
+
 # GDS layers of SG13G2
 LAYERS = {
     "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
@@ -16,27 +18,6 @@ DEVICE_LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "polyres": (128, 0), "mim":
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
          "topvia1", "topmetal1"]
 LABEL_DATATYPE = 25
-
-# SG13G2 Process Specification, section 2.15, 11 years at 105 C, in mA per cut
-CUT_LIMIT_MA = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4}
-
-# Black's equation with n = 2 and 0.9 eV keeps the 11 years at 125 C with half the current
-DERATING = 0.5
-
-
-def wire_limit_ma(layer, width_um):
-    """Current that a wire of this width may carry at 105 C, from section 2.15."""
-    if width_um <= 0:
-        return 0.0
-    if layer == "metal1":
-        return 0.36 if width_um <= 0.36 else 1.0 * width_um
-    if layer in ("metal2", "metal3", "metal4", "metal5"):
-        if width_um < 0.2:
-            return 0.0
-        return 0.6 if width_um <= 0.3 else 2.0 * width_um
-    if layer == "topmetal1":
-        return 15.0 * width_um
-    raise ValueError(f"no current limit for layer {layer}")
 
 
 @dataclass

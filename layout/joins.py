@@ -6,18 +6,26 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.ndimage as ndimage
 import scipy.sparse as sparse
 import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as linalg
 
-# SG13G2 Process Specification, section 2.15, 11 years at 105 C, in mA per cut
-CUT_LIMIT_MA = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4}
-DERATING = 0.5
+from current_limits import CUT_LIMIT_MA, DERATING, wire_limit_ma
 
 # Section 2.13 and 2.14, typical sheet and cut resistance, which only set how a loop shares its current
 SHEET_OHM = {"metal1": 0.11, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088,
              "topmetal1": 0.018}
 CUT_OHM = {"via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "topvia1": 2.2}
+
+# Low and high ends of the same figures, as the kit's Magic extraction rules give them for its
+# low-end and high-end corners (the high ends are section 2.13's and 2.14's maxima)
+SHEET_LOW_OHM = {"metal1": 0.085, "metal2": 0.073, "metal3": 0.073, "metal4": 0.073, "metal5": 0.073,
+                 "topmetal1": 0.015}
+SHEET_HIGH_OHM = {"metal1": 0.135, "metal2": 0.103, "metal3": 0.103, "metal4": 0.103, "metal5": 0.103,
+                  "topmetal1": 0.021}
+CUT_LOW_OHM = {"via1": 5.0, "via2": 5.0, "via3": 5.0, "via4": 5.0, "topvia1": 1.0}
+CUT_HIGH_OHM = {"via1": 20.0, "via2": 20.0, "via3": 20.0, "via4": 20.0, "topvia1": 4.0}
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1"]
 
 PITCH_UM = 0.1
@@ -42,6 +50,26 @@ class Join:
 
     @property
     def ratio(self):
+        return self.current / self.capacity if self.capacity > 0 else math.inf
+
+
+@dataclass
+class Wire:
+    """One connected piece of a net's metal on one layer, at the cross-section where it is most loaded."""
+    net: str
+    layer: str
+    width: float
+    box: tuple
+    current: float
+
+    @property
+    def capacity(self):
+        return wire_limit_ma(self.layer, self.width) * DERATING
+
+    @property
+    def ratio(self):
+        if self.current == 0:
+            return 0.0
         return self.current / self.capacity if self.capacity > 0 else math.inf
 
 
@@ -220,7 +248,7 @@ def solve(grid, net, matrix, sources_by_solution):
     keep[grounded] = False
     voltages = {solution: np.zeros(grid.size) for solution in injected}
     if keep.any():
-        factors = linalg.splu(matrix[keep][:, keep].tocsc())
+        factors = linalg.splu(matrix[keep][:, keep].tocsc(), permc_spec="MMD_AT_PLUS_A")
         for solution, currents in injected.items():
             voltages[solution][keep] = factors.solve(currents[keep])
     return voltages
@@ -252,15 +280,138 @@ def clusters(net, cut_layer):
     return list(groups.values())
 
 
+def resistance_sets(net):
+    """Sheet and cut resistances to solve a net at: typical, then each of its layers in turn at
+    its low end with every other layer at its high end, and the reverse."""
+    layers = [layer for layer, boxes in net["metals"].items() if boxes] + [layer for layer, cuts in net["cuts"].items() if cuts]
+    sets = [(SHEET_OHM, CUT_OHM)]
+    if len(layers) < 2:
+        return sets
+    for layer in layers:
+        for own, other in ((0, 1), (1, 0)):
+            ends = ((SHEET_LOW_OHM, CUT_LOW_OHM), (SHEET_HIGH_OHM, CUT_HIGH_OHM))
+            sheet = {name: ends[own if name == layer else other][0][name] for name in SHEET_OHM}
+            cut = {name: ends[own if name == layer else other][1][name] for name in CUT_OHM}
+            sets.append((sheet, cut))
+    return sets
+
+
+class Sections:
+    """Every cross-section of a net's metal across each grid axis, with its exact drawn width.
+
+    Between two neighbouring edges of the drawn boxes a layer's cross-section does not change, so
+    each such slab gives its own intervals of metal. An interval takes the current of every grid
+    run that it overlaps at each grid line inside the slab, or at the nearest one where the slab
+    is narrower than the pitch, and is held at the largest of them.
+    """
+
+    def __init__(self, grid, net):
+        self.grid = grid
+        self.layers = []
+        for layer, boxes in net["metals"].items():
+            if not boxes:
+                continue
+            pieces, _ = ndimage.label(grid.index[layer] >= 0)
+            for axis in ("x", "y"):
+                self.layers.append(self._axis(layer, np.asarray(boxes, dtype=float), pieces, axis))
+
+    def _axis(self, layer, boxes, pieces, axis):
+        grid, pitch = self.grid, self.grid.pitch
+        index = grid.index[layer] if axis == "x" else grid.index[layer].T
+        pieces = pieces if axis == "x" else pieces.T
+        along, across = (grid.x0, grid.y0) if axis == "x" else (grid.y0, grid.x0)
+        low, high = (boxes[:, 0], boxes[:, 2]) if axis == "x" else (boxes[:, 1], boxes[:, 3])
+        side_low, side_high = (boxes[:, 1], boxes[:, 3]) if axis == "x" else (boxes[:, 0], boxes[:, 2])
+
+        # Label each run of grid edges that crosses one grid line
+        edges = (index[:-1] >= 0) & (index[1:] >= 0)
+        starts = edges & np.concatenate([np.ones((edges.shape[0], 1), bool), ~edges[:, :-1]], axis=1)
+        runs = np.cumsum(starts.ravel()).reshape(edges.shape) - 1
+        runs[~edges] = -1
+
+        # Intervals of each slab and the runs they overlap
+        intervals, members, owners = [], [], []
+        stops = np.unique(np.concatenate([low, high]))
+        for start, stop in zip(stops[:-1], stops[1:]):
+            inside = (low <= start + 1e-9) & (high >= stop - 1e-9)
+            if not inside.any():
+                continue
+            lines = np.arange(math.ceil((start - along) / pitch - 1 - 1e-6), math.floor((stop - along) / pitch - 1 + 1e-6) + 1)
+            lines = lines[(lines >= 0) & (lines < edges.shape[0])]
+            if len(lines) == 0:
+                nearest = int(round(((start + stop) / 2 - along) / pitch - 1))
+                lines = np.array([min(max(nearest, 0), edges.shape[0] - 1)])
+            order = np.argsort(side_low[inside])
+            merged = []
+            for first, last in zip(side_low[inside][order], side_high[inside][order]):
+                if merged and first <= merged[-1][1] + 1e-9:
+                    merged[-1][1] = max(merged[-1][1], last)
+                else:
+                    merged.append([first, last])
+            for first, last in merged:
+                row_low = math.ceil((first - across) / pitch - 0.5 - 1e-6)
+                row_high = math.floor((last - across) / pitch - 0.5 + 1e-6) + 1
+                if row_low >= row_high:
+                    row_low = int(math.floor(((first + last) / 2 - across) / pitch))
+                    row_high = row_low + 1
+                for line in lines:
+                    found = np.unique(runs[line, row_low:row_high])
+                    found = found[found >= 0]
+                    if len(found) == 0:
+                        continue
+                    piece = pieces[line, row_low:row_high]
+                    piece = piece[piece > 0]
+                    intervals.append((float(along + (line + 1) * pitch), first, last))
+                    members.append(found)
+                    owners.append(int(piece[0]) if len(piece) else 0)
+        counts = np.array([len(found) for found in members], dtype=np.int64)
+        return {"layer": layer, "axis": axis, "index": index, "edges": edges, "runs": runs,
+                "count": int(runs.max()) + 1 if edges.any() else 0, "intervals": intervals,
+                "members": np.concatenate(members) if members else np.zeros(0, np.int64),
+                "offsets": np.concatenate([[0], np.cumsum(counts)[:-1]]).astype(np.int64), "pieces": owners}
+
+    def currents(self, voltage, sheet):
+        """Current through every interval of every layer and axis, in the order of self.layers."""
+        found = []
+        for entry in self.layers:
+            if not entry["intervals"]:
+                found.append(np.zeros(0))
+                continue
+            index, edges = entry["index"], entry["edges"]
+            through = np.zeros(edges.shape)
+            through[edges] = (voltage[index[:-1][edges]] - voltage[index[1:][edges]]) / sheet[entry["layer"]]
+            runs = np.bincount(entry["runs"][edges], weights=through[edges], minlength=entry["count"])
+            found.append(np.add.reduceat(np.abs(runs[entry["members"]]), entry["offsets"]))
+        return found
+
+    def wires(self, name, largest):
+        """The most loaded interval of each connected piece of metal, as Wires."""
+        worst = {}
+        for entry, currents in zip(self.layers, largest):
+            for (line, first, last), piece, current in zip(entry["intervals"], entry["pieces"], currents):
+                box = (line, first, line, last) if entry["axis"] == "x" else (first, line, last, line)
+                wire = Wire(name, entry["layer"], round(last - first, 4), box, float(current))
+                key = (entry["layer"], piece)
+                if key not in worst or wire.ratio > worst[key].ratio:
+                    worst[key] = wire
+        return list(worst.values())
+
+
 def net_joins(name, net, sources_by_solution, pitch=PITCH_UM):
-    """Every join of one net with the larger of its current at balance and the step's current."""
+    """Every join and every metal piece of one net, each with the largest current over the
+    balanced and the step solution at every set of resistances."""
     grid = Grid(net, pitch)
-    links = cut_links(grid, net)
-    matrix = conductance(grid, net, links)
+    sections = Sections(grid, net)
     through = {}
-    for voltage in solve(grid, net, matrix, sources_by_solution).values():
-        for layer, number, lower, upper, g in links:
-            through.setdefault((layer, number), []).append(float(g * (voltage[lower] - voltage[upper]).sum()))
+    largest = None
+    for sheet, cut in resistance_sets(net):
+        links = cut_links(grid, net, cut)
+        matrix = conductance(grid, net, links, sheet)
+        for voltage in solve(grid, net, matrix, sources_by_solution).values():
+            for layer, number, lower, upper, g in links:
+                through.setdefault((layer, number), []).append(float(g * (voltage[lower] - voltage[upper]).sum()))
+            currents = sections.currents(voltage, sheet)
+            largest = currents if largest is None else [np.maximum(a, b) for a, b in zip(largest, currents)]
     joins = []
     for layer in net["cuts"]:
         for members in clusters(net, layer):
@@ -269,22 +420,29 @@ def net_joins(name, net, sources_by_solution, pitch=PITCH_UM):
             cuts = [net["cuts"][layer][number] for number in members]
             box = (min(c[0] for c in cuts), min(c[1] for c in cuts), max(c[2] for c in cuts), max(c[3] for c in cuts))
             joins.append(Join(name, layer, len(members), box, current))
-    return joins
+    return joins, sections.wires(name, largest)
 
 
 def check(geometry, rules, currents, required=(), pitch=PITCH_UM):
-    """Joins of every net that carries current, worst first. Each required net must be found
-    and must carry current."""
+    """Joins of every net that carries current, worst first."""
+    return check_all(geometry, rules, currents, required, pitch)[0]
+
+
+def check_all(geometry, rules, currents, required=(), pitch=PITCH_UM):
+    """Joins and metal pieces of every net that carries current, each worst first. Each required
+    net must be found and must carry current."""
     names, into = injections(geometry, rules, currents)
     carrying = {net for entries in into.values() for net, _, _, _ in entries}
     for name in required:
         if name not in {names.get(net) for net in carrying}:
             raise JoinError(f"net {name} is not found or carries no current")
-    joins = []
+    joins, wires = [], []
     for net in sorted(carrying, key=lambda key: str(names.get(key, key))):
         sources = {solution: [(layer, cut, current) for key, layer, cut, current in entries if key == net]
                    for solution, entries in into.items()}
-        joins.extend(net_joins(names.get(net, f"net {net}"), geometry["nets"][net], sources, pitch))
+        found, pieces = net_joins(names.get(net, f"net {net}"), geometry["nets"][net], sources, pitch)
+        joins.extend(found)
+        wires.extend(pieces)
     contacts = {}
     for solution, entries in into.items():
         for net, _, cut, current in entries:
@@ -303,7 +461,7 @@ def check(geometry, rules, currents, required=(), pitch=PITCH_UM):
             continue
         box = (min(c[0] for c in cuts), min(c[1] for c in cuts), max(c[2] for c in cuts), max(c[3] for c in cuts))
         joins.append(Join(names.get(net, f"net {net}"), "cont", len(cuts), box, current))
-    return sorted(joins, key=lambda join: -join.ratio)
+    return sorted(joins, key=lambda join: -join.ratio), sorted(wires, key=lambda wire: -wire.ratio)
 
 
 def report(joins, shown=12):
@@ -317,6 +475,19 @@ def report(joins, shown=12):
         print(f"{join.net:8} {join.layer:8} {join.cuts:4d} {where:>18} {join.current:7.3f}mA {join.capacity:7.3f}mA "
               f"{join.ratio:6.2f}")
     return joins[0]
+
+
+def report_wires(wires, shown=8):
+    """Print the most loaded metal pieces and return the worst."""
+    if not wires:
+        raise JoinError("no metal piece carries current")
+    wires = sorted(wires, key=lambda wire: -wire.ratio)
+    print(f"{'net':8} {'layer':9} {'width':>7} {'at (um)':>18} {'current':>9} {'limit':>9} {'ratio':>6}")
+    for wire in wires[:shown]:
+        where = f"{(wire.box[0] + wire.box[2]) / 2:.2f}, {(wire.box[1] + wire.box[3]) / 2:.2f}"
+        print(f"{wire.net:8} {wire.layer:9} {wire.width:5.2f}um {where:>18} {wire.current:7.3f}mA "
+              f"{wire.capacity:7.3f}mA {wire.ratio:6.2f}")
+    return wires[0]
 
 
 def main():
@@ -337,13 +508,17 @@ def main():
                 if line.strip() and not line.startswith("#"):
                     name, value = line.split()
                     currents[name] = float(value)
-        joins = check(geometry, rules, currents, rules.get("required", ()))
+        joins, wires = check_all(geometry, rules, currents, rules.get("required", ()))
         worst = report(joins)
+        widest = report_wires(wires)
     except (JoinError, OSError, ValueError, KeyError) as error:
         sys.exit(f"joins.py: {error}")
     print(f"joins = {len(joins)}")
     print(f"join_worst_ratio = {worst.ratio:.4f}")
     print(f"joins_over_limit = {sum(1 for join in joins if join.ratio > 1)}")
+    print(f"wires = {len(wires)}")
+    print(f"wire_worst_ratio = {widest.ratio:.4f}")
+    print(f"wires_over_limit = {sum(1 for wire in wires if wire.ratio > 1)}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Join finder tests"""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -162,18 +163,113 @@ def test_worst_in_both_orders():
     assert joins.report([high, low]) is high
 
 
-def test_loop_shares_its_current(tmp_path):
+def test_loop_shares_its_current(tmp_path, monkeypatch):
     # Two via1 rows 3.5 um apart between the same metal1 and metal2 pads: each is its own join,
-    # the wider row carries more, and together they carry the whole 0.3 mA
+    # at typical resistance the wider row carries more and together they carry the whole 0.3 mA
     shapes, labels = resistor(0, "a", "b", 1)
     shapes += [box(METAL2, -6.2, 0, -0.7, 1.2)] + via_row(-2.5, 0.5, 4)
     gds = draw(tmp_path, "loop", [(shapes, labels)])
     done, geometry = read_nets(gds, tmp_path)
     assert done.returncode == 0, done.stderr
+    spread = sorted(on(joins_of(geometry, {"r": 0.3, "step": 0.0}), "a", "via1"), key=lambda join: join.cuts)
+    monkeypatch.setattr(joins, "resistance_sets", lambda net: [(joins.SHEET_OHM, joins.CUT_OHM)])
     found = sorted(on(joins_of(geometry, {"r": 0.3, "step": 0.0}), "a", "via1"), key=lambda join: join.cuts)
     assert [join.cuts for join in found] == [1, 4]
     assert found[0].current + found[1].current == pytest.approx(0.3, rel=1e-6)
     assert found[1].current > 2 * found[0].current
+
+    # Over the resistance spread no row takes less than its typical share or more than the loop,
+    # and the single cut takes clearly more
+    for typical, bound in zip(found, spread):
+        assert typical.current - 1e-9 <= bound.current <= 0.3 + 1e-9
+    assert spread[0].current > 1.05 * found[0].current
+
+
+# Metal pieces
+
+def necked(length):
+    """Resistor a to b whose metal1 lead on the a side narrows to 0.4 um for the given length."""
+    shapes, labels = resistor(0, "a", "b", 4)
+    shapes = [shape for shape in shapes if shape != box(METAL1, -6, 0, 0, 1.2)]
+    shapes += [box(METAL1, -6, 0, -3, 1.2), box(METAL1, -3, 0, -3 + length, 0.4), box(METAL1, -3 + length, 0, 0, 1.2)]
+    return shapes, labels
+
+
+@pytest.fixture(scope="module")
+def pieces(tmp_path_factory):
+    assert PYTHON, "PYTHON_EXE is not set"
+    folder = tmp_path_factory.mktemp("pieces")
+    progress(f"drawing the necked leads in {folder}")
+    found = {}
+    for name, length in (("long_neck", 1.0), ("short_neck", 0.06)):
+        done, found[name] = read_nets(draw(folder, name, [necked(length), resistor(4, "c", "f", 1)]), folder)
+        assert done.returncode == 0, done.stderr
+    return found
+
+
+def wires_of(geometry, currents):
+    return joins.check_all(geometry, RULES, currents)[1]
+
+
+def wire_on(wires, net, layer):
+    found = [wire for wire in wires if wire.net == net and wire.layer == layer]
+    assert found, f"no {layer} piece on {net}"
+    return max(found, key=lambda wire: wire.ratio)
+
+
+@pytest.mark.parametrize("name", ["long_neck", "short_neck"])
+def test_neck_fails(pieces, name):
+    # 0.3 mA through 0.4 um of metal1, which may carry 0.4 mA at 105 C, so 0.2 mA at 125 C
+    wire = wire_on(wires_of(pieces[name], {"r": 0.3, "step": 0.0}), "a", "metal1")
+    assert wire.width == pytest.approx(0.4, abs=1e-6)
+    assert wire.current == pytest.approx(0.3, rel=1e-3)
+    assert wire.ratio == pytest.approx(1.5, rel=1e-3)
+    assert -3.0 <= wire.box[0] <= -3.0 + (1.0 if name == "long_neck" else 0.06) + 0.1
+
+
+def test_wide_wire_passes(layouts):
+    # The same 0.3 mA through the undamaged 1.2 um lead, which may carry 0.6 mA at 125 C
+    wires = wires_of(layouts["four_cuts"], {"r": 0.3, "step": 0.0, "i": 0.1})
+    wire = wire_on(wires, "a", "metal1")
+    assert wire.width == pytest.approx(1.2, abs=1e-6)
+    assert wire.current == pytest.approx(0.3, rel=1e-3)
+    assert wire.ratio == pytest.approx(0.5, rel=1e-3)
+    assert wire_on(wires, "a", "metal2").ratio < 1
+
+
+def test_step_is_taken_for_wires(layouts):
+    for balanced, step in ((0.3, 0.5), (0.5, 0.3)):
+        wires = wires_of(layouts["four_cuts"], {"r": balanced, "step": step, "i": 0.1})
+        assert wire_on(wires, "a", "metal1").current == pytest.approx(0.5, rel=1e-3)
+
+
+def test_wires_without_current_ignored(pieces, layouts):
+    for geometry in (pieces["long_neck"], layouts["one_cut"]):
+        wires = wires_of(geometry, {"r": 0.3, "step": 0.0, "i": 0.1})
+        assert {"a", "b"} <= {wire.net for wire in wires}
+        assert not {"c", "f", "e"} & {wire.net for wire in wires}
+
+
+def test_worst_wire_in_both_orders():
+    wide = joins.Wire("x", "metal2", 2.0, (0, 0, 0, 2), 0.5)
+    thin = joins.Wire("y", "metal2", 0.25, (0, 0, 0, 0.25), 0.25)
+    assert joins.report_wires([wide, thin]) is thin
+    assert joins.report_wires([thin, wide]) is thin
+
+
+def test_wire_limits():
+    assert joins.Wire("x", "metal2", 0.19, (0, 0, 0, 0), 0.01).ratio == math.inf
+    assert joins.Wire("x", "metal2", 0.25, (0, 0, 0, 0), 0.15).ratio == pytest.approx(0.5)
+    assert joins.Wire("x", "metal3", 1.0, (0, 0, 0, 0), 0.5).ratio == pytest.approx(0.5)
+    assert joins.Wire("x", "topmetal1", 1.0, (0, 0, 0, 0), 3.75).ratio == pytest.approx(0.5)
+    assert joins.Wire("x", "metal1", 0.16, (0, 0, 0, 0), 0.0).ratio == 0
+
+
+def test_missing_net_fails_the_wire_check(pieces):
+    with pytest.raises(joins.JoinError, match="net z is not found"):
+        joins.check_all(pieces["long_neck"], RULES, {"r": 0.3, "step": 0.0}, ("a", "z"))
+    with pytest.raises(joins.JoinError, match="no metal piece"):
+        joins.report_wires([])
 
 
 @pytest.mark.parametrize("case, words", [("required", "net z is not found"), ("rule", "no rule for resistor"),
