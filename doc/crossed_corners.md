@@ -5,7 +5,8 @@ and fast transistors with the high supply, cold and fast passives (ff_cold). The
 specification's ranges (1.14 to 1.26 V, -40 to 125 C) also allow the other pairings, so each
 block's shortest bench is run once at those crossings before the corners count as closed. The
 sweep is longer than CI allows and is not part of it. Every figure below comes from the
-schematics with their estimated wire loads, in one run of `make crossed`.
+schematics with their estimated wire loads, except the CTLE's, which every case takes from its
+extracted layout (capacitance only) as the sign-off does.
 
 ## Crossings
 
@@ -20,23 +21,23 @@ The first two are locked corners moved by `signoff sim --at` for the sign-off de
 ctle, demux, offset). Give each parameter its own `--at` (`--at temp=125 --at vdd=1.14`),
 because a comma makes a sweep of one parameter and `--at temp=125,vdd=1.14` is refused. Note
 that ss_hot at -40 C is already a point of the rows ctle_peaking, return_loss and
-demux_crossing, so those three cases only repeat them. The sweep runs the CTLE's schematic, while
-the rows simulate its extracted layout, so the ctle and input figures at that point differ a little
-from the results tables.
+demux_crossing, so those three cases only repeat them.
 
 A signoff corner can't swap the passives against the transistors, and the block decks of
 benches/blocks are not signoff benches, so `benches/crossed.py` writes its own header for the
 last two rows and for the block decks at every crossing. It holds the lines that signoff writes
 (the kit's corner libraries, the bondpad model, the seed, `.temp` and `.param vdd`) with the
-res and cap libraries swapped, and the nine netlists of build/xschem with their top `.subckt`
-lines restored. A sign-off deck is run as signoff runs it, and a deck of benches/blocks as
+res and cap libraries swapped, and the nine cells as signoff simulates them: the netlists of
+build/xschem with their top `.subckt` lines restored, and in place of each drawn cell the
+extracted netlist that its `[[cell]]` entry of signoff/ovaleye.toml names (`extracted`, now
+build/layout/ctle_merged.spice). A drawn cell with no such netlist stops the sweep, because the
+generated header can't extract it the way signoff does. A sign-off deck is run as signoff runs it, and a deck of benches/blocks as
 `run_deck` in benches/lane.py runs it, one ngspice thread each. Two checks hold the header to
 signoff's own. At the first two crossings every header that signoff wrote must equal the
 generated one card for card, and the input and ctle decks are run once more at ss_hot and -40 C
-through the generated header, where they must repeat signoff's figures within 0.2 %. Since the
-CTLE was drawn, signoff's runs simulate its extracted layout while the generated header's runs
-take its schematic, so this second check fails by 0.7 % in peaking and 2.2 % in return loss
-(`crossed_header_check` in `signoff/pending`).
+through the generated header, where they must repeat signoff's figures within 0.2 %. Both now read
+8.61 dB of peaking and 20.58 dB of return loss. Before the generated header took the extracted
+CTLE, its runs read 8.674 dB and 21.03 dB on the schematic (commit 1c33b00).
 
 ## Running the sweep
 
@@ -62,28 +63,28 @@ own temperature (125 C for ss, -40 C for ff).
 
 | Bench | Crossing | Figures | Result | Command |
 |---|---|---|---|---|
-| offset | ss_hot at -40 C | trimmed_mv = 3.75, untrimmed_mv = 18.75 | met | `signoff sim signoff/ovaleye.toml offset --corner ss_hot --at temp=-40 --samples 3` |
-| offset | ff_cold at 125 C, 1.14 V | trimmed_mv = 5.75, untrimmed_mv = 33.75 | met | `signoff sim signoff/ovaleye.toml offset --corner ff_cold --at temp=125 --at vdd=1.14 --samples 3` |
-| offset | ss, res and cap bcs, 125 C | trimmed_mv = 3.75, untrimmed_mv = 28.25 | met | `python3 benches/crossed.py --case offset@ss_rc_bcs_hot` |
-| offset | ff, res and cap wcs, -40 C | trimmed_mv = 6.75, untrimmed_mv = 19.25 | met | `python3 benches/crossed.py --case offset@ff_rc_wcs_cold` |
+| offset | ss_hot at -40 C | trimmed_mv = 1.75, untrimmed_mv = 36.5 | met | `signoff sim signoff/ovaleye.toml offset --corner ss_hot --at temp=-40 --samples 3` |
+| offset | ff_cold at 125 C, 1.14 V | trimmed_mv = 2, untrimmed_mv = 41.5 | met | `signoff sim signoff/ovaleye.toml offset --corner ff_cold --at temp=125 --at vdd=1.14 --samples 3` |
+| offset | ss, res and cap bcs, 125 C | trimmed_mv = 4, untrimmed_mv = 44.5 | met | `python3 benches/crossed.py --case offset@ss_rc_bcs_hot` |
+| offset | ff, res and cap wcs, -40 C | trimmed_mv = 2.5, untrimmed_mv = 38 | met | `python3 benches/crossed.py --case offset@ff_rc_wcs_cold` |
 | demux | ss_hot at -40 C | shift_to_load_ps = 237.1, word_errors = 0, setup_ps = 250.5, hold_ps = 237.1 | met | `signoff sim signoff/ovaleye.toml demux --corner ss_hot --at temp=-40` |
 | demux | ff_cold at 125 C, 1.14 V | shift_to_load_ps = 333, word_errors = 0, setup_ps = 360.8, hold_ps = 333 | met | `signoff sim signoff/ovaleye.toml demux --corner ff_cold --at temp=125 --at vdd=1.14` |
 | demux | ss, res and cap bcs, -40 C | shift_to_load_ps = 242.3, word_errors = 0, setup_ps = 252, hold_ps = 242.3 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_cold` |
 | demux | ss, res and cap bcs, 125 C | shift_to_load_ps = 235.3, word_errors = 0, setup_ps = 261, hold_ps = 235.3 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_hot` |
 | demux | ff, res and cap wcs, -40 C | shift_to_load_ps = 363.1, word_errors = 0, setup_ps = 388.8, hold_ps = 363.1 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_cold` |
 | demux | ff, res and cap wcs, 125 C | shift_to_load_ps = 355.8, word_errors = 0, setup_ps = 385.5, hold_ps = 355.8 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_hot` |
-| ctle | ss_hot at -40 C | peaking_db = 8.613, dc_gain_db = -2.457, tail_min_v = 0.2357, level_ratio = 0.9844 | met | `signoff sim signoff/ovaleye.toml ctle --corner ss_hot --at temp=-40` |
+| ctle | ss_hot at -40 C | peaking_db = 8.61, dc_gain_db = -2.457, tail_min_v = 0.2357, level_ratio = 0.9844 | met | `signoff sim signoff/ovaleye.toml ctle --corner ss_hot --at temp=-40` |
 | ctle | ff_cold at 125 C, 1.14 V | peaking_db = 6.78, dc_gain_db = -3.971, tail_min_v = 0.4123, level_ratio = 0.9821 | met | `signoff sim signoff/ovaleye.toml ctle --corner ff_cold --at temp=125 --at vdd=1.14` |
-| ctle | ss, res and cap bcs, -40 C | peaking_db = 7.17, dc_gain_db = -2.91, tail_min_v = 0.2442, level_ratio = 0.9775 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_cold` |
-| ctle | ss, res and cap bcs, 125 C | peaking_db = 6.741, dc_gain_db = -3.875, tail_min_v = 0.3208, level_ratio = 0.9847 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_hot` |
-| ctle | ff, res and cap wcs, -40 C | peaking_db = 8.709, dc_gain_db = -2.52, tail_min_v = 0.3245, level_ratio = 0.9873 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_cold` |
-| ctle | ff, res and cap wcs, 125 C | peaking_db = 8.158, dc_gain_db = -3.46, tail_min_v = 0.4087, level_ratio = 0.9903 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_hot` |
+| ctle | ss, res and cap bcs, -40 C | peaking_db = 7.193, dc_gain_db = -2.91, tail_min_v = 0.2463, level_ratio = 0.9778 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_cold` |
+| ctle | ss, res and cap bcs, 125 C | peaking_db = 6.731, dc_gain_db = -3.875, tail_min_v = 0.3225, level_ratio = 0.9849 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_hot` |
+| ctle | ff, res and cap wcs, -40 C | peaking_db = 8.652, dc_gain_db = -2.52, tail_min_v = 0.3263, level_ratio = 0.9874 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_cold` |
+| ctle | ff, res and cap wcs, 125 C | peaking_db = 8.075, dc_gain_db = -3.46, tail_min_v = 0.4101, level_ratio = 0.9904 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_hot` |
 | input | ss_hot at -40 C | return_loss_db = 20.58 | met | `signoff sim signoff/ovaleye.toml input --corner ss_hot --at temp=-40` |
 | input | ff_cold at 125 C, 1.14 V | return_loss_db = 25.52 | met | `signoff sim signoff/ovaleye.toml input --corner ff_cold --at temp=125 --at vdd=1.14` |
-| input | ss, res and cap bcs, -40 C | return_loss_db = 25.28 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_cold` |
-| input | ss, res and cap bcs, 125 C | return_loss_db = 25.66 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
-| input | ff, res and cap wcs, -40 C | return_loss_db = 20.91 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
-| input | ff, res and cap wcs, 125 C | return_loss_db = 20.99 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
+| input | ss, res and cap bcs, -40 C | return_loss_db = 24.24 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_cold` |
+| input | ss, res and cap bcs, 125 C | return_loss_db = 24.63 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
+| input | ff, res and cap wcs, -40 C | return_loss_db = 20.5 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
+| input | ff, res and cap wcs, 125 C | return_loss_db = 20.6 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
 | dac_transfer | ss_hot at -40 C | dac_step_mv = 4.45, dac_step_min_mv = 3.724, dac_step_max_mv = 4.535, dac_low_mv = -284.4, dac_high_mv = 280.7 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
 | dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.056, dac_step_min_mv = 2.708, dac_step_max_mv = 3.098, dac_low_mv = -195.4, dac_high_mv = 192.7 | not met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
 | dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.661, dac_step_min_mv = 3.066, dac_step_max_mv = 3.731, dac_low_mv = -234, dac_high_mv = 231 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
@@ -96,14 +97,19 @@ own temperature (125 C for ss, -40 C for ff).
 | clock_delay | ss, res and cap bcs, 125 C | clock_delay_ps = 200.2, clock_delay_resolution_ps = 1.97, clk_to_q_ps = 624, clock_buffer_delay_ps = 112.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_hot` |
 | clock_delay | ff, res and cap wcs, -40 C | clock_delay_ps = 116.5, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 344.1, clock_buffer_delay_ps = 67.12 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_cold` |
 | clock_delay | ff, res and cap wcs, 125 C | clock_delay_ps = 122.3, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 370.1, clock_buffer_delay_ps = 71.99 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_hot` |
-| input | ss_hot at -40 C | return_loss_db = 21.03 | differs from signoff | `python3 benches/crossed.py --case input@slow_cold+header` |
-| ctle | ss_hot at -40 C | peaking_db = 8.674, dc_gain_db = -2.457, tail_min_v = 0.2338, level_ratio = 0.9842 | differs from signoff | `python3 benches/crossed.py --case ctle@slow_cold+header` |
+| input | ss_hot at -40 C | return_loss_db = 20.58 | same as signoff | `python3 benches/crossed.py --case input@slow_cold+header` |
+| ctle | ss_hot at -40 C | peaking_db = 8.61, dc_gain_db = -2.457, tail_min_v = 0.2357, level_ratio = 0.9844 | same as signoff | `python3 benches/crossed.py --case ctle@slow_cold+header` |
 
-The ctle and input rows at ss_hot and -40 C and at the last two crossings come from
-`benches/crossed.py` run again on those cases at commit 1c33b00; the ctle and input rows at
-ff_cold with 125 C and 1.14 V are from the earlier run. The CTLE keeps at least 6.74 dB of
-peaking (ss with bcs passives at 125 C), its tails keep at least 0.234 V and its level ratio at
-least 0.977. The lowest return loss is 20.58 dB (ss_hot at -40 C) and the
+The offset, ctle, input and dac_transfer rows and the two header rows come from
+`benches/crossed.py` run again on those cases at commit c4cd2d6 (11.8 CPU minutes on one core),
+after the generated header took the extracted CTLE. The ctle and input rows at ff_cold with
+125 C and 1.14 V, which signoff simulates on the extracted CTLE, and the demux and clock_delay
+rows, which hold no CTLE, are from the earlier run. The DAC's transfer reads as it did with the
+schematic CTLE, to every printed digit. The offset rows replace those of commit 8c878d8, which
+came before the offset bench's later search changes (commits c026d87 to e5e0bf1), so their
+difference is not the CTLE's alone. The CTLE keeps at least 6.73 dB
+of peaking (ss with bcs passives at 125 C), its tails keep at least 0.236 V and its level ratio at
+least 0.978. The lowest return loss is 20.5 dB (ff with wcs passives at -40 C) and the
 shortest shift-to-load time 235.3 ps. Every slicer still decides, and the clock delay runs from
 116.5 ps (ff, wcs passives, -40 C) to 200.3 ps (ss_hot at -40 C).
 
