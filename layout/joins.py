@@ -389,6 +389,7 @@ class Sections:
         worst = {}
         for entry, currents in zip(self.layers, largest):
             for (line, first, last), piece, current in zip(entry["intervals"], entry["pieces"], currents):
+                first, last = float(first), float(last)
                 box = (line, first, line, last) if entry["axis"] == "x" else (first, line, last, line)
                 wire = Wire(name, entry["layer"], round(last - first, 4), box, float(current))
                 key = (entry["layer"], piece)

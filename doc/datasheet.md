@@ -347,12 +347,37 @@ that lies within 1 um of another, and each end of a device counts as one join of
 Which device carries which current is stated once, by gate and nets, in `RULES` of
 `benches/ctle_current.py`, and a device that no rule names stops the bench.
 
-A join that splits its net carries exactly the current of one side, whatever the resistances.
-Only a join in a loop, such as the single cuts that tie the vss straps to the guard-ring spines,
-depends on the typical resistances for its share. A join is held to the larger of its current
-at balance and the current that the +400 mV level adds, so the Rs path is held to Rs's current
-and the rest to its average under PAM4 data. The row takes the larger of the probes' worst
-ratio (`probe_worst_ratio`) and the joins' (`join_worst_ratio`).
+The same solution holds every piece of metal on those nets, wherever it runs. Each layer of a
+net is cut across both grid axes at every grid line, and once more between every two
+neighbouring drawn edges, so a neck shorter than the 0.1 um pitch is still cut. A cross-section
+takes its exact drawn width and the current of the grid runs that it overlaps, and each
+connected piece of metal is held to section 2.15's limit for its width at its most loaded
+cross-section (a flat 0.36 mA below 0.36 um of Metal1 and 0.6 mA from 0.2 to 0.3 um of Metal2 to
+Metal5, and nothing below 0.2 um there).
+
+A join or cross-section that splits its net carries exactly the current of one side, whatever
+the resistances. In a loop, such as a stacked strap or the single cuts that tie the vss straps
+to the guard-ring spines, its share depends on the resistances. Each net is therefore solved at
+typical resistance, then with each of its layers in turn at the low end of its sheet or cut
+resistance and every other layer at its high end, and then the reverse, and every join and
+piece is held to its largest current over those solutions. The ends are those of the kit's
+Magic extraction rules (`ihp-sg13g2-extract.tech`, its low-end and high-end corner styles):
+
+| Layer | Low end | Typical (sections 2.13, 2.14) | High end (the sections' maxima) |
+|---|---|---|---|
+| Metal1 | 85 mohm/sq | 110 mohm/sq | 135 mohm/sq |
+| Metal2 to Metal5 | 73 mohm/sq | 88 mohm/sq | 103 mohm/sq |
+| TopMetal1 | 15 mohm/sq | 18 mohm/sq | 21 mohm/sq |
+| Via1 to Via4 | 5 ohm a cut | 9 ohm a cut | 20 ohm a cut |
+| TopVia1 | 1 ohm a cut | 2.2 ohm a cut | 4 ohm a cut |
+
+Note that the spread moves a layer as a whole. Two joins of one layer in one loop still share
+their current by the geometry and the metals' sheets, and a single cut's own spread within its
+layer is not covered. A join or piece is held to the larger of its current at balance and the
+current that the +400 mV level adds, so the Rs path is held to Rs's current and the rest to
+its average under PAM4 data. The row takes the largest of the probes' worst ratio
+(`probe_worst_ratio`), the joins' (`join_worst_ratio`) and the metal pieces'
+(`wire_worst_ratio`).
 
 | Join at ff_cold and 125 C | Cuts | Current | Limit at 125 C | Ratio |
 |---|---|---|---|---|
@@ -360,16 +385,34 @@ ratio (`probe_worst_ratio`) and the joins' (`join_worst_ratio`).
 | Each load head, via1 and via2 | 9 | 1.31 mA | 1.80 mA | 0.73 |
 | tailp strap to its riser, via3 | 12 | 1.31 mA | 2.40 mA | 0.55 |
 | Each Rs end, via2 | 8 | 0.81 mA | 1.60 mA | 0.51 |
-| vss strap to a guard-ring spine, via1 and via2 (in a loop) | 1 | 0.047 mA | 0.20 mA | 0.24 |
+| vss strap to a guard-ring spine, via1 and via2 (in a loop) | 1 | 0.083 mA | 0.20 mA | 0.41 |
 | Each tail drain or source column, via2 | 1 | 0.042 mA | 0.20 mA | 0.21 |
 
-The table comes from `signoff sim signoff/ctle.toml current --corner ff_cold` on commit db53f9a
-(drawn layout, 611 joins). The largest ratio at each temperature is the row
-`ctle_current_density` of the ctle results table, and at 125 C it is the vss riser's probe
-(0.88). Two planted faults must fail the row: `ctle_load_single_cut` leaves one via2 under
-each load's lower head, where a probe looks, and `ctle_vdd_jumper_single_cut` feeds each load's
-upper head from the vdd bus through a metal4 jumper of one via3 at each end, where no probe
-looks (probes 0.88, joins 6.57).
+| Metal piece at ff_cold and 125 C | Width at its most loaded cross-section | Current | Limit at 125 C | Ratio |
+|---|---|---|---|---|
+| Each tail row strap and the tailp strap over the pair | 0.80 um metal3 | 0.66 mA | 0.80 mA | 0.82 |
+| outn strap at its riser | 1.65 um metal3 | 1.31 mA | 1.65 mA | 0.80 |
+| vdd bus | 4.00 um metal3 | 2.63 mA | 4.00 mA | 0.66 |
+| Each load head's metal1 | 0.29 um metal1 | 0.094 mA | 0.18 mA | 0.52 |
+| Each raised outn drain column | 0.21 um metal2 | 0.13 mA | 0.30 mA | 0.44 |
+
+The two tables come from `signoff sim signoff/ctle.toml current --corner ff_cold` on commit
+507e69b (drawn layout, 611 joins and 434 metal pieces). The spread raised the single cuts to
+the guard-ring spines from 0.047 mA at typical resistance to 0.083 mA and left every other
+listed join where it was. The largest ratio at each temperature is the row
+`ctle_current_density` of the ctle results table, and at 125 C it is still the vss riser's
+probe (0.88). Three planted faults must fail the row. `ctle_load_single_cut` leaves one via2
+under each load's lower head, where a probe looks. `ctle_vdd_jumper_single_cut` feeds each
+load's upper head from the vdd bus through a metal4 jumper of one via3 at each end, where no
+probe looks (probes 0.88, joins 6.57). `ctle_outn_riser_neck` narrows the outn riser to 0.6 um
+for 0.2 um between its strap's via3 cuts and the riser's probe box, which leaves every cut in
+place (probes 0.88, joins 0.80, metal pieces 2.19 at 125 C, `signoff run signoff/ctle.toml
+--only faults,spec` on commit cc93a62).
+
+The bench costs about 66 CPU seconds a temperature, against about 6 before the metal pieces and
+the spread, because the two tail nets, which hold the Cs plates, take about 1 s a solution and
+are solved 23 and 21 times. Each planted fault of the row runs it at three temperatures, so the
+row and its three faults add about 12 CPU minutes to CI.
 
 ### Wiring resistance
 

@@ -390,3 +390,14 @@ every transient after the first. That is the likely cause of the heap-check abor
 with the new order of runs one stand-in case crashed in most runs. The stand-in now delays its
 clock with ten LC sections, whose edges cross mid-swing about 5 ps late, and valgrind finds no
 invalid read.
+
+## Crossed-corner header
+
+**The own-header runs simulated the CTLE's schematic.** `benches/crossed.py` builds its cells from
+build/xschem, while signoff has simulated the extracted CTLE since it was drawn, so the input and
+ctle decks run through the generated header at ss_hot and -40 C missed signoff's figures by
+0.7 % in peaking and 2.2 % in return loss (8.674 against 8.613 dB, 21.03 against 20.58 dB). The
+sweep now reads each drawn cell's `extracted` netlist from the `[[cell]]` entries of
+signoff/ovaleye.toml and puts it in place of the schematic, and both runs read 8.61 dB and
+20.58 dB. Every other crossed case that holds the CTLE was run again on it
+(`doc/crossed_corners.md`).
