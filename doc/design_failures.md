@@ -462,3 +462,13 @@ single step fell to 0.15 of the mean step and the largest rose to 1.89, against 
 for the former DAC. Each bit now has three devices of its own above 15 shared ones, 12 um2 a
 unit, and the same draws give 0.59 and 1.37. The unit is still 18 devices of 2u/2u in series, so
 its tracking is unchanged.
+## Crossed-corner header
+
+**The own-header runs simulated the CTLE's schematic.** `benches/crossed.py` builds its cells from
+build/xschem, while signoff has simulated the extracted CTLE since it was drawn, so the input and
+ctle decks run through the generated header at ss_hot and -40 C missed signoff's figures by
+0.7 % in peaking and 2.2 % in return loss (8.674 against 8.613 dB, 21.03 against 20.58 dB). The
+sweep now reads each drawn cell's `extracted` netlist from the `[[cell]]` entries of
+signoff/ovaleye.toml and puts it in place of the schematic, and both runs read 8.61 dB and
+20.58 dB. Every other crossed case that holds the CTLE was run again on it
+(`doc/crossed_corners.md`).
