@@ -44,25 +44,25 @@ C {lab_pin.sym} -20 260 0 1 {name=l18 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 290 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {2u tail sets the integration time (60 ps at tt) and 0.15 mW at 1 GHz} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M5 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 230 0 0 {name=l21 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 680 260 0 1 {name=l22 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 720 290 0 0 {name=l23 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 720 260 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {2u ng=2 resolves 4 mV in 0.41 ns at tt and 0.58 ns at ss_hot} 640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=M6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=M6 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 0 {name=l25 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1380 260 0 1 {name=l26 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1420 290 0 0 {name=l27 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1420 260 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {same as M5} 1340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=M7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=M7 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 290 0 0 {name=l29 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 2080 260 0 1 {name=l30 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 2120 230 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {restores the winning side to vdd} 2040 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M8 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l33 sig_type=std_logic lab=ob}
 C {lab_pin.sym} -20 520 0 1 {name=l34 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 20 490 0 0 {name=l35 sig_type=std_logic lab=vdd}
@@ -92,11 +92,11 @@ C {lab_pin.sym} -20 780 0 1 {name=l50 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 750 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {same as M11} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 780 0 0 {name=C1 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 780 0 0 {name=C1 model=cap_cmim w=2.03e-6 l=2.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 750 0 0 {name=l53 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 700 810 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {13 fF of MIM sets about 24 fF on the integrating node with the devices and wire, for near 1 mV rms input noise} 640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 780 0 0 {name=C2 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 780 0 0 {name=C2 model=cap_cmim w=2.03e-6 l=2.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 750 0 0 {name=l55 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1400 810 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {same as C1} 1340 830 0 0 0.2 0.2 {}
