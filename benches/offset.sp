@@ -114,12 +114,21 @@ xgray1 q3 qb3 q4 qb4 q5 qb5 msb1 lsb1 vdd vss therm2gray
 .control
 set num_threads=1
 set noinit
-save q0 q1 q2 q3 q4 q5
 
 * Go straight to gmin stepping at each operating point. Newton from the first guess failed
 * on the SR latches in every step of CI's runs, and at tt the operating point moves by under
 * 20 nV.
 option noopiter
+
+* Read the CTLE's output common mode, at which every slicer input then sits. A slicer's gain
+* from its reference pair follows its input common mode, and the CTLE sits 26 mV below
+* vdd - 0.2 at ss_hot.
+let common = vector(1)
+op
+let common[0] = (v(eq_p) + v(eq_n)) / 2
+destroy all
+echo "ctle_common_v = $&common"
+save q0 q1 q2 q3 q4 q5
 
 * A slicer's threshold moves with its previous decision, so every step runs four clocked
 * cycles from the operating point of its codes: a decision forced low, a test, a decision
@@ -138,7 +147,6 @@ option noopiter
 * code above, so it keeps the code that the binary search keeps while the thresholds rise with
 * the code. A threshold is found only where a test on each side of it decided.
 let supply = @vsupply[dc]
-let common = supply - 0.2
 let half = supply / 2
 let force = 40e-3
 let trim_window = 16e-3
@@ -146,6 +154,17 @@ let wide_window = 64e-3
 let code_step = 4.2e-3
 let check_limit = 12
 let step_limit = 7 + check_limit + 5
+
+* Run no step where the CTLE sits outside the input pairs' range, so that no offset is printed
+let low_common = 0.6 * supply
+if common lt low_common
+  echo "offset: CTLE output common mode $&common V lies below $&low_common V"
+  let step_limit = 0
+end
+if common gt supply
+  echo "offset: CTLE output common mode $&common V lies above the supply"
+  let step_limit = 0
+end
 
 * Code facts: the decisions at zero input after a low and after a high decision, or -1 where
 * the code was not tested

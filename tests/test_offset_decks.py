@@ -241,6 +241,36 @@ def test_offset_finds_codes_far_from_the_predicted_step(tmp_path, step):
     assert_pairs(figures, expected, memory)
 
 
+@pytest.mark.parametrize("common", [0.92, 1.06])
+def test_offset_reads_at_ctle_common_mode(tmp_path, common):
+    # Each stand-in's offset moves 0.2 mV per mV of input common mode away from 1.0 V (vdd - 0.2),
+    # so the offsets move only where the inputs sit at the CTLE's own common mode
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    slope = 0.2
+    moved = [offset + slope * (common - 1.0) * 1e3 for offset in offsets]
+    figures, log, _ = case_bench(tmp_path, "common", step, zero, offsets, memory, ctle_common=common,
+                                 common_slope=slope)
+    expected = [offset_expected(offset, band, step, zero) for offset, band in zip(moved, memory)]
+    progress(f"CTLE at {common} V: printed {only(figures, 'ctle_common_v')} V, untrimmed"
+             f" {[only(figures, f'{name}_untrimmed_mv') for name in NAMES]}, expected"
+             f" {[round(untrimmed, 2) for _, _, untrimmed in expected]}")
+    assert not errors(log)
+    assert not messages(log, "offset:")
+    assert only(figures, "ctle_common_v") == pytest.approx(common, abs=1e-6)
+    assert_pairs(figures, expected, memory)
+
+
+@pytest.mark.parametrize("common", [0.5, 1.3])
+def test_offset_refuses_ctle_common_mode_outside_range(tmp_path, common):
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    figures, log, _ = case_bench(tmp_path, "common_outside", step, zero, offsets, memory, ctle_common=common)
+    progress(f"CTLE at {common} V: printed {sorted(figures)}; {messages(log, 'offset:')[:1]}")
+    assert not errors(log)
+    assert not steps(log)
+    assert sorted(figures) == ["ctle_common_v"]
+    assert any("CTLE output common mode" in line for line in messages(log, "offset:"))
+
+
 def test_offset_with_the_dac_reversed_prints_no_trimmed(tmp_path):
     # Codes above 64 lower the threshold, so the search runs to code 127 and no pair trims there
     step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]

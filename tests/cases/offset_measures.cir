@@ -5,12 +5,13 @@
 * offset - memory / 2 after a low one. Its q holds until the next rising edge, as the SR latch
 * does. The DAC's threshold is step * (code - 64) + zero, with no settling, raised by kink_up
 * at kink_code and lowered by kink_down at the code above it, and the slicer weighs it by
-* reference_gain. The CTLE's output is gain times its input plus ctle_offset about
-* a common mode of ctle_common.
+* reference_gain. The slicer's offset moves by common_slope times its input common mode's
+* distance from common_reference. The CTLE's output is gain times its input plus ctle_offset
+* about a common mode of ctle_common.
 
 .param vdd=1.2
 .param step=4m zero=0.3m buffer_delay=150p gain=0.7 ctle_offset=0 reference_gain=1 ctle_common=1.0
-.param kink_code=200 kink_up=0 kink_down=0
+.param kink_code=200 kink_up=0 kink_down=0 common_slope=0 common_reference=1.0
 
 * Clock buffer as a delay line of 10 LC sections, whose edges cross mid-swing about 5 ps after
 * buffer_delay. ngspice's lossless line reads past its delay table on every transient after
@@ -61,6 +62,7 @@ cwire plus minus {c}
 voffset shift vss {offset}
 vmemory band vss {memory}
 bdifference difference vss V = v(inp, inn) - {reference_gain} * v(refp, refn) - v(shift, vss) - v(band, vss) * (v(q, vss) / {vdd} - 0.5)
++ - {common_slope} * ((v(inp, vss) + v(inn, vss)) / 2 - {common_reference})
 smaster difference master vss clk track
 cmaster master vss 10f
 bdecision decision vss V = {vdd} * (0.5 + 0.5 * tanh(1e6 * v(master, vss)))
