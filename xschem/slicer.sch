@@ -146,8 +146,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 1 {name=M7 l=0.13u w=1.5u ng=2 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=M8 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -460 -300 0 0 {name=M11 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 1 {name=M12 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 -300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 1 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -380 30 0 0 {name=C1 model=cap_cmim w=2.03e-6 l=2.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 380 30 0 0 {name=C2 model=cap_cmim w=2.03e-6 l=2.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -240 -200 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1500 -110 0 1 {name=l65 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 880 -240 0 1 {name=l66 sig_type=std_logic lab=ql}
 C {lab_pin.sym} 1560 -240 0 0 {name=l67 sig_type=std_logic lab=qbl}
 T {StrongARM slicer with a reference pair and an SR latch. Figures beside the devices come from transient runs of this schematic at 1 GHz with 2 mV at the input.} -640 -480 0 0 0.3 0.3 {}
-T {0.7u keeps the precharge as slow as 1u into 13 fF did, to spread the kick into the CTLE} -700 -440 0 0 0.2 0.2 {}
+T {1u precharges xa; at 0.5u xa is 200 mV short of vdd at ss_hot} -700 -440 0 0 0.2 0.2 {}
 T {1u resets oa inside the stretched low phase} -420 -420 0 0 0.2 0.2 {}
 T {as M5} -240 -350 0 0 0.2 0.2 {}
 T {as M5} 200 -350 0 0 0.2 0.2 {}
