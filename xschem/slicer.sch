@@ -227,7 +227,7 @@ C {lab_pin.sym} 1500 -110 0 1 {name=l65 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 880 -240 0 1 {name=l66 sig_type=std_logic lab=ql}
 C {lab_pin.sym} 1560 -240 0 0 {name=l67 sig_type=std_logic lab=qbl}
 T {StrongARM slicer with a reference pair and an SR latch. Figures beside the devices come from transient runs of this schematic at 1 GHz with 2 mV at the input.} -640 -480 0 0 0.3 0.3 {}
-T {1u precharges xa; at 0.5u xa is 200 mV short of vdd at ss_hot} -700 -440 0 0 0.2 0.2 {}
+T {1u precharges xa; at 0.5u xb is 200 mV short of vdd at ss_hot} -700 -440 0 0 0.2 0.2 {}
 T {1u resets oa inside the stretched low phase} -420 -420 0 0 0.2 0.2 {}
 T {as M5} -240 -350 0 0 0.2 0.2 {}
 T {as M5} 200 -350 0 0 0.2 0.2 {}
@@ -240,7 +240,7 @@ T {as C3} 250 -180 0 0 0.2 0.2 {}
 T {4u ng=4 keeps gm/Id near 8 on the 2u tail} -620 20 0 0 0.2 0.2 {}
 T {reference pair equal to the signal pair, so the threshold is refp - refn one to one} -60 150 0 0 0.2 0.2 {}
 T {as M1} 330 20 0 0 0.2 0.2 {}
-T {6.5 fF MIM, 17 fF on the node with devices and wire, for 0.86 mV rms input noise} -640 90 0 0 0.2 0.2 {}
+T {6.5 fF MIM, about 17 fF on the node with devices and wire, for 0.88 mV rms input noise at tt} -640 90 0 0 0.2 0.2 {}
 T {as C1} 390 90 0 0 0.2 0.2 {}
 T {wire from the pair to the MIM} -640 -30 0 0 0.2 0.2 {}
 T {as C7} 510 -30 0 0 0.2 0.2 {}

@@ -390,3 +390,16 @@ every transient after the first. That is the likely cause of the heap-check abor
 with the new order of runs one stand-in case crashed in most runs. The stand-in now delays its
 clock with ten LC sections, whose edges cross mid-swing about 5 ps late, and valgrind finds no
 invalid read.
+
+## Slicer precharge at ss_hot
+
+**The 13 fF slicer did not finish its precharge at ss_hot.** With its slicers on the stretched
+clock, whose low phase at ss_hot is about 360 ps, the 1 um PMOS devices left xa and xb 42 and 56
+mV below vdd when clk crossed mid-swing, because each integrating node carried 25 fF there. The
+slicer's MIM is now 6.5 fF, and both nodes reach vdd (a copy of `benches/blocks/slicer_noise.sp`
+with the input reversed every cycle, run by hand at ss_hot on commits 4add4cb and d1f54f9).
+
+**A narrower precharge with the smaller MIM was too slow.** Halving M11 and M12 with the MIM, to
+keep their share of the reset time, left xa and xb 150 and 200 mV below vdd at ss_hot when clk
+rose and cut the integration window from 92 to 70 ps, because the devices' own drain capacitance
+and the wire do not halve. M11 and M12 stay at 1 um.

@@ -31,6 +31,10 @@ a ramp reads a band about two steps short, and one step where the decisions did 
 | p1 mid | xm2 +24 mV | -24.91 / -22.43 / -24.51 mV | 1.291, 1.293 | 1.359, 1.384 | 1.233, 1.230 | 4.5 / 0.5 / 5.6 mV |
 | p1 hi | xm1 +5 mV | +4.71 / +7.17 / +4.96 mV | 1.231, 1.234 | 1.299, 1.312 | 1.177, 1.182 | 3.5 / 0.5 / 5.6 mV |
 
+The table is the 13 fF slicer's. With the 6.5 fF slicer (commits d1f54f9 and e1c4968) the model
+bench reads the bands as 4.5 to 5.5 mV at tt, 0.5 mV at ss_hot and 6.6 to 9.7 mV at ff_cold, and
+the gains below code 64 as 1.25 to 1.32 at tt (`doc/phase_coupling.md`).
+
 xm1 takes inp and xm2 takes inn, so a shift of xm1 gives a positive offset and a shift of xm2 a
 negative one. The mid offsets of about +27 and -25 mV lie a little beyond the kit's 3-sigma of
 about 23 mV for the input pair, so that the two mid codes differ by at least 10 steps at every

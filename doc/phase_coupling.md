@@ -118,21 +118,61 @@ at ff_cold from the bench edge to the decision. With the plain clock phase 1 rea
 1.19 and phase 0 1.19 to 1.26 at tt (model bench at commit a39fffe). With the split clock the six gains lie within 1.23 to 1.31
 at tt on both sides of code 64, so the two phases no longer differ through the coupling.
 
+## Slicer at 6.5 fF
+
+The slicer's MIM was cut from 13 to 6.5 fF a node and its cross-coupled pairs from 2 to 1.5 um
+(`doc/datasheet.md`, Slicer), which shortens the integration window from 72.9 to 59.8 ps at tt.
+The model bench was run at each corner on the new schematic, `signoff sim signoff/ovaleye.toml
+model --corner tt` on commit d1f54f9 and `--corner ss_hot` and `--corner ff_cold` on commit
+e1c4968 (the same slicer netlist). Before is commit 4f11c07 for the kickback, the moves, the
+memory bands and the budget, as in the table above, the CI run of commit 0c7d74f for
+pda_eye_stretch, per_phase_gain and training, and that of commit 2589e28 for the clock delay.
+Every figure is from the schematic blocks with the extracted CTLE.
+
+| Row | Corner | 13 fF | 6.5 fF |
+|---|---|---|---|
+| kickback | tt | 1.246 mV (p0 hi, code 110) | 1.865 mV (p1 mid, code 18) |
+| kickback | ss_hot | 2.533 mV (p0 hi, code 19) | 1.886 mV (p0 hi, code 19) |
+| kickback | ff_cold | 0.740 mV (p0 lo, code 112) | 2.150 mV (p0 hi, code 16), over the 2 mV row |
+| largest move at code 64 | tt, ss_hot, ff_cold | 0.42, 0.39, 0.57 mV | 0.27, 0.56, 0.34 mV |
+| memory band, six slicers | tt | 3.5 to 4.5 mV | 4.5 to 5.5 mV |
+| memory band, six slicers | ss_hot | 0.5 mV | 0.5 mV |
+| memory band, six slicers | ff_cold | 4.5 to 5.6 mV | 6.6 to 9.7 mV |
+| slicer memory and kickback in the budget | tt, ss_hot, ff_cold | 6.00, 5.58, 6.03 mV | 9.73, 5.78, 12.38 mV |
+| pda_eye_stretch | tt, ss_hot, ff_cold | 28.50, 20.64, 32.66 mV | 26.58, 19.02, 30.80 mV |
+| per_phase_gain | tt, ss_hot, ff_cold | 0, 0, 0 mV | 0, -1.76, 0 mV |
+| training (time-out flags) | tt, ss_hot, ff_cold | 0 | 0 |
+| clock delay | tt, ss_hot, ff_cold | 151.5, 200.2, 112.6 ps | 143.7, 196.2, 106.7 ps |
+
+The memory bands are the widest fine read plus two fine steps, as in
+`doc/per_phase_thresholds.md`. At code 64 the fine reads give 2.5 to 3.5 mV at tt, more than
+the in-place deck's coarse step of 2.1 mV. The smaller MIM helps at ss_hot,
+where the shorter window ends phase 0's decision before phase 1's reset, but the moves at the far
+codes grew at tt and ff_cold, most on phase 0's slicers, and the row is missed at ff_cold.
+
+A 0.7 um precharge of xa and xb (commit 896d032, reverted in 89235dd) gave the 6.5 fF node the
+reset time constant that 1 um gave 13 fF, to spread the tail's rise. It made the far-code moves
+larger on all of phase 0's slicers: 2.694 mV at ff_cold (p0 hi, code 16), with the memory band
+7.6 mV and the slicer noise 859 uV rms (`signoff sim -j 2 signoff/ovaleye.toml model --corner
+ff_cold`). It also left xa and xb 39 and 57 mV below vdd at ss_hot when clk rose. tt and ss_hot
+were not run with it.
+
 ## What is left
 
-At ss_hot the phase 0 hi slicer still moves by 2.5 mV with phase 1's clock held low, in
-opposite directions at the two far codes, which is the same scaling by a common-mode kick, now
-about a seventh of what it was. At ss_hot phase 1's slicers reset 163 ps after phase 0's rising
-edge, and phase 0's decision there is the slowest of the three corners. Two fine reads of one
-slicer on different ramps agree to about 1 mV, so the figures near 2 mV are close to the read's
-resolution.
+With the 6.5 fF slicer the row `kickback` is met at tt and ss_hot (1.865 and 1.886 mV) and
+missed at ff_cold (2.150 mV, p0 hi at far code 16 with phase 1's clock held low). At ff_cold the
+slicer clock's fall is stretched least (94 ps), and the move is again the scaling of a far
+threshold by a common-mode kick. Why the smaller MIM moves it more at tt and ff_cold, and why a
+slower precharge moves it more still, has not been found. Two fine reads of one slicer on
+different ramps agree to about 1 mV, so figures near 2 mV are close to the read's resolution.
 
-| Attempt | Stretch of the slicer clock's fall | Kickback, tt / ss_hot / ff_cold | Outcome |
+| Attempt | Change | Kickback, tt / ss_hot / ff_cold | Outcome |
 |---|---|---|---|
-| one clock, stretched for every block (commit 321728b) | 98 / 135 / 71 ps | 0.94 / 0.49 / 2.34 mV (by hand) | demux words moved at ss_hot, withdrawn |
-| split clock, R1 0.5 by 2 um (commit 4f11c07, kept) | 118 / 138 / 94 ps | 1.25 / 2.53 / 0.74 mV | row missed at ss_hot |
+| one clock, stretched for every block (commit 321728b) | fall stretched 98 / 135 / 71 ps | 0.94 / 0.49 / 2.34 mV (by hand) | demux words moved at ss_hot, withdrawn |
+| split clock, R1 0.5 by 2 um (commit 4f11c07, kept) | fall stretched 118 / 138 / 94 ps | 1.25 / 2.53 / 0.74 mV | row missed at ss_hot |
 | split clock, R1 0.5 by 3.4 um (run on a working copy, not committed) | about 20 ps longer | 2.14 / not read / 1.38 mV | worse at tt; at ss_hot a fine read with phase 1 held low found no flip of p0 hi at code 64 |
+| slicer MIM 6.5 fF, cross-coupled pairs 1.5 um (commit d1f54f9, kept) | integration window 59.8 ps at tt | 1.865 / 1.886 / 2.150 mV | row missed at ff_cold |
+| as above with a 0.7 um xa and xb precharge (commit 896d032, reverted) | reset time constant as with 13 fF | not read / not read / 2.694 mV | worse at ff_cold, withdrawn |
 
-The row `kickback` stands in `signoff/pending` as not met at ss_hot. A stretch that follows the
-decision time over the corners, a weaker precharge that spreads the tail's rise, or a finer read
-are the next things to try.
+The row `kickback` stands in `signoff/pending` as not met. A stretch that follows the decision
+time over the corners, or a finer read, are the next things to try.
