@@ -99,8 +99,8 @@ and 200 mV below vdd at ss_hot when clk rose.
 | Clock edge to oa or ob at mid-swing, 2 mV input, tt / ss_hot | 221 / 279 ps | 212 / 270 ps |
 | Supply power at 1 GHz with alternating decisions, tt | 136.5 uW | 114.7 uW |
 | xa and xb below vdd when clk crosses mid-swing, ss_hot | 42 and 56 mV | none |
-| Offset after trim, worst of six, 10 samples, tt | 2 to 3 mV | 1.25 to 2.5 mV |
-| Offset before trim, worst of six, 10 samples, tt | 7.5 to 40 mV | 9 to 43.5 mV |
+| Offset after trim, worst of six, 10 samples, tt / ss_hot / ff_cold | 2 to 3 / 2 to 3.5 / 1.75 to 2.25 mV | 1.25 to 2.5 / 3.25 to 4.75 / 0.75 to 5.5 mV |
+| Offset before trim, worst of six, 10 samples, tt / ss_hot / ff_cold | 7.5 to 40 / 9 to 41 / 6.5 to 41.5 mV | 9 to 43.5 / 7 to 45 / 12 to 43 mV |
 
 The new column's node capacitance, window and noise come from the model bench's own runs of
 `benches/blocks/slicer_noise.sp` (`signoff sim signoff/ovaleye.toml model --corner tt` on commit
@@ -108,8 +108,12 @@ d1f54f9 and `--corner ss_hot` on commit e1c4968, whose slicer netlists are the s
 noise from the CI run of commit f293bc5 and the old windows from that of 0c7d74f. The old node
 capacitance and the decision time, power and precharge rows come from copies of that deck run
 by hand on the schematics of commits 4add4cb and d1f54f9, with a separate supply for the three
-slicers and the input reversed every cycle. The copies were not kept. The offsets come from `signoff sim signoff/ovaleye.toml
-offset --corner tt` on commit e1c4968 and from the CI run of commit 0c7d74f.
+slicers and the input reversed every cycle. The copies were not kept. The new offsets come from `signoff sim
+signoff/ovaleye.toml offset --corner tt` on commit e1c4968 and `--corner ss_hot` and `--corner
+ff_cold` on commit 8b3445d, with the inputs at the CTLE's common mode, and the old ones from the
+CI run of commit 0c7d74f. At ff_cold the offset bench reads memory bands of 4.5 to 7 mV, more
+than one threshold step (about 4.3 mV), so the search can hold a code that splits its two tests,
+and the trimmed offset reaches 5.5 mV (p1 hi of sample 10, whose band is 6.5 mV).
 
 Alternating decisions toggle the latch every cycle, so the deck reads more than the lane, whose
 six slicers drew 0.710 mW at tt in the CI run of commit 0c7d74f. The saving per decision, 21.8 uW
@@ -117,8 +121,9 @@ a slicer, does not depend on the data, which puts the six at about 0.58 mW at tt
 has not been run with the new slicer.
 
 The offset bench holds every slicer input at the CTLE's own output common mode, which it reads
-from an operating point of the same deck and prints as `ctle_common_v` (0.984 to 0.997 V over
-the ten tt samples, whose CTLE carries its own mismatch). At ss_hot the CTLE sits about 30 mV
+from an operating point of the same deck and prints as `ctle_common_v` (0.984 to 0.997 V at
+tt, 0.907 to 0.917 V at ss_hot and 1.058 to 1.072 V at ff_cold over the ten samples, whose CTLE
+carries its own mismatch). At ss_hot the CTLE sits about 30 mV
 below vdd - 0.2, where the bench held the inputs before. There, on the first two samples of the
 6.5 fF slicer, the larger offsets before trim grew by 8 to 13 % (up to 3.5 mV), the worst
 offset after trim by 0.75 mV (4.0 to 4.75 mV and 3.25 to 4.0 mV), and no zero code moved by more
