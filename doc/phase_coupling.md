@@ -146,13 +146,13 @@ Every figure is from the schematic blocks with the extracted CTLE.
 
 The memory bands are the widest fine read plus two fine steps, as in
 `doc/per_phase_thresholds.md`. At code 64 the fine reads give 2.5 to 3.5 mV at tt, more than
-the in-place deck's coarse step of 2.1 mV. The smaller MIM helps at ss_hot,
-where the shorter window ends phase 0's decision before phase 1's reset, but the moves at the far
-codes grew at tt and ff_cold, most on phase 0's slicers, and the row is missed at ff_cold.
+the in-place deck's coarse step of 2.1 mV. At ss_hot, where phase 0 decides slowest, the
+largest move fell from 2.53 to 1.89 mV, as a shorter window would suggest, but the moves at the
+far codes grew at tt and ff_cold, and the row is missed at ff_cold.
 
 A 0.7 um precharge of xa and xb (commit 896d032, reverted in 89235dd) gave the 6.5 fF node the
 reset time constant that 1 um gave 13 fF, to spread the tail's rise. It made the far-code moves
-larger on all of phase 0's slicers: 2.694 mV at ff_cold (p0 hi, code 16), with the memory band
+larger on all six slicers: 2.694 mV at ff_cold (p0 hi, code 16), with the memory band
 7.6 mV and the slicer noise 859 uV rms (`signoff sim -j 2 signoff/ovaleye.toml model --corner
 ff_cold`). It also left xa and xb 39 and 57 mV below vdd at ss_hot when clk rose. tt and ss_hot
 were not run with it.
