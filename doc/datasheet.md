@@ -115,10 +115,11 @@ CI run of commit 0c7d74f. At ff_cold the offset bench reads memory bands of 4.5 
 than one threshold step (about 4.3 mV), so the search can hold a code that splits its two tests,
 and the trimmed offset reaches 5.5 mV (p1 hi of sample 10, whose band is 6.5 mV).
 
-Alternating decisions toggle the latch every cycle, so the deck reads more than the lane, whose
-six slicers drew 0.710 mW at tt in the CI run of commit 0c7d74f. The saving per decision, 21.8 uW
-a slicer, does not depend on the data, which puts the six at about 0.58 mW at tt. The lane bench
-has not been run with the new slicer.
+Alternating decisions toggle the latch every cycle, so the deck reads more than the lane. In the
+lane the six slicers draw 0.578 mW at tt (`lane.power_slicer_mw`, `signoff sim
+signoff/ovaleye.toml lane --corner tt` on commit 8b3445d), against 0.710 mW in the CI run of
+commit 0c7d74f, and the lane 4.89 mW (1.22 pJ/bit) against 5.02 mW. The same run decodes its 264
+symbols without error, with a 67.4 mV eye and a 57.8 mV trained margin at tt.
 
 The offset bench holds every slicer input at the CTLE's own output common mode, which it reads
 from an operating point of the same deck and prints as `ctle_common_v` (0.984 to 0.997 V at
