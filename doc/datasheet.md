@@ -63,6 +63,74 @@ on clk250 a whole phase-1 period before phase 0 loads on load0.
 | d3, d2 | 6 | 1 |
 | d1, d0 | 7 | 0 |
 
+## Slicer
+
+Each slicer is a StrongARM comparator (`xschem/slicer.sch`). Its signal pair (inp, inn) and its
+reference pair (refp, refn, from its DAC) share one tail and discharge the integrating nodes xa
+and xb when clk rises, until the cross-coupled pairs turn on and regenerate oa and ob. An SR
+latch of two NAND gates holds the decision on q and qb while clk is low, and the PMOS devices
+precharge xa, xb, oa and ob to vdd. The threshold is refp - refn, weighed by the slicer's gain
+(see Thresholds).
+
+| Devices | Function | Size (l = 0.13 um) |
+|---|---|---|
+| M1, M2 | signal pair | 4 um, 4 fingers |
+| M3, M4 | reference pair | 4 um, 4 fingers |
+| M0 | tail | 2 um |
+| C1, C2 | cap_cmim on xa and xb | 2.03 by 2.03 um, 6.5 fF |
+| M5, M6 and M7, M8 | cross-coupled NMOS and PMOS | 1.5 um, 2 fingers |
+| M9, M10 | precharge of oa and ob | 1 um |
+| M11, M12 | precharge of xa and xb | 1 um |
+| M13 to M20 | SR latch | 1 um |
+| M21 to M24 | output inverters | 1 um NMOS, 2 um PMOS |
+
+The MIM on each integrating node sets the slicer's noise and most of its energy. At 6.5 fF the
+node carries 16.6 fF with the devices and the wire estimate, the integration window is 59.8 ps
+at tt, and the input noise during integration is 879 uV rms. The lighter node regenerates
+faster, so the cross-coupled pairs were cut from 2 to 1.5 um and still decide sooner than
+before. The precharge of xa and xb stays at 1 um, because at 0.5 um xa and xb were still 150
+and 200 mV below vdd at ss_hot when clk rose.
+
+| Figure | 13 fF MIM, 2 um cross-coupled pairs | 6.5 fF, 1.5 um |
+|---|---|---|
+| Integrating node, tt | 23.6 fF | 16.6 fF |
+| Integration window, tt / ss_hot | 72.9 / 104.3 ps | 59.8 / 89.7 ps |
+| Input noise during integration, tt / ss_hot | 731 / 810 uV rms | 879 / 978 uV rms |
+| Clock edge to oa or ob at mid-swing, 2 mV input, tt / ss_hot | 221 / 279 ps | 212 / 270 ps |
+| Supply power at 1 GHz with alternating decisions, tt | 136.5 uW | 114.7 uW |
+| xa and xb below vdd when clk crosses mid-swing, ss_hot | 42 and 56 mV | none |
+| Offset after trim, worst of six, 10 samples, tt / ss_hot / ff_cold | 2 to 3 / 2 to 3.5 / 1.75 to 2.25 mV | 1.25 to 2.5 / 3.25 to 4.75 / 0.75 to 5.5 mV |
+| Offset before trim, worst of six, 10 samples, tt / ss_hot / ff_cold | 7.5 to 40 / 9 to 41 / 6.5 to 41.5 mV | 9 to 43.5 / 7 to 45 / 12 to 43 mV |
+
+The new column's node capacitance, window and noise come from the model bench's own runs of
+`benches/blocks/slicer_noise.sp` (`signoff sim signoff/ovaleye.toml model --corner tt` on commit
+d1f54f9 and `--corner ss_hot` on commit e1c4968, whose slicer netlists are the same), and the old
+noise from the CI run of commit f293bc5 and the old windows from that of 0c7d74f. The old node
+capacitance and the decision time, power and precharge rows come from copies of that deck run
+by hand on the schematics of commits 4add4cb and d1f54f9, with a separate supply for the three
+slicers and the input reversed every cycle. The copies were not kept. The new offsets come from `signoff sim
+signoff/ovaleye.toml offset --corner tt` on commit e1c4968 and `--corner ss_hot` and `--corner
+ff_cold` on commit 8b3445d, with the inputs at the CTLE's common mode, and the old ones from the
+CI run of commit 0c7d74f. At ff_cold the offset bench reads memory bands of 4.5 to 7 mV, more
+than one threshold step (about 4.3 mV), so the search can hold a code that splits its two tests,
+and the trimmed offset reaches 5.5 mV (p1 hi of sample 10, whose band is 6.5 mV).
+
+Alternating decisions toggle the latch every cycle, so the deck reads more than the lane. In the
+lane the six slicers draw 0.578 mW at tt (`lane.power_slicer_mw`, `signoff sim
+signoff/ovaleye.toml lane --corner tt` on commit 8b3445d), against 0.710 mW in the CI run of
+commit 0c7d74f, and the lane 4.89 mW (1.22 pJ/bit) against 5.02 mW. The same run decodes its 264
+symbols without error, with a 67.4 mV eye and a 57.8 mV trained margin at tt.
+
+The offset bench holds every slicer input at the CTLE's own output common mode, which it reads
+from an operating point of the same deck and prints as `ctle_common_v` (0.984 to 0.997 V at
+tt, 0.907 to 0.917 V at ss_hot and 1.058 to 1.072 V at ff_cold over the ten samples, whose CTLE
+carries its own mismatch). At ss_hot the CTLE sits about 30 mV
+below vdd - 0.2, where the bench held the inputs before. There, on the first two samples of the
+6.5 fF slicer, the larger offsets before trim grew by 8 to 13 % (up to 3.5 mV), the worst
+offset after trim by 0.75 mV (4.0 to 4.75 mV and 3.25 to 4.0 mV), and no zero code moved by more
+than one code (`signoff sim signoff/ovaleye.toml offset --corner ss_hot --samples 2` on commit
+e1c4968 and on a copy of it with the former deck).
+
 ## Thresholds
 
 Each slicer has its own DAC (`thr_dac`), which steers 127 binary-weighted units of about 153 nA
@@ -663,10 +731,10 @@ Generated by `make results` from the CI run of commit 0c7d74f, `ctle/report.json
 | faults | ctle_load_single_cut | pass | caught by spec:ctle_current_density: 6.5655 (at most 1) at ff_cold temp=125; 3 values from 6.3649 to 6.5655, 3 outside |
 <!-- results ctle end -->
 
-The model's noise is the CTLE's output noise from a `.noise` run on its extracted layout (280, 316
-and 247 uV rms at tt, ss_hot and ff_cold) and the slicer's input noise during integration (731,
-810 and 699 uV rms), added in power, as the model bench of the CI run of commit f293bc5 printed
-them. The jitter, 1 ps rms and 5 ps peak, is an assumption, because the bench clocks carry none.
+The model's noise is the CTLE's output noise from a `.noise` run on its extracted layout (279, 315
+and 246 uV rms at tt, ss_hot and ff_cold) and the slicer's input noise during integration (879,
+978 and 839 uV rms with the 6.5 fF MIM, against 731, 810 and 699 uV rms with 13 fF), added in
+power, as the model benches of commits d1f54f9 (tt) and e1c4968 (ss_hot, ff_cold) printed them. The jitter, 1 ps rms and 5 ps peak, is an assumption, because the bench clocks carry none.
 The offset rows are ten fixed-seed mismatch samples at each corner. The model bench reads each
 threshold at code 64 and at both far codes on a ramp of about 0.5 mV a step at the slicer pins,
 with both phases clocked and with the other phase's clock held low, and the largest change is

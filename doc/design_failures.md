@@ -472,3 +472,15 @@ sweep now reads each drawn cell's `extracted` netlist from the `[[cell]]` entrie
 signoff/ovaleye.toml and puts it in place of the schematic, and both runs read 8.61 dB and
 20.58 dB. Every other crossed case that holds the CTLE was run again on it
 (`doc/crossed_corners.md`).
+## Slicer precharge at ss_hot
+
+**The 13 fF slicer did not finish its precharge at ss_hot.** With its slicers on the stretched
+clock, whose low phase at ss_hot is about 360 ps, the 1 um PMOS devices left xa and xb 42 and 56
+mV below vdd when clk crossed mid-swing, because each integrating node carried 25 fF there. The
+slicer's MIM is now 6.5 fF, and both nodes reach vdd (a copy of `benches/blocks/slicer_noise.sp`
+with the input reversed every cycle, run by hand at ss_hot on commits 4add4cb and d1f54f9).
+
+**A narrower precharge with the smaller MIM was too slow.** Halving M11 and M12 with the MIM, to
+keep their share of the reset time, left xa and xb 150 and 200 mV below vdd at ss_hot when clk
+rose and cut the integration window from 92 to 70 ps, because the devices' own drain capacitance
+and the wire do not halve. M11 and M12 stay at 1 um.
