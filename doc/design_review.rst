@@ -432,12 +432,14 @@ in ``signoff/pending``.
        with 12 via3 cuts against 1.45 um with 18), which puts a systematic offset on the
        outputs that calibration never sees, because cal shorts them.
      - major
-     - The symmetric redraw of the CTLE, with vdd fed on the axis and equal tail straps, in
-       the energy plan. Until then the resistance run prints the offset.
-     - *Not met yet* (``review_43_ctle_systematic_offset`` in ``signoff/pending``).
-       ``make via-resistance`` (commit db53f9a) prints the output offset at balance referred
-       to the input: -2.83 mV at tt, -3.86 mV at ss 125 C and -4.23 mV at ff 125 C against
-       0.5 mV.
+     - The CTLE is redrawn at half its current and symmetric about its axis: vdd fed on the
+       axis, both tail straps of the pair row 1.55 um with 15 via3 cuts, and each half of the
+       cal gate on the axis with an odd finger count, so that it mirrors onto itself with outp
+       and outn exchanged.
+     - ``make via-resistance`` (commit 182ba83) prints the output offset at balance referred to
+       the input: 0.037 mV at tt, 0.040 mV at ss 125 C and 0.037 mV at ff 125 C, against
+       -2.83, -3.86 and -4.23 mV before (commit db53f9a). ``tests/test_ctle_symmetry.py``
+       holds 26 mirrored places of the drawn GDS alike and refuses a narrowed tail strap.
    * - 44
      - The cal gate joined the outputs through single via3 cuts that no resistance run
        included, which raised the cal residual ratio at ss 1.14 V 125 C from 0.257 to 0.368.
@@ -447,7 +449,9 @@ in ``signoff/pending``.
        to a resistor mesh at its maximum resistance at 125 C (``layout/net_resistance.py``).
      - ``make via-resistance`` prints the cal residual ratio at ss 1.14 V 125 C: 0.257 with
        capacitance only, 0.368 with the single cuts (commit 7f94acf), 0.292 with the arrays
-       (commit db53f9a). ``tests/test_net_resistance.py``, ``tests/test_via_resistance.py``.
+       (commit db53f9a), and 0.279 on the symmetric redraw at half current (0.268 with
+       capacitance only, commit 182ba83). ``tests/test_net_resistance.py``,
+       ``tests/test_via_resistance.py``.
    * - 45
      - The current-density check saw only its probe boxes, and the resistance run used
        room-temperature maxima at 125 C.
@@ -460,8 +464,12 @@ in ``signoff/pending``.
      - Row ``ctle_current_density`` (worst join 0.80 at ff_cold 125 C, 611 joins); planted
        fault ``ctle_vdd_jumper_single_cut``, a vdd jumper of one via3 cut outside every probe,
        which fails the row; ``tests/test_joins.py``. Peaking with the wiring at 125 C: 6.60 dB
-       against 6.79 dB with capacitance only. A metal neck outside the probes is not found yet
-       (``ctle_metal_width_joins`` in ``signoff/pending``).
+       against 6.79 dB with capacitance only, and 6.61 dB on the symmetric redraw (commit
+       182ba83). Every metal piece of those nets is held at its most loaded cross-section,
+       each net solved over a spread of sheet and cut resistance, and the planted fault
+       ``ctle_outn_riser_neck`` narrows a riser between the probe boxes, which fails the row
+       (commit cc93a62). A single cut's own spread is not covered (``ctle_metal_width_joins``
+       in ``signoff/pending``).
    * - 46
      - The routed logic never met the kit's DRC deck, and the router skipped the via
        enclosure rules.
