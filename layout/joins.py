@@ -1,9 +1,14 @@
 """Current through every join of a drawn block's current-carrying nets"""
 import argparse
+import fcntl
+import hashlib
 import json
 import math
+import os
 import sys
+import zipfile
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import scipy.ndimage as ndimage
@@ -93,7 +98,8 @@ def net_names(geometry, rules):
 
 
 def injections(geometry, rules, currents):
-    """Current into each net at each contact, in mA, for the balanced and the step solution.
+    """Current into each net at each contact, in mA, for the balanced and the step solution,
+    and the same injections per mA of the branch current that drives each of them.
 
     A rule (gate, from, to) shares its currents equally over the fingers that match it, and
     the current leaves the 'from' net and enters the 'to' net. A device that no rule names is
@@ -113,6 +119,7 @@ def injections(geometry, rules, currents):
         else:
             raise JoinError(f"no rule for {gate} between {ends[0]} and {ends[1]}")
     into = {"balanced": [], "step": []}
+    units = {"balanced": [], "step": []}
     for device, key, order in matched:
         balanced, step = rules["devices"][key]
         for solution, name in (("balanced", balanced), ("step", step)):
@@ -131,7 +138,9 @@ def injections(geometry, rules, currents):
                 for cut in end["cuts"]:
                     into[solution].append((end["net"], end.get("layer", "metal1"), cut,
                                            direction * share / len(end["cuts"])))
-    return names, into
+                    units[solution].append((end["net"], end.get("layer", "metal1"), cut,
+                                            direction * sign / counts[key] / len(end["cuts"]), name))
+    return names, into, units
 
 
 class Grid:
@@ -219,39 +228,32 @@ def conductance(grid, net, links, sheet_ohm=SHEET_OHM):
     return sparse.coo_matrix((np.concatenate([g, g, -g, -g]), (rows, columns)), shape=(grid.size, grid.size)).tocsr()
 
 
-def solve(grid, net, matrix, sources_by_solution):
-    """Node voltages for each solution's injected currents. Each label takes what the devices
-    leave over; a piece with no label must balance on its own."""
-    injected = {}
-    for solution, sources in sources_by_solution.items():
-        injected[solution] = np.zeros(grid.size)
-        for layer, box, current in sources:
+def unit_vectors(grid, units):
+    """Injected current per mA of each unit's branch current, one column a unit."""
+    vectors = np.zeros((grid.size, len(units)))
+    for column, sources in enumerate(units.values()):
+        for layer, box, coefficient in sources:
             nodes = grid.nodes(layer, box)
             if len(nodes) == 0:
                 raise JoinError(f"contact at {box[:4]} has no {layer} above it")
-            injected[solution][nodes] += current / len(nodes)
+            vectors[nodes, column] += coefficient / len(nodes)
+    return vectors
+
+
+def grounding(grid, net, matrix):
+    """Nodes held at zero (one of each label, and one of every piece with no label), the piece
+    of every node, and the pieces with no label, which must balance on their own."""
     count, piece = csgraph.connected_components(matrix, directed=False)
     grounded = []
     for layer, x, y in net["labels"]:
         nodes = grid.nodes(layer, (x, y, x, y))
         if len(nodes):
             grounded.append(int(nodes[0]))
-    for number in range(count):
-        members = np.flatnonzero(piece == number)
-        if not any(piece[node] == number for node in grounded):
-            for currents in injected.values():
-                total = currents[members].sum()
-                if abs(total) > 1e-6 * max(1.0, np.abs(currents).sum()):
-                    raise JoinError(f"a piece with no label takes {total:.4f} mA that has nowhere to go")
-            grounded.append(int(members[0]))
-    keep = np.ones(grid.size, dtype=bool)
-    keep[grounded] = False
-    voltages = {solution: np.zeros(grid.size) for solution in injected}
-    if keep.any():
-        factors = linalg.splu(matrix[keep][:, keep].tocsc(), permc_spec="MMD_AT_PLUS_A")
-        for solution, currents in injected.items():
-            voltages[solution][keep] = factors.solve(currents[keep])
-    return voltages
+    labelled = {int(piece[node]) for node in grounded}
+    floating = [number for number in range(count) if number not in labelled]
+    for number in floating:
+        grounded.append(int(np.flatnonzero(piece == number)[0]))
+    return grounded, piece, floating
 
 
 def clusters(net, cut_layer):
@@ -370,58 +372,196 @@ class Sections:
                 "members": np.concatenate(members) if members else np.zeros(0, np.int64),
                 "offsets": np.concatenate([[0], np.cumsum(counts)[:-1]]).astype(np.int64), "pieces": owners}
 
-    def currents(self, voltage, sheet):
-        """Current through every interval of every layer and axis, in the order of self.layers."""
-        found = []
-        for entry in self.layers:
-            if not entry["intervals"]:
-                found.append(np.zeros(0))
-                continue
-            index, edges = entry["index"], entry["edges"]
-            through = np.zeros(edges.shape)
-            through[edges] = (voltage[index[:-1][edges]] - voltage[index[1:][edges]]) / sheet[entry["layer"]]
-            runs = np.bincount(entry["runs"][edges], weights=through[edges], minlength=entry["count"])
-            found.append(np.add.reduceat(np.abs(runs[entry["members"]]), entry["offsets"]))
-        return found
 
-    def wires(self, name, largest):
-        """The most loaded interval of each connected piece of metal, as Wires."""
-        worst = {}
-        for entry, currents in zip(self.layers, largest):
-            for (line, first, last), piece, current in zip(entry["intervals"], entry["pieces"], currents):
-                first, last = float(first), float(last)
-                box = (line, first, line, last) if entry["axis"] == "x" else (first, line, last, line)
-                wire = Wire(name, entry["layer"], round(last - first, 4), box, float(current))
-                key = (entry["layer"], piece)
-                if key not in worst or wire.ratio > worst[key].ratio:
-                    worst[key] = wire
-        return list(worst.values())
+def net_shares(net, units, pitch=PITCH_UM):
+    """The solved geometry of one net: current through every cut and grid run per mA of each unit.
 
-
-def net_joins(name, net, sources_by_solution, pitch=PITCH_UM):
-    """Every join and every metal piece of one net, each with the largest current over the
-    balanced and the step solution at every set of resistances."""
+    The network is linear, so a net's currents at any branch currents are these shares weighted
+    by the currents. Each set of resistances is factored once and solved for every unit.
+    """
     grid = Grid(net, pitch)
     sections = Sections(grid, net)
-    through = {}
-    largest = None
-    for sheet, cut in resistance_sets(net):
+    vectors = unit_vectors(grid, units)
+    sets = resistance_sets(net)
+    links = cut_links(grid, net, sets[0][1])
+    through = np.zeros((len(sets), len(links), len(units)))
+    runs = [np.zeros((len(sets), entry["count"], len(units))) for entry in sections.layers]
+    grounded, piece, floating = None, None, None
+    for number, (sheet, cut) in enumerate(sets):
         links = cut_links(grid, net, cut)
         matrix = conductance(grid, net, links, sheet)
-        for voltage in solve(grid, net, matrix, sources_by_solution).values():
-            for layer, number, lower, upper, g in links:
-                through.setdefault((layer, number), []).append(float(g * (voltage[lower] - voltage[upper]).sum()))
-            currents = sections.currents(voltage, sheet)
-            largest = currents if largest is None else [np.maximum(a, b) for a, b in zip(largest, currents)]
+        if grounded is None:
+            grounded, piece, floating = grounding(grid, net, matrix)
+        keep = np.ones(grid.size, dtype=bool)
+        keep[grounded] = False
+        voltage = np.zeros((grid.size, len(units)))
+        if keep.any() and len(units):
+            factors = linalg.splu(matrix[keep][:, keep].tocsc(), permc_spec="MMD_AT_PLUS_A")
+            voltage[keep] = factors.solve(np.ascontiguousarray(vectors[keep]))
+        for link, (_, _, lower, upper, g) in enumerate(links):
+            through[number, link] = g * (voltage[lower] - voltage[upper]).sum(axis=0)
+        for entry, found in zip(sections.layers, runs):
+            if not entry["intervals"]:
+                continue
+            index, edges = entry["index"], entry["edges"]
+            flowing = (voltage[index[:-1][edges]] - voltage[index[1:][edges]]) / sheet[entry["layer"]]
+            for column in range(len(units)):
+                found[number, :, column] = np.bincount(entry["runs"][edges], weights=flowing[:, column],
+                                                       minlength=entry["count"])
+    injected = np.flatnonzero(np.abs(vectors).sum(axis=1) > 0)
+    shares = {
+        "units": np.array([f"{solution} {name}" for solution, name in units], dtype=str),
+        "through": through,
+        "link_layer": np.array([layer for layer, _, _, _, _ in links], dtype=str),
+        "link_number": np.array([number for _, number, _, _, _ in links], dtype=np.int64),
+        "injected": vectors[injected],
+        "injected_piece": piece[injected].astype(np.int64),
+        "floating": np.array(floating, dtype=np.int64),
+        "entries": np.array([f"{entry['layer']} {entry['axis']}" for entry in sections.layers], dtype=str),
+    }
+    for number, (entry, found) in enumerate(zip(sections.layers, runs)):
+        shares[f"runs{number}"] = found
+        shares[f"members{number}"] = entry["members"]
+        shares[f"offsets{number}"] = entry["offsets"]
+        shares[f"intervals{number}"] = np.array(entry["intervals"], dtype=float).reshape(-1, 3)
+        shares[f"pieces{number}"] = np.array(entry["pieces"], dtype=np.int64)
+    return shares
+
+
+def combine(name, net, shares, currents):
+    """Every join and every metal piece of one net, each with the largest current over the
+    balanced and the step solution at every set of resistances."""
+    units = [unit.split(" ", 1) for unit in shares["units"]]
+    for _, current in units:
+        if current not in currents:
+            raise JoinError(f"no current {current}")
+    weights = []
+    for solution in ("balanced", "step"):
+        weight = np.array([currents[current] if own == solution else 0.0 for own, current in units])
+        injected = shares["injected"] @ weight if len(weight) else np.zeros(len(shares["injected"]))
+        scale = 1e-6 * max(1.0, np.abs(injected).sum())
+        for piece in shares["floating"]:
+            total = injected[shares["injected_piece"] == piece].sum()
+            if abs(total) > scale:
+                raise JoinError(f"a piece with no label takes {total:.4f} mA that has nowhere to go")
+        weights.append(weight)
+
+    # Largest current through each join
     joins = []
+    through = [shares["through"] @ weight for weight in weights]
+    position = {(str(layer), int(number)): link for link, (layer, number)
+                in enumerate(zip(shares["link_layer"], shares["link_number"]))}
     for layer in net["cuts"]:
         for members in clusters(net, layer):
-            parts = zip(*[through[(layer, number)] for number in members])
-            current = max(abs(sum(part)) for part in parts)
+            links = [position[(layer, number)] for number in members]
+            current = max(float(np.abs(found[:, links].sum(axis=1)).max()) for found in through)
             cuts = [net["cuts"][layer][number] for number in members]
             box = (min(c[0] for c in cuts), min(c[1] for c in cuts), max(c[2] for c in cuts), max(c[3] for c in cuts))
             joins.append(Join(name, layer, len(members), box, current))
-    return joins, sections.wires(name, largest)
+
+    # Most loaded cross-section of each metal piece
+    worst = {}
+    for number, entry in enumerate(shares["entries"]):
+        intervals = shares[f"intervals{number}"]
+        if not len(intervals):
+            continue
+        layer, axis = str(entry).split()
+        members, offsets = shares[f"members{number}"], shares[f"offsets{number}"]
+        largest = np.zeros(len(intervals))
+        for weight in weights:
+            runs = shares[f"runs{number}"] @ weight
+            largest = np.maximum(largest, np.add.reduceat(np.abs(runs[:, members]), offsets, axis=1).max(axis=0))
+        for (line, first, last), piece, current in zip(intervals, shares[f"pieces{number}"], largest):
+            first, last, line = float(first), float(last), float(line)
+            box = (line, first, line, last) if axis == "x" else (first, line, last, line)
+            wire = Wire(name, layer, round(last - first, 4), box, float(current))
+            key = (layer, int(piece))
+            if key not in worst or wire.ratio > worst[key].ratio:
+                worst[key] = wire
+    return joins, list(worst.values())
+
+
+def net_units(net, into):
+    """A net's injections per mA, grouped by solution and branch current."""
+    units = {}
+    for solution, entries in into.items():
+        for key, layer, cut, coefficient, current in entries:
+            if key == net:
+                units.setdefault((solution, current), []).append((layer, cut, coefficient))
+    return units
+
+
+def net_joins(name, net, sources_by_solution, pitch=PITCH_UM):
+    """Every join and every metal piece of one net, for sources in mA by solution."""
+    units = {(solution, "source"): sources for solution, sources in sources_by_solution.items()}
+    return combine(name, net, net_shares(net, units, pitch), {"source": 1.0})
+
+
+class SharesCache:
+    """Solved net geometry kept in one file, reused only when its key and digest both match.
+
+    The key covers the net geometry, the injection patterns, the resistance sets, the pitch and
+    this solver's source, so a new GDS or a new solver always solves afresh. A file that cannot
+    be read, or whose arrays do not match their digest, is solved again and replaced.
+    """
+
+    def __init__(self, path):
+        self.path = path
+        self.loaded = {}
+        self.fresh = {}
+        self.key = None
+
+    @staticmethod
+    def digest(arrays):
+        hashed = hashlib.sha256()
+        for name in sorted(arrays):
+            value = np.ascontiguousarray(arrays[name])
+            hashed.update(f"{name} {value.dtype.str} {value.shape}".encode())
+            hashed.update(value.tobytes())
+        return hashed.hexdigest()
+
+    def open(self, key):
+        self.key = key
+        try:
+            with np.load(self.path, allow_pickle=False) as stored:
+                arrays = {name: stored[name] for name in stored.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError):
+            return False
+        found_key, found_digest = arrays.pop("key", None), arrays.pop("digest", None)
+        if found_key is None or found_digest is None or str(found_key) != key or str(found_digest) != self.digest(arrays):
+            return False
+        for name, value in arrays.items():
+            net, field = name.split("/", 1)
+            self.loaded.setdefault(net, {})[field] = value
+        return True
+
+    def get(self, net):
+        return self.loaded.get(net)
+
+    def put(self, net, shares):
+        self.fresh[net] = shares
+
+    def save(self):
+        if not self.fresh:
+            return
+        arrays = {f"{net}/{field}": value for net, shares in {**self.loaded, **self.fresh}.items()
+                  for field, value in shares.items()}
+        arrays["digest"] = np.array(self.digest(arrays))
+        arrays["key"] = np.array(self.key)
+        partial = f"{self.path}.{os.getpid()}.tmp"
+        with open(partial, "wb") as handle:
+            np.savez(handle, **arrays)
+        os.replace(partial, self.path)
+
+
+def solve_key(geometry, units_by_net, pitch):
+    """Digest of everything that sets the shares of the nets that carry current."""
+    hashed = hashlib.sha256(Path(__file__).read_bytes())
+    hashed.update(json.dumps({"pitch": pitch, "geometry": geometry}, sort_keys=True).encode())
+    for net, units in sorted(units_by_net.items()):
+        hashed.update(json.dumps([net, sorted((f"{s} {c}", v) for (s, c), v in units.items()),
+                                  resistance_sets(geometry["nets"][net])], sort_keys=True).encode())
+    return hashed.hexdigest()
 
 
 def check(geometry, rules, currents, required=(), pitch=PITCH_UM):
@@ -429,21 +569,42 @@ def check(geometry, rules, currents, required=(), pitch=PITCH_UM):
     return check_all(geometry, rules, currents, required, pitch)[0]
 
 
-def check_all(geometry, rules, currents, required=(), pitch=PITCH_UM):
+def check_all(geometry, rules, currents, required=(), pitch=PITCH_UM, cache=None):
     """Joins and metal pieces of every net that carries current, each worst first. Each required
-    net must be found and must carry current."""
-    names, into = injections(geometry, rules, currents)
+    net must be found and must carry current. With a cache file, solved nets are read from it
+    when it matches and written to it when it does not."""
+    names, into, per_unit = injections(geometry, rules, currents)
     carrying = {net for entries in into.values() for net, _, _, _ in entries}
     for name in required:
         if name not in {names.get(net) for net in carrying}:
             raise JoinError(f"net {name} is not found or carries no current")
-    joins, wires = [], []
-    for net in sorted(carrying, key=lambda key: str(names.get(key, key))):
-        sources = {solution: [(layer, cut, current) for key, layer, cut, current in entries if key == net]
-                   for solution, entries in into.items()}
-        found, pieces = net_joins(names.get(net, f"net {net}"), geometry["nets"][net], sources, pitch)
-        joins.extend(found)
-        wires.extend(pieces)
+    order = sorted(carrying, key=lambda key: str(names.get(key, key)))
+    units_by_net = {net: net_units(net, per_unit) for net in order}
+    store = None
+    if cache is not None:
+        store = SharesCache(cache)
+        lock = open(f"{cache}.lock", "w")
+        fcntl.flock(lock, fcntl.LOCK_EX)
+    try:
+        if store is not None:
+            reused = store.open(solve_key(geometry, units_by_net, pitch))
+            print(f"joins: {'reusing' if reused else 'solving, then keeping'} the shares in {cache}",
+                  file=sys.stderr, flush=True)
+        joins, wires = [], []
+        for net in order:
+            shares = store.get(net) if store is not None else None
+            if shares is None:
+                shares = net_shares(geometry["nets"][net], units_by_net[net], pitch)
+                if store is not None:
+                    store.put(net, shares)
+            found, pieces = combine(names.get(net, f"net {net}"), geometry["nets"][net], shares, currents)
+            joins.extend(found)
+            wires.extend(pieces)
+        if store is not None:
+            store.save()
+    finally:
+        if store is not None:
+            lock.close()
     contacts = {}
     for solution, entries in into.items():
         for net, _, cut, current in entries:
