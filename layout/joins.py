@@ -373,6 +373,78 @@ class Sections:
                 "offsets": np.concatenate([[0], np.cumsum(counts)[:-1]]).astype(np.int64), "pieces": owners}
 
 
+# Interiors of at least this many nodes are eliminated once, if they have at most this many ports
+INTERIOR_NODES = 2000
+INTERIOR_PORTS = 400
+
+
+class Interiors:
+    """Large stretches of one layer that no cut, label or contact touches, eliminated once a net.
+
+    Every conductance inside such a stretch and to the nodes around it (its ports) scales with its
+    layer's sheet conductance, so its Schur complement onto the ports scales with it too, and its
+    voltages follow from the ports' whatever the sheets. Each set of resistances then factors only
+    the rest of the net. This is what makes the tail nets, which hold the Cs plates, cheap.
+    """
+
+    def __init__(self, grid, links, matrix, keep, vectors, sheet):
+        touched = ~keep
+        for _, _, lower, upper, _ in links:
+            touched[lower] = True
+            touched[upper] = True
+        touched[np.abs(vectors).sum(axis=1) > 0] = True
+        self.keep = keep
+        self.parts = []
+        inside = np.zeros(grid.size, dtype=bool)
+        rows = matrix.tocsr()
+        for layer, index in grid.index.items():
+            nodes = index[index >= 0]
+            nodes = nodes[~touched[nodes]]
+            if len(nodes) < INTERIOR_NODES:
+                continue
+            count, stretch = csgraph.connected_components(rows[nodes][:, nodes], directed=False)
+            for number in range(count):
+                interior = nodes[stretch == number]
+                if len(interior) < INTERIOR_NODES:
+                    continue
+                block = rows[interior]
+                mask = np.zeros(grid.size, dtype=bool)
+                mask[interior] = True
+                ports = np.unique(block.indices[~mask[block.indices] & keep[block.indices]])
+                if len(ports) > INTERIOR_PORTS:
+                    continue
+                factors = linalg.splu(block[:, interior].tocsc(), permc_spec="MMD_AT_PLUS_A")
+                coupling = block[:, ports].tocsc()
+                complement = np.zeros((len(ports), len(ports)))
+                for start in range(0, len(ports), 50):
+                    columns = slice(start, min(start + 50, len(ports)))
+                    complement[:, columns] = coupling.T @ factors.solve(coupling[:, columns].toarray())
+                self.parts.append((layer, sheet[layer], interior, ports, factors, coupling, complement))
+                inside[interior] = True
+        self.rest = keep & ~inside
+        self.position = np.full(grid.size, -1, dtype=np.int64)
+        self.position[self.rest] = np.arange(int(self.rest.sum()))
+
+    def solve(self, matrix, sheet, vectors):
+        """Node voltages for each column of injected currents, at this set's sheets."""
+        reduced = matrix[self.rest][:, self.rest].tocoo()
+        starts, ends, values = [reduced.row], [reduced.col], [reduced.data]
+        for layer, base, _, ports, _, _, complement in self.parts:
+            where = self.position[ports]
+            starts.append(np.repeat(where, len(ports)))
+            ends.append(np.tile(where, len(ports)))
+            values.append(-(base / sheet[layer]) * complement.ravel())
+        size = int(self.rest.sum())
+        system = sparse.coo_matrix((np.concatenate(values), (np.concatenate(starts), np.concatenate(ends))),
+                                   shape=(size, size)).tocsc()
+        voltage = np.zeros(vectors.shape)
+        voltage[self.rest] = linalg.splu(system, permc_spec="MMD_AT_PLUS_A").solve(
+            np.ascontiguousarray(vectors[self.rest]))
+        for _, _, interior, ports, factors, coupling, _ in self.parts:
+            voltage[interior] = -factors.solve(np.ascontiguousarray(coupling @ voltage[ports]))
+        return voltage
+
+
 def net_shares(net, units, pitch=PITCH_UM):
     """The solved geometry of one net: current through every cut and grid run per mA of each unit.
 
@@ -387,17 +459,18 @@ def net_shares(net, units, pitch=PITCH_UM):
     through = np.zeros((len(sets), len(links), len(units)))
     runs = [np.zeros((len(sets), entry["count"], len(units))) for entry in sections.layers]
     grounded, piece, floating = None, None, None
+    interiors = None
     for number, (sheet, cut) in enumerate(sets):
         links = cut_links(grid, net, cut)
         matrix = conductance(grid, net, links, sheet)
         if grounded is None:
             grounded, piece, floating = grounding(grid, net, matrix)
-        keep = np.ones(grid.size, dtype=bool)
-        keep[grounded] = False
+            keep = np.ones(grid.size, dtype=bool)
+            keep[grounded] = False
+            interiors = Interiors(grid, links, matrix, keep, vectors, sheet)
         voltage = np.zeros((grid.size, len(units)))
         if keep.any() and len(units):
-            factors = linalg.splu(matrix[keep][:, keep].tocsc(), permc_spec="MMD_AT_PLUS_A")
-            voltage[keep] = factors.solve(np.ascontiguousarray(vectors[keep]))
+            voltage = interiors.solve(matrix, sheet, vectors)
         for link, (_, _, lower, upper, g) in enumerate(links):
             through[number, link] = g * (voltage[lower] - voltage[upper]).sum(axis=0)
         for entry, found in zip(sections.layers, runs):

@@ -379,3 +379,29 @@ def test_garbled_shares_are_solved_again(pieces, tmp_path, capsys, damage):
     assert wire.current == pytest.approx(0.3, rel=1e-3) and wire.ratio == pytest.approx(1.5, rel=1e-3)
     _, reused = shares_run(pieces["long_neck"], currents, cache, capsys)
     assert reused
+
+
+def test_eliminated_interiors_give_the_full_solution(pieces, layouts, monkeypatch):
+    # Solve with every stretch of untouched metal eliminated, then with none, at unequal sheets
+    found = {}
+    made = []
+    build = joins.Interiors.__init__
+
+    def counted(self, *args):
+        build(self, *args)
+        made.append(len(self.parts))
+
+    monkeypatch.setattr(joins.Interiors, "__init__", counted)
+    for nodes in (10, 10 ** 9):
+        monkeypatch.setattr(joins, "INTERIOR_NODES", nodes)
+        monkeypatch.setattr(joins, "INTERIOR_PORTS", 10 ** 6)
+        made.clear()
+        found[nodes] = [joins.check_all(geometry, RULES, {"r": 0.3, "step": 0.2, "i": 0.1})
+                        for geometry in (pieces["long_neck"], layouts["four_cuts"])]
+        assert (sum(made) > 0) == (nodes == 10)
+    for (joined, wires), (joined_full, wires_full) in zip(found[10], found[10 ** 9]):
+        assert [join.current for join in joined] == pytest.approx([join.current for join in joined_full], rel=1e-9)
+        assert sorted(wire.current for wire in wires) == pytest.approx(sorted(wire.current for wire in wires_full),
+                                                                       rel=1e-9, abs=1e-12)
+    # The larger of balance (0.3 mA) and step (0.2 mA) through 0.4 um of metal1 at 0.2 mA
+    assert wire_on(found[10][0][1], "a", "metal1").ratio == pytest.approx(1.5, rel=1e-3)
