@@ -403,5 +403,5 @@ def test_eliminated_interiors_give_the_full_solution(pieces, layouts, monkeypatc
         assert [join.current for join in joined] == pytest.approx([join.current for join in joined_full], rel=1e-9)
         assert sorted(wire.current for wire in wires) == pytest.approx(sorted(wire.current for wire in wires_full),
                                                                        rel=1e-9, abs=1e-12)
-    # The larger of balance (0.3 mA) and step (0.2 mA) through 0.4 um of metal1 at 0.2 mA
+    # The larger of balance (0.3 mA) and step (0.2 mA) through 0.4 um of metal1, which may carry 0.2 mA
     assert wire_on(found[10][0][1], "a", "metal1").ratio == pytest.approx(1.5, rel=1e-3)
