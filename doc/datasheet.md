@@ -477,22 +477,40 @@ its average under PAM4 data. The row takes the largest of the probes' worst rati
 | Each raised outn drain column | 0.21 um metal2 | 0.13 mA | 0.30 mA | 0.44 |
 
 The two tables come from `signoff sim signoff/ctle.toml current --corner ff_cold` on commit
-507e69b (drawn layout, 611 joins and 434 metal pieces). The spread raised the single cuts to
-the guard-ring spines from 0.047 mA at typical resistance to 0.083 mA and left every other
-listed join where it was. The largest ratio at each temperature is the row
-`ctle_current_density` of the ctle results table, and at 125 C it is still the vss riser's
-probe (0.88). Three planted faults must fail the row. `ctle_load_single_cut` leaves one via2
-under each load's lower head, where a probe looks. `ctle_vdd_jumper_single_cut` feeds each
-load's upper head from the vdd bus through a metal4 jumper of one via3 at each end, where no
-probe looks (probes 0.88, joins 6.57). `ctle_outn_riser_neck` narrows the outn riser to 0.6 um
-for 0.2 um between its strap's via3 cuts and the riser's probe box, which leaves every cut in
-place (probes 0.88, joins 0.80, metal pieces 2.19 at 125 C, `signoff run signoff/ctle.toml
---only faults,spec` on commit cc93a62).
+507e69b (drawn layout, 611 joins and 434 metal pieces). The spread raised the single cuts to the
+guard-ring spines from 0.047 mA at typical resistance to 0.083 mA and left every other listed
+join where it was. The largest ratio at each temperature is the row `ctle_current_density` of
+the ctle results table, and at 125 C it is still the vss riser's probe (0.88). Three planted
+faults must fail the row. `ctle_load_single_cut` leaves one via2 under each load's lower head,
+where a probe looks. `ctle_vdd_jumper_single_cut` feeds each load's upper head from the vdd bus
+through a metal4 jumper of one via3 at each end, where no probe looks (probes 0.88, joins 6.57).
+`ctle_outn_riser_neck` narrows the outn riser to 0.6 um for 0.1 um between the top of its
+strap's via3 cuts and the riser's probe box, which leaves every cut in place (probes 0.55, joins
+0.42, metal pieces 1.15 at 125 C on the half-current drawing, `signoff run signoff/ctle.toml
+--only faults` on commit aaedef5). Magic's rule check flags that neck too (M4.b and M4.e),
+because the gap is shorter than the Metal4 spacing.
 
-The bench costs about 66 CPU seconds a temperature, against about 6 before the metal pieces and
-the spread, because the two tail nets, which hold the Cs plates, take about 1 s a solution and
-are solved 23 and 21 times. Each planted fault of the row runs it at three temperatures, so the
-row and its three faults add about 12 CPU minutes to CI.
+Because the network is linear, a net's share of each branch current depends only on the
+drawing. The bench therefore solves each current-carrying net once per GDS, per mA of each
+branch current at balance and at the step, and keeps those shares in
+`build/layout/ctle_shares.npz`. Every other temperature weights them by its own operating
+point's currents, which gives the same figures as a fresh solve. The file is used only when its
+key (a digest of the net geometry, the injection pattern, the resistance sets, the grid pitch
+and `layout/joins.py`) and the digest of its arrays both match, and is otherwise solved again
+and replaced. Runs that start together wait on a lock beside it, so only one of them solves.
+
+Each solve also eliminates, once a net, every stretch of one layer of at least 2,000 grid nodes
+that no cut, label or contact touches and that meets the rest of the net through at most 400
+nodes (the Cs plates and most of the straps). Every conductance of such a stretch scales with
+its layer's sheet resistance alone, so its Schur complement onto those nodes is reused for every
+set of resistances, and each set factors only the remaining nodes. The bench costs 28 CPU
+seconds for its three temperatures at ff_cold, against 130 s before these two changes
+(`/usr/bin/time signoff sim signoff/ctle.toml current --corner ff_cold -j 2` on commits 86cb874
+and aaedef5, on a machine at a load of 7 to 10), and prints the same figures. Rows of equal
+ratio in its tables may be listed in another order, and where a strap's current is the same
+along its length, the cross-section it names may move along it. Each planted fault of the row
+builds its own GDS and solves it once, so the row and its three faults add about 2 CPU minutes
+to CI, against about 9 before at the same load.
 
 ### Wiring resistance
 
