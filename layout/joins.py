@@ -393,7 +393,6 @@ class Interiors:
             touched[lower] = True
             touched[upper] = True
         touched[np.abs(vectors).sum(axis=1) > 0] = True
-        self.keep = keep
         self.parts = []
         inside = np.zeros(grid.size, dtype=bool)
         rows = matrix.tocsr()
@@ -562,12 +561,6 @@ def net_units(net, into):
             if key == net:
                 units.setdefault((solution, current), []).append((layer, cut, coefficient))
     return units
-
-
-def net_joins(name, net, sources_by_solution, pitch=PITCH_UM):
-    """Every join and every metal piece of one net, for sources in mA by solution."""
-    units = {(solution, "source"): sources for solution, sources in sources_by_solution.items()}
-    return combine(name, net, net_shares(net, units, pitch), {"source": 1.0})
 
 
 class SharesCache:
