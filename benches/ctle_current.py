@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT / "layout"))
 import joins  # noqa: E402
 
 GDS = ROOT / "build/layout/ctle.gds"
-SHARES = ROOT / "build/layout/ctle_shares.npz"
 CHECK = ROOT / "layout/current_density.py"
 REFERENCE_MA = 0.02
 LEVEL_V = 0.4
@@ -150,12 +149,9 @@ def main():
         sys.exit(f"ctle_current: {error}")
 
     # Current through every join and every metal piece of the nets that carry it
-    # The nets' shares per mA depend on the GDS alone, so they are solved at the first temperature
-    # and kept in the build folder for the others, under a key that a new drawing or solver misses.
-    progress(f"solving every current-carrying net, or reading its shares from {SHARES}")
+    progress("solving every current-carrying net for the current through each join and metal piece")
     try:
-        found, wires = joins.check_all(json.loads(geometry.read_text()), RULES, currents, RULES["required"],
-                                       cache=SHARES)
+        found, wires = joins.check_all(json.loads(geometry.read_text()), RULES, currents, RULES["required"])
         worst = joins.report(found)
         narrowest = joins.report_wires(wires)
     except (joins.JoinError, ValueError) as error:

@@ -1,14 +1,9 @@
 """Current through every join of a drawn block's current-carrying nets"""
 import argparse
-import fcntl
-import hashlib
 import json
 import math
-import os
 import sys
-import zipfile
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 import scipy.ndimage as ndimage
@@ -563,114 +558,26 @@ def net_units(net, into):
     return units
 
 
-class SharesCache:
-    """Solved net geometry kept in one file, reused only when its key and digest both match.
-
-    The key covers the net geometry, the injection patterns, the resistance sets, the pitch and
-    this solver's source, so a new GDS or a new solver always solves afresh. A file that cannot
-    be read, or whose arrays do not match their digest, is solved again and replaced.
-    """
-
-    def __init__(self, path):
-        self.path = path
-        self.loaded = {}
-        self.fresh = {}
-        self.key = None
-
-    @staticmethod
-    def digest(arrays):
-        hashed = hashlib.sha256()
-        for name in sorted(arrays):
-            value = np.ascontiguousarray(arrays[name])
-            hashed.update(f"{name} {value.dtype.str} {value.shape}".encode())
-            hashed.update(value.tobytes())
-        return hashed.hexdigest()
-
-    def open(self, key):
-        self.key = key
-        try:
-            with np.load(self.path, allow_pickle=False) as stored:
-                arrays = {name: stored[name] for name in stored.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError):
-            return False
-        found_key, found_digest = arrays.pop("key", None), arrays.pop("digest", None)
-        if found_key is None or found_digest is None or str(found_key) != key or str(found_digest) != self.digest(arrays):
-            return False
-        for name, value in arrays.items():
-            net, field = name.split("/", 1)
-            self.loaded.setdefault(net, {})[field] = value
-        return True
-
-    def get(self, net):
-        return self.loaded.get(net)
-
-    def put(self, net, shares):
-        self.fresh[net] = shares
-
-    def save(self):
-        if not self.fresh:
-            return
-        arrays = {f"{net}/{field}": value for net, shares in {**self.loaded, **self.fresh}.items()
-                  for field, value in shares.items()}
-        arrays["digest"] = np.array(self.digest(arrays))
-        arrays["key"] = np.array(self.key)
-        partial = f"{self.path}.{os.getpid()}.tmp"
-        with open(partial, "wb") as handle:
-            np.savez(handle, **arrays)
-        os.replace(partial, self.path)
-
-
-def solve_key(geometry, units_by_net, pitch):
-    """Digest of everything that sets the shares of the nets that carry current."""
-    hashed = hashlib.sha256(Path(__file__).read_bytes())
-    hashed.update(json.dumps({"pitch": pitch, "geometry": geometry}, sort_keys=True).encode())
-    for net, units in sorted(units_by_net.items()):
-        hashed.update(json.dumps([net, sorted((f"{s} {c}", v) for (s, c), v in units.items()),
-                                  resistance_sets(geometry["nets"][net])], sort_keys=True).encode())
-    return hashed.hexdigest()
-
-
 def check(geometry, rules, currents, required=(), pitch=PITCH_UM):
     """Joins of every net that carries current, worst first."""
     return check_all(geometry, rules, currents, required, pitch)[0]
 
 
-def check_all(geometry, rules, currents, required=(), pitch=PITCH_UM, cache=None):
+def check_all(geometry, rules, currents, required=(), pitch=PITCH_UM):
     """Joins and metal pieces of every net that carries current, each worst first. Each required
-    net must be found and must carry current. With a cache file, solved nets are read from it
-    when it matches and written to it when it does not."""
+    net must be found and must carry current."""
     names, into, per_unit = injections(geometry, rules, currents)
     carrying = {net for entries in into.values() for net, _, _, _ in entries}
     for name in required:
         if name not in {names.get(net) for net in carrying}:
             raise JoinError(f"net {name} is not found or carries no current")
     order = sorted(carrying, key=lambda key: str(names.get(key, key)))
-    units_by_net = {net: net_units(net, per_unit) for net in order}
-    store = None
-    if cache is not None:
-        store = SharesCache(cache)
-        lock = open(f"{cache}.lock", "w")
-        fcntl.flock(lock, fcntl.LOCK_EX)
-    try:
-        if store is not None:
-            reused = store.open(solve_key(geometry, units_by_net, pitch))
-            print(f"joins: {'reusing' if reused else 'solving, then keeping'} the shares in {cache}",
-                  file=sys.stderr, flush=True)
-        joins, wires = [], []
-        for net in order:
-            shares = store.get(net) if store is not None else None
-            if shares is None:
-                shares = net_shares(geometry["nets"][net], units_by_net[net], pitch)
-                if store is not None:
-                    store.put(net, shares)
-            found, pieces = combine(names.get(net, f"net {net}"), geometry["nets"][net], shares, currents)
-            joins.extend(found)
-            wires.extend(pieces)
-        if store is not None:
-            store.save()
-    finally:
-        if store is not None:
-            lock.close()
+    joins, wires = [], []
+    for net in order:
+        shares = net_shares(geometry["nets"][net], net_units(net, per_unit), pitch)
+        found, pieces = combine(names.get(net, f"net {net}"), geometry["nets"][net], shares, currents)
+        joins.extend(found)
+        wires.extend(pieces)
     contacts = {}
     for solution, entries in into.items():
         for net, _, cut, current in entries:

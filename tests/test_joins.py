@@ -305,80 +305,13 @@ def test_garbled_geometry_fails(tmp_path):
     assert "join_worst_ratio" not in done.stdout
 
 
-def shares_run(geometry, currents, cache, capsys):
-    """The wire on a's metal1 and whether the shares were reused, through a cache file."""
-    wires = joins.check_all(geometry, RULES, currents, cache=cache)[1]
-    said = capsys.readouterr().err
-    assert "shares in" in said
-    return wire_on(wires, "a", "metal1"), "reusing" in said
-
-
-def test_cached_shares_scale_with_current(pieces, tmp_path, capsys):
-    # Shares solved at 0.3 mA and read back at 0.6 mA must give twice the neck's current
-    cache = tmp_path / "shares.npz"
-    fresh = wire_on(wires_of(pieces["long_neck"], {"r": 0.6, "step": 0.0}), "a", "metal1")
-    first, reused = shares_run(pieces["long_neck"], {"r": 0.3, "step": 0.0}, cache, capsys)
-    assert not reused and first.current == pytest.approx(0.3, rel=1e-3)
-    second, reused = shares_run(pieces["long_neck"], {"r": 0.6, "step": 0.0}, cache, capsys)
-    assert reused
-    assert second.current == pytest.approx(fresh.current, rel=1e-12)
-    assert second.ratio == pytest.approx(3.0, rel=1e-3)
-    assert second.box == fresh.box
-
-
-def test_cached_shares_of_another_layout_are_not_used(pieces, layouts, tmp_path, capsys):
-    # Shares of the necked lead must not be read for the undamaged lead, in either order
-    for first, second, width in (("long_neck", "four_cuts", 1.2), ("four_cuts", "long_neck", 0.4)):
-        cache = tmp_path / f"{first}.npz"
-        geometry = {"long_neck": pieces["long_neck"], "four_cuts": layouts["four_cuts"]}
-        currents = {"r": 0.3, "step": 0.0, "i": 0.1}
-        shares_run(geometry[first], currents, cache, capsys)
-        wire, reused = shares_run(geometry[second], currents, cache, capsys)
-        assert not reused
-        assert wire.width == pytest.approx(width, abs=1e-6)
-        again, reused = shares_run(geometry[second], currents, cache, capsys)
-        assert reused and again.width == pytest.approx(width, abs=1e-6)
-
-
-def test_stale_shares_after_new_sets_are_solved_again(pieces, tmp_path, capsys, monkeypatch):
-    cache = tmp_path / "shares.npz"
-    currents = {"r": 0.3, "step": 0.0}
-    shares_run(pieces["long_neck"], currents, cache, capsys)
-    monkeypatch.setattr(joins, "resistance_sets", lambda net: [(joins.SHEET_OHM, joins.CUT_OHM)])
-    wire, reused = shares_run(pieces["long_neck"], currents, cache, capsys)
-    assert not reused and wire.ratio == pytest.approx(1.5, rel=1e-3)
-
-
-@pytest.mark.parametrize("damage", ["truncated", "empty", "not a zip", "numbers changed", "no digest"])
-def test_garbled_shares_are_solved_again(pieces, tmp_path, capsys, damage):
-    import numpy as np
-
-    cache = tmp_path / "shares.npz"
-    currents = {"r": 0.3, "step": 0.0}
-    shares_run(pieces["long_neck"], currents, cache, capsys)
-    data = cache.read_bytes()
-    if damage == "truncated":
-        cache.write_bytes(data[: len(data) // 2])
-    if damage == "empty":
-        cache.write_bytes(b"")
-    if damage == "not a zip":
-        cache.write_text("shares\n")
-    if damage in ("numbers changed", "no digest"):
-        with np.load(cache) as stored:
-            arrays = {name: stored[name] for name in stored.files}
-        if damage == "numbers changed":
-            for name in arrays:
-                if name.endswith("/through") or "/runs" in name:
-                    arrays[name] = arrays[name] * 0.1
-        else:
-            del arrays["digest"]
-        with open(cache, "wb") as handle:
-            np.savez(handle, **arrays)
-    wire, reused = shares_run(pieces["long_neck"], currents, cache, capsys)
-    assert not reused
-    assert wire.current == pytest.approx(0.3, rel=1e-3) and wire.ratio == pytest.approx(1.5, rel=1e-3)
-    _, reused = shares_run(pieces["long_neck"], currents, cache, capsys)
-    assert reused
+def test_shares_scale_with_current(pieces):
+    # The neck's current and ratio follow the terminal current: 0.3 mA gives 1.5, 0.6 mA gives 3.0
+    low = wire_on(wires_of(pieces["long_neck"], {"r": 0.3, "step": 0.0}), "a", "metal1")
+    high = wire_on(wires_of(pieces["long_neck"], {"r": 0.6, "step": 0.0}), "a", "metal1")
+    assert low.current == pytest.approx(0.3, rel=1e-3) and low.ratio == pytest.approx(1.5, rel=1e-3)
+    assert high.current == pytest.approx(0.6, rel=1e-3) and high.ratio == pytest.approx(3.0, rel=1e-3)
+    assert high.box == low.box
 
 
 def test_eliminated_interiors_give_the_full_solution(pieces, layouts, monkeypatch):

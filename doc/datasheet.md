@@ -558,27 +558,19 @@ strap's via3 cuts and the riser's probe box, which leaves every cut in place (pr
 --only faults` on commit aaedef5). Magic's rule check flags that neck too (M4.b and M4.e),
 because the gap is shorter than the Metal4 spacing.
 
-Because the network is linear, a net's share of each branch current depends only on the
-drawing. The bench therefore solves each current-carrying net once per GDS, per mA of each
-branch current at balance and at the step, and keeps those shares in
-`build/layout/ctle_shares.npz`. Every other temperature weights them by its own operating
-point's currents, which gives the same figures as a fresh solve. The file is used only when its
-key (a digest of the net geometry, the injection pattern, the resistance sets, the grid pitch
-and `layout/joins.py`) and the digest of its arrays both match, and is otherwise solved again
-and replaced. Runs that start together wait on a lock beside it, so only one of them solves.
-
-Each solve also eliminates, once a net, every stretch of one layer of at least 2,000 grid nodes
-that no cut, label or contact touches and that meets the rest of the net through at most 400
-nodes (the Cs plates and most of the straps). Every conductance of such a stretch scales with
+Because the network is linear, each current-carrying net is solved once a run per mA of each
+branch current at balance and at the step, and the operating point's currents weight those
+shares. Each solve also eliminates, once a net, every stretch of one layer of at least 2,000 grid
+nodes that no cut, label or contact touches and that meets the rest of the net through at most
+400 nodes (the Cs plates and most of the straps). Every conductance of such a stretch scales with
 its layer's sheet resistance alone, so its Schur complement onto those nodes is reused for every
-set of resistances, and each set factors only the remaining nodes. The bench costs 28 CPU
-seconds for its three temperatures at ff_cold, against 130 s before these two changes
-(`/usr/bin/time signoff sim signoff/ctle.toml current --corner ff_cold -j 2` on commits 86cb874
-and aaedef5, on a machine at a load of 7 to 10), and prints the same figures. Rows of equal
-ratio in its tables may be listed in another order, and where a strap's current is the same
-along its length, the cross-section it names may move along it. Each planted fault of the row
-builds its own GDS and solves it once, so the row and its three faults add about 2 CPU minutes
-to CI, against about 9 before at the same load.
+set of resistances, and each set factors only the remaining nodes. Each temperature's run solves
+its own nets and shares nothing with the others. The bench cost 60 CPU seconds for its three
+temperatures at ff_cold on commit 4d69db0 with these changes, against 130 s before them
+(`/usr/bin/time signoff sim signoff/ctle.toml current --corner ff_cold`, both on a machine at a
+load of 7 to 12), and prints the same figures. Rows of equal ratio in its tables may be listed in
+another order, and where a strap's current is the same along its length, the cross-section it
+names may move along it.
 
 ### Wiring resistance
 
