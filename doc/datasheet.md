@@ -529,29 +529,25 @@ its average under PAM4 data. The row takes the largest of the probes' worst rati
 
 | Join at ff_cold and 125 C | Cuts | Current | Limit at 125 C | Ratio |
 |---|---|---|---|---|
-| Each load head, contacts | 11 | 1.31 mA | 1.65 mA | 0.80 |
-| Each load head, via1 and via2 | 9 | 1.31 mA | 1.80 mA | 0.73 |
-| tailp strap to its riser, via3 | 12 | 1.31 mA | 2.40 mA | 0.55 |
-| Each Rs end, via2 | 8 | 0.81 mA | 1.60 mA | 0.51 |
-| vss strap to a guard-ring spine, via1 and via2 (in a loop) | 1 | 0.083 mA | 0.20 mA | 0.41 |
-| Each tail drain or source column, via2 | 1 | 0.042 mA | 0.20 mA | 0.21 |
+| Each load head, contacts | 11 | 0.69 mA | 1.65 mA | 0.42 |
+| Each load head, via1 and via2 | 9 | 0.69 mA | 1.80 mA | 0.38 |
 
 | Metal piece at ff_cold and 125 C | Width at its most loaded cross-section | Current | Limit at 125 C | Ratio |
 |---|---|---|---|---|
-| Each tail row strap and the tailp strap over the pair | 0.80 um metal3 | 0.66 mA | 0.80 mA | 0.82 |
-| outn strap at its riser | 1.65 um metal3 | 1.31 mA | 1.65 mA | 0.80 |
-| vdd bus | 4.00 um metal3 | 2.63 mA | 4.00 mA | 0.66 |
-| Each load head's metal1 | 0.29 um metal1 | 0.094 mA | 0.18 mA | 0.52 |
-| Each raised outn drain column | 0.21 um metal2 | 0.13 mA | 0.30 mA | 0.44 |
+| Each raised outn drain column | 0.21 um metal2 | 0.173 mA | 0.30 mA | 0.58 |
+| outn and outp straps | 1.25 um metal3 | 0.69 mA | 1.25 mA | 0.55 |
+| vdd feed on the axis | 3.00 um metal4 | 1.38 mA | 3.00 mA | 0.46 |
+| tailn strap over the pair | 1.55 um metal3 | 0.69 mA | 1.55 mA | 0.45 |
+| Each tail row strap | 0.80 um metal3 | 0.345 mA | 0.80 mA | 0.43 |
 
 The two tables come from `signoff sim signoff/ctle.toml current --corner ff_cold` on commit
-507e69b (drawn layout, 611 joins and 434 metal pieces). The spread raised the single cuts to the
-guard-ring spines from 0.047 mA at typical resistance to 0.083 mA and left every other listed
-join where it was. The largest ratio at each temperature is the row `ctle_current_density` of
-the ctle results table, and at 125 C it is still the vss riser's probe (0.88). Three planted
+750fa08 (the symmetric drawing at half current, 539 joins and 383 metal pieces). The largest
+ratio at each temperature is the row `ctle_current_density` of the ctle results table, and at
+125 C it is the raised outn drain columns (0.58), ahead of the output straps' probes (0.55). Three planted
 faults must fail the row. `ctle_load_single_cut` leaves one via2 under each load's lower head,
 where a probe looks. `ctle_vdd_jumper_single_cut` feeds each load's upper head from the vdd bus
-through a metal4 jumper of one via3 at each end, where no probe looks (probes 0.88, joins 6.57).
+through a metal4 jumper of one via3 at each end, where no probe looks (joins 3.45 at 125 C on
+the half-current drawing).
 `ctle_outn_riser_neck` narrows the outn riser to 0.6 um for 0.1 um between the top of its
 strap's via3 cuts and the riser's probe box, which leaves every cut in place (probes 0.55, joins
 0.42, metal pieces 1.15 at 125 C on the half-current drawing, `signoff run signoff/ctle.toml
@@ -566,7 +562,7 @@ nodes that no cut, label or contact touches and that meets the rest of the net t
 its layer's sheet resistance alone, so its Schur complement onto those nodes is reused for every
 set of resistances, and each set factors only the remaining nodes. Each temperature's run solves
 its own nets and shares nothing with the others. The bench cost 60 CPU seconds for its three
-temperatures at ff_cold on commit 4d69db0 with these changes, against 130 s before them
+temperatures at ff_cold on commit 750fa08 with these changes, against 130 s before them
 (`/usr/bin/time signoff sim signoff/ctle.toml current --corner ff_cold`, both on a machine at a
 load of 7 to 12), and prints the same figures. Rows of equal ratio in its tables may be listed in
 another order, and where a strap's current is the same along its length, the cross-section it
