@@ -15,7 +15,9 @@ vcalb calb 0 {vdd}
 xctle vcm vcm eq_p eq_n ibias cal calb vdd_ctle vss ctle
 
 * code bits at CMOS levels from one swept code value
-vcode code 0 dc 0 pwl(0 64 2n 64 2.05n 127 102n 127 102.05n 64)
+* Step the code in 1 ps, as the logic's registers do. A 50 ps ramp passed through every code
+* between, and the transient stopped on ibias at ff 125 C with a step too small.
+vcode code 0 dc 0 pwl(0 64 2n 64 2.001n 127 102n 127 102.001n 64)
 bcode6 code6 0 v = {vdd} * (floor(v(code) / 64 + 0.002) - 2 * floor(v(code) / 128 + 0.002))
 bcode5 code5 0 v = {vdd} * (floor(v(code) / 32 + 0.002) - 2 * floor(v(code) / 64 + 0.002))
 bcode4 code4 0 v = {vdd} * (floor(v(code) / 16 + 0.002) - 2 * floor(v(code) / 32 + 0.002))
