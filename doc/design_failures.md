@@ -484,3 +484,14 @@ with the input reversed every cycle, run by hand at ss_hot on commits 4add4cb an
 keep their share of the reset time, left xa and xb 150 and 200 mV below vdd at ss_hot when clk
 rose and cut the integration window from 92 to 70 ps, because the devices' own drain capacitance
 and the wire do not halve. M11 and M12 stay at 1 um.
+
+## DAC transfer step at ff 125 C
+
+**The transfer deck's transient stopped at ff and 125 C.** `make temperature-ends` on commit
+750fa08 stopped the model and lane benches at ff_cold and 125 C in `dac_transfer`, with a time
+step too small on ibias 0.4 ns after the code edge. The deck ramped its code from 64 to 127 over
+50 ps, so the floor functions that make the bits stepped through every code between in under a
+picosecond each, and the half-current DAC's long unit stacks could not follow. The code now steps
+in 1 ps, as the logic's registers change every bit at once. The same deck then runs at ff 125 C
+(time constant 10.9 ns), and at tt its time constant moves from 12.73 to 12.72 ns with the
+transfer unchanged.
