@@ -148,10 +148,14 @@ over the outer thresholds and the worst untrimmed offset is the row `dac_range_l
 (`doc/dac_range.md`), and the model and lane at ss -40 C and ff 125 C are recorded in
 `doc/temperature_ends.md`.
 
-The smallest trained margin, 56.8 mV at ss_hot in the CI run of commit 2589e28, stands about
-27 mV above its 30 mV row, and the sub-eyes more than 30 mV above theirs. The CTLE, whose gain and bandwidth set them, draws most of the
-lane's power (the datasheet's power table), so that margin is what a CTLE at lower current would
-spend to reach a lower energy per bit.
+The receiver is held to 0.8 pJ/bit at tt, 3.2 mW for the lane with its clock buffers and bias
+(row `energy_budget`). `doc/energy_budget.md` gives each block's share, what sets it and what it
+gave: the CTLE runs at half its former current with twice its impedance, the DACs at half
+their current, the slicers with 6.5 fF on their integrating nodes and the clock buffers smaller.
+In the sign-off run of commit a2d43ec the lane drew 3.157 mW at tt (0.789 pJ/bit) and its
+smallest trained margin stood 17.9 mV above its 30 mV row at ss_hot. The CTLE's peaking, 6.61 dB
+against 6 dB with its wiring at its 125 C maximum, binds before that margin, so it cannot buy a
+lower CTLE current.
 
 The lane's power by block and corner is in `doc/datasheet.md`, measured from each block's own
 supply in the lane, and the link budget from transmitter to slicer is in `doc/link_budget.md`.
