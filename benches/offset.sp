@@ -146,14 +146,25 @@ save q0 q1 q2 q3 q4 q5
 * in both tests to hold for every code below it and one that decides low in both for every
 * code above, so it keeps the code that the binary search keeps while the thresholds rise with
 * the code. A threshold is found only where a test on each side of it decided.
+*
+* A threshold that stays on one side of every level of its bisection at code 64 lies outside the
+* window. Its window is then widened, the outer edge doubling up to the reach, and bisected again
+* from the last level that decided, until it is no wider than at the end of the first bisection.
+* The pair's other threshold holds its window, and the other pairs go on with their own steps in
+* the same transients.
 let supply = @vsupply[dc]
 let half = supply / 2
 let force = 40e-3
 let trim_window = 16e-3
 let wide_window = 64e-3
+let wide_resolution = wide_window / 64
 let code_step = 4.2e-3
 let check_limit = 12
 let step_limit = 7 + check_limit + 5
+
+* Widen no window past 320 mV. The DAC reaches at most 287 mV from code 64 at its outputs (ff with
+* res and cap wcs, 125 C), and the slicer's gain from its reference pair adds up to 10 %.
+let reach = 320e-3
 
 * Run no step where the CTLE sits outside the input pairs' range, so that no offset is printed
 let low_common = 0.6 * supply
@@ -185,6 +196,10 @@ let zero_known = vector(6) * 0
 
 * Bisection windows at code 64 and at the zero code, and the sides seen
 let wide_steps = vector(6) * 0
+let wide_limit = vector(6) * 0 + 6
+let wide_edge = vector(6) * 0 + wide_window
+let wide_low_open = vector(6) * 0 + 1
+let wide_high_open = vector(6) * 0 + 1
 let wide_low_lower = vector(6) * 0
 let wide_low_upper = vector(6) * 0
 let wide_high_lower = vector(6) * 0
@@ -223,7 +238,7 @@ while step lt step_limit
     if step eq 0
       let action[pair] = 1
     else
-      if wide_steps[pair] lt 6
+      if wide_steps[pair] lt wide_limit[pair]
         let action[pair] = 2
         let after_low[pair] = (wide_low_lower[pair] + wide_low_upper[pair]) / 2
         let after_high[pair] = (wide_high_lower[pair] + wide_high_upper[pair]) / 2
@@ -412,20 +427,59 @@ while step lt step_limit
         end
       end
 
-      * narrow the windows of a bisection step
+      * narrow the open windows of a bisection step
       if action[pair] eq 2
-        let wide_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * wide_low_upper[pair]
-        let wide_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * wide_low_lower[pair]
-        let wide_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * wide_high_upper[pair]
-        let wide_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * wide_high_lower[pair]
-        let wide_low_above[pair] = (wide_low_above[pair] + first[pair]) gt 0
-        let wide_low_below[pair] = (wide_low_below[pair] + 1 - first[pair]) gt 0
-        let wide_high_above[pair] = (wide_high_above[pair] + second[pair]) gt 0
-        let wide_high_below[pair] = (wide_high_below[pair] + 1 - second[pair]) gt 0
+        if wide_low_open[pair]
+          let wide_low_upper[pair] = first[pair] * after_low[pair] + (1 - first[pair]) * wide_low_upper[pair]
+          let wide_low_lower[pair] = (1 - first[pair]) * after_low[pair] + first[pair] * wide_low_lower[pair]
+          let wide_low_above[pair] = (wide_low_above[pair] + first[pair]) gt 0
+          let wide_low_below[pair] = (wide_low_below[pair] + 1 - first[pair]) gt 0
+        end
+        if wide_high_open[pair]
+          let wide_high_upper[pair] = second[pair] * after_high[pair] + (1 - second[pair]) * wide_high_upper[pair]
+          let wide_high_lower[pair] = (1 - second[pair]) * after_high[pair] + second[pair] * wide_high_lower[pair]
+          let wide_high_above[pair] = (wide_high_above[pair] + second[pair]) gt 0
+          let wide_high_below[pair] = (wide_high_below[pair] + 1 - second[pair]) gt 0
+        end
         let wide_steps[pair] = wide_steps[pair] + 1
 
+        * widen the window of a threshold that stayed on one side, while the reach allows
+        if wide_steps[pair] eq wide_limit[pair]
+          let wide_low_open[pair] = 1 - wide_low_above[pair] * wide_low_below[pair]
+          let wide_high_open[pair] = 1 - wide_high_above[pair] * wide_high_below[pair]
+          let unfound = wide_low_open[pair] + wide_high_open[pair]
+          if unfound gt 0
+            if wide_edge[pair] lt reach
+              let edge = min(2 * wide_edge[pair], reach)
+              if wide_low_below[pair] eq 0
+                let wide_low_lower[pair] = 0 - edge
+              end
+              if wide_low_above[pair] eq 0
+                let wide_low_upper[pair] = edge
+              end
+              if wide_high_below[pair] eq 0
+                let wide_high_lower[pair] = 0 - edge
+              end
+              if wide_high_above[pair] eq 0
+                let wide_high_upper[pair] = edge
+              end
+
+              * bisect until the widest open window is no wider than the first bisection left it
+              let width = max(wide_low_open[pair] * (wide_low_upper[pair] - wide_low_lower[pair]), wide_high_open[pair] * (wide_high_upper[pair] - wide_high_lower[pair]))
+              let added = 0
+              while width gt wide_resolution
+                let width = width / 2
+                let added = added + 1
+              end
+              let wide_edge[pair] = edge
+              let wide_limit[pair] = wide_limit[pair] + added
+              let step_limit = step_limit + added
+            end
+          end
+        end
+
         * predict both edges from the thresholds at code 64 once they are found
-        if wide_steps[pair] eq 6
+        if wide_steps[pair] eq wide_limit[pair]
           let lower = min(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
           let upper = max(wide_low_lower[pair] + wide_low_upper[pair], wide_high_lower[pair] + wide_high_upper[pair]) / 2
           let predicted_low[pair] = ceil(64 - lower / code_step)
@@ -466,7 +520,7 @@ while step lt step_limit
   let step = step + 1 + step_limit * (vecmax(action) eq 0)
 end
 let untrimmed = (wide_low_lower + wide_low_upper + wide_high_lower + wide_high_upper) / 4
-let untrimmed_found = wide_low_above * wide_low_below * wide_high_above * wide_high_below * (wide_steps eq 6)
+let untrimmed_found = wide_low_above * wide_low_below * wide_high_above * wide_high_below * (wide_steps eq wide_limit)
 let trimmed = (trim_low_lower + trim_low_upper + trim_high_lower + trim_high_upper) / 4
 let memory = (trim_high_lower + trim_high_upper - trim_low_lower - trim_low_upper) / 2
 let trimmed_found = trim_low_above * trim_low_below * trim_high_above * trim_high_below * (trim_steps eq 5)
@@ -482,6 +536,7 @@ foreach name p0_lo p0_mid p0_hi p1_lo p1_mid p1_hi
   let before = 1e3 * untrimmed[pair]
   let band = 1e3 * memory[pair]
   let zero = zero_code[pair]
+  let edge = 1e3 * wide_edge[pair]
   let tries = checks[pair]
   let trimmed_found[pair] = trimmed_found[pair] * zero_known[pair]
   if zero_known[pair]
@@ -498,7 +553,7 @@ foreach name p0_lo p0_mid p0_hi p1_lo p1_mid p1_hi
   if untrimmed_found[pair]
     echo "{$name}_untrimmed_mv = $&before"
   else
-    echo "offset: $name did not flip inside the +-64 mV window at code 64"
+    echo "offset: $name did not flip inside the +-$&edge mV window at code 64"
   end
   let trimmed_mv = max(trimmed_mv, abs(after))
   let untrimmed_mv = max(untrimmed_mv, abs(before))
