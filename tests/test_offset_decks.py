@@ -145,21 +145,42 @@ def test_offset_without_flip_prints_no_worst(tmp_path):
         assert any(name in line for line in messages(log, "offset:")) == stuck
 
 
-def test_offset_beyond_window_at_code_64_prints_no_untrimmed(tmp_path):
-    # p0_lo and p1_hi trim, but at code 64 they flip outside +-64 mV
+def test_offset_reads_beyond_window_at_code_64(tmp_path):
+    # p0_lo and p1_hi flip outside +-64 mV at code 64 and inside +-128 mV, on either side, and
+    # p0_mid's threshold after a high decision lies outside +-64 mV while the other lies inside
     step, zero, offsets, memory = OFFSET_CASES["worst trimmed last"]
-    offsets = [100.3] + offsets[1:5] + [-100.7]
+    offsets = [100.3, 62.1] + offsets[2:5] + [-100.7]
+    memory = [memory[0], 5.0] + memory[2:]
     figures, log, expected = case_bench(tmp_path, "beyond_window", step, zero, offsets, memory)
-    progress(f"p0_lo and p1_hi beyond +-64 mV at code 64: printed {sorted(figures)}; {messages(log, 'offset:')}")
+    progress(f"p0_lo, p0_mid and p1_hi beyond +-64 mV at code 64: untrimmed"
+             f" {[figures.get(f'{name}_untrimmed_mv') for name in NAMES]}, expected"
+             f" {[round(untrimmed, 2) for _, _, untrimmed in expected]}; {len(steps(log))} steps")
+    assert not errors(log)
+    assert not messages(log, "offset:")
+    assert_pairs(figures, expected, memory)
+    assert only(figures, "untrimmed_mv") == pytest.approx(101.1, abs=UNTRIMMED_MV + 0.01)
+    assert only(figures, "trimmed_mv") == pytest.approx(max(abs(residual) for _, residual, _ in expected),
+                                                        abs=TRIMMED_MV + 0.01)
+
+
+def test_offset_beyond_every_window_prints_no_untrimmed(tmp_path):
+    # A 5.5 mV step trims p0_lo at 330 mV and p1_hi at -325 mV, but both lie beyond the widest
+    # window of +-320 mV at code 64
+    step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
+    step = 5.5
+    offsets = [330.0] + offsets[1:5] + [-325.0]
+    figures, log, expected = case_bench(tmp_path, "beyond_reach", step, zero, offsets, memory)
+    progress(f"p0_lo and p1_hi beyond +-320 mV at code 64: printed {sorted(figures)}; {messages(log, 'offset:')}")
     assert not errors(log)
     assert "untrimmed_mv" not in figures
     assert "p0_lo_untrimmed_mv" not in figures and "p1_hi_untrimmed_mv" not in figures
-    for name, (code, residual, _) in zip(NAMES, expected):
+    for name, (code, residual, untrimmed) in zip(NAMES, expected):
         assert only(figures, f"{name}_zero_code") == code
         assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
-    assert only(figures, "trimmed_mv") == pytest.approx(max(abs(residual) for _, residual, _ in expected),
-                                                        abs=TRIMMED_MV + 0.01)
-    assert len(messages(log, "offset:")) == 2
+        if name not in ("p0_lo", "p1_hi"):
+            assert only(figures, f"{name}_untrimmed_mv") == pytest.approx(untrimmed, abs=UNTRIMMED_MV + 0.01)
+    assert [line for line in messages(log, "offset:")] == \
+        [f"offset: {name} did not flip inside the +-320 mV window at code 64" for name in ("p0_lo", "p1_hi")]
 
 
 def test_offset_beyond_window_at_trimmed_code_prints_no_trimmed(tmp_path):
@@ -186,21 +207,17 @@ def test_offset_beyond_window_at_trimmed_code_prints_no_trimmed(tmp_path):
 
 
 def test_offset_trims_at_both_ends_of_the_code_range(tmp_path):
-    # p0_lo trims at code 0, which the search never runs, and p1_hi at code 127; both lie far
-    # outside +-64 mV at code 64
+    # p0_lo trims at code 0, which the search never runs, and p1_hi at code 127; both lie
+    # between 128 and 256 mV from zero at code 64
     step, zero, offsets, memory = OFFSET_CASES["worst trimmed first"]
     offsets = [254.0] + offsets[1:5] + [-252.3]
     figures, log, expected = case_bench(tmp_path, "code_range", step, zero, offsets, memory)
     progress(f"p0_lo and p1_hi at the ends of the code range: printed {sorted(figures)}; {messages(log, 'offset:')}")
     assert not errors(log)
     assert (expected[0][0], expected[5][0]) == (0, 127)
-    for name, band, (code, residual, _) in zip(NAMES, memory, expected):
-        assert only(figures, f"{name}_zero_code") == code
-        assert only(figures, f"{name}_trimmed_mv") == pytest.approx(residual, abs=TRIMMED_MV + 0.01)
-        assert only(figures, f"{name}_memory_mv") == pytest.approx(band, abs=2 * TRIMMED_MV + 0.01)
-    assert "p0_lo_untrimmed_mv" not in figures and "p1_hi_untrimmed_mv" not in figures
-    assert "untrimmed_mv" not in figures
-    assert len(messages(log, "offset:")) == 2
+    assert not messages(log, "offset:")
+    assert_pairs(figures, expected, memory)
+    assert only(figures, "untrimmed_mv") == pytest.approx(254.3, abs=UNTRIMMED_MV + 0.01)
 
 
 def assert_pairs(figures, expected, memory):
