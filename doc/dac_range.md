@@ -195,6 +195,48 @@ where they saw 6.1 kohm and 1.27 pF and keep more of each decision's kickback. T
 each slicer's memory band from its in-place run, so the lane's margins will show the effect, but
 neither was run here.
 
+### Untrimmed offsets beyond 64 mV
+
+The offset bench reads each pair's untrimmed offset by bisecting both thresholds at code 64 in a
+window of +-64 mV. Where a threshold stays on one side of every level, its window is widened to
++-128, +-256 and at last +-320 mV, just past the DAC's widest reach as a slicer sees it, and
+bisected again from the last level tested to the same 1 mV. The pair's other threshold keeps its
+result, and the other pairs run their own steps in the same transients, so their figures do not
+change. A threshold beyond 320 mV prints no untrimmed offset, and the row then has no value for
+that run.
+
+Sample 4 needs this at every corner. Its p1_hi trims at code 45, and at tt its untrimmed offset
+reads 78.0 mV, twice the largest of the other 27 samples. The slicer causes it, not the DAC, as
+copies of that sample's deck show:
+
+| Copy of sample 4 at tt | p1_hi untrimmed | p1_hi zero code |
+|---|---|---|
+| as drawn | 78.0 mV | 45 |
+| slicer xslice5 without mismatch (mm_ok=0 on every device) | -1.0 mV | 64 |
+| threshold draws of M1 to M4 of xslice5 set to 0 | 29.0 mV | 57 |
+| threshold draws of M5 to M8 of xslice5 set to 0 | 58.0 mV | 50 |
+
+With the slicer's mismatch cut, the draws of its DAC (xdac5) stay as they were, and every other
+pair reads exactly as before. Cutting the DAC's mismatch instead does not separate the two,
+because the slicers placed after the DAC then get other draws (p1_lo moved from -27 to +23.5 mV).
+The signal and reference pair carry most of the offset. The draws of xslice5 put M3 (refp) at
+-23.2 mV, which is 4.3 sigma for a 4 um by 0.13 um device in four fingers, and M2 at -12.1 mV
+and M4 at +10.7 mV on the same side, 46.5 mV together. The cross-coupled NMOS pair M5 and M6
+(+10.6 and -10.4 mV) adds about 20 mV. The -1.0 mV that p1_hi reads with the slicer's mismatch
+cut bounds the share of the DAC's mismatch.
+
+The sample still trims (-1.25 mV at tt), so the DAC covers it. The worst untrimmed offset is one
+term of the range left, so the next renewal of `benches/dac_range.toml` from a sign-off run will
+carry about 78 mV in place of 41 to 44.5 mV. With the reach and outer thresholds above, that
+leaves about 11 mV above code 64 at ff_cold, where the range is tightest.
+
+The figures are from `signoff sim signoff/ovaleye.toml offset --corner tt --samples 4` at commit
+c750e45, schematics of the leaf cells with the extracted CTLE. The copies are that run's sample
+4 deck with the cut added by hand, and they were not kept. The widened window costs sample 4
+four more transients (22 against 18, at about 5.6 CPU s each), and the four samples took 364 CPU
+s against 354 s before (91 against 88 s a sample, `-j 2` beside other work). In CI only the
+samples that need it pay, about 70 CPU s for sample 4 at the three corners.
+
 ## Cost
 
 The DAC's netlist grows from 37 to 68 devices, and the benches that hold it cost more. Run side

@@ -484,3 +484,12 @@ with the input reversed every cycle, run by hand at ss_hot on commits 4add4cb an
 keep their share of the reset time, left xa and xb 150 and 200 mV below vdd at ss_hot when clk
 rose and cut the integration window from 92 to 70 ps, because the devices' own drain capacitance
 and the wire do not halve. M11 and M12 stay at 1 um.
+
+## Offset bench window at code 64
+
+**The offset bench read no untrimmed offset beyond 64 mV.** It bisected each threshold at code
+64 inside +-64 mV only, so p1_hi of sample 4, which flips near +78 mV and trims at code 45, printed
+no untrimmed offset at any corner, and the row offset_untrimmed had no value in 3 of 30 runs. A
+threshold that stays on one side of the window now has its window widened, doubling up to
++-320 mV, and bisected again, while every pair inside +-64 mV reads exactly as before (see DAC
+range, Untrimmed offsets beyond 64 mV).
