@@ -495,3 +495,11 @@ picosecond each, and the half-current DAC's long unit stacks could not follow. T
 in 1 ps, as the logic's registers change every bit at once. The same deck then runs at ff 125 C
 (time constant 10.9 ns), and at tt its time constant moves from 12.73 to 12.72 ns with the
 transfer unchanged.
+## Offset bench window at code 64
+
+**The offset bench read no untrimmed offset beyond 64 mV.** It bisected each threshold at code
+64 inside +-64 mV only, so p1_hi of sample 4, which flips near +78 mV and trims at code 45, printed
+no untrimmed offset at any corner, and the row offset_untrimmed had no value in 3 of 30 runs. A
+threshold that stays on one side of the window now has its window widened, doubling up to
++-320 mV, and bisected again, while every pair inside +-64 mV reads exactly as before (see DAC
+range, Untrimmed offsets beyond 64 mV).
