@@ -137,8 +137,8 @@ C {iopin.sym} -640 -380 0 0 {name=p107 lab=vdd}
 C {iopin.sym} -640 320 0 0 {name=p108 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 60 0 0 {name=M1 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 1 {name=M2 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M3 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=M4 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M3 l=0.13u w=4.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=M4 l=0.13u w=4.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 260 0 0 {name=M0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -160 0 1 {name=M5 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -160 0 0 {name=M6 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -238,7 +238,7 @@ T {as M5} 200 -130 0 0 0.2 0.2 {}
 T {wire to the SR latch} -330 -160 0 0 0.2 0.2 {}
 T {as C3} 250 -180 0 0 0.2 0.2 {}
 T {4u ng=4 keeps gm/Id near 8 on the 2u tail} -620 20 0 0 0.2 0.2 {}
-T {reference pair equal to the signal pair, so the threshold is refp - refn one to one} -60 150 0 0 0.2 0.2 {}
+T {reference pair 10 % wider than the signal pair: the threshold is about 1.13 to 1.2 times refp - refn, so the DAC reaches the outer thresholds with the worst untrimmed offset at ff_cold} -60 150 0 0 0.2 0.2 {}
 T {as M1} 330 20 0 0 0.2 0.2 {}
 T {6.5 fF MIM, about 17 fF on the node with devices and wire, for 0.88 mV rms input noise at tt} -640 90 0 0 0.2 0.2 {}
 T {as C1} 390 90 0 0 0.2 0.2 {}
