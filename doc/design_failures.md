@@ -503,3 +503,16 @@ no untrimmed offset at any corner, and the row offset_untrimmed had no value in 
 threshold that stays on one side of the window now has its window widened, doubling up to
 +-320 mV, and bisected again, while every pair inside +-64 mV reads exactly as before (see DAC
 range, Untrimmed offsets beyond 64 mV).
+
+## DAC reach at ff_cold
+
+**The widened offset window exposed a range-left shortfall at ff_cold.** Once the offset bench
+read offsets beyond 64 mV, sample 4's p1 hi read 90.2 mV untrimmed at ff_cold (72.4 and 78.0 mV
+at ss_hot and tt), from the slicer's own mismatch. `dac_range_left` subtracts the worst untrimmed
+offset from the DAC's reach on either side, and at ff_cold the reach above code 64 (245.0 mV at
+the slicer, commit a2d43ec) less the outer threshold (156.2 mV) and 90.2 mV left -1.4 mV. The
+DAC's step could not rise to cover it, because rppd's spread already fills the plan's 3.6 to
+4.5 mV over the crossings. The slicer's reference pair is now 4.4 um against the signal pair's
+4 um, which raises the slicer's gain from its reference pair from 1.08 to 1.20 at ff_cold and the
+reach to 271.8 mV there, at no cost in current (`signoff sim signoff/ovaleye.toml dac_range` and
+`offset --corner ff_cold --samples 4` on the change, where sample 4 reads 94.5 mV).
