@@ -139,7 +139,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -300 60 0 0 {name=M1 l=0.13u w=4u ng=4 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 1 {name=M2 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M3 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=M4 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 260 0 0 {name=M0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 260 0 0 {name=M0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -160 0 1 {name=M5 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -160 0 0 {name=M6 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 1 {name=M7 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -244,7 +244,7 @@ T {6.5 fF MIM, about 17 fF on the node with devices and wire, for 0.88 mV rms in
 T {as C1} 390 90 0 0 0.2 0.2 {}
 T {wire from the pair to the MIM} -640 -30 0 0 0.2 0.2 {}
 T {as C7} 510 -30 0 0 0.2 0.2 {}
-T {1.5u tail: the longer integration leaves far thresholds within about 1.3 mV of their place when the other phase is clocked at ff_cold, where 2u moved them 4.7 mV} 20 290 0 0 0.2 0.2 {}
+T {2u tail: 60 ps of integration at tt and 90 ps at ss_hot} 20 290 0 0 0.2 0.2 {}
 T {1u SR NAND keeps the load on oa and ob small} 700 -440 0 0 0.2 0.2 {}
 T {feedback device on top of the stack} 990 -200 0 0 0.2 0.2 {}
 T {oa at the bottom, so its load does not depend on the held state} 700 10 0 0 0.2 0.2 {}
