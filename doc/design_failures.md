@@ -484,3 +484,12 @@ with the input reversed every cycle, run by hand at ss_hot on commits 4add4cb an
 keep their share of the reset time, left xa and xb 150 and 200 mV below vdd at ss_hot when clk
 rose and cut the integration window from 92 to 70 ps, because the devices' own drain capacitance
 and the wire do not halve. M11 and M12 stay at 1 um.
+## Slicer tail against the kickback
+
+**A narrower slicer tail moved the far thresholds the other way.** After the energy changes the
+other phase's clock moved far thresholds by up to 4.3 mV at ff_cold. In one-change copies of the
+in-place deck at code 111 a 1.5 um tail M0, in place of 2 um, brought every move within 1.3 mV,
+but the model bench read 2.709 mV at ff_cold and 3.844 mV at ss_hot, both at the low far code,
+because the longer integration reversed the move at both far codes and made it larger at the low
+one, which a copy at one far code could not show. M0 is back at 2 um (`doc/phase_coupling.md`,
+Energy changes and the slicer tail).
