@@ -179,3 +179,73 @@ different ramps agree to about 1 mV, so figures near 2 mV are close to the read'
 
 The row `kickback` stands in `signoff/pending` as not met. A stretch that follows the decision
 time over the corners, or a finer read, are the next things to try.
+
+## Energy changes and the slicer tail
+
+The energy changes of commit 750fa08 (the CTLE at half its current with about 316 ohm a side,
+thr_dac at half its current with 0.83 pF outputs, the slicer's 6.5 fF MIMs with 1.5 um
+cross-coupled pairs, and the smaller clkbuf) left the kickback at 1.382 mV at tt, 2.349 mV at
+ss_hot and 4.317 mV at ff_cold (p1 mid, far code 111, phase 0 held low). Every far-code read at
+ff_cold moved the same way, by -0.7 to -4.3 mV at code 111 and by -0.3 to +3.2 mV at code 17.
+
+Copies of the model bench's in-place deck of that run at ff_cold (`slicer_high_fine.sp` from
+`build/signoff/ovaleye/spec/model/ff_cold` of commit 750fa08, every DAC at code 111 and the six
+slicers trimmed as the bench trims them) were each changed in one thing and run with both phases
+clocked, with phase 0 held low and with phase 1 held low. Their ramp is a straight line over 160
+samples, about 0.5 mV a step at the pins, from 270 to 395 mV at the CTLE input (255 to 375 mV
+for the later rows), so p1 mid lay below the first ramp and was not read there. A move is the
+flip with both phases clocked less the flip with the other phase held low, as in the bench's
+`kickback_high_*`. The copies were run by hand with ngspice at ff_cold and were not kept.
+
+| Copy of the deck | Move of p0 lo, mid, hi | Move of p1 lo, mid, hi |
+|---|---|---|
+| as drawn | -2.15, -2.12, -2.16 mV | -4.67, not read, -3.61 mV |
+| thr_dac outputs back at 1.27 pF (29 um square) | -2.15, -2.12, -1.65 mV | -4.16, not read, -3.61 mV |
+| R1 of clkbuf twice as long (4.2 um), a longer slicer clock stretch | -2.16, -2.13, -1.65 mV | -4.68, not read, -4.12 mV |
+| slicer MIM back at 13 fF (2.9 um square) | -0.10, +0.84, +0.43 mV | +1.47, not read, +0.44 mV |
+| slicer MIM at 2.45 um square, about 9 fF | -0.12, +0.32, -0.10 mV | -1.54, -1.55, -1.52 mV |
+| cross-coupled pairs back at 2 um | -2.06, -1.57, -1.58 mV | -3.51, -4.51, -3.47 mV |
+| precharge M11 and M12 at 1.5 um | not read | -2.53, -3.53, -2.50 mV |
+| slicer tail M0 at 1.5 um | +0.87, +1.27, +0.90 mV | +0.91, +0.92, +0.90 mV |
+| slicer tail M0 at 1 um | -0.57, -0.59, -0.56 mV | -2.05, -2.06, -1.55 mV |
+
+An ideal clamp of the common mode on eq_p and eq_n (50 mS a side towards the operating point's
+common mode) was also run. It moved every flip by about 22 mV, so its moves (-1.1 and -1.6 mV on
+the two p0 slicers it read) do not isolate the CTLE's load, and a copy of the CTLE at its former
+size was not built.
+
+The DAC's capacitors and a longer stretch leave the move as it was, so at ff_cold the move is
+carried neither by the references nor by the timing of the other phase's reset. The length of the
+slicer's integration changes it: the larger MIM and the narrower tail both lengthen it, and in
+these copies both brought the move at code 111 within about 1.5 mV. Note that single reads in
+these copies resolve about 0.5 mV and repeat to about 1 mV, so the 1 um and 1.5 um rows do not
+show that the narrower tail is worse.
+
+The 1.5 um tail was then run on the model bench at ff_cold and ss_hot (commit 230dcb1,
+`signoff sim signoff/ovaleye.toml model --corner ff_cold` and `--corner ss_hot`, three cores
+shared by both). The moves reversed at both far codes against the 2 um tail. At code 111 they
+stayed within 2.03 mV, but at code 17 they reached -2.71 mV, and the bench read 2.709 mV at ff_cold (p0 hi, code 17,
+phase 1 held low) and 3.844 mV at ss_hot (p0 hi, code 26, phase 1 held low). The slicer noise read
+801 uV rms at ff_cold and 937 uV rms at ss_hot. The tail was put back to 2 um (commit e2380f1).
+
+A MIM of 2.45 um square (about 9.4 fF) gave the smallest moves in the copies, but at the
+datasheet's 3.35 uW a femtofarad and slicer it adds about 58 uW to the lane, which would read
+about 3.215 mW at tt against 3.2 mW. It was run on the model bench at ff_cold from a working copy
+(`signoff sim signoff/ovaleye.toml model --corner ff_cold` on commit e2380f1 with C1 and C2 at
+2.45 um), which read 3.714 mV (p1 mid, code 111, phase 0 held low) where the copy had read
+1.55 mV, with slicer noise 773 uV rms and a memory band of 8.68 mV. p1 mid's band is about
+8.7 mV wide at ff_cold, and the bench's fine ramps, which jump between windows, and the copies'
+straight ramp place its centre up to about 2 mV apart. Moves near 2 mV therefore cannot be
+ranked by one read of either kind, and the copies above rank changes only where they differ by
+more than that.
+
+| Attempt | Change | Kickback, tt / ss_hot / ff_cold | Outcome |
+|---|---|---|---|
+| energy changes (commit 750fa08) | CTLE, thr_dac, slicer MIM and clkbuf cut | 1.382 / 2.349 / 4.317 mV | row missed at ss_hot and ff_cold |
+| slicer tail 1.5 um (commit 230dcb1, reverted) | longer integration | not read / 3.844 / 2.709 mV | worse at ss_hot, withdrawn |
+| slicer MIM 2.45 um square (working copy, not committed) | about 9.4 fF | not read / not read / 3.714 mV | row missed at ff_cold, and about 58 uW over the energy budget |
+
+The row `kickback` is still missed at ss_hot and ff_cold with the design of commit 750fa08. Of the
+changes open to the slicer, thr_dac and clkbuf, only a longer integration moved the far-code
+reads in the copies, and neither form of it met the row on the bench. A copy of the CTLE at its
+former impedance, which the table cannot isolate, is the next thing to try.
