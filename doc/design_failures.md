@@ -516,3 +516,12 @@ DAC's step could not rise to cover it, because rppd's spread already fills the p
 4 um, which raises the slicer's gain from its reference pair from 1.08 to 1.20 at ff_cold and the
 reach to 271.8 mV there, at no cost in current (`signoff sim signoff/ovaleye.toml dac_range` and
 `offset --corner ff_cold --samples 4` on the change, where sample 4 reads 94.5 mV).
+## Slicer tail against the kickback
+
+**A narrower slicer tail moved the far thresholds the other way.** After the energy changes the
+other phase's clock moved far thresholds by up to 4.3 mV at ff_cold. In one-change copies of the
+in-place deck at code 111 a 1.5 um tail M0, in place of 2 um, brought every move within 1.3 mV,
+but the model bench read 2.709 mV at ff_cold and 3.844 mV at ss_hot, both at the low far code,
+because the longer integration reversed the move at both far codes and made it larger at the low
+one, which a copy at one far code could not show. M0 is back at 2 um (`doc/phase_coupling.md`,
+Energy changes and the slicer tail).
