@@ -118,29 +118,24 @@ holds `ovaleye/spec`. When the check fails, copy the figures it prints into the 
 the run.
 
 The worst untrimmed offset is taken as a magnitude against the side in question, although in
-each run it belongs to one slicer with one sign (p0_lo, sample 1, negative at every corner), so
-the figure holds for any slicer with an offset of that size.
+each run it belongs to one slicer with one sign (p1_hi of sample 4, whose zero code lies below
+64 at every corner), so the figure holds for any slicer with an offset of that size.
 
 | Corner | CTLE output common mode | Reach below, above | Slicer gain | Outer thresholds | Worst untrimmed offset | Range left below, above |
 |---|---|---|---|---|---|---|
-| tt | 0.992 V | 273.1, 268.8 mV | 1.070 | -173.4, +173.6 mV | 41.0 mV | 58.7, 54.2 mV |
-| ss_hot | 0.914 V | 295.8, 290.9 mV | 1.037 | -184.7, +178.6 mV | 38.5 mV | 72.6, 73.8 mV |
-| ff_cold | 1.067 V | 253.4, 249.5 mV | 1.099 | -159.9, +160.3 mV | 44.5 mV | 49.0, 44.7 mV |
+| tt | 0.997 V | 297.7, 293.1 mV | 1.166 | -171.8, +170.5 mV | 81.8 mV | 44.1, 40.8 mV |
+| ss_hot | 0.917 V | 323.4, 318.7 mV | 1.134 | -182.4, +177.3 mV | 76.5 mV | 64.6, 65.0 mV |
+| ff_cold | 1.073 V | 276.2, 271.8 mV | 1.197 | -158.6, +154.6 mV | 94.5 mV | 23.1, 22.7 mV |
 
-The reach and the range left are from `signoff sim signoff/ovaleye.toml dac_range --corner
-CORNER` on the renewed table, with the netlists of commit 0e39156, schematics of the leaf cells
-with the extracted CTLE. The outer thresholds are carried from the CI run of commit ce2da14
-(`signoff run signoff/ovaleye.toml`), made with the former DAC. A threshold is a voltage at the
-slicer pins that the eye sets, so it carries over to the new DAC, while the trained codes do
-not. The untrimmed offsets are renewed from the offset bench on the new DAC (see Offsets), whose
-draws differ from the former ones because the deck's instances changed. The range left is
-tightest at ff_cold, 44.7 mV above code 64 (47.3 mV before).
-
-The slicer gain read here fell from 1.155 to 1.070 at tt, 1.229 to 1.037 at ss_hot and 1.110 to
-1.099 at ff_cold with the new DAC, and its own range grew by about as much, so the reach moved
-by less than 6 mV. The in-place gains of the model bench are expected to move with it, but the
-model bench was not run. The bench costs 66 CPU seconds for the three corners (75 before), the
-second CTLE included.
+The reach and the range left are from `signoff sim signoff/ovaleye.toml dac_range` on commit
+a4c6b0e, schematics of the leaf cells with the extracted CTLE. The outer thresholds are from
+`signoff sim signoff/ovaleye.toml lane` and the untrimmed offsets from `signoff sim
+signoff/ovaleye.toml offset`, both on commit 062c325, which holds the same circuits. The slicer's
+reference pair is 10 % wider than its signal pair since that commit, which raised the gain read
+here from 1.05 to 1.17 at tt, 1.03 to 1.13 at ss_hot and 1.08 to 1.20 at ff_cold, and the reach
+with it. Before it, the widened offset window read sample 4's 90.2 mV at ff_cold, and the range
+left there was -1.4 mV above code 64 (`doc/design_failures.md`, DAC reach at ff_cold). The range
+left is tightest at ff_cold, 22.7 mV above code 64.
 
 ### At the 125 C crossings
 
