@@ -128,7 +128,7 @@ each run it belongs to one slicer with one sign (p1_hi of sample 4, whose zero c
 | ff_cold | 1.073 V | 276.2, 271.8 mV | 1.197 | -158.6, +154.6 mV | 94.5 mV | 23.1, 22.7 mV |
 
 The reach and the range left are from `signoff sim signoff/ovaleye.toml dac_range` on commit
-a4c6b0e, schematics of the leaf cells with the extracted CTLE. The outer thresholds are from
+f2db31f, schematics of the leaf cells with the extracted CTLE. The outer thresholds are from
 `signoff sim signoff/ovaleye.toml lane` and the untrimmed offsets from `signoff sim
 signoff/ovaleye.toml offset`, both on commit 062c325, which holds the same circuits. The slicer's
 reference pair is 10 % wider than its signal pair since that commit, which raised the gain read
