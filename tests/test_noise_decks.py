@@ -203,7 +203,7 @@ def test_dac_transfer_known(tmp_path, step, zero, tau_up, tau_down):
     # 40 uA from the DAC's supply; the slicer's 100 uA is on its own
     assert only(figures, "dac_power_uw") == pytest.approx(48, abs=0.01)
 
-    # Timed from the middle of the 50 ps code edge
+    # Timed from the middle of the 1 ps code edge
     assert found == pytest.approx([1e12 * tau_up, 1e12 * tau_down, 1e12 * max(tau_up, tau_down)], abs=5)
 
     # Transfer table as benches/lane.py reads it

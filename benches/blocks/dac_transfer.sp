@@ -86,11 +86,11 @@ meas tran fall_time when step=$fall_value fall=1 td=102n
 
 * Report only a rise while the code is high and a fall after it. A missed mark would time the
 * other step from a threshold that had not settled.
-let rose = (rise_time gt 2.025e-9) and (rise_time lt 102.025e-9)
-let fell = fall_time gt 102.025e-9
+let rose = (rise_time gt 2.0005e-9) and (rise_time lt 102.0005e-9)
+let fell = fall_time gt 102.0005e-9
 if rose and fell
-  let tau_up_ps = 1e12 * (rise_time - 2.025e-9)
-  let tau_down_ps = 1e12 * (fall_time - 102.025e-9)
+  let tau_up_ps = 1e12 * (rise_time - 2.0005e-9)
+  let tau_down_ps = 1e12 * (fall_time - 102.0005e-9)
   let tau_ps = max(tau_up_ps, tau_down_ps)
   echo "dac_tau_up_ps = $&tau_up_ps"
   echo "dac_tau_down_ps = $&tau_down_ps"

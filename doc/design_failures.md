@@ -493,8 +493,12 @@ step too small on ibias 0.4 ns after the code edge. The deck ramped its code fro
 50 ps, so the floor functions that make the bits stepped through every code between in under a
 picosecond each, and the half-current DAC's long unit stacks could not follow. The code now steps
 in 1 ps, as the logic's registers change every bit at once. The same deck then runs at ff 125 C
-(time constant 10.9 ns), and at tt its time constant moves from 12.73 to 12.72 ns with the
-transfer unchanged.
+(time constant 10.9 ns). The deck times each step from the middle of its code edge, and the
+first change kept the 50 ps edge's middle, which the known-answer test of the deck
+(`tests/test_noise_decks.py`) refused at 24 ps; with the 1 ps edge's middle, the time constant at
+tt is 12.74 ns against 12.73 ns before, with the transfer unchanged. The control logic trains to
+the same codes in the same cycles on the tables of commit 062c325 at every corner with their
+time constants 25 ps longer.
 ## Offset bench window at code 64
 
 **The offset bench read no untrimmed offset beyond 64 mV.** It bisected each threshold at code
