@@ -65,57 +65,54 @@ own temperature (125 C for ss, -40 C for ff).
 
 | Bench | Crossing | Figures | Result | Command |
 |---|---|---|---|---|
-| offset | ss_hot at -40 C | trimmed_mv = 1.75, untrimmed_mv = 36.5 | met | `signoff sim signoff/ovaleye.toml offset --corner ss_hot --at temp=-40 --samples 3` |
-| offset | ff_cold at 125 C, 1.14 V | trimmed_mv = 2, untrimmed_mv = 41.5 | met | `signoff sim signoff/ovaleye.toml offset --corner ff_cold --at temp=125 --at vdd=1.14 --samples 3` |
-| offset | ss, res and cap bcs, 125 C | trimmed_mv = 4, untrimmed_mv = 44.5 | met | `python3 benches/crossed.py --case offset@ss_rc_bcs_hot` |
-| offset | ff, res and cap wcs, -40 C | trimmed_mv = 2.5, untrimmed_mv = 38 | met | `python3 benches/crossed.py --case offset@ff_rc_wcs_cold` |
-| demux | ss_hot at -40 C | shift_to_load_ps = 237.1, word_errors = 0, setup_ps = 250.5, hold_ps = 237.1 | met | `signoff sim signoff/ovaleye.toml demux --corner ss_hot --at temp=-40` |
-| demux | ff_cold at 125 C, 1.14 V | shift_to_load_ps = 333, word_errors = 0, setup_ps = 360.8, hold_ps = 333 | met | `signoff sim signoff/ovaleye.toml demux --corner ff_cold --at temp=125 --at vdd=1.14` |
-| demux | ss, res and cap bcs, -40 C | shift_to_load_ps = 242.3, word_errors = 0, setup_ps = 252, hold_ps = 242.3 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_cold` |
-| demux | ss, res and cap bcs, 125 C | shift_to_load_ps = 235.3, word_errors = 0, setup_ps = 261, hold_ps = 235.3 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_hot` |
-| demux | ff, res and cap wcs, -40 C | shift_to_load_ps = 363.1, word_errors = 0, setup_ps = 388.8, hold_ps = 363.1 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_cold` |
-| demux | ff, res and cap wcs, 125 C | shift_to_load_ps = 355.8, word_errors = 0, setup_ps = 385.5, hold_ps = 355.8 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_hot` |
-| ctle | ss_hot at -40 C | peaking_db = 8.61, dc_gain_db = -2.457, tail_min_v = 0.2357, level_ratio = 0.9844 | met | `signoff sim signoff/ovaleye.toml ctle --corner ss_hot --at temp=-40` |
-| ctle | ff_cold at 125 C, 1.14 V | peaking_db = 6.78, dc_gain_db = -3.971, tail_min_v = 0.4123, level_ratio = 0.9821 | met | `signoff sim signoff/ovaleye.toml ctle --corner ff_cold --at temp=125 --at vdd=1.14` |
-| ctle | ss, res and cap bcs, -40 C | peaking_db = 7.193, dc_gain_db = -2.91, tail_min_v = 0.2463, level_ratio = 0.9778 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_cold` |
-| ctle | ss, res and cap bcs, 125 C | peaking_db = 6.731, dc_gain_db = -3.875, tail_min_v = 0.3225, level_ratio = 0.9849 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_hot` |
-| ctle | ff, res and cap wcs, -40 C | peaking_db = 8.652, dc_gain_db = -2.52, tail_min_v = 0.3263, level_ratio = 0.9874 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_cold` |
-| ctle | ff, res and cap wcs, 125 C | peaking_db = 8.075, dc_gain_db = -3.46, tail_min_v = 0.4101, level_ratio = 0.9904 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_hot` |
-| input | ss_hot at -40 C | return_loss_db = 20.58 | met | `signoff sim signoff/ovaleye.toml input --corner ss_hot --at temp=-40` |
-| input | ff_cold at 125 C, 1.14 V | return_loss_db = 25.52 | met | `signoff sim signoff/ovaleye.toml input --corner ff_cold --at temp=125 --at vdd=1.14` |
-| input | ss, res and cap bcs, -40 C | return_loss_db = 25.28 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_cold` |
-| input | ss, res and cap bcs, 125 C | return_loss_db = 25.66 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
-| input | ff, res and cap wcs, -40 C | return_loss_db = 20.91 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
-| input | ff, res and cap wcs, 125 C | return_loss_db = 20.99 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
+| offset | ss_hot at -40 C | trimmed_mv = 3.75, untrimmed_mv = 28 | met | `signoff sim signoff/ovaleye.toml offset --corner ss_hot --at temp=-40 --samples 3` |
+| offset | ff_cold at 125 C, 1.14 V | trimmed_mv = 2.25, untrimmed_mv = 43 | met | `signoff sim signoff/ovaleye.toml offset --corner ff_cold --at temp=125 --at vdd=1.14 --samples 3` |
+| offset | ss, res and cap bcs, 125 C | trimmed_mv = 3.75, untrimmed_mv = 37 | met | `python3 benches/crossed.py --case offset@ss_rc_bcs_hot` |
+| offset | ff, res and cap wcs, -40 C | trimmed_mv = 2.75, untrimmed_mv = 37 | met | `python3 benches/crossed.py --case offset@ff_rc_wcs_cold` |
+| demux | ss_hot at -40 C | shift_to_load_ps = 220.8, word_errors = 0, setup_ps = 210, hold_ps = 220.8 | met | `signoff sim signoff/ovaleye.toml demux --corner ss_hot --at temp=-40` |
+| demux | ff_cold at 125 C, 1.14 V | shift_to_load_ps = 323.8, word_errors = 0, setup_ps = 341.7, hold_ps = 323.8 | met | `signoff sim signoff/ovaleye.toml demux --corner ff_cold --at temp=125 --at vdd=1.14` |
+| demux | ss, res and cap bcs, -40 C | shift_to_load_ps = 227, word_errors = 0, setup_ps = 215.1, hold_ps = 227 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_cold` |
+| demux | ss, res and cap bcs, 125 C | shift_to_load_ps = 220, word_errors = 0, setup_ps = 226.8, hold_ps = 220 | met | `python3 benches/crossed.py --case demux@ss_rc_bcs_hot` |
+| demux | ff, res and cap wcs, -40 C | shift_to_load_ps = 361.2, word_errors = 0, setup_ps = 370.7, hold_ps = 361.2 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_cold` |
+| demux | ff, res and cap wcs, 125 C | shift_to_load_ps = 349.7, word_errors = 0, setup_ps = 368.4, hold_ps = 349.7 | met | `python3 benches/crossed.py --case demux@ff_rc_wcs_hot` |
+| ctle | ss_hot at -40 C | peaking_db = 8.319, dc_gain_db = -2.557, tail_min_v = 0.2432, level_ratio = 0.9833 | met | `signoff sim signoff/ovaleye.toml ctle --corner ss_hot --at temp=-40` |
+| ctle | ff_cold at 125 C, 1.14 V | peaking_db = 6.726, dc_gain_db = -4.053, tail_min_v = 0.4149, level_ratio = 0.982 | met | `signoff sim signoff/ovaleye.toml ctle --corner ff_cold --at temp=125 --at vdd=1.14` |
+| ctle | ss, res and cap bcs, -40 C | peaking_db = 7.009, dc_gain_db = -3.095, tail_min_v = 0.2549, level_ratio = 0.9763 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_cold` |
+| ctle | ss, res and cap bcs, 125 C | peaking_db = 6.624, dc_gain_db = -3.982, tail_min_v = 0.3275, level_ratio = 0.9845 | met | `python3 benches/crossed.py --case ctle@ss_rc_bcs_hot` |
+| ctle | ff, res and cap wcs, -40 C | peaking_db = 8.417, dc_gain_db = -2.579, tail_min_v = 0.3307, level_ratio = 0.9869 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_cold` |
+| ctle | ff, res and cap wcs, 125 C | peaking_db = 7.922, dc_gain_db = -3.468, tail_min_v = 0.4114, level_ratio = 0.9901 | met | `python3 benches/crossed.py --case ctle@ff_rc_wcs_hot` |
+| input | ss_hot at -40 C | return_loss_db = 22.13 | met | `signoff sim signoff/ovaleye.toml input --corner ss_hot --at temp=-40` |
+| input | ff_cold at 125 C, 1.14 V | return_loss_db = 26.54 | met | `signoff sim signoff/ovaleye.toml input --corner ff_cold --at temp=125 --at vdd=1.14` |
+| input | ss, res and cap bcs, -40 C | return_loss_db = 26.37 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_cold` |
+| input | ss, res and cap bcs, 125 C | return_loss_db = 26.62 | met | `python3 benches/crossed.py --case input@ss_rc_bcs_hot` |
+| input | ff, res and cap wcs, -40 C | return_loss_db = 22.09 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_cold` |
+| input | ff, res and cap wcs, 125 C | return_loss_db = 21.88 | met | `python3 benches/crossed.py --case input@ff_rc_wcs_hot` |
 | dac_transfer | ss_hot at -40 C | dac_step_mv = 4.419, dac_step_min_mv = 4.414, dac_step_max_mv = 4.43, dac_low_mv = -282.8, dac_high_mv = 278.4 | met | `python3 benches/crossed.py --case dac_transfer@slow_cold` |
 | dac_transfer | ff_cold at 125 C, 1.14 V | dac_step_mv = 3.663, dac_step_min_mv = 3.658, dac_step_max_mv = 3.674, dac_low_mv = -234.5, dac_high_mv = 230.8 | met | `python3 benches/crossed.py --case dac_transfer@fast_hot_low` |
 | dac_transfer | ss, res and cap bcs, -40 C | dac_step_mv = 3.624, dac_step_min_mv = 3.621, dac_step_max_mv = 3.631, dac_low_mv = -232, dac_high_mv = 228.3 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_cold` |
 | dac_transfer | ss, res and cap bcs, 125 C | dac_step_mv = 3.654, dac_step_min_mv = 3.649, dac_step_max_mv = 3.664, dac_low_mv = -233.9, dac_high_mv = 230.2 | met | `python3 benches/crossed.py --case dac_transfer@ss_rc_bcs_hot` |
 | dac_transfer | ff, res and cap wcs, -40 C | dac_step_mv = 4.398, dac_step_min_mv = 4.394, dac_step_max_mv = 4.408, dac_low_mv = -281.5, dac_high_mv = 277.1 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_cold` |
 | dac_transfer | ff, res and cap wcs, 125 C | dac_step_mv = 4.478, dac_step_min_mv = 4.471, dac_step_max_mv = 4.494, dac_low_mv = -286.6, dac_high_mv = 282.1 | met | `python3 benches/crossed.py --case dac_transfer@ff_rc_wcs_hot` |
-| dac_range | ff_cold at 125 C, 1.14 V | reach_low_mv = 259.7, reach_high_mv = 255.7, gain_low = 1.11, gain_high = 1.11, dac_low_mv = 234, dac_high_mv = 230.4, ctle_common_v = 0.9399 | met | `python3 benches/crossed.py --case dac_range@fast_hot_low` |
-| dac_range | ss, res and cap bcs, 125 C | reach_low_mv = 245.8, reach_high_mv = 242, gain_low = 1.051, gain_high = 1.051, dac_low_mv = 233.8, dac_high_mv = 230.1, ctle_common_v = 0.9514 | met | `python3 benches/crossed.py --case dac_range@ss_rc_bcs_hot` |
-| clock_delay | ss_hot at -40 C | clock_delay_ps = 200.3, clock_delay_resolution_ps = 1.96, clk_to_q_ps = 634.7, clock_buffer_delay_ps = 110.6 | met | `python3 benches/crossed.py --case clock_delay@slow_cold` |
-| clock_delay | ff_cold at 125 C, 1.14 V | clock_delay_ps = 137.9, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 420.9, clock_buffer_delay_ps = 79.9 | met | `python3 benches/crossed.py --case clock_delay@fast_hot_low` |
-| clock_delay | ss, res and cap bcs, -40 C | clock_delay_ps = 190.5, clock_delay_resolution_ps = 1.95, clk_to_q_ps = 617.2, clock_buffer_delay_ps = 107.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_cold` |
-| clock_delay | ss, res and cap bcs, 125 C | clock_delay_ps = 200.2, clock_delay_resolution_ps = 1.97, clk_to_q_ps = 624, clock_buffer_delay_ps = 112.9 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_hot` |
-| clock_delay | ff, res and cap wcs, -40 C | clock_delay_ps = 116.5, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 344.1, clock_buffer_delay_ps = 67.12 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_cold` |
-| clock_delay | ff, res and cap wcs, 125 C | clock_delay_ps = 122.3, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 370.1, clock_buffer_delay_ps = 71.99 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_hot` |
-| input | ss_hot at -40 C | return_loss_db = 20.58 | same as signoff | `python3 benches/crossed.py --case input@slow_cold+header` |
-| ctle | ss_hot at -40 C | peaking_db = 8.61, dc_gain_db = -2.457, tail_min_v = 0.2357, level_ratio = 0.9844 | same as signoff | `python3 benches/crossed.py --case ctle@slow_cold+header` |
+| dac_range | ff_cold at 125 C, 1.14 V | reach_low_mv = 288.6, reach_high_mv = 284.4, gain_low = 1.233, gain_high = 1.234, dac_low_mv = 234, dac_high_mv = 230.4, ctle_common_v = 0.9412 | met | `python3 benches/crossed.py --case dac_range@fast_hot_low` |
+| dac_range | ss, res and cap bcs, 125 C | reach_low_mv = 268.6, reach_high_mv = 264.6, gain_low = 1.149, gain_high = 1.15, dac_low_mv = 233.8, dac_high_mv = 230.1, ctle_common_v = 0.9553 | met | `python3 benches/crossed.py --case dac_range@ss_rc_bcs_hot` |
+| clock_delay | ss_hot at -40 C | clock_delay_ps = 192.8, clock_delay_resolution_ps = 1.97, clk_to_q_ps = 623.9, clock_buffer_delay_ps = 116.7 | met | `python3 benches/crossed.py --case clock_delay@slow_cold` |
+| clock_delay | ff_cold at 125 C, 1.14 V | clock_delay_ps = 134.3, clock_delay_resolution_ps = 2.01, clk_to_q_ps = 413.1, clock_buffer_delay_ps = 83.81 | met | `python3 benches/crossed.py --case clock_delay@fast_hot_low` |
+| clock_delay | ss, res and cap bcs, -40 C | clock_delay_ps = 188.9, clock_delay_resolution_ps = 1.98, clk_to_q_ps = 611.1, clock_buffer_delay_ps = 114 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_cold` |
+| clock_delay | ss, res and cap bcs, 125 C | clock_delay_ps = 194.6, clock_delay_resolution_ps = 1.99, clk_to_q_ps = 616.4, clock_buffer_delay_ps = 119.4 | met | `python3 benches/crossed.py --case clock_delay@ss_rc_bcs_hot` |
+| clock_delay | ff, res and cap wcs, -40 C | clock_delay_ps = 112.9, clock_delay_resolution_ps = 2.06, clk_to_q_ps = 340.2, clock_buffer_delay_ps = 69.47 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_cold` |
+| clock_delay | ff, res and cap wcs, 125 C | clock_delay_ps = 120.7, clock_delay_resolution_ps = 2.02, clk_to_q_ps = 362.2, clock_buffer_delay_ps = 75.02 | met | `python3 benches/crossed.py --case clock_delay@ff_rc_wcs_hot` |
+| input | ss_hot at -40 C | return_loss_db = 22.13 | same as signoff | `python3 benches/crossed.py --case input@slow_cold+header` |
+| ctle | ss_hot at -40 C | peaking_db = 8.319, dc_gain_db = -2.557, tail_min_v = 0.2432, level_ratio = 0.9833 | same as signoff | `python3 benches/crossed.py --case ctle@slow_cold+header` |
 
-The offset, ctle, input and dac_transfer rows and the two header rows come from
-`benches/crossed.py` run again on those cases at commit c4cd2d6 (11.8 CPU minutes on one core),
-after the generated header took the extracted CTLE. The ctle and input rows at ff_cold with
-125 C and 1.14 V, which signoff simulates on the extracted CTLE, and the demux and clock_delay
-rows, which hold no CTLE, are from the earlier run. The DAC's transfer reads as it did with the
-schematic CTLE, to every printed digit. The offset rows replace those of commit 8c878d8, which
-came before the offset bench's later search changes (commits c026d87 to e5e0bf1), so their
-difference is not the CTLE's alone. The CTLE keeps at least 6.73 dB
-of peaking (ss with bcs passives at 125 C), its tails keep at least 0.236 V and its level ratio at
-least 0.978. The lowest return loss is 20.5 dB (ff with wcs passives at -40 C) and the
-shortest shift-to-load time 235.3 ps. Every slicer still decides, and the clock delay runs from
-116.5 ps (ff, wcs passives, -40 C) to 200.3 ps (ss_hot at -40 C).
+Every row comes from `python3 benches/crossed.py --jobs 2` on the circuits of commit 062c325
+(the half-current receiver with the 10 % wider slicer reference pair), 38 cases in 34.1 CPU minutes, with the
+generated header taking the extracted CTLE as signoff does. Every case is met. The CTLE keeps at
+least 6.62 dB of peaking (ss with bcs passives at 125 C), its tails keep at least 0.243 V and its
+level ratio at least 0.976. The lowest return loss is 21.9 dB (ff with wcs passives at 125 C) and
+the shortest shift-to-load time 220.0 ps (ss with bcs passives at 125 C). The worst trimmed
+offset is 3.75 mV, every slicer still decides, and the clock delay runs from 112.9 ps (ff, wcs
+passives, -40 C) to 194.6 ps (ss, bcs passives, 125 C). The DAC's step lies within 3.6 to
+4.5 mV at every crossing.
 
 ## DAC step
 
@@ -128,7 +125,7 @@ cancelled there, and the crossings added them.
 
 The DAC now runs at half its current on the two-finger reference, with units of 18 devices of
 2u/2u in series whose ratio to the reference finger holds within 2 %, so only rppd moves the
-step. The dac_transfer rows above are from that DAC (commit 0e39156): every crossing meets the
+step. The dac_transfer rows above are from that DAC: every crossing meets the
 range, from 3.62 mV (ss, bcs passives, -40 C) to 4.48 mV (ff, wcs passives, 125 C), with 0.5 %
 to spare at the top and 0.7 % at the bottom. `doc/dac_range.md` gives the sizes, the locked corners and the range
 left at the two 125 C crossings, where the dac_range rows give the reach.

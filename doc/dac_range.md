@@ -144,12 +144,13 @@ crossings carries its outer thresholds and offsets from `benches/dac_range.toml`
 bcs passives at 125 C the terms are ss_hot's, the corner with the same transistors, supply and
 temperature. No locked corner shares ff at 125 C, so that crossing takes the widest terms of
 the three corners, ss_hot's outer thresholds and ff_cold's offset. The reach is from `python3
-benches/crossed.py --case dac_range@fast_hot_low` and `@ss_rc_bcs_hot` at commit 0e39156.
+benches/crossed.py --case dac_range@fast_hot_low` and `@ss_rc_bcs_hot` on the circuits of commit
+062c325.
 
 | Crossing | CTLE output common mode | Reach below, above | Slicer gain | Terms carried | Range left below, above |
 |---|---|---|---|---|---|
-| ff_cold at 125 C, 1.14 V | 0.940 V | 259.7, 255.7 mV | 1.110 | -184.7, +178.6 and 44.5 mV | 30.5, 32.6 mV |
-| ss, res and cap bcs, 125 C | 0.951 V | 245.8, 242.0 mV | 1.051 | -184.7, +178.6 and 38.5 mV | 22.6, 24.9 mV |
+| ff_cold at 125 C, 1.14 V | 0.941 V | 288.6, 284.4 mV | 1.233 | -182.4, +177.3 and 94.5 mV | 11.7, 12.6 mV |
+| ss, res and cap bcs, 125 C | 0.955 V | 268.6, 264.6 mV | 1.149 | -182.4, +177.3 and 76.5 mV | 9.7, 10.8 mV |
 
 Both are positive. The carried terms are the weak part of this figure, because a crossing's own
 eye and offsets were not run.
