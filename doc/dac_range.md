@@ -191,6 +191,10 @@ where they saw 6.1 kohm and 1.27 pF and keep more of each decision's kickback. T
 each slicer's memory band from its in-place run, so the lane's margins will show the effect, but
 neither was run here.
 
+With the offset window widened and the slicer's reference pair 10 % wider (commit 062c325, the
+same bench at each corner), the worst trimmed offset is 3.25, 5.0 and 3.75 mV at tt, ss_hot and
+ff_cold, and the worst untrimmed offset 81.8, 76.5 and 94.5 mV, all of sample 4's p1 hi.
+
 ### Untrimmed offsets beyond 64 mV
 
 The offset bench reads each pair's untrimmed offset by bisecting both thresholds at code 64 in a
