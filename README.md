@@ -187,7 +187,7 @@ balance and cal residual with every net's wiring at its maximum resistance at 12
 
 Every row, cell and fault that is not met or not built is listed in `signoff/pending`, which CI
 prints. Each block was also run once at the crossed corners (`doc/crossed_corners.md`), where
-only the DAC step leaves its planned range.
+every case is met.
 
 ## Using it
 

@@ -75,7 +75,7 @@ precharge xa, xb, oa and ob to vdd. The threshold is refp - refn, weighed by the
 | Devices | Function | Size (l = 0.13 um) |
 |---|---|---|
 | M1, M2 | signal pair | 4 um, 4 fingers |
-| M3, M4 | reference pair | 4 um, 4 fingers |
+| M3, M4 | reference pair | 4.4 um, 4 fingers |
 | M0 | tail | 2 um |
 | C1, C2 | cap_cmim on xa and xb | 2.03 by 2.03 um, 6.5 fF |
 | M5, M6 and M7, M8 | cross-coupled NMOS and PMOS | 1.5 um, 2 fingers |
@@ -89,7 +89,10 @@ node carries 16.6 fF with the devices and the wire estimate, the integration win
 at tt, and the input noise during integration is 879 uV rms. The lighter node regenerates
 faster, so the cross-coupled pairs were cut from 2 to 1.5 um and still decide sooner than
 before. The precharge of xa and xb stays at 1 um, because at 0.5 um xa and xb were still 150
-and 200 mV below vdd at ss_hot when clk rose.
+and 200 mV below vdd at ss_hot when clk rose. The reference pair is 10 % wider than the signal pair, which raises
+the slicer's gain from its DAC to 1.17, 1.13 and 1.20 at tt, ss_hot and ff_cold
+(`signoff sim signoff/ovaleye.toml dac_range` on commit f2db31f), so that the DAC reaches the
+outer thresholds with the worst untrimmed offset at every corner (`doc/dac_range.md`).
 
 | Figure | 13 fF MIM, 2 um cross-coupled pairs | 6.5 fF, 1.5 um |
 |---|---|---|
