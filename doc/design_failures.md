@@ -529,3 +529,14 @@ but the model bench read 2.709 mV at ff_cold and 3.844 mV at ss_hot, both at the
 because the longer integration reversed the move at both far codes and made it larger at the low
 one, which a copy at one far code could not show. M0 is back at 2 um (`doc/phase_coupling.md`,
 Energy changes and the slicer tail).
+
+## Reference pair against the kickback
+
+**The wider reference pair that holds the DAC's range raised the kickback.** With the slicer's
+reference pair 10 % wider than its signal pair (commit 062c325), the kickback row read 2.353,
+3.803 and 6.312 mV at tt, ss_hot and ff_cold in the CI run of commit 1fe2ace, against 1.382,
+2.349 and 4.317 mV before it (commit a2d43ec). The wider pair takes a larger share of the tail
+current at balance, so the signal pair's share changes more for the same common-mode kick on the
+CTLE outputs, and the move grows with the distance from code 64. The change stays, because
+without it `dac_range_left` at ff_cold reads -1.4 mV with the worst untrimmed offset, and the
+kickback row was not met before it either. It is not mended.

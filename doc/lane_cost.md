@@ -212,6 +212,26 @@ signoff's spec check of `ovaleye.toml` took 4,031 s of wall time, its faults 245
 CTLE's whole sign-off 142 s. The same work cost 9,410 CPU s on 8 cores, because CPU time per
 run rises when eight runs share the machine's caches and memory.
 
+## CI of the half-current receiver
+
+The CI run of commit 1fe2ace ran on a clean clone with an empty HOME on all 8 cores, with
+nothing else running but file reads and document edits. It passed (exit 0) in 34.5 minutes of
+wall time and 14,138 CPU s (3.93 CPU-hours), over the 3 CPU-hours that CI must stay within
+(`ci_time` in `signoff/pending`). Its cost by bench, from the benches' own `cpu_*` prints:
+
+| Bench | CPU s, tt / ss_hot / ff_cold | CPU s in all | At commit 682dfb3 |
+|---|---|---|---|
+| model | 1,391 / 1,261 / 1,691 | 4,343 | 2,479 |
+| lane | 1,281 / 1,247 / 1,443 | 3,971 | 3,207 |
+| calibration | 72 / 72 / 78 | 222 | 161 |
+| flow, with its KLayout DRC | | 1,270 | 1,311 |
+
+Every deck that holds the six DACs grew, because each DAC unit is now 18 series 2u/2u devices
+(the shared stack and each bit's own three), which keep the unit's ratio to the reference finger
+within 2 % over temperature. The model bench's in-place slicer decks hold six DACs each and grew
+the most. The spec check of `ovaleye.toml` took 1,797 s of wall time and its faults 104 s. No
+run on two cores was made; at this cost it would take close to the 120 minutes allowed.
+
 ## Pools and time limits
 
 The model, lane and calibration scripts run their block simulations as many at once as there are

@@ -249,3 +249,11 @@ The row `kickback` is still missed at ss_hot and ff_cold with the design of comm
 changes open to the slicer, thr_dac and clkbuf, only a longer integration moved the far-code
 reads in the copies, and neither form of it met the row on the bench. A copy of the CTLE at its
 former impedance, which the table cannot isolate, is the next thing to try.
+
+## Reference pair
+
+The slicer's reference pair is 10 % wider than its signal pair since commit 062c325, so that the
+DAC reaches the outer thresholds with the worst untrimmed offset at ff_cold. The CI run of
+commit 1fe2ace reads the kickback at 2.353, 3.803 and 6.312 mV at tt, ss_hot and ff_cold, against
+1.382, 2.349 and 4.317 mV with equal pairs (commit a2d43ec). The row stays open in
+`signoff/pending`.
