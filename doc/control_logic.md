@@ -73,6 +73,12 @@ Calibration and centring end their sweeps early, once both edges of a band are f
 bring-up takes well under the sum of the normal lengths. The lane bench prints the cycle count
 of its own training run as training_cycles.
 
+The codes hold only near the die temperature at which they were trained. At the slow corner,
+codes trained at -40 C give symbol errors at 125 C, and codes trained at 125 C give errors at
+-40 C, so write restart to train again once the die temperature has moved. Every lane and model
+run of the project trains at its own corner and temperature, so none of them shows how far the
+temperature may move, and no tolerated change is given.
+
 ### Offset calibration
 
 cal shorts the CTLE outputs, so each slicer sees only the residual of live data through the cal
