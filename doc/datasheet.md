@@ -238,7 +238,7 @@ with that threshold at the middle of the run. A bring-up on the model takes
 The codes hold only near the die temperature at which they were trained. At the slow corner,
 codes trained at -40 C give symbol errors at 125 C, and codes trained at 125 C give errors at
 -40 C, so write restart to train again once the die temperature has moved. Restart clears
-trained, and word carries no valid data until the new bring-up sets it again.
+trained, so take word again only once the new bring-up has set trained.
 
 `make flow` takes ovaleye_ctrl through the kit's stock OpenROAD flow (`flow/flow.py`,
 `flow/config.mk`, `flow/constraint.sdc`), timed at the slow (1.08 V, 125 C) and fast (1.32 V,
