@@ -268,8 +268,8 @@ that places thr_dac without it.
 **Range deck read the slicer gain at the wrong common mode.** The first DAC range deck held the
 slicer inputs at vdd - 0.2 V, as the offset bench does. At ss_hot the CTLE's output sits 26 mV
 lower, and the gain read 1.07 against 1.23 to 1.26 in place. The deck now reads the CTLE's
-output common mode from its operating point and centres the slicer inputs there. The offset
-bench still uses vdd - 0.2 V (`offset_input_common_mode` in `signoff/pending`).
+output common mode from its operating point and centres the slicer inputs there, and the
+offset bench does the same (`ctle_common_v` in its log).
 
 **Common-mode range end judged on settled levels only.** A bottom end of 0.91 V held the CTLE
 tail's settled margin (+2.0 mV) at ss_hot and 125 C, but the tail dipped 0.9 mV out of
